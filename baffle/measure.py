@@ -1,0 +1,130 @@
+"""Measurements of the lane runs: bit comparison, eye opening and energy per bit."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1), one bit a step, starting from a non-zero seven-bit state."""
+    if not 0 < state < 128:
+        raise MeasureError("PRBS7 state must be 1 to 127")
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits[index] = new
+    return bits
+
+
+def _bits(values, name):
+    array = np.asarray(values)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} must be a non-empty list of bits")
+    if not np.all((array == 0) | (array == 1)):
+        raise MeasureError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+def compare_bits(sent, received, count, max_lag):
+    """Errors of the first `count` received bits against the sent ones at the best lag.
+
+    The sent stream must hold at least max_lag + count bits. Polarity is never flipped, so an
+    inverted lane counts every bit as an error.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    if count <= 0 or received.size < count:
+        raise MeasureError(f"only {received.size} bits received, {count} needed")
+    if sent.size < max_lag + count:
+        raise MeasureError("the sent stream is shorter than the lag window")
+    window = received[:count]
+    errors = [int(np.sum(sent[lag:lag + count] != window)) for lag in range(max_lag + 1)]
+    lag = int(np.argmin(errors))
+    return errors[lag], count, lag
+
+
+def sample_digital(time, value, strobe, threshold, edge="falling"):
+    """Logic levels of `value` at each crossing of `strobe` through threshold."""
+    time, value, strobe = (np.asarray(array, dtype=float) for array in (time, value, strobe))
+    if time.size < 2 or value.shape != time.shape or strobe.shape != time.shape:
+        raise MeasureError("waveforms are missing or of unequal length")
+    if np.any(~np.isfinite(value)) or np.any(~np.isfinite(strobe)):
+        raise MeasureError("waveform holds non-finite values")
+    above = strobe > threshold
+    if edge == "falling":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    elif edge == "rising":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        raise MeasureError(f"unknown edge {edge}")
+    crossing = time[index] + (threshold - strobe[index]) * (time[index + 1] - time[index]) / (
+        strobe[index + 1] - strobe[index])
+    return crossing, (np.interp(crossing, time, value) > threshold).astype(np.int8)
+
+
+def eye_opening(time, value, bits, ui, first, polarity=1, phases=64):
+    """Inner eye height and width of a waveform that carries `bits`.
+
+    Bit k occupies [first + k*ui, first + (k+1)*ui). At each of `phases` sampling phases the
+    height is the lowest one less the highest zero (times polarity). Returns the best height,
+    the width in UI of the longest run of phases with an open eye (wrapping round the UI), and
+    the best phase as a share of the UI.
+    """
+    bits = _bits(bits, "bits")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or value.shape != time.shape or np.any(~np.isfinite(value)):
+        raise MeasureError("waveform is missing or garbled")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    if ui <= 0 or polarity not in (1, -1):
+        raise MeasureError("bad unit interval or polarity")
+    if bits.min() == bits.max():
+        raise MeasureError("the bits hold a single level, so no eye can be read")
+    last = first + bits.size * ui
+    if first < time[0] or last > time[-1] + 1e-15:
+        raise MeasureError("the waveform does not span the bits")
+    offsets = np.arange(phases) / phases * ui
+    starts = first + np.arange(bits.size) * ui
+    heights = np.empty(phases)
+    for index, offset in enumerate(offsets):
+        sampled = polarity * np.interp(starts + offset, time, value)
+        heights[index] = sampled[bits == 1].min() - sampled[bits == 0].max()
+    open_phases = np.concatenate([heights > 0, heights > 0])
+    run = best = 0
+    for flag in open_phases:
+        run = run + 1 if flag else 0
+        best = max(best, run)
+    best = min(best, phases)
+    return float(heights.max()), best / phases, float(np.argmax(heights)) / phases
+
+
+def energy_per_bit(powers, rate, shared=(), share=1.0):
+    """Energy per bit in joules from average supply powers in watts.
+
+    `powers` are charged whole to the bit; `shared` powers (the clock paths) are charged at
+    `share` each.
+    """
+    if rate <= 0 or not 0 < share <= 1:
+        raise MeasureError("bad bit rate or share")
+    values = list(powers) + list(shared)
+    if not values or any(not np.isfinite(power) for power in values):
+        raise MeasureError("supply powers are missing or not finite")
+    if any(power < 0 for power in values):
+        raise MeasureError("a supply delivers negative power, so its sign or probe is wrong")
+    return (sum(powers) + share * sum(shared)) / rate
+
+
+def average_power(time, voltage, current, start, stop):
+    """Average power delivered by a supply between start and stop (current out of its + node)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or current.shape != time.shape or np.any(~np.isfinite(current)):
+        raise MeasureError("supply current is missing or garbled")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("averaging window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    return float(voltage * np.mean(np.interp(grid, time, current)))
