@@ -14,10 +14,11 @@ from baffle import measure, spice, txdata
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["tx_bit", "tx_clock", "rx_bit", "rx_clock", "lane"]
 CHANNEL = ROOT / "benches" / "channel.sp"
+BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural_cells.sp"
 
-PREAMBLE_BITS = 80
+PREAMBLE_BITS = 48
 COMPARED_BITS = 254
-PROBE_BITS = 48
+PROBE_BITS = 40
 AGGRESSOR_STATES = (0x15, 0x5A)
 EDGE = 30e-12
 SOURCE_OHM = 50
@@ -51,16 +52,61 @@ def pwl(name, node, times, levels, edge=EDGE, ohm=SOURCE_OHM):
     return f"V{name} {name}_source 0 PWL({body})\nR{name} {name}_source {node} {ohm}\n"
 
 
+def raw_pwl(name, node, times, levels, ohm):
+    body = " ".join(f"{time:.5e} {level:.4g}" for time, level in zip(times, levels))
+    return f"V{name} {name}_source 0 PWL({body})\nR{name} {name}_source {node} {ohm}\n"
+
+
 def bit_source(name, node, bits, first, ui, high):
     times = first + np.arange(len(bits)) * ui
     return pwl(name, node, times, [high * bit for bit in bits])
+
+
+class Timing:
+    """Bench timing of the transmit tree, from the tree's own testbench.
+
+    The local clock's rising edges start at CLOCK_START + n periods. Reset is released in the
+    low phase before the edge at `first`, word n changes at first + 8n UI + WORD_OFFSET, and bit
+    k leaves the transmitter's pad centred at first + latency + k UI.
+    """
+
+    CLOCK_START = 0.5e-9
+    FIRST_EDGE = 3
+    WORD_OFFSET = 1e-9
+    RX_RELEASE = 14e-9
+
+    def __init__(self, rate, corner="typical"):
+        self.latency = txdata.LATENCY_S[corner]
+        self.ui = 1 / rate
+        self.period = 2 * self.ui
+        self.first = self.CLOCK_START + self.FIRST_EDGE * self.period
+        self.tx_release = self.first - 0.35 * self.period
+        self.rx_release = self.RX_RELEASE
+
+    def clock(self, stop, vdd):
+        edges = self.CLOCK_START + np.arange(int(stop / self.period) + 2) * self.period
+        times = np.stack([edges, edges + self.ui]).T.reshape(-1) + EDGE / 2
+        levels = np.tile([vdd, 0.0], edges.size)
+        return list(np.concatenate([[0.0], times])), list(np.concatenate([[0.0], levels]))
+
+    def words(self, bits, vdd):
+        whole = len(bits) - len(bits) % txdata.BITS_PER_WORD
+        for points in txdata.data_pwl(list(bits[:whole]), self.first, self.WORD_OFFSET * self.ui / 0.5e-9,
+                                      edge=EDGE):
+            times = [time for time, _ in points]
+            levels = [vdd * level for _, level in points]
+            yield times, levels
+
+    def pad_start(self, index):
+        """Start of bit `index` at the transmitter's pad."""
+        return self.first + self.latency + (index - 0.5) * self.ui
 
 
 def deck(corner, bits, code, stop, probes, rate):
     vdd = corner["vdd"]
     vddtx = corner["vddtx"]
     ui = 1 / rate
-    timing = txdata.Timing(rate)
+    timing = Timing(rate, corner["name"])
     lines = [f"lane at {corner['name']}, delay code {code}"]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include spice/{level}.sp" for level in LEVELS]
@@ -79,14 +125,14 @@ def deck(corner, bits, code, stop, probes, rate):
 
     # TRANSMIT DATA
     for index, (times, levels) in enumerate(timing.words(bits, vdd)):
-        lines.append(pwl(f"d{index}", f"d{index}", times, levels, ohm=1000))
+        lines.append(raw_pwl(f"d{index}", f"d{index}", times, levels, ohm=200))
 
     # AGGRESSORS
     count = len(bits)
     for number, state in enumerate(AGGRESSOR_STATES, start=1):
         aggressor = measure.prbs7(count, state)
         lines.append(bit_source(f"aggressor{number}", f"aggressor{number}_in", aggressor,
-                                timing.pad_time(0), ui, vddtx))
+                                timing.pad_start(0), ui, vddtx))
         lines.append(f"Rterm{number} aggressor{number}_out term {SOURCE_OHM}")
     lines.append(f"Vterm term 0 {vddtx / 2}")
 
@@ -101,6 +147,7 @@ def deck(corner, bits, code, stop, probes, rate):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {saved}",
         f"tran 5p {stop:.5e}",
         f"wrdata lane.dat {saved}",
         ".endc",
@@ -129,20 +176,29 @@ def run(folder, text, environment, timeout):
     return {name.lower(): values[:, index] for index, name in enumerate(names)}
 
 
-def sampling_phase(waves, edge_node, threshold, first, ui):
-    """Mean phase (share of a UI) of the rising edges of a clock against the bit grid."""
+def rising_edges(waves, node, threshold, after):
     time = waves["time"]
-    clock = waves[edge_node]
+    clock = waves[node]
     above = clock > threshold
     index = np.nonzero(~above[:-1] & above[1:])[0]
-    index = index[time[index] > first]
+    index = index[time[index] > after]
     if index.size < 4:
-        raise LaneError(f"{edge_node} has too few edges")
-    crossing = time[index] + (threshold - clock[index]) * (time[index + 1] - time[index]) / (
+        raise LaneError(f"{node} has too few edges")
+    return time[index] + (threshold - clock[index]) * (time[index + 1] - time[index]) / (
         clock[index + 1] - clock[index])
-    phase = ((crossing - first) / ui) % 1.0
-    angle = np.angle(np.mean(np.exp(2j * np.pi * phase)))
-    return (angle / (2 * np.pi)) % 1.0
+
+
+def circular_mean(phases):
+    return (np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases)))) / (2 * np.pi)) % 1.0
+
+
+def extra_delay(early, late):
+    """Mean delay of each late edge after its early edge."""
+    index = np.searchsorted(late, early)
+    keep = index < late.size
+    if keep.sum() < 4:
+        raise LaneError("too few matching clock edges")
+    return float(np.median(late[index[keep]] - early[keep]))
 
 
 def aligned_eye(waves, node_p, node_n, bits, first, ui, polarity, lags):
@@ -173,18 +229,26 @@ def received_bits(waves, vdd, start):
     return np.stack([levels[:words] for levels in stream], axis=1).reshape(-1)
 
 
-def corner_setup():
+def behavioural_netlist(path):
+    """Behavioural stand-ins for every cell they define, transistor files for the rest."""
+    text = BEHAVIOURAL.read_text()
+    defined = {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+    for cell in spice.leaf_cells():
+        if cell.stem not in defined:
+            text += "\n" + cell.read_text()
+    Path(path).write_text(text)
+
+
+def corner_setup(args):
     if "SIGNOFF_DIR" in os.environ:
         environment = dict(os.environ)
         folder = Path(environment["SIGNOFF_DIR"])
     else:
-        parser = argparse.ArgumentParser(description="run the lane at one corner")
-        parser.add_argument("--corner", default="typical")
-        parser.add_argument("--rate", type=float, default=2e9)
-        args, _ = parser.parse_known_args()
-        folder = ROOT / "build" / "lane" / args.corner
+        folder = ROOT / "build" / ("lane_behavioural" if args.behavioural else "lane") / args.corner
         folder.mkdir(parents=True, exist_ok=True)
         environment = spice.corner_environment(args.corner, folder)
+        if args.behavioural:
+            behavioural_netlist(folder / "cells.spice")
     corner = {
         "name": environment["SIGNOFF_CORNER"],
         "vdd": float(environment["SIGNOFF_VDD"]),
@@ -202,52 +266,61 @@ def corner_setup():
 def choose_code(corner, folder, environment, rate, timeout):
     """Short runs at codes 0 and 31 place the eye centre at the slicer input against the clock."""
     ui = 1 / rate
-    timing = txdata.Timing(rate)
-    count = PREAMBLE_BITS + PROBE_BITS + 32
+    timing = Timing(rate, corner["name"])
+    count = PREAMBLE_BITS + PROBE_BITS + 24
     bits = measure.prbs7(count)
-    stop = timing.pad_time(count - 8)
+    stop = timing.pad_start(PREAMBLE_BITS + PROBE_BITS + 14)
     probes = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)", "v(xrx_bit.ckob)"]
     codes = (0, CODES - 1)
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda code: run(folder / f"probe_code{code}",
                                               deck(corner, bits, code, stop, probes, rate),
                                               environment, timeout), codes))
-    first = timing.pad_time(PREAMBLE_BITS)
-    phases = []
-    for waves in runs:
-        even = sampling_phase(waves, "v(xrx_bit.cko)", corner["vdd"] / 2, first, ui)
-        odd = sampling_phase(waves, "v(xrx_bit.ckob)", corner["vdd"] / 2, first, ui)
-        phases.append(np.angle(np.exp(2j * np.pi * even) + np.exp(2j * np.pi * odd)) / (2 * np.pi) % 1.0)
-    _, _, centre, _ = aligned_eye(runs[0], "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
-                                  bits[PREAMBLE_BITS:PREAMBLE_BITS + PROBE_BITS], first, ui, 1, 16)
-    span = ((phases[1] - phases[0]) % 1.0) + 0.0
-    step = span / (CODES - 1)
+    first = timing.pad_start(PREAMBLE_BITS)
+    threshold = corner["vdd"] / 2
+    edges = [rising_edges(waves, "v(xrx_bit.cko)", threshold, first) for waves in runs]
+    odd = rising_edges(runs[0], "v(xrx_bit.ckob)", threshold, first)
+    phase0 = circular_mean(np.concatenate([(edges[0] - first) / ui, (odd - first) / ui]) % 1.0)
+    span = extra_delay(edges[0], edges[1])
+    step = span / (CODES - 1) / ui
     if step <= 0:
         raise LaneError("the delay line does not delay")
-    best = min(range(CODES), key=lambda code: abs(((phases[0] + code * step - centre + 0.5) % 1.0) - 0.5))
-    return best, step * ui, phases[0], centre
+    _, _, centre, _ = aligned_eye(runs[0], "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
+                                  bits[PREAMBLE_BITS:PREAMBLE_BITS + PROBE_BITS], first, ui, 1, 12)
+    best = min(range(CODES), key=lambda code: abs(((phase0 + code * step - centre + 0.5) % 1.0) - 0.5))
+    return best, step * ui, phase0, centre
 
 
 def main():
-    corner, folder, environment = corner_setup()
-    rate = float(os.environ.get("BAFFLE_RATE", "2e9"))
+    parser = argparse.ArgumentParser(description="run the lane at one corner")
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--rate", type=float, default=2e9)
+    parser.add_argument("--code", type=int, help="delay code to use in place of the short sweep")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="development lane on behavioural stand-ins, never judged by a row")
+    args = parser.parse_args()
+    corner, folder, environment = corner_setup(args)
+    rate = args.rate
     ui = 1 / rate
     timeout = 3 * 3600
-    code, step, phase0, centre = choose_code(corner, folder, environment, rate, timeout)
+    if args.code is None:
+        code, step, _, _ = choose_code(corner, folder, environment, rate, timeout)
+        print(f"delay_step_ps = {step * 1e12:.2f}")
+    else:
+        code = args.code
     print(f"delay_code = {code}")
-    print(f"delay_step_ps = {step * 1e12:.2f}")
     print(f"code_margin_low = {code}")
     print(f"code_margin_high = {CODES - 1 - code}")
 
-    timing = txdata.Timing(rate)
+    timing = Timing(rate, corner["name"])
     count = PREAMBLE_BITS + COMPARED_BITS + 160
     bits = measure.prbs7(count)
-    stop = timing.pad_time(PREAMBLE_BITS + COMPARED_BITS + 40)
+    stop = timing.pad_start(PREAMBLE_BITS + COMPARED_BITS + 40)
     probes = ["v(fe_sig)", "v(fe_ref)", "v(ck250_rx)"] + [f"v(q{index})" for index in range(8)]
     probes += [f"i(v{name})" for name in SUPPLIES]
     waves = run(folder / "lane", deck(corner, bits, code, stop, probes, rate), environment, timeout)
 
-    start = timing.pad_time(PREAMBLE_BITS)
+    start = timing.pad_start(PREAMBLE_BITS)
     received = received_bits(waves, corner["vdd"], start)
     errors, compared, lag = measure.compare_bits(bits, received, COMPARED_BITS, count - COMPARED_BITS)
     print(f"errors = {errors}")

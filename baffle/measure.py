@@ -8,14 +8,14 @@ class MeasureError(ValueError):
 
 
 def prbs7(count, state=0x7F):
-    """PRBS7 (x^7 + x^6 + 1), one bit a step, starting from a non-zero seven-bit state."""
+    """PRBS7 (x^7 + x^6 + 1), one bit a step, the seven-bit state's top bit first."""
     if not 0 < state < 128:
         raise MeasureError("PRBS7 state must be 1 to 127")
     bits = np.empty(count, dtype=np.int8)
     for index in range(count):
+        bits[index] = (state >> 6) & 1
         new = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | new) & 0x7F
-        bits[index] = new
     return bits
 
 

@@ -122,7 +122,7 @@ def run_deck(deck, corner_name="typical", folder=None, seed=1, timeout=3600):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     text = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error|fatal|aborted|Too many iterations", text, re.M | re.I):
+    if result.returncode != 0 or re.search(r"^\s*Error\b(?!s)|fatal|aborted|Too many iterations", text, re.M | re.I):
         raise SpiceError(f"ngspice failed on {deck} at {corner_name}, see {folder / 'run.log'}")
     return figures(text)
 

@@ -1,0 +1,58 @@
+"""Bench sources for the transmit tree: PRBS7 bits and the PWL breakpoints of d0..d7."""
+
+from baffle import measure
+
+WORD_S = 4e-9
+BIT_S = 0.5e-9
+BITS_PER_WORD = 8
+
+# From the first rising edge of ckin after reset to the centre of bit 0 at the pad, by corner.
+LATENCY_S = {"typical": 4.91e-9, "slow": 5.15e-9, "fast": 4.75e-9}
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 bits as a list, first bit first."""
+    try:
+        return [int(bit) for bit in measure.prbs7(count, seed)]
+    except measure.MeasureError as error:
+        raise ValueError(str(error)) from error
+
+
+def data_pwl(bits, first_edge, offset=1e-9, edge=40e-12):
+    """Breakpoints (seconds, logic level) of d0..d7 that send bits through the tree.
+
+    Word n holds bits 8n..8n+7 on d0..d7 and changes at first_edge + n*WORD_S + offset, where
+    first_edge is the first rising edge of ckin after reset is released. Before that each input
+    already holds its bit of word 0. The tree takes the word on a falling edge of ck250 near
+    first_edge + n*WORD_S + 2.9 ns, and offsets from -0.5 to 2 ns pass at every corner.
+    """
+    bits = list(bits)
+    if not bits or len(bits) % BITS_PER_WORD:
+        raise ValueError("the bit list must fill whole words of 8")
+    if any(bit not in (0, 1) for bit in bits):
+        raise ValueError("bits are 0 or 1")
+    if not 0 < edge < WORD_S / 2 or not 0 <= offset < WORD_S - edge:
+        raise ValueError("edge or offset out of range")
+    words = [bits[start:start + BITS_PER_WORD] for start in range(0, len(bits), BITS_PER_WORD)]
+    sources = []
+    for k in range(BITS_PER_WORD):
+        level = words[0][k]
+        points = [(0.0, level)]
+        for n, word in enumerate(words[1:], start=1):
+            if word[k] != level:
+                start = first_edge + n * WORD_S + offset
+                points += [(start, level), (start + edge, word[k])]
+                level = word[k]
+        sources.append(points)
+    return sources
+
+
+def pwl_source(name, node, points, high="{vdd}"):
+    """One SPICE PWL source line, logic 1 written as high."""
+    values = " ".join(f"{time * 1e9:.4f}n {high if level else 0}" for time, level in points)
+    return f"{name} {node} 0 PWL({values})"
+
+
+def pad_time(index, first_edge, latency):
+    """Centre of bit index at the pad, given the latency from first_edge to the centre of bit 0."""
+    return first_edge + latency + index * BIT_S

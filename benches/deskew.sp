@@ -1,0 +1,103 @@
+Deskew delay line, clock to cko at every code
+.include spice/clk_spine.sp
+.include spice/rx_delay.sp
+.include spice/rx_slicer.sp
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdly vdd_dly 0 {vdd}
+
+* CLOCK
+* 1 GHz with 40 ps edges behind 50 ohm, through the spine and its other 16 line inputs
+Vck cks 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
+Rck cks in 50
+Xspine in ck vdd 0 clk_spine
+
+* CODE
+* Gray code 0 to 31, one step every 3 ns, 0.65 ns before the rising clock edge that is measured, 30 ps edges behind 1 kohm
+Vg0 gs0 0 pwl(0 0 2.65n {0} 2.68n {vdd} 8.65n {vdd} 8.68n {0} 14.65n {0} 14.68n {vdd} 20.65n {vdd} 20.68n {0} 26.65n {0} 26.68n {vdd} 32.65n {vdd} 32.68n {0} 38.65n {0} 38.68n {vdd} 44.65n {vdd} 44.68n {0} 50.65n {0} 50.68n {vdd} 56.65n {vdd} 56.68n {0} 62.65n {0} 62.68n {vdd} 68.65n {vdd} 68.68n {0} 74.65n {0} 74.68n {vdd} 80.65n {vdd} 80.68n {0} 86.65n {0} 86.68n {vdd} 92.65n {vdd} 92.68n {0})
+Rg0 gs0 g0 1k
+Vg1 gs1 0 pwl(0 0 5.65n {0} 5.68n {vdd} 17.65n {vdd} 17.68n {0} 29.65n {0} 29.68n {vdd} 41.65n {vdd} 41.68n {0} 53.65n {0} 53.68n {vdd} 65.65n {vdd} 65.68n {0} 77.65n {0} 77.68n {vdd} 89.65n {vdd} 89.68n {0})
+Rg1 gs1 g1 1k
+Vg2 gs2 0 pwl(0 0 11.65n {0} 11.68n {vdd} 35.65n {vdd} 35.68n {0} 59.65n {0} 59.68n {vdd} 83.65n {vdd} 83.68n {0})
+Rg2 gs2 g2 1k
+Vg3 gs3 0 pwl(0 0 23.65n {0} 23.68n {vdd} 71.65n {vdd} 71.68n {0})
+Rg3 gs3 g3 1k
+Vg4 gs4 0 pwl(0 0 47.65n {0} 47.68n {vdd})
+Rg4 gs4 g4 1k
+
+Xline ck g0 g1 g2 g3 g4 cko ckob vdd_dly 0 rx_delay
+
+* LOADS
+* the two slicers at the LA output common mode, and the demux's clock input stage, one inverter per phase,
+* which is all of the demux on these nets
+Vinp inp 0 0.40
+Vinn inn 0 0.39
+Xeven inp inn cko de deb vdd 0 rx_slicer
+Xodd inp inn ckob do dob vdd 0 rx_slicer
+XMPD1 dk ckob vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMND1 dk ckob 0 0 sg13_lv_nmos w=1.5u l=0.13u
+XMPD2 dkb cko vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMND2 dkb cko 0 0 sg13_lv_nmos w=1.5u l=0.13u
+
+.control
+set num_threads=1
+tran 20p 96.0n
+let half = v(vdd)[0]/2
+let rise = vector(32)
+let fall = vector(32)
+let skew = vector(32)
+let phase = vector(32)
+let missing = 0
+let k = 0
+while k < 32
+  * first rising edge launched after the code has settled, so it runs its whole way under that code
+  let edge = 3*k + 1
+  * a failed measure keeps its old value, so each starts from -1 and is checked
+  let tck = -1
+  let tckf = -1
+  let tout = -1
+  let toutf = -1
+  let toutb = -1
+  let toutbr = -1
+  meas tran tck when v(ck)=$&half rise=$&edge
+  meas tran tckf when v(ck)=$&half fall=$&edge
+  meas tran tout when v(cko)=$&half rise=$&edge
+  meas tran toutf when v(cko)=$&half fall=$&edge
+  meas tran toutb when v(ckob)=$&half fall=$&edge
+  meas tran toutbr when v(ckob)=$&half rise=$&edge
+  let missing = missing + (tck lt 0) + (tckf lt 0) + (tout lt 0) + (toutf lt 0) + (toutb lt 0) + (toutbr lt 0)
+  let rise[k] = tout - tck
+  let fall[k] = toutf - tckf
+  let skew[k] = abs(toutb - tout)
+  let phase[k] = abs(toutbr - tout - (tckf - tck))
+  let rise_ps = rise[k]*1e12
+  let fall_ps = fall[k]*1e12
+  echo "code $&k rise $&rise_ps fall $&fall_ps"
+  let k = k + 1
+end
+* line supply at code 31, where it is highest
+meas tran idly avg i(Vdly) from=93.3n to=95.3n
+let step = rise[1,31] - rise[0,30]
+let range_ps = (rise[31] - rise[0])*1e12
+let max_step_ps = vecmax(step)*1e12
+let min_step_ps = vecmin(step)*1e12
+let monotonic = (min_step_ps gt 0) * (missing eq 0)
+let d0_ps = rise[0]*1e12
+let duty_ps = vecmax(abs(rise - fall))*1e12
+let skew_ps = vecmax(skew)*1e12
+let odd_phase_ps = vecmax(phase)*1e12
+let vsupply = v(vdd)[0]
+let power_mw = -idly*vsupply*1e3
+echo "range_ps = $&range_ps"
+echo "max_step_ps = $&max_step_ps"
+echo "min_step_ps = $&min_step_ps"
+echo "monotonic = $&monotonic"
+echo "d0_ps = $&d0_ps"
+echo "duty_ps = $&duty_ps"
+echo "skew_ps = $&skew_ps"
+echo "odd_phase_ps = $&odd_phase_ps"
+echo "power_mw = $&power_mw"
+echo "missing = $&missing"
+.endc
+.end

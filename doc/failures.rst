@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, its cause and the fix that went in.
+
+Package channel
+---------------
+
+- **Crosstalk cancelled instead of rising.** The first coupling guess raised the inductive
+  coupling above the capacitive one, as for a lossless line, and gave -31 dB. The skin-effect
+  branches carry inductance that does not couple, so the capacitive term dominates here. Fix:
+  equal inductive and capacitive coupling (0.16), as for a uniform build-up dielectric, which
+  gives -26.0 dB at 1 GHz.
+- **Peak measure out of interval.** ``meas ... when v(v_out)=peak`` failed in the pulse bench.
+  Fix: ``max_at``.
+
+Front end, DAC and bias
+-----------------------
+
+- **Termination spread without degeneration.** The self-biased inverter's current doubled from
+  slow to fast, so Rin ran from 70 to 35 ohm and the gain from -1.09 to -2.55. Fix: about 40 ohm
+  of rppd in both sources with wider devices. The bandwidth fell from 7 to about 4 GHz.
+- **PMOS unit diode starved at slow.** The NMOS copy that feeds the PMOS unit sat at 0.22 V and
+  went into triode, so pb gave 39 uA. Fix: the PMOS unit's gate is driven through a follower,
+  which lifts that drain by about 0.4 V.
+- **Non-monotonic DAC step.** Series switches pushed the PMOS current sources below their Vdsat
+  with the pad high, and one 32 um single-finger switch was modelled badly. Code 95 to 96 stepped
+  by -5.5 mV. Fix: the code switches the current sources' gates, and wide devices use fingers.
+- **DAC step spread with a mirrored unit.** A copy of nb gave 0.88 mV at fast and 1.45 mV at
+  slow, and a 54.9 mV range at fast. Fix: the unit current comes from an rppd from vdd into an
+  NMOS diode, so it tracks the termination's rppd and the step stays at 1.0 to 1.3 mV.
+
+Transmitter
+-----------
+
+- **Slow cell edges.** The first latch and mux, with 2u/1u outputs, gave 76 to 81 ps edges. A
+  fanout-of-4 edge in this kit is about 110 ps, so only about fanout 1 meets 60 ps. Fix: outputs
+  sized near fanout 1, and devices of 4 um and wider split into fingers to cut drain junctions.
+  Edges are 46 to 50 ps at typical.
+- **Half-rate stage setup.** ck500 lags ck1g by about 320 ps, so level-2 data reached the final
+  mux's latch only about 50 ps before it closed. Fix: level 3 retimes on the low phase first,
+  giving about 550 ps of setup and 400 ps of hold.
+- **Driver resistance over corners.** With 25 ohm of transistor and 75 ohm of rppd a branch, the
+  output ran from 41.8 ohm at fast to 59.8 ohm at slow. Fix: 15 ohm of transistor and 85 ohm of
+  rppd (pull-up 250u/0.2u, pull-down 44u), giving 43.4 to 57.1 ohm.
+- **Driver pad edges.** The pull-up chain lagged the pull-down chain by about 110 ps and the
+  unfingered inverters carried large junctions, so the pad paused at mid-level (99 ps rise). Fix:
+  fingers and a smaller pull-down chain, 28/37 ps.
+- **Forwarded clock duty.** The slower pull-up path gave 47.7 % duty at the pad. Fix: the
+  splitter's two output stages are skewed, giving 50.0 %.
+
+Limiting stage, slicer and converter
+------------------------------------
+
+- **Tail in triode.** The 1u unit at pb runs with about 0.55 V of overdrive, so a tail copied
+  from it sat in triode with 0.3 V across it. Fix: each stage turns a 25 uA copy around into a
+  wide, short PMOS diode that biases every tail.
+- **Bias starved at slow.** A 1u/1u NMOS turnaround diode put the PMOS copy above it in triode at
+  slow, and the stage lost 23 % of its current. Fix: 8u/1u NMOS.
+- **Peaking pair near latching.** Above its zero the peaking pair acts as a second boost pair, and
+  the first sizing reached a loop gain of about 1.0 (7 dB of peaking). Fix: the sum of both pairs
+  held at 0.8, the boost pair at 0.44.
+- **No tail headroom at slow.** Stage 2 and the peaking tails had Vds below Vdsat + 50 mV. Fix:
+  input-pair bulk tied to the tail, a wider input pair, wider cross-coupled devices at lower
+  current, a wider unit diode and the output common mode lowered to 0.33 V.
+- **Slow set-reset latch.** The NOR latch's rising output went through two gates with stacked
+  PMOS. Fix: an inverter and a single PMOS driver with a keeper, about 45 ps faster.
+- **Slicer resolution at slow.** A 5 mV input takes 437 ps at slow against 250 ps. Wider or
+  longer latch devices, bulk ties, a larger tail and a larger clock inverter each gained less
+  than 15 ps. Still open.

@@ -1,0 +1,42 @@
+* Clock converter: AC-coupled self-biased inverters on both inputs, cross-coupled to complementary CMOS outputs.
+.subckt rx_cml2cmos inp inn out outb pb vdd vss
+* pb is not used: each input inverter biases itself at its own trip point.
+
+* INPUT COUPLING
+* 150 fF against about 10 fF at the inverter gate, so 94 % of the swing reaches it
+XCA inp ga cap_cmim w=10u l=10u
+XCB inn gb cap_cmim w=10u l=10u
+* about 40 kohm: sets each gate at its inverter's trip point, high-pass corner near 30 MHz
+XRA ga ya vss rhigh w=0.5u l=14u
+XRB gb yb vss rhigh w=0.5u l=14u
+
+* SELF-BIASED INVERTERS
+* 2u/1u: about 0.15 mA each while biased at the trip point
+XM1 ya ga vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM2 ya ga vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM3 yb gb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM4 yb gb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* SECOND INVERTERS
+* 4u/2u: fanout about 2 from the biased inverters, sharpening the edges before the keepers
+XM5 za ya vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XM6 za ya vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM7 zb yb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XM8 zb yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* CROSS-COUPLED KEEPERS
+* half strength: pulls za and zb into antiphase without overriding either path
+XM9 zb za vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM10 zb za vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM11 za zb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM12 za zb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* OUTPUT DRIVERS
+* out follows inp, so it is driven from the inn path.
+* 8u/4u: edges near 35 ps into the spine's input inverter
+XM13 out zb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XM14 out zb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+XM15 outb za vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XM16 outb za vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+
+.ends rx_cml2cmos

@@ -1,0 +1,93 @@
+.subckt rx_demux de do ck ckb rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd vss
+
+* LOCAL 1 GHZ CLOCK
+* Each local phase is the inverse of the other input, which keeps the 28 latch clock pins off the delay line.
+* 1.5u: 14 latches and the first divider per phase
+XMPK1 k1 ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMNK1 k1 ckb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMPK2 k1b ck vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMNK2 k1b ck vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* RESET RETIMING
+* two flops on the falling edge, so the dividers of every bit leave reset on the same clock edge
+XR1m rstb k1 k1b r1_m vdd vss cmos_latch
+XR1s r1_m k1b k1 r1 vdd vss cmos_latch
+XR2m r1 k1 k1b r2_m vdd vss cmos_latch
+XR2s r2_m k1b k1 rel vdd vss cmos_latch
+
+* DIVIDERS
+Xdiv500 k1 k1b rel h hb vdd vss cmos_div2
+* 1.5u: 12 latches and the second divider per phase
+XMPH1 c5 hb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMNH1 c5 hb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XMPH2 c5b h vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMNH2 c5b h vss vss sg13_lv_nmos w=1.5u l=0.13u
+Xdiv250 c5 c5b rel f fb vdd vss cmos_div2
+* 2u: 24 latches per phase
+XMPF1 c25 fb vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMNF1 c25 fb vss vss sg13_lv_nmos w=2u l=0.13u
+XMPF2 c25b f vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMNF2 c25b f vss vss sg13_lv_nmos w=2u l=0.13u
+* separate output driver, so the port load does not skew c25
+XMPF3 ck250 fb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNF3 ck250 fb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* 1 GHZ RETIMING
+* The even bit is taken at the falling edge, mid-way through its 1 ns window, then moved on by one rising and one
+* falling edge so that it changes together with the odd bit.
+XE1m de k1 k1b e1_m vdd vss cmos_latch
+XE1s e1_m k1b k1 ea vdd vss cmos_latch
+XE2m ea k1b k1 e2_m vdd vss cmos_latch
+XE2s e2_m k1 k1b eb vdd vss cmos_latch
+XE3m eb k1 k1b e3_m vdd vss cmos_latch
+XE3s e3_m k1b k1 ec vdd vss cmos_latch
+* the odd bit, decided on the falling edge, is taken at the rising edge and again at the falling edge
+XO1m do k1b k1 o1_m vdd vss cmos_latch
+XO1s o1_m k1 k1b oa vdd vss cmos_latch
+XO2m oa k1 k1b o2_m vdd vss cmos_latch
+XO2s o2_m k1b k1 oc vdd vss cmos_latch
+
+* 1:2 AT 500 MHZ
+* pairs taken at the rising edge, then moved to the falling edge
+XPE1m ec c5b c5 pe1_m vdd vss cmos_latch
+XPE1s pe1_m c5 c5b per vdd vss cmos_latch
+XPO1m oc c5b c5 po1_m vdd vss cmos_latch
+XPO1s po1_m c5 c5b por vdd vss cmos_latch
+XPE2m per c5 c5b pe2_m vdd vss cmos_latch
+XPE2s pe2_m c5b c5 per2 vdd vss cmos_latch
+XPO2m por c5 c5b po2_m vdd vss cmos_latch
+XPO2s po2_m c5b c5 por2 vdd vss cmos_latch
+* pairs taken at the falling edge
+XPE3m ec c5 c5b pe3_m vdd vss cmos_latch
+XPE3s pe3_m c5b c5 pef vdd vss cmos_latch
+XPO3m oc c5 c5b po3_m vdd vss cmos_latch
+XPO3s po3_m c5b c5 pof vdd vss cmos_latch
+
+* 1:2 AT 250 MHZ
+* first half of the word, taken at the falling edge and moved to the rising edge
+XA0m per2 c25 c25b a0_m vdd vss cmos_latch
+XA0s a0_m c25b c25 a0 vdd vss cmos_latch
+XA1m por2 c25 c25b a1_m vdd vss cmos_latch
+XA1s a1_m c25b c25 a1 vdd vss cmos_latch
+XA2m pef c25 c25b a2_m vdd vss cmos_latch
+XA2s a2_m c25b c25 a2 vdd vss cmos_latch
+XA3m pof c25 c25b a3_m vdd vss cmos_latch
+XA3s a3_m c25b c25 a3 vdd vss cmos_latch
+XQA0m a0 c25b c25 qa0_m vdd vss cmos_latch
+XQA0s qa0_m c25 c25b q0 vdd vss cmos_latch
+XQA1m a1 c25b c25 qa1_m vdd vss cmos_latch
+XQA1s qa1_m c25 c25b q1 vdd vss cmos_latch
+XQA2m a2 c25b c25 qa2_m vdd vss cmos_latch
+XQA2s qa2_m c25 c25b q2 vdd vss cmos_latch
+XQA3m a3 c25b c25 qa3_m vdd vss cmos_latch
+XQA3s qa3_m c25 c25b q3 vdd vss cmos_latch
+* second half of the word
+XQB0m per2 c25b c25 qb0_m vdd vss cmos_latch
+XQB0s qb0_m c25 c25b q4 vdd vss cmos_latch
+XQB1m por2 c25b c25 qb1_m vdd vss cmos_latch
+XQB1s qb1_m c25 c25b q5 vdd vss cmos_latch
+XQB2m pef c25b c25 qb2_m vdd vss cmos_latch
+XQB2s qb2_m c25 c25b q6 vdd vss cmos_latch
+XQB3m pof c25b c25 qb3_m vdd vss cmos_latch
+XQB3s qb3_m c25 c25b q7 vdd vss cmos_latch
+.ends rx_demux
