@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,9 +17,12 @@ LEVELS = ["tx_bit", "tx_clock", "rx_bit", "rx_clock", "lane"]
 CHANNEL = ROOT / "benches" / "channel.sp"
 BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural_cells.sp"
 
-PREAMBLE_BITS = 48
-COMPARED_BITS = 254
-PROBE_BITS = 40
+PREAMBLE_BITS = 40
+SEGMENTS = (0, 128)
+SEGMENT_BITS = 127
+TAIL_BITS = 36
+PROBE_PREAMBLE_BITS = 24
+PROBE_BITS = 32
 AGGRESSOR_STATES = (0x15, 0x5A)
 EDGE = 30e-12
 SOURCE_OHM = 50
@@ -102,7 +106,7 @@ class Timing:
         return self.first + self.latency + (index - 0.5) * self.ui
 
 
-def deck(corner, bits, code, stop, probes, rate):
+def deck(corner, bits, code, stop, probes, rate, offset=0):
     vdd = corner["vdd"]
     vddtx = corner["vddtx"]
     ui = 1 / rate
@@ -130,7 +134,7 @@ def deck(corner, bits, code, stop, probes, rate):
     # AGGRESSORS
     count = len(bits)
     for number, state in enumerate(AGGRESSOR_STATES, start=1):
-        aggressor = measure.prbs7(count, state)
+        aggressor = measure.prbs7(offset + count, state)[offset:]
         lines.append(bit_source(f"aggressor{number}", f"aggressor{number}_in", aggressor,
                                 timing.pad_start(0), ui, vddtx))
         lines.append(f"Rterm{number} aggressor{number}_out term {SOURCE_OHM}")
@@ -143,12 +147,13 @@ def deck(corner, bits, code, stop, probes, rate):
 
     saved = " ".join(probes)
     lines += [
+        ".options klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saved}",
-        f"tran 5p {stop:.5e}",
+        f"tran 25p {stop:.5e}",
         f"wrdata lane.dat {saved}",
         ".endc",
         ".end",
@@ -163,9 +168,13 @@ def run(folder, text, environment, timeout):
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
     log_text = (folder / "lane.log").read_text()
-    if result.returncode != 0 or "error" in log_text.lower() and "simulation interrupted" in log_text.lower():
-        raise LaneError(f"ngspice failed in {folder}")
-    data = folder / "lane.dat"
+    if result.returncode != 0 or re.search(r"^\s*Error\b|timestep too small|aborted", log_text, re.M | re.I):
+        raise LaneError(f"ngspice failed in {folder}, see lane.log")
+    return read_waves(folder)
+
+
+def read_waves(folder):
+    data = Path(folder) / "lane.dat"
     if not data.exists():
         raise LaneError(f"ngspice wrote no waveforms in {folder}")
     with open(data) as handle:
@@ -263,32 +272,92 @@ def corner_setup(args):
     return corner, folder, environment
 
 
+def step_deck(corner):
+    """Spine into two delay lines at codes 0 and 31, each loaded by its two slicers' clock inputs."""
+    vdd = corner["vdd"]
+    period = 1e-9
+    lines = [f"delay line span at {corner['name']}", f".include {corner['header']}",
+             f".include {corner['netlist']}", f"Vdd vdd 0 {vdd}"]
+    lines.append(pwl("ck", "spine_in", *Timing(2e9, corner["name"]).clock(12 * period, vdd)))
+    lines.append("Xspine spine_in ck vdd 0 clk_spine")
+    for code in (0, CODES - 1):
+        levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
+        lines.append(f"Xline{code} ck {levels} cko{code} ckob{code} vdd 0 rx_delay")
+        lines.append(f"Xeven{code} mid mid cko{code} de{code} deb{code} vdd 0 rx_slicer")
+        lines.append(f"Xodd{code} mid mid ckob{code} do{code} dob{code} vdd 0 rx_slicer")
+    lines.append(f"Vmid mid 0 {0.33}")
+    lines += [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(cko0) v(cko31)", f"tran 5p {12 * period:.5e}", "wrdata lane.dat v(cko0) v(cko31)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def choose_code(corner, folder, environment, rate, timeout):
-    """Short runs at codes 0 and 31 place the eye centre at the slicer input against the clock."""
+    """A short lane at code 0 places the eye centre at the slicer input against the sampling clock.
+
+    The delay line's span from code 0 to 31 comes from a short run of the spine and two lines, and
+    the code whose sampling phase lies nearest the centre is taken.
+    """
     ui = 1 / rate
     timing = Timing(rate, corner["name"])
-    count = PREAMBLE_BITS + PROBE_BITS + 24
+    count = PROBE_PREAMBLE_BITS + PROBE_BITS + 24
     bits = measure.prbs7(count)
-    stop = timing.pad_start(PREAMBLE_BITS + PROBE_BITS + 14)
+    stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + 14)
     probes = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)", "v(xrx_bit.ckob)"]
-    codes = (0, CODES - 1)
+    jobs = [(folder / "probe_code0", deck(corner, bits, 0, stop, probes, rate)),
+            (folder / "delay_span", step_deck(corner))]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda code: run(folder / f"probe_code{code}",
-                                              deck(corner, bits, code, stop, probes, rate),
-                                              environment, timeout), codes))
-    first = timing.pad_start(PREAMBLE_BITS)
+        probe, span_run = pool.map(lambda job: run(job[0], job[1], environment, timeout), jobs)
+
     threshold = corner["vdd"] / 2
-    edges = [rising_edges(waves, "v(xrx_bit.cko)", threshold, first) for waves in runs]
-    odd = rising_edges(runs[0], "v(xrx_bit.ckob)", threshold, first)
-    phase0 = circular_mean(np.concatenate([(edges[0] - first) / ui, (odd - first) / ui]) % 1.0)
-    span = extra_delay(edges[0], edges[1])
+    span = extra_delay(rising_edges(span_run, "v(cko0)", threshold, 4e-9),
+                       rising_edges(span_run, "v(cko31)", threshold, 4e-9))
     step = span / (CODES - 1) / ui
     if step <= 0:
         raise LaneError("the delay line does not delay")
-    _, _, centre, _ = aligned_eye(runs[0], "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
-                                  bits[PREAMBLE_BITS:PREAMBLE_BITS + PROBE_BITS], first, ui, 1, 12)
+
+    first = timing.pad_start(PROBE_PREAMBLE_BITS)
+    even = rising_edges(probe, "v(xrx_bit.cko)", threshold, first)
+    odd = rising_edges(probe, "v(xrx_bit.ckob)", threshold, first)
+    phase0 = circular_mean(np.concatenate([(even - first) / ui, (odd - first) / ui]) % 1.0)
+    _, _, centre, _ = aligned_eye(probe, "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
+                                  bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS], first, ui, 1, 12)
     best = min(range(CODES), key=lambda code: abs(((phase0 + code * step - centre + 0.5) % 1.0) - 0.5))
     return best, step * ui, phase0, centre
+
+
+def run_segments(corner, folder, environment, rate, code, timeout):
+    """Both halves of the compared stream, each from reset, side by side.
+
+    The second run sends the sequence from bit 128, one past a whole period, so that every
+    pattern that reached one slicer in the first run reaches the other slicer in the second.
+    """
+    ui = 1 / rate
+    timing = Timing(rate, corner["name"])
+    count = PREAMBLE_BITS + SEGMENT_BITS + 160
+    stop = timing.pad_start(PREAMBLE_BITS + SEGMENT_BITS + TAIL_BITS)
+    start = timing.pad_start(PREAMBLE_BITS)
+    window = start + SEGMENT_BITS * ui
+    probes = ["v(fe_sig)", "v(fe_ref)", "v(ck250_rx)"] + [f"v(q{index})" for index in range(8)]
+    probes += [f"i(v{name})" for name in SUPPLIES]
+
+    def segment(index):
+        offset = SEGMENTS[index]
+        bits = measure.prbs7(offset + count)[offset:]
+        waves = run(folder / f"lane{index}", deck(corner, bits, code, stop, probes, rate, offset),
+                    environment, timeout)
+        received = received_bits(waves, corner["vdd"], start)
+        errors, compared, _ = measure.compare_bits(bits, received, SEGMENT_BITS, count - SEGMENT_BITS)
+        height, width, _, _ = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)",
+                                          bits[PREAMBLE_BITS:PREAMBLE_BITS + SEGMENT_BITS], start, ui, -1, 8)
+        powers = {}
+        for name, kind in SUPPLIES.items():
+            volts = corner["vdd"] if kind == "vdd" else corner["vddtx"]
+            powers[name] = measure.average_power(waves["time"], volts, -waves[f"i(v{name})"], start, window)
+        return {"errors": errors, "bits": compared, "height": height, "width": width, "powers": powers}
+
+    with ThreadPoolExecutor(max_workers=len(SEGMENTS)) as pool:
+        return list(pool.map(segment, range(len(SEGMENTS))))
 
 
 def main():
@@ -312,31 +381,15 @@ def main():
     print(f"code_margin_low = {code}")
     print(f"code_margin_high = {CODES - 1 - code}")
 
-    timing = Timing(rate, corner["name"])
-    count = PREAMBLE_BITS + COMPARED_BITS + 160
-    bits = measure.prbs7(count)
-    stop = timing.pad_start(PREAMBLE_BITS + COMPARED_BITS + 40)
-    probes = ["v(fe_sig)", "v(fe_ref)", "v(ck250_rx)"] + [f"v(q{index})" for index in range(8)]
-    probes += [f"i(v{name})" for name in SUPPLIES]
-    waves = run(folder / "lane", deck(corner, bits, code, stop, probes, rate), environment, timeout)
-
-    start = timing.pad_start(PREAMBLE_BITS)
-    received = received_bits(waves, corner["vdd"], start)
-    errors, compared, lag = measure.compare_bits(bits, received, COMPARED_BITS, count - COMPARED_BITS)
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
+    results = run_segments(corner, folder, environment, rate, code, timeout)
+    print(f"errors = {sum(result['errors'] for result in results)}")
+    print(f"bits = {sum(result['bits'] for result in results)}")
     print(f"rate_gbps = {rate / 1e9:.3f}")
+    print(f"fe_eye_mv = {min(result['height'] for result in results) * 1e3:.2f}")
+    print(f"fe_eye_ui = {min(result['width'] for result in results):.3f}")
 
-    height, width, _, _ = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)",
-                                      bits[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS], start, ui, -1, 16)
-    print(f"fe_eye_mv = {height * 1e3:.2f}")
-    print(f"fe_eye_ui = {width:.3f}")
-
-    stop_window = start + COMPARED_BITS * ui
-    powers = {}
-    for name, kind in SUPPLIES.items():
-        volts = corner["vdd"] if kind == "vdd" else corner["vddtx"]
-        powers[name] = measure.average_power(waves["time"], volts, -waves[f"i(v{name})"], start, stop_window)
+    powers = {name: np.mean([result["powers"][name] for result in results]) for name in SUPPLIES}
+    for name in SUPPLIES:
         print(f"power_{name}_mw = {powers[name] * 1e3:.3f}")
     energy = measure.energy_per_bit([powers[name] for name in BIT_SUPPLIES], rate,
                                     [powers[name] for name in CLOCK_SUPPLIES], CLOCK_SHARE)

@@ -1,5 +1,8 @@
 import argparse
 import sys
+from pathlib import Path
+
+import numpy as np
 
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
@@ -37,14 +40,54 @@ def channel_plot(output=DOC / "channel_loss.png"):
     return output
 
 
-PLOTS = {"channel": channel_plot}
+def eye_plot(run=ROOT / "build" / "lane" / "typical", output=DOC / "fe_eye_typical.png"):
+    """Front-end differential output of both lane runs, folded over two UI around the eye centre."""
+    from baffle import lane
+
+    timing = lane.Timing(2e9, "typical")
+    ui = timing.ui
+    start = timing.pad_start(lane.PREAMBLE_BITS)
+    stop = start + lane.SEGMENT_BITS * ui
+
+    figure = Figure(figsize=(5.2, 3.6))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    heights, widths = [], []
+    for index, offset in enumerate(lane.SEGMENTS):
+        waves = lane.read_waves(run / f"lane{index}")
+        bits = lane.measure.prbs7(offset + lane.PREAMBLE_BITS + lane.SEGMENT_BITS)[offset:]
+        height, width, centre, _ = lane.aligned_eye(waves, "v(fe_sig)", "v(fe_ref)",
+                                                    bits[lane.PREAMBLE_BITS:], start, ui, -1, 8)
+        heights.append(height)
+        widths.append(width)
+        grid = np.arange(start, stop, 2e-12)
+        value = np.interp(grid, waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"]) * 1e3
+        phase = ((grid - start) / ui - centre + 1.0) % 2.0 - 1.0
+        breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+        for trace_phase, trace_value in zip(np.split(phase, breaks), np.split(value, breaks)):
+            axes.plot(trace_phase, trace_value, color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("signal minus dummy follower (mV)")
+    axes.set_xlim(-1, 1)
+    axes.grid(True, linewidth=0.3)
+    bits = lane.SEGMENT_BITS * len(lane.SEGMENTS)
+    axes.set_title(f"Front-end output, lane bench at typical, schematic, {bits} bits\n"
+                   f"eye {min(heights) * 1e3:.0f} mV, {min(widths):.2f} UI", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    return output
+
+
+PLOTS = {"channel": channel_plot, "eye": eye_plot}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw a figure for doc/")
     parser.add_argument("name", choices=sorted(PLOTS))
+    parser.add_argument("--run", type=Path, help="lane run folder for the eye")
     args = parser.parse_args(argv)
-    print(f"wrote {PLOTS[args.name]()}")
+    made = PLOTS[args.name](args.run) if args.run else PLOTS[args.name]()
+    print(f"wrote {made}")
     return 0
 
 

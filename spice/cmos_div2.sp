@@ -1,4 +1,3 @@
-* Static CMOS divide-by-two, q toggles on each rising edge of ck and is held low while rstb is low.
 .subckt cmos_div2 ck ckb rstb q qb vdd vss
 
 * MASTER, TRANSPARENT WHILE CK IS LOW

@@ -1,4 +1,3 @@
-* Static CMOS latch, transparent while ck is high.
 .subckt cmos_latch d ck ckb q vdd vss
 
 * INPUT CLOCKED INVERTER

@@ -1,4 +1,3 @@
-* Static CMOS 2:1 mux, q follows d1 while sel is high.
 .subckt cmos_mux2 d0 d1 sel selb q vdd vss
 
 * D1 BRANCH

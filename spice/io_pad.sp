@@ -1,4 +1,3 @@
-* Pad with the kit's ESD diodes and the pad metal.
 .subckt io_pad pad vdd vss
 XD1 vdd pad vss diodevdd_2kv
 XD2 vdd pad vss diodevss_2kv

@@ -1,21 +1,17 @@
-* LANE
-* One victim bit and the forwarded clock, transmitter to receiver across the package.
-* The aggressor lines, codes, clocks, data inputs and supplies are the bench's.
-
-* transmitter
+* TRANSMITTER
 Xtx_clock ckin rstb_tx ck1g ck1gb ck500 ck500b ck250 ck250b tx_clock_pad vddtx_txc vdd_txc 0 tx_clock
 Xtx_bit d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b 0 tx_bit_pad vddtx_txd vdd_txd 0 tx_bit
 
-* package
+* PACKAGE
 Xdata_lines aggressor1_in tx_bit_pad aggressor2_in aggressor1_out rx_bit_pad aggressor2_out 0 channel_data
 Xclock_line tx_clock_pad rx_clock_pad 0 channel_clock
 
-* receiver
+* RECEIVER
 Xrx_clock rx_clock_pad 0 0 0 0 0 0 vdd_rxc iref_clock ck vddtx_rxc vdd_rxc 0 rx_clock
 Xrx_bit rx_bit_pad ck g0 g1 g2 g3 g4 rstb_rx 0 0 0 0 0 0 vdd_rxd iref_bit
 + q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx fe_sig fe_ref vddtx_rxd vdd_rxd vdd_delay 0 rx_bit
 
-* aggressor pads
+* AGGRESSOR PADS
 Xpad_aggressor1_tx aggressor1_in vdd_aux 0 io_pad
 Xpad_aggressor2_tx aggressor2_in vdd_aux 0 io_pad
 Xpad_aggressor1_rx aggressor1_out vdd_aux 0 io_pad

@@ -1,4 +1,3 @@
-* Bias reference: the SoC's 50 uA into the NMOS unit diode, copied once into the PMOS unit diode.
 .subckt rx_bias iref nb pb vdd vss
 
 * NMOS UNIT

@@ -1,29 +1,28 @@
-* RX_BIT
 .subckt rx_bit pad ck g0 g1 g2 g3 g4 rstb c0 c1 c2 c3 c4 c5 c6 iref q0 q1 q2 q3 q4 q5 q6 q7 ck250
 + fe_sig fe_ref vddtx vdd vdd_dly vss
 
-* pad, trim and front end
+* PAD, TRIM AND FRONT END
 Xpad pad vdd vss io_pad
 Xdac pad c0 c1 c2 c3 c4 c5 c6 nb vdd vss rx_dac
 Xfe pad fe_sig vdd vss rx_fe
 
-* parked replica and dummy front end
-* The replica sees the far driver's nominal 30 ohm of trace through its own rppd.
+* PARKED REPLICA AND DUMMY FRONT END
 Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+* 4u by 0.46u: 30 ohm with its contacts, the trace's nominal DC resistance
 Xtrace replica dummy_in vss rppd w=4u l=0.46u
 Xdummy dummy_in fe_ref vdd vss rx_fe
 
-* bias
+* BIAS
 Xbias iref nb pb vdd vss rx_bias
 
-* limiting stages
+* LIMITING STAGES
 Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
 
-* sampling clock
+* SAMPLING CLOCK
 Xdelay ck g0 g1 g2 g3 g4 cko ckob vdd_dly vss rx_delay
 
-* slicers and demux
+* SLICERS AND DEMUX
 Xeven la2p la2n cko de deb vdd vss rx_slicer
 Xodd la2p la2n ckob do dob vdd vss rx_slicer
 Xdemux de do cko ckob rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd vss rx_demux

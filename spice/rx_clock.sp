@@ -1,24 +1,24 @@
-* RX_CLOCK
 .subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd vss
 
-* pad, trim and front end
+* PAD, TRIM AND FRONT END
 Xpad pad vdd vss io_pad
 Xdac pad c0 c1 c2 c3 c4 c5 c6 nb vdd vss rx_dac
 Xfe pad fe_sig vdd vss rx_fe
 
-* parked replica and dummy front end
+* PARKED REPLICA AND DUMMY FRONT END
 Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+* 4u by 0.46u: 30 ohm with its contacts, the trace's nominal DC resistance
 Xtrace replica dummy_in vss rppd w=4u l=0.46u
 Xdummy dummy_in fe_ref vdd vss rx_fe
 
-* bias
+* BIAS
 Xbias iref nb pb vdd vss rx_bias
 
-* limiting stages and conversion
+* LIMITING STAGES AND CONVERSION
 Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
 Xconvert la2p la2n cmos cmosb pb vdd vss rx_cml2cmos
 
-* spine to the delay lines
+* SPINE TO THE DELAY LINES
 Xspine cmos ck vdd vss clk_spine
 .ends rx_clock

@@ -1,4 +1,3 @@
-* Clock converter: AC-coupled self-biased inverters on both inputs, cross-coupled to complementary CMOS outputs.
 .subckt rx_cml2cmos inp inn out outb pb vdd vss
 * pb is not used: each input inverter biases itself at its own trip point.
 

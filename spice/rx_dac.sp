@@ -1,4 +1,3 @@
-* Seven-bit push-pull offset DAC into the front-end input, zero current at mid-code 64.
 .subckt rx_dac pad c0 c1 c2 c3 c4 c5 c6 nb vdd vss
 
 * LOCAL REFERENCE

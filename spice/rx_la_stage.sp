@@ -1,4 +1,3 @@
-* PMOS-input limiting stage with resistive loads, cross-coupled gain boost and capacitively coupled peaking pair.
 .subckt rx_la_stage inp inn outp outn pb vdd vss
 
 * LOCAL BIAS

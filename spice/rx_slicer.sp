@@ -1,4 +1,3 @@
-* PMOS-input StrongARM comparator with a static output latch, deciding on the rising clock edge.
 .subckt rx_slicer inp inn clk q qb vdd vss
 
 * CLOCK INVERTER

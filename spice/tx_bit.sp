@@ -1,4 +1,3 @@
-* One transmit data bit: 8:1 CMOS tree, half-rate mux, SST driver and pad.
 .subckt tx_bit d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b park pad vddtx vdd vss
 
 * Each 2:1 stage shows its earlier input while its clock is low and its later input while it is high.

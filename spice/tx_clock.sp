@@ -1,4 +1,3 @@
-* Transmit clock: 1 GHz buffers, dividers to 500 and 250 MHz, and the forwarded clock lane.
 .subckt tx_clock ckin rstb ck1g ck1gb ck500 ck500b ck250 ck250b pad vddtx vdd vss
 
 * INPUT BUFFER

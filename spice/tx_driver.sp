@@ -1,4 +1,3 @@
-* Source-series-terminated N-over-N driver on vddtx with its pre-driver, two 100 ohm segments.
 .subckt tx_driver din dinb park pad vddtx vdd vss
 
 * PARK COMPLEMENT

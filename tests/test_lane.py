@@ -1,0 +1,134 @@
+import numpy as np
+import pytest
+
+from baffle import lane, measure
+
+
+def square(time, period, delay, vdd=1.2, edge=30e-12):
+    phase = ((time - delay) % period) / period
+    ramp = np.clip(phase * period / edge, 0, 1) - np.clip((phase - 0.5) * period / edge, 0, 1)
+    return vdd * ramp
+
+
+# CLOCK EDGES AND DELAY
+
+def test_rising_edges_of_known_clock():
+    time = np.arange(0, 10e-9, 1e-12)
+    waves = {"time": time, "v(ck)": square(time, 1e-9, 0.2e-9)}
+    edges = lane.rising_edges(waves, "v(ck)", 0.6, 1e-9)
+    assert np.allclose(np.diff(edges), 1e-9, atol=1e-13)
+    assert edges[0] == pytest.approx(1.2e-9 + 15e-12, abs=1e-12)
+
+
+def test_rising_edges_needs_a_clock():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(lane.LaneError):
+        lane.rising_edges({"time": time, "v(ck)": np.zeros_like(time)}, "v(ck)", 0.6, 0)
+
+
+@pytest.mark.parametrize("shift", [80e-12, 430e-12, 760e-12])
+def test_extra_delay_recovers_shift(shift):
+    early = 1e-9 * np.arange(2, 12) + 0.1e-9
+    assert lane.extra_delay(early, early + shift) == pytest.approx(shift)
+
+
+def test_extra_delay_is_signed_by_order():
+    early = 1e-9 * np.arange(2, 12)
+    late = early + 300e-12
+    assert lane.extra_delay(early, late) == pytest.approx(300e-12)
+    assert lane.extra_delay(late, early) == pytest.approx(700e-12)
+
+
+def test_circular_mean_wraps():
+    assert lane.circular_mean([0.95, 0.05]) == pytest.approx(0.0, abs=1e-9) or \
+        lane.circular_mean([0.95, 0.05]) == pytest.approx(1.0, abs=1e-9)
+    assert lane.circular_mean([0.2, 0.3]) == pytest.approx(0.25)
+
+
+# EYE AGAINST THE SENT BITS
+
+def nrz_waves(bits, ui, delay, polarity):
+    time = np.arange(0, (len(bits) + 20) * ui, 2e-12)
+    index = np.clip(((time - delay) // ui).astype(int), 0, len(bits) - 1)
+    level = np.where(np.asarray(bits)[index] == 1, 0.1, -0.1) * polarity
+    kernel = np.ones(15) / 15
+    smooth = np.convolve(level, kernel, mode="same")
+    return {"time": time, "v(p)": smooth + 0.5, "v(n)": np.full(time.size, 0.5)}
+
+
+@pytest.mark.parametrize("lag", [0, 3])
+def test_aligned_eye_finds_lag(lag):
+    ui = 500e-12
+    bits = measure.prbs7(200)
+    waves = nrz_waves(bits, ui, 2e-9 + lag * ui + 100e-12, 1)
+    height, width, _, found = lane.aligned_eye(waves, "v(p)", "v(n)", bits[:127], 2e-9, ui, 1, 6)
+    assert found == lag
+    assert height == pytest.approx(0.2, rel=0.05)
+    assert width > 0.75
+
+
+def test_aligned_eye_needs_right_polarity():
+    ui = 500e-12
+    bits = measure.prbs7(200)
+    waves = nrz_waves(bits, ui, 2e-9, -1)
+    height, _, _, _ = lane.aligned_eye(waves, "v(p)", "v(n)", bits[:127], 2e-9, ui, 1, 4)
+    assert height < 0
+    height, _, _, _ = lane.aligned_eye(waves, "v(p)", "v(n)", bits[:127], 2e-9, ui, -1, 4)
+    assert height == pytest.approx(0.2, rel=0.05)
+
+
+# DEMUX WORDS
+
+def word_waves(words, vdd=1.2, start=2e-9, period=4e-9):
+    time = np.arange(0, start + (len(words) + 1) * period, 5e-12)
+    strobe = square(time, period, start, vdd)
+    waves = {"time": time, "v(ck250_rx)": strobe}
+    index = np.clip(((time - start) // period).astype(int), 0, len(words) - 1)
+    for bit in range(8):
+        waves[f"v(q{bit})"] = vdd * np.asarray(words)[index, bit]
+    return waves
+
+
+def test_received_bits_in_time_order():
+    bits = measure.prbs7(64)
+    words = bits.reshape(-1, 8)
+    received = lane.received_bits(word_waves(words), 1.2, 0.0)
+    assert np.array_equal(received[:64], bits)
+
+
+def test_received_bits_after_start_only():
+    bits = measure.prbs7(64)
+    received = lane.received_bits(word_waves(bits.reshape(-1, 8)), 1.2, 10e-9)
+    assert np.array_equal(received[:48], bits[16:])
+
+
+def test_received_bits_none_fails():
+    waves = word_waves(np.zeros((2, 8)))
+    with pytest.raises(lane.LaneError):
+        lane.received_bits(waves, 1.2, 1e-6)
+
+
+# DECK
+
+def test_gray_code_steps_one_bit():
+    codes = [lane.gray(code) for code in range(32)]
+    assert len(set(codes)) == 32
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+
+
+def test_deck_sets_code_and_supplies():
+    corner = {"name": "typical", "vdd": 1.2, "vddtx": 0.6, "header": "h", "netlist": "n"}
+    text = lane.deck(corner, measure.prbs7(64), 5, 20e-9, ["v(fe_sig)"], 2e9)
+    gray = lane.gray(5)
+    for bit in range(5):
+        level = 1.2 if (gray >> bit) & 1 else 0
+        assert f"Vg{bit} g{bit}_source 0 {level}" in text
+    for name in lane.SUPPLIES:
+        assert f"V{name} {name} 0" in text
+    assert "tran" in text and "set num_threads=1" in text
+
+
+def test_segments_cover_both_slicers():
+    first, second = lane.SEGMENTS
+    assert (second - first) % 127 % 2 == 1
+    assert lane.SEGMENT_BITS * len(lane.SEGMENTS) >= 254
