@@ -92,7 +92,7 @@ def word_waves(words, vdd=1.2, start=2e-9, period=4e-9):
 def test_received_bits_in_time_order():
     bits = measure.prbs7(64)
     words = bits.reshape(-1, 8)
-    received = lane.received_bits(word_waves(words), 1.2, 0.0)
+    received = lane.received_bits(word_waves(words), 1.2, 1e-9)
     assert np.array_equal(received[:64], bits)
 
 
