@@ -68,3 +68,37 @@ Limiting stage, slicer and converter
 - **Slicer resolution at slow.** A 5 mV input takes 437 ps at slow against 250 ps. Wider or
   longer latch devices, bulk ties, a larger tail and a larger clock inverter each gained less
   than 15 ps. Still open.
+
+Delay line, spine and demux
+---------------------------
+
+- **First units added no delay.** The Gray code changed just as the measured edge passed, so
+  the switch was still turning on. Fix: the bench steps the code 0.65 ns before the measured
+  edge.
+- **Steps grew with the code at fast.** With a 0.2u switch the steps ran from 9.5 to 23 ps,
+  because the switch resistance hides the unit's gate from fast edges. Fix: a 0.6u switch gives
+  7.9 to 14.3 ps.
+- **Slow output and first spine.** The last loaded node drove the phase splitter directly and
+  added about 150 ps, and the first 6u spine gave 184 to 295 ps edges. Fix: a buffer stage in
+  the line and a wider spine driver.
+- **Rise and fall imbalance.** The buffer's PMOS width swings the rise-fall difference hard (2u
+  gives +10 ps, 3u gives -24 ps). Fix: 2.3u with a 1.2u/2.4u transmission gate keeps duty and
+  skew errors under 6 ps.
+- **Spine loads and duty.** The first spine carried only 15 other line inputs where 16 are
+  needed, and added 10 ps of duty error that nothing trims, because the duty detector sits
+  before the spine. Fix: 16 loads and a wider NMOS (17u).
+- **Comparison in control scripts.** ``let b = x > y`` redirects output in ngspice and gave
+  non-integer error counts. Fix: ``gt``.
+
+Lane and runner
+---------------
+
+- **Error check matched figures.** The deck runner's case-blind match of ``Error`` at a line
+  start took a printed ``errors = 0`` as an ngspice error. Fix: the word must end there.
+- **Lane too slow for CI.** The first whole lane, 254 bits in one run with a 5 ps print step,
+  ran at about 16 CPU-s per ns, because ngspice caps its internal step at the print step. Fix:
+  a 25 ps print step and the KLU solver (about 9 s per ns, the front-end output within 8 mV of the
+  5 ps run), and the 254 bits split into two runs of 127 side by side.
+- **Delay span read modulo a UI.** The first code choice compared sampling phases at codes 0 and
+  31 modulo one UI, and the 430 ps span at typical read as almost nothing. Fix: the span is taken
+  from edge times in a short run of the spine and two delay lines.
