@@ -248,6 +248,17 @@ def behavioural_netlist(path):
     Path(path).write_text(text)
 
 
+IDEAL = re.compile(r"^\s*[abefghsw]\w*\s", re.I)
+
+
+def check_transistors(paths):
+    """The judged lane has no behavioural source, ideal amplifier or switch in any cell or level."""
+    for path in paths:
+        for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+            if IDEAL.match(line):
+                raise LaneError(f"{path}:{number} is an ideal element: {line.strip()}")
+
+
 def corner_setup(args):
     if "SIGNOFF_DIR" in os.environ:
         environment = dict(os.environ)
@@ -369,6 +380,8 @@ def main():
                         help="development lane on behavioural stand-ins, never judged by a row")
     args = parser.parse_args()
     corner, folder, environment = corner_setup(args)
+    if not args.behavioural:
+        check_transistors([corner["netlist"], CHANNEL] + [ROOT / "spice" / f"{level}.sp" for level in LEVELS])
     rate = args.rate
     ui = 1 / rate
     timeout = 3 * 3600

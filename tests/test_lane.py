@@ -132,3 +132,26 @@ def test_segments_cover_both_slicers():
     first, second = lane.SEGMENTS
     assert (second - first) % 127 % 2 == 1
     assert lane.SEGMENT_BITS * len(lane.SEGMENTS) >= 254
+
+
+# TRANSISTORS ONLY
+
+def test_transistor_check_passes_the_cells(tmp_path):
+    from baffle import spice
+    cells = tmp_path / "cells.spice"
+    spice.write_cells(cells)
+    lane.check_transistors([cells, lane.CHANNEL] + [lane.ROOT / "spice" / f"{level}.sp" for level in lane.LEVELS])
+
+
+@pytest.mark.parametrize("line", ["Bgain out 0 V = 2 * v(in)", "E1 out 0 in 0 10", "S1 a b c d sw",
+                                  "aand [a b] y gate"])
+def test_transistor_check_finds_ideal_elements(tmp_path, line):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".subckt x a b\n{line}\n.ends x\n")
+    with pytest.raises(lane.LaneError):
+        lane.check_transistors([cells])
+
+
+def test_transistor_check_rejects_the_behavioural_cells():
+    with pytest.raises(lane.LaneError):
+        lane.check_transistors([lane.BEHAVIOURAL])
