@@ -259,6 +259,36 @@ def check_transistors(paths):
                 raise LaneError(f"{path}:{number} is an ideal element: {line.strip()}")
 
 
+def unique_subcircuits(source, target):
+    """Copy a netlist keeping the first definition of each subcircuit.
+
+    The sign-off netlist repeats a cell that is also the child of another listed cell. ngspice
+    ignores the repeat but then drops the instance multiplier m on that cell, which the transmit
+    clock's load copies rely on. A repeat that differs from the first definition is an error.
+    """
+    kept, seen, block, name = [], {}, None, None
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            block, name = [line], words[1].lower()
+            continue
+        if block is not None:
+            block.append(line)
+            if words and words[0].lower().startswith(".ends"):
+                text = "\n".join(block)
+                if name not in seen:
+                    seen[name] = text
+                    kept.append(text)
+                elif seen[name] != text:
+                    raise LaneError(f"two different definitions of {name} in {source}")
+                block = None
+            continue
+        kept.append(line)
+    if block is not None:
+        raise LaneError(f"{source} ends inside {name}")
+    Path(target).write_text("\n".join(kept) + "\n")
+
+
 def corner_setup(args):
     if "SIGNOFF_DIR" in os.environ:
         environment = dict(os.environ)
@@ -276,6 +306,8 @@ def corner_setup(args):
         "header": environment["SIGNOFF_HEADER"],
         "netlist": environment["SIGNOFF_NETLIST"],
     }
+    unique_subcircuits(corner["netlist"], folder / "cells_unique.spice")
+    corner["netlist"] = str(folder / "cells_unique.spice")
     spice_dir = folder / "spiceinit"
     spice_dir.mkdir(parents=True, exist_ok=True)
     spice.spiceinit(spice_dir)

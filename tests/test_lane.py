@@ -155,3 +155,29 @@ def test_transistor_check_finds_ideal_elements(tmp_path, line):
 def test_transistor_check_rejects_the_behavioural_cells():
     with pytest.raises(lane.LaneError):
         lane.check_transistors([lane.BEHAVIOURAL])
+
+
+# SIGN-OFF NETLIST
+
+def test_unique_subcircuits_keeps_first(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text("* cells\n.subckt a x\nR1 x 0 1k\n.ends a\n.subckt b y\nXa y a\n.ends b\n"
+                      ".subckt a x\nR1 x 0 1k\n.ends a\n")
+    target = tmp_path / "unique.spice"
+    lane.unique_subcircuits(source, target)
+    text = target.read_text()
+    assert text.count(".subckt a x") == 1 and ".subckt b y" in text and "* cells" in text
+
+
+def test_unique_subcircuits_refuses_a_different_repeat(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt a x\nR1 x 0 1k\n.ends a\n.subckt a x\nR1 x 0 2k\n.ends a\n")
+    with pytest.raises(lane.LaneError):
+        lane.unique_subcircuits(source, tmp_path / "unique.spice")
+
+
+def test_unique_subcircuits_refuses_an_open_cell(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt a x\nR1 x 0 1k\n")
+    with pytest.raises(lane.LaneError):
+        lane.unique_subcircuits(source, tmp_path / "unique.spice")
