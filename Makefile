@@ -9,7 +9,7 @@ setup:
 
 # project tests, then the sign-off of every configuration
 test: setup
-	$(PYTHON) -m pytest -q -n 8 tests
+	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # the whole lane at one corner, through the same header and cells as sign-off
