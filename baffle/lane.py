@@ -219,9 +219,14 @@ def aligned_eye(waves, node_p, node_n, bits, first, ui, polarity, lags):
     value = waves[node_p] - waves[node_n]
     best = None
     for lag in range(-1, lags):
-        height, width, phase = measure.eye_opening(time, value, bits, ui, first + lag * ui, polarity)
-        if best is None or height > best[0]:
-            best = (height, width, (phase + lag) % 1.0, lag)
+        if first + (lag - 1) * ui < time[0] or first + (lag + 1 + len(bits)) * ui > time[-1]:
+            continue
+        height, width, phase = measure.eye_centred(time, value, bits, ui, first + lag * ui, polarity)
+        # Two neighbouring lags can both reach the eye; the one that holds it whole is wider.
+        if best is None or (round(height, 6), width) > (round(best[0], 6), best[1]):
+            best = (height, width, phase, lag)
+    if best is None:
+        raise LaneError("the waveform is too short for the eye")
     return best
 
 

@@ -71,7 +71,8 @@ def eye_opening(time, value, bits, ui, first, polarity=1, phases=64):
     Bit k occupies [first + k*ui, first + (k+1)*ui). At each of `phases` sampling phases the
     height is the lowest one less the highest zero (times polarity). Returns the best height,
     the width in UI of the longest run of phases with an open eye (wrapping round the UI), and
-    the best phase as a share of the UI.
+    the middle of that run as a share of the UI (the best phase where no phase is open). The
+    width is only whole when the eye lies inside the window, which eye_centred arranges.
     """
     bits = _bits(bits, "bits")
     time = np.asarray(time, dtype=float)
@@ -93,13 +94,49 @@ def eye_opening(time, value, bits, ui, first, polarity=1, phases=64):
     for index, offset in enumerate(offsets):
         sampled = polarity * np.interp(starts + offset, time, value)
         heights[index] = sampled[bits == 1].min() - sampled[bits == 0].max()
+
     open_phases = np.concatenate([heights > 0, heights > 0])
     run = best = 0
-    for flag in open_phases:
+    end = None
+    for index, flag in enumerate(open_phases):
         run = run + 1 if flag else 0
-        best = max(best, run)
+        if run > best:
+            best, end = run, index
     best = min(best, phases)
-    return float(heights.max()), best / phases, float(np.argmax(heights)) / phases
+    if best == 0:
+        return float(heights.max()), 0.0, float(np.argmax(heights)) / phases
+    centre = ((end - (best - 1) / 2) / phases) % 1.0
+    return float(heights.max()), best / phases, centre
+
+
+def eye_centred(time, value, bits, ui, first, polarity=1, phases=64):
+    """Eye opening read in a window centred on the eye.
+
+    The heights are first scanned from half a UI before to half a UI after the nominal window,
+    the middle of the longest open run is taken as the centre, and the eye is read again in the
+    window that puts that centre in its middle.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    bits = _bits(bits, "bits")
+    scan = []
+    for index in range(-phases // 2, phases + phases // 2):
+        offset = index / phases * ui
+        height, _, _ = eye_opening(time, value, bits, ui, first + offset, polarity, phases=1)
+        scan.append(height)
+    run = best = 0
+    end = None
+    for index, height in enumerate(scan):
+        run = run + 1 if height > 0 else 0
+        if run > best:
+            best, end = run, index
+    if best == 0:
+        centre = int(np.argmax(scan))
+    else:
+        centre = end - (best - 1) / 2
+    shift = ((centre - phases // 2) / phases - 0.5) * ui
+    height, width, middle = eye_opening(time, value, bits, ui, first + shift, polarity, phases)
+    return height, width, (middle + shift / ui) % 1.0
 
 
 def energy_per_bit(powers, rate, shared=(), share=1.0):

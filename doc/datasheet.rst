@@ -103,12 +103,12 @@ Receiver pad, trim and deskew
    * - DAC step, largest, at the pad
      - 1.22 mV
      - 1.07 mV
-     - DAC_FAST_LSB mV
+     - 1.35 mV
      - dac, schematic
    * - DAC range, smaller side, at the pad
      - 71.9 mV
      - 62.4 mV
-     - DAC_FAST_RANGE mV
+     - 80.7 mV
      - dac, schematic
    * - Deskew range, code 0 to 31
      - 426 ps

@@ -60,11 +60,12 @@ def nrz_waves(bits, ui, delay, polarity):
 def test_aligned_eye_finds_lag(lag):
     ui = 500e-12
     bits = measure.prbs7(200)
-    waves = nrz_waves(bits, ui, 2e-9 + lag * ui + 100e-12, 1)
-    height, width, _, found = lane.aligned_eye(waves, "v(p)", "v(n)", bits[:127], 2e-9, ui, 1, 6)
-    assert found == lag
+    waves = nrz_waves(bits, ui, 2e-9 + lag * ui + 200e-12, 1)
+    height, width, centre, found = lane.aligned_eye(waves, "v(p)", "v(n)", bits[:127], 2e-9, ui, 1, 6)
+    assert found in (lag - 1, lag)
+    assert centre == pytest.approx(0.9, abs=0.04)
     assert height == pytest.approx(0.2, rel=0.05)
-    assert width > 0.75
+    assert width > 0.9
 
 
 def test_aligned_eye_needs_right_polarity():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from baffle.measure import (MeasureError, average_power, compare_bits, energy_per_bit, eye_opening,
+from baffle.measure import (MeasureError, average_power, compare_bits, energy_per_bit, eye_centred, eye_opening,
                             prbs7, sample_digital)
 
 
@@ -76,7 +76,7 @@ def nrz(bits, ui, swing, edge, first=0.0, step=1e-12, jitter=0.0):
 
     Boundaries alternate jitter early and late.
     """
-    time = np.arange(first - ui, first + (len(bits) + 1) * ui, step)
+    time = np.arange(first - 2 * ui, first + (len(bits) + 2) * ui, step)
     level = np.where(np.asarray(bits) == 1, swing / 2, -swing / 2)
     value = np.full(time.size, level[0])
     for index in range(1, len(bits)):
@@ -176,3 +176,21 @@ def test_average_power_of_pulsed_current():
     assert average_power(time, 1.2, current, 0, 1e-9) == pytest.approx(2.4e-3, rel=0.01)
     with pytest.raises(MeasureError):
         average_power(time, 1.2, current, 0, 20e-9)
+
+
+def test_eye_centred_reads_a_late_eye_whole():
+    bits = prbs7(127)
+    ui = 500e-12
+    time, value = nrz(bits, ui, 0.2, 100e-12, first=1e-9 + 0.4 * ui, jitter=25e-12)
+    height, width, centre = eye_centred(time, value, bits, ui, 1e-9, phases=100)
+    assert width == pytest.approx(0.9, abs=0.02)
+    assert height == pytest.approx(0.2, rel=0.01)
+    assert centre == pytest.approx(0.9, abs=0.02)
+
+
+def test_eye_centre_is_middle_of_open_run():
+    bits = prbs7(127)
+    ui = 500e-12
+    time, value = nrz(bits, ui, 0.2, 100e-12, first=ui, jitter=50e-12)
+    _, _, centre = eye_centred(time, value, bits, ui, ui, phases=100)
+    assert min(centre, 1 - centre) < 0.52 and abs(centre - 0.5) < 0.02 or centre == pytest.approx(0.5, abs=0.02)

@@ -39,9 +39,9 @@ it says model or extracted. No layout is extracted yet and the statistical model
 | delay code chosen at typical | LANE_CODE (margin LANE_LOW below, LANE_HIGH above) | lane bench, typical | schematic |
 | channel loss at 1 GHz | 4.01 dB | `benches/channel_ac.sp` | package model |
 | far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | `benches/channel_ac.sp` | package model |
-| return loss at the pad, 10 MHz to 1 GHz, min | 22.7 / 15.3 / 22.6 dB (typ / slow / fast) | `benches/rl.sp` | schematic |
+| return loss at the pad, 10 MHz to 1 GHz, min | 22.7 / 15.2 / 22.7 dB (typ / slow / fast) | `benches/rl.sp` | schematic |
 | DAC step, largest | 1.22 / 1.07 / 1.35 mV | `benches/dac.sp` | schematic |
-| DAC range, smaller side | 71.8 / 62.6 / 80.3 mV | `benches/dac.sp` | schematic |
+| DAC range, smaller side | 71.9 / 62.4 / 80.7 mV | `benches/dac.sp` | schematic |
 | deskew range, code 0 to 31 | 426 / 548 / 366 ps | `benches/deskew.sp` | schematic |
 | deskew largest step | 16.3 / 20.0 / 14.3 ps, monotonic | `benches/deskew.sp` | schematic |
 | R6 code stepping, divider edges lost or doubled | 0 of 149 | `benches/rx_delay_steps.sp`, typical | schematic |
