@@ -164,12 +164,7 @@ def deck(corner, bits, code, stop, probes, rate, offset=0):
 def run(folder, text, environment, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lane.sp").write_text(text)
-    with open(folder / "lane.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-    log_text = (folder / "lane.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error\b|timestep too small|aborted", log_text, re.M | re.I):
-        raise LaneError(f"ngspice failed in {folder}, see lane.log")
+    spice.ngspice(folder, "lane.sp", environment, timeout)
     return read_waves(folder)
 
 

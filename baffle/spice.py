@@ -118,13 +118,22 @@ def run_deck(deck, corner_name="typical", folder=None, seed=1, timeout=3600):
     title, _, body = deck.read_text().partition("\n")
     (folder / "run.sp").write_text(
         title + "\n" + header(corner_name, seed) + ".include cells.spice\n" + strip_leaf_includes(body))
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+    return figures(ngspice(folder, "run.sp", environment, timeout))
+
+
+FAILED = re.compile(r"^\s*Error\b|fatal|aborted|Too many iterations|timestep too small", re.M | re.I)
+
+
+def ngspice(folder, deck_name, environment, timeout):
+    """Run ngspice in batch on a deck in its folder and return the log, failing on any error."""
+    log_path = Path(folder) / (Path(deck_name).stem + ".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-    text = (folder / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error\b(?!s)|fatal|aborted|Too many iterations", text, re.M | re.I):
-        raise SpiceError(f"ngspice failed on {deck} at {corner_name}, see {folder / 'run.log'}")
-    return figures(text)
+    text = log_path.read_text()
+    if result.returncode != 0 or FAILED.search(text):
+        raise SpiceError(f"ngspice failed in {folder}, see {log_path.name}")
+    return text
 
 
 def figures(text):

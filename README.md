@@ -87,8 +87,10 @@ make test    # the project's tests, then signoff run on every configuration in s
 ```
 
 `make bench DECK=benches/rx_fe_op.sp CORNER=slow` runs one block bench at one corner with the
-same header and cells that sign-off uses. `python3 -m baffle.lane --behavioural` runs the
-development lane on behavioural stand-ins (`benches/dev/`), which no row judges.
+same header and cells that sign-off uses. `python3 -m baffle.lane --behavioural` builds the
+development lane on behavioural stand-ins (`benches/dev/`), which no row judges. It was used to
+bring the lane script up to its code-0 probe. Its full comparison was not completed, because the
+transistor blocks arrived first and the lane was closed on them directly.
 
 | folder | contents |
 |---|---|
