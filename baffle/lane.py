@@ -217,8 +217,9 @@ def aligned_eye(waves, node_p, node_n, bits, first, ui, polarity, lags):
         if first + (lag - 1) * ui < time[0] or first + (lag + 1 + len(bits)) * ui > time[-1]:
             continue
         height, width, phase = measure.eye_centred(time, value, bits, ui, first + lag * ui, polarity)
-        # Two neighbouring lags can both reach the eye; the one that holds it whole is wider.
-        if best is None or (round(height, 6), width) > (round(best[0], 6), best[1]):
+        # Neighbouring lags can reach the same eye, and only the one that holds it whole reads its
+        # full width, so the widest reading wins and the height breaks ties between closed eyes.
+        if best is None or (width, height) > (best[1], best[0]):
             best = (height, width, phase, lag)
     if best is None:
         raise LaneError("the waveform is too short for the eye")

@@ -68,6 +68,17 @@ def test_aligned_eye_finds_lag(lag):
     assert width > 0.9
 
 
+@pytest.mark.parametrize("delay", [0.05, 0.5, 0.95])
+def test_aligned_eye_reads_whole_width_at_any_delay(delay):
+    ui = 500e-12
+    bits = measure.prbs7(200)
+    waves = nrz_waves(bits, ui, 2e-9 + delay * ui, 1)
+    height, width, centre, _ = lane.aligned_eye(waves, "v(p)", "v(n)", bits[:127], 2e-9, ui, 1, 6)
+    assert width > 0.9
+    assert height == pytest.approx(0.2, rel=0.05)
+    assert abs(((centre - delay - 0.5) + 0.5) % 1.0 - 0.5) < 0.04
+
+
 def test_aligned_eye_needs_right_polarity():
     ui = 500e-12
     bits = measure.prbs7(200)
