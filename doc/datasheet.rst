@@ -49,32 +49,33 @@ Lane
      - Fast
      - Bench, kind
    * - PRBS7 errors at 2 Gb/s
-     - LANE_TYP_ERRORS in 254 bits
-     - LANE_SLOW_ERRORS in 254 bits
-     - LANE_FAST_ERRORS in 254 bits
+     - 0 in 254 bits
+     - 0 in 254 bits
+     - 0 in 254 bits
      - lane, schematic
    * - Front-end eye height
-     - LANE_TYP_EYE mV
-     - LANE_SLOW_EYE mV
-     - LANE_FAST_EYE mV
+     - 184 mV
+     - 130 mV
+     - 224 mV
      - lane, schematic
    * - Front-end eye width
-     - LANE_TYP_UI UI
-     - LANE_SLOW_UI UI
-     - LANE_FAST_UI UI
+     - 0.86 UI
+     - 0.83 UI
+     - 0.91 UI
      - lane, schematic
    * - Energy per bit
-     - LANE_TYP_PJ pJ
-     - LANE_SLOW_PJ pJ
-     - LANE_FAST_PJ pJ
+     - 8.58 pJ
+     - 6.73 pJ
+     - 11.31 pJ
      - lane, schematic
    * - Delay code (margin below, above)
-     - LANE_TYP_CODE
-     - LANE_SLOW_CODE
-     - LANE_FAST_CODE
+     - 25 (25, 6)
+     - 26 (26, 5)
+     - 8 (8, 23)
      - lane, schematic
 
-The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
+The lane figures are from the lane bench of ``signoff run`` on the schematic. The lane compares
+254 bits at each corner, which proves no low error rate. The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
 parked replica and dummy front end, DAC, bias, limiting stages, slicers and demux), its delay
 line, and one sixteenth of both clock paths, each from its own supply over the compared bits.
 The serialiser's inputs are bench sources, so the logic's energy is not in it.

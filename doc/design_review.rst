@@ -21,8 +21,9 @@ says that the part is not built yet.
      - Levels derived from the pad with the trace. FE designed at pad low, mean and high with
        RF about 125 ohm, a longer-channel NMOS and an L of about 1 um follower on an rppd load.
      - ``benches/rx_fe_op.sp`` prints every FE and follower transistor's Vds minus Vdsat and the
-       FE's Rin and gain at the three pad levels, at typical (``tests/test_fe.py``). Other
-       corners and the model's full-swing step responses are not run yet.
+       FE's Rin and gain at the three pad levels. ``tests/test_fe.py`` holds it at typical and
+       holds Rin and gain at slow and fast, where Rin at slow (64 ohm) is a listed miss. The
+       model's full-swing step responses are not built yet.
    * - R2
      - A PRBS lock at code 16 before deskew sampled on the transition at slow, so every bit
        timed out.
@@ -60,8 +61,10 @@ says that the part is not built yet.
      - Serious
      - D0 set from transistor runs, step of 11 to 12 ps at fast and at most 27 ps at slow, and
        the clipped-run bias in the timing budget.
-     - The lane bench prints the chosen code and its margin to both ends. ``benches/deskew.sp``
-       prints the delay at every code. Both run at typical here. The fast corner is not closed.
+     - The lane bench prints the chosen code and its margin to both ends at every corner, and
+       ``benches/deskew.sp`` prints the delay at every code. The codes come from the lane's own
+       short sweep until the logic exists, and the plan's 5 codes to spare hold at every corner
+       in the sign-off run.
    * - M1
      - PRBS7's odd period gave each half-rate slicer only half the patterns.
      - Moderate

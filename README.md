@@ -33,10 +33,11 @@ it says model or extracted. No layout is extracted yet and the statistical model
 
 | figure | value | run | kind |
 |---|---|---|---|
-| PRBS7 errors at 2 Gb/s, typical | LANE_ERRORS errors in LANE_BITS bits | `make lane` (lane bench, typical) | schematic |
-| front-end eye at typical | LANE_EYE_MV mV, LANE_EYE_UI UI | lane bench, typical | schematic |
-| energy per bit at typical | LANE_ENERGY pJ/bit | lane bench, typical | schematic |
-| delay code chosen at typical | LANE_CODE (margin LANE_LOW below, LANE_HIGH above) | lane bench, typical | schematic |
+| PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each (typ / slow / fast) | lane bench in `signoff run` | schematic |
+| front-end eye height | 184 / 130 / 224 mV | lane bench in `signoff run` | schematic |
+| front-end eye width | 0.86 / 0.83 / 0.91 UI | lane bench in `signoff run` | schematic |
+| energy per bit | 8.58 / 6.73 / 11.31 pJ/bit | lane bench in `signoff run` | schematic |
+| delay code chosen (codes to spare below, above) | 25 (25, 6) / 26 (26, 5) / 8 (8, 23) | lane bench in `signoff run` | schematic |
 | channel loss at 1 GHz | 4.01 dB | `benches/channel_ac.sp` | package model |
 | far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | `benches/channel_ac.sp` | package model |
 | return loss at the pad, 10 MHz to 1 GHz, min | 22.7 / 15.2 / 22.7 dB (typ / slow / fast) | `benches/rl.sp` | schematic |
@@ -46,8 +47,11 @@ it says model or extracted. No layout is extracted yet and the statistical model
 | deskew largest step | 16.3 / 20.0 / 14.3 ps, monotonic | `benches/deskew.sp` | schematic |
 | R6 code stepping, divider edges lost or doubled | 0 of 149 | `benches/rx_delay_steps.sp`, typical | schematic |
 
-The lane figures come from one victim bit, both aggressor lines driven by seeded PRBS7 bench
-sources behind 50 ohm, and the forwarded clock lane. Two runs of 127 compared bits each start
+The lane figures come from the lane bench of `signoff run signoff/baffle_link.toml`. The energy
+limit (24 pJ/bit) and its stretch goal (14 pJ/bit) are held at typical. The slow and fast lanes
+also carry the PRBS7 without error, but no limiting stage is drawn yet, so the rows that ask for
+the extracted stage are met on the schematic only. The lane has one victim bit, both aggressor
+lines driven by seeded PRBS7 bench sources behind 50 ohm, and the forwarded clock lane. Two runs of 127 compared bits each start
 from reset, the second one bit past a whole PRBS7 period, so each slicer sees every pattern. A
 run of 254 bits proves no low error rate. The logic does not exist yet, so the lane holds the
 offset DAC at mid-code and takes the delay code from its own short sweep: a short lane run at
@@ -59,7 +63,7 @@ Block figures at typical, from the block benches under `benches/`:
 | block | figure | typical | bench |
 |---|---|---|---|
 | rx_fe | Rin, gain, bandwidth at the mean | 52 ohm, -1.60, 3.9 GHz | `rx_fe_ac.sp` |
-| rx_fe | Vds - Vdsat at the mean, worst device | 186 mV | `rx_fe_op.sp` |
+| rx_fe | Vds - Vdsat at the mean, inverter PMOS (the worst device) | 218 mV | `rx_fe_op.sp` |
 | rx_la_stage | gain at 1 GHz, stage 1 / stage 2, loaded | 2.62 / 5.46 | `rx_la_ac.sp` |
 | rx_slicer | 5 mV resolved, clock to q | 304 ps | `rx_slicer.sp` |
 | rx_cml2cmos | duty cycle | 49.9 % | `rx_cml2cmos.sp` |
