@@ -1,7 +1,7 @@
 .subckt clk_spine in out vdd vss
 
 * BUFFERS
-* 2u: light load on the converter output
+* 4u/2u: light load on the converter output
 XMP1 a in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMN1 a in vss vss sg13_lv_nmos w=2u l=0.13u
 * 28u/17u: 1 mm of wire and 17 line inputs with edges near 100 ps at the far end, NMOS widened until

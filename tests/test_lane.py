@@ -40,8 +40,9 @@ def test_extra_delay_is_signed_by_order():
 
 
 def test_circular_mean_wraps():
-    assert lane.circular_mean([0.95, 0.05]) == pytest.approx(0.0, abs=1e-9) or \
-        lane.circular_mean([0.95, 0.05]) == pytest.approx(1.0, abs=1e-9)
+    wrapped = lane.circular_mean([0.95, 0.05])
+    assert min(wrapped, 1 - wrapped) == pytest.approx(0.0, abs=1e-9)
+    assert lane.circular_mean([0.9, 0.96]) == pytest.approx(0.93)
     assert lane.circular_mean([0.2, 0.3]) == pytest.approx(0.25)
 
 
