@@ -16,9 +16,9 @@ test: setup
 lane: setup
 	signoff sim signoff/baffle_link.toml lane --corner $(CORNER)
 
-# one block bench at one corner: make bench DECK=benches/rx_fe_ac.sp CORNER=typical
+# one bench at one corner, as sign-off runs it: make bench BENCH=rl CORNER=slow
 bench: setup
-	$(PYTHON) -m baffle.spice $(DECK) --corner $(CORNER)
+	signoff sim signoff/baffle_link.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)/$(CORNER)
 
 channel: setup
 	$(PYTHON) -m baffle.channel
