@@ -1,5 +1,3 @@
-"""The lane bench: one victim bit and the forwarded clock on transistors, PRBS7 across the package."""
-
 import argparse
 import os
 import re
@@ -15,7 +13,6 @@ from baffle import measure, spice, txdata
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["tx_bit", "tx_clock", "rx_bit", "rx_clock", "lane"]
 CHANNEL = ROOT / "benches" / "channel.sp"
-BEHAVIOURAL = ROOT / "benches" / "dev" / "behavioural_cells.sp"
 
 PREAMBLE_BITS = 40
 SEGMENTS = (0, 128)
@@ -27,7 +24,10 @@ AGGRESSOR_STATES = (0x15, 0x5A)
 EDGE = 30e-12
 SOURCE_OHM = 50
 CODES = 32
+DAC_CODES = 128
 MID_CODE = 64
+DAC_BITS = 7
+LATENCY_BOUND = 6.5e-9
 SUPPLIES = {
     "vdd_txd": "vdd", "vddtx_txd": "vddtx", "vdd_txc": "vdd", "vddtx_txc": "vddtx",
     "vdd_rxd": "vdd", "vddtx_rxd": "vddtx", "vdd_rxc": "vdd", "vddtx_rxc": "vddtx",
@@ -67,11 +67,12 @@ def bit_source(name, node, bits, first, ui, high):
 
 
 class Timing:
-    """Bench timing of the transmit tree, from the tree's own testbench.
+    """Bench timing of the transmit tree.
 
     The local clock's rising edges start at CLOCK_START + n periods. Reset is released in the
-    low phase before the edge at `first`, word n changes at first + 8n UI + WORD_OFFSET, and bit
-    k leaves the transmitter's pad centred at first + latency + k UI.
+    low phase before the edge at `first`, and word n changes at first + 8n UI + WORD_OFFSET. Bit k
+    leaves the transmitter's pad centred at first + latency + k UI, where the latency is read from
+    the probe run at the corner.
     """
 
     CLOCK_START = 0.5e-9
@@ -79,8 +80,8 @@ class Timing:
     WORD_OFFSET = 1e-9
     RX_RELEASE = 14e-9
 
-    def __init__(self, rate, corner="typical"):
-        self.latency = txdata.LATENCY_S[corner]
+    def __init__(self, rate, latency=None):
+        self.latency = latency
         self.ui = 1 / rate
         self.period = 2 * self.ui
         self.first = self.CLOCK_START + self.FIRST_EDGE * self.period
@@ -101,19 +102,37 @@ class Timing:
             levels = [vdd * level for _, level in points]
             yield times, levels
 
-    def pad_start(self, index):
+    def pad_start(self, index, latency=None):
         """Start of bit `index` at the transmitter's pad."""
-        return self.first + self.latency + (index - 0.5) * self.ui
+        latency = self.latency if latency is None else latency
+        if latency is None:
+            raise LaneError("the transmit latency has not been measured")
+        return self.first + latency + (index - 0.5) * self.ui
 
 
-def deck(corner, bits, code, stop, probes, rate, offset=0):
+def code_bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def held_code(name, code, count, vdd):
+    """DC code inputs behind 1 kohm, bit 0 first."""
+    lines = []
+    for bit, level in enumerate(code_bits(code, count)):
+        lines.append(f"V{name}{bit} {name}{bit}_source 0 {vdd if level else 0}\n"
+                     f"R{name}{bit} {name}{bit}_source {name}{bit} 1000")
+    return lines
+
+
+def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
+    """The lane deck. With no latency the aggressors are held at mid-level, as in the probe run."""
     vdd = corner["vdd"]
     vddtx = corner["vddtx"]
     ui = 1 / rate
-    timing = Timing(rate, corner["name"])
-    lines = [f"lane at {corner['name']}, delay code {code}"]
+    timing = Timing(rate, latency)
+    lines = [f"lane at {corner['name']}, delay code {codes['delay']}, DAC codes {codes['dac_bit']} "
+             f"and {codes['dac_clock']}"]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
-    lines += [f".include spice/{level}.sp" for level in LEVELS]
+    lines += [f".include {ROOT / 'spice' / level}.sp" for level in LEVELS]
     lines.append(f".include {CHANNEL}")
 
     # SUPPLIES
@@ -134,16 +153,20 @@ def deck(corner, bits, code, stop, probes, rate, offset=0):
     # AGGRESSORS
     count = len(bits)
     for number, state in enumerate(AGGRESSOR_STATES, start=1):
-        aggressor = measure.prbs7(offset + count, state)[offset:]
-        lines.append(bit_source(f"aggressor{number}", f"aggressor{number}_in", aggressor,
-                                timing.pad_start(0), ui, vddtx))
+        if latency is None:
+            lines.append(f"Vaggressor{number} aggressor{number}_source 0 {vddtx / 2}\n"
+                         f"Raggressor{number} aggressor{number}_source aggressor{number}_in {SOURCE_OHM}")
+        else:
+            aggressor = measure.prbs7(offset + count, state)[offset:]
+            lines.append(bit_source(f"aggressor{number}", f"aggressor{number}_in", aggressor,
+                                    timing.pad_start(0), ui, vddtx))
         lines.append(f"Rterm{number} aggressor{number}_out term {SOURCE_OHM}")
     lines.append(f"Vterm term 0 {vddtx / 2}")
 
-    # DELAY CODE
-    for bit in range(5):
-        level = vdd if (gray(code) >> bit) & 1 else 0
-        lines.append(f"Vg{bit} g{bit}_source 0 {level}\nRg{bit} g{bit}_source g{bit} 1000")
+    # CODES
+    lines += held_code("g", gray(codes["delay"]), 5, vdd)
+    lines += held_code("dac_bit", codes["dac_bit"], DAC_BITS, vdd)
+    lines += held_code("dac_clock", codes["dac_clock"], DAC_BITS, vdd)
 
     saved = " ".join(probes)
     lines += [
@@ -164,8 +187,11 @@ def deck(corner, bits, code, stop, probes, rate, offset=0):
 def run(folder, text, environment, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lane.sp").write_text(text)
-    spice.ngspice(folder, "lane.sp", environment, timeout)
-    return read_waves(folder)
+    _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
+    print(f"{folder.name}: {cpu:.0f} CPU s", file=sys.stderr)
+    waves = read_waves(folder)
+    waves["cpu_s"] = cpu
+    return waves
 
 
 def read_waves(folder):
@@ -239,16 +265,6 @@ def received_bits(waves, vdd, start):
     return np.stack([levels[:words] for levels in stream], axis=1).reshape(-1)
 
 
-def behavioural_netlist(path):
-    """Behavioural stand-ins for every cell they define, transistor files for the rest."""
-    text = BEHAVIOURAL.read_text()
-    defined = {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
-    for cell in spice.leaf_cells():
-        if cell.stem not in defined:
-            text += "\n" + cell.read_text()
-    Path(path).write_text(text)
-
-
 IDEAL = re.compile(r"^\s*[abefghsw]\w*\s", re.I)
 
 
@@ -290,29 +306,22 @@ def unique_subcircuits(source, target):
     Path(target).write_text("\n".join(kept) + "\n")
 
 
-def corner_setup(args):
-    if "SIGNOFF_DIR" in os.environ:
-        environment = dict(os.environ)
-        folder = Path(environment["SIGNOFF_DIR"])
-    else:
-        folder = ROOT / "build" / ("lane_behavioural" if args.behavioural else "lane") / args.corner
-        folder.mkdir(parents=True, exist_ok=True)
-        environment = spice.corner_environment(args.corner, folder)
-        if args.behavioural:
-            behavioural_netlist(folder / "cells.spice")
+def corner_setup():
+    """The corner as signoff gives it to a command bench."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDTX", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    missing = [name for name in names if name not in os.environ]
+    if missing:
+        raise LaneError(f"{', '.join(missing)} not set: run the lane through signoff sim")
+    environment = dict(os.environ)
+    folder = Path(environment["SIGNOFF_DIR"])
     corner = {
         "name": environment["SIGNOFF_CORNER"],
         "vdd": float(environment["SIGNOFF_VDD"]),
         "vddtx": float(environment["SIGNOFF_VDDTX"]),
         "header": environment["SIGNOFF_HEADER"],
-        "netlist": environment["SIGNOFF_NETLIST"],
     }
-    unique_subcircuits(corner["netlist"], folder / "cells_unique.spice")
+    unique_subcircuits(environment["SIGNOFF_NETLIST"], folder / "cells_unique.spice")
     corner["netlist"] = str(folder / "cells_unique.spice")
-    spice_dir = folder / "spiceinit"
-    spice_dir.mkdir(parents=True, exist_ok=True)
-    spice.spiceinit(spice_dir)
-    environment["SPICE_USERINIT_DIR"] = str(spice_dir)
     return corner, folder, environment
 
 
@@ -322,7 +331,7 @@ def step_deck(corner):
     period = 1e-9
     lines = [f"delay line span at {corner['name']}", f".include {corner['header']}",
              f".include {corner['netlist']}", f"Vdd vdd 0 {vdd}"]
-    lines.append(pwl("ck", "spine_in", *Timing(2e9, corner["name"]).clock(12 * period, vdd)))
+    lines.append(pwl("ck", "spine_in", *Timing(2e9).clock(12 * period, vdd)))
     lines.append("Xspine spine_in ck vdd 0 clk_spine")
     for code in (0, CODES - 1):
         levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
@@ -336,22 +345,24 @@ def step_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def choose_code(corner, folder, environment, rate, timeout):
-    """A short lane at code 0 places the eye centre at the slicer input against the sampling clock.
+def probe(corner, folder, environment, rate, codes, timeout):
+    """A short lane at delay code 0 and the delay line's span from code 0 to 31, side by side.
 
-    The delay line's span from code 0 to 31 comes from a short run of the spine and two lines, and
-    the code whose sampling phase lies nearest the centre is taken.
+    The probe holds the aggressors at mid-level, because their timing waits on the transmit latency
+    that the probe itself reads from the transmitter's pad. It places the eye centre at the slicer
+    input against the sampling clock, and the code whose sampling phase lies nearest the centre is
+    the one the lane takes when no delay code is given.
     """
     ui = 1 / rate
-    timing = Timing(rate, corner["name"])
+    timing = Timing(rate)
     count = PROBE_PREAMBLE_BITS + PROBE_BITS + 24
     bits = measure.prbs7(count)
-    stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + 14)
-    probes = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)", "v(xrx_bit.ckob)"]
-    jobs = [(folder / "probe_code0", deck(corner, bits, 0, stop, probes, rate)),
+    stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + 14, LATENCY_BOUND)
+    probes = ["v(tx_bit_pad)", "v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)", "v(xrx_bit.ckob)"]
+    jobs = [(folder / "probe_code0", deck(corner, bits, dict(codes, delay=0), stop, probes, rate)),
             (folder / "delay_span", step_deck(corner))]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        probe, span_run = pool.map(lambda job: run(job[0], job[1], environment, timeout), jobs)
+        waves, span_run = pool.map(lambda job: run(job[0], job[1], environment, timeout), jobs)
 
     threshold = corner["vdd"] / 2
     span = extra_delay(rising_edges(span_run, "v(cko0)", threshold, 4e-9),
@@ -360,24 +371,28 @@ def choose_code(corner, folder, environment, rate, timeout):
     if step <= 0:
         raise LaneError("the delay line does not delay")
 
+    sent = bits[:PROBE_PREAMBLE_BITS + PROBE_BITS]
+    timing.latency = measure.transmit_latency(waves["time"], waves["v(tx_bit_pad)"], sent, timing.first, ui,
+                                              LATENCY_BOUND)
     first = timing.pad_start(PROBE_PREAMBLE_BITS)
-    even = rising_edges(probe, "v(xrx_bit.cko)", threshold, first)
-    odd = rising_edges(probe, "v(xrx_bit.ckob)", threshold, first)
+    even = rising_edges(waves, "v(xrx_bit.cko)", threshold, first)
+    odd = rising_edges(waves, "v(xrx_bit.ckob)", threshold, first)
     phase0 = circular_mean(np.concatenate([(even - first) / ui, (odd - first) / ui]) % 1.0)
-    _, _, centre, _ = aligned_eye(probe, "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
+    _, _, centre, _ = aligned_eye(waves, "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
                                   bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS], first, ui, 1, 12)
     best = min(range(CODES), key=lambda code: abs(((phase0 + code * step - centre + 0.5) % 1.0) - 0.5))
-    return best, step * ui, phase0, centre
+    return {"latency": timing.latency, "step": step * ui, "skew": ((centre - phase0) % 1.0) * ui, "code": best,
+            "cpu_s": waves["cpu_s"] + span_run["cpu_s"]}
 
 
-def run_segments(corner, folder, environment, rate, code, timeout):
+def run_segments(corner, folder, environment, rate, codes, latency, timeout):
     """Both halves of the compared stream, each from reset, side by side.
 
     The second run sends the sequence from bit 128, one past a whole period, so that every
     pattern that reached one slicer in the first run reaches the other slicer in the second.
     """
     ui = 1 / rate
-    timing = Timing(rate, corner["name"])
+    timing = Timing(rate, latency)
     count = PREAMBLE_BITS + SEGMENT_BITS + 160
     stop = timing.pad_start(PREAMBLE_BITS + SEGMENT_BITS + TAIL_BITS)
     start = timing.pad_start(PREAMBLE_BITS)
@@ -388,7 +403,7 @@ def run_segments(corner, folder, environment, rate, code, timeout):
     def segment(index):
         offset = SEGMENTS[index]
         bits = measure.prbs7(offset + count)[offset:]
-        waves = run(folder / f"lane{index}", deck(corner, bits, code, stop, probes, rate, offset),
+        waves = run(folder / f"lane{index}", deck(corner, bits, codes, stop, probes, rate, offset, latency),
                     environment, timeout)
         received = received_bits(waves, corner["vdd"], start)
         errors, compared, _ = measure.compare_bits(bits, received, SEGMENT_BITS, count - SEGMENT_BITS)
@@ -398,36 +413,57 @@ def run_segments(corner, folder, environment, rate, code, timeout):
         for name, kind in SUPPLIES.items():
             volts = corner["vdd"] if kind == "vdd" else corner["vddtx"]
             powers[name] = measure.average_power(waves["time"], volts, -waves[f"i(v{name})"], start, window)
-        return {"errors": errors, "bits": compared, "height": height, "width": width, "powers": powers}
+        return {"errors": errors, "bits": compared, "height": height, "width": width, "powers": powers,
+                "cpu_s": waves["cpu_s"], "simulated_ns": stop * 1e9}
 
     with ThreadPoolExecutor(max_workers=len(SEGMENTS)) as pool:
         return list(pool.map(segment, range(len(SEGMENTS))))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="run the lane at one corner")
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--code", type=int, help="delay code to use in place of the short sweep")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="development lane on behavioural stand-ins, never judged by a row")
-    args = parser.parse_args()
-    corner, folder, environment = corner_setup(args)
-    if not args.behavioural:
-        check_transistors([corner["netlist"], CHANNEL] + [ROOT / "spice" / f"{level}.sp" for level in LEVELS])
-    rate = args.rate
-    ui = 1 / rate
-    timeout = 3 * 3600
-    if args.code is None:
-        code, step, _, _ = choose_code(corner, folder, environment, rate, timeout)
-        print(f"delay_step_ps = {step * 1e12:.2f}")
-    else:
-        code = args.code
-    print(f"delay_code = {code}")
-    print(f"code_margin_low = {code}")
-    print(f"code_margin_high = {CODES - 1 - code}")
+def code_argument(limit):
+    def parse(text):
+        code = int(text, 0)
+        if not 0 <= code < limit:
+            raise argparse.ArgumentTypeError(f"{text} is not a code from 0 to {limit - 1}")
+        return code
+    return parse
 
-    results = run_segments(corner, folder, environment, rate, code, timeout)
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description="run the lane at the corner that signoff gives")
+    parser.add_argument("--rate", type=float, default=2e9)
+    parser.add_argument("--delay-code", type=code_argument(CODES),
+                        help="delay code of the victim, in place of the probe's nearest code")
+    parser.add_argument("--dac-bit", type=code_argument(DAC_CODES), default=MID_CODE, help="victim's DAC code")
+    parser.add_argument("--dac-clock", type=code_argument(DAC_CODES), default=MID_CODE,
+                        help="clock lane's DAC code")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    corner, folder, environment = corner_setup()
+    check_transistors([corner["netlist"], CHANNEL] + [ROOT / "spice" / f"{level}.sp" for level in LEVELS])
+    rate = args.rate
+    timeout = 3 * 3600
+    codes = {"delay": 0, "dac_bit": args.dac_bit, "dac_clock": args.dac_clock}
+
+    # PROBE
+    found = probe(corner, folder, environment, rate, codes, timeout)
+    codes["delay"] = found["code"] if args.delay_code is None else args.delay_code
+    print(f"transmit_latency_ns = {found['latency'] * 1e9:.3f}")
+    print(f"delay_step_ps = {found['step'] * 1e12:.2f}")
+    print(f"skew_code0_ps = {found['skew'] * 1e12:.1f}")
+    print(f"delay_code = {codes['delay']}")
+    print(f"code_margin_low = {codes['delay']}")
+    print(f"code_margin_high = {CODES - 1 - codes['delay']}")
+    for name in ("dac_bit", "dac_clock"):
+        print(f"{name}_code = {codes[name]}")
+        print(f"{name}_margin_low = {codes[name]}")
+        print(f"{name}_margin_high = {DAC_CODES - 1 - codes[name]}")
+
+    # WHOLE LANE
+    results = run_segments(corner, folder, environment, rate, codes, found["latency"], timeout)
     print(f"errors = {sum(result['errors'] for result in results)}")
     print(f"bits = {sum(result['bits'] for result in results)}")
     print(f"rate_gbps = {rate / 1e9:.3f}")
@@ -440,12 +476,18 @@ def main():
     energy = measure.energy_per_bit([powers[name] for name in BIT_SUPPLIES], rate,
                                     [powers[name] for name in CLOCK_SUPPLIES], CLOCK_SHARE)
     print(f"energy_pj = {energy * 1e12:.3f}")
+
+    # RUN TIME
+    segment_cpu = sum(result["cpu_s"] for result in results)
+    print(f"cpu_probe_s = {found['cpu_s']:.0f}")
+    print(f"cpu_segments_s = {segment_cpu:.0f}")
+    print(f"cpu_per_ns_s = {segment_cpu / sum(result['simulated_ns'] for result in results):.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, measure.MeasureError, spice.SpiceError, subprocess.TimeoutExpired) as error:
+    except (LaneError, measure.MeasureError, spice.SpiceError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -165,3 +165,41 @@ def average_power(time, voltage, current, start, stop):
         raise MeasureError("averaging window lies outside the run")
     grid = np.linspace(start, stop, 20001)
     return float(voltage * np.mean(np.interp(grid, time, current)))
+
+
+def transmit_latency(time, pad, bits, first, ui, longest):
+    """Delay from `first` to the centre of bit 0 at a transmitter's pad, at most `longest`.
+
+    The pad's crossings of its mid level give the phase of the bit edges. The whole UIs are those
+    at which the pad's levels at the bit centres repeat the bits, and exactly one count must fit.
+    """
+    bits = _bits(bits, "bits")
+    time = np.asarray(time, dtype=float)
+    pad = np.asarray(pad, dtype=float)
+    if time.size < 2 or pad.shape != time.shape or np.any(~np.isfinite(pad)):
+        raise MeasureError("pad waveform is missing or garbled")
+    if ui <= 0 or longest <= 0:
+        raise MeasureError("bad unit interval or latency bound")
+    after = time > first
+    threshold = (pad[after].max() + pad[after].min()) / 2 if after.any() else 0.0
+    above = pad > threshold
+    index = np.nonzero((above[:-1] != above[1:]) & after[:-1])[0]
+    if index.size < 4:
+        raise MeasureError("the pad has too few edges")
+    crossings = time[index] + (threshold - pad[index]) * (time[index + 1] - time[index]) / (
+        pad[index + 1] - pad[index])
+    edge = np.angle(np.mean(np.exp(2j * np.pi * (crossings - first) / ui))) / (2 * np.pi) % 1.0
+    centre = (edge + 0.5) % 1.0
+
+    fits = []
+    for whole in range(int(longest / ui) + 1):
+        latency = (whole + centre) * ui
+        centres = first + latency + np.arange(bits.size) * ui
+        if latency > longest or centres[-1] > time[-1]:
+            break
+        levels = (np.interp(centres, time, pad) > threshold).astype(np.int8)
+        if np.array_equal(levels, bits):
+            fits.append(latency)
+    if len(fits) != 1:
+        raise MeasureError(f"{len(fits)} latencies fit the bits at the pad, not one")
+    return float(fits[0])

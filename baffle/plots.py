@@ -1,5 +1,6 @@
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -7,33 +8,36 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from baffle.measure_channel import read_wrdata
-from baffle.spice import ROOT, run_deck
+from baffle import eye, fit, measure
 
+ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
+LIMITS = ROOT / "signoff" / "baffle_link.limits.toml"
 
 
 def channel_plot(output=DOC / "channel_loss.png"):
-    folder = ROOT / "build" / "run" / "channel_ac" / "typical"
-    run_deck(ROOT / "benches" / "channel_ac.sp", "typical", folder=folder)
-    frequency, (loss, left, right, clock) = read_wrdata(folder / "channel_ac.dat")
+    """Victim loss and far-end crosstalk of the package ladder, from its line constants."""
+    channel = fit.ChannelFit.from_ladder()
+    frequency = channel.frequency
     shown = (frequency >= 10e6) & (frequency <= 5e9)
     ghz = frequency[shown] / 1e9
 
     figure = Figure(figsize=(6.4, 3.8))
     FigureCanvasAgg(figure)
     axes = figure.add_subplot()
-    axes.semilogx(ghz, -loss[shown], label="victim S21")
-    axes.semilogx(ghz, -clock[shown], "--", label="clock S21")
-    axes.semilogx(ghz, left[shown], label="far-end crosstalk, left")
-    axes.semilogx(ghz, right[shown], ":", label="far-end crosstalk, right")
+    axes.semilogx(ghz, 20 * np.log10(np.abs(channel.transfers["thru"][shown])), label="victim S21")
+    axes.semilogx(ghz, 20 * np.log10(np.abs(channel.transfers["fext_left"][shown])), label="far-end crosstalk, left")
+    axes.semilogx(ghz, 20 * np.log10(np.abs(channel.transfers["fext_right"][shown])), ":",
+                  label="far-end crosstalk, right")
+    axes.semilogx(ghz, 20 * np.log10(np.abs(channel.transfers["fext_second"][shown])), "--",
+                  label="far-end crosstalk, two lines over")
     axes.axvline(1.0, color="0.6", linewidth=0.8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("level (dB)")
     axes.set_xlim(ghz[0], ghz[-1])
-    axes.set_ylim(-70, 2)
+    axes.set_ylim(-90, 2)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower right", fontsize=8)
+    axes.legend(loc="lower left", fontsize=8)
     axes.set_title("25 mm package trace between 50 ohm ports", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
@@ -78,13 +82,56 @@ def eye_plot(run=ROOT / "build" / "lane" / "typical", output=DOC / "fe_eye_typic
     return output
 
 
-PLOTS = {"channel": channel_plot, "eye": eye_plot}
+def corner_settings(name):
+    with open(LIMITS, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    corner = corners[name]
+    return {"name": name, "vdd": corner["vdd"], "vddtx": corner["params"]["vddtx"]}
+
+
+def model_plot(run=ROOT / "build" / "model" / "sim_slow" / "spec" / "model" / "slow",
+               output=DOC / "model_eye_slow.png", corner="slow"):
+    """Statistical eye of the worst bit at 1e-12 over the noise-free PRBS7 eye, from a model bench run."""
+    from baffle import model
+
+    built = model.Model.from_runs(corner_settings(corner), run)
+    result = built.statistical_eye()
+    ui = eye.UI
+    centre = result["centre"]
+
+    figure = Figure(figsize=(5.2, 3.6))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    bits = measure.prbs7(127 + 20)
+    time, value = eye.waveform(built.pulses, bits, {"a1": measure.prbs7(147, 0x15), "a2": measure.prbs7(147, 0x5A)})
+    inside = (time > 10 * ui) & (time < 137 * ui)
+    phase = ((time[inside] - centre) / ui + 1.0) % 2.0 - 1.0
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    for trace_phase, trace_value in zip(np.split(phase, breaks), np.split(value[inside] * 1e3, breaks)):
+        axes.plot(trace_phase, trace_value, color="0.7", linewidth=0.4)
+    shown = (result["times"] - centre) / ui
+    axes.plot(shown, result["ones"] * 1e3, color="tab:red", label="1e-12, ones")
+    axes.plot(shown, result["zeros"] * 1e3, color="tab:blue", label="1e-12, zeros")
+    axes.set_xlabel("time from eye centre (UI)")
+    axes.set_ylabel("signal minus dummy follower (mV)")
+    axes.set_xlim(-1, 1)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=7)
+    axes.set_title(f"Model at {corner}, bit {result['bit']}, 1.5 mV rms pad noise, 6 ps rms jitter\n"
+                   f"estimate at 1e-12: {result['height'] * 1e3:.0f} mV, {result['width']:.2f} UI; "
+                   f"grey: noise-free PRBS7", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    return output
+
+
+PLOTS = {"channel": channel_plot, "eye": eye_plot, "model": model_plot}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw a figure for doc/")
     parser.add_argument("name", choices=sorted(PLOTS))
-    parser.add_argument("--run", type=Path, help="lane run folder for the eye")
+    parser.add_argument("--run", type=Path, help="lane or model run folder")
     args = parser.parse_args(argv)
     made = PLOTS[args.name](args.run) if args.run else PLOTS[args.name]()
     print(f"wrote {made}")

@@ -1,13 +1,7 @@
-"""Bench sources for the transmit tree: PRBS7 bits and the PWL breakpoints of d0..d7."""
-
 from baffle import measure
 
 WORD_S = 4e-9
-BIT_S = 0.5e-9
 BITS_PER_WORD = 8
-
-# From the first rising edge of ckin after reset to the centre of bit 0 at the pad, by corner.
-LATENCY_S = {"typical": 4.91e-9, "slow": 5.15e-9, "fast": 4.75e-9}
 
 
 def prbs7(count, seed=0x7F):
@@ -52,7 +46,3 @@ def pwl_source(name, node, points, high="{vdd}"):
     values = " ".join(f"{time * 1e9:.4f}n {high if level else 0}" for time, level in points)
     return f"{name} {node} 0 PWL({values})"
 
-
-def pad_time(index, first_edge, latency):
-    """Centre of bit index at the pad, given the latency from first_edge to the centre of bit 0."""
-    return first_edge + latency + index * BIT_S

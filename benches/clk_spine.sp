@@ -1,6 +1,10 @@
 Clock spine, delay and edges into its 17 delay lines
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
+.include spice/rx_slicer.sp
+.include spice/cmos_latch.sp
+.include spice/cmos_div2.sp
+.include spice/rx_demux.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -14,13 +18,14 @@ Rck cks in 200
 Xspine in ck vdd_sp 0 clk_spine
 
 * LOADS
-* one real delay line, at code 31 (Gray 10000), its outputs loaded as by two slicers and the demux
+* one real delay line, at code 31 (Gray 10000), with its two slicers and its demux
 Vg4 g4 0 {vdd}
 Xline ck 0 0 0 0 g4 cko ckob vdd 0 rx_delay
-XMPA ka cko vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
-XMNA ka cko 0 0 sg13_lv_nmos w=4.5u l=0.13u
-XMPB kb ckob vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
-XMNB kb ckob 0 0 sg13_lv_nmos w=4.5u l=0.13u
+Vinp inp 0 0.40
+Vinn inn 0 0.39
+Xeven inp inn cko de deb vdd 0 rx_slicer
+Xodd inp inn ckob do dob vdd 0 rx_slicer
+Xdemux de do cko ckob vdd q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd 0 rx_demux
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Xbias iref nb pb vdd vss rx_bias
 * far driver parked at mid-level, then the trace's nominal 30 ohm
 Vddtx vddtx 0 {vddtx}
 Xdriver vss vdd vdd drv vddtx vdd vss tx_driver
-Xtrace drv pad vss rppd w=4u l=0.46u
+Rtrace drv pad 30
 
 * RECEIVER PAD
 Xpad pad vdd vss io_pad

@@ -1,7 +1,10 @@
-Deskew delay line, clock to cko at every code
+Deskew delay line, spine clock to both slicer clocks at every code
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
 .include spice/rx_slicer.sp
+.include spice/cmos_latch.sp
+.include spice/cmos_div2.sp
+.include spice/rx_demux.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -29,29 +32,26 @@ Rg4 gs4 g4 1k
 Xline ck g0 g1 g2 g3 g4 cko ckob vdd_dly 0 rx_delay
 
 * LOADS
-* the two slicers at the LA output common mode, and the demux's clock input stage, one inverter per phase,
-* which is all of the demux on these nets
+* the two slicers at the LA output common mode and the demux, whose clock input is one inverter a phase
 Vinp inp 0 0.40
 Vinn inn 0 0.39
 Xeven inp inn cko de deb vdd 0 rx_slicer
 Xodd inp inn ckob do dob vdd 0 rx_slicer
-XMPD1 dk ckob vdd vdd sg13_lv_pmos w=3u l=0.13u
-XMND1 dk ckob 0 0 sg13_lv_nmos w=1.5u l=0.13u
-XMPD2 dkb cko vdd vdd sg13_lv_pmos w=3u l=0.13u
-XMND2 dkb cko 0 0 sg13_lv_nmos w=1.5u l=0.13u
+Xdemux de do cko ckob vdd q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd 0 rx_demux
 
 .control
 set num_threads=1
-tran 20p 96.0n
+* 5 ps steps at most, so the crossings are read to well under a picosecond against steps of 8 to 30 ps
+tran 5p 96.0n 0 5p
 let half = v(vdd)[0]/2
-let rise = vector(32)
-let fall = vector(32)
+let even = vector(32)
+let odd = vector(32)
+let low = vector(32)
 let skew = vector(32)
-let phase = vector(32)
 let missing = 0
 let k = 0
 while k < 32
-  * first rising edge launched after the code has settled, so it runs its whole way under that code
+  * first clock edges launched after the code has settled, so each runs its whole way under that code
   let edge = 3*k + 1
   * a failed measure keeps its old value, so each starts from -1 and is checked
   let tck = -1
@@ -67,36 +67,63 @@ while k < 32
   meas tran toutb when v(ckob)=$&half fall=$&edge
   meas tran toutbr when v(ckob)=$&half rise=$&edge
   let missing = missing + (tck lt 0) + (tckf lt 0) + (tout lt 0) + (toutf lt 0) + (toutb lt 0) + (toutbr lt 0)
-  let rise[k] = tout - tck
-  let fall[k] = toutf - tckf
+  * even slicer on cko rising, odd slicer on ckob rising, each against the spine edge that launched it
+  let even[k] = tout - tck
+  let odd[k] = toutbr - tckf
+  let low[k] = toutf - tckf
   let skew[k] = abs(toutb - tout)
-  let phase[k] = abs(toutbr - tout - (tckf - tck))
-  let rise_ps = rise[k]*1e12
-  let fall_ps = fall[k]*1e12
-  echo "code $&k rise $&rise_ps fall $&fall_ps"
+  let even_ps = even[k]*1e12
+  let odd_ps = odd[k]*1e12
+  echo "code $&k even $&even_ps odd $&odd_ps"
   let k = k + 1
 end
 * line supply at code 31, where it is highest
 meas tran idly avg i(Vdly) from=93.3n to=95.3n
-let step = rise[1,31] - rise[0,30]
-let range_ps = (rise[31] - rise[0])*1e12
-let max_step_ps = vecmax(step)*1e12
-let min_step_ps = vecmin(step)*1e12
+
+let even_step = even[1,31] - even[0,30]
+let odd_step = odd[1,31] - odd[0,30]
+let range_even_ps = (even[31] - even[0])*1e12
+let range_odd_ps = (odd[31] - odd[0])*1e12
+let max_step_even_ps = vecmax(even_step)*1e12
+let max_step_odd_ps = vecmax(odd_step)*1e12
+let min_step_even_ps = vecmin(even_step)*1e12
+let min_step_odd_ps = vecmin(odd_step)*1e12
+
+* the rows take the worse of the two slicers
+let range_ps = range_even_ps
+if range_odd_ps lt range_ps
+  let range_ps = range_odd_ps
+end
+let max_step_ps = max_step_even_ps
+if max_step_odd_ps gt max_step_ps
+  let max_step_ps = max_step_odd_ps
+end
+let min_step_ps = min_step_even_ps
+if min_step_odd_ps lt min_step_ps
+  let min_step_ps = min_step_odd_ps
+end
 let monotonic = (min_step_ps gt 0) * (missing eq 0)
-let d0_ps = rise[0]*1e12
-let duty_ps = vecmax(abs(rise - fall))*1e12
+let d0_ps = even[0]*1e12
+* odd sampling edge against the even one, a half period later, for the spine's edge pair in
+let odd_phase_ps = vecmax(abs(odd - even))*1e12
+let duty_ps = vecmax(abs(low - even))*1e12
 let skew_ps = vecmax(skew)*1e12
-let odd_phase_ps = vecmax(phase)*1e12
 let vsupply = v(vdd)[0]
 let power_mw = -idly*vsupply*1e3
+echo "range_even_ps = $&range_even_ps"
+echo "range_odd_ps = $&range_odd_ps"
+echo "max_step_even_ps = $&max_step_even_ps"
+echo "max_step_odd_ps = $&max_step_odd_ps"
+echo "min_step_even_ps = $&min_step_even_ps"
+echo "min_step_odd_ps = $&min_step_odd_ps"
 echo "range_ps = $&range_ps"
 echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
 echo "monotonic = $&monotonic"
 echo "d0_ps = $&d0_ps"
+echo "odd_phase_ps = $&odd_phase_ps"
 echo "duty_ps = $&duty_ps"
 echo "skew_ps = $&skew_ps"
-echo "odd_phase_ps = $&odd_phase_ps"
 echo "power_mw = $&power_mw"
 echo "missing = $&missing"
 .endc

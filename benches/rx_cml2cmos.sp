@@ -29,8 +29,8 @@ XCONV c1p c1n out outb pb vddc vss rx_cml2cmos
 XSPINE out spine vdd vss clk_spine
 XL3 lob outb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XL4 lob outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-Cwire_out out 0 10f $ wire estimate
-Cwire_outb outb 0 10f $ wire estimate
+Cwire_out out 0 10f $ 50 um route to the spine at 0.2 fF/um
+Cwire_outb outb 0 10f $ as out
 
 .control
 set num_threads=1

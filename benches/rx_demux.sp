@@ -176,5 +176,8 @@ let bits = 48
 echo "bit_errors = $&bit_errors"
 echo "bits = $&bits"
 echo "offset = $&offset"
+* the first bit of each word must come from the even slicer
+let odd_offset = offset % 2
+echo "odd_offset = $&odd_offset"
 .endc
 .end

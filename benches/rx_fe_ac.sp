@@ -1,4 +1,4 @@
-rx_fe small-signal response at the mean level
+rx_fe small-signal response and supply current with the line parked
 .include spice/io_pad.sp
 .include spice/rx_fe.sp
 .include spice/tx_driver.sp
@@ -8,58 +8,63 @@ rx_fe small-signal response at the mean level
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
+Vss vss 0 0
 Vddfe vddfe 0 {vdd}
 Vdddum vdddum 0 {vdd}
 Iref vdd iref 50u
 Xbias iref nb pb vdd 0 rx_bias
 
+* FAR DRIVER PARKED, TRACE AND TEST SOURCE
+Vddtx vddtx 0 {vddtx}
+Vddtx_far vddtx_far 0 {vddtx}
+Xdriver vss vdd vdd drv vddtx_far vdd vss tx_driver
+Rtrace drv line 30
+Vtest line pad 0 ac 1
+
 * RECEIVER PAD AT MID-CODE
-* driver open-circuit mean level behind the driver's 50 ohm and the trace's 30 ohm
-Vline line 0 {vddtx/2} ac 1
-Rline line pad 80
-Xpad pad vdd 0 io_pad
+Xpad pad vdd vss io_pad
 Vhi hi 0 {vdd}
-Xdac pad 0 0 0 0 0 0 hi nb vdd 0 rx_dac
-Xfe pad fe_sig vddfe 0 rx_fe
+Xdac pad vss vss vss vss vss vss hi nb vdd vss rx_dac
+Xfe pad fe_sig vddfe vss rx_fe
 
 * DUMMY FRONT END
-* parked replica driver, then the trace's nominal 30 ohm
-Vddtx vddtx 0 {vddtx}
-Xreplica 0 vdd vdd replica vddtx vdd 0 tx_driver
-Xtrace replica dummy_in 0 rppd w=4u l=0.46u
-Xdummy dummy_in fe_ref vdddum 0 rx_fe
+Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+Xtrace replica dummy_in vss rppd w=8u l=0.65u
+Xdummy dummy_in fe_ref vdddum vss rx_fe
 
 * LOAD
-Xla fe_ref fe_sig la_p la_n pb vdd 0 rx_la_stage
+Xla fe_ref fe_sig la_p la_n pb vdd vss rx_la_stage
 
 .control
 set num_threads=1
 op
 let idd = -1000*i(vddfe)
-let fol = 1000*@n.xfe.xmf.nsg13_lv_nmos[ids]
-echo "idd_ma = $&idd"
-echo "follower_ma = $&fol"
+let follower = 1000*@n.xfe.xmf.nsg13_lv_nmos[ids]
 let dummy = -1000*i(vdddum)
+let dummy_follower = 1000*@n.xdummy.xmf.nsg13_lv_nmos[ids]
 let replica = -1000*i(vddtx)
 let power = v(vdd)*(idd + dummy) + v(vddtx)*replica
+echo "idd_ma = $&idd"
+echo "follower_ma = $&follower"
 echo "dummy_idd_ma = $&dummy"
+echo "dummy_follower_ma = $&dummy_follower"
 echo "replica_vddtx_ma = $&replica"
 echo "fe_pair_power_mw = $&power"
 
 ac dec 40 1e6 50e9
-let rin_f = real(v(pad)/(-i(vline)))
+let rin_f = real(v(pad)/i(vtest))
 let gain_f = real(v(xfe.mid)/v(pad))
-let total = mag(v(fe_sig)/v(line))
 let rin = rin_f[0]
 let gain = gain_f[0]
 let fol_gain = real(v(fe_sig)[0]/v(xfe.mid)[0])
-let corner_db = db(total[0]) - 3
+let corner_db = vdb(fe_sig)[0] - 3
+let bw_hz = -1
 meas ac bw_hz when vdb(fe_sig)=corner_db fall=1
 if bw_hz > 0
   let bw = bw_hz/1e9
   echo "bw_ghz = $&bw"
 else
-  echo "bandwidth not found"
+  echo "Error: the -3 dB point lies above 50 GHz"
 end
 echo "rin_ohm = $&rin"
 echo "gain = $&gain"

@@ -1,61 +1,125 @@
-rx_fe operating points at pad low, mean and high
+rx_fe operating points with the line held low, parked and held high
+.include spice/io_pad.sp
 .include spice/rx_fe.sp
 .include spice/tx_driver.sp
+.include spice/rx_dac.sp
 .include spice/rx_bias.sp
 .include spice/rx_la_stage.sp
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
+Vss vss 0 0
 Iref vdd iref 50u
 Xbias iref nb pb vdd 0 rx_bias
 
-* SIGNAL FRONT END
-* driver open-circuit level behind the driver's 50 ohm and the trace's 30 ohm, stepped to 0, vddtx/2 and vddtx
-Vline line 0 0.3 ac 1
-Rline line pad 80
-Xfe pad fe_sig vdd 0 rx_fe
+* FAR DRIVER AND TRACE
+Vddtx vddtx 0 {vddtx}
+Vdin din 0 0
+Vdinb dinb 0 0
+Vpark park 0 {vdd}
+Xdriver din dinb park drv vddtx vdd vss tx_driver
+Rtrace drv pad 30
+* moves the parked pad for the threshold search, zero elsewhere
+Isweep 0 pad 0
+
+* SIGNAL FRONT END AT MID-CODE
+Xpad pad vdd vss io_pad
+Vhi hi 0 {vdd}
+Xdac pad vss vss vss vss vss vss hi nb vdd vss rx_dac
+Xfe pad fe_sig vdd vss rx_fe
 
 * DUMMY FRONT END
-* parked replica driver, then the trace's nominal 30 ohm
-Vddtx vddtx 0 {vddtx}
-Xreplica 0 vdd vdd replica vddtx vdd 0 tx_driver
-Xtrace replica dummy_in 0 rppd w=4u l=0.46u
-Xdummy dummy_in fe_ref vdd 0 rx_fe
+Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+Vsense replica replica_out 0
+Xreptrace replica_out dummy_in vss rppd w=8u l=0.65u
+Xdummy dummy_in fe_ref vdd vss rx_fe
 
 * LOAD
-Xla fe_ref fe_sig la_p la_n pb vdd 0 rx_la_stage
+Xla fe_ref fe_sig la_p la_n pb vdd vss rx_la_stage
 
 .control
 set num_threads=1
 op
-let half_now = v(vddtx)/2
-set half = "$&half_now"
-set idx = 0
-foreach name low mean high
-  let lv = $idx*$half
-  alter vline dc = $&lv
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+set margin_min = 1000
+
+* LINE STATES: 0 LOW, 1 PARKED, 2 HIGH
+set index = 0
+foreach state low park high
+  let park_level = $supply*$index*(2 - $index)
+  let high_level = $supply*$index*($index - 1)/2
+  let low_level = $supply*(1 - $index)*(2 - $index)/2
+  alter vpark dc = $&park_level
+  alter vdin dc = $&high_level
+  alter vdinb dc = $&low_level
   op
-  let pad = v(pad)
+  let pad_level = v(pad)
   let fe_out = v(xfe.mid)
   let fol_out = v(fe_sig)
+  let diff = v(fe_sig) - v(fe_ref)
   let mp = 1000*(@n.xfe.xmp.nsg13_lv_pmos[vds] - @n.xfe.xmp.nsg13_lv_pmos[vdss])
   let mn = 1000*(@n.xfe.xmn.nsg13_lv_nmos[vds] - @n.xfe.xmn.nsg13_lv_nmos[vdss])
   let mf = 1000*(@n.xfe.xmf.nsg13_lv_nmos[vds] - @n.xfe.xmf.nsg13_lv_nmos[vdss])
-  echo "pad_{$name}_v = $&pad"
-  echo "fe_out_{$name}_v = $&fe_out"
-  echo "fol_out_{$name}_v = $&fol_out"
-  echo "fe_mp_vov_margin_{$name}_mv = $&mp"
-  echo "fe_mn_vov_margin_{$name}_mv = $&mn"
-  echo "fol_mn_vov_margin_{$name}_mv = $&mf"
+  set pad_$state = "$&pad_level"
+  set diff_$state = "$&diff"
+  echo "pad_{$state}_v = $&pad_level"
+  echo "fe_out_{$state}_v = $&fe_out"
+  echo "fol_out_{$state}_v = $&fol_out"
+  echo "fe_mp_vov_margin_{$state}_mv = $&mp"
+  echo "fe_mn_vov_margin_{$state}_mv = $&mn"
+  echo "fol_mn_vov_margin_{$state}_mv = $&mf"
+
+  * the replica and dummy at the parked line
+  if $index = 1
+    let dummy = 1000*(v(dummy_in) - v(pad))
+    let trace = (v(replica_out) - v(dummy_in))/i(vsense)
+    echo "dummy_minus_park_mv = $&dummy"
+    echo "replica_trace_ohm = $&trace"
+    let worst = min(mp, mn, mf)
+    set margin_min = "$&worst"
+  end
+
   ac lin 1 1e6 1e6
-  let rin = real(v(pad)/(-i(vline)))
   let gain = real(v(xfe.mid)/v(pad))
   let fol_gain = real(v(fe_sig)/v(xfe.mid))
-  echo "rin_{$name}_ohm = $&rin"
-  echo "gain_{$name} = $&gain"
-  echo "fol_gain_{$name} = $&fol_gain"
-  let next = $idx + 1
-  set idx = "$&next"
+  echo "gain_{$state} = $&gain"
+  echo "fol_gain_{$state} = $&fol_gain"
+  let next = $index + 1
+  set index = "$&next"
 end
+echo "vov_margin_park_min_mv = $margin_min"
+
+* DATA THRESHOLD
+* Parked line, pad moved by the bench current. The threshold is the pad level at which the
+* differential output reaches the midpoint of its low and high values.
+alter vpark dc = $supply
+alter vdin dc = 0
+alter vdinb dc = 0
+let target = ($diff_high + $diff_low)/2
+dc isweep -5m 5m 0.02m
+let error = v(fe_sig) - v(fe_ref) - target
+let pad_sweep = v(pad)
+let points = length(error)
+let k = 1
+let found = 0
+while k < points
+  if found = 0
+    if error[k-1]*error[k] <= 0
+      let fraction = error[k-1]/(error[k-1] - error[k])
+      let threshold = pad_sweep[k-1] + fraction*(pad_sweep[k] - pad_sweep[k-1])
+      let found = 1
+    end
+  end
+  let k = k + 1
+end
+if found = 1
+  let threshold_mv = 1000*(threshold - $pad_park)
+  echo "data_threshold_minus_park_mv = $&threshold_mv"
+else
+  echo "Error: the data threshold lies outside the pad sweep"
+end
+let pad_mid_mv = 1000*(($pad_high + $pad_low)/2 - $pad_park)
+echo "pad_midpoint_minus_park_mv = $&pad_mid_mv"
 .endc
 .end

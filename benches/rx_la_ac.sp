@@ -1,50 +1,118 @@
-Two limiting stages in cascade, small-signal response with two slicers as the load
+Limiting stages behind the front end at 1 GHz, with both slicers clocked, and the smallest resolved input
+.include spice/io_pad.sp
+.include spice/rx_fe.sp
+.include spice/tx_driver.sp
+.include spice/rx_dac.sp
 .include spice/rx_bias.sp
 .include spice/rx_la_stage.sp
 .include spice/rx_slicer.sp
 
-vdd vdd 0 {vdd}
-vss vss 0 0
+* SUPPLIES AND BIAS
+Vdd vdd 0 {vdd}
+Vss vss 0 0
 Vidd1 vdd vdd1 0
 Vidd2 vdd vdd2 0
+Vddtx vddtx 0 {vddtx}
+Iref vdd iref 50u
+Xbias iref nb pb vdd vss rx_bias
 
-* BIAS
-iref vdd iref 50u
-XBIAS iref nb pb vdd vss rx_bias
+* LINE
+* far driver parked, the trace's 30 ohm, then a 2 mV tone at 1 GHz in series at the pad
+Xdriver vss vdd vdd drv vddtx vdd vss tx_driver
+Xtrace drv line vss rppd w=8u l=0.65u
+Vtone line pad dc 0 ac 1 sin(0 2m 1g 0 0 0)
 
-* SOURCE
-* 200 ohm per side stands in for the follower outputs
-vcm cm 0 0.22
-vp sp cm dc 0 ac 0.5
-vn sn cm dc 0 ac -0.5
-Rsp sp a1p 200
-Rsn sn a1n 200
+* RECEIVER AT MID-CODE
+Xpad pad vdd vss io_pad
+Vhi hi 0 {vdd}
+Xdac pad vss vss vss vss vss vss hi nb vdd vss rx_dac
+Xfe pad fe_sig vdd vss rx_fe
+Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+Xreptrace replica dummy_in vss rppd w=8u l=0.65u
+Xdummy dummy_in fe_ref vdd vss rx_fe
 
 * STAGES
-XLA1 a1p a1n b1p b1n pb vdd1 vss rx_la_stage
-XLA2 b1p b1n c1p c1n pb vdd2 vss rx_la_stage
+Xla1 fe_ref fe_sig la1p la1n pb vdd1 vss rx_la_stage
+Xla2 la1p la1n la2p la2n pb vdd2 vss rx_la_stage
 
-* LOAD
-* Both slicers are held in reset (clk low), which is their state for half of every cycle.
-XSE c1p c1n vss qe qbe vdd vss rx_slicer
-XSO c1p c1n vss qo qbo vdd vss rx_slicer
+* CLOCKS
+* Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.
+vce cke0 0 pulse(0 {vdd} 0.985n 30p 30p 470p 1n)
+vco cko0 0 pulse(0 {vdd} 1.485n 30p 30p 470p 1n)
+Rce cke0 cke1 50
+Rco cko0 cko1 50
+XCE1 cke2 cke1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XCE2 cke2 cke1 vss vss sg13_lv_nmos w=2u l=0.13u
+XCE3 clke cke2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XCE4 clke cke2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+XCO1 cko2 cko1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XCO2 cko2 cko1 vss vss sg13_lv_nmos w=2u l=0.13u
+XCO3 clko cko2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XCO4 clko cko2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+
+* SLICERS
+XSE la2p la2n clke qe qbe vdd vss rx_slicer
+XSO la2p la2n clko qo qbo vdd vss rx_slicer
+* demux latch data inputs (4u/2u) on every slicer output
+XLE1 0 qe vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XLE2 0 qe vss vss sg13_lv_nmos w=2u l=0.13u
+XLO1 0 qo vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XLO2 0 qo vss vss sg13_lv_nmos w=2u l=0.13u
+
+* RESOLUTION SLICER
+* A third slicer on the even clock sits at the stage output's common mode, taken through 50 kohm from each
+* output and held by 3.75 pF, and behind the stage's 700 ohm. Its input steps while the clock is low, with the
+* sign alternating so that q must turn over every cycle: -20 mV, then 20 mV down to 2 uV in steps of 4 dB.
+XRcp la2p scm vss rppd w=0.5u l=95u
+XRcn la2n scm vss rppd w=0.5u l=95u
+XCcm scm vss cap_cmim w=50u l=50u
+Vstp stp scm pwl(
++ 0 0 2.70n 0 2.73n -0.01000000 3.70n -0.01000000 3.73n 0.01000000 4.70n 0.01000000
++ 4.73n -0.00630957 5.70n -0.00630957 5.73n 0.00398107 6.70n 0.00398107 6.73n -0.00251189 7.70n -0.00251189
++ 7.73n 0.00158489 8.70n 0.00158489 8.73n -0.00100000 9.70n -0.00100000 9.73n 0.00063096 10.70n 0.00063096
++ 10.73n -0.00039811 11.70n -0.00039811 11.73n 0.00025119 12.70n 0.00025119 12.73n -0.00015849 13.70n -0.00015849
++ 13.73n 0.00010000 14.70n 0.00010000 14.73n -0.00006310 15.70n -0.00006310 15.73n 0.00003981 16.70n 0.00003981
++ 16.73n -0.00002512 17.70n -0.00002512 17.73n 0.00001585 18.70n 0.00001585 18.73n -0.00001000 19.70n -0.00001000
++ 19.73n 0.00000631 20.70n 0.00000631 20.73n -0.00000398 21.70n -0.00000398 21.73n 0.00000251 22.70n 0.00000251
++ 22.73n -0.00000158 23.70n -0.00000158 23.73n 0.00000100
++ )
+Vstn stn scm pwl(
++ 0 0 2.70n 0 2.73n 0.01000000 3.70n 0.01000000 3.73n -0.01000000 4.70n -0.01000000
++ 4.73n 0.00630957 5.70n 0.00630957 5.73n -0.00398107 6.70n -0.00398107 6.73n 0.00251189 7.70n 0.00251189
++ 7.73n -0.00158489 8.70n -0.00158489 8.73n 0.00100000 9.70n 0.00100000 9.73n -0.00063096 10.70n -0.00063096
++ 10.73n 0.00039811 11.70n 0.00039811 11.73n -0.00025119 12.70n -0.00025119 12.73n 0.00015849 13.70n 0.00015849
++ 13.73n -0.00010000 14.70n -0.00010000 14.73n 0.00006310 15.70n 0.00006310 15.73n -0.00003981 16.70n -0.00003981
++ 16.73n 0.00002512 17.70n 0.00002512 17.73n -0.00001585 18.70n -0.00001585 18.73n 0.00001000 19.70n 0.00001000
++ 19.73n -0.00000631 20.70n -0.00000631 20.73n 0.00000398 21.70n 0.00000398 21.73n -0.00000251 22.70n -0.00000251
++ 22.73n 0.00000158 23.70n 0.00000158 23.73n -0.00000100
++ )
+Rstp stp inst 700
+Rstn stn insb 700
+XST inst insb clke qst qbst vdd vss rx_slicer
+XLT1 0 qst vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XLT2 0 qst vss vss sg13_lv_nmos w=2u l=0.13u
 
 .control
 set num_threads=1
 op
 let la1_idd_ma = 1000*i(vidd1)
 let la2_idd_ma = 1000*i(vidd2)
-let mid_cm_v = v(b1p)
-let out_cm_v = v(c1p)
+let la1_cm_v = (v(la1p)+v(la1n))/2
+let la2_cm_v = (v(la2p)+v(la2n))/2
 
-* loop gains of the cross-coupled pairs against the load resistor
-let rl = v(b1p)/(@n.xla1.xm2.nsg13_lv_pmos[ids]+@n.xla1.xm3.nsg13_lv_pmos[ids]+@n.xla1.xm5.nsg13_lv_pmos[ids])
-let boost_gm_rl = @n.xla1.xm3.nsg13_lv_pmos[gm]*rl
-let peak_gm_rl = (@n.xla1.xm3.nsg13_lv_pmos[gm]+@n.xla1.xm5.nsg13_lv_pmos[gm])*rl
+* LOOP GAINS
+* gm times RL of both cross-coupled pairs, which is the half circuit's loop gain above the peaking zero
+let rl1 = v(la1p)/(@n.xla1.xm2.nsg13_lv_pmos[ids]+@n.xla1.xm3.nsg13_lv_pmos[ids]+@n.xla1.xm5.nsg13_lv_pmos[ids])
+let rl2 = v(la2p)/(@n.xla2.xm2.nsg13_lv_pmos[ids]+@n.xla2.xm3.nsg13_lv_pmos[ids]+@n.xla2.xm5.nsg13_lv_pmos[ids])
+let la1_boost_gm_rl = @n.xla1.xm3.nsg13_lv_pmos[gm]*rl1
+let la2_boost_gm_rl = @n.xla2.xm3.nsg13_lv_pmos[gm]*rl2
+let la1_loop_gain = (@n.xla1.xm3.nsg13_lv_pmos[gm]+@n.xla1.xm5.nsg13_lv_pmos[gm])*rl1
+let la2_loop_gain = (@n.xla2.xm3.nsg13_lv_pmos[gm]+@n.xla2.xm5.nsg13_lv_pmos[gm])*rl2
+let la_loop_gain = max(la1_loop_gain, la2_loop_gain)
 * The peaking pair sees twice the 96 fF coupling capacitor in its half circuit.
-let la_zero_ghz = @n.xla1.xm5.nsg13_lv_pmos[gm]/(2*pi*2*96e-15)/1e9
+let la_zero_ghz = max(@n.xla1.xm5.nsg13_lv_pmos[gm], @n.xla2.xm5.nsg13_lv_pmos[gm])/(2*pi*2*96e-15)/1e9
 
-* saturation margin of every biased device in both stages
+* SATURATION MARGIN
 let la_vds_margin_v = 1
 let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xmt1.nsg13_lv_pmos[vds]-@n.xla1.xmt1.nsg13_lv_pmos[vdss])
 let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm1.nsg13_lv_pmos[vds]-@n.xla1.xm1.nsg13_lv_pmos[vdss])
@@ -69,27 +137,85 @@ let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm6.nsg13_lv_pmos[vds]-@n.xla
 
 echo "la1_idd_ma = $&la1_idd_ma"
 echo "la2_idd_ma = $&la2_idd_ma"
-echo "mid_cm_v = $&mid_cm_v"
-echo "out_cm_v = $&out_cm_v"
-echo "la_rl_ohm = $&rl"
-echo "boost_gm_rl = $&boost_gm_rl"
-echo "peak_gm_rl = $&peak_gm_rl"
-echo "la_zero_ghz = $&la_zero_ghz"
+echo "la1_cm_v = $&la1_cm_v"
+echo "la2_cm_v = $&la2_cm_v"
+echo "la1_boost_gm_rl = $&la1_boost_gm_rl"
+echo "la2_boost_gm_rl = $&la2_boost_gm_rl"
+echo "la1_loop_gain = $&la1_loop_gain"
+echo "la2_loop_gain = $&la2_loop_gain"
+echo "la_loop_gain = $&la_loop_gain"
 echo "la_vds_margin_v = $&la_vds_margin_v"
+echo "la_zero_ghz = $&la_zero_ghz"
+set zero = "$&la_zero_ghz"
 
+* SMALL SIGNAL WITH THE SLICERS IN RESET
 ac dec 40 10meg 20g
-let g1 = mag(v(b1p)-v(b1n))/mag(v(a1p)-v(a1n))
-let g2 = mag(v(c1p)-v(c1n))/mag(v(b1p)-v(b1n))
-meas ac la1_gain_1g find g1 at=1g
-meas ac la2_gain_1g find g2 at=1g
-meas ac la1_gain_dc find g1 at=10meg
-meas ac la2_gain_dc find g2 at=10meg
-meas ac la2_gain_max max g2
-let la_peak_db = 20*log10(la2_gain_max/la2_gain_dc)
-let g2half = la2_gain_dc/sqrt(2)
+let g2 = mag(v(la2p)-v(la2n))/mag(v(la1p)-v(la1n))
+meas ac la2_held_1g find g2 at=1g
+meas ac la2_held_dc find g2 at=10meg
+meas ac la2_held_max max g2
+let g2half = la2_held_dc/sqrt(2)
 meas ac la2_bw when g2=g2half fall=last
+let la_peak_db = 20*log10(la2_held_max/la2_held_dc)
 let la_bw_ghz = la2_bw/1e9
+let la_zero_over_bw = $zero/la_bw_ghz
+let la2_held = la2_held_1g
+echo "la2_held_gain_1g = $&la2_held_1g"
+set held = "$&la2_held_1g"
 echo "la_peak_db = $&la_peak_db"
 echo "la_bw_ghz = $&la_bw_ghz"
+echo "la_zero_over_bw = $&la_zero_over_bw"
+
+* TONE WITH THE SLICERS CLOCKED
+tran 5p 25n
+
+* smallest input that the resolution slicer turns over before its clock falls
+compose amps values 20 12.62 7.962 5.024 3.17 2 1.262 0.7962 0.5024 0.317 0.2 0.1262 0.07962 0.05024 0.0317 0.02 0.01262 0.007962 0.005024 0.00317 0.002
+let la_slicer_min_mv = 1000
+let run = 1
+let k = 0
+while k < 21
+  let tdk = 3.8e-9 + k*1e-9
+  meas tran tfk when v(clke)='vdd/2' fall=1 td=$&tdk
+  if tfk < tdk
+    echo "clock fall not found after $&tdk"
+    quit 1
+  end
+  meas tran qk find v(qst) at=$&tfk
+  let right = (qk gt 0.5*v(vdd)[0]) eq (k % 2 eq 0)
+  let run = run*right
+  let la_slicer_min_mv = run*amps[k] + (1-run)*la_slicer_min_mv
+  let k = k + 1
+end
+
+echo "la_slicer_min_mv = $&la_slicer_min_mv"
+set minmv = "$&la_slicer_min_mv"
+
+* amplitude at 1 GHz over 16 periods from 4 ns
+linearize v(pad) v(fe_ref) v(fe_sig) v(la1p) v(la1n) v(la2p) v(la2n)
+let t0 = 800
+let t1 = 3999
+let w = 2*pi*1e9*time[t0,t1]
+let cw = cos(w)
+let sw = sin(w)
+let x = v(pad)[t0,t1]
+let a_pad = sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(fe_ref)[t0,t1]-v(fe_sig)[t0,t1]
+let a_fe = sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(la1p)[t0,t1]-v(la1n)[t0,t1]
+let a_la1 = sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let x = v(la2p)[t0,t1]-v(la2n)[t0,t1]
+let a_la2 = sqrt(mean(x*cw)^2 + mean(x*sw)^2)
+let fe_gain_1g = a_fe/a_pad
+let la1_gain_1g = a_la1/a_fe
+let la2_clocked_gain_1g = a_la2/a_la1
+* The decisions' kickback carries the tone's own frequency, so the lower of the clocked and held readings is kept.
+let la2_gain_1g = min(la2_clocked_gain_1g, $held)
+let la_slicer_min_pad_mv = $minmv/(fe_gain_1g*la1_gain_1g*la2_gain_1g)
+echo "fe_gain_1g = $&fe_gain_1g"
+echo "la1_gain_1g = $&la1_gain_1g"
+echo "la2_clocked_gain_1g = $&la2_clocked_gain_1g"
+echo "la2_gain_1g = $&la2_gain_1g"
+echo "la_slicer_min_pad_mv = $&la_slicer_min_pad_mv"
 .endc
 .end

@@ -23,8 +23,8 @@ vn sn 0 pwl(0 0.3275 1.7n 0.3275 1.75n 0.3325 2.7n 0.3325 2.75n 0.3275 3.7n 0.32
 + 4.7n 0.3325 4.75n 0.28 5.7n 0.28 5.75n 0.38)
 Rp sp inp 700
 Rn sn inn 700
-Cwire_inp inp 0 5f $ wire estimate
-Cwire_inn inn 0 5f $ wire estimate
+Cwire_inp inp 0 5f $ 25 um route from the stage at 0.2 fF/um
+Cwire_inn inn 0 5f $ as inp
 
 XS inp inn clk q qb vdds vss rx_slicer
 * demux latch data input (4u/2u) on q, the same on qb

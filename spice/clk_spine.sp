@@ -10,7 +10,8 @@ XMP2 w0 a vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8
 XMN2 w0 a vss vss sg13_lv_nmos w=17u l=0.13u ng=4
 
 * WIRE
-* 1 mm in four 250 um sections, wire estimate at 0.1 ohm/um and 0.2 fF/um
+* 1 mm in four 250 um sections, wire estimate at 0.1 ohm/um and 0.2 fF/um, and 10 um between the buffers
+Cwire_a a vss 2f
 Cwire_0 w0 vss 25f
 Rwire_1 w0 w1 25
 Cwire_1 w1 vss 50f

@@ -39,9 +39,19 @@ XMN11 qi rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * qi also feeds the master and the slave keeper, so the outputs are buffered off it
 XMP13 qb qi vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 XMN13 qb qi vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMP14 qx qi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMN14 qx qi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 4u/2u: fanout of 3 into the output inverter, which keeps q's edges under 60 ps at slow
+XMP14 qx qi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XMN14 qx qi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * 8u/4u: fanout near 1 into a clock buffer and the next divider
 XMP15 q qx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 XMN15 q qx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+
+* WIRE ESTIMATES
+* 0.2 fF/um: 5 um for the latch nodes, 15 um for qi (four gates across the cell), 15 um for each output
+Cwire_m m vss 1f
+Cwire_s s vss 1f
+Cwire_qi qi vss 3f
+Cwire_rst rst vss 1f
+Cwire_q q vss 3f
+Cwire_qb qb vss 3f
 .ends cmos_div2

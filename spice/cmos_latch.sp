@@ -18,4 +18,9 @@ XMP4 pb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP5 x ck pb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN5 x ckb nb vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN4 nb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* WIRE ESTIMATES
+* 0.2 fF/um: 5 um inside the cell, 15 um to the next cell's input
+Cwire_x x vss 1f
+Cwire_q q vss 3f
 .ends cmos_latch

@@ -17,4 +17,9 @@ XMN3 n0 d0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * 10u/5u: fanout near 1 into the next latch or the driver's splitter
 XMP5 q x vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4
 XMN5 q x vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+
+* WIRE ESTIMATES
+* 0.2 fF/um: 10 um joining the two branches, 15 um to the next cell's input
+Cwire_x x vss 2f
+Cwire_q q vss 3f
 .ends cmos_mux2

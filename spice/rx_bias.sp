@@ -22,4 +22,10 @@ XRF pb vss vss rppd w=0.5u l=38u
 * dominant pole of the loop at the high-impedance drain
 XCP pd vdd cap_cmim w=26u l=26u
 
+* WIRE ESTIMATES
+* 0.2 fF/um on lower metal: each gate line runs 100 um to the bit's mirrors, the reference 30 um
+Cwire_nb nb vss 20f
+Cwire_pb pb vss 20f
+Cwire_iref iref vss 6f
+
 .ends rx_bias

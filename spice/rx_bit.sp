@@ -8,8 +8,8 @@ Xfe pad fe_sig vdd vss rx_fe
 
 * PARKED REPLICA AND DUMMY FRONT END
 Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
-* 4u by 0.46u: 30 ohm with its contacts, the trace's nominal DC resistance
-Xtrace replica dummy_in vss rppd w=4u l=0.46u
+* the trace's nominal 30 ohm counted with both heads, 8u by 0.65u from an operating-point run
+Xtrace replica dummy_in vss rppd w=8u l=0.65u
 Xdummy dummy_in fe_ref vdd vss rx_fe
 
 * BIAS

@@ -38,4 +38,17 @@ XM14 out zb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM15 outb za vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XM16 outb za vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
+* WIRE ESTIMATES
+* 0.2 fF/um on the lower metals
+Cwire_inp inp vss 4f $ 20 um, to the coupling capacitor's plate
+Cwire_inn inn vss 4f $ 20 um, as inp
+Cwire_ga ga vss 2f $ 10 um
+Cwire_gb gb vss 2f $ 10 um
+Cwire_ya ya vss 2f $ 10 um
+Cwire_yb yb vss 2f $ 10 um
+Cwire_za za vss 3f $ 15 um, keeper and driver gates
+Cwire_zb zb vss 3f $ 15 um, as za
+Cwire_out out vss 4f $ 20 um, output strap
+Cwire_outb outb vss 4f $ 20 um, as out
+
 .ends rx_cml2cmos

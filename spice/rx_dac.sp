@@ -159,4 +159,11 @@ XNS5 pad gn5 vss vss sg13_lv_nmos w=1.4u l=1u m=32
 * extra unit while c6=0, so code 63 sinks one unit
 XNS6 pad gn6 vss vss sg13_lv_nmos w=1.4u l=1u
 
+* WIRE ESTIMATES
+* 0.2 fF/um on lower metal: the 127 source and sink drains share a 60 um bus to the pad,
+* and the unit gate lines run 60 um along them
+Cwire_pad pad vss 12f
+Cwire_pbl pbl vss 12f
+Cwire_nbl nbl vss 12f
+
 .ends rx_dac

@@ -202,4 +202,22 @@ XMPK1 cko ckob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK1 cko ckob vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPK2 ckob cko vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK2 ckob cko vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* WIRE ESTIMATES
+* 0.2 fF/um: 10 um a stage along the chain, 60 um from each output to the two slicers and the demux.
+* The decode's nets are static while the clock runs, so they carry none.
+Cwire_n0 n0 vss 2f
+Cwire_n1 n1 vss 2f
+Cwire_n2 n2 vss 2f
+Cwire_n3 n3 vss 2f
+Cwire_n4 n4 vss 2f
+Cwire_n5 n5 vss 2f
+Cwire_n6 n6 vss 2f
+Cwire_n7 n7 vss 2f
+Cwire_n8 n8 vss 2f
+Cwire_m m vss 2f
+Cwire_sa sa vss 2f
+Cwire_sb sb vss 2f
+Cwire_cko cko vss 12f
+Cwire_ckob ckob vss 12f
 .ends rx_delay

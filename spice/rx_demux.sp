@@ -90,4 +90,15 @@ XQB2m pef c25b c25 qb2_m vdd vss cmos_latch
 XQB2s qb2_m c25 c25b q6 vdd vss cmos_latch
 XQB3m pof c25b c25 qb3_m vdd vss cmos_latch
 XQB3s qb3_m c25 c25b q7 vdd vss cmos_latch
+
+* WIRE ESTIMATES
+* 0.2 fF/um along each clock's run past its latches: 100 um for the 1 GHz pair, 80 um at 500 MHz,
+* 150 um at 250 MHz, 30 um for the release to both dividers. Latch and divider outputs carry their own.
+Cwire_k1 k1 vss 20f
+Cwire_k1b k1b vss 20f
+Cwire_c5 c5 vss 16f
+Cwire_c5b c5b vss 16f
+Cwire_c25 c25 vss 30f
+Cwire_c25b c25b vss 30f
+Cwire_rel rel vss 6f
 .ends rx_demux

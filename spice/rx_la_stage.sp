@@ -2,43 +2,91 @@
 
 * LOCAL BIAS
 * The 1u unit at pb runs with about 0.55 V of overdrive, too much for a tail with 0.3 V across it.
-* Its 25 uA copy is turned around into a wide, short PMOS diode that sets every tail near the edge of weak inversion.
+* Its 25 uA copy is turned around into a wide, short PMOS diode that sets the input tail near the edge of weak inversion.
 * half a unit at pb, 25 uA
 XMB1 nb1 pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 * 8u NMOS pair: low Vgs keeps the 1u PMOS above it saturated at the slow corner
 XMB2 nb1 nb1 vss vss sg13_lv_nmos w=8u l=1u ng=2
 XMB3 vbp nb1 vss vss sg13_lv_nmos w=8u l=1u ng=2
-* 12u l=0.25u: about 0.12 V of overdrive at 25 uA, the unit of every tail below
-XMB4 vbp vbp vdd vdd sg13_lv_pmos w=12u l=0.25u ng=2
+* 20u l=0.25u: under 0.1 V of overdrive at 25 uA, the unit of the input tail
+XMB4 vbp vbp vdd vdd sg13_lv_pmos w=20u l=0.25u ng=2
+
+* CONSTANT-GM REFERENCE
+* The cross-coupled pairs take their current from here and not from pb. The loop sets the gm of XMC1 to a
+* fixed multiple of 1/RS, and RS is rppd like the loads, so gm times RL of every cross-coupled device holds
+* over process, supply and temperature instead of following the load resistor's spread.
+* 4u l=0.13u at 25 uA: the current density and length of the cross-coupled devices
+XMC1 g g vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* twice XMC1, bulk on its own source
+XMC2 n g rs rs sg13_lv_pmos w=32u l=0.5u ng=8
+* six units of the load resistor in series, so RL over RS holds with the resistors' heads
+XRS1 vdd rs1 vss rppd w=1u l=2.4u
+XRS2 rs1 rs2 vss rppd w=1u l=2.4u
+XRS3 rs2 rs3 vss rppd w=1u l=2.4u
+XRS4 rs3 rs4 vss rppd w=1u l=2.4u
+XRS5 rs4 rs5 vss rppd w=1u l=2.4u
+XRS6 rs5 rs vss rppd w=1u l=2.4u
+* long NMOS mirror closes the loop
+XMC3 g n vss vss sg13_lv_nmos w=4u l=1u ng=1
+XMC4 n n vss vss sg13_lv_nmos w=4u l=1u ng=1
+* 0.85 of the reference into the tail diode, which is the same unit as XMB4
+XMC5 vbx n vss vss sg13_lv_nmos w=3.4u l=1u ng=1
+XMC6 vbx vbx vdd vdd sg13_lv_pmos w=20u l=0.25u ng=2
+
+* START-UP
+* A weak pull-up lifts su while no current flows, and XMS3 then pushes current from g into n.
+* Once the loop runs, XMS2 holds su low and XMS3 is off.
+XMS1 su vss vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
+XMS2 su n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMS3 g su n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * INPUT PAIR
 * 28 units, 0.7 mA
-XMT1 tail vbp vdd vdd sg13_lv_pmos w=336u l=0.25u ng=56
+XMT1 tail vbp vdd vdd sg13_lv_pmos w=560u l=0.25u ng=56
 * Bulk tied to the tail to remove the body effect, which gives the tail about 60 mV more headroom.
-* 56u: low Vsg for the tail's headroom in the second stage, gm times RL about 2.3
+* 56u: low Vsg for the tail's headroom in the second stage
 XM1 outn inp tail tail sg13_lv_pmos w=56u l=0.13u ng=8
 XM2 outp inn tail tail sg13_lv_pmos w=56u l=0.13u ng=8
 
 * GAIN BOOST
 * 4 units, 0.1 mA
-XMT2 tbst vbp vdd vdd sg13_lv_pmos w=48u l=0.25u ng=8
-* 8u: gm times RL about 0.44, well short of latching at 1
+XMT2 tbst vbx vdd vdd sg13_lv_pmos w=80u l=0.25u ng=8
+* 8u at 50 uA each, the density of XMC1
 XM3 outp outn tbst tbst sg13_lv_pmos w=8u l=0.13u ng=2
 XM4 outn outp tbst tbst sg13_lv_pmos w=8u l=0.13u ng=2
 
 * PEAKING
 * 1.5 units each, 37 uA
-XMT3 tpk1 vbp vdd vdd sg13_lv_pmos w=18u l=0.25u ng=3
-XMT4 tpk2 vbp vdd vdd sg13_lv_pmos w=18u l=0.25u ng=3
-* 8u: adds about 0.37 to the boost loop gain above the zero, so the sum stays near 0.8
-XM5 outp outn tpk1 tpk1 sg13_lv_pmos w=8u l=0.13u ng=2
-XM6 outn outp tpk2 tpk2 sg13_lv_pmos w=8u l=0.13u ng=2
+XMT3 tpk1 vbx vdd vdd sg13_lv_pmos w=30u l=0.25u ng=3
+XMT4 tpk2 vbx vdd vdd sg13_lv_pmos w=30u l=0.25u ng=3
+* 6u at 37 uA, the density of XMC1
+XM5 outp outn tpk1 tpk1 sg13_lv_pmos w=6u l=0.13u ng=2
+XM6 outn outp tpk2 tpk2 sg13_lv_pmos w=6u l=0.13u ng=2
 * 96 fF: zero near 0.45 GHz, well below the 2.6 GHz bandwidth
 XC1 tpk1 tpk2 cap_cmim w=8u l=8u
 
 * LOADS
-* about 650 ohm: output common mode near 0.33 V at 1 mA
-XR1 outp vss vss rppd w=1u l=2.3u
-XR2 outn vss vss rppd w=1u l=2.3u
+* about 690 ohm: output common mode near 0.35 V, at least 0.30 V at every corner
+XR1 outp vss vss rppd w=1u l=2.4u
+XR2 outn vss vss rppd w=1u l=2.4u
+
+* WIRE ESTIMATES
+* 0.2 fF/um on the lower metals
+Cwire_inp inp vss 8f $ 40 um, gate strap of the 56u pair and the route from the previous stage
+Cwire_inn inn vss 8f $ 40 um, as inp
+Cwire_outp outp vss 10f $ 50 um, drain strap, load and the route to the next stage
+Cwire_outn outn vss 10f $ 50 um, as outp
+Cwire_tail tail vss 6f $ 30 um, source strap of the input pair
+Cwire_tbst tbst vss 2f $ 10 um
+Cwire_tpk1 tpk1 vss 3f $ 15 um, to the capacitor
+Cwire_tpk2 tpk2 vss 3f $ 15 um, to the capacitor
+Cwire_vbp vbp vss 8f $ 40 um, across the tail row
+Cwire_vbx vbx vss 6f $ 30 um, to the three small tails
+Cwire_nb1 nb1 vss 2f $ 10 um
+Cwire_pb pb vss 20f $ 100 um, bias line from the bit's rx_bias
+Cwire_g g vss 2f $ 10 um
+Cwire_n n vss 2f $ 10 um
+Cwire_rs rs vss 2f $ 10 um
+Cwire_su su vss 1f $ 5 um
 
 .ends rx_la_stage

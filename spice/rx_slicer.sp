@@ -44,4 +44,20 @@ XMK1 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMK2 q qb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMK3 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMK4 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* WIRE ESTIMATES
+* 0.2 fF/um on the lower metals, in a cell about 15 um across
+Cwire_inp inp vss 2f $ 10 um, gate strap of the input device
+Cwire_inn inn vss 2f $ 10 um, as inp
+Cwire_clk clk vss 2f $ 10 um to the clock inverter
+Cwire_ckb ckb vss 3f $ 15 um, tail and the four reset gates
+Cwire_ts ts vss 1f $ 5 um
+Cwire_xp xp vss 1f $ 5 um
+Cwire_xn xn vss 1f $ 5 um
+Cwire_op op vss 1.5f $ 8 um, latch and output stage gates
+Cwire_on on vss 1.5f $ 8 um, as op
+Cwire_opb opb vss 1f $ 5 um
+Cwire_onb onb vss 1f $ 5 um
+Cwire_q q vss 6f $ 30 um to the demux latch
+Cwire_qb qb vss 6f $ 30 um, as q
 .ends rx_slicer

@@ -62,6 +62,15 @@ XMN2 din u1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMP5 dinb v2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMN5 dinb v2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 
+* WIRE ESTIMATES
+* 0.2 fF/um: 10 um between the splitter's stages, 20 um on to the driver. The tree's nets carry the
+* estimates of the cells that drive them.
+Cwire_u1 u1 vss 2f
+Cwire_v1 v1 vss 2f
+Cwire_v2 v2 vss 2f
+Cwire_din din vss 4f
+Cwire_dinb dinb vss 4f
+
 * DRIVER AND PAD
 Xdrv din dinb park pad vddtx vdd vss tx_driver
 Xpad pad vdd vss io_pad

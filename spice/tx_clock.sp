@@ -75,6 +75,23 @@ Cwire_ck500b ck500b vss 200f
 Cwire_ck250 ck250 vss 200f
 Cwire_ck250b ck250b vss 200f
 
+* LOCAL WIRE ESTIMATES
+* 0.2 fF/um: 10 um between small stages, 20 um into the wide ones and from the splitter to the driver
+Cwire_a a vss 2f
+Cwire_b b vss 2f
+Cwire_c c vss 4f
+Cwire_y y vss 2f
+Cwire_z z vss 4f
+Cwire_h1 h1 vss 4f
+Cwire_h2 h2 vss 4f
+Cwire_k1 k1 vss 4f
+Cwire_k2 k2 vss 4f
+Cwire_s1 s1 vss 2f
+Cwire_t1 t1 vss 2f
+Cwire_t2 t2 vss 2f
+Cwire_din din vss 4f
+Cwire_dinb dinb vss 4f
+
 * CLOCK LOADS OF THE 15 OTHER BITS
 * One instance per way a tree cell meets each clock, data held low, with m = 15 times the count
 * in one bit. m scales every device inside, so the clock pins see the same gates and junctions.

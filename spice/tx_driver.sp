@@ -76,4 +76,17 @@ XMUB vddtx upb sb vss sg13_lv_nmos w=250u l=0.2u ng=16
 XRUB sb pad vss rppd w=6u l=1.69u
 XMDB sdb dnb vss vss sg13_lv_nmos w=44u l=0.13u ng=4
 XRDB sdb pad vss rppd w=6u l=1.69u
+
+* WIRE ESTIMATES
+* 0.2 fF/um on lower metal: pad bus 60 um, pull-up gates 50 um, pull-down gates 25 um,
+* segment nodes 15 um
+Cwire_pad pad vss 12f
+Cwire_upa upa vss 10f
+Cwire_upb upb vss 10f
+Cwire_dna dna vss 5f
+Cwire_dnb dnb vss 5f
+Cwire_sa sa vss 3f
+Cwire_sb sb vss 3f
+Cwire_sda sda vss 3f
+Cwire_sdb sdb vss 3f
 .ends tx_driver

@@ -129,16 +129,70 @@ def test_gray_code_steps_one_bit():
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
 
 
-def test_deck_sets_code_and_supplies():
-    corner = {"name": "typical", "vdd": 1.2, "vddtx": 0.6, "header": "h", "netlist": "n"}
-    text = lane.deck(corner, measure.prbs7(64), 5, 20e-9, ["v(fe_sig)"], 2e9)
+CORNER = {"name": "typical", "vdd": 1.2, "vddtx": 0.6, "header": "h", "netlist": "n"}
+
+
+def held_levels(text, name, count):
+    levels = []
+    for bit in range(count):
+        line = next(line for line in text.splitlines() if line.startswith(f"V{name}{bit} "))
+        levels.append(float(line.split()[-1]))
+    return levels
+
+
+def test_deck_sets_codes_and_supplies():
+    codes = {"delay": 5, "dac_bit": 0x51, "dac_clock": 0x2E}
+    text = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9, latency=5e-9)
     gray = lane.gray(5)
-    for bit in range(5):
-        level = 1.2 if (gray >> bit) & 1 else 0
-        assert f"Vg{bit} g{bit}_source 0 {level}" in text
+    assert held_levels(text, "g", 5) == [1.2 if (gray >> bit) & 1 else 0 for bit in range(5)]
+    assert held_levels(text, "dac_bit", 7) == [1.2, 0, 0, 0, 1.2, 0, 1.2]
+    assert held_levels(text, "dac_clock", 7) == [0, 1.2, 1.2, 1.2, 0, 1.2, 0]
     for name in lane.SUPPLIES:
         assert f"V{name} {name} 0" in text
     assert "tran" in text and "set num_threads=1" in text
+
+
+def test_lane_level_ties_no_code():
+    text = (lane.ROOT / "spice" / "lane.sp").read_text()
+    for name, count in (("g", 5), ("dac_bit", 7), ("dac_clock", 7)):
+        for bit in range(count):
+            assert f" {name}{bit} " in text.replace("\n", " \n")
+
+
+def test_probe_deck_holds_aggressors():
+    codes = {"delay": 0, "dac_bit": 64, "dac_clock": 64}
+    quiet = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9)
+    assert "Vaggressor1 aggressor1_source 0 0.3\n" in quiet and "PWL" not in quiet.split("Vaggressor1")[1][:40]
+    driven = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9, latency=5e-9)
+    assert "Vaggressor1 aggressor1_source 0 PWL(" in driven
+
+
+def test_timing_needs_the_latency():
+    timing = lane.Timing(2e9)
+    with pytest.raises(lane.LaneError):
+        timing.pad_start(0)
+    assert timing.pad_start(2, 5e-9) == pytest.approx(timing.first + 5e-9 + 0.75e-9)
+    assert lane.Timing(2e9, 4e-9).pad_start(0) == pytest.approx(timing.first + 3.75e-9)
+
+
+@pytest.mark.parametrize("argv", [["--dac-bit", "128"], ["--dac-clock", "-1"], ["--delay-code", "32"],
+                                  ["--dac-bit", "x"]])
+def test_codes_out_of_range_are_refused(argv):
+    with pytest.raises(SystemExit):
+        lane.arguments(argv)
+
+
+def test_codes_default_to_mid_code_and_the_probe():
+    args = lane.arguments([])
+    assert (args.dac_bit, args.dac_clock, args.delay_code) == (64, 64, None)
+    args = lane.arguments(["--dac-bit", "70", "--dac-clock", "0x3f", "--delay-code", "31"])
+    assert (args.dac_bit, args.dac_clock, args.delay_code) == (70, 63, 31)
+
+
+def test_lane_needs_the_signoff_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(lane.LaneError):
+        lane.corner_setup()
 
 
 def test_segments_cover_both_slicers():
@@ -149,11 +203,8 @@ def test_segments_cover_both_slicers():
 
 # TRANSISTORS ONLY
 
-def test_transistor_check_passes_the_cells(tmp_path):
-    from baffle import spice
-    cells = tmp_path / "cells.spice"
-    spice.write_cells(cells)
-    lane.check_transistors([cells, lane.CHANNEL] + [lane.ROOT / "spice" / f"{level}.sp" for level in lane.LEVELS])
+def test_transistor_check_passes_the_cells():
+    lane.check_transistors(sorted((lane.ROOT / "spice").glob("*.sp")) + [lane.CHANNEL])
 
 
 @pytest.mark.parametrize("line", ["Bgain out 0 V = 2 * v(in)", "E1 out 0 in 0 10", "S1 a b c d sw",
@@ -163,11 +214,6 @@ def test_transistor_check_finds_ideal_elements(tmp_path, line):
     cells.write_text(f".subckt x a b\n{line}\n.ends x\n")
     with pytest.raises(lane.LaneError):
         lane.check_transistors([cells])
-
-
-def test_transistor_check_rejects_the_behavioural_cells():
-    with pytest.raises(lane.LaneError):
-        lane.check_transistors([lane.BEHAVIOURAL])
 
 
 # SIGN-OFF NETLIST

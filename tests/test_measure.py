@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from baffle.measure import (MeasureError, average_power, compare_bits, energy_per_bit, eye_centred, eye_opening,
-                            prbs7, sample_digital)
+                            prbs7, sample_digital, transmit_latency)
 
 
 # PRBS7
@@ -194,3 +194,50 @@ def test_eye_centre_is_middle_of_open_run():
     time, value = nrz(bits, ui, 0.2, 100e-12, first=ui, jitter=50e-12)
     _, _, centre = eye_centred(time, value, bits, ui, ui, phases=100)
     assert min(centre, 1 - centre) < 0.52 and abs(centre - 0.5) < 0.02 or centre == pytest.approx(0.5, abs=0.02)
+
+
+# TRANSMIT LATENCY
+
+def pad_wave(bits, first, latency, ui=0.5e-9, low=0.31, high=0.54, edge=40e-12, stop=None):
+    time = np.arange(0, stop or first + latency + (len(bits) + 4) * ui, 1e-12)
+    start = first + latency - ui / 2
+    index = np.floor((time - start) / ui).astype(int)
+    level = np.where((index >= 0) & (index < len(bits)), np.asarray(bits)[np.clip(index, 0, len(bits) - 1)], 0)
+    steps = int(edge / 1e-12)
+    smooth = np.convolve(level.astype(float), np.ones(steps) / steps, mode="full")[:time.size]
+    return time, low + (high - low) * np.roll(smooth, -steps // 2)
+
+
+@pytest.mark.parametrize("latency", [2.3e-9, 4.6e-9, 4.91e-9, 5.15e-9])
+def test_transmit_latency_known(latency):
+    bits = prbs7(56)
+    time, pad = pad_wave(bits, 2e-9, latency)
+    assert transmit_latency(time, pad, bits, 2e-9, 0.5e-9, 6.5e-9) == pytest.approx(latency, abs=3e-12)
+
+
+def test_transmit_latency_beyond_the_bound_fails():
+    bits = prbs7(56)
+    time, pad = pad_wave(bits, 2e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        transmit_latency(time, pad, bits, 2e-9, 0.5e-9, 4e-9)
+
+
+def test_transmit_latency_inverted_pad_fails():
+    bits = prbs7(56)
+    time, pad = pad_wave(bits, 2e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        transmit_latency(time, 0.85 - pad, bits, 2e-9, 0.5e-9, 6.5e-9)
+
+
+def test_transmit_latency_other_bits_fail():
+    bits = prbs7(56)
+    time, pad = pad_wave(bits, 2e-9, 5e-9)
+    with pytest.raises(MeasureError):
+        transmit_latency(time, pad, prbs7(56, 0x35), 2e-9, 0.5e-9, 6.5e-9)
+
+
+@pytest.mark.parametrize("pad", [np.array([]), np.full(5000, 0.42), np.full(5000, np.nan)])
+def test_transmit_latency_missing_or_flat_pad_fails(pad):
+    time = np.arange(pad.size) * 1e-12
+    with pytest.raises(MeasureError):
+        transmit_latency(time, pad, prbs7(56), 0.0, 0.5e-9, 6.5e-9)

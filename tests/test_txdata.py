@@ -1,6 +1,6 @@
 import pytest
 
-from baffle.txdata import BIT_S, WORD_S, data_pwl, pad_time, prbs7, pwl_source
+from baffle.txdata import WORD_S, data_pwl, prbs7, pwl_source
 
 
 def test_prbs7_known_start_and_period():
@@ -57,7 +57,3 @@ def test_pwl_source_text():
     line = pwl_source("Vd0", "draw0", [(0.0, 1), (5e-9, 1), (5.04e-9, 0)])
     assert line == "Vd0 draw0 0 PWL(0.0000n {vdd} 5.0000n {vdd} 5.0400n 0)"
 
-
-def test_pad_time():
-    assert BIT_S == 0.5e-9
-    assert pad_time(3, 3.5e-9, 6e-9) == pytest.approx(11e-9)

@@ -1,0 +1,283 @@
+"""Logic bench: the RTL of two dies trained against each other in Icarus, around the model's numbers."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TB = ROOT / "tb"
+LANES = 16
+UI_PS = 500.0
+LOG = "{case}.log"
+
+CHECK = re.compile(r"^check (\S+) (\S+) (pass|fail)\b(.*)$")
+CODE = re.compile(r"^code 1 (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$")
+TRACE_CAL = re.compile(r"^trace cal (\d+) (\d+) (\d+) (\d+)$")
+TRACE_SWEEP = re.compile(r"^trace sweep (\d+) (\d+) (\d+)$")
+FIGURE = re.compile(r"^(train_us|reset_unknowns|failures) = (-?[0-9]+(?:\.[0-9]+)?)$")
+END = re.compile(r"^end (\S+)$")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# SOURCES
+
+def sources():
+    package = RTL / "baffle_pkg.sv"
+    rtl = sorted(path for path in RTL.glob("*.sv") if path != package)
+    if not package.is_file() or not rtl:
+        raise LogicError(f"no RTL under {RTL}")
+    return [package, *rtl, TB / "link_channel.sv", TB / "tb_link.sv"]
+
+
+def compile_bench(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "tb_link.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources())],
+                            capture_output=True, text=True)
+    if result.returncode != 0 or result.stdout.strip() or result.stderr.strip():
+        raise LogicError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+# STAND-IN NUMBERS
+
+def check_numbers(numbers):
+    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "offsets_mv", "skews_ps"):
+        if key not in numbers:
+            raise LogicError(f"model numbers lack {key}")
+    if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
+        raise LogicError(f"the bench runs at a 500 ps UI, not {numbers['ui_ps']}")
+    if len(numbers["offsets_mv"]) != LANES or len(numbers["skews_ps"]) != LANES:
+        raise LogicError("model numbers need 16 offsets and 16 skews")
+    if not 0 < numbers["dac_step_mv"] < 10 or not 0 < numbers["delay_step_ps"] < 100:
+        raise LogicError(f"implausible DAC or delay step: {numbers['dac_step_mv']} mV, {numbers['delay_step_ps']} ps")
+    if not 0 <= numbers["eye_width_ui"] <= 1:
+        raise LogicError(f"eye width {numbers['eye_width_ui']} UI is not a fraction of a UI")
+
+
+def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None):
+    """Text of the stand-in file: DAC step (uV) and delay step (fs), then per bit the offset (uV),
+    the skew at code 0 (fs), whole UI of extra lateness and the half eye width (fs)."""
+    check_numbers(numbers)
+    offsets_mv = offsets_mv or numbers["offsets_mv"]
+    extra_ui = extra_ui or [0] * LANES
+    eye_width_ui = eye_width_ui or [numbers["eye_width_ui"]] * LANES
+    lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)}"]
+    for lane in range(LANES):
+        skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
+        half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
+        lines.append(f"{round(offsets_mv[lane] * 1e3)} {skew_fs} {extra_ui[lane]} {half_width_fs}")
+    return "\n".join(lines) + "\n"
+
+
+# CASES
+
+OUT_HIGH, OUT_LOW = 5, 12       # bits pushed past the DAC range
+NO_PASS = 9                     # bit with a closed eye
+LATE = {3: 1, 7: 1, 12: 2}      # bits arriving whole UI late
+
+
+def cases(numbers):
+    """The bench's cases, each a setting of the two dies and the forward stand-in."""
+    step = numbers["dac_step_mv"]
+    offsets = list(numbers["offsets_mv"])
+
+    beyond = list(offsets)
+    beyond[OUT_HIGH] = 64 * step + 10
+    beyond[OUT_LOW] = -65 * step - 10
+    inside = list(offsets)
+    inside[OUT_HIGH] = 61 * step
+    inside[OUT_LOW] = -62 * step
+    closed = [numbers["eye_width_ui"]] * LANES
+    closed[NO_PASS] = 0.0
+    late = [LATE.get(lane, 0) for lane in range(LANES)]
+
+    mask = lambda *lanes: f"{sum(1 << lane for lane in lanes):04x}"
+    return {
+        "nominal": (stand_in(numbers), {"readback": 1, "trace": 1}),
+        "out_of_range": (stand_in(numbers, offsets_mv=beyond), {"expect_cal": mask(OUT_HIGH, OUT_LOW)}),
+        "inside_range": (stand_in(numbers, offsets_mv=inside), {}),
+        "reset_skew": (stand_in(numbers), {"reset0_ns": 100, "reset1_ns": 5100}),
+        "no_clock": (stand_in(numbers), {"clock0": 0, "expect_clock_timeout": 1, "stop_us": 25}),
+        "no_pass": (stand_in(numbers, eye_width_ui=closed), {"expect_deskew": mask(NO_PASS)}),
+        "one_ui": (stand_in(numbers, extra_ui=late), {}),
+        "prbs31": (stand_in(numbers), {"prbs31": 1}),
+    }
+
+
+# RUN AND PARSE
+
+def parse(text, case):
+    """Checks, codes, trace and figures of one case; any other line is an error."""
+    result = {"checks": [], "codes": {}, "cal": [], "sweep": [], "figures": {}, "ended": False}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        if result["ended"]:
+            raise LogicError(f"{case}: output after the end line: {line!r}")
+        if match := CHECK.match(line):
+            if match.group(1) != case:
+                raise LogicError(f"{case}: check of another case: {line!r}")
+            result["checks"].append((match.group(2), match.group(3) == "pass", match.group(4).strip()))
+        elif match := CODE.match(line):
+            lane, dac, delay, slip, cal, deskew = map(int, match.groups())
+            if lane >= LANES or dac > 127 or delay > 31 or slip > 31 or lane in result["codes"]:
+                raise LogicError(f"{case}: bad code line {line!r}")
+            result["codes"][lane] = (dac, delay, slip, bool(cal), bool(deskew))
+        elif match := TRACE_CAL.match(line):
+            result["cal"].append(tuple(map(int, match.groups())))
+        elif match := TRACE_SWEEP.match(line):
+            result["sweep"].append(tuple(map(int, match.groups())))
+        elif match := FIGURE.match(line):
+            if match.group(1) in result["figures"]:
+                raise LogicError(f"{case}: {match.group(1)} printed twice")
+            result["figures"][match.group(1)] = float(match.group(2))
+        elif match := END.match(line):
+            if match.group(1) != case:
+                raise LogicError(f"{case}: end of another case: {line!r}")
+            result["ended"] = True
+        else:
+            raise LogicError(f"{case}: unparsed line {line!r}")
+    if not result["ended"]:
+        raise LogicError(f"{case}: the simulation did not reach its end")
+    for name in ("reset_unknowns", "failures"):
+        if name not in result["figures"]:
+            raise LogicError(f"{case}: no {name}")
+    failed = sum(not passed for _, passed, _ in result["checks"])
+    if failed != result["figures"]["failures"]:
+        raise LogicError(f"{case}: {failed} failed checks but the bench counted {result['figures']['failures']:g}")
+    if not result["checks"]:
+        raise LogicError(f"{case}: no checks ran")
+    return result
+
+
+def run_case(image, folder, case, text, settings):
+    numbers_file = folder / f"{case}.numbers"
+    numbers_file.write_text(text)
+    arguments = [f"+case={case}", f"+forward={numbers_file}", f"+backward={folder / 'nominal_backward.numbers'}"]
+    arguments += [f"+{key}={value}" for key, value in settings.items()]
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, cwd=folder)
+    (folder / LOG.format(case=case)).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or result.stderr.strip():
+        raise LogicError(f"{case}: vvp failed ({result.returncode}):\n{result.stderr}")
+    return parse(result.stdout, case)
+
+
+def prepare(numbers, folder):
+    folder = Path(folder).resolve()
+    image = compile_bench(folder)
+    (folder / "nominal_backward.numbers").write_text(stand_in(numbers))
+    return folder, image
+
+
+def train(numbers, folder):
+    """Codes that the sequencer chose for the receiving die in the nominal two-die case."""
+    folder, image = prepare(numbers, folder)
+    result = run_case(image, folder, "train", stand_in(numbers), {})
+    if sorted(result["codes"]) != list(range(LANES)) or "train_us" not in result["figures"]:
+        raise LogicError("train: the receiving die did not finish training")
+    codes = [result["codes"][lane] for lane in range(LANES)]
+    return {
+        "dac_codes": [code[0] for code in codes],
+        "delay_codes": [code[1] for code in codes],
+        "slips": [code[2] for code in codes],
+        "cal_timeout": [code[3] for code in codes],
+        "deskew_timeout": [code[4] for code in codes],
+        "train_us": result["figures"]["train_us"],
+        "failures": int(result["figures"]["failures"]),
+    }
+
+
+def summarise(results):
+    """Figures of the whole bench from the parsed cases."""
+    if set(results) != set(CASE_NAMES):
+        raise LogicError(f"cases missing: {sorted(set(CASE_NAMES) - set(results))}")
+    failures = sum(int(result["figures"]["failures"]) for result in results.values())
+    train_us = []
+    for name, result in results.items():
+        if name == "no_clock":
+            continue
+        if "train_us" not in result["figures"] or len(result["codes"]) != LANES:
+            raise LogicError(f"{name}: no training time or codes")
+        train_us.append(result["figures"]["train_us"])
+    flagged = all(results["out_of_range"]["codes"][lane][3] for lane in (OUT_HIGH, OUT_LOW))
+    return {
+        "failures": failures,
+        "train_us": max(train_us),
+        "cal_timeout_flagged": int(flagged),
+        "reset_unknowns": int(sum(result["figures"]["reset_unknowns"] for result in results.values())),
+    }
+
+
+CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31")
+
+
+def bench(numbers, folder):
+    folder, image = prepare(numbers, folder)
+    results = {}
+    for case, (text, settings) in cases(numbers).items():
+        results[case] = run_case(image, folder, case, text, settings)
+        for name, passed, detail in results[case]["checks"]:
+            if not passed:
+                print(f"# {case} {name} failed {detail}", file=sys.stderr)
+    return summarise(results)
+
+
+# TRAINING TRACE PLOT
+
+def plot(log, target, lanes=(0, 5, 10, 15)):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    result = parse(Path(log).read_text(), "nominal")
+    if not result["cal"] or not result["sweep"]:
+        raise LogicError(f"{log} holds no training trace")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6))
+    for lane in lanes:
+        steps = sorted((step, code) for step, bit, code, _ in result["cal"] if bit == lane)
+        top.plot([step for step, _ in steps], [code for _, code in steps], marker="o", label=f"bit {lane}")
+        sweep = sorted((code, errors) for code, bit, errors in result["sweep"] if bit == lane)
+        bottom.plot([code for code, _ in sweep], [errors for _, errors in sweep], marker=".", label=f"bit {lane}")
+    top.set_xlabel("calibration step (7 is the final count)")
+    top.set_ylabel("DAC code counted")
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+    bottom.set_xlabel("delay code")
+    bottom.set_ylabel("checker errors in 64 words")
+    bottom.grid(alpha=0.3)
+    figure.suptitle("RTL training trace, logic bench nominal case (model numbers)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", metavar="LOG", nargs="?", const="build/logic/run/logic/nominal.log",
+                        help="draw doc/training_trace.png from the nominal case's log of a bench run")
+    args = parser.parse_args(argv)
+    if args.plot:
+        plot(args.plot, ROOT / "doc" / "training_trace.png")
+        return 0
+
+    environment = dict(os.environ)
+    folder = Path(environment.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "run"))
+    folder.mkdir(parents=True, exist_ok=True)
+    from baffle.model import logic_numbers
+    numbers = logic_numbers(environment, folder / "model")
+    figures = bench(numbers, folder / "logic")
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,533 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from baffle import eye, fit
+
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "benches" / "channel.sp"
+RX_LEVEL = ROOT / "spice" / "rx_clock.sp"
+
+UI = 500e-12
+BITS = 16
+CODES = 32
+EDGE = 30e-12
+SOURCE_OHM = 50
+DRIVE_OHM = 100                 # driver inputs, about the pre-driver's output resistance
+SEED = 20261
+OFFSET_SIGMA_MV = 3.0
+DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
+CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
+
+# STEP RUN SCHEDULE
+# The victim rises and falls with quiet neighbours, then each neighbour rises and falls with the
+# victim held low and held high. Every event has its own window, long enough to settle.
+VICTIM_WINDOW = 4e-9
+AGGRESSOR_WINDOW = 3e-9
+VICTIM_EDGES = ((1e-9, 1), (5e-9, 0), (21e-9, 1))
+AGGRESSOR_EDGES = {
+    "a1": ((9e-9, 1), (12e-9, 0), (25e-9, 1), (28e-9, 0)),
+    "a2": ((15e-9, 1), (18e-9, 0), (31e-9, 1), (34e-9, 0)),
+}
+STEP_STOP = 37e-9
+CLOCK_STOP = 8.5e-9
+CLOCK_SETTLE = 4.8e-9
+FAILED = re.compile(r"^\s*Error\b|fatal|aborted|Too many iterations|timestep too small", re.M | re.I)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def pwl(name, node, edges, high, ohm, edge=EDGE, start=0):
+    """Bench source with real edges behind a source resistance; edges are (time, level) pairs."""
+    level = start * high
+    points = [(0.0, level)]
+    for moment, bit in edges:
+        points += [(moment - edge / 2, level), (moment + edge / 2, bit * high)]
+        level = bit * high
+    body = " ".join(f"{moment:.5e} {value:.4g}" for moment, value in points)
+    return [f"V{name} {name}_source 0 PWL({body})", f"R{name} {name}_source {node} {ohm}"]
+
+
+def receiver(name, pad, vdd_node, code=64, clock="ck"):
+    """The receive front end as in the data and clock levels, its DAC at a fixed code."""
+    bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
+    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} vddtx {vdd_node} 0 rx_clock",
+            f"Iref_{name} {vdd_node} iref_{name} 50u"]
+
+
+def preamble(title, corner):
+    return [title, f".include {corner['header']}", f".include {corner['netlist']}",
+            f".include {RX_LEVEL}", f".include {CHANNEL}",
+            f"Vdd vdd 0 {corner['vdd']}", f"Vddtx vddtx 0 {corner['vddtx']}"]
+
+
+def transmitter(pad, edges, corner, name="tx", park_until=None):
+    lines = pwl(f"{name}_din", f"{name}_din", edges, corner["vdd"], DRIVE_OHM)
+    lines += pwl(f"{name}_dinb", f"{name}_dinb", [(moment, 1 - bit) for moment, bit in edges],
+                 corner["vdd"], DRIVE_OHM, start=1)
+    park = "0"
+    if park_until is not None:
+        lines += pwl(f"{name}_park", f"{name}_park", [(park_until, 0)], corner["vdd"], DRIVE_OHM, start=1)
+        park = f"{name}_park"
+    lines.append(f"X{name}_driver {name}_din {name}_dinb {park} {pad} vddtx vdd 0 tx_driver")
+    lines.append(f"X{name}_pad {pad} vdd 0 io_pad")
+    return lines
+
+
+def aggressor_lines(edges, corner):
+    lines = []
+    for name in ("a1", "a2"):
+        lines += pwl(name, f"{name}_in", edges.get(name, ()), corner["vddtx"], SOURCE_OHM)
+        lines.append(f"R{name}_term {name}_out term {SOURCE_OHM}")
+        lines.append(f"X{name}_pad_in {name}_in vdd 0 io_pad")
+        lines.append(f"X{name}_pad_out {name}_out vdd 0 io_pad")
+    lines.append(f"Vterm term 0 {corner['vddtx'] / 2}")
+    return lines
+
+
+def control(analysis, saved, data):
+    return [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            f"save {' '.join(saved)}", analysis, f"wrdata {data} {' '.join(saved)}", ".endc", ".end"]
+
+
+def step_deck(corner):
+    lines = preamble(f"model step responses at {corner['name']}", corner)
+    lines += transmitter("tx_pad", VICTIM_EDGES, corner)
+    lines += aggressor_lines(AGGRESSOR_EDGES, corner)
+    lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
+    lines += receiver("rx", "rx_pad", "vdd")
+    saved = ["v(tx_pad)", "v(a1_in)", "v(a2_in)", "v(rx_pad)", "v(xrx.fe_sig)", "v(xrx.fe_ref)",
+             "v(xrx.la2p)", "v(xrx.la2n)"]
+    lines += control(f"tran 5p {STEP_STOP:.4e} 0 10p", saved, "steps.dat")
+    return "\n".join(lines) + "\n"
+
+
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def clock_deck(corner):
+    """Forwarded clock through its line and receiver into delay lines at codes 0 and 31."""
+    edges = [(1e-9 + index * UI, (index + 1) % 2) for index in range(int((CLOCK_STOP - 1.5e-9) / UI))]
+    lines = preamble(f"model clock path at {corner['name']}", corner)
+    # The driver is parked until the clock starts, so the line's mean does not step and the
+    # converter's coupling capacitors start settled.
+    lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - UI / 2)
+    lines.append("Xline tx_pad rx_pad 0 channel_clock")
+    lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
+
+    # DELAY LINES WITH THEIR SLICER AND DEMUX LOADS
+    lines.append(f"Vmid mid 0 {0.35 * corner['vdd'] / 1.2:.4g}")
+    for code in (0, CODES - 1):
+        levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
+        lines.append(f"Xline{code} ck {levels} cko{code} ckob{code} vdd 0 rx_delay")
+        lines.append(f"Xeven{code} mid mid cko{code} de{code} deb{code} vdd 0 rx_slicer")
+        lines.append(f"Xodd{code} mid mid ckob{code} do{code} dob{code} vdd 0 rx_slicer")
+        lines.append(f"XMPD{code}a dk{code} ckob{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
+        lines.append(f"XMND{code}a dk{code} ckob{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
+        lines.append(f"XMPD{code}b dkb{code} cko{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
+        lines.append(f"XMND{code}b dkb{code} cko{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
+    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", f"v(cko{CODES - 1})"]
+    lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
+    return "\n".join(lines) + "\n"
+
+
+DAC_CODES = (0, 32, 64, 96, 127)
+
+
+def dac_deck(corner):
+    """DC pad level and front-end output over the DAC codes, the far driver parked across the package line."""
+    lines = preamble(f"model DAC step at {corner['name']}", corner)
+    lines.append("Xtx_driver 0 vdd vdd tx_pad vddtx vdd 0 tx_driver")
+    lines.append("Xtx_pad tx_pad vdd 0 io_pad")
+    lines += aggressor_lines({}, corner)
+    lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
+    lines.append(f"Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd 0 rx_clock")
+    lines.append("Iref vdd iref 50u")
+    lines += [f"Vc{bit} c{bit} 0 0" for bit in range(7)]
+    lines += [".options klu", ".control", "set num_threads=1"]
+    for code in DAC_CODES:
+        for bit in range(7):
+            lines.append(f"alter vc{bit} dc = {corner['vdd'] if (code >> bit) & 1 else 0}")
+        lines += ["op", f"let pad{code} = v(rx_pad)", f"let fe{code} = v(xrx.fe_sig) - v(xrx.fe_ref)",
+                  f'echo "pad_{code} = $&pad{code}"', f'echo "fe_{code} = $&fe{code}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def run_ngspice(folder, name, text, environment):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=dict(environment),
+                                stdout=handle, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    if result.returncode != 0 or FAILED.search(output):
+        raise ModelError(f"ngspice failed on {name} in {folder}, see {log.name}")
+    return output
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"ngspice wrote no {path.name}")
+    with open(path) as handle:
+        names = [name.lower() for name in handle.readline().split()]
+    values = np.loadtxt(path, skiprows=1, ndmin=2)
+    if values.shape[0] < 10 or values.shape[1] != len(names) or not np.all(np.isfinite(values)):
+        raise ModelError(f"{path.name} is garbled")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def printed(text, names):
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not match:
+            raise ModelError(f"the run printed no {name}")
+        found[name] = float(match.group(1))
+    return found
+
+
+# MEASUREMENTS
+
+def crossing(time, value, level, after, before=np.inf):
+    """First crossing of a level in either direction between two times, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    inside = np.flatnonzero((time[:-1] >= after) & (time[1:] <= before) & (np.sign(value[:-1]) != np.sign(value[1:])))
+    if inside.size == 0:
+        raise ModelError(f"no crossing of {level:.4g} between {after:.4g} and {before:.4g} s")
+    index = inside[0]
+    return time[index] + value[index] * (time[index] - time[index + 1]) / (value[index + 1] - value[index])
+
+
+def settled(time, value, moment, span=150e-12):
+    """Mean level over the span just before a moment."""
+    inside = (time >= moment - span) & (time < moment)
+    if inside.sum() < 2:
+        raise ModelError(f"no samples before {moment:.4g} s")
+    return float(np.mean(np.asarray(value)[inside]))
+
+
+def event_response(time, value, source, moment, window, level_low, level_high, step=eye.STEP):
+    """Change of value after one source edge, from the edge's mid crossing, on a grid of step."""
+    edge = crossing(time, source, (level_low + level_high) / 2, moment - 100e-12, moment + 300e-12)
+    before = settled(time, value, moment)
+    grid = edge + np.arange(int(round((moment + window - 100e-12 - edge) / step))) * step
+    return edge, np.interp(grid, time, value) - before
+
+
+def step_responses(waves, corner):
+    """Victim edges and neighbour crosstalk at the front-end differential output."""
+    time = waves["time"]
+    diff = waves["v(xrx.fe_sig)"] - waves["v(xrx.fe_ref)"]
+    pad = waves["v(rx_pad)"]
+    tx = waves["v(tx_pad)"]
+    (rise, _), (fall, _), (rise_again, _) = VICTIM_EDGES
+
+    # LEVELS
+    low = settled(time, diff, rise)
+    high = settled(time, diff, fall)
+    pad_low = settled(time, pad, rise)
+    pad_high = settled(time, pad, fall)
+    tx_low, tx_high = settled(time, tx, rise), settled(time, tx, fall)
+    if abs(pad_high - pad_low) < 0.05:
+        raise ModelError(f"the pad swings only {abs(pad_high - pad_low) * 1e3:.1f} mV")
+
+    _, rising = event_response(time, diff, tx, rise, VICTIM_WINDOW, tx_low, tx_high)
+    _, falling = event_response(time, diff, tx, fall, VICTIM_WINDOW, tx_low, tx_high)
+    crosstalk = {}
+    for name, edges in AGGRESSOR_EDGES.items():
+        source = waves[f"v({name}_in)"]
+        a_low, a_high = np.min(source), np.max(source)
+        for moment, bit in edges:
+            victim = int(moment > rise_again)
+            _, response = event_response(time, diff, source, moment, AGGRESSOR_WINDOW, a_low, a_high)
+            crosstalk[(name, victim, bit)] = response
+
+    # DELAYS FOR TIMING AGAINST THE CLOCK PATH
+    # The victim's step reaches the front end's mid level after `delay`, and the limiting stages'
+    # output crosses its own mid level `limiting` later.
+    middle = (low + high) / 2
+    stage = waves["v(xrx.la2p)"] - waves["v(xrx.la2n)"]
+    stage_middle = (settled(time, stage, rise) + settled(time, stage, fall)) / 2
+    delays, stages = [], []
+    for start, stop in ((rise, fall), (fall, fall + VICTIM_WINDOW)):
+        launch = crossing(time, tx, (tx_low + tx_high) / 2, start - 1e-10)
+        arrival = crossing(time, diff, middle, start, stop)
+        delays.append(arrival - launch)
+        stages.append(crossing(time, stage, stage_middle, start, stop) - arrival)
+    return {
+        "low": low, "high": high, "pad_low": pad_low, "pad_high": pad_high,
+        "rising": rising, "falling": falling, "crosstalk": crosstalk,
+        "delay": float(np.mean(delays)), "limiting": float(np.mean(stages)),
+    }
+
+
+def clock_timing(waves, corner):
+    """Delay from the clock's front-end mid crossing to the code-0 sampling edge, and the code step."""
+    time = waves["time"]
+    diff = waves["v(xrxc.fe_sig)"] - waves["v(xrxc.fe_ref)"]
+    late = time > CLOCK_SETTLE
+    middle = (np.max(diff[late]) + np.min(diff[late])) / 2
+    half = corner["vdd"] / 2
+    fe_edges = all_crossings(time, diff, middle, CLOCK_SETTLE)
+    first = all_crossings(time, waves["v(cko0)"], half, CLOCK_SETTLE, rising=True)
+    last = all_crossings(time, waves[f"v(cko{CODES - 1})"], half, CLOCK_SETTLE, rising=True)
+    if fe_edges.size < 6 or first.size < 3 or last.size < 3:
+        raise ModelError("the clock path gave too few edges")
+    phase = circular_mean(((first[:, None] - fe_edges[None, :]) / UI).ravel() % 1.0) * UI
+    index = np.searchsorted(last, first)
+    keep = index < last.size
+    span = float(np.median(last[index[keep]] - first[keep]))
+    if not 0 < span < 4 * UI:
+        raise ModelError(f"the delay line span of {span * 1e12:.0f} ps is not believable")
+    return {"phase0": phase, "step": span / (CODES - 1)}
+
+
+def all_crossings(time, value, level, after, rising=None):
+    above = np.asarray(value) > level
+    change = above[1:] != above[:-1]
+    if rising is True:
+        change &= above[1:]
+    elif rising is False:
+        change &= ~above[1:]
+    index = np.flatnonzero(change & (time[1:] > after))
+    value = np.asarray(value)
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def circular_mean(phases):
+    """Mean of phases in [0, 1) taken round the circle."""
+    return (np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases)))) / (2 * np.pi)) % 1.0
+
+
+# MODEL
+
+def corner_of(environment):
+    try:
+        return {
+            "name": environment["SIGNOFF_CORNER"],
+            "vdd": float(environment["SIGNOFF_VDD"]),
+            "vddtx": float(environment["SIGNOFF_VDDTX"]),
+            "header": environment["SIGNOFF_HEADER"],
+            "netlist": environment["SIGNOFF_NETLIST"],
+        }
+    except (KeyError, ValueError) as error:
+        raise ModelError(f"the corner's environment lacks {error}") from None
+
+
+class Model:
+    """Statistical model of one corner, from its transistor runs and the package channel fit."""
+
+    def __init__(self, corner, responses, clock, sweep, channel):
+        self.corner = corner
+        self.responses = responses
+        self.clock = clock
+        self.sweep = sweep
+        self.channel = channel
+        pad, output = sweep["pad"], sweep["fe"]
+        if np.any(np.diff(pad) <= 0) or np.any(np.diff(output) * np.sign(output[-1] - output[0]) <= 0):
+            raise ModelError("the DAC sweep is not monotonic at the pad and the front-end output")
+        self.dac_step = (pad[-1] - pad[0]) / (DAC_CODES[-1] - DAC_CODES[0])
+        if not 0 < self.dac_step < 0.01:
+            raise ModelError(f"the DAC step of {self.dac_step * 1e3:.3f} mV is not believable")
+        # The front end is not linear, so pad noise is referred to the output by the larger of its
+        # local gain at the park level and its gain over the whole swing.
+        local = (output[-1] - output[0]) / (pad[-1] - pad[0])
+        whole = (responses["high"] - responses["low"]) / (responses["pad_high"] - responses["pad_low"])
+        self.gain = max(local, whole, key=abs)
+        self.pulses = eye.Responses(responses["rising"], responses["falling"], responses["low"],
+                                    responses["high"], responses["crosstalk"])
+        self._statistical = None
+
+    @classmethod
+    def at_corner(cls, environment, folder, clock=True):
+        """Run the corner's short transistor runs in folder and build the model from them.
+
+        The clock path's run only serves the per-bit skews and the delay step, so the eye alone
+        can be built without it.
+        """
+        corner = corner_of(environment)
+        folder = Path(folder)
+        run_ngspice(folder, "steps", step_deck(corner), environment)
+        run_ngspice(folder, "dac", dac_deck(corner), environment)
+        if clock:
+            run_ngspice(folder, "clock", clock_deck(corner), environment)
+        return cls.from_runs(corner, folder, clock)
+
+    @classmethod
+    def from_runs(cls, corner, folder, clock=True):
+        """Build the model from the outputs of runs already made in folder."""
+        folder = Path(folder)
+        responses = step_responses(read_table(folder / "steps.dat"), corner)
+        if clock:
+            clock = clock_timing(read_table(folder / "clock.dat"), corner)
+        else:
+            clock = None
+        log = folder / "dac.log"
+        if not log.exists():
+            raise ModelError(f"no DAC run in {folder}")
+        levels = printed(log.read_text(), [f"{kind}_{code}" for code in DAC_CODES for kind in ("pad", "fe")])
+        sweep = {"pad": np.array([levels[f"pad_{code}"] for code in DAC_CODES]),
+                 "fe": np.array([levels[f"fe_{code}"] for code in DAC_CODES])}
+        return cls(corner, responses, clock, sweep, fit.ChannelFit.from_ladder())
+
+    # PER-BIT NUMBERS
+
+    def data_skews(self):
+        return np.random.default_rng(SEED).normal(0.0, DATA_SKEW_SIGMA_PS * 1e-12, BITS)
+
+    def pad_at(self, output):
+        """Pad voltage at which the front-end output takes a value, from the DC sweep."""
+        pad, values = self.sweep["pad"], self.sweep["fe"]
+        order = np.argsort(values)
+        values, pad = values[order], pad[order]
+        if not values[0] <= output <= values[-1]:
+            raise ModelError(f"{output * 1e3:.1f} mV at the output lies outside the DAC sweep")
+        return float(np.interp(output, values, pad))
+
+    def systematic_offset(self):
+        """The receiver's threshold (output zero) against the data's (output midway between its levels)."""
+        middle = (self.responses["high"] + self.responses["low"]) / 2
+        return self.pad_at(0.0) - self.pad_at(middle)
+
+    def threshold_from_park(self):
+        middle = (self.responses["high"] + self.responses["low"]) / 2
+        return self.pad_at(middle) - self.sweep["pad"][DAC_CODES.index(64)]
+
+    def offsets(self):
+        """Pad-referred offset of each bit against the data's own threshold, in volts."""
+        random = np.random.default_rng(SEED + 1).normal(0.0, OFFSET_SIGMA_MV * 1e-3, BITS)
+        return self.systematic_offset() + random
+
+    def timing(self):
+        if self.clock is None:
+            raise ModelError("the model was built without its clock path run")
+        return self.clock
+
+    def skews(self):
+        """Eye centre against the code-0 sampling phase of each bit, modulo one UI, in seconds.
+
+        Data and clock leave the transmitter edge-aligned and reach their front ends together. The
+        sampling edge follows the clock's front-end crossing by phase0, and the data's eye reaches
+        the slicers one limiting-stage delay after its own front-end eye.
+        """
+        clock = np.random.default_rng(SEED + 2).normal(0.0, CLOCK_SKEW_SIGMA_PS * 1e-12, BITS)
+        return (self.nominal_skew() + self.data_skews() - clock) % UI
+
+    def nominal_skew(self):
+        centre = self.statistical_eye()["centre"] - self.responses["delay"] + self.responses["limiting"]
+        return (centre - self.timing()["phase0"]) % UI
+
+    # EYES
+
+    def neighbours(self, bit, skews):
+        """Crosstalk sources of a bit: its neighbours on the bus with their arrival against it.
+
+        Bits 0 and 15 lie next to the guarded clock line, so each has one data neighbour.
+        """
+        found = []
+        for name, other in (("a1", bit - 1), ("a2", bit + 1)):
+            if 0 <= other < BITS:
+                found.append((name, skews[other] - skews[bit]))
+        return found
+
+    def statistical_eye(self, noise_pad=1.5e-3, jitter=6e-12, ber=1e-12):
+        if self._statistical is None:
+            skews = self.data_skews()
+            noise = abs(self.gain) * noise_pad
+            second = self.channel.second_neighbour_step(self.corner["vddtx"], eye.STEP) * abs(self.gain)
+            results = []
+            for bit in range(BITS):
+                further = [second for other in (bit - 2, bit + 2) if 0 <= other < BITS]
+                results.append(eye.statistical(self.pulses, self.neighbours(bit, skews), noise, jitter, ber, further))
+            worst = worst_bit(results)
+            self._statistical = dict(results[worst], bit=worst, bits=results,
+                                     height_mv=results[worst]["height"] * 1e3, width_ui=results[worst]["width"])
+        return self._statistical
+
+    def noise_free_eye(self, victim, aggressor1, aggressor2, first, count):
+        """Eye without noise or jitter over victim bits first to first + count, read as the lane reads its own.
+
+        The aggressors' bits are sent edge-aligned with the victim's, aggressor1 on the line
+        before the victim and aggressor2 after it.
+        """
+        result = eye.deterministic(self.pulses, victim, {"a1": aggressor1, "a2": aggressor2}, first, count)
+        return {"height_mv": result["height"] * 1e3, "width_ui": result["width"]}
+
+
+def worst_bit(results):
+    """Index of the narrowest eye, the lower one where widths tie."""
+    return min(range(len(results)), key=lambda index: (results[index]["width"], results[index]["height"]))
+
+
+def logic_numbers(environment, folder):
+    model = Model.at_corner(environment, folder)
+    return numbers_of(model)
+
+
+def numbers_of(model):
+    return {
+        "ui_ps": UI * 1e12,
+        "dac_step_mv": model.dac_step * 1e3,
+        "delay_step_ps": model.timing()["step"] * 1e12,
+        "eye_width_ui": model.statistical_eye()["width"],
+        "offsets_mv": [float(value * 1e3) for value in model.offsets()],
+        "skews_ps": [float(value * 1e12) for value in model.skews()],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="statistical eye of one corner from its transistor runs")
+    parser.add_argument("--clock", action="store_true", help="also run the clock path and print the per-bit numbers")
+    args = parser.parse_args(argv)
+    started = time.process_time()
+    environment = dict(os.environ)
+    folder = Path(environment.get("SIGNOFF_DIR", ROOT / "build" / "model" / "run"))
+    model = Model.at_corner(environment, folder, clock=args.clock)
+    result = model.statistical_eye()
+    print(f"eye_mv = {result['height_mv']:.2f}")
+    print(f"eye_ui = {result['width_ui']:.3f}")
+    print(f"eye_bit = {result['bit']}")
+    print(f"fe_gain = {model.gain:.3f}")
+    print(f"fe_swing_mv = {abs(model.responses['high'] - model.responses['low']) * 1e3:.1f}")
+    print(f"fe_delay_ps = {model.responses['delay'] * 1e12:.1f}")
+    print(f"offset_systematic_mv = {model.systematic_offset() * 1e3:.2f}")
+    print(f"threshold_from_park_mv = {model.threshold_from_park() * 1e3:.2f}")
+    print(f"dac_step_mv = {model.dac_step * 1e3:.3f}")
+    for name, value in model.channel.check().items():
+        print(f"{name} = {value:.4g}")
+    if args.clock:
+        numbers = numbers_of(model)
+        print(f"delay_step_ps = {numbers['delay_step_ps']:.2f}")
+        print(f"clock_phase0_ps = {model.clock['phase0'] * 1e12:.1f}")
+        print(f"limiting_delay_ps = {model.responses['limiting'] * 1e12:.1f}")
+        print(f"skew_nominal_ps = {model.nominal_skew() * 1e12:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, eye.EyeError, fit.FitError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,154 @@
+// Receive-domain side of the request handshake: code stepping, settling and counting windows.
+module rx_control
+  import baffle_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+  input  logic                  req_toggle,   // word clock domain
+  input  op_t                   op,           // held with the request
+  input  logic                  drop,
+  input  logic [LANES-1:0][4:0] target,
+  input  logic [LANES-1:0][4:0] slip_in,
+  input  logic                  prbs31_in,
+  output logic                  ack_toggle,
+  output logic [LANES-1:0][4:0] delay_gray,   // to rx_delay
+  output logic [LANES-1:0][4:0] slip,
+  output logic                  prbs31,
+  output logic                  word_phase,
+  output logic                  word_strobe,
+  output logic                  count_clear,
+  output logic                  count_enable,
+  output logic                  count_errors,
+  output logic                  capture,
+  output logic                  beacon
+);
+
+  // Words dropped after a change of code, slip or DAC, and words counted in a window.
+  localparam int DROP_WORDS  = 8;
+  localparam int COUNT_WORDS = 64;
+
+  // A code moves one step every four clocks, so a change switches one unit load at a time.
+  localparam int STEP_CLOCKS = 4;
+
+  typedef enum logic [2:0] {IDLE, STEP, SETTLE, COUNT, CAPTURE, ACK} state_t;
+
+  state_t                 state;
+  logic                   req_sync, req_q;
+  logic [LANES-1:0][4:0]  code;
+  logic [1:0]             step_clock;
+  logic [6:0]             words;
+  logic [3:0]             beacon_count;
+  logic                   settled;
+
+  sync_bit req_synchroniser (.clk, .rst_n, .d(req_toggle), .q(req_sync));
+
+  always_comb begin
+    settled = 1'b1;
+    for (int lane = 0; lane < LANES; lane++)
+      if (code[lane] != target[lane]) settled = 1'b0;
+  end
+
+  assign count_enable = (state == COUNT) && !count_clear;
+  assign capture      = (state == CAPTURE);
+  assign count_errors = (op == OP_ERRORS);
+
+  // WORD PHASE AND BEACON
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      word_phase   <= 1'b0;
+      word_strobe  <= 1'b0;
+      beacon_count <= '0;
+      beacon       <= 1'b0;
+    end else begin
+      word_phase   <= !word_phase;
+      word_strobe  <= word_phase;
+      beacon_count <= beacon_count + 4'd1;
+      if (beacon_count == 4'hf) beacon <= !beacon;
+    end
+
+  // DELAY CODES, GRAY-CODED OUT
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      for (int lane = 0; lane < LANES; lane++)
+        delay_gray[lane] <= 5'd16 ^ 5'd8;
+    else
+      for (int lane = 0; lane < LANES; lane++)
+        delay_gray[lane] <= code[lane] ^ (code[lane] >> 1);
+
+  // REQUEST HANDLING
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state       <= IDLE;
+      req_q       <= 1'b0;
+      ack_toggle  <= 1'b0;
+      step_clock  <= '0;
+      words       <= '0;
+      count_clear <= 1'b0;
+      slip        <= '0;
+      prbs31      <= 1'b0;
+      for (int lane = 0; lane < LANES; lane++)
+        code[lane] <= 5'd16;
+    end else begin
+      req_q       <= req_sync;
+      count_clear <= 1'b0;
+
+      case (state)
+        IDLE:
+          if (req_sync != req_q) begin
+            state      <= STEP;
+            step_clock <= '0;
+          end
+
+        STEP:
+          if (settled) begin
+            slip   <= slip_in;
+            prbs31 <= prbs31_in;
+            words  <= '0;
+            if (drop) state <= SETTLE;
+            else if (op == OP_APPLY) state <= ACK;
+            else if (op == OP_PHASE) state <= CAPTURE;
+            else begin
+              state       <= COUNT;
+              count_clear <= 1'b1;
+            end
+          end else begin
+            step_clock <= step_clock + 2'd1;
+            if (step_clock == 2'(STEP_CLOCKS - 1))
+              for (int lane = 0; lane < LANES; lane++)
+                if (code[lane] < target[lane]) code[lane] <= code[lane] + 5'd1;
+                else if (code[lane] > target[lane]) code[lane] <= code[lane] - 5'd1;
+          end
+
+        SETTLE:
+          if (word_strobe) begin
+            words <= words + 7'd1;
+            if (words == 7'(DROP_WORDS - 1)) begin
+              words <= '0;
+              if (op == OP_APPLY) state <= ACK;
+              else if (op == OP_PHASE) state <= CAPTURE;
+              else begin
+                state       <= COUNT;
+                count_clear <= 1'b1;
+              end
+            end
+          end
+
+        COUNT:
+          if (count_enable && word_strobe) begin
+            words <= words + 7'd1;
+            if (words == 7'(COUNT_WORDS - 1)) state <= ACK;
+          end
+
+        CAPTURE:
+          if (word_strobe) state <= ACK;
+
+        ACK: begin
+          ack_toggle <= !ack_toggle;
+          state      <= IDLE;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+
+endmodule

@@ -1,0 +1,346 @@
+// Training sequencer on the local word clock, with its transmit schedule and time-outs.
+module train_sequencer
+  import baffle_pkg::*;
+(
+  input  logic                   clk,
+  input  logic                   rst_n,
+  input  logic                   start,            // register restart
+  input  logic                   prbs31_select,
+
+  // forwarded-clock detector
+  output logic                   detect_enable,
+  input  logic                   clock_detected,
+  input  logic                   clock_timeout_in,
+
+  // receive-domain requests, data held while a request is open
+  output logic                   req_toggle,
+  input  logic                   ack_toggle,
+  output op_t                    op,
+  output logic                   drop,
+  output logic [LANES-1:0][4:0]  target,
+  output logic [LANES-1:0][4:0]  slip,
+  output logic                   prbs31_rx,
+  input  logic [LANES-1:0][10:0] counts,
+
+  // transmit and analog controls
+  output logic                   tx_park,
+  output logic                   tx_clock_run,
+  output logic                   prbs31_tx,
+  output logic                   demux_rstb,
+  output logic [LANES-1:0][6:0]  dac_code,
+
+  // register overrides
+  input  logic                   dac_write,
+  input  logic                   delay_write,
+  input  logic [3:0]             write_lane,
+  input  logic [6:0]             write_code,
+  input  logic                   errors_clear,
+
+  // status
+  output logic                   done,
+  output logic                   busy,
+  output logic [3:0]             phase,
+  output logic                   clock_timeout,
+  output logic                   step_timeout,
+  output logic                   train_timeout,
+  output logic                   align_timeout,
+  output logic [LANES-1:0]       cal_timeout,
+  output logic [LANES-1:0]       deskew_timeout,
+  output logic [LANES-1:0][15:0] error_total,
+  output logic [15:0]            train_cycles
+);
+
+  typedef enum logic [3:0] {
+    S_WAIT_CLOCK, S_CENTRE, S_RELEASE, S_CALIBRATE, S_CAL_NEXT, S_SWEEP_WAIT, S_SWEEP,
+    S_SWEEP_NEXT, S_APPLY, S_ALIGN, S_ALIGN_WAIT, S_VERIFY, S_VERIFY_WAIT, S_DONE, S_FAIL
+  } state_t;
+
+  state_t     state;
+  logic       ack_sync, ack_q, ack_seen, waiting;
+  logic [8:0] wait_cycles;
+  logic [12:0] schedule;      // word clocks since the far clock was detected
+  logic       scheduling;
+
+  logic       cal_start, cal_valid, cal_finished;
+  logic       sweep_start, sweep_valid, sweep_finished, sweeping;
+  logic [4:0] sweep_code;
+  logic [LANES-1:0][4:0] chosen;
+  logic       align_start, align_verify, align_failed, align_finished;
+  logic [LANES-1:0][4:0] align_slip;
+  logic [LANES-1:0][6:0] captured;
+
+  logic       delay_pending;
+  logic [3:0] delay_lane;
+  logic [4:0] delay_value;
+
+  assign phase         = state;
+  assign detect_enable = (state == S_WAIT_CLOCK);
+  assign ack_seen      = ack_sync != ack_q;
+  assign busy          = !(state == S_DONE || state == S_FAIL);
+
+  always_comb
+    for (int lane = 0; lane < LANES; lane++)
+      captured[lane] = 7'(counts[lane]);
+
+  sync_bit ack_synchroniser (.clk, .rst_n, .d(ack_toggle), .q(ack_sync));
+
+  offset_cal offset_calibration (
+    .clk, .rst_n, .start(cal_start), .result_valid(cal_valid), .ones(counts),
+    .write_enable(dac_write), .write_lane, .write_code,
+    .code(dac_code), .timeout(cal_timeout), .finished(cal_finished)
+  );
+
+  deskew_sweep deskew (
+    .clk, .rst_n, .start(sweep_start), .result_valid(sweep_valid), .errors(counts),
+    .sweep_code, .chosen, .timeout(deskew_timeout), .running(sweeping), .finished(sweep_finished)
+  );
+
+  word_align alignment (
+    .clk, .rst_n, .start(align_start), .verify(align_verify), .state(captured),
+    .exclude(deskew_timeout), .slip(align_slip), .failed(align_failed), .finished(align_finished)
+  );
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state          <= S_WAIT_CLOCK;
+      ack_q          <= 1'b0;
+      req_toggle     <= 1'b0;
+      waiting        <= 1'b0;
+      wait_cycles    <= '0;
+      op             <= OP_APPLY;
+      drop           <= 1'b0;
+      target         <= {LANES{5'd16}};
+      slip           <= '0;
+      prbs31_rx      <= 1'b0;
+      schedule       <= '0;
+      scheduling     <= 1'b0;
+      tx_park        <= 1'b1;
+      tx_clock_run   <= 1'b0;
+      prbs31_tx      <= 1'b0;
+      demux_rstb     <= 1'b0;
+      cal_start      <= 1'b0;
+      cal_valid      <= 1'b0;
+      sweep_start    <= 1'b0;
+      sweep_valid    <= 1'b0;
+      align_start    <= 1'b0;
+      align_verify   <= 1'b0;
+      done           <= 1'b0;
+      clock_timeout  <= 1'b0;
+      step_timeout   <= 1'b0;
+      train_timeout  <= 1'b0;
+      align_timeout  <= 1'b0;
+      error_total    <= '0;
+      train_cycles   <= '0;
+      delay_pending  <= 1'b0;
+      delay_lane     <= '0;
+      delay_value    <= '0;
+    end else begin
+      ack_q        <= ack_sync;
+      tx_clock_run <= 1'b1;
+      cal_start    <= 1'b0;
+      cal_valid    <= 1'b0;
+      sweep_start  <= 1'b0;
+      sweep_valid  <= 1'b0;
+      align_start  <= 1'b0;
+
+      // TRANSMIT SCHEDULE
+      // The line stays parked until the far die has had its calibration and a guard.
+      if (scheduling && schedule != 13'h1fff) schedule <= schedule + 13'd1;
+      if (scheduling && schedule >= 13'(PARK_CYCLES)) tx_park <= 1'b0;
+      prbs31_tx <= (state == S_DONE) && prbs31_select;
+
+      // TIME-OUTS
+      if (busy && train_cycles != 16'hffff) train_cycles <= train_cycles + 16'd1;
+      if (waiting) wait_cycles <= wait_cycles + 9'd1;
+      if (busy && scheduling && schedule >= 13'(TRAIN_TIMEOUT)) begin
+        train_timeout <= 1'b1;
+        state         <= S_FAIL;
+      end
+      if (waiting && wait_cycles == 9'(STEP_TIMEOUT - 1)) begin
+        step_timeout <= 1'b1;
+        waiting      <= 1'b0;
+        state        <= S_FAIL;
+      end
+      if (ack_seen) waiting <= 1'b0;
+
+      // DELAY CODE OVERRIDE
+      // A register write waits for the open request, so the held targets never change under it.
+      if (delay_write && !busy) begin
+        delay_pending <= 1'b1;
+        delay_lane    <= write_lane;
+        delay_value   <= write_code[4:0];
+      end else if (delay_pending && !waiting) begin
+        delay_pending      <= 1'b0;
+        target[delay_lane] <= delay_value;
+      end
+
+      if (errors_clear) error_total <= '0;
+
+      if (start) begin
+        state         <= S_WAIT_CLOCK;
+        waiting       <= 1'b0;
+        scheduling    <= 1'b0;
+        schedule      <= '0;
+        tx_park       <= 1'b1;
+        demux_rstb    <= 1'b0;
+        done          <= 1'b0;
+        clock_timeout <= 1'b0;
+        step_timeout  <= 1'b0;
+        train_timeout <= 1'b0;
+        align_timeout <= 1'b0;
+        train_cycles  <= '0;
+      end else begin
+        case (state)
+          S_WAIT_CLOCK:
+            if (clock_detected) begin
+              scheduling <= 1'b1;
+              target     <= {LANES{5'd16}};
+              slip       <= '0;
+              prbs31_rx  <= 1'b0;
+              op         <= OP_APPLY;
+              drop       <= 1'b0;
+              req_toggle <= !req_toggle;
+              waiting    <= 1'b1;
+              wait_cycles <= '0;
+              state      <= S_CENTRE;
+            end else if (clock_timeout_in) begin
+              clock_timeout <= 1'b1;
+              state         <= S_FAIL;
+            end
+
+          // Every code is 16 before the per-bit dividers are released together.
+          S_CENTRE:
+            if (ack_seen) begin
+              demux_rstb <= 1'b1;
+              cal_start  <= 1'b1;
+              state      <= S_RELEASE;
+            end
+
+          S_RELEASE: begin
+            op          <= OP_ONES;
+            drop        <= 1'b1;
+            req_toggle  <= !req_toggle;
+            waiting     <= 1'b1;
+            wait_cycles <= '0;
+            state       <= S_CALIBRATE;
+          end
+
+          // OFFSET CALIBRATION
+          S_CALIBRATE:
+            if (ack_seen) begin
+              cal_valid <= 1'b1;
+              state     <= S_CAL_NEXT;
+            end
+
+          S_CAL_NEXT:
+            if (cal_finished) begin
+              state <= S_SWEEP_WAIT;
+            end else if (!cal_valid) begin
+              req_toggle  <= !req_toggle;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+              state       <= S_CALIBRATE;
+            end
+
+          // DESKEW SWEEP
+          S_SWEEP_WAIT:
+            if (schedule >= 13'(SWEEP_START)) begin
+              sweep_start <= 1'b1;
+              state       <= S_SWEEP_NEXT;
+            end
+
+          S_SWEEP_NEXT:
+            if (sweep_finished) begin
+              target      <= chosen;
+              op          <= OP_APPLY;
+              drop        <= 1'b0;
+              req_toggle  <= !req_toggle;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+              state       <= S_APPLY;
+            end else if (!sweep_start && !sweep_valid && sweeping) begin
+              target      <= {LANES{sweep_code}};
+              op          <= OP_ERRORS;
+              drop        <= 1'b1;
+              req_toggle  <= !req_toggle;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+              state       <= S_SWEEP;
+            end
+
+          S_SWEEP:
+            if (ack_seen) begin
+              sweep_valid <= 1'b1;
+              state       <= S_SWEEP_NEXT;
+            end
+
+          // ALIGNMENT
+          S_APPLY:
+            if (ack_seen) begin
+              op          <= OP_PHASE;
+              drop        <= 1'b1;
+              req_toggle  <= !req_toggle;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+              state       <= S_ALIGN;
+            end
+
+          S_ALIGN:
+            if (ack_seen) begin
+              align_start  <= 1'b1;
+              align_verify <= 1'b0;
+              state        <= S_ALIGN_WAIT;
+            end
+
+          // A lane whose phase is not found keeps no slip and flags the slice, the others align.
+          S_ALIGN_WAIT:
+            if (align_finished && !align_start) begin
+              if (align_failed) align_timeout <= 1'b1;
+              slip        <= align_slip;
+              op          <= OP_PHASE;
+              drop        <= 1'b1;
+              req_toggle  <= !req_toggle;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+              state       <= S_VERIFY;
+            end
+
+          S_VERIFY:
+            if (ack_seen) begin
+              align_start  <= 1'b1;
+              align_verify <= 1'b1;
+              state        <= S_VERIFY_WAIT;
+            end
+
+          S_VERIFY_WAIT:
+            if (align_finished && !align_start) begin
+              if (align_failed) align_timeout <= 1'b1;
+              state <= S_DONE;
+            end
+
+          // ERROR MONITOR
+          S_DONE: begin
+            done <= 1'b1;
+            if (waiting && ack_seen) begin
+              for (int lane = 0; lane < LANES; lane++)
+                if (!errors_clear)
+                  error_total[lane] <= (17'(error_total[lane]) + 17'(counts[lane]) > 17'h0ffff)
+                                       ? 16'hffff : error_total[lane] + 16'(counts[lane]);
+            end else if (!waiting && !delay_pending) begin
+              op          <= OP_ERRORS;
+              drop        <= 1'b0;
+              prbs31_rx   <= prbs31_select;
+              req_toggle  <= !req_toggle;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+            end
+          end
+
+          S_FAIL: done <= 1'b0;
+
+          default: state <= S_FAIL;
+        endcase
+      end
+    end
+
+endmodule

@@ -1,0 +1,435 @@
+// Two dies' logic trained against each other through the word-level stand-in.
+`timescale 1ps/1fs
+module tb_link;
+  import baffle_pkg::*;
+
+  localparam int DIES = 2;
+
+  // CASE SETTINGS
+  string  case_name;
+  string  numbers_forward, numbers_backward;
+  integer reset_ns [DIES];
+  integer clock_present [DIES];
+  integer expect_cal, expect_deskew, expect_clock_timeout, test_prbs31, readback, trace, stop_us;
+
+  // CLOCKS AND RESETS
+  logic clk250 [DIES], clk125 [DIES], pclk [DIES], rst_n [DIES];
+
+  // APB
+  logic        psel [DIES], penable [DIES], pwrite [DIES], pready [DIES], pslverr [DIES];
+  logic [7:0]  paddr [DIES];
+  logic [31:0] pwdata [DIES], prdata [DIES];
+
+  // DIE PORTS
+  logic [LANES-1:0][7:0]  tx_data [DIES], rx_data [DIES];
+  logic                   tx_park [DIES], tx_clock_run [DIES], rx_clk250 [DIES], demux_rstb [DIES];
+  logic [LANES-1:0][6:0]  dac_code [DIES];
+  logic [LANES-1:0][4:0]  delay_gray [DIES];
+  logic [LANES-1:0][15:0] rx_word [DIES];
+  logic                   rx_word_valid [DIES], train_done [DIES], train_fail [DIES];
+
+  integer failures = 0;
+  integer unknowns = 0;
+  real    done_time [DIES];
+
+  // Local clocks of the two dies differ by 500 ppm, so nothing but the forwarded clock ties them.
+  for (genvar die = 0; die < DIES; die++) begin : clocks
+    localparam int HALF = die == 0 ? 2000 : 2001;
+    initial begin
+      clk250[die] = 1'b0;
+      clk125[die] = 1'b0;
+      #(HALF / 3 * die);
+      forever begin
+        #(HALF);
+        clk250[die] = 1'b1;
+        clk125[die] = !clk125[die];
+        #(HALF);
+        clk250[die] = 1'b0;
+      end
+    end
+    initial begin
+      pclk[die] = 1'b0;
+      forever #(5000 + 7 * die) pclk[die] = !pclk[die];
+    end
+  end
+
+  for (genvar die = 0; die < DIES; die++) begin : dies
+    baffle_logic dut (
+      .clk125(clk125[die]), .clk250(clk250[die]), .rst_n(rst_n[die]),
+      .pclk(pclk[die]), .presetn(rst_n[die]), .psel(psel[die]), .penable(penable[die]),
+      .pwrite(pwrite[die]), .paddr(paddr[die]), .pwdata(pwdata[die]), .prdata(prdata[die]),
+      .pready(pready[die]), .pslverr(pslverr[die]),
+      .tx_data(tx_data[die]), .tx_park(tx_park[die]), .tx_clock_run(tx_clock_run[die]),
+      .rx_clk250(rx_clk250[die]), .rx_data(rx_data[die]), .demux_rstb(demux_rstb[die]),
+      .dac_code(dac_code[die]), .delay_gray(delay_gray[die]), .rx_word(rx_word[die]),
+      .rx_word_valid(rx_word_valid[die]), .train_done(train_done[die]), .train_fail(train_fail[die])
+    );
+  end
+
+  // Die 0 sends to die 1 on the forward channel, which carries the numbers under test.
+  link_channel forward (
+    .tx_clk250(clk250[0]), .tx_data(tx_data[0]), .tx_park(tx_park[0]), .tx_clock_run(tx_clock_run[0]),
+    .clock_present(clock_present[0] != 0), .rx_clk250(rx_clk250[1]), .rx_data(rx_data[1]),
+    .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1])
+  );
+
+  link_channel backward (
+    .tx_clk250(clk250[1]), .tx_data(tx_data[1]), .tx_park(tx_park[1]), .tx_clock_run(tx_clock_run[1]),
+    .clock_present(clock_present[1] != 0), .rx_clk250(rx_clk250[0]), .rx_data(rx_data[0]),
+    .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0])
+  );
+
+  // CHECKS
+  task automatic check(input string name, input logic ok, input string detail = "");
+    if (!ok) failures = failures + 1;
+    $display("check %s %s %s %s", case_name, name, ok ? "pass" : "fail", detail);
+  endtask
+
+  task automatic count_unknowns(input integer die);
+    logic [2047:0] outputs;
+    integer count;
+    outputs = {tx_data[die], tx_park[die], tx_clock_run[die], demux_rstb[die], dac_code[die],
+               delay_gray[die], rx_word[die], rx_word_valid[die], train_done[die], train_fail[die],
+               prdata[die], pready[die], pslverr[die]};
+    count = 0;
+    for (int k = 0; k < 2048; k++)
+      if (outputs[k] === 1'bx || outputs[k] === 1'bz) count = count + 1;
+    unknowns = unknowns + count;
+  endtask
+
+  // APB
+  task automatic apb(input integer die, input logic write, input logic [7:0] address,
+                     input logic [31:0] data, output logic [31:0] read);
+    integer cycles;
+    @(posedge pclk[die]);
+    psel[die]    <= 1'b1;
+    pwrite[die]  <= write;
+    paddr[die]   <= address;
+    pwdata[die]  <= data;
+    @(posedge pclk[die]);
+    penable[die] <= 1'b1;
+    cycles = 0;
+    do begin
+      @(posedge pclk[die]);
+      cycles = cycles + 1;
+    end while (!pready[die] && cycles < 100);
+    read = prdata[die];
+    psel[die]    <= 1'b0;
+    penable[die] <= 1'b0;
+    if (cycles >= 100) check("apb_ready", 1'b0, $sformatf("die %0d address %0h", die, address));
+  endtask
+
+  function automatic logic [6:0] dac_of(input integer die, input integer lane);
+    return dac_code[die][lane];
+  endfunction
+
+  function automatic integer delay_of(input integer die, input integer lane);
+    return forward.gray_to_binary(delay_gray[die][lane]);
+  endfunction
+
+  // Expected delay code: middle of the longest run of codes whose sampling point is in the eye.
+  function automatic integer expected_delay(input integer die, input integer lane);
+    integer run, best, best_start, start;
+    logic open;
+    run = 0; best = 0; best_start = 0; start = 0;
+    for (int code = 0; code < 32; code++) begin
+      open = die == 1 ? forward.clean(lane, code) : backward.clean(lane, code);
+      if (open) begin
+        if (run == 0) start = code;
+        run = run + 1;
+        if (run > best) begin
+          best = run;
+          best_start = start;
+        end
+      end else begin
+        run = 0;
+      end
+    end
+    return best == 0 ? -1 : best_start + (best - 1) / 2;
+  endfunction
+
+  function automatic real ideal_dac(input integer die, input integer lane);
+    return die == 1 ? 64.0 + real'(forward.offset_uv[lane]) / forward.dac_step_uv
+                    : 64.0 + real'(backward.offset_uv[lane]) / backward.dac_step_uv;
+  endfunction
+
+  // PRBS7 bit at any index
+  function automatic logic prbs7_at(input integer index);
+    logic [255:0] sequence_bits;
+    sequence_bits = prbs_sequence(1'b0);
+    return sequence_bits[((index % 127) + 127) % 127];
+  endfunction
+
+  // Every lane's received words follow PRBS7 with one common index, lane i at 8 i ahead.
+  task automatic check_alignment(input integer die, input logic [15:0] excluded);
+    integer base, reference_lane, matched, bad_lanes;
+    logic [15:0] word;
+    reference_lane = -1;
+    for (int lane = 0; lane < 16; lane++)
+      if (!excluded[lane] && reference_lane < 0) reference_lane = lane;
+    @(posedge rx_clk250[die]);
+    while (!rx_word_valid[die]) @(posedge rx_clk250[die]);
+    #1;
+    base = -1;
+    for (int index = 0; index < 127 && base < 0; index++) begin
+      matched = 1;
+      word = rx_word[die][reference_lane];
+      for (int j = 0; j < 16; j++)
+        if (word[j] !== prbs7_at(index + j + PHASE_STEP * reference_lane)) matched = 0;
+      if (matched) base = index;
+    end
+    bad_lanes = 0;
+    if (base < 0) bad_lanes = 16;
+    else
+      for (int lane = 0; lane < 16; lane++)
+        if (!excluded[lane]) begin
+          word = rx_word[die][lane];
+          for (int j = 0; j < 16; j++)
+            if (word[j] !== prbs7_at(base + j + PHASE_STEP * lane)) begin
+              bad_lanes = bad_lanes + 1;
+              break;
+            end
+        end
+    check($sformatf("die%0d_alignment", die), bad_lanes == 0, $sformatf("lanes_off %0d", bad_lanes));
+  endtask
+
+  task automatic check_die(input integer die, input logic [15:0] want_cal, input logic [15:0] want_deskew);
+    logic [31:0] status, value;
+    integer bad_dac, bad_delay, bad_read, want, errors;
+    real ideal;
+    apb(die, 1'b0, 8'h04, 0, status);
+    check($sformatf("die%0d_done", die), status[0] === 1'b1 && train_done[die] === 1'b1,
+          $sformatf("status %0h", status));
+    check($sformatf("die%0d_no_step_timeout", die), status[6:3] === 4'b0000, $sformatf("status %0h", status));
+    apb(die, 1'b0, 8'h08, 0, value);
+    check($sformatf("die%0d_cal_timeout", die), value[15:0] === want_cal,
+          $sformatf("flags %04h expected %04h", value[15:0], want_cal));
+    apb(die, 1'b0, 8'h0c, 0, value);
+    check($sformatf("die%0d_deskew_timeout", die), value[15:0] === want_deskew,
+          $sformatf("flags %04h expected %04h", value[15:0], want_deskew));
+
+    bad_dac = 0; bad_delay = 0; bad_read = 0;
+    for (int lane = 0; lane < 16; lane++) begin
+      ideal = ideal_dac(die, lane);
+      if (want_cal[lane]) begin
+        if (dac_of(die, lane) != 64) bad_dac = bad_dac + 1;
+      end else if (real'(dac_of(die, lane)) - ideal > 0.2 || ideal - real'(dac_of(die, lane)) > 1.2) begin
+        bad_dac = bad_dac + 1;
+        $display("check %s die%0d_dac_lane%0d fail code %0d ideal %.2f", case_name, die, lane, dac_of(die, lane), ideal);
+        failures = failures + 1;
+      end
+      want = want_deskew[lane] ? 16 : expected_delay(die, lane);
+      if (delay_of(die, lane) != want) begin
+        bad_delay = bad_delay + 1;
+        $display("check %s die%0d_delay_lane%0d fail code %0d expected %0d", case_name, die, lane, delay_of(die, lane), want);
+        failures = failures + 1;
+      end
+      if (readback != 0) begin
+        apb(die, 1'b0, 8'h40 + 8'(4 * lane), 0, value);
+        if (value[6:0] !== dac_of(die, lane)) bad_read = bad_read + 1;
+        apb(die, 1'b0, 8'h80 + 8'(4 * lane), 0, value);
+        if (value[4:0] !== 5'(delay_of(die, lane))) bad_read = bad_read + 1;
+      end
+    end
+    check($sformatf("die%0d_dac_codes", die), bad_dac == 0, $sformatf("lanes_off %0d", bad_dac));
+    check($sformatf("die%0d_delay_codes", die), bad_delay == 0, $sformatf("lanes_off %0d", bad_delay));
+    if (readback != 0)
+      check($sformatf("die%0d_register_readback", die), bad_read == 0, $sformatf("mismatches %0d", bad_read));
+  endtask
+
+  task automatic check_errors(input integer die, input logic [15:0] excluded, input string name);
+    logic [31:0] value;
+    integer errors;
+    apb(die, 1'b1, 8'h00, {29'd0, 1'b1, 1'(test_prbs31 != 0), 1'b0}, value);
+    #2us;
+    errors = 0;
+    for (int lane = 0; lane < 16; lane++) begin
+      apb(die, 1'b0, 8'hc0 + 8'(4 * lane), 0, value);
+      if (!excluded[lane]) errors = errors + value[15:0];
+    end
+    check($sformatf("die%0d_%s", die, name), errors == 0, $sformatf("errors %0d", errors));
+  endtask
+
+  task automatic print_codes();
+    logic [LANES-1:0][4:0] slip;
+    logic [LANES-1:0]      cal, deskew;
+    logic [4:0]            lane_slip;
+    slip   = dies[1].dut.slip_word;
+    cal    = dies[1].dut.cal_timeout;
+    deskew = dies[1].dut.deskew_timeout;
+    for (int lane = 0; lane < 16; lane++) begin
+      lane_slip = slip[lane];
+      $display("code 1 %0d %0d %0d %0d %0d %0d", lane, dac_of(1, lane), delay_of(1, lane), lane_slip,
+               cal[lane], deskew[lane]);
+    end
+  endtask
+
+  // TRAINING TRACE
+  always @(posedge clk125[1])
+    if (trace != 0) begin
+      if (dies[1].dut.sequencer.cal_valid)
+        for (int lane = 0; lane < 16; lane++)
+          $display("trace cal %0d %0d %0d %0d", dies[1].dut.sequencer.offset_calibration.step, lane,
+                   dac_code[1][lane], dies[1].dut.sequencer.counts[lane]);
+      if (dies[1].dut.sequencer.sweep_valid)
+        for (int lane = 0; lane < 16; lane++)
+          $display("trace sweep %0d %0d %0d", dies[1].dut.sequencer.sweep_code, lane,
+                   dies[1].dut.sequencer.counts[lane]);
+    end
+
+  // Each reset is released at its own time, and every output must be known 200 ns later.
+  logic released = 1'b0;
+
+  for (genvar die = 0; die < DIES; die++) begin : releases
+    initial begin
+      wait (released);
+      #(reset_ns[die] * 1ns);
+      rst_n[die] = 1'b1;
+      #200ns;
+      count_unknowns(die);
+    end
+  end
+
+  for (genvar die = 0; die < DIES; die++) begin : done_times
+    initial done_time[die] = -1.0;
+    always @(posedge train_done[die]) if (done_time[die] < 0) done_time[die] = $realtime;
+  end
+
+  // The case must end within its own simulated time.
+  initial begin
+    #1ns;
+    #((stop_us + 60) * 1us);
+    $display("error case %s did not end", case_name);
+    $finish(0);
+  end
+
+  // SEQUENCE
+  initial begin
+    logic [31:0] value;
+    real later_reset, train_us;
+    integer setting;
+
+    if (!$value$plusargs("case=%s", case_name)) case_name = "unnamed";
+    if (!$value$plusargs("forward=%s", numbers_forward)) $fatal(1, "no forward numbers");
+    if (!$value$plusargs("backward=%s", numbers_backward)) $fatal(1, "no backward numbers");
+    if (!$value$plusargs("reset0_ns=%d", setting)) setting = 100;
+    reset_ns[0] = setting;
+    if (!$value$plusargs("reset1_ns=%d", setting)) setting = 100;
+    reset_ns[1] = setting;
+    if (!$value$plusargs("clock0=%d", setting)) setting = 1;
+    clock_present[0] = setting;
+    if (!$value$plusargs("clock1=%d", setting)) setting = 1;
+    clock_present[1] = setting;
+    if (!$value$plusargs("expect_cal=%h", expect_cal)) expect_cal = 0;
+    if (!$value$plusargs("expect_deskew=%h", expect_deskew)) expect_deskew = 0;
+    if (!$value$plusargs("expect_clock_timeout=%d", expect_clock_timeout)) expect_clock_timeout = 0;
+    if (!$value$plusargs("prbs31=%d", test_prbs31)) test_prbs31 = 0;
+    if (!$value$plusargs("trace=%d", trace)) trace = 0;
+    if (!$value$plusargs("readback=%d", readback)) readback = 0;
+    if (!$value$plusargs("stop_us=%d", stop_us)) stop_us = 60;
+
+    forward.load(numbers_forward, 11);
+    backward.load(numbers_backward, 23);
+
+    for (int die = 0; die < DIES; die++) begin
+      rst_n[die]   = 1'b0;
+      psel[die]    = 1'b0;
+      penable[die] = 1'b0;
+      pwrite[die]  = 1'b0;
+      paddr[die]   = '0;
+      pwdata[die]  = '0;
+    end
+
+    released = 1'b1;
+    later_reset = (reset_ns[0] > reset_ns[1] ? reset_ns[0] : reset_ns[1]) * 1.0e3;
+
+    // Run to both dies' end, or to the stop time.
+    #(later_reset + 1.0e6);
+    while ($realtime < later_reset + stop_us * 1.0e6 &&
+           !((train_done[0] || train_fail[0]) && (train_done[1] || train_fail[1])))
+      #100ns;
+    #1us;
+
+    if (expect_clock_timeout != 0) begin
+      apb(1, 1'b0, 8'h04, 0, value);
+      check("die1_clock_timeout", value[3] === 1'b1 && train_done[1] === 1'b0 && train_fail[1] === 1'b1,
+            $sformatf("status %0h", value));
+    end else begin
+      for (int die = 0; die < DIES; die++)
+        check_die(die, die == 1 ? 16'(expect_cal) : 16'h0000, die == 1 ? 16'(expect_deskew) : 16'h0000);
+      check("code_steps", forward.code_jumps == 0 && backward.code_jumps == 0,
+            $sformatf("jumps %0d %0d", forward.code_jumps, backward.code_jumps));
+      check_alignment(1, 16'(expect_deskew));
+      check_alignment(0, 16'h0000);
+      train_us = ((done_time[0] > done_time[1] ? done_time[0] : done_time[1]) - later_reset) / 1.0e6;
+      $display("train_us = %.3f", train_us);
+      print_codes();
+
+      if (test_prbs31 != 0) begin
+        apb(0, 1'b1, 8'h00, 32'h2, value);
+        apb(1, 1'b1, 8'h00, 32'h2, value);
+        #1us;
+        check_errors(1, 16'(expect_deskew), "prbs31_errors");
+        check_prbs31_stream();
+      end else if (readback != 0) begin
+        check_errors(1, 16'(expect_deskew), "prbs7_errors");
+        check_override();
+      end
+    end
+
+    for (int die = 0; die < DIES; die++) count_unknowns(die);
+    $display("reset_unknowns = %0d", unknowns);
+    $display("failures = %0d", failures);
+    $display("end %s", case_name);
+    $finish(0);
+  end
+
+  // The transmitted lane 0 obeys PRBS31 and not PRBS7, and so do the received words.
+  task automatic check_prbs31_stream();
+    logic [255:0] bits;
+    integer prbs31_breaks, prbs7_breaks, received_breaks;
+    logic [30:0] history;
+    for (int word = 0; word < 32; word++) begin
+      @(negedge clk250[0]);
+      bits = {tx_data[0][0], bits[255:8]};
+    end
+    prbs31_breaks = 0;
+    prbs7_breaks = 0;
+    for (int k = 31; k < 256; k++) begin
+      if (bits[k] !== (bits[k - 28] ^ bits[k - 31])) prbs31_breaks = prbs31_breaks + 1;
+      if (bits[k] !== (bits[k - 6] ^ bits[k - 7])) prbs7_breaks = prbs7_breaks + 1;
+    end
+    check("prbs31_sent", prbs31_breaks == 0 && prbs7_breaks > 20,
+          $sformatf("breaks %0d %0d", prbs31_breaks, prbs7_breaks));
+    received_breaks = 0;
+    history = '0;
+    for (int word = 0; word < 24; word++) begin
+      @(posedge rx_clk250[1]);
+      while (!rx_word_valid[1]) @(posedge rx_clk250[1]);
+      #1;
+      if (word > 2) received_breaks = received_breaks + popcount16(prbs_errors(history, rx_word[1][5], 1'b1));
+      history = 31'({rx_word[1][5], history} >> 16);
+    end
+    check("prbs31_received", received_breaks == 0, $sformatf("breaks %0d", received_breaks));
+  endtask
+
+  // Register writes reach the DAC and the delay line, one step at a time, and come back.
+  task automatic check_override();
+    logic [31:0] value;
+    integer original_dac, original_delay, wanted;
+    original_dac = dac_of(1, 2);
+    original_delay = delay_of(1, 3);
+    wanted = original_delay > 20 ? original_delay - 6 : original_delay + 6;
+    apb(1, 1'b1, 8'h48, 32'd5, value);
+    apb(1, 1'b1, 8'h8c, wanted, value);
+    #2us;
+    check("dac_override", dac_of(1, 2) == 5, $sformatf("code %0d", dac_of(1, 2)));
+    check("delay_override", delay_of(1, 3) == wanted, $sformatf("code %0d wanted %0d", delay_of(1, 3), wanted));
+    apb(1, 1'b1, 8'h48, original_dac, value);
+    apb(1, 1'b1, 8'h8c, original_delay, value);
+    #2us;
+    check("override_restored", dac_of(1, 2) == original_dac && delay_of(1, 3) == original_delay
+          && forward.code_jumps == 0, $sformatf("jumps %0d", forward.code_jumps));
+  endtask
+
+endmodule

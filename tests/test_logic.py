@@ -1,0 +1,135 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from baffle import logic
+from baffle.logic import LogicError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def numbers():
+    return json.loads((CASES / "logic_numbers.json").read_text())
+
+
+def case_output(case="nominal", failures=0, train_us=35.2, cal=(0, 0), extra=""):
+    lines = [f"check {case} die1_done pass status d01"]
+    lines += [f"check {case} die1_dac_codes fail lanes_off 1"] * failures
+    lines += [f"train_us = {train_us}"]
+    for lane in range(16):
+        flag = cal[0] if lane == logic.OUT_HIGH else cal[1] if lane == logic.OUT_LOW else 0
+        lines.append(f"code 1 {lane} {64 + lane} {lane + 3} 0 {flag} 0")
+    lines += ["trace cal 0 5 64 900", "trace sweep 3 5 17", "reset_unknowns = 0", f"failures = {failures}", extra,
+              f"end {case}"]
+    return "\n".join(lines) + "\n"
+
+
+# STAND-IN FILE
+
+def test_stand_in_units_and_wrap():
+    values = numbers()
+    values["skews_ps"][0] = 620.0
+    lines = logic.stand_in(values).splitlines()
+    assert lines[0] == "1220 17000"
+    assert lines[1] == "7600 120000 0 150000"
+    assert lines[2] == "9300 142900 0 150000"
+    assert len(lines) == 17
+
+
+def test_stand_in_overrides_one_bit():
+    values = numbers()
+    offsets = list(values["offsets_mv"])
+    offsets[3] = -90.0
+    lines = logic.stand_in(values, offsets_mv=offsets, extra_ui=[0, 0, 0, 2] + [0] * 12).splitlines()
+    assert lines[4] == "-90000 61500 2 150000"
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values.pop("skews_ps"),
+    lambda values: values["offsets_mv"].pop(),
+    lambda values: values.update(dac_step_mv=1220.0),
+    lambda values: values.update(eye_width_ui=300.0),
+    lambda values: values.update(ui_ps=400.0),
+])
+def test_stand_in_rejects_bad_numbers(change):
+    values = numbers()
+    change(values)
+    with pytest.raises(LogicError):
+        logic.stand_in(values)
+
+
+def test_cases_push_two_bits_past_the_range():
+    values = numbers()
+    text, settings = logic.cases(values)["out_of_range"]
+    lines = text.splitlines()
+    assert int(lines[1 + logic.OUT_HIGH].split()[0]) == round((64 * 1.22 + 10) * 1e3)
+    assert int(lines[1 + logic.OUT_LOW].split()[0]) == round((-65 * 1.22 - 10) * 1e3)
+    assert settings["expect_cal"] == f"{(1 << logic.OUT_HIGH) | (1 << logic.OUT_LOW):04x}"
+    inside = logic.cases(values)["inside_range"][0].splitlines()
+    assert abs(int(inside[1 + logic.OUT_HIGH].split()[0])) < 64 * 1220
+
+
+# OUTPUT PARSING
+
+def test_parse_known_output():
+    result = logic.parse(case_output(failures=1), "nominal")
+    assert result["figures"] == {"train_us": 35.2, "reset_unknowns": 0, "failures": 1}
+    assert result["codes"][7] == (71, 10, 0, False, False)
+    assert [passed for _, passed, _ in result["checks"]] == [True, False]
+    assert result["cal"] == [(0, 5, 64, 900)]
+    assert result["sweep"] == [(3, 5, 17)]
+
+
+@pytest.mark.parametrize("text", [
+    case_output(extra="VCD warning: something"),
+    case_output(extra="train_us = 12.0"),
+    case_output(extra="code 1 3 200 4 0 0 0"),
+    case_output().replace("end nominal", ""),
+    case_output().replace("end nominal", "end prbs31"),
+    case_output().replace("failures = 0", "failures = 2"),
+    case_output().replace("reset_unknowns = 0\n", ""),
+    case_output() + "check nominal late pass\n",
+    "",
+])
+def test_parse_rejects_garbled_or_missing_output(text):
+    with pytest.raises(LogicError):
+        logic.parse(text, "nominal")
+
+
+# BENCH FIGURES
+
+def all_cases(train_us=None, cal=(1, 1)):
+    train_us = train_us or {}
+    results = {}
+    for case in logic.CASE_NAMES:
+        text = case_output(case, train_us=train_us.get(case, 30.0), cal=cal if case == "out_of_range" else (0, 0))
+        if case == "no_clock":
+            text = "check no_clock die1_clock_timeout pass\nreset_unknowns = 0\nfailures = 0\nend no_clock\n"
+        results[case] = logic.parse(text, case)
+    return results
+
+
+def test_summary_takes_the_longest_training_in_either_order():
+    assert logic.summarise(all_cases({"nominal": 35.0, "reset_skew": 41.5}))["train_us"] == 41.5
+    assert logic.summarise(all_cases({"nominal": 41.5, "reset_skew": 35.0}))["train_us"] == 41.5
+
+
+def test_summary_needs_both_out_of_range_bits_flagged():
+    assert logic.summarise(all_cases(cal=(1, 1)))["cal_timeout_flagged"] == 1
+    assert logic.summarise(all_cases(cal=(1, 0)))["cal_timeout_flagged"] == 0
+    assert logic.summarise(all_cases(cal=(0, 1)))["cal_timeout_flagged"] == 0
+
+
+def test_summary_fails_on_a_missing_case():
+    results = all_cases()
+    del results["one_ui"]
+    with pytest.raises(LogicError):
+        logic.summarise(results)
+
+
+def test_plot_refuses_a_log_without_trace(tmp_path):
+    log = tmp_path / "nominal.log"
+    log.write_text(case_output().replace("trace cal 0 5 64 900\n", ""))
+    with pytest.raises(LogicError):
+        logic.plot(log, tmp_path / "trace.png")
