@@ -76,9 +76,16 @@ def sample(response, delay):
 # HISTOGRAMS
 
 class Axis:
-    def __init__(self, low, high):
-        self.start = np.floor(low / VOLT_STEP) * VOLT_STEP
-        self.size = int(np.ceil((high - self.start) / VOLT_STEP)) + 2
+    """Voltage bins of VOLT_STEP from start."""
+
+    def __init__(self, start, size):
+        self.start = start
+        self.size = size
+
+    @classmethod
+    def spanning(cls, low, high):
+        start = np.floor(low / VOLT_STEP) * VOLT_STEP
+        return cls(start, int(np.ceil((high - start) / VOLT_STEP)) + 2)
 
     def values(self):
         return self.start + np.arange(self.size) * VOLT_STEP
@@ -107,8 +114,9 @@ def victim_histograms(responses, times, cursor):
     """
     oldest = -int(np.ceil(responses.length / UI)) - 1
     newest = int(np.floor(times.max() / UI))
-    axis = Axis(min(responses.low, responses.high) - abs(responses.high - responses.low) - 0.05,
-                max(responses.low, responses.high) + abs(responses.high - responses.low) + 0.05)
+    swing = abs(responses.high - responses.low)
+    axis = Axis.spanning(min(responses.low, responses.high) - swing - 0.05,
+                         max(responses.low, responses.high) + swing + 0.05)
     start = np.zeros((times.size, axis.size))
     states = []
     for level in (responses.low, responses.high):
@@ -146,7 +154,7 @@ def neighbour_histograms(times, edge_response, length):
     for bit in range(oldest, newest + 1):
         delay = times - bit * UI
         reach += max(np.abs(edge_response(1, delay)).max(), np.abs(edge_response(0, delay)).max())
-    axis = Axis(-reach - 2 * VOLT_STEP, reach + 2 * VOLT_STEP)
+    axis = Axis.spanning(-reach - 2 * VOLT_STEP, reach + 2 * VOLT_STEP)
     zero = int(round(-axis.start / VOLT_STEP))
     states = [np.zeros((times.size, axis.size)) for _ in range(2)]
     states[0][:, zero] = 0.5
@@ -172,12 +180,9 @@ def gaussian_kernel(sigma, step):
 
 
 def convolved(first_axis, first, second_axis, second):
-    size = first.shape[1] + second.shape[1] - 1
+    """Distributions of the sum of two independent values, row by row."""
     result = np.clip(fftconvolve(first, second, axes=1), 0.0, None)
-    axis = Axis(0, 0)
-    axis.start = first_axis.start + second_axis.start
-    axis.size = size
-    return axis, result
+    return Axis(first_axis.start + second_axis.start, result.shape[1]), result
 
 
 def lower_quantile(axis, histograms, probability):
@@ -252,9 +257,7 @@ def statistical(responses, neighbours, noise, jitter, ber, second=None):
     times = middle - UI / 2 + (np.arange(phases + 2 * reach) - reach) * STEP
 
     noise_kernel = gaussian_kernel(noise, VOLT_STEP)
-    noise_axis = Axis(0, 0)
-    noise_axis.start = -(noise_kernel.size - 1) // 2 * VOLT_STEP
-    noise_axis.size = noise_kernel.size
+    noise_axis = Axis(-(noise_kernel.size - 1) // 2 * VOLT_STEP, noise_kernel.size)
     further = []
     for response in second or ():
         response = checked_response(response, "second neighbour")

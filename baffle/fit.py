@@ -14,6 +14,7 @@ FIT_STEP = 50e6
 FIT_TOP = 20e9
 POLES_REAL = 4
 POLES_COMPLEX = 8
+FIT_LIMIT = 1e-3                # rms error of a fit, against transfers of 1 down to -50 dB
 ONSET = 0.01                    # share of the impulse peak that marks the end of the pure delay
 PULSE_WIDTH = 500e-12
 PULSE_EDGE = 30e-12
@@ -118,7 +119,8 @@ class RationalFit:
         self.residues = np.asarray(fitter.residues)[0]
         self.constant = float(np.real(np.asarray(fitter.constant_coeff)[0]))
         self.rms_error = float(fitter.get_rms_error())
-        self.fitter = fitter
+        if not self.rms_error < FIT_LIMIT:
+            raise FitError(f"the vector fit misses by {self.rms_error:.2g} rms")
 
     def _terms(self):
         """Poles and residues with each complex pair written out."""

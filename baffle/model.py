@@ -20,7 +20,7 @@ BITS = 16
 CODES = 32
 EDGE = 30e-12
 SOURCE_OHM = 50
-DRIVE_OHM = 100                 # driver inputs, about the pre-driver's output resistance
+DRIVE_OHM = 100                 # source resistance of the bench's driver inputs
 SEED = 20261
 OFFSET_SIGMA_MV = 3.0
 DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
@@ -60,7 +60,11 @@ def pwl(name, node, edges, high, ohm, edge=EDGE, start=0):
 
 
 def receiver(name, pad, vdd_node, code=64, clock="ck"):
-    """The receive front end as in the data and clock levels, its DAC at a fixed code."""
+    """The clock level as the receiver, its DAC at a fixed code.
+
+    It holds the same pad, DAC, front end, parked replica, dummy and limiting stages as the data
+    level, without the slicers and demux that would need a sampling clock.
+    """
     bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
     return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} vddtx {vdd_node} 0 rx_clock",
             f"Iref_{name} {vdd_node} iref_{name} 50u"]
@@ -128,7 +132,7 @@ def clock_deck(corner):
     lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
 
     # DELAY LINES WITH THEIR SLICER AND DEMUX LOADS
-    lines.append(f"Vmid mid 0 {0.35 * corner['vdd'] / 1.2:.4g}")
+    lines.append(f"Vmid mid 0 {0.35 * corner['vdd'] / 1.2:.4g}")      # limiting stages' common mode
     for code in (0, CODES - 1):
         levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
         lines.append(f"Xline{code} ck {levels} cko{code} ckob{code} vdd 0 rx_delay")
@@ -355,7 +359,7 @@ class Model:
         self.gain = max(local, whole, key=abs)
         self.pulses = eye.Responses(responses["rising"], responses["falling"], responses["low"],
                                     responses["high"], responses["crosstalk"])
-        self._statistical = None
+        self._statistical = {}
 
     @classmethod
     def at_corner(cls, environment, folder, clock=True):
@@ -388,6 +392,15 @@ class Model:
         sweep = {"pad": np.array([levels[f"pad_{code}"] for code in DAC_CODES]),
                  "fe": np.array([levels[f"fe_{code}"] for code in DAC_CODES])}
         return cls(corner, responses, clock, sweep, fit.ChannelFit.from_ladder())
+
+    def settle_error(self):
+        """How far the edge responses end from the step between the levels, as a share of it.
+
+        The eye treats every response as settled at the end of its window, which holds only
+        while this stays small.
+        """
+        swing = self.responses["high"] - self.responses["low"]
+        return max(abs(self.responses["rising"][-1] / swing - 1), abs(self.responses["falling"][-1] / swing + 1))
 
     # PER-BIT NUMBERS
 
@@ -441,7 +454,7 @@ class Model:
     def neighbours(self, bit, skews):
         """Crosstalk sources of a bit: its neighbours on the bus with their arrival against it.
 
-        Bits 0 and 15 lie next to the guarded clock line, so each has one data neighbour.
+        The 16 lines are taken as one row, so bits 0 and 15 have one data neighbour each.
         """
         found = []
         for name, other in (("a1", bit - 1), ("a2", bit + 1)):
@@ -450,7 +463,9 @@ class Model:
         return found
 
     def statistical_eye(self, noise_pad=1.5e-3, jitter=6e-12, ber=1e-12):
-        if self._statistical is None:
+        """Worst of the 16 bits' eyes at ber, with rms noise at the pad and rms sampling jitter."""
+        key = (noise_pad, jitter, ber)
+        if key not in self._statistical:
             skews = self.data_skews()
             noise = abs(self.gain) * noise_pad
             second = self.channel.second_neighbour_step(self.corner["vddtx"], eye.STEP) * abs(self.gain)
@@ -459,9 +474,9 @@ class Model:
                 further = [second for other in (bit - 2, bit + 2) if 0 <= other < BITS]
                 results.append(eye.statistical(self.pulses, self.neighbours(bit, skews), noise, jitter, ber, further))
             worst = worst_bit(results)
-            self._statistical = dict(results[worst], bit=worst, bits=results,
-                                     height_mv=results[worst]["height"] * 1e3, width_ui=results[worst]["width"])
-        return self._statistical
+            self._statistical[key] = dict(results[worst], bit=worst, bits=results,
+                                          height_mv=results[worst]["height"] * 1e3, width_ui=results[worst]["width"])
+        return self._statistical[key]
 
     def noise_free_eye(self, victim, aggressor1, aggressor2, first, count):
         """Eye without noise or jitter over victim bits first to first + count, read as the lane reads its own.
@@ -509,6 +524,7 @@ def main(argv=None):
     print(f"fe_gain = {model.gain:.3f}")
     print(f"fe_swing_mv = {abs(model.responses['high'] - model.responses['low']) * 1e3:.1f}")
     print(f"fe_delay_ps = {model.responses['delay'] * 1e12:.1f}")
+    print(f"fe_settle_error_pct = {model.settle_error() * 100:.3f}")
     print(f"offset_systematic_mv = {model.systematic_offset() * 1e3:.2f}")
     print(f"threshold_from_park_mv = {model.threshold_from_park() * 1e3:.2f}")
     print(f"dac_step_mv = {model.dac_step * 1e3:.3f}")

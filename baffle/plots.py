@@ -1,4 +1,5 @@
 import argparse
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -48,10 +49,10 @@ def eye_plot(run=ROOT / "build" / "lane" / "typical", output=DOC / "fe_eye_typic
     """Front-end differential output of both lane runs, folded over two UI around the eye centre."""
     from baffle import lane
 
-    timing = lane.Timing(2e9, "typical")
+    # The eye is found by its lag from the clock's first edge, so the run's transmit latency is not needed.
+    timing = lane.Timing(2e9, latency=0.0)
     ui = timing.ui
     start = timing.pad_start(lane.PREAMBLE_BITS)
-    stop = start + lane.SEGMENT_BITS * ui
 
     figure = Figure(figsize=(5.2, 3.6))
     FigureCanvasAgg(figure)
@@ -60,13 +61,14 @@ def eye_plot(run=ROOT / "build" / "lane" / "typical", output=DOC / "fe_eye_typic
     for index, offset in enumerate(lane.SEGMENTS):
         waves = lane.read_waves(run / f"lane{index}")
         bits = lane.measure.prbs7(offset + lane.PREAMBLE_BITS + lane.SEGMENT_BITS)[offset:]
-        height, width, centre, _ = lane.aligned_eye(waves, "v(fe_sig)", "v(fe_ref)",
-                                                    bits[lane.PREAMBLE_BITS:], start, ui, -1, 8)
+        height, width, centre, lag = lane.aligned_eye(waves, "v(fe_sig)", "v(fe_ref)",
+                                                      bits[lane.PREAMBLE_BITS:], start, ui, -1, 24)
         heights.append(height)
         widths.append(width)
-        grid = np.arange(start, stop, 2e-12)
+        first = start + lag * ui
+        grid = np.arange(first, first + lane.SEGMENT_BITS * ui, 2e-12)
         value = np.interp(grid, waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"]) * 1e3
-        phase = ((grid - start) / ui - centre + 1.0) % 2.0 - 1.0
+        phase = ((grid - first) / ui - centre + 1.0) % 2.0 - 1.0
         breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
         for trace_phase, trace_value in zip(np.split(phase, breaks), np.split(value, breaks)):
             axes.plot(trace_phase, trace_value, color="tab:blue", linewidth=0.4, alpha=0.5)
@@ -89,12 +91,19 @@ def corner_settings(name):
     return {"name": name, "vdd": corner["vdd"], "vddtx": corner["params"]["vddtx"]}
 
 
-def model_plot(run=ROOT / "build" / "model" / "sim_slow" / "spec" / "model" / "slow",
-               output=DOC / "model_eye_slow.png", corner="slow"):
+def model_run(corner):
+    """Run the model bench at one corner through signoff and return its run folder."""
+    out = ROOT / "build" / "plots" / f"model_{corner}"
+    subprocess.run(["signoff", "sim", "signoff/baffle_link.toml", "model", "--corner", corner, "--out", str(out)],
+                   cwd=ROOT, check=True)
+    return out / "spec" / "model" / corner
+
+
+def model_plot(run=None, output=DOC / "model_eye_slow.png", corner="slow"):
     """Statistical eye of the worst bit at 1e-12 over the noise-free PRBS7 eye, from a model bench run."""
     from baffle import model
 
-    built = model.Model.from_runs(corner_settings(corner), run)
+    built = model.Model.from_runs(corner_settings(corner), run or model_run(corner), clock=False)
     result = built.statistical_eye()
     ui = eye.UI
     centre = result["centre"]

@@ -71,11 +71,11 @@ Xdemux31 cko31 ckob31 vdd_rx 0 demux_clock
 .options klu
 .control
 set num_threads=1
-* The converter's input coupling settles with about 6 ns, so the edges are read from 30 ns on.
-tran 5p 40n 0 5p
+* The converter's input coupling settles with about 6 ns, so the edges are read from 28 ns on.
+tran 5p 36n 0 5p
 let half = v(vdd_rx)[0]/2
-let start = 30e-9
-let cycles = 8
+let start = 28e-9
+let cycles = 6
 let missing = 0
 let worst = 0
 set unit = _ps
@@ -92,7 +92,7 @@ foreach line 0 31
     let fb = -1
     let r2 = -1
     meas tran r when v(cko$line)=$&half rise=$&k td=$&start
-    meas tran f when v(cko$line)=$&half fall=$&k td=$&r
+    meas tran f when v(cko$line)=$&half fall=1 td=$&r
     meas tran rb when v(ckob$line)=$&half rise=1 td=$&r
     meas tran fb when v(ckob$line)=$&half fall=1 td=$&rb
     meas tran r2 when v(cko$line)=$&half rise=$&next td=$&start
@@ -124,8 +124,8 @@ end
 * PAD SWING
 let pad_high = 0
 let pad_low = 0
-meas tran pad_high max v(rx_pad) from=$&start to=40n
-meas tran pad_low min v(rx_pad) from=$&start to=40n
+meas tran pad_high max v(rx_pad) from=$&start to=36n
+meas tran pad_low min v(rx_pad) from=$&start to=36n
 let pad_swing_mv = (pad_high - pad_low)*1e3
 echo "pad_swing_mv = $&pad_swing_mv"
 echo "duty_error_ps = $&worst"

@@ -38,7 +38,7 @@ module apb_regs
   input  logic [LANES-1:0][6:0]  dac_code,
   input  logic [LANES-1:0][4:0]  delay_code,
   input  logic [LANES-1:0][4:0]  slip,
-  input  logic [LANES-1:0][15:0] error_total
+  input  logic [LANES-1:0][11:0] error_total
 );
 
   // REGISTER MAP
@@ -146,7 +146,7 @@ module apb_regs
             endcase
           BANK_DAC:    read_data <= {25'd0, dac_code[index]};
           BANK_DELAY:  read_data <= {19'd0, slip[index], 3'd0, delay_code[index]};
-          BANK_ERRORS: read_data <= {16'd0, error_total[index]};
+          BANK_ERRORS: read_data <= {20'd0, error_total[index]};
         endcase
       end
     end

@@ -53,7 +53,7 @@ module baffle_logic
   logic                   clock_timeout, step_timeout, train_timeout, align_timeout;
   logic [LANES-1:0]       cal_timeout, deskew_timeout;
   logic [15:0]            train_cycles;
-  logic [LANES-1:0][15:0] error_total;
+  logic [LANES-1:0][11:0] error_total;
 
   // CROSSING TO THE RECEIVE DOMAIN
   logic                   req_toggle, ack_toggle, drop, prbs31_rx;
@@ -115,11 +115,11 @@ module baffle_logic
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
     rx_lane receive_lane (
       .clk(rx_clk250), .rst_n(rx_rst_n), .data(rx_data[lane]), .slip(slip_rx[lane]),
-      .prbs31(prbs31_check), .word_phase, .word_strobe, .count_clear, .count_enable, .count_errors,
+      .prbs31(prbs31_check), .count_clear, .count_enable, .count_errors,
       .capture, .count(counts[lane]), .word(rx_word[lane])
     );
   end
 
-  assign rx_word_valid = word_strobe;
+  assign rx_word_valid = word_phase;
 
 endmodule

@@ -35,38 +35,44 @@ package baffle_pkg;
     return sequence_bits;
   endfunction
 
-  // Histories are in time order, bit 30 the newest. Lane i sends PRBS7 bit (n + 8 i) mod 127 as
-  // its bit n, and PRBS31 bit (n + 8 i + 31).
-  function automatic logic [30:0] prbs_seed(input int lane, input logic prbs31);
+  // Lane i sends PRBS7 bit (n + 8 i) mod 127 as its bit n, and PRBS31 bit (n + 8 i + 31), so
+  // one window of the sequence holds every lane's word.
+  localparam int WINDOW = PHASE_STEP * (LANES - 1) + 16;
+
+  function automatic logic [WINDOW-1:0] prbs_start(input logic prbs31);
     logic [255:0] sequence_bits;
-    logic [30:0] seed;
+    logic [WINDOW-1:0] window;
     sequence_bits = prbs_sequence(prbs31);
-    for (int k = 0; k < 31; k++)
-      if (prbs31) seed[k] = sequence_bits[PHASE_STEP * lane + k];
-      else        seed[k] = sequence_bits[(PHASE_STEP * lane + 96 + k) % 127];
-    return seed;
+    for (int k = 0; k < WINDOW; k++)
+      window[k] = prbs31 ? sequence_bits[31 + k] : sequence_bits[k % 127];
+    return window;
   endfunction
 
-  // Next 16 bits after a history, bit 0 sent first.
-  function automatic logic [15:0] prbs_word(input logic [30:0] history, input logic prbs31);
-    logic [46:0] bits;
-    bits = {16'h0000, history};
+  // The 16 sequence bits after a window in time order.
+  function automatic logic [15:0] prbs_next(input logic [WINDOW-1:0] window, input logic prbs31);
+    logic [WINDOW+15:0] bits;
+    bits = {16'h0000, window};
     if (prbs31) begin
-      bits[46:31] = bits[18:3] ^ bits[15:0];
+      bits[WINDOW+15:WINDOW] = bits[WINDOW-13:WINDOW-28] ^ bits[WINDOW-16:WINDOW-31];
     end else begin
-      bits[36:31] = bits[30:25] ^ bits[29:24];
-      bits[42:37] = bits[36:31] ^ bits[35:30];
-      bits[46:43] = bits[40:37] ^ bits[39:36];
+      bits[WINDOW+5:WINDOW]     = bits[WINDOW-1:WINDOW-6] ^ bits[WINDOW-2:WINDOW-7];
+      bits[WINDOW+11:WINDOW+6]  = bits[WINDOW+5:WINDOW]   ^ bits[WINDOW+4:WINDOW-1];
+      bits[WINDOW+15:WINDOW+12] = bits[WINDOW+9:WINDOW+6] ^ bits[WINDOW+8:WINDOW+5];
     end
-    return bits[46:31];
+    return bits[WINDOW+15:WINDOW];
   endfunction
 
-  // Bits of a received word that break the recurrence of the bits before them.
-  function automatic logic [15:0] prbs_errors(input logic [30:0] history, input logic [15:0] word,
-                                              input logic prbs31);
-    logic [46:0] bits;
-    bits = {word, history};
-    return prbs31 ? bits[46:31] ^ bits[18:3] ^ bits[15:0] : bits[46:31] ^ bits[40:25] ^ bits[39:24];
+  // Bits of the newest received byte (bits 38 to 31 of a time-ordered stream) that break the
+  // recurrence of the bits before them.
+  function automatic logic [7:0] prbs_errors(input logic [38:0] stream, input logic prbs31);
+    return prbs31 ? stream[38:31] ^ stream[10:3] ^ stream[7:0] : stream[38:31] ^ stream[32:25] ^ stream[31:24];
+  endfunction
+
+  function automatic logic [3:0] popcount8(input logic [7:0] bits);
+    logic [7:0] sum;
+    sum = bits - ((bits >> 1) & 8'h55);
+    sum = (sum & 8'h33) + ((sum >> 2) & 8'h33);
+    return 4'(sum[3:0] + sum[7:4]);
   endfunction
 
   function automatic logic [4:0] popcount16(input logic [15:0] bits);

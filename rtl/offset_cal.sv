@@ -48,7 +48,7 @@ module offset_cal
       end else begin
         // An end code with every decision on one side is out of range.
         for (int lane = 0; lane < LANES; lane++)
-          if ((code[lane] == 7'd0 && ones[lane] == ALL) || (code[lane] == 7'd127 && ones[lane] == 11'd0)) begin
+          if ((code[lane] == 7'd0 && ones[lane] >= ALL) || (code[lane] == 7'd127 && ones[lane] == 11'd0)) begin
             timeout[lane] <= 1'b1;
             code[lane]    <= 7'd64;
           end

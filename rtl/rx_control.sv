@@ -15,7 +15,7 @@ module rx_control
   output logic [LANES-1:0][4:0] slip,
   output logic                  prbs31,
   output logic                  word_phase,
-  output logic                  word_strobe,
+  output logic                  word_strobe,    // a new word is valid
   output logic                  count_clear,
   output logic                  count_enable,
   output logic                  count_errors,
@@ -23,9 +23,9 @@ module rx_control
   output logic                  beacon
 );
 
-  // Words dropped after a change of code, slip or DAC, and words counted in a window.
+  // Words dropped after a change of code, slip or DAC, and bytes counted in a window of 64 words.
   localparam int DROP_WORDS  = 8;
-  localparam int COUNT_WORDS = 64;
+  localparam int COUNT_BYTES = 128;
 
   // A code moves one step every four clocks, so a change switches one unit load at a time.
   localparam int STEP_CLOCKS = 4;
@@ -36,7 +36,7 @@ module rx_control
   logic                   req_sync, req_q;
   logic [LANES-1:0][4:0]  code;
   logic [1:0]             step_clock;
-  logic [6:0]             words;
+  logic [7:0]             words;
   logic [3:0]             beacon_count;
   logic                   settled;
 
@@ -49,7 +49,7 @@ module rx_control
   end
 
   assign count_enable = (state == COUNT) && !count_clear;
-  assign capture      = (state == CAPTURE);
+  assign capture      = (state == CAPTURE) && word_strobe;
   assign count_errors = (op == OP_ERRORS);
 
   // WORD PHASE AND BEACON
@@ -121,8 +121,8 @@ module rx_control
 
         SETTLE:
           if (word_strobe) begin
-            words <= words + 7'd1;
-            if (words == 7'(DROP_WORDS - 1)) begin
+            words <= words + 8'd1;
+            if (words == 8'(DROP_WORDS - 1)) begin
               words <= '0;
               if (op == OP_APPLY) state <= ACK;
               else if (op == OP_PHASE) state <= CAPTURE;
@@ -134,9 +134,9 @@ module rx_control
           end
 
         COUNT:
-          if (count_enable && word_strobe) begin
-            words <= words + 7'd1;
-            if (words == 7'(COUNT_WORDS - 1)) state <= ACK;
+          if (count_enable) begin
+            words <= words + 8'd1;
+            if (words == 8'(COUNT_BYTES - 1)) state <= ACK;
           end
 
         CAPTURE:

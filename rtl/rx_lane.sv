@@ -7,57 +7,40 @@ module rx_lane
   input  logic [7:0]  data,           // from the demux, bit 0 received first
   input  logic [4:0]  slip,           // UI of extra delay
   input  logic        prbs31,
-  input  logic        word_phase,     // high on the second half of each word
-  input  logic        word_strobe,    // high while a new word is valid
   input  logic        count_clear,
   input  logic        count_enable,
   input  logic        count_errors,   // count checker errors, else ones
-  input  logic        capture,        // latch the newest seven bits in place of the count
+  input  logic        capture,        // latch the newest seven slipped bits in place of the count
   output logic [10:0] count,
-  output logic [15:0] word
+  output logic [15:0] word            // valid while word_phase is high
 );
 
   logic [38:0] stream;     // time order, bit 38 the newest
   logic [7:0]  slipped;
   logic [7:0]  first_half;
-  logic [30:0] history;
-  logic [15:0] errors;
-  logic [30:0] history_next;
+  logic [7:0]  counted;
 
-  // SLIP
+  // The checker needs no alignment, so it reads the stream ahead of the slip.
   assign slipped = 8'(stream >> (5'd31 - slip));
+  assign word    = {slipped, first_half};
+  assign counted = count_errors ? prbs_errors(stream, prbs31) : stream[38:31];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       stream     <= '0;
       first_half <= '0;
-      word       <= '0;
+      count      <= '0;
     end else begin
-      stream <= {data, stream[38:8]};
+      stream     <= {data, stream[38:8]};
+      first_half <= slipped;
 
-      // DESERIALISER
-      if (word_phase) word <= {slipped, first_half};
-      else first_half <= slipped;
-    end
-
-  // CHECKER AND COUNTER
-  assign errors       = prbs_errors(history, word, prbs31);
-  assign history_next = 31'({word, history} >> 16);
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      history <= '0;
-      count   <= '0;
-    end else begin
-      if (word_strobe) history <= history_next;
-
+      // COUNTER
       if (count_clear)
         count <= '0;
-      else if (word_strobe && capture)
-        count <= {4'b0000, history_next[24], history_next[25], history_next[26], history_next[27],
-                  history_next[28], history_next[29], history_next[30]};
-      else if (word_strobe && count_enable)
-        count <= count + 11'(popcount16(count_errors ? errors : word));
+      else if (capture)
+        count <= {4'b0000, slipped[1], slipped[2], slipped[3], slipped[4], slipped[5], slipped[6], slipped[7]};
+      else if (count_enable)
+        count <= count + 11'(popcount8(counted));
     end
 
 endmodule

@@ -4,30 +4,23 @@ module ser16to8
 (
   input  logic                   clk250,
   input  logic                   rst_n,     // synchronous to clk250
-  input  logic [LANES-1:0][15:0] word,      // clk125 domain, launched with parity
+  input  logic [LANES-1:0][15:0] word,      // clk125 domain, held for a whole word clock
   input  logic                   parity,    // toggles with every word
   output logic [LANES-1:0][7:0]  data
 );
 
-  logic                  parity_q;
-  logic [LANES-1:0][7:0] upper;
+  logic parity_q;
 
   // clk125 and clk250 come from one divider, so word and parity are sampled as synchronous
   // data. A change of parity marks the first clk250 edge after a new word.
   always_ff @(posedge clk250 or negedge rst_n)
     if (!rst_n) begin
       parity_q <= 1'b0;
-      upper    <= '0;
       data     <= '0;
     end else begin
       parity_q <= parity;
       for (int lane = 0; lane < LANES; lane++)
-        if (parity != parity_q) begin
-          data[lane]  <= 8'(word[lane]);
-          upper[lane] <= 8'(word[lane] >> 8);
-        end else begin
-          data[lane]  <= upper[lane];
-        end
+        data[lane] <= parity != parity_q ? 8'(word[lane]) : 8'(word[lane] >> 8);
     end
 
 endmodule

@@ -46,7 +46,7 @@ module train_sequencer
   output logic                   align_timeout,
   output logic [LANES-1:0]       cal_timeout,
   output logic [LANES-1:0]       deskew_timeout,
-  output logic [LANES-1:0][15:0] error_total,
+  output logic [LANES-1:0][11:0] error_total,
   output logic [15:0]            train_cycles
 );
 
@@ -65,9 +65,12 @@ module train_sequencer
   logic       sweep_start, sweep_valid, sweep_finished, sweeping;
   logic [4:0] sweep_code;
   logic [LANES-1:0][4:0] chosen;
-  logic       align_start, align_verify, align_failed, align_finished;
-  logic [LANES-1:0][4:0] align_slip;
+  logic       align_clear, align_start, align_verify, align_failed, align_finished;
   logic [LANES-1:0][6:0] captured;
+
+  logic       accumulating;
+  logic [3:0] accumulate_lane;
+  logic [12:0] error_sum;
 
   logic       delay_pending;
   logic [3:0] delay_lane;
@@ -81,6 +84,8 @@ module train_sequencer
   always_comb
     for (int lane = 0; lane < LANES; lane++)
       captured[lane] = 7'(counts[lane]);
+
+  assign error_sum = 13'(error_total[accumulate_lane]) + 13'(counts[accumulate_lane]);
 
   sync_bit ack_synchroniser (.clk, .rst_n, .d(ack_toggle), .q(ack_sync));
 
@@ -96,8 +101,8 @@ module train_sequencer
   );
 
   word_align alignment (
-    .clk, .rst_n, .start(align_start), .verify(align_verify), .state(captured),
-    .exclude(deskew_timeout), .slip(align_slip), .failed(align_failed), .finished(align_finished)
+    .clk, .rst_n, .clear(align_clear), .start(align_start), .verify(align_verify), .state(captured),
+    .exclude(deskew_timeout), .slip, .failed(align_failed), .finished(align_finished)
   );
 
   always_ff @(posedge clk or negedge rst_n)
@@ -110,7 +115,6 @@ module train_sequencer
       op             <= OP_APPLY;
       drop           <= 1'b0;
       target         <= {LANES{5'd16}};
-      slip           <= '0;
       prbs31_rx      <= 1'b0;
       schedule       <= '0;
       scheduling     <= 1'b0;
@@ -122,6 +126,7 @@ module train_sequencer
       cal_valid      <= 1'b0;
       sweep_start    <= 1'b0;
       sweep_valid    <= 1'b0;
+      align_clear    <= 1'b0;
       align_start    <= 1'b0;
       align_verify   <= 1'b0;
       done           <= 1'b0;
@@ -131,6 +136,8 @@ module train_sequencer
       align_timeout  <= 1'b0;
       error_total    <= '0;
       train_cycles   <= '0;
+      accumulating   <= 1'b0;
+      accumulate_lane <= '0;
       delay_pending  <= 1'b0;
       delay_lane     <= '0;
       delay_value    <= '0;
@@ -141,6 +148,7 @@ module train_sequencer
       cal_valid    <= 1'b0;
       sweep_start  <= 1'b0;
       sweep_valid  <= 1'b0;
+      align_clear  <= 1'b0;
       align_start  <= 1'b0;
 
       // TRANSMIT SCHEDULE
@@ -189,13 +197,14 @@ module train_sequencer
         train_timeout <= 1'b0;
         align_timeout <= 1'b0;
         train_cycles  <= '0;
+        accumulating  <= 1'b0;
       end else begin
         case (state)
           S_WAIT_CLOCK:
             if (clock_detected) begin
               scheduling <= 1'b1;
               target     <= {LANES{5'd16}};
-              slip       <= '0;
+              align_clear <= 1'b1;
               prbs31_rx  <= 1'b0;
               op         <= OP_APPLY;
               drop       <= 1'b0;
@@ -296,7 +305,6 @@ module train_sequencer
           S_ALIGN_WAIT:
             if (align_finished && !align_start) begin
               if (align_failed) align_timeout <= 1'b1;
-              slip        <= align_slip;
               op          <= OP_PHASE;
               drop        <= 1'b1;
               req_toggle  <= !req_toggle;
@@ -319,13 +327,16 @@ module train_sequencer
             end
 
           // ERROR MONITOR
+          // The counts are added one lane a clock, before the next window is asked for.
           S_DONE: begin
             done <= 1'b1;
             if (waiting && ack_seen) begin
-              for (int lane = 0; lane < LANES; lane++)
-                if (!errors_clear)
-                  error_total[lane] <= (17'(error_total[lane]) + 17'(counts[lane]) > 17'h0ffff)
-                                       ? 16'hffff : error_total[lane] + 16'(counts[lane]);
+              accumulating <= 1'b1;
+              accumulate_lane <= '0;
+            end else if (accumulating) begin
+              if (!errors_clear) error_total[accumulate_lane] <= error_sum[12] ? 12'hfff : error_sum[11:0];
+              accumulate_lane <= accumulate_lane + 4'd1;
+              if (accumulate_lane == 4'd15) accumulating <= 1'b0;
             end else if (!waiting && !delay_pending) begin
               op          <= OP_ERRORS;
               drop        <= 1'b0;

@@ -4,6 +4,7 @@ module word_align
 (
   input  logic                  clk,
   input  logic                  rst_n,
+  input  logic                  clear,        // every slip to zero
   input  logic                  start,
   input  logic                  verify,       // check that the lanes agree, change no slip
   input  logic [LANES-1:0][6:0] state,        // newest received bit at 0
@@ -30,7 +31,7 @@ module word_align
   logic signed [7:0]     relative, lane_slip;
 
   // PRBS7 state at index 0, bit m being sequence bit -m
-  function automatic logic [6:0] reference_start();
+  function automatic logic [6:0] reference_state();
     logic [255:0] sequence_bits;
     logic [6:0] start_state;
     sequence_bits = prbs_sequence(1'b0);
@@ -38,6 +39,8 @@ module word_align
       start_state[m] = sequence_bits[(127 - m) % 127];
     return start_state;
   endfunction
+
+  localparam logic [6:0] REFERENCE_START = reference_state();
 
   // Sequence index of the lane's newest bit less its own phase, then relative to the first lane
   // in the range -63 to 63.
@@ -67,9 +70,11 @@ module word_align
     end else begin
       case (phase)
         IDLE:
-          if (start) begin
+          if (clear) begin
+            slip <= '0;
+          end else if (start) begin
             phase     <= FIND;
-            reference <= reference_start();
+            reference <= REFERENCE_START;
             index     <= '0;
             found     <= '0;
             failed    <= 1'b0;

@@ -45,8 +45,8 @@ XMS3 g su n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMT1 tail vbp vdd vdd sg13_lv_pmos w=560u l=0.25u ng=56
 * Bulk tied to the tail to remove the body effect, which gives the tail about 60 mV more headroom.
 * 56u: low Vsg for the tail's headroom in the second stage
-XM1 outn inp tail tail sg13_lv_pmos w=56u l=0.13u ng=8
-XM2 outp inn tail tail sg13_lv_pmos w=56u l=0.13u ng=8
+XM1 outn inp tail tail sg13_lv_pmos w=40u l=0.13u ng=8
+XM2 outp inn tail tail sg13_lv_pmos w=40u l=0.13u ng=8
 
 * GAIN BOOST
 * 4 units, 0.1 mA

@@ -388,7 +388,6 @@ module tb_link;
   task automatic check_prbs31_stream();
     logic [255:0] bits;
     integer prbs31_breaks, prbs7_breaks, received_breaks;
-    logic [30:0] history;
     for (int word = 0; word < 32; word++) begin
       @(negedge clk250[0]);
       bits = {tx_data[0][0], bits[255:8]};
@@ -402,14 +401,14 @@ module tb_link;
     check("prbs31_sent", prbs31_breaks == 0 && prbs7_breaks > 20,
           $sformatf("breaks %0d %0d", prbs31_breaks, prbs7_breaks));
     received_breaks = 0;
-    history = '0;
-    for (int word = 0; word < 24; word++) begin
+    for (int word = 0; word < 16; word++) begin
       @(posedge rx_clk250[1]);
       while (!rx_word_valid[1]) @(posedge rx_clk250[1]);
       #1;
-      if (word > 2) received_breaks = received_breaks + popcount16(prbs_errors(history, rx_word[1][5], 1'b1));
-      history = 31'({rx_word[1][5], history} >> 16);
+      bits = {rx_word[1][5], bits[255:16]};
     end
+    for (int k = 31; k < 256; k++)
+      if (bits[k] !== (bits[k - 28] ^ bits[k - 31])) received_breaks = received_breaks + 1;
     check("prbs31_received", received_breaks == 0, $sformatf("breaks %0d", received_breaks));
   endtask
 

@@ -1,10 +1,11 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
 from baffle import eye, fit, measure, model
-from baffle.measure_channel import pulse_response
+from baffle.measure_channel import pulse_response, read_wrdata
 
 UI = eye.UI
 STEP = eye.STEP
@@ -61,8 +62,7 @@ def test_gaussian_kernel_has_its_sigma():
 def test_quantiles_of_a_gaussian():
     sigma = 2e-3
     kernel = eye.gaussian_kernel(sigma, eye.VOLT_STEP)[None, :]
-    axis = eye.Axis(0, 0)
-    axis.start = -(kernel.shape[1] - 1) / 2 * eye.VOLT_STEP
+    axis = eye.Axis(-(kernel.shape[1] - 1) / 2 * eye.VOLT_STEP, kernel.shape[1])
     low = eye.lower_quantile(axis, kernel, 1e-12)[0]
     high = eye.upper_quantile(axis, kernel, 1e-12)[0]
     assert low == pytest.approx(-Q12 * sigma, abs=2 * eye.VOLT_STEP)
@@ -198,6 +198,16 @@ def test_ladder_is_reciprocal_and_passive(ladder):
     s = ladder.s[::50]
     assert np.allclose(s, np.swapaxes(s, 1, 2), atol=1e-6)
     assert np.all(np.linalg.norm(s, ord=2, axis=(1, 2)) <= 1 + 1e-9)
+
+
+def test_ladder_matches_the_generated_deck(ladder, tmp_path):
+    deck = (model.ROOT / "benches" / "channel_pulse.sp").read_text()
+    (tmp_path / "pulse.sp").write_text(deck.replace(".include benches/channel.sp", f".include {model.CHANNEL}"))
+    result = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:]
+    frequency, (voltage,) = read_wrdata(tmp_path / "channel_pulse_ac.dat", complex_columns=True)
+    assert frequency == pytest.approx(ladder.frequency, abs=1.0)
+    assert np.max(np.abs(2 * voltage - ladder.transfers["thru"])) < 1e-4
 
 
 def test_ladder_dc_loss_is_its_resistance(ladder):
@@ -387,3 +397,12 @@ def test_step_responses_refuse_a_flat_pad():
     waves["v(rx_pad)"] = np.full(waves["time"].size, 0.4)
     with pytest.raises(model.ModelError):
         model.step_responses(waves, {"vdd": 1.2})
+
+
+@pytest.mark.parametrize("rising, falling", [(0.9, -1.0), (1.0, -0.9), (1.05, -0.92)])
+def test_settle_error_takes_the_worse_edge(rising, falling):
+    instance = model.Model.__new__(model.Model)
+    instance.responses = {"low": 0.1, "high": -0.1, "rising": np.array([0.0, -0.2 * rising]),
+                          "falling": np.array([0.0, -0.2 * falling])}
+    expected = max(abs(rising - 1), abs(falling + 1))
+    assert instance.settle_error() == pytest.approx(expected)
