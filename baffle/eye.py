@@ -87,9 +87,6 @@ class Axis:
         start = np.floor(low / VOLT_STEP) * VOLT_STEP
         return cls(start, int(np.ceil((high - start) / VOLT_STEP)) + 2)
 
-    def values(self):
-        return self.start + np.arange(self.size) * VOLT_STEP
-
 
 def shifted(histograms, amounts):
     """Each row moved up by its own amount in volts, split between the two nearest bins."""

@@ -8,18 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
-from baffle import measure, spice, txdata
+from baffle import logic, measure, model, spice, txdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["tx_bit", "tx_clock", "rx_bit", "rx_clock", "lane"]
 CHANNEL = ROOT / "benches" / "channel.sp"
 
-PREAMBLE_BITS = 40
+PREAMBLE_BITS = 32
 SEGMENTS = (0, 128)
 SEGMENT_BITS = 127
-TAIL_BITS = 36
-PROBE_PREAMBLE_BITS = 24
+TAIL_BITS = 12                  # the last word leaves the demux at most one word after the last bit
+PROBE_PREAMBLE_BITS = 16
 PROBE_BITS = 32
+PROBE_TAIL_BITS = 8
 AGGRESSOR_STATES = (0x15, 0x5A)
 EDGE = 30e-12
 SOURCE_OHM = 50
@@ -28,6 +29,8 @@ DAC_CODES = 128
 MID_CODE = 64
 DAC_BITS = 7
 LATENCY_BOUND = 6.5e-9
+BITS = 16
+VICTIM = 8                      # an inner bit of the model's 16, with a neighbour on each side as in the lane
 SUPPLIES = {
     "vdd_txd": "vdd", "vddtx_txd": "vddtx", "vdd_txc": "vdd", "vddtx_txc": "vddtx",
     "vdd_rxd": "vdd", "vddtx_rxd": "vddtx", "vdd_rxc": "vdd", "vddtx_rxc": "vddtx",
@@ -168,9 +171,12 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     lines += held_code("dac_bit", codes["dac_bit"], DAC_BITS, vdd)
     lines += held_code("dac_clock", codes["dac_clock"], DAC_BITS, vdd)
 
+    # Gmin stepping never converges on this deck and costs 30 CPU s before source stepping finds the
+    # same operating point, so it is skipped. reltol of 2e-3 takes a fifth off the transient and
+    # moved the front-end eye by 0.3 mV at typical.
     saved = " ".join(probes)
     lines += [
-        ".options klu",
+        ".options klu gminsteps=0 reltol=2e-3",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -345,24 +351,33 @@ def step_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def probe(corner, folder, environment, rate, codes, timeout):
+def probe(corner, folder, environment, rate, codes, timeout, beside=None):
     """A short lane at delay code 0 and the delay line's span from code 0 to 31, side by side.
 
     The probe holds the aggressors at mid-level, because their timing waits on the transmit latency
     that the probe itself reads from the transmitter's pad. It places the eye centre at the slicer
     input against the sampling clock, and the code whose sampling phase lies nearest the centre is
-    the one the lane takes when no delay code is given.
+    the one that the probe offers for comparison with the logic's. `beside` runs in the second
+    worker after the span run, and its result is returned under "beside".
     """
     ui = 1 / rate
     timing = Timing(rate)
     count = PROBE_PREAMBLE_BITS + PROBE_BITS + 24
     bits = measure.prbs7(count)
-    stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + 14, LATENCY_BOUND)
-    probes = ["v(tx_bit_pad)", "v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)", "v(xrx_bit.ckob)"]
-    jobs = [(folder / "probe_code0", deck(corner, bits, dict(codes, delay=0), stop, probes, rate)),
-            (folder / "delay_span", step_deck(corner))]
+    stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + PROBE_TAIL_BITS, LATENCY_BOUND)
+    probes = ["v(tx_bit_pad)", "v(fe_sig)", "v(fe_ref)", "v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)",
+              "v(xrx_bit.ckob)"]
+
+    def second():
+        span_run = run(folder / "delay_span", step_deck(corner), environment, timeout)
+        return span_run, beside() if beside else None
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        waves, span_run = pool.map(lambda job: run(job[0], job[1], environment, timeout), jobs)
+        probe_run = pool.submit(run, folder / "probe_code0", deck(corner, bits, dict(codes, delay=0), stop, probes,
+                                                                 rate), environment, timeout)
+        side_run = pool.submit(second)
+        waves = probe_run.result()
+        span_run, side = side_run.result()
 
     threshold = corner["vdd"] / 2
     span = extra_delay(rising_edges(span_run, "v(cko0)", threshold, 4e-9),
@@ -379,10 +394,26 @@ def probe(corner, folder, environment, rate, codes, timeout):
     odd = rising_edges(waves, "v(xrx_bit.ckob)", threshold, first)
     phase0 = circular_mean(np.concatenate([(even - first) / ui, (odd - first) / ui]) % 1.0)
     _, _, centre, _ = aligned_eye(waves, "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
-                                  bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS], first, ui, 1, 12)
+                                  bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS], first, ui, 1,
+                                  PROBE_TAIL_BITS - 2)
     best = min(range(CODES), key=lambda code: abs(((phase0 + code * step - centre + 0.5) % 1.0) - 0.5))
+
+    # data threshold at the front-end output, the midpoint of its levels
+    window = bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS]
+    _, _, fe_centre, fe_lag = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)", window, first, ui, -1, PROBE_TAIL_BITS - 2)
+    middle = measure.eye_midpoint(waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"], window, ui,
+                                  first + fe_lag * ui, fe_centre)
     return {"latency": timing.latency, "step": step * ui, "skew": ((centre - phase0) % 1.0) * ui, "code": best,
-            "cpu_s": waves["cpu_s"] + span_run["cpu_s"]}
+            "fe_middle": middle, "cpu_s": waves["cpu_s"] + span_run["cpu_s"], "beside": side}
+
+
+def segment_bits(index):
+    """Victim and aggressor bits of a segment, bit 0 first."""
+    offset = SEGMENTS[index]
+    count = PREAMBLE_BITS + SEGMENT_BITS + 160
+    aggressors = {f"a{number}": measure.prbs7(offset + count, state)[offset:]
+                  for number, state in enumerate(AGGRESSOR_STATES, start=1)}
+    return measure.prbs7(offset + count)[offset:], aggressors
 
 
 def run_segments(corner, folder, environment, rate, codes, latency, timeout):
@@ -402,7 +433,7 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
 
     def segment(index):
         offset = SEGMENTS[index]
-        bits = measure.prbs7(offset + count)[offset:]
+        bits, _ = segment_bits(index)
         waves = run(folder / f"lane{index}", deck(corner, bits, codes, stop, probes, rate, offset, latency),
                     environment, timeout)
         received = received_bits(waves, corner["vdd"], start)
@@ -420,6 +451,38 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
         return list(pool.map(segment, range(len(SEGMENTS))))
 
 
+def victim_numbers(numbers, offset_mv, skew_ps):
+    """The model's numbers with the lane's measured victim in place of bit VICTIM."""
+    numbers = dict(numbers)
+    for key, value in (("offsets_mv", offset_mv), ("skews_ps", skew_ps)):
+        values = list(numbers[key])
+        if len(values) != BITS:
+            raise LaneError(f"the model gives {len(values)} {key}, not {BITS}")
+        values[VICTIM] = float(value)
+        numbers[key] = values
+    return numbers
+
+
+def victim_codes(trained):
+    """The victim's codes from the logic's result, refusing a flagged or missing code."""
+    for key in ("dac_codes", "delay_codes", "cal_timeout", "deskew_timeout"):
+        if len(trained.get(key, ())) != BITS:
+            raise LaneError(f"the logic returned no {key} for {BITS} bits")
+    if trained["cal_timeout"][VICTIM] or trained["deskew_timeout"][VICTIM]:
+        raise LaneError(f"the logic flagged the victim bit {VICTIM}: calibration "
+                        f"{bool(trained['cal_timeout'][VICTIM])}, deskew {bool(trained['deskew_timeout'][VICTIM])}")
+    dac, delay = int(trained["dac_codes"][VICTIM]), int(trained["delay_codes"][VICTIM])
+    if not 0 <= dac < DAC_CODES or not 0 <= delay < CODES:
+        raise LaneError(f"the logic chose codes {dac} and {delay}, outside the ranges")
+    return dac, delay
+
+
+def model_error(transistor, predicted):
+    if transistor <= 0:
+        raise LaneError("the transistor eye is closed, so the model cannot be compared with it")
+    return 100 * abs(predicted - transistor) / transistor
+
+
 def code_argument(limit):
     def parse(text):
         code = int(text, 0)
@@ -432,9 +495,8 @@ def code_argument(limit):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="run the lane at the corner that signoff gives")
     parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--delay-code", type=code_argument(CODES),
-                        help="delay code of the victim, in place of the probe's nearest code")
-    parser.add_argument("--dac-bit", type=code_argument(DAC_CODES), default=MID_CODE, help="victim's DAC code")
+    parser.add_argument("--delay-code", type=code_argument(CODES), help="victim's delay code, in place of the logic's")
+    parser.add_argument("--dac-bit", type=code_argument(DAC_CODES), help="victim's DAC code, in place of the logic's")
     parser.add_argument("--dac-clock", type=code_argument(DAC_CODES), default=MID_CODE,
                         help="clock lane's DAC code")
     return parser.parse_args(argv)
@@ -446,14 +508,26 @@ def main(argv=None):
     check_transistors([corner["netlist"], CHANNEL] + [ROOT / "spice" / f"{level}.sp" for level in LEVELS])
     rate = args.rate
     timeout = 3 * 3600
-    codes = {"delay": 0, "dac_bit": args.dac_bit, "dac_clock": args.dac_clock}
+    codes = {"delay": 0, "dac_bit": MID_CODE, "dac_clock": args.dac_clock}
 
-    # PROBE
-    found = probe(corner, folder, environment, rate, codes, timeout)
-    codes["delay"] = found["code"] if args.delay_code is None else args.delay_code
+    # PROBE AND MODEL
+    found = probe(corner, folder, environment, rate, codes, timeout,
+                  beside=lambda: model.Model.at_corner(environment, folder / "model"))
+    corner_model = found["beside"]
+    offset = corner_model.pad_at(0.0) - corner_model.pad_at(found["fe_middle"])
     print(f"transmit_latency_ns = {found['latency'] * 1e9:.3f}")
     print(f"delay_step_ps = {found['step'] * 1e12:.2f}")
     print(f"skew_code0_ps = {found['skew'] * 1e12:.1f}")
+    print(f"victim_offset_mv = {offset * 1e3:.2f}")
+    print(f"probe_code = {found['code']}")
+
+    # CODES FROM THE LOGIC ON THE MODEL
+    numbers = victim_numbers(model.numbers_of(corner_model), offset * 1e3, found["skew"] * 1e12)
+    trained = logic.train(numbers, folder / "logic")
+    dac, delay = victim_codes(trained)
+    codes["dac_bit"] = dac if args.dac_bit is None else args.dac_bit
+    codes["delay"] = delay if args.delay_code is None else args.delay_code
+    print(f"train_us = {trained['train_us']:.2f}")
     print(f"delay_code = {codes['delay']}")
     print(f"code_margin_low = {codes['delay']}")
     print(f"code_margin_high = {CODES - 1 - codes['delay']}")
@@ -461,6 +535,11 @@ def main(argv=None):
         print(f"{name}_code = {codes[name]}")
         print(f"{name}_margin_low = {codes[name]}")
         print(f"{name}_margin_high = {DAC_CODES - 1 - codes[name]}")
+
+    # The model's eye over the segments' bits is read before the long runs, so that a model that
+    # cannot give it stops the bench early.
+    predicted = [corner_model.waveform_eye(*segment_bits(index), PREAMBLE_BITS, SEGMENT_BITS)["height"]
+                 for index in range(len(SEGMENTS))]
 
     # WHOLE LANE
     results = run_segments(corner, folder, environment, rate, codes, found["latency"], timeout)
@@ -477,6 +556,12 @@ def main(argv=None):
                                     [powers[name] for name in CLOCK_SUPPLIES], CLOCK_SHARE)
     print(f"energy_pj = {energy * 1e12:.3f}")
 
+    # MODEL AGAINST TRANSISTORS
+    for index, height in enumerate(predicted):
+        print(f"model_eye_mv_{index} = {height * 1e3:.2f}")
+    errors = [model_error(result["height"], height) for result, height in zip(results, predicted)]
+    print(f"model_error_pct = {max(errors):.2f}")
+
     # RUN TIME
     segment_cpu = sum(result["cpu_s"] for result in results)
     print(f"cpu_probe_s = {found['cpu_s']:.0f}")
@@ -488,6 +573,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, measure.MeasureError, spice.SpiceError) as error:
+    except (LaneError, measure.MeasureError, spice.SpiceError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -254,7 +254,7 @@ def plot(log, target, lanes=(0, 5, 10, 15)):
     bottom.set_xlabel("delay code")
     bottom.set_ylabel("checker errors in 64 words")
     bottom.grid(alpha=0.3)
-    figure.suptitle("RTL training trace of the receiving die, logic bench nominal case on the model's numbers", fontsize=10)
+    figure.suptitle("RTL training trace of the receiving die, logic bench nominal case on the model's numbers", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

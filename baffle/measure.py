@@ -203,3 +203,23 @@ def transmit_latency(time, pad, bits, first, ui, longest):
     if len(fits) != 1:
         raise MeasureError(f"{len(fits)} latencies fit the bits at the pad, not one")
     return float(fits[0])
+
+
+def eye_midpoint(time, value, bits, ui, first, phase):
+    """Midway between the mean one and the mean zero of a waveform sampled at a phase of each bit.
+
+    Bit k is sampled at first + (k + phase) * ui. The two means are taken apart, so a stream with
+    more ones than zeros does not pull the midpoint.
+    """
+    bits = _bits(bits, "bits")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or value.shape != time.shape or np.any(~np.isfinite(value)):
+        raise MeasureError("waveform is missing or garbled")
+    if bits.min() == bits.max():
+        raise MeasureError("the bits hold a single level, so no midpoint can be read")
+    moments = first + (np.arange(bits.size) + phase) * ui
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise MeasureError("the waveform does not span the bits")
+    sampled = np.interp(moments, time, value)
+    return float((sampled[bits == 1].mean() + sampled[bits == 0].mean()) / 2)

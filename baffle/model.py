@@ -29,16 +29,18 @@ CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
 # STEP RUN SCHEDULE
 # The victim rises and falls with quiet neighbours, then each neighbour rises and falls with the
 # victim held low and held high. Every event has its own window, long enough to settle.
-VICTIM_WINDOW = 4e-9
+VICTIM_WINDOW = 6e-9
 AGGRESSOR_WINDOW = 3e-9
-VICTIM_EDGES = ((1e-9, 1), (5e-9, 0), (21e-9, 1))
+VICTIM_EDGES = ((1e-9, 1), (7e-9, 0), (25e-9, 1))
 AGGRESSOR_EDGES = {
-    "a1": ((9e-9, 1), (12e-9, 0), (25e-9, 1), (28e-9, 0)),
-    "a2": ((15e-9, 1), (18e-9, 0), (31e-9, 1), (34e-9, 0)),
+    "a1": ((13e-9, 1), (16e-9, 0), (31e-9, 1), (34e-9, 0)),
+    "a2": ((19e-9, 1), (22e-9, 0), (37e-9, 1), (40e-9, 0)),
 }
-STEP_STOP = 37e-9
+STEP_STOP = 43e-9
+SETTLE_LIMIT = 0.01             # share of the step still to come at the end of a victim window
 CLOCK_STOP = 8.5e-9
 CLOCK_SETTLE = 4.8e-9
+DAC_CODES = (0, 32, 64, 96, 127)
 FAILED = re.compile(r"^\s*Error\b|fatal|aborted|Too many iterations|timestep too small", re.M | re.I)
 
 
@@ -145,9 +147,6 @@ def clock_deck(corner):
     saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", f"v(cko{CODES - 1})"]
     lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
     return "\n".join(lines) + "\n"
-
-
-DAC_CODES = (0, 32, 64, 96, 127)
 
 
 def dac_deck(corner):
@@ -357,6 +356,9 @@ class Model:
         local = (output[-1] - output[0]) / (pad[-1] - pad[0])
         whole = (responses["high"] - responses["low"]) / (responses["pad_high"] - responses["pad_low"])
         self.gain = max(local, whole, key=abs)
+        if self.settle_error() > SETTLE_LIMIT:
+            raise ModelError(f"the front end is still {self.settle_error() * 100:.1f} % from its level at the "
+                             "end of the step window, so the eye would not hold")
         self.pulses = eye.Responses(responses["rising"], responses["falling"], responses["low"],
                                     responses["high"], responses["crosstalk"])
         self._statistical = {}

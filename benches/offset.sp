@@ -118,8 +118,8 @@ set ramp_high = "$&ramp_high"
 
 * SLICER THRESHOLDS AT THE PAD
 * The pad is ramped up by 8 mV around the stages' own zero at 0.5 mV/ns, and each slicer's threshold
-* is the mid-point of the pad levels at the two decisions either side of its flip. The stages' delay
-* makes the ramp read high by about 0.1 mV.
+* is the mid-point of the pad levels at the two decisions either side of its flip, to within 0.25 mV.
+* Every 0.1 ns of delay through the front end and stages reads 0.05 mV high.
 alter iprobe dc = $ramp_low
 alter @iprobe[pulse] = [ $ramp_low $ramp_high 1n 16n 1n 100n 200n ]
 tran 10p 17.8n 0 50p
@@ -207,6 +207,8 @@ foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
   set rest = "$&next_rest"
 end
 tran 10p 1.8n 0 50p
+let park_now = v(pad)[0]
+set park_trimmed = "$&park_now"
 linearize v(even_q) v(odd_q)
 let zeros = 0
 if even_q[125] < $half
@@ -216,18 +218,24 @@ if odd_q[175] < $half
   let zeros = zeros + 1
 end
 set zeros = "$&zeros"
+* out of range: still above the threshold at code 0, or still below it at code 127
 let out_of_range = 0
 if $code = 0
-  if $zeros = 2
-    let out_of_range = 1
-  end
-end
-if $code = 127
   if $zeros = 0
     let out_of_range = 1
   end
 end
+if $code = 127
+  if $zeros = 2
+    let out_of_range = 1
+  end
+end
 set out_of_range = "$&out_of_range"
+set search_code = $code
+* the logic returns a bit out of range to mid-code
+if $out_of_range = 1
+  set code = 64
+end
 
 * DATA THRESHOLDS
 * midpoint of the front-end differential output with the line held high and held low, at mid-code
@@ -273,10 +281,12 @@ let trimmed_odd = 1000*($decision_odd - data_trimmed)
 let untrimmed_mv = max(abs(untrimmed_even), abs(untrimmed_odd))
 let trimmed_mv = max(abs(trimmed_even), abs(trimmed_odd))
 let park_to_data_mv = 1000*(data_untrimmed - $park_level)
+let park_to_data_trimmed_mv = 1000*(data_trimmed - $park_trimmed)
+let park_gap_mv = max(abs(park_to_data_mv), abs(park_to_data_trimmed_mv))
 let stages_to_slicer_even_mv = 1000*($decision_even - $stages_zero)
 let stages_to_slicer_odd_mv = 1000*($decision_odd - $stages_zero)
 if $out_of_range = 1
-  echo "Error: the trim search ended out of range at code $code"
+  echo "Error: the trim search ended out of range at code $search_code"
 end
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "trimmed_mv = $&trimmed_mv"
@@ -285,9 +295,12 @@ echo "untrimmed_odd_mv = $&untrimmed_odd"
 echo "trimmed_even_mv = $&trimmed_even"
 echo "trimmed_odd_mv = $&trimmed_odd"
 echo "trim_code = $code"
+echo "search_code = $search_code"
 echo "cal_timeout = $out_of_range"
 echo "final_zeros = $zeros"
 echo "park_to_data_mv = $&park_to_data_mv"
+echo "park_to_data_trimmed_mv = $&park_to_data_trimmed_mv"
+echo "park_gap_mv = $&park_gap_mv"
 echo "stages_to_slicer_even_mv = $&stages_to_slicer_even_mv"
 echo "stages_to_slicer_odd_mv = $&stages_to_slicer_odd_mv"
 .endc

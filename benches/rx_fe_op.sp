@@ -19,8 +19,8 @@ Vdinb dinb 0 0
 Vpark park 0 {vdd}
 Xdriver din dinb park drv vddtx vdd vss tx_driver
 Rtrace drv pad 30
-* moves the parked pad for the threshold search, zero elsewhere
-Isweep 0 pad 0
+* moves the parked pad for the threshold search and drives the gain runs, zero at DC elsewhere
+Isweep 0 pad dc 0 ac 1m
 
 * SIGNAL FRONT END AT MID-CODE
 Xpad pad vdd vss io_pad
@@ -76,7 +76,13 @@ foreach state low park high
     let trace = (v(replica_out) - v(dummy_in))/i(vsense)
     echo "dummy_minus_park_mv = $&dummy"
     echo "replica_trace_ohm = $&trace"
-    let worst = min(mp, mn, mf)
+    let worst = mp
+    if mn < worst
+      let worst = mn
+    end
+    if mf < worst
+      let worst = mf
+    end
     set margin_min = "$&worst"
   end
 
@@ -96,17 +102,18 @@ echo "vov_margin_park_min_mv = $margin_min"
 alter vpark dc = $supply
 alter vdin dc = 0
 alter vdinb dc = 0
-let target = ($diff_high + $diff_low)/2
+let target_now = ($diff_high + $diff_low)/2
+set target = "$&target_now"
 dc isweep -5m 5m 0.02m
-let error = v(fe_sig) - v(fe_ref) - target
+let miss = v(fe_sig) - v(fe_ref) - $target
 let pad_sweep = v(pad)
-let points = length(error)
+let points = length(miss)
 let k = 1
 let found = 0
 while k < points
   if found = 0
-    if error[k-1]*error[k] <= 0
-      let fraction = error[k-1]/(error[k-1] - error[k])
+    if miss[k-1]*miss[k] <= 0
+      let fraction = miss[k-1]/(miss[k-1] - miss[k])
       let threshold = pad_sweep[k-1] + fraction*(pad_sweep[k] - pad_sweep[k-1])
       let found = 1
     end

@@ -159,7 +159,6 @@ meas ac la2_bw when g2=g2half fall=last
 let la_peak_db = 20*log10(la2_held_max/la2_held_dc)
 let la_bw_ghz = la2_bw/1e9
 let la_zero_over_bw = $zero/la_bw_ghz
-let la2_held = la2_held_1g
 echo "la2_held_gain_1g = $&la2_held_1g"
 set held = "$&la2_held_1g"
 echo "la_peak_db = $&la_peak_db"
@@ -169,7 +168,7 @@ echo "la_zero_over_bw = $&la_zero_over_bw"
 * TONE WITH THE SLICERS CLOCKED
 tran 5p 25n
 
-* smallest input that the resolution slicer turns over before its clock falls
+* smallest input that the resolution slicer turns over before its clock falls, when the demux latch closes
 compose amps values 20 12.62 7.962 5.024 3.17 2 1.262 0.7962 0.5024 0.317 0.2 0.1262 0.07962 0.05024 0.0317 0.02 0.01262 0.007962 0.005024 0.00317 0.002
 let la_slicer_min_mv = 1000
 let run = 1

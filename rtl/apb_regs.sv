@@ -34,11 +34,10 @@ module apb_regs
   input  logic                   align_timeout,
   input  logic [LANES-1:0]       cal_timeout,
   input  logic [LANES-1:0]       deskew_timeout,
-  input  logic [15:0]            train_cycles,
   input  logic [LANES-1:0][6:0]  dac_code,
   input  logic [LANES-1:0][4:0]  delay_code,
   input  logic [LANES-1:0][4:0]  slip,
-  input  logic [LANES-1:0][11:0] error_total
+  input  logic [LANES-1:0][7:0]  error_total
 );
 
   // REGISTER MAP
@@ -51,7 +50,6 @@ module apb_regs
   localparam logic [3:0] REG_STATUS         = 4'd1;
   localparam logic [3:0] REG_CAL_TIMEOUT    = 4'd2;
   localparam logic [3:0] REG_DESKEW_TIMEOUT = 4'd3;
-  localparam logic [3:0] REG_TRAIN_CYCLES   = 4'd4;
 
   // APB SIDE
   logic        req_toggle, ack_toggle, ack_sync, ack_q, pending;
@@ -141,12 +139,11 @@ module apb_regs
                                                 step_timeout, clock_timeout, !busy && !done, busy, done};
               REG_CAL_TIMEOUT:    read_data <= {16'd0, cal_timeout};
               REG_DESKEW_TIMEOUT: read_data <= {16'd0, deskew_timeout};
-              REG_TRAIN_CYCLES:   read_data <= {16'd0, train_cycles};
               default:            read_data <= '0;
             endcase
           BANK_DAC:    read_data <= {25'd0, dac_code[index]};
           BANK_DELAY:  read_data <= {19'd0, slip[index], 3'd0, delay_code[index]};
-          BANK_ERRORS: read_data <= {20'd0, error_total[index]};
+          BANK_ERRORS: read_data <= {24'd0, error_total[index]};
         endcase
       end
     end

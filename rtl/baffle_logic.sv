@@ -52,8 +52,7 @@ module baffle_logic
   logic [3:0]             phase;
   logic                   clock_timeout, step_timeout, train_timeout, align_timeout;
   logic [LANES-1:0]       cal_timeout, deskew_timeout;
-  logic [15:0]            train_cycles;
-  logic [LANES-1:0][11:0] error_total;
+  logic [LANES-1:0][7:0]  error_total;
 
   // CROSSING TO THE RECEIVE DOMAIN
   logic                   req_toggle, ack_toggle, drop, prbs31_rx;
@@ -71,7 +70,7 @@ module baffle_logic
     .clk(clk125), .rst_n(rst125_n),
     .start, .prbs31_select, .errors_clear, .dac_write, .delay_write, .write_lane, .write_code,
     .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
-    .cal_timeout, .deskew_timeout, .train_cycles, .dac_code, .delay_code(target), .slip(slip_word),
+    .cal_timeout, .deskew_timeout, .dac_code, .delay_code(target), .slip(slip_word),
     .error_total
   );
 
@@ -87,7 +86,7 @@ module baffle_logic
     .tx_park, .tx_clock_run, .prbs31_tx, .demux_rstb, .dac_code,
     .dac_write, .delay_write, .write_lane, .write_code, .errors_clear,
     .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
-    .cal_timeout, .deskew_timeout, .error_total, .train_cycles
+    .cal_timeout, .deskew_timeout, .error_total
   );
 
   assign train_done = done;
@@ -104,12 +103,12 @@ module baffle_logic
   ser16to8 serialiser (.clk250, .rst_n(rst250_n), .word(tx_word), .parity, .data(tx_data));
 
   // RECEIVE PATH
-  logic word_phase, word_strobe, count_clear, count_enable, count_errors, capture, prbs31_check;
+  logic word_phase, count_clear, count_enable, count_errors, capture, prbs31_check;
 
   rx_control receive_control (
     .clk(rx_clk250), .rst_n(rx_rst_n), .req_toggle, .op, .drop, .target, .slip_in(slip_word),
     .prbs31_in(prbs31_rx), .ack_toggle, .delay_gray, .slip(slip_rx), .prbs31(prbs31_check),
-    .word_phase, .word_strobe, .count_clear, .count_enable, .count_errors, .capture, .beacon
+    .word_phase, .count_clear, .count_enable, .count_errors, .capture, .beacon
   );
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes

@@ -12,7 +12,6 @@ package baffle_pkg;
   } op_t;
 
   // TIMING IN WORD CLOCKS (125 MHz)
-  localparam int CYCLES_PER_US   = 125;
   localparam int DETECT_WINDOW   = 125;     // 1 us
   localparam int DETECT_TIMEOUT  = 2500;    // 20 us
   localparam int PARK_CYCLES     = 875;     // 7 us, far calibration plus guard
@@ -73,14 +72,6 @@ package baffle_pkg;
     sum = bits - ((bits >> 1) & 8'h55);
     sum = (sum & 8'h33) + ((sum >> 2) & 8'h33);
     return 4'(sum[3:0] + sum[7:4]);
-  endfunction
-
-  function automatic logic [4:0] popcount16(input logic [15:0] bits);
-    logic [15:0] sum;
-    sum = bits - ((bits >> 1) & 16'h5555);
-    sum = (sum & 16'h3333) + ((sum >> 2) & 16'h3333);
-    sum = (sum + (sum >> 4)) & 16'h0f0f;
-    return 5'(sum[7:0]) + 5'(sum[15:8]);
   endfunction
 
 endpackage

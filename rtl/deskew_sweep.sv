@@ -27,7 +27,7 @@ module deskew_sweep
 
   assign length      = run_length[lane];
   assign best        = best_length[lane];
-  // Lengths stop at 31, which moves no middle: a run of all 32 codes keeps the middle of 0 to 30.
+  // Lengths stop at 31. A run of all 32 codes then keeps the middle of codes 0 to 30, the same code.
   assign length_next = length == 5'd31 ? length : length + 5'd1;
   assign middle_next = code - 5'((6'(length) + 6'd1) >> 1);    // middle of the run ending at code
 

@@ -15,7 +15,6 @@ module rx_control
   output logic [LANES-1:0][4:0] slip,
   output logic                  prbs31,
   output logic                  word_phase,
-  output logic                  word_strobe,    // a new word is valid
   output logic                  count_clear,
   output logic                  count_enable,
   output logic                  count_errors,
@@ -33,6 +32,7 @@ module rx_control
   typedef enum logic [2:0] {IDLE, STEP, SETTLE, COUNT, CAPTURE, ACK} state_t;
 
   state_t                 state;
+  logic                   word_strobe;    // a new word is valid
   logic                   req_sync, req_q;
   logic [LANES-1:0][4:0]  code;
   logic [1:0]             step_clock;

@@ -16,13 +16,18 @@ module rx_lane
 );
 
   logic [38:0] stream;     // time order, bit 38 the newest
+  logic [14:0] window;     // the slipped byte and the seven bits before it
   logic [7:0]  slipped;
   logic [7:0]  first_half;
   logic [7:0]  counted;
 
-  // The checker needs no alignment, so it reads the stream ahead of the slip.
-  assign slipped = 8'(stream >> (5'd31 - slip));
+  // SLIP
+  // Whole bytes first, then bits, which takes far fewer multiplexers than one 32-way shift.
+  assign window = slip[4] ? (slip[3] ? stream[14:0] : stream[22:8]) : (slip[3] ? stream[30:16] : stream[38:24]);
+  assign slipped = 8'(window >> (3'd7 - slip[2:0]));
   assign word    = {slipped, first_half};
+
+  // The checker needs no alignment, so it reads the stream ahead of the slip.
   assign counted = count_errors ? prbs_errors(stream, prbs31) : stream[38:31];
 
   always_ff @(posedge clk or negedge rst_n)

@@ -46,8 +46,7 @@ module train_sequencer
   output logic                   align_timeout,
   output logic [LANES-1:0]       cal_timeout,
   output logic [LANES-1:0]       deskew_timeout,
-  output logic [LANES-1:0][11:0] error_total,
-  output logic [15:0]            train_cycles
+  output logic [LANES-1:0][7:0]  error_total
 );
 
   typedef enum logic [3:0] {
@@ -70,7 +69,7 @@ module train_sequencer
 
   logic       accumulating;
   logic [3:0] accumulate_lane;
-  logic [12:0] error_sum;
+  logic [11:0] error_sum;
 
   logic       delay_pending;
   logic [3:0] delay_lane;
@@ -85,7 +84,7 @@ module train_sequencer
     for (int lane = 0; lane < LANES; lane++)
       captured[lane] = 7'(counts[lane]);
 
-  assign error_sum = 13'(error_total[accumulate_lane]) + 13'(counts[accumulate_lane]);
+  assign error_sum = 12'(error_total[accumulate_lane]) + 12'(counts[accumulate_lane]);
 
   sync_bit ack_synchroniser (.clk, .rst_n, .d(ack_toggle), .q(ack_sync));
 
@@ -135,7 +134,6 @@ module train_sequencer
       train_timeout  <= 1'b0;
       align_timeout  <= 1'b0;
       error_total    <= '0;
-      train_cycles   <= '0;
       accumulating   <= 1'b0;
       accumulate_lane <= '0;
       delay_pending  <= 1'b0;
@@ -158,7 +156,6 @@ module train_sequencer
       prbs31_tx <= (state == S_DONE) && prbs31_select;
 
       // TIME-OUTS
-      if (busy && train_cycles != 16'hffff) train_cycles <= train_cycles + 16'd1;
       if (waiting) wait_cycles <= wait_cycles + 9'd1;
       if (busy && scheduling && schedule >= 13'(TRAIN_TIMEOUT)) begin
         train_timeout <= 1'b1;
@@ -196,7 +193,6 @@ module train_sequencer
         step_timeout  <= 1'b0;
         train_timeout <= 1'b0;
         align_timeout <= 1'b0;
-        train_cycles  <= '0;
         accumulating  <= 1'b0;
       end else begin
         case (state)
@@ -334,7 +330,7 @@ module train_sequencer
               accumulating <= 1'b1;
               accumulate_lane <= '0;
             end else if (accumulating) begin
-              if (!errors_clear) error_total[accumulate_lane] <= error_sum[12] ? 12'hfff : error_sum[11:0];
+              if (!errors_clear) error_total[accumulate_lane] <= error_sum > 12'd255 ? 8'hff : 8'(error_sum);
               accumulate_lane <= accumulate_lane + 4'd1;
               if (accumulate_lane == 4'd15) accumulating <= 1'b0;
             end else if (!waiting && !delay_pending) begin

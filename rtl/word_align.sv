@@ -14,21 +14,20 @@ module word_align
   output logic                  finished
 );
 
-  typedef enum logic [1:0] {IDLE, FIND, SPREAD, SLIP} phase_t;
+  // Three passes of the sequence: the first lane's index, the spread of the others against it,
+  // then the slips. Lanes sharing an index match in the same clock, so nothing is kept a lane.
+  typedef enum logic [1:0] {IDLE, FIRST, SPREAD, SLIP} phase_t;
 
   phase_t                phase;
+  logic                  checking;
   logic [6:0]            reference;   // PRBS7 state at index
   logic [6:0]            index;
-  logic [LANES-1:0][6:0] position;
-  logic [LANES-1:0]      found;
-  logic                  have_first;
+  logic [LANES-1:0]      found, match;
   logic [6:0]            first;
   logic signed [7:0]     lowest, highest;
-
-  logic [3:0]            lane;
-  logic [6:0]            lane_offset, lane_position, lane_index;
   logic [6:0]            difference;
   logic signed [7:0]     relative, lane_slip;
+  logic [LANES-1:0]      leading;      // the first lane taking part
 
   // PRBS7 state at index 0, bit m being sequence bit -m
   function automatic logic [6:0] reference_state();
@@ -42,98 +41,103 @@ module word_align
 
   localparam logic [6:0] REFERENCE_START = reference_state();
 
-  // Sequence index of the lane's newest bit less its own phase, then relative to the first lane
-  // in the range -63 to 63.
-  assign lane          = index[3:0];
-  assign lane_position = position[lane];
-  assign lane_offset   = 7'(PHASE_STEP) * {3'b000, lane};
-  assign lane_index    = lane_position >= lane_offset ? lane_position - lane_offset
-                                                      : lane_position + 7'd127 - lane_offset;
-  assign difference    = lane_index >= first ? lane_index - first : lane_index + 7'd127 - first;
-  assign relative      = difference > 7'd63 ? $signed({1'b0, difference}) - 8'sd127 : $signed({1'b0, difference});
-  assign lane_slip     = relative - lowest;
+  function automatic logic [6:0] advance(input logic [6:0] value, input int steps);
+    for (int step = 0; step < steps; step++)
+      value = {value[5:0], value[5] ^ value[6]};
+    return value;
+  endfunction
+
+  // Lane i matches at index k when its newest bit is sequence bit k + 8 i, so k is the lane's
+  // position less its own phase.
+  for (genvar lane = 0; lane < LANES; lane++) begin : lanes
+    assign match[lane] = !exclude[lane] && state[lane] == advance(reference, PHASE_STEP * lane);
+  end
+
+  always_comb begin
+    leading = '0;
+    for (int lane = LANES - 1; lane >= 0; lane--)
+      if (!exclude[lane]) leading = LANES'(1) << lane;
+  end
+
+  // Index against the first lane, in the range -63 to 63
+  assign difference = index >= first ? index - first : index + 7'd127 - first;
+  assign relative   = difference > 7'd63 ? $signed({1'b0, difference}) - 8'sd127 : $signed({1'b0, difference});
+  assign lane_slip  = relative - lowest;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase      <= IDLE;
-      reference  <= '0;
-      index      <= '0;
-      position   <= '0;
-      found      <= '0;
-      have_first <= 1'b0;
-      first      <= '0;
-      lowest     <= '0;
-      highest    <= '0;
-      slip       <= '0;
-      failed     <= 1'b0;
-      finished   <= 1'b0;
+      phase     <= IDLE;
+      checking  <= 1'b0;
+      reference <= '0;
+      index     <= '0;
+      found     <= '0;
+      first     <= '0;
+      lowest    <= '0;
+      highest   <= '0;
+      slip      <= '0;
+      failed    <= 1'b0;
+      finished  <= 1'b0;
     end else begin
+      if (phase != IDLE) begin
+        reference <= {reference[5:0], reference[5] ^ reference[6]};
+        index     <= index + 7'd1;
+      end
+
       case (phase)
         IDLE:
           if (clear) begin
             slip <= '0;
           end else if (start) begin
-            phase     <= FIND;
+            phase     <= FIRST;
             reference <= REFERENCE_START;
             index     <= '0;
             found     <= '0;
+            lowest    <= '0;
+            highest   <= '0;
             failed    <= 1'b0;
             finished  <= 1'b0;
           end
 
-        // One pass of the sequence against every captured state
-        FIND: begin
-          for (int lane_number = 0; lane_number < LANES; lane_number++)
-            if (state[lane_number] == reference) begin
-              position[lane_number] <= index;
-              found[lane_number]    <= 1'b1;
-            end
-          reference <= {reference[5:0], reference[5] ^ reference[6]};
+        FIRST: begin
+          found <= found | match;
+          if (|(match & leading)) first <= index;
           if (index == 7'd126) begin
-            phase      <= SPREAD;
-            index      <= '0;
-            have_first <= 1'b0;
-            lowest     <= '0;
-            highest    <= '0;
-          end else begin
-            index <= index + 7'd1;
+            phase     <= SPREAD;
+            reference <= REFERENCE_START;
+            index     <= '0;
           end
         end
 
-        // Earliest and latest lane against the first
         SPREAD: begin
-          if (!exclude[lane]) begin
-            if (!found[lane]) begin
-              failed <= 1'b1;
-            end else if (!have_first) begin
-              have_first <= 1'b1;
-              first      <= lane_index;
-            end else begin
-              if (relative < lowest)  lowest  <= relative;
-              if (relative > highest) highest <= relative;
-            end
+          if ((found | exclude) != '1) failed <= 1'b1;
+          if (|match) begin
+            if (relative < lowest)  lowest  <= relative;
+            if (relative > highest) highest <= relative;
           end
-          index <= index + 7'd1;
-          if (lane == 4'd15) begin
-            phase <= SLIP;
-            index <= '0;
+          if (index == 7'd126) begin
+            reference <= REFERENCE_START;
+            index     <= '0;
+            if (verify) begin
+              phase    <= IDLE;
+              checking <= 1'b1;
+            end else begin
+              phase <= SLIP;
+            end
           end
         end
 
         // The latest lane gets no slip, every other lane waits for it
         SLIP: begin
-          if (verify) begin
-            if (lowest != highest) failed <= 1'b1;
-          end else if (exclude[lane] || !found[lane]) begin
-            slip[lane] <= '0;
-          end else if (lane_slip > 8'sd31) begin
-            failed     <= 1'b1;
-            slip[lane] <= '0;
-          end else begin
-            slip[lane] <= lane_slip[4:0];
-          end
-          index <= index + 7'd1;
-          if (lane == 4'd15) begin
+          for (int lane = 0; lane < LANES; lane++)
+            if (match[lane]) begin
+              if (lane_slip > 8'sd31) begin
+                failed     <= 1'b1;
+                slip[lane] <= '0;
+              end else begin
+                slip[lane] <= lane_slip[4:0];
+              end
+            end
+          if (index == 7'd126) begin
             phase    <= IDLE;
             finished <= 1'b1;
           end
@@ -141,6 +145,12 @@ module word_align
 
         default: phase <= IDLE;
       endcase
+
+      if (checking) begin
+        checking <= 1'b0;
+        finished <= 1'b1;
+        if (lowest != highest) failed <= 1'b1;
+      end
     end
 
 endmodule

@@ -2,8 +2,8 @@
 
 * LOCAL REFERENCE
 * The unit current comes from an rppd from vdd into an NMOS diode, not from the SoC's reference.
-* It rises at fast and falls at slow, as the termination's conductance does, so the step at the pad
-* stays between 1.0 and 1.4 mV at every corner. The nb pin is left unused.
+* It rises at fast and falls at slow, as the termination's conductance does, which narrows the
+* spread of the step at the pad over the corners. The nb pin is left unused.
 * about 11 kohm, 50 uA at typical
 XRR vdd nbl vss rppd w=0.5u l=21.5u
 * NMOS unit diode, 2u l=1u
@@ -118,13 +118,13 @@ XPT4 pbl up4 gp4 vss sg13_lv_nmos w=0.6u l=0.13u
 XPU4 gp4 up4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XPT5 pbl up5 gp5 vss sg13_lv_nmos w=0.6u l=0.13u
 XPU5 gp5 up5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* 2.8u l=1u: 35 uA unit from the 50 uA PMOS unit
-XPS0 pad gp0 vdd vdd sg13_lv_pmos w=2.8u l=1u m=1
-XPS1 pad gp1 vdd vdd sg13_lv_pmos w=2.8u l=1u m=2
-XPS2 pad gp2 vdd vdd sg13_lv_pmos w=2.8u l=1u m=4
-XPS3 pad gp3 vdd vdd sg13_lv_pmos w=2.8u l=1u m=8
-XPS4 pad gp4 vdd vdd sg13_lv_pmos w=2.8u l=1u m=16
-XPS5 pad gp5 vdd vdd sg13_lv_pmos w=2.8u l=1u m=32
+* 2.9u l=1u: 36 uA unit from the 50 uA PMOS unit
+XPS0 pad gp0 vdd vdd sg13_lv_pmos w=2.9u l=1u m=1
+XPS1 pad gp1 vdd vdd sg13_lv_pmos w=2.9u l=1u m=2
+XPS2 pad gp2 vdd vdd sg13_lv_pmos w=2.9u l=1u m=4
+XPS3 pad gp3 vdd vdd sg13_lv_pmos w=2.9u l=1u m=8
+XPS4 pad gp4 vdd vdd sg13_lv_pmos w=2.9u l=1u m=16
+XPS5 pad gp5 vdd vdd sg13_lv_pmos w=2.9u l=1u m=32
 
 * SINKS
 * minimum-size gate switches: nbl through a transmission gate while a bit is on, vss while it is off
@@ -149,15 +149,15 @@ XND5 gn5 dnb5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XNT6 nbl c6b gn6 vss sg13_lv_nmos w=0.6u l=0.13u
 XNP6 nbl c6 gn6 vdd sg13_lv_pmos w=0.6u l=0.13u
 XND6 gn6 c6 vss vss sg13_lv_nmos w=0.3u l=0.13u
-* 1.4u l=1u: 35 uA unit from the 50 uA NMOS unit
-XNS0 pad gn0 vss vss sg13_lv_nmos w=1.4u l=1u m=1
-XNS1 pad gn1 vss vss sg13_lv_nmos w=1.4u l=1u m=2
-XNS2 pad gn2 vss vss sg13_lv_nmos w=1.4u l=1u m=4
-XNS3 pad gn3 vss vss sg13_lv_nmos w=1.4u l=1u m=8
-XNS4 pad gn4 vss vss sg13_lv_nmos w=1.4u l=1u m=16
-XNS5 pad gn5 vss vss sg13_lv_nmos w=1.4u l=1u m=32
+* 1.45u l=1u: 36 uA unit from the 50 uA NMOS unit
+XNS0 pad gn0 vss vss sg13_lv_nmos w=1.45u l=1u m=1
+XNS1 pad gn1 vss vss sg13_lv_nmos w=1.45u l=1u m=2
+XNS2 pad gn2 vss vss sg13_lv_nmos w=1.45u l=1u m=4
+XNS3 pad gn3 vss vss sg13_lv_nmos w=1.45u l=1u m=8
+XNS4 pad gn4 vss vss sg13_lv_nmos w=1.45u l=1u m=16
+XNS5 pad gn5 vss vss sg13_lv_nmos w=1.45u l=1u m=32
 * extra unit while c6=0, so code 63 sinks one unit
-XNS6 pad gn6 vss vss sg13_lv_nmos w=1.4u l=1u
+XNS6 pad gn6 vss vss sg13_lv_nmos w=1.45u l=1u
 
 * WIRE ESTIMATES
 * 0.2 fF/um on lower metal: the 127 source and sink drains share a 60 um bus to the pad,

@@ -44,72 +44,135 @@ XMP8 n8 n7 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XMN8 n8 n7 vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 * UNIT LOADS
-* Unit i sits on node n((i-1) mod 8 + 1), so successive codes load rising and falling nodes in turn and
-* no node carries more than four. The NMOS switch passes a rising node only up to about VDD-Vth, which still
-* puts the gate in inversion, and the alternation evens out its weaker pull-up.
-* switch 0.6u: RC well under the node's edge; gate 0.4u x 0.75u: sets the step
-XMS1 n1 t1 u1 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC1 vss u1 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS2 n2 t2 u2 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC2 vss u2 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS3 n3 t3 u3 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC3 vss u3 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS4 n4 t4 u4 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC4 vss u4 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS5 n5 t5 u5 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC5 vss u5 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS6 n6 t6 u6 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC6 vss u6 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS7 n7 t7 u7 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC7 vss u7 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS8 n8 t8 u8 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC8 vss u8 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS9 n1 t9 u9 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC9 vss u9 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS10 n2 t10 u10 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC10 vss u10 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS11 n3 t11 u11 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC11 vss u11 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS12 n4 t12 u12 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC12 vss u12 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS13 n5 t13 u13 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC13 vss u13 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS14 n6 t14 u14 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC14 vss u14 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS15 n7 t15 u15 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC15 vss u15 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS16 n8 g4 u16 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC16 vss u16 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS17 n1 t17 u17 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC17 vss u17 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS18 n2 t18 u18 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC18 vss u18 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS19 n3 t19 u19 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC19 vss u19 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS20 n4 t20 u20 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC20 vss u20 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS21 n5 t21 u21 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC21 vss u21 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS22 n6 t22 u22 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC22 vss u22 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS23 n7 t23 u23 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC23 vss u23 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS24 n8 t24 u24 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC24 vss u24 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS25 n1 t25 u25 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC25 vss u25 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS26 n2 t26 u26 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC26 vss u26 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS27 n3 t27 u27 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC27 vss u27 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS28 n4 t28 u28 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC28 vss u28 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS29 n5 t29 u29 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC29 vss u29 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS30 n6 t30 u30 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC30 vss u30 vss vss sg13_lv_nmos w=0.4u l=0.75u
-XMS31 n7 t31 u31 vss sg13_lv_nmos w=0.6u l=0.13u
-XMC31 vss u31 vss vss sg13_lv_nmos w=0.4u l=0.75u
+* Unit i is split in two halves on node n((i-1) mod 8 + 1) and its neighbour of the other polarity, so every
+* code loads rising and falling nodes alike. The NMOS switch passes a rising node only up to about VDD-Vth,
+* so a unit slows a falling node far more than a rising one, and a whole unit on one node would pull the two
+* clock edges apart at every odd code.
+* switch 0.3u: RC well under the node's edge; gate 0.2u x 0.75u: half of the unit that sets the step
+XMS1a n1 t1 u1a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC1a vss u1a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS1b n2 t1 u1b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC1b vss u1b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS2a n2 t2 u2a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC2a vss u2a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS2b n1 t2 u2b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC2b vss u2b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS3a n3 t3 u3a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC3a vss u3a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS3b n4 t3 u3b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC3b vss u3b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS4a n4 t4 u4a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC4a vss u4a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS4b n3 t4 u4b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC4b vss u4b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS5a n5 t5 u5a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC5a vss u5a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS5b n6 t5 u5b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC5b vss u5b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS6a n6 t6 u6a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC6a vss u6a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS6b n5 t6 u6b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC6b vss u6b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS7a n7 t7 u7a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC7a vss u7a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS7b n8 t7 u7b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC7b vss u7b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS8a n8 t8 u8a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC8a vss u8a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS8b n7 t8 u8b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC8b vss u8b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS9a n1 t9 u9a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC9a vss u9a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS9b n2 t9 u9b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC9b vss u9b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS10a n2 t10 u10a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC10a vss u10a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS10b n1 t10 u10b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC10b vss u10b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS11a n3 t11 u11a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC11a vss u11a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS11b n4 t11 u11b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC11b vss u11b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS12a n4 t12 u12a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC12a vss u12a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS12b n3 t12 u12b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC12b vss u12b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS13a n5 t13 u13a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC13a vss u13a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS13b n6 t13 u13b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC13b vss u13b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS14a n6 t14 u14a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC14a vss u14a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS14b n5 t14 u14b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC14b vss u14b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS15a n7 t15 u15a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC15a vss u15a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS15b n8 t15 u15b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC15b vss u15b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS16a n8 g4 u16a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC16a vss u16a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS16b n7 g4 u16b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC16b vss u16b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS17a n1 t17 u17a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC17a vss u17a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS17b n2 t17 u17b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC17b vss u17b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS18a n2 t18 u18a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC18a vss u18a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS18b n1 t18 u18b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC18b vss u18b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS19a n3 t19 u19a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC19a vss u19a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS19b n4 t19 u19b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC19b vss u19b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS20a n4 t20 u20a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC20a vss u20a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS20b n3 t20 u20b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC20b vss u20b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS21a n5 t21 u21a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC21a vss u21a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS21b n6 t21 u21b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC21b vss u21b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS22a n6 t22 u22a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC22a vss u22a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS22b n5 t22 u22b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC22b vss u22b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS23a n7 t23 u23a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC23a vss u23a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS23b n8 t23 u23b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC23b vss u23b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS24a n8 t24 u24a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC24a vss u24a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS24b n7 t24 u24b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC24b vss u24b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS25a n1 t25 u25a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC25a vss u25a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS25b n2 t25 u25b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC25b vss u25b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS26a n2 t26 u26a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC26a vss u26a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS26b n1 t26 u26b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC26b vss u26b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS27a n3 t27 u27a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC27a vss u27a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS27b n4 t27 u27b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC27b vss u27b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS28a n4 t28 u28a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC28a vss u28a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS28b n3 t28 u28b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC28b vss u28b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS29a n5 t29 u29a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC29a vss u29a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS29b n6 t29 u29b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC29b vss u29b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS30a n6 t30 u30a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC30a vss u30a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS30b n5 t30 u30b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC30b vss u30b vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS31a n7 t31 u31a vss sg13_lv_nmos w=0.3u l=0.13u
+XMC31a vss u31a vss vss sg13_lv_nmos w=0.2u l=0.75u
+XMS31b n8 t31 u31b vss sg13_lv_nmos w=0.3u l=0.13u
+XMC31b vss u31b vss vss sg13_lv_nmos w=0.2u l=0.75u
 
 * GRAY TO THERMOMETER
 * Each level ORs its Gray bit into the lower half and masks the mirrored upper half with it. A one-step code

@@ -12,12 +12,12 @@ XMPA2 ua0 din pa1 vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XMNA1 ua0 din vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMNA2 ua0 park vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 * taper of about 3.5 a stage into the 250u pull-up gate
-XMPA3 ua1 ua0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-XMNA3 ua1 ua0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMPA4 ua2 ua1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=2
-XMNA4 ua2 ua1 vss vss sg13_lv_nmos w=12u l=0.13u ng=1
-XMPA5 upa ua2 vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8
-XMNA5 upa ua2 vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+XMPA3 ua1 ua0 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
+XMNA3 ua1 ua0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
+XMPA4 ua2 ua1 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=3
+XMNA4 ua2 ua1 vss vss sg13_lv_nmos w=18u l=0.13u ng=2
+XMPA5 upa ua2 vdd vdd sg13_lv_pmos w=144u l=0.13u ng=14
+XMNA5 upa ua2 vss vss sg13_lv_nmos w=72u l=0.13u ng=7
 
 * SEGMENT A PULL-DOWN GATE, DNA = DINB AND PARKB
 * nand with a 2u NMOS stack
@@ -31,8 +31,8 @@ XMPA8 da1 da0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNA8 da1 da0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPA9 da2 da1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMNA9 da2 da1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMPA10 dna da2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
-XMNA10 dna da2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
+XMPA10 dna da2 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=1
+XMNA10 dna da2 vss vss sg13_lv_nmos w=5.25u l=0.13u ng=1
 
 * SEGMENT B PULL-UP GATE, UPB = DIN AND PARKB
 XMPB1 ub0 din vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
@@ -40,12 +40,12 @@ XMPB2 ub0 parkb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMNB1 ub0 din nb1 vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMNB2 nb1 parkb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 * same chain as segment A
-XMPB3 ub1 ub0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-XMNB3 ub1 ub0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XMPB4 ub2 ub1 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=2
-XMNB4 ub2 ub1 vss vss sg13_lv_nmos w=12u l=0.13u ng=1
-XMPB5 upb ub2 vdd vdd sg13_lv_pmos w=80u l=0.13u ng=8
-XMNB5 upb ub2 vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+XMPB3 ub1 ub0 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
+XMNB3 ub1 ub0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
+XMPB4 ub2 ub1 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=3
+XMNB4 ub2 ub1 vss vss sg13_lv_nmos w=18u l=0.13u ng=2
+XMPB5 upb ub2 vdd vdd sg13_lv_pmos w=144u l=0.13u ng=14
+XMNB5 upb ub2 vss vss sg13_lv_nmos w=72u l=0.13u ng=7
 
 * SEGMENT B PULL-DOWN GATE, DNB = DINB OR PARK
 * nor with a 4u PMOS stack
@@ -58,8 +58,8 @@ XMPB8 db1 db0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNB8 db1 db0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPB9 db2 db1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMNB9 db2 db1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMPB10 dnb db2 vdd vdd sg13_lv_pmos w=7u l=0.13u ng=1
-XMNB10 dnb db2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
+XMPB10 dnb db2 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=1
+XMNB10 dnb db2 vss vss sg13_lv_nmos w=5.25u l=0.13u ng=1
 
 * OUTPUT SEGMENTS
 * Each branch is about 15 ohm of NMOS and 85 ohm of rppd. The resistor carries most of the
@@ -68,14 +68,14 @@ XMNB10 dnb db2 vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1
 * The pull-up has only about 0.6 V of gate drive near the high level, with body effect. Its
 * threshold is lowest near 0.2u, so it is 250u at 0.2u. The pull-down has the full 1.2 V, 44u.
 * rppd 6u by 1.69u: 85 ohm with its contacts
-XMUA vddtx upa sa vss sg13_lv_nmos w=250u l=0.2u ng=16
-XRUA sa pad vss rppd w=6u l=1.69u
-XMDA sda dna vss vss sg13_lv_nmos w=44u l=0.13u ng=4
-XRDA sda pad vss rppd w=6u l=1.69u
-XMUB vddtx upb sb vss sg13_lv_nmos w=250u l=0.2u ng=16
-XRUB sb pad vss rppd w=6u l=1.69u
-XMDB sdb dnb vss vss sg13_lv_nmos w=44u l=0.13u ng=4
-XRDB sdb pad vss rppd w=6u l=1.69u
+XMUA vddtx upa sa vss sg13_lv_nmos w=450u l=0.2u ng=28
+XRUA sa pad vss rppd w=6u l=1.81u
+XMDA sda dna vss vss sg13_lv_nmos w=66u l=0.13u ng=6
+XRDA sda pad vss rppd w=6u l=1.80u
+XMUB vddtx upb sb vss sg13_lv_nmos w=450u l=0.2u ng=28
+XRUB sb pad vss rppd w=6u l=1.81u
+XMDB sdb dnb vss vss sg13_lv_nmos w=66u l=0.13u ng=6
+XRDB sdb pad vss rppd w=6u l=1.80u
 
 * WIRE ESTIMATES
 * 0.2 fF/um on lower metal: pad bus 60 um, pull-up gates 50 um, pull-down gates 25 um,

@@ -148,16 +148,17 @@ module link_channel
   // Every change of a delay code must be one Gray step.
   initial last_gray = '0;
   always @(delay_gray) begin
-    logic [4:0] current, previous;
+    logic [4:0] current, previous, change;
     for (int lane = 0; lane < 16; lane++) begin
       lane_shift[lane] = sample_ui(lane, gray_to_binary(delay_gray[lane]));
       lane_open[lane]  = clean(lane, gray_to_binary(delay_gray[lane]));
     end
     for (int lane = 0; lane < 16; lane++) begin
-      current    = delay_gray[lane];
+      current  = delay_gray[lane];
       previous = last_gray[lane];
+      change   = current ^ previous;
       if (current !== previous && last_gray !== '0)
-        if (popcount16(16'(current ^ previous)) != 1 ||
+        if ((change & (change - 5'd1)) != 5'd0 ||
             (gray_to_binary(current) - gray_to_binary(previous) != 1 && gray_to_binary(previous) - gray_to_binary(current) != 1))
           code_jumps = code_jumps + 1;
     end

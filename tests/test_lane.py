@@ -182,11 +182,70 @@ def test_codes_out_of_range_are_refused(argv):
         lane.arguments(argv)
 
 
-def test_codes_default_to_mid_code_and_the_probe():
+def test_codes_default_to_the_logic_and_mid_code():
     args = lane.arguments([])
-    assert (args.dac_bit, args.dac_clock, args.delay_code) == (64, 64, None)
+    assert (args.dac_bit, args.dac_clock, args.delay_code) == (None, 64, None)
     args = lane.arguments(["--dac-bit", "70", "--dac-clock", "0x3f", "--delay-code", "31"])
     assert (args.dac_bit, args.dac_clock, args.delay_code) == (70, 63, 31)
+
+
+# CODES FROM THE LOGIC
+
+def model_numbers():
+    return {"ui_ps": 500.0, "dac_step_mv": 1.2, "delay_step_ps": 14.0, "eye_width_ui": 0.7,
+            "offsets_mv": [float(bit) for bit in range(16)], "skews_ps": [100.0 + bit for bit in range(16)]}
+
+
+def test_victim_numbers_replace_one_bit_only():
+    numbers = model_numbers()
+    changed = lane.victim_numbers(numbers, -7.5, 321.0)
+    assert changed["offsets_mv"][lane.VICTIM] == -7.5 and changed["skews_ps"][lane.VICTIM] == 321.0
+    for bit in set(range(16)) - {lane.VICTIM}:
+        assert changed["offsets_mv"][bit] == bit and changed["skews_ps"][bit] == 100.0 + bit
+    assert numbers["offsets_mv"][lane.VICTIM] == lane.VICTIM
+
+
+def test_victim_numbers_need_sixteen_bits():
+    numbers = dict(model_numbers(), skews_ps=[0.0] * 15)
+    with pytest.raises(lane.LaneError):
+        lane.victim_numbers(numbers, 0.0, 0.0)
+
+
+def trained(**changes):
+    result = {"dac_codes": [64] * 16, "delay_codes": [10] * 16, "cal_timeout": [False] * 16,
+              "deskew_timeout": [False] * 16, "train_us": 38.0}
+    result["dac_codes"][lane.VICTIM] = 71
+    result["delay_codes"][lane.VICTIM] = 23
+    for key, (bit, value) in changes.items():
+        result[key][bit] = value
+    return result
+
+
+def test_victim_codes_are_the_victims():
+    assert lane.victim_codes(trained()) == (71, 23)
+    assert lane.victim_codes(trained(cal_timeout=(lane.VICTIM + 1, True))) == (71, 23)
+
+
+@pytest.mark.parametrize("change", [{"cal_timeout": (lane.VICTIM, True)}, {"deskew_timeout": (lane.VICTIM, True)},
+                                    {"delay_codes": (lane.VICTIM, 32)}, {"dac_codes": (lane.VICTIM, -1)}])
+def test_victim_codes_refuse_flags_and_ranges(change):
+    with pytest.raises(lane.LaneError):
+        lane.victim_codes(trained(**change))
+
+
+def test_victim_codes_need_every_bit():
+    result = trained()
+    result["dac_codes"] = result["dac_codes"][:15]
+    with pytest.raises(lane.LaneError):
+        lane.victim_codes(result)
+
+
+def test_model_error_both_ways():
+    assert lane.model_error(0.100, 0.120) == pytest.approx(20.0)
+    assert lane.model_error(0.120, 0.100) == pytest.approx(100 * 0.02 / 0.12)
+    assert lane.model_error(0.100, 0.050) == pytest.approx(50.0)
+    with pytest.raises(lane.LaneError):
+        lane.model_error(-0.01, 0.05)
 
 
 def test_lane_needs_the_signoff_corner(monkeypatch):

@@ -133,3 +133,33 @@ def test_plot_refuses_a_log_without_trace(tmp_path):
     log.write_text(case_output().replace("trace cal 0 5 64 900\n", ""))
     with pytest.raises(LogicError):
         logic.plot(log, tmp_path / "trace.png")
+
+
+# TRAINING ON THE RTL
+
+def middle_of_longest_run(values, lane):
+    step, skew, half = values["delay_step_ps"], values["skews_ps"][lane], values["eye_width_ui"] * 250.0
+    passing = []
+    for code in range(32):
+        position = code * step - skew
+        position -= round(position / 500.0) * 500.0
+        passing.append(abs(position) < half)
+    best = (0, 0)
+    run = 0
+    for code, open_eye in enumerate(passing):
+        run = run + 1 if open_eye else 0
+        if run > best[0]:
+            best = (run, code - run + 1)
+    return best[1] + (best[0] - 1) // 2
+
+
+def test_train_finds_every_code(tmp_path):
+    values = numbers()
+    result = logic.train(values, tmp_path)
+    assert result["failures"] == 0
+    assert not any(result["cal_timeout"]) and not any(result["deskew_timeout"])
+    assert 20 < result["train_us"] < 50
+    for lane in range(16):
+        ideal = 64 + values["offsets_mv"][lane] / values["dac_step_mv"]
+        assert ideal - 1.2 <= result["dac_codes"][lane] <= ideal + 0.2
+        assert result["delay_codes"][lane] == middle_of_longest_run(values, lane)

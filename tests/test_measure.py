@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from baffle.measure import (MeasureError, average_power, compare_bits, energy_per_bit, eye_centred, eye_opening,
-                            prbs7, sample_digital, transmit_latency)
+                            eye_midpoint, prbs7, sample_digital, transmit_latency)
 
 
 # PRBS7
@@ -241,3 +241,43 @@ def test_transmit_latency_missing_or_flat_pad_fails(pad):
     time = np.arange(pad.size) * 1e-12
     with pytest.raises(MeasureError):
         transmit_latency(time, pad, prbs7(56), 0.0, 0.5e-9, 6.5e-9)
+
+
+# EYE MIDPOINT
+
+def levels_wave(bits, ui, first, one, zero):
+    time = np.arange(0, first + (len(bits) + 2) * ui, 1e-12)
+    index = np.clip(np.floor((time - first) / ui).astype(int), 0, len(bits) - 1)
+    return time, np.where(np.asarray(bits)[index] == 1, one, zero)
+
+
+def test_eye_midpoint_known_levels():
+    bits = prbs7(40)
+    time, value = levels_wave(bits, 0.5e-9, 2e-9, 0.13, -0.05)
+    assert eye_midpoint(time, value, bits, 0.5e-9, 2e-9, 0.5) == pytest.approx(0.04, abs=1e-9)
+
+
+def test_eye_midpoint_is_not_the_mean_of_samples():
+    bits = [1, 1, 1, 1, 1, 1, 0, 1]
+    time, value = levels_wave(bits, 0.5e-9, 1e-9, 0.2, 0.0)
+    assert eye_midpoint(time, value, bits, 0.5e-9, 1e-9, 0.5) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_eye_midpoint_sign_follows_levels():
+    bits = prbs7(40)
+    time, value = levels_wave(bits, 0.5e-9, 2e-9, -0.13, 0.05)
+    assert eye_midpoint(time, value, bits, 0.5e-9, 2e-9, 0.5) == pytest.approx(-0.04, abs=1e-9)
+
+
+@pytest.mark.parametrize("bits", [[1] * 20, [], [0, 1, 2]])
+def test_eye_midpoint_rejects_bad_bits(bits):
+    time = np.arange(0, 20e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        eye_midpoint(time, np.zeros_like(time), bits, 0.5e-9, 1e-9, 0.5)
+
+
+def test_eye_midpoint_needs_the_whole_window():
+    bits = prbs7(40)
+    time, value = levels_wave(bits, 0.5e-9, 2e-9, 0.13, -0.05)
+    with pytest.raises(MeasureError):
+        eye_midpoint(time[:5000], value[:5000], bits, 0.5e-9, 2e-9, 0.5)

@@ -406,3 +406,13 @@ def test_settle_error_takes_the_worse_edge(rising, falling):
                           "falling": np.array([0.0, -0.2 * falling])}
     expected = max(abs(rising - 1), abs(falling + 1))
     assert instance.settle_error() == pytest.approx(expected)
+
+
+def test_unsettled_front_end_is_refused():
+    sweep = {"pad": np.array([0.34, 0.37, 0.40, 0.43, 0.46]), "fe": np.array([0.1, 0.05, 0.0, -0.05, -0.1])}
+    responses = {"low": 0.1, "high": -0.1, "pad_low": 0.3, "pad_high": 0.5, "rising": -0.2 * np.ones(400) * 0.95,
+                 "falling": 0.2 * np.ones(400), "crosstalk": quiet()}
+    with pytest.raises(model.ModelError):
+        model.Model({"vddtx": 0.6}, responses, None, sweep, None)
+    responses["rising"] = -0.2 * np.ones(400)
+    assert model.Model({"vddtx": 0.6}, responses, None, sweep, None).settle_error() == pytest.approx(0.0)
