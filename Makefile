@@ -26,6 +26,7 @@ channel: setup
 plots: setup
 	$(PYTHON) -m baffle.plots channel
 	$(PYTHON) -m baffle.plots eye
+	$(PYTHON) -m baffle.plots model
 
 clean:
 	rm -rf build

@@ -2,9 +2,6 @@ Deskew delay line, spine clock to both slicer clocks at every code
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
 .include spice/rx_slicer.sp
-.include spice/cmos_latch.sp
-.include spice/cmos_div2.sp
-.include spice/rx_demux.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -32,17 +29,20 @@ Rg4 gs4 g4 1k
 Xline ck g0 g1 g2 g3 g4 cko ckob vdd_dly 0 rx_delay
 
 * LOADS
-* the two slicers at the LA output common mode and the demux, whose clock input is one inverter a phase
+* the two slicers at the LA output common mode, and the demux's clock input stage, one inverter per phase
 Vinp inp 0 0.40
 Vinn inn 0 0.39
 Xeven inp inn cko de deb vdd 0 rx_slicer
 Xodd inp inn ckob do dob vdd 0 rx_slicer
-Xdemux de do cko ckob vdd q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd 0 rx_demux
+XMPD1 dk ckob vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMND1 dk ckob 0 0 sg13_lv_nmos w=1.5u l=0.13u
+XMPD2 dkb cko vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMND2 dkb cko 0 0 sg13_lv_nmos w=1.5u l=0.13u
 
 .control
 set num_threads=1
-* 5 ps steps at most, so the crossings are read to well under a picosecond against steps of 8 to 30 ps
-tran 5p 96.0n 0 5p
+* 10 ps steps at most, so the crossings are read to well under a picosecond against steps of 8 to 30 ps
+tran 10p 96.0n 0 10p
 let half = v(vdd)[0]/2
 let even = vector(32)
 let odd = vector(32)

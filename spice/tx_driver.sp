@@ -11,7 +11,7 @@ XMPA1 pa1 park vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XMPA2 ua0 din pa1 vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XMNA1 ua0 din vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 XMNA2 ua0 park vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-* taper of about 3.5 a stage into the 250u pull-up gate
+* taper of about 4 a stage into the 450u pull-up gate
 XMPA3 ua1 ua0 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
 XMNA3 ua1 ua0 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1
 XMPA4 ua2 ua1 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=3
@@ -25,7 +25,7 @@ XMPA6 da0 dinb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMPA7 da0 parkb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMNA6 da0 dinb na1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMNA7 na1 parkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* The pull-down gate is a sixth of the pull-up's, so this chain is kept small and slow to turn
+* The pull-down gate is a seventh of the pull-up's, so this chain is kept small and slow to turn
 * the pull-down off no earlier than the pull-up turns on.
 XMPA8 da1 da0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNA8 da1 da0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -62,12 +62,13 @@ XMPB10 dnb db2 vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=1
 XMNB10 dnb db2 vss vss sg13_lv_nmos w=5.25u l=0.13u ng=1
 
 * OUTPUT SEGMENTS
-* Each branch is about 15 ohm of NMOS and 85 ohm of rppd. The resistor carries most of the
-* 100 ohm because the NMOS varies about twice as much over the corners, which keeps the output
-* within 15 % of 50 ohm at slow and fast.
-* The pull-up has only about 0.6 V of gate drive near the high level, with body effect. Its
-* threshold is lowest near 0.2u, so it is 250u at 0.2u. The pull-down has the full 1.2 V, 44u.
-* rppd 6u by 1.69u: 85 ohm with its contacts
+* Each branch is about 9 ohm of NMOS and 90 ohm of rppd. The resistor carries most of the
+* 100 ohm because the NMOS varies about twice as much over the corners.
+* The pull-up has only about 0.6 V of gate drive near the high level, with body effect, so it
+* weakens when cold while the pull-down, with the full supply on its gate, weakens when hot.
+* Both are kept wide (450u at 0.2u, 66u) so that neither drift moves the high and low
+* resistances more than 5 % apart at the temperature crossings.
+* rppd 6u by 1.80u and 1.81u: about 90 ohm with the heads, the pull-up's trimmed to balance at typical
 XMUA vddtx upa sa vss sg13_lv_nmos w=450u l=0.2u ng=28
 XRUA sa pad vss rppd w=6u l=1.81u
 XMDA sda dna vss vss sg13_lv_nmos w=66u l=0.13u ng=6
