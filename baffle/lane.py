@@ -402,7 +402,7 @@ def probe(corner, folder, environment, rate, codes, timeout, beside=None):
     window = bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS]
     _, _, fe_centre, fe_lag = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)", window, first, ui, -1, PROBE_TAIL_BITS - 2)
     middle = measure.eye_midpoint(waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"], window, ui,
-                                  first + fe_lag * ui, fe_centre)
+                                  first + fe_lag * ui, fe_centre, -1)
     return {"latency": timing.latency, "step": step * ui, "skew": ((centre - phase0) % 1.0) * ui, "code": best,
             "fe_middle": middle, "cpu_s": waves["cpu_s"] + span_run["cpu_s"], "beside": side}
 
@@ -538,8 +538,11 @@ def main(argv=None):
 
     # The model's eye over the segments' bits is read before the long runs, so that a model that
     # cannot give it stops the bench early.
-    predicted = [corner_model.waveform_eye(*segment_bits(index), PREAMBLE_BITS, SEGMENT_BITS)["height"]
-                 for index in range(len(SEGMENTS))]
+    predicted = []
+    for index in range(len(SEGMENTS)):
+        victim, aggressors = segment_bits(index)
+        eye = corner_model.noise_free_eye(victim, aggressors["a1"], aggressors["a2"], PREAMBLE_BITS, SEGMENT_BITS)
+        predicted.append(eye["height_mv"] / 1e3)
 
     # WHOLE LANE
     results = run_segments(corner, folder, environment, rate, codes, found["latency"], timeout)

@@ -205,11 +205,12 @@ def transmit_latency(time, pad, bits, first, ui, longest):
     return float(fits[0])
 
 
-def eye_midpoint(time, value, bits, ui, first, phase):
+def eye_midpoint(time, value, bits, ui, first, phase, polarity=1):
     """Midway between the mean one and the mean zero of a waveform sampled at a phase of each bit.
 
-    Bit k is sampled at first + (k + phase) * ui. The two means are taken apart, so a stream with
-    more ones than zeros does not pull the midpoint.
+    Bit k is sampled at first + (k + shift + phase) * ui, where the whole-bit shift of -1, 0 or 1
+    is the one that opens the eye widest, because a phase read modulo one UI loses it. The two
+    means are taken apart, so a stream with more ones than zeros does not pull the midpoint.
     """
     bits = _bits(bits, "bits")
     time = np.asarray(time, dtype=float)
@@ -218,8 +219,20 @@ def eye_midpoint(time, value, bits, ui, first, phase):
         raise MeasureError("waveform is missing or garbled")
     if bits.min() == bits.max():
         raise MeasureError("the bits hold a single level, so no midpoint can be read")
-    moments = first + (np.arange(bits.size) + phase) * ui
-    if moments[0] < time[0] or moments[-1] > time[-1]:
+    if polarity not in (1, -1):
+        raise MeasureError("bad polarity")
+    best = None
+    for shift in (-1, 0, 1):
+        moments = first + (np.arange(bits.size) + shift + phase) * ui
+        if moments[0] < time[0] or moments[-1] > time[-1]:
+            continue
+        sampled = np.interp(moments, time, value)
+        signed = polarity * sampled
+        opening = signed[bits == 1].min() - signed[bits == 0].max()
+        if best is None or opening > best[0]:
+            best = (opening, (sampled[bits == 1].mean() + sampled[bits == 0].mean()) / 2)
+    if best is None:
         raise MeasureError("the waveform does not span the bits")
-    sampled = np.interp(moments, time, value)
-    return float((sampled[bits == 1].mean() + sampled[bits == 0].mean()) / 2)
+    if best[0] <= 0:
+        raise MeasureError("the eye is closed at that phase, so its midpoint means nothing")
+    return float(best[1])

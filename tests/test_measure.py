@@ -266,7 +266,21 @@ def test_eye_midpoint_is_not_the_mean_of_samples():
 def test_eye_midpoint_sign_follows_levels():
     bits = prbs7(40)
     time, value = levels_wave(bits, 0.5e-9, 2e-9, -0.13, 0.05)
-    assert eye_midpoint(time, value, bits, 0.5e-9, 2e-9, 0.5) == pytest.approx(-0.04, abs=1e-9)
+    assert eye_midpoint(time, value, bits, 0.5e-9, 2e-9, 0.5, -1) == pytest.approx(-0.04, abs=1e-9)
+
+
+@pytest.mark.parametrize("whole", [-1, 1])
+def test_eye_midpoint_finds_the_whole_bit(whole):
+    bits = prbs7(40)
+    time, value = levels_wave(bits, 0.5e-9, 2e-9, 0.13, -0.05)
+    assert eye_midpoint(time, value, bits, 0.5e-9, 2e-9 + whole * 0.5e-9, 0.5) == pytest.approx(0.04, abs=1e-9)
+
+
+def test_eye_midpoint_refuses_a_closed_eye():
+    bits = prbs7(40)
+    time, value = levels_wave(bits, 0.5e-9, 2e-9, 0.13, -0.05)
+    with pytest.raises(MeasureError):
+        eye_midpoint(time, value, bits, 0.5e-9, 2e-9, 0.5, -1)
 
 
 @pytest.mark.parametrize("bits", [[1] * 20, [], [0, 1, 2]])
