@@ -41,7 +41,7 @@ XMND2 dkb cko 0 0 sg13_lv_nmos w=1.5u l=0.13u
 
 .control
 set num_threads=1
-* 10 ps steps at most, so the crossings are read to well under a picosecond against steps of 8 to 30 ps
+* 10 ps steps at most, fine against code steps of 8 to 30 ps
 tran 10p 96.0n 0 10p
 let half = v(vdd)[0]/2
 let even = vector(32)

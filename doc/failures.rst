@@ -30,6 +30,22 @@ Front end, DAC and bias
   slow, and a 54.9 mV range at fast. Fix: the unit current comes from an rppd from vdd into an
   NMOS diode, so it tracks the termination's rppd and the step stays at 1.0 to 1.3 mV.
 
+- **Termination on a low bit.** With the line held low the inverter's PMOS left saturation and
+  Rin rose to 75 ohm at typical, 87 ohm at slow and 102 ohm at slow transistors and 0 C, so the
+  return loss fell to 8.4 dB. A passive part at 0.5 V fixed the return loss but not the data's
+  threshold, which stayed 18 mV from the park level at slow and 0 C because the NMOS switched off
+  on a low bit. Fix: about 180 ohm of rppd to 0.68 V beside the inverter, which lifts the pad, and
+  an l=0.5u NMOS for its lower threshold.
+- **Threshold moved with the resistor corner.** The data's threshold went negative with low
+  resistors and positive with high ones, through the follower load's compression. Fix: the
+  follower load set to 700 ohm to centre it.
+- **Driver balance at the crossings.** Widening only the pull-up brought slow transistors at 0 C
+  from 7.8 to 5.3 % and slowed the fall edge to 53 ps. The pull-up weakens when cold (threshold
+  limited) and the pull-down when hot (mobility limited). Fix: both devices wider, the chain stages
+  scaled and the rppd trimmed, giving 4.1 and 4.5 % at the two crossings.
+- **Control values lost between analyses.** A value kept with ``let`` did not survive into the
+  next analysis in the return-loss and operating-point benches. Fix: ``set`` variables.
+
 Transmitter
 -----------
 
@@ -69,6 +85,15 @@ Limiting stage, slicer and converter
   longer latch devices, bulk ties, a larger tail and a larger clock inverter each gained less
   than 15 ps. Still open.
 
+- **Constant-gm reference at minimum length did not track.** The tracking reference for the
+  cross-coupled tails still let the loop gain spread from 0.85 to 1.16, because the drain voltage
+  moved the threshold by a large part of the voltage across RS. Fix: an l=0.5u core and RS built
+  from units of the load resistor, giving 0.69 to 0.84.
+- **Stage 1 gain at the hot crossing.** Miller load from stage 2's 56u pair held stage 1 to 2.26
+  at fast transistors, 105 C and 1.14 V. Doubling the peaking capacitor gave 2.24. Fix: a 48u pair
+  and an l=0.18u tail, giving 2.44. The cost is a slicer common mode of 0.293 V at slow
+  transistors and 0 C, which stands in the pending list.
+
 Delay line, spine and demux
 ---------------------------
 
@@ -102,3 +127,47 @@ Lane and runner
 - **Delay span read modulo a UI.** The first code choice compared sampling phases at codes 0 and
   31 modulo one UI, and the 430 ps span at typical read as almost nothing. Fix: the span is taken
   from edge times in a short run of the spine and two delay lines.
+
+Offset bench
+------------
+
+- **A transient per search step.** Deciding every step with the transistor slicers in a
+  transient took 150 s a sample. Fix: the slicers' thresholds are read once from a slow pad ramp,
+  each step is an operating point compared with them, and only the final count runs the slicers.
+  This holds because the DAC adds current at the pad only, so a threshold read as a pad level is
+  the same at every code.
+- **Probe still ramping.** The final count's transient still carried the ramp on the probe
+  current, so the pad sat 1.4 mV off and two samples miscounted. Fix: the probe returns to zero
+  after the ramp.
+- **Out-of-range sides swapped.** The first deck flagged the wrong end against the logic. Fix:
+  code 0 with every decision 1, or code 127 with every decision 0.
+
+Logic
+-----
+
+- **Icarus popcount.** ``$countones(a ^ b)`` returned 15 for a one-bit difference, so the Gray
+  step monitor counted every override step as a jump. Fix: the difference goes into a variable
+  and is tested with ``x & (x - 1)``.
+- **Bench too slow.** The first bench took 6 CPU minutes a case, with PRBS functions looping per
+  bit and clock and the stand-in working bit by bit. Fix: time-ordered histories, 512-bit line
+  slices and a noise table, 15 to 30 s a case.
+- **Over the cell plan.** The first logic mapped to 21,699 cells against 12,000. Fix: one PRBS
+  window for all bits, the checker on the raw stream, slips as a byte then a bit select, and the
+  deskew sweep and error counts served one bit a clock (11,634 cells in a Yosys mapping).
+- **Unroll limit.** Seed functions called in reset code hit the synthesis front end's unroll
+  limit. Fix: the seeds are local parameters.
+
+Model
+-----
+
+- **Clock run settling.** The converter in the model's clock run took about 8 ns to settle
+  because the line's mean stepped when the driver started. Fix: the driver is held parked until
+  the clock starts.
+- **A fault that crashed the bench.** A front-end fault stopped the clock lane toggling and the
+  model bench failed on the clock run, which is no catch. Fix: the model bench runs only the data
+  path.
+- **Closed eye from unsettled responses.** A long-channel follower gave an eye of -237 mV, but its
+  responses were still 21 % from their final level at the end of the window. Fix: the model
+  refuses any response more than 1 % from settled, and the windows are 6 ns.
+- **Skew without the stages.** The first skew left out the data's delay through the limiting
+  stages (167 ps at typical). Fix: added.
