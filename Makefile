@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test lane channel plots bench signoff clean
+.PHONY: setup test lane channel plots bench crossings crossings-blocks crossings-clock crossings-offset signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -19,6 +19,42 @@ lane: setup
 # one bench at one corner, as sign-off runs it: make bench BENCH=rl CORNER=slow
 bench: setup
 	signoff sim signoff/baffle_link.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)/$(CORNER)
+
+# each block's shortest bench once at the crossings that the specification's ranges allow
+JOBS ?= 8
+LINE_BENCHES ?= rl dac fe_op fe_ac driver la_ac
+CORE_BENCHES ?= pad slicer cml2cmos cells spine demux
+COLD := --corner slow --at temp=0
+HOT := --corner fast --at temp=105 --at vdd=1.14
+# vddtx moves with vdd, and only the benches with a line take it
+HOT_LINE := $(HOT) --at vddtx=0.57
+PASSIVES := --corner slow_mos_low_rc,fast_mos_high_rc
+CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transistors at 105 C and 1.14 V, blocks on the line" \
+	fast_hot_low_core="Fast transistors at 105 C and 1.14 V, core blocks" \
+	passives="Passives at best case with slow transistors, at worst case with fast ones" \
+	clock_slow_cold="Clock path, slow transistors at 0 C" clock_fast_hot_low="Clock path, fast transistors at 105 C and 1.14 V" \
+	clock_passives="Clock path, passives against transistors" \
+	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
+	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples"
+SIM := signoff sim -j $(JOBS)
+
+crossings: crossings-blocks crossings-clock crossings-offset
+	crossings/record.sh $(CROSSING_RUNS) > crossings/results.md
+
+crossings-blocks: setup
+	-$(SIM) signoff/baffle_link.toml $(LINE_BENCHES) $(CORE_BENCHES) $(COLD) --samples 0 --out build/crossings/slow_cold
+	-$(SIM) signoff/baffle_link.toml $(LINE_BENCHES) $(HOT_LINE) --samples 0 --out build/crossings/fast_hot_low
+	-$(SIM) signoff/baffle_link.toml $(CORE_BENCHES) $(HOT) --samples 0 --out build/crossings/fast_hot_low_core
+	-$(SIM) crossings/passives.toml $(LINE_BENCHES) $(CORE_BENCHES) $(PASSIVES) --samples 0 --out build/crossings/passives
+
+crossings-clock: setup
+	-$(SIM) signoff/baffle_link.toml clock_path $(COLD) --out build/crossings/clock_slow_cold
+	-$(SIM) signoff/baffle_link.toml clock_path $(HOT_LINE) --out build/crossings/clock_fast_hot_low
+	-$(SIM) crossings/passives.toml clock_path $(PASSIVES) --out build/crossings/clock_passives
+
+crossings-offset: setup
+	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold
+	-$(SIM) signoff/baffle_link.toml offset $(HOT_LINE) --samples 4 --out build/crossings/offset_fast_hot_low
 
 channel: setup
 	$(PYTHON) -m baffle.channel

@@ -230,7 +230,7 @@ def settled(time, value, moment, span=150e-12):
 
 def event_response(time, value, source, moment, window, level_low, level_high, step=eye.STEP):
     """Change of value after one source edge, from the edge's mid crossing, on a grid of step."""
-    edge = crossing(time, source, (level_low + level_high) / 2, moment - 100e-12, moment + 300e-12)
+    edge = crossing(time, source, (level_low + level_high) / 2, moment - 100e-12, moment + 600e-12)
     before = settled(time, value, moment)
     grid = edge + np.arange(int(round((moment + window - 100e-12 - edge) / step))) * step
     return edge, np.interp(grid, time, value) - before

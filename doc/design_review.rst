@@ -20,51 +20,53 @@ says that the part is not built yet.
      - Serious
      - Levels derived from the pad with the trace. FE designed at pad low, mean and high with
        RF about 125 ohm, a longer-channel NMOS and an L of about 1 um follower on an rppd load.
-     - ``benches/rx_fe_op.sp`` prints every FE and follower transistor's Vds minus Vdsat and the
-       FE's Rin and gain at the three pad levels. ``tests/test_fe.py`` holds it at typical and
-       holds Rin and gain at slow and fast, where Rin at slow (64 ohm) is a listed miss. The
-       model's full-swing step responses are not built yet.
+     - The ``fe_op`` bench prints Vds minus Vdsat of every front-end transistor and Rin in the
+       three line states, held by the ``fe_headroom`` and ``fe_rin`` rows at every corner. The model
+       takes full-swing rising and falling step responses from transistor runs (``model`` bench).
    * - R2
      - A PRBS lock at code 16 before deskew sampled on the transition at slow, so every bit
        timed out.
      - Serious
      - No separate lock. The sweep counts errors at every code, and a bit with no passing run
        gets its deskew time-out.
-     - Not built yet. The logic and its bench come later. The lane picks its code from its own
-       short sweep until then.
+     - The deskew sweep in ``rtl/deskew_sweep.sv``. The logic bench's ``no_pass`` case ends in
+       the deskew flag, and the lane bench runs the logic on its corner's model before the
+       transistor lane.
    * - R3
      - The out-of-range bit could not time out, because a seven-step search always ends.
      - Serious
      - The bit is counted once more at its final code, and an end code with every decision on
        one side sets the flag and returns the DAC to mid-code.
-     - Not built yet (logic).
+     - ``rtl/offset_cal.sv``. The logic bench's ``out_of_range`` case is flagged and
+       ``inside_range`` is not (row ``logic_cal_timeout``). The offset bench runs the same search.
    * - R4
      - Training across two dies ran open loop under reset skew and with no forwarded clock.
      - Serious
      - Park forced by reset, sequencer on the local clock, a forwarded-clock detector starts
        both schedules, each pattern held for the far step plus a guard.
-     - Not built yet (logic).
+     - The logic bench's ``reset_skew`` case (resets 5 us apart) trains, and its ``no_clock`` case
+       ends in the clock time-out flag.
    * - R5
      - Word alignment on a repeated training word was ambiguous when bits picked eyes one UI
        apart.
      - Serious
      - Alignment reads each bit's PRBS7 phase, and the slip covers 0 to 31 UI.
-     - Not built yet (logic).
+     - The logic bench's ``one_ui`` case (bits one and two UI late) aligns every word.
    * - R6
      - A binary delay code could swallow a clock pulse at the 15 to 16 step.
      - Serious
      - Gray code decoded inside rx_delay to 31 equal unit loads, changed one step at a time.
-     - ``benches/rx_delay_steps.sp`` steps the code through every value with the clock running
-       and counts the divider's edges (``tests/test_clk.py``), at typical.
+     - The ``delay_steps`` bench (``benches/rx_delay_steps.sp``) counts the divider's edges while the
+       code steps through every value, row ``delay_steps_edges``. The logic bench counts every
+       delay-code change that is not one Gray step.
    * - R7
      - At fast the sweep could centre at the edge of the eye.
      - Serious
      - D0 set from transistor runs, step of 11 to 12 ps at fast and at most 27 ps at slow, and
        the clipped-run bias in the timing budget.
      - The lane bench prints the chosen code and its margin to both ends at every corner, and
-       ``benches/deskew.sp`` prints the delay at every code. The codes come from the lane's own
-       short sweep until the logic exists, and the plan's 5 codes to spare hold at every corner
-       in the sign-off run.
+       ``benches/deskew.sp`` prints the delay of both slicer edges at every code. The lane's codes
+       come from the logic run on the corner's model.
    * - M1
      - PRBS7's odd period gave each half-rate slicer only half the patterns.
      - Moderate
@@ -75,7 +77,8 @@ says that the part is not built yet.
      - Moderate
      - Driver high and low resistances matched within 5 %, and a duty detector trims the clock
        lane's DAC.
-     - ``benches/tx_driver.sp`` prints both resistances. The duty detector is not built yet.
+     - ``driver_balance`` rows at every corner and at both crossings. The clock path's duty error
+       at the slicers is measured by the ``clock_path`` bench. The duty detector is not built.
    * - M3
      - Clock crosstalk onto its neighbours was a tone locked to sampling.
      - Moderate
@@ -86,12 +89,14 @@ says that the part is not built yet.
      - Moderate
      - DAC range at least 55 mV with its unit current tracking the termination, measured with
        the lane's termination.
-     - ``benches/dac.sp`` at typical. The mismatch run is not built yet.
+     - ``dac_range_budget`` row (at least 55 mV) at every corner, and the ``offset`` bench's 20
+       mismatch samples at each corner.
    * - M5
      - Multi-bit codes through two-flop synchronisers could arrive as 0 or 31.
      - Moderate
      - Held data with one synchronised toggle.
-     - Not built yet (logic).
+     - ``rtl/rx_control.sv`` and ``rtl/apb_regs.sv``. Every logic bench case checks each delay-code
+       change for a single Gray step.
    * - M6
      - An asynchronous divider release reached 17 lines spread by about 60 ps.
      - Moderate
@@ -101,7 +106,8 @@ says that the part is not built yet.
      - Demux and serialiser handovers were timed nowhere.
      - Moderate
      - Constrained in the flow's SDC from block-bench figures.
-     - Not built yet (logic and flow).
+     - Not built yet (flow). The demux word reaches the logic unregistered through the slip and
+       needs its path constrained in the flow's SDC.
    * - M8
      - The timing budget mixed whole-eye and one-side terms.
      - Moderate
@@ -111,7 +117,7 @@ says that the part is not built yet.
      - The flow's run time at 15,000 cells threatened CI.
      - Moderate
      - Logic held to 12,000 cells, flow started first, time recorded.
-     - Not built yet (flow).
+     - The logic maps to 11,634 cells in a quick Yosys run. The flow is not built yet.
    * - M10
      - The energy table left out the parked replica.
      - Moderate
@@ -122,3 +128,103 @@ says that the part is not built yet.
      - Moderate
      - clk_spine carries the 16 other lines' input stages as real loads.
      - ``benches/clk_spine.sp`` and the lane bench.
+
+The first lane was reviewed in the same way after it landed. Its findings and their cover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The replica's trace resistor was 47 ohm with its rppd heads, so the dummy input sat 7 to
+       11 mV above the signal pad's park level.
+     - Serious
+     - rppd w=8u l=0.65u, about 30 ohm with its heads, in rx_bit and rx_clock. Benches stand the
+       package trace as a plain 30 ohm.
+     - ``fe_op`` prints the resistor and the dummy input minus the park level, row
+       ``fe_replica_level`` (within 3 mV at every corner).
+   * - L2
+     - With the line held low Rin rose to 75, 87 and 102 ohm (typical, slow, slow transistors at
+       0 C), and return loss fell to 8.5 dB. The parked reading hid it.
+     - Serious
+     - A passive termination of about 180 ohm to 0.68 V beside the inverter, and an l=0.5u NMOS.
+       The return-loss bench reads the worst of the line held low, parked and held high.
+     - ``rl`` bench, locked row ``return_loss`` at every corner and the rows
+       ``return_loss_slow_cold`` and ``return_loss_fast_hot_low``. ``make crossings`` runs it
+       against the passives' corners.
+   * - L3
+     - Estimated wire loads were missing from most leaves.
+     - Serious
+     - Every leaf carries named wire estimates with their basis.
+     - Every block bench and the lane run with them.
+   * - L4
+     - The lane took its transmit latency from a table keyed by corner name and tied both DAC
+       codes, so it could not run at a crossing or on trained codes.
+     - Serious
+     - The latency is read from the lane's own probe run, and the DAC codes of both lanes and the
+       delay code are inputs of the lane script.
+     - The lane bench at every corner.
+   * - L5
+     - Offset trimmed against the parked line missed the data's threshold by 3 to 17 mV.
+     - Serious
+     - The front end is linear enough that the data's threshold sits within 3 mV of the park
+       level, and offset is referred to that threshold.
+     - ``fe_data_threshold`` rows, and the ``offset`` bench, which refers its trimmed and
+       untrimmed figures to the data's threshold.
+   * - L6
+     - The project's tests repeated rows of the sign-off, with a corner header and figure parser
+       of their own.
+     - Serious
+     - Block budgets are project rows in ``signoff/baffle_link.toml``, one-bench runs use
+       ``signoff sim``, and the deck runner is gone.
+     - ``signoff run``. The project's tests keep to its own Python.
+   * - L7
+     - The lane cost about 5.5 CPU seconds per simulated ns, and more runs were coming.
+     - Serious
+     - Source stepping straight away for the operating point, shorter preambles and tails, and a
+       shorter probe with quiet aggressors.
+     - One lane at typical took 3306 CPU s before and 1935 CPU s after on the same cells, with the
+       same decisions and the front-end eye within 0.2 mV.
+   * - LM1
+     - The cross-coupled pairs ran on the reference current while the load is rppd, so the
+       peaking pair reached a loop gain of 0.98 at fast transistors, 0 C and worst resistors.
+     - Moderate
+     - The cross-coupled tails come from a local constant-gm reference whose resistor is made of
+       load-resistor units.
+     - ``la_loop_gain`` rows (at most 0.9) at every corner and crossing, worst 0.84.
+   * - LM2
+     - The limiting-stage bench held both slicers in reset, which overstated stage 2's gain.
+     - Moderate
+     - The ``la_ac`` bench clocks the slicers and reads stage 2's gain from a 1 GHz tone.
+     - ``la_gain_stage2`` rows at every corner and crossing.
+   * - LM3
+     - 5 mV at the slicer took 437 ps at slow and 493 ps at slow transistors and 0 C.
+     - Moderate
+     - The smallest pad-referred input resolved before the demux latch closes is shown.
+     - ``slicer_resolved_at_pad`` rows, worst 0.60 mV at slow transistors and 0 C. The 250 ps
+       budget is still missed and listed.
+   * - LM4
+     - Driver high and low resistances were 7.8 % apart at slow transistors and 0 C.
+     - Moderate
+     - Both devices wider with a rescaled pre-driver.
+     - ``driver_balance`` rows at every corner and both crossings (worst 4.5 %).
+   * - LN1
+     - rx_dac's comment overstated the step at slow.
+     - Minor
+     - Comment rewritten.
+     - ``dac`` bench.
+   * - LN2
+     - The spine bench loaded the lines with 9u/4.5u where the real load is 15u/7.5u.
+     - Minor
+     - The spine bench loads cko and ckob with two slicers and the real demux.
+     - ``spine`` bench.
+   * - LN3
+     - The deskew bench judged only rising edges of cko and printed at 20 ps.
+     - Minor
+     - Both slicer edges are judged, with a 10 ps time step.
+     - ``deskew`` bench and its locked rows.
