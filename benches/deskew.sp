@@ -41,8 +41,9 @@ XMND2 dkb cko 0 0 sg13_lv_nmos w=1.5u l=0.13u
 
 .control
 set num_threads=1
-* 10 ps steps at most, fine against code steps of 8 to 30 ps
-tran 10p 96.0n 0 10p
+* 10 ps steps at most, fine against code steps of 8 to 30 ps. The run ends 2.7 ns after the last launched
+* edge, which leaves the line after about 2.3 ns at slow and code 31.
+tran 10p 98.0n 0 10p
 let half = v(vdd)[0]/2
 let even = vector(32)
 let odd = vector(32)

@@ -3,12 +3,13 @@ baffle-link datasheet
 
 baffle-link is a 16-bit die-to-die transmit-and-receive slice at 2 Gb/s per bit with a forwarded
 1 GHz half-rate clock, in IHP SG13G2 1.2 V CMOS (sg13_lv), for 25 mm of fine-line organic
-package trace. This sheet covers the analog data and clock path. The logic (serialiser,
-deserialiser, training sequencer, registers) is not built yet.
+package trace. Both dies hold the same IP. The analog data and clock paths are hand-written
+transistor cells, and the training logic is synthesisable SystemVerilog.
 
-Every figure names the bench that printed it and says schematic (transistors with kit models
-and estimated wire loads), model or extracted. No block is extracted yet, and the statistical
-model is not built yet, so every figure here is schematic or from the package model.
+Every figure names the bench that printed it and says whether it is schematic (transistors with
+kit models and estimated wire loads), model (the statistical model built from transistor runs) or
+extracted. No block is extracted yet. Figures come from ``signoff sim`` runs of the named bench at
+the named corner, on the cells as they are in this tree.
 
 Operating conditions
 --------------------
@@ -21,25 +22,41 @@ Operating conditions
      - VDD
      - VDDTX
      - Temperature
+     - Resistors, capacitors
    * - typical
      - tt
      - 1.20 V
      - 0.60 V
      - 27 C
+     - typical
    * - slow
      - ss
      - 1.14 V
      - 0.57 V
      - 105 C
+     - worst case
    * - fast
      - ff
      - 1.26 V
      - 0.63 V
      - 0 C
+     - best case
+
+The crossings that these ranges allow are run once outside CI by ``make crossings``, and its
+record is ``crossings/results.md``: slow transistors at 0 C, fast transistors at 105 C and
+1.14 V, and the passives at their best case against slow transistors and at their worst against
+fast ones.
 
 Lane
 ----
 
+The lane bench runs one victim bit between two aggressor lines (bench sources behind 50 ohm),
+and the forwarded clock lane, on transistors through the package model. At each corner it first
+runs the block simulations and the statistical model, then runs the training logic in Icarus
+against that model, and runs the transistor lane on the DAC and delay codes that the logic chose.
+It compares 254 bits in two runs of 127 from reset, so each slicer sees every pattern. A run of
+254 bits proves no low error rate.
+
 .. list-table::
    :header-rows: 1
 
@@ -47,41 +64,62 @@ Lane
      - Typical
      - Slow
      - Fast
-     - Bench, kind
-   * - PRBS7 errors at 2 Gb/s
-     - 0 in 254 bits
-     - 0 in 254 bits
-     - 0 in 254 bits
-     - lane, schematic
+     - Kind
+   * - PRBS7 errors at 2 Gb/s, bits compared
+     - 0 in 254
+     - 0 in 254
+     - 0 in 254
+     - schematic
    * - Front-end eye height
-     - 184 mV
-     - 130 mV
-     - 224 mV
-     - lane, schematic
+     - 180.6 mV
+     - 123.5 mV
+     - 219.3 mV
+     - schematic
    * - Front-end eye width
-     - 0.86 UI
-     - 0.83 UI
-     - 0.91 UI
-     - lane, schematic
+     - 0.859 UI
+     - 0.828 UI
+     - 0.891 UI
+     - schematic
+   * - Model eye height over the same bits, no noise or jitter
+     - 188.2 mV (4.2 % off)
+     - 135.6 mV (9.8 % off)
+     - 225.3 mV (2.7 % off)
+     - model
    * - Energy per bit
-     - 8.58 pJ
-     - 6.73 pJ
-     - 11.31 pJ
-     - lane, schematic
-   * - Delay code (margin below, above)
-     - 25 (25, 6)
-     - 26 (26, 5)
-     - 8 (8, 23)
-     - lane, schematic
+     - 11.21 pJ
+     - 9.03 pJ
+     - 14.29 pJ
+     - schematic
+   * - Delay code from the logic (codes to spare below, above)
+     - 12 (12, 19)
+     - 11 (11, 20)
+     - 6 (6, 25)
+     - schematic, logic on the model
+   * - DAC code from the logic
+     - 67
+     - 70
+     - 65
+     - logic on the model
+   * - Training time of the corner's logic run
+     - 37.9 us
+     - 37.9 us
+     - 38.0 us
+     - logic on the model
 
-The lane figures are from the lane bench of ``signoff run`` on the schematic. The lane compares
-254 bits at each corner, which proves no low error rate. The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
+The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
 parked replica and dummy front end, DAC, bias, limiting stages, slicers and demux), its delay
 line, and one sixteenth of both clock paths, each from its own supply over the compared bits.
 The serialiser's inputs are bench sources, so the logic's energy is not in it.
 
-Receiver pad, trim and deskew
------------------------------
+Statistical model
+-----------------
+
+The model takes rising and falling full-swing step responses at the front-end differential
+output, and the crosstalk of both neighbours, from short transistor runs at the corner. The
+channel is a scikit-rf vector fit of the RLGC ladder with its 87.5 ps delay taken out, and its
+pulse is within 0.01 % rms of an FFT of the ladder's S21. The eye is built at full 16-bit width
+with both neighbours switching and is read at 1e-12. It is an estimate, and it assumes 1.5 mV rms
+noise referred to the pad and 6 ps rms random jitter.
 
 .. list-table::
    :header-rows: 1
@@ -91,36 +129,214 @@ Receiver pad, trim and deskew
      - Slow
      - Fast
      - Bench, kind
-   * - Return loss, 10 MHz to 1 GHz, minimum
-     - 22.7 dB
-     - 15.2 dB
-     - 22.7 dB
+   * - Eye height at 1e-12, front-end output
+     - 162.0 mV
+     - 116 mV
+     - 193.8 mV
+     - model, model
+   * - Eye width at 1e-12
+     - 0.735 UI
+     - 0.715 UI
+     - 0.75 UI
+     - model, model
+
+The statistical eye at slow is in ``doc/model_eye_slow.png`` (``python3 -m baffle.plots model``).
+
+Receiver pad, front end and trim
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Bench, kind
+   * - Return loss, worst of line low, parked and high, 10 MHz to 1 GHz
+     - 17.6 dB
+     - 14.3 dB
+     - 18.7 dB
      - rl, schematic
-   * - Termination at 10 MHz
-     - 51.5 ohm
-     - 63.5 ohm
-     - 43.2 ohm
+   * - Termination, line low / parked / high
+     - 55.5 / 49.1 / 49.1 ohm
+     - 63.9 / 58.3 / 59.0 ohm
+     - 50.2 / 42.4 / 42.3 ohm
      - rl, schematic
+   * - Front-end gain with the line parked
+     - -1.59
+     - -1.34
+     - -1.75
+     - fe_op, schematic
+   * - Front-end bandwidth
+     - 2.82 GHz
+     - 3.04 GHz
+     - 2.94 GHz
+     - fe_ac, schematic
+   * - Front-end current, each of signal and dummy
+     - 4.83 mA
+     - 3.87 mA
+     - 6.22 mA
+     - fe_ac, schematic
+   * - Data threshold minus park level at the pad
+     - -1.32 mV
+     - -2.85 mV
+     - 0.20 mV
+     - fe_op, schematic
    * - DAC step, largest, at the pad
-     - 1.22 mV
-     - 1.07 mV
-     - 1.35 mV
+     - 1.14 mV
+     - 0.96 mV
+     - 1.30 mV
      - dac, schematic
    * - DAC range, smaller side, at the pad
-     - 71.9 mV
-     - 62.4 mV
-     - 80.7 mV
+     - 66.8 mV
+     - 56.8 mV
+     - 77.0 mV
      - dac, schematic
-   * - Deskew range, code 0 to 31
-     - 426 ps
-     - 548 ps
-     - 366 ps
+   * - Offset before trim, worst of 20 mismatch samples
+     - 14.70 mV
+     - 12.37 mV
+     - 16.30 mV
+     - offset, schematic
+   * - Offset after trim, worst of 20 mismatch samples
+     - 4.68 mV
+     - 6.34 mV
+     - 4.24 mV
+     - offset, schematic
+   * - Driver output resistance, high / low
+     - 48.9 / 49.5 ohm
+     - 55.3 / 55.2 ohm
+     - 43.7 / 45.1 ohm
+     - driver, schematic
+
+Offset is referred to the pad, against the data's threshold: the pad level whose front-end
+output is the midpoint of its outputs with the line held high and held low. The offset bench
+trims each mismatch sample with the same search as the logic.
+
+Limiting stages, slicers and clocking
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Bench, kind
+   * - Stage 1 gain at 1 GHz
+     - 2.62
+     - 2.43
+     - 2.88
+     - la_ac, schematic
+   * - Stage 2 gain at 1 GHz, slicers clocked
+     - 5.37
+     - 4.56
+     - 5.72
+     - la_ac, schematic
+   * - Cross-coupled loop gain, worst pair
+     - 0.77
+     - 0.74
+     - 0.82
+     - la_ac, schematic
+   * - Smallest input resolved before the demux latch closes, at the pad
+     - under 0.001 mV
+     - 0.29 mV
+     - under 0.001 mV
+     - la_ac, schematic
+   * - Slicer, 5 mV resolved, clock to output
+     - 333 ps
+     - 480 ps
+     - 232 ps
+     - slicer, schematic
+   * - Converter duty cycle, out / outb
+     - 49.70 / 50.39 %
+     - 49.60 / 49.89 %
+     - 49.84 / 50.52 %
+     - cml2cmos, schematic
+   * - Deskew range, code 0 to 31, even / odd slicer edge
+     - @DESKEW_TYP_RANGE@
+     - @DESKEW_SLOW_RANGE@
+     - @DESKEW_FAST_RANGE@
      - deskew, schematic
-   * - Deskew step, largest
-     - 16.3 ps
-     - 20.0 ps
-     - 14.3 ps
+   * - Deskew step, largest, even / odd
+     - @DESKEW_TYP_STEP@
+     - @DESKEW_SLOW_STEP@
+     - @DESKEW_FAST_STEP@
      - deskew, schematic
+   * - Sampling clock duty error at the slicers, code 0 / 31
+     - @DUTY_TYP@
+     - @DUTY_SLOW@
+     - @DUTY_FAST@
+     - clock_path, schematic
+
+Logic
+-----
+
+The logic holds the APB registers, the forwarded-clock detector, the training sequencer on the
+local 125 MHz word clock, the 16-bit PRBS7 and PRBS31 generator and self-synchronising checkers,
+offset calibration, the deskew sweep, word alignment, and the 16:8 serialiser and 8:16
+deserialiser at 250 MHz. It maps to 11,634 cells in a quick Yosys mapping onto the kit's
+standard cells. The stock OpenROAD flow has not been run on it yet.
+
+Training starts when each die's detector has seen the other's forwarded clock for two 1 us
+windows. Each die parks its data bits from reset and holds every transmit pattern for the far
+die's step plus a 2 us guard. The receive side then runs, for all 16 bits at once:
+
+- offset calibration, a seven-step binary search on the parked line, counting both slicers over
+  64 words a step, then one more count at the final code (a bit that ends at code 0 or 127 with
+  every decision on one side returns to code 64 and sets its calibration time-out);
+- the deskew sweep over all 32 delay codes under PRBS7, dropping 8 and counting 64 words a code,
+  which takes the middle of the longest error-free run (a bit with none sets its deskew time-out);
+- word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.
+
+Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
+Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
+its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
+detector times out after 20 us. The logic bench trains all 16 bits in 37.9 us from the later
+reset (logic bench, RTL against the typical model), against 50 us.
+
+.. list-table:: Registers (APB, 32-bit, word addresses)
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0 START (write 1 restarts training, reads 0), 1 PRBS31 (send and check PRBS31 after
+       training), 2 ERRORS_CLEAR (write 1, reads 0)
+   * - 0x04
+     - STATUS
+     - RO
+     - 0 DONE, 1 BUSY, 2 FAILED, 3 CLOCK_TIMEOUT, 4 STEP_TIMEOUT, 5 TRAIN_TIMEOUT,
+       6 ALIGN_TIMEOUT, 11:8 sequencer state
+   * - 0x08
+     - CAL_TIMEOUT
+     - RO
+     - 15:0 one calibration time-out flag per bit
+   * - 0x0C
+     - DESKEW_TIMEOUT
+     - RO
+     - 15:0 one deskew time-out flag per bit
+   * - 0x40 + 4n
+     - DAC_CODE n
+     - RW
+     - 6:0 DAC code of bit n. A write applies while calibration is not running.
+   * - 0x80 + 4n
+     - DELAY n
+     - RW, RO
+     - 4:0 delay code of bit n (written while training is idle, stepped one code at a time),
+       12:8 slip (read only)
+   * - 0xC0 + 4n
+     - ERRORS n
+     - RO
+     - 7:0 checker errors of bit n since ERRORS_CLEAR, saturating at 255
+
+The logic bench's training trace is in ``doc/training_trace.png``
+(``python3 -m baffle.logic --plot``).
 
 Package model
 -------------

@@ -127,6 +127,16 @@ Lane and runner
 - **Delay span read modulo a UI.** The first code choice compared sampling phases at codes 0 and
   31 modulo one UI, and the 430 ps span at typical read as almost nothing. Fix: the span is taken
   from edge times in a short run of the spine and two delay lines.
+- **Victim offset read a bit off.** The first lane on trained codes read the victim's offset as
+  28.4 mV, against about 4 mV, because the eye centre is returned modulo one UI and the midpoint
+  sampled the neighbouring bit. Fix: the midpoint tries whole-bit shifts of -1, 0 and +1 and keeps
+  the one with the open eye, and a closed eye fails the bench.
+- **Model stopped at slow.** After the driver's pre-driver grew, the transmitter pad crossed its
+  mid level 310 ps after the bench edge at slow, 10 ps past the model's search window, and the
+  slow lane stopped in the model's step run. Fix: the window reaches 600 ps past the edge.
+- **Operating point of the lane.** Direct Newton, dynamic gmin and true gmin stepping all failed
+  before source stepping converged, at 45 CPU s a run. Fix: ``gminsteps=0`` goes straight to
+  source stepping, 15 CPU s for the same operating point.
 
 Offset bench
 ------------

@@ -29,52 +29,47 @@ Results
 -------
 
 Every figure below is from the schematic (transistors, kit models, estimated wire loads) unless
-it says model or extracted. No layout is extracted yet and the statistical model is not built.
+it says model. No layout is extracted yet. Each figure comes from `signoff sim` of the named bench
+at the named corner on this tree. The lane runs on the codes that the training logic found on
+that corner's statistical model.
 
-| figure | value | run | kind |
+| figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
-| PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each (typ / slow / fast) | lane bench in `signoff run` | schematic |
-| front-end eye height | 184 / 130 / 224 mV | lane bench in `signoff run` | schematic |
-| front-end eye width | 0.86 / 0.83 / 0.91 UI | lane bench in `signoff run` | schematic |
-| energy per bit | 8.58 / 6.73 / 11.31 pJ/bit | lane bench in `signoff run` | schematic |
-| delay code chosen (codes to spare below, above) | 25 (25, 6) / 26 (26, 5) / 8 (8, 23) | lane bench in `signoff run` | schematic |
-| channel loss at 1 GHz | 4.01 dB | `benches/channel_ac.sp` | package model |
-| far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | `benches/channel_ac.sp` | package model |
-| return loss at the pad, 10 MHz to 1 GHz, min | 22.7 / 15.2 / 22.7 dB (typ / slow / fast) | `benches/rl.sp` | schematic |
-| DAC step, largest | 1.22 / 1.07 / 1.35 mV | `benches/dac.sp` | schematic |
-| DAC range, smaller side | 71.9 / 62.4 / 80.7 mV | `benches/dac.sp` | schematic |
-| deskew range, code 0 to 31 | 426 / 548 / 366 ps | `benches/deskew.sp` | schematic |
-| deskew largest step | 16.3 / 20.0 / 14.3 ps, monotonic | `benches/deskew.sp` | schematic |
-| R6 code stepping, divider edges lost or doubled | 0 of 149 | `benches/rx_delay_steps.sp`, typical | schematic |
+| PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic |
+| front-end eye height | 180.6 / 123.5 / 219.3 mV | lane | schematic |
+| front-end eye width | 0.859 / 0.828 / 0.891 UI | lane | schematic |
+| model against transistors, eye height | 4.2 / 9.8 / 2.7 % | lane | model |
+| energy per bit | 11.21 / 9.03 / 14.29 pJ | lane | schematic |
+| delay code from the logic (to spare below, above) | 12 (12, 19) / 11 (11, 20) / 6 (6, 25) | lane | logic on the model |
+| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 162.0 / 116 / 193.8 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
+| training time, all 16 bits from reset | 37.9 us (typical model) | logic | RTL against the model |
+| return loss, worst of line low, parked, high | 17.6 / 14.3 / 18.7 dB | rl | schematic |
+| offset after trim, worst of 20 samples | 4.68 / 6.34 / 4.24 mV | offset | schematic |
+| offset before trim, worst of 20 samples | 14.70 / 12.37 / 16.30 mV | offset | schematic |
+| DAC step, largest | 1.14 / 0.96 / 1.30 mV | dac | schematic |
+| DAC range, smaller side | 66.8 / 56.8 / 77.0 mV | dac | schematic |
+| deskew range, code 0 to 31 | @DESKEW_RANGE@ | deskew | schematic |
+| deskew largest step | @DESKEW_STEP@ | deskew | schematic |
+| channel loss at 1 GHz | 4.01 dB | channel | package model |
+| far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | channel | package model |
 
-The lane figures come from the lane bench of `signoff run signoff/baffle_link.toml`. The energy
-limit (24 pJ/bit) and its stretch goal (14 pJ/bit) are held at typical. The slow and fast lanes
-also carry the PRBS7 without error, but no limiting stage is drawn yet, so the rows that ask for
-the extracted stage are met on the schematic only. The lane has one victim bit, both aggressor
-lines driven by seeded PRBS7 bench sources behind 50 ohm, and the forwarded clock lane. Two runs of 127 compared bits each start
-from reset, the second one bit past a whole PRBS7 period, so each slicer sees every pattern. A
-run of 254 bits proves no low error rate. The logic does not exist yet, so the lane holds the
-offset DAC at mid-code and takes the delay code from its own short sweep: a short lane run at
-code 0 places the eye centre at the slicer input against the sampling clock, and a short run of
-the spine and two delay lines gives the step.
+The energy limit (24 pJ/bit) and its stretch goal (14 pJ/bit) are held at typical. The lane
+has one victim bit, both aggressor lines driven by seeded PRBS7 bench sources behind 50 ohm, and
+the forwarded clock lane. Two runs of 127 compared bits each start from reset, the second one bit
+past a whole PRBS7 period, so each slicer sees every pattern. A run of 254 bits proves no low
+error rate. The stretch row at 2.5 Gb/s is not run yet. The rows that ask for the extracted
+limiting stage are met on the schematic only, because the stage is not drawn yet.
 
-Block figures at typical, from the block benches under `benches/`:
-
-| block | figure | typical | bench |
-|---|---|---|---|
-| rx_fe | Rin, gain, bandwidth at the mean | 52 ohm, -1.60, 3.9 GHz | `rx_fe_ac.sp` |
-| rx_fe | Vds - Vdsat at the mean, inverter PMOS (the worst device) | 218 mV | `rx_fe_op.sp` |
-| rx_la_stage | gain at 1 GHz, stage 1 / stage 2, loaded | 2.62 / 5.46 | `rx_la_ac.sp` |
-| rx_slicer | 5 mV resolved, clock to q | 304 ps | `rx_slicer.sp` |
-| rx_cml2cmos | duty cycle | 49.9 % | `rx_cml2cmos.sp` |
-| tx_driver | output resistance high / low | 49.4 / 49.7 ohm | `tx_driver.sp` |
-| cmos cells | 10-90 % edges | 46 to 50 ps | `cmos_cells.sp` |
-| io_pad | pad capacitance | 150 fF | `io_pad.sp` |
+Block budgets of the plan are project rows in `signoff/baffle_link.toml`, so every block bench
+runs at every corner inside `signoff run`. The budgets still missed, with their figures, stand in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the block figures at each corner
+and the register map, `crossings/results.md` the crossings, `doc/design_review.rst` the review
+findings with the run that covers each, and `doc/failures.rst` the design failures met.
 
 Sign-off
 --------
 
-The project needs the `signoff` command (version 1.6 or later) on the PATH, with ngspice 45 and
+The project needs the `signoff` command (version 1.6 or later) on the PATH, with ngspice 45, Icarus Verilog and
 the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/baffle_link.toml` judges every row of
 the specification, and only its last line `SIGNOFF PASS` is signed off. While parts are missing
 the run ends in `SIGNOFF OPEN`, and `signoff/pending` lists each row, cell and fault that is not
@@ -86,21 +81,23 @@ Use
 Two commands do all the set-up on a fresh machine:
 
 ```
-make lane    # the whole lane at typical on transistors, prints its figures
+make lane    # the whole lane at typical on trained codes, prints its figures
 make test    # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-`make bench DECK=benches/rx_fe_op.sp CORNER=slow` runs one block bench at one corner with the
-same header and cells that sign-off uses. `python3 -m baffle.lane --behavioural` builds the
-development lane on behavioural stand-ins (`benches/dev/`), which no row judges. It was used to
-bring the lane script up to its code-0 probe. Its full comparison was not completed, because the
-transistor blocks arrived first and the lane was closed on them directly.
+`make bench BENCH=rl CORNER=slow` runs one bench at one corner through `signoff sim`, with the
+same header and cells that sign-off uses. `make crossings` runs each block's shortest bench at
+the crossings and writes `crossings/results.md`. `make plots` redraws the figures in `doc/`.
+The lane script takes `--delay-code`, `--dac-bit` and `--dac-clock` to run on chosen codes in
+place of the logic's.
 
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file, and the levels tx_bit, tx_clock, rx_bit, rx_clock and lane |
+| `rtl/`, `tb/` | training logic in SystemVerilog, one module a file, and its two-die Icarus bench |
+| `crossings/` | the passives' crossing configuration and the record of `make crossings` |
 | `benches/` | block benches, the package channel (generated by `baffle/channel.py`) and its benches |
-| `baffle/` | lane script, deck runner, channel generator, measurements and plots |
+| `baffle/` | lane script, statistical model, channel generator and fit, logic bench runner, measurements and plots |
 | `signoff/` | configuration, the locked limits' copy and the pending list |
 | `doc/` | design review findings, design failures and plots |
-| `tests/` | pytest |
+| `tests/` | pytest, its own cases and the planted faults |
