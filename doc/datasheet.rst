@@ -8,8 +8,10 @@ transistor cells, and the training logic is synthesisable SystemVerilog.
 
 Every figure names the bench that printed it and says whether it is schematic (transistors with
 kit models and estimated wire loads), model (the statistical model built from transistor runs) or
-extracted. No block is extracted yet. Figures come from ``signoff sim`` runs of the named bench at
-the named corner, on the cells as they are in this tree.
+extracted. No block is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path and
+slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) on
+this tree. The other block figures come from ``signoff sim`` runs of the named bench at the named
+corner on the same cells.
 
 Operating conditions
 --------------------
@@ -72,7 +74,7 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - schematic
    * - Front-end eye height
      - 180.6 mV
-     - 123.5 mV
+     - 123.6 mV
      - 219.3 mV
      - schematic
    * - Front-end eye width
@@ -82,18 +84,18 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - schematic
    * - Model eye height over the same bits, no noise or jitter
      - 188.2 mV (4.2 % off)
-     - 135.6 mV (9.8 % off)
+     - 135.6 mV (9.7 % off)
      - 225.3 mV (2.7 % off)
      - model
    * - Energy per bit
-     - 11.21 pJ
-     - 9.03 pJ
-     - 14.29 pJ
+     - 11.26 pJ
+     - 9.06 pJ
+     - 14.35 pJ
      - schematic
    * - Delay code from the logic (codes to spare below, above)
-     - 12 (12, 19)
-     - 11 (11, 20)
+     - 16 (16, 15)
      - 6 (6, 25)
+     - 15 (15, 16)
      - schematic, logic on the model
    * - DAC code from the logic
      - 67
@@ -102,8 +104,8 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - logic on the model
    * - Training time of the corner's logic run
      - 37.9 us
-     - 37.9 us
      - 38.0 us
+     - 37.9 us
      - logic on the model
 
 The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
@@ -194,12 +196,12 @@ Receiver pad, front end and trim
      - 77.0 mV
      - dac, schematic
    * - Offset before trim, worst of 20 mismatch samples
-     - 14.70 mV
+     - 14.84 mV
      - 12.37 mV
      - 16.30 mV
      - offset, schematic
    * - Offset after trim, worst of 20 mismatch samples
-     - 4.68 mV
+     - 4.84 mV
      - 6.34 mV
      - 4.24 mV
      - offset, schematic
@@ -254,20 +256,20 @@ Limiting stages, slicers and clocking
      - 49.60 / 49.89 %
      - 49.84 / 50.52 %
      - cml2cmos, schematic
-   * - Deskew range, code 0 to 31, even / odd slicer edge
-     - @DESKEW_TYP_RANGE@
-     - @DESKEW_SLOW_RANGE@
-     - @DESKEW_FAST_RANGE@
+   * - Deskew range, code 0 to 31, worse of the two slicer edges
+     - 502 ps
+     - 687 ps
+     - 378 ps
      - deskew, schematic
-   * - Deskew step, largest, even / odd
-     - @DESKEW_TYP_STEP@
-     - @DESKEW_SLOW_STEP@
-     - @DESKEW_FAST_STEP@
+   * - Deskew step, largest, worse of the two edges
+     - 16.7 ps
+     - 23.4 ps
+     - 12.8 ps
      - deskew, schematic
-   * - Sampling clock duty error at the slicers, code 0 / 31
-     - @DUTY_TYP@
-     - @DUTY_SLOW@
-     - @DUTY_FAST@
+   * - Sampling clock duty error at the slicers, worse of codes 0 and 31
+     - 6.1 ps
+     - 12.7 ps
+     - 7.1 ps
      - clock_path, schematic
 
 Logic

@@ -77,8 +77,10 @@ says that the part is not built yet.
      - Moderate
      - Driver high and low resistances matched within 5 %, and a duty detector trims the clock
        lane's DAC.
-     - ``driver_balance`` rows at every corner and at both crossings. The clock path's duty error
-       at the slicers is measured by the ``clock_path`` bench. The duty detector is not built.
+     - ``driver_balance`` rows at every corner and at both crossings. The ``clock_path`` bench
+       measures the sampling clock's duty error at the slicers through the whole forwarded-clock
+       path: 12.7 ps at slow and 21.0 ps at slow transistors and 0 C, over the 10 ps budget, so the
+       duty detector is needed. It is not built yet and is listed.
    * - M3
      - Clock crosstalk onto its neighbours was a tone locked to sampling.
      - Moderate

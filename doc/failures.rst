@@ -112,6 +112,23 @@ Delay line, spine and demux
 - **Spine loads and duty.** The first spine carried only 15 other line inputs where 16 are
   needed, and added 10 ps of duty error that nothing trims, because the duty detector sits
   before the spine. Fix: 16 loads and a wider NMOS (17u).
+- **Delay-line duty error that flipped with code parity.** The NMOS unit switch passes a rising
+  node only up to VDD minus Vth, so a unit slowed falling transitions much more than rising ones,
+  and odd codes put one more unit on nodes of one polarity. Fix: each unit split into two halves
+  on neighbouring nodes of opposite polarity. The error still grew to 15.7 ps at code 31 at slow.
+- **Duty error growing with the code.** With 8 stages and four units on a node, the loaded nodes
+  at slow and code 31 no longer settled within a half period (251 and 268 ps edges stopping 18 mV
+  short of ground), and the sampling clock's duty error at the slicers grew from 13.6 ps at code 0
+  to 37.8 ps at code 31. A trim of the output buffer alone moved both codes together and could not
+  hold both. Larger transmission-gate units stopped the clock in the line at slow. Fix: 16 stages
+  with at most two units a node, each half switched through a transmission gate into one NMOS
+  capacitor. The line now adds under 4 ps from code 0 to 31, and the duty error is 12.7 ps at slow
+  (clock_path bench), most of it from the path ahead of the line.
+- **CMOS cell edges at slow, not mended.** The latch and mux give 66.9 and 71.4 ps at slow against
+  60. The stacked input stage limits the internal node. Sizes that meet 60 ps (latch input 8u/4u
+  with a 14u/7u output, mux branches 8u/4u with a 12u/6u output) were found in a copy, but they
+  double the clock-pin load, which carries into the transmit clock trunks and the demux clocks.
+  The divider's internal node went from 2u/1u to 4u/2u, which brings it under 60 ps at slow.
 - **Comparison in control scripts.** ``let b = x > y`` redirects output in ngspice and gave
   non-integer error counts. Fix: ``gt``.
 

@@ -345,7 +345,7 @@ Xan5_31 g4b d4_1 t31 t31b vdd vss rx_delay_andn_dual
 
 * OUTPUT BUFFER
 * Isolates the last loaded node from the splitter. Its 2.4u PMOS sets the threshold that balances the high and low
-* times of cko between the slow and fast corners; 0.1u moves them by about 2.5 ps at slow and 1.3 ps at fast.
+* times of cko between the slow and fast corners; 0.1u moves them by about 5 ps at slow and 2.5 ps at fast.
 XMPM m n16 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 XMNM m n16 vss vss sg13_lv_nmos w=1u l=0.13u
 

@@ -29,27 +29,29 @@ Results
 -------
 
 Every figure below is from the schematic (transistors, kit models, estimated wire loads) unless
-it says model. No layout is extracted yet. Each figure comes from `signoff sim` of the named bench
-at the named corner on this tree. The lane runs on the codes that the training logic found on
+it says model. No layout is extracted yet. The lane, offset, return-loss, DAC and deskew figures
+come from the sign-off run of this tree (`signoff run signoff/baffle_link.toml`), the others from
+`signoff sim` of the named bench at the named corner on the same cells. The lane runs on the codes that the training logic found on
 that corner's statistical model.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
 | PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic |
-| front-end eye height | 180.6 / 123.5 / 219.3 mV | lane | schematic |
+| front-end eye height | 180.6 / 123.6 / 219.3 mV | lane | schematic |
 | front-end eye width | 0.859 / 0.828 / 0.891 UI | lane | schematic |
-| model against transistors, eye height | 4.2 / 9.8 / 2.7 % | lane | model |
-| energy per bit | 11.21 / 9.03 / 14.29 pJ | lane | schematic |
-| delay code from the logic (to spare below, above) | 12 (12, 19) / 11 (11, 20) / 6 (6, 25) | lane | logic on the model |
+| model against transistors, eye height | 4.2 / 9.7 / 2.7 % | lane | model |
+| energy per bit | 11.26 / 9.06 / 14.35 pJ | lane | schematic |
+| delay code from the logic (to spare below, above) | 16 (16, 15) / 6 (6, 25) / 15 (15, 16) | lane | logic on the model |
 | model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 162.0 / 116 / 193.8 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
+| sampling clock duty error at the slicers | 6.1 / 12.7 / 7.1 ps | clock_path | schematic |
 | training time, all 16 bits from reset | 37.9 us (typical model) | logic | RTL against the model |
 | return loss, worst of line low, parked, high | 17.6 / 14.3 / 18.7 dB | rl | schematic |
-| offset after trim, worst of 20 samples | 4.68 / 6.34 / 4.24 mV | offset | schematic |
-| offset before trim, worst of 20 samples | 14.70 / 12.37 / 16.30 mV | offset | schematic |
+| offset after trim, worst of 20 samples | 4.84 / 6.34 / 4.24 mV | offset | schematic |
+| offset before trim, worst of 20 samples | 14.84 / 12.37 / 16.30 mV | offset | schematic |
 | DAC step, largest | 1.14 / 0.96 / 1.30 mV | dac | schematic |
 | DAC range, smaller side | 66.8 / 56.8 / 77.0 mV | dac | schematic |
-| deskew range, code 0 to 31 | @DESKEW_RANGE@ | deskew | schematic |
-| deskew largest step | @DESKEW_STEP@ | deskew | schematic |
+| deskew range, code 0 to 31 | 502 / 687 / 378 ps | deskew | schematic |
+| deskew largest step | 16.7 / 23.4 / 12.8 ps | deskew | schematic |
 | channel loss at 1 GHz | 4.01 dB | channel | package model |
 | far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | channel | package model |
 
