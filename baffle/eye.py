@@ -196,19 +196,6 @@ def upper_quantile(axis, histograms, probability):
     return axis.start + (histograms.shape[1] - 1 - index) * VOLT_STEP
 
 
-def open_run(heights):
-    """Longest run of positive heights and the index at its middle (None where none is open)."""
-    run = best = 0
-    end = None
-    for index, height in enumerate(heights):
-        run = run + 1 if height > 0 else 0
-        if run > best:
-            best, end = run, index
-    if best == 0:
-        return 0, None
-    return best, end - (best - 1) / 2
-
-
 SKEW_REACH = 40                 # steps of neighbour skew served from one shared histogram
 
 
@@ -286,7 +273,7 @@ def statistical(responses, neighbours, noise, jitter, ber, second=None):
 
     heights = quantiles[1] - quantiles[0]
     sampled = times[reach:reach + phases]
-    best, middle_index = open_run(heights)
+    best, middle_index = measure.open_run(heights)
     centre = sampled[int(round(middle_index))] if middle_index is not None else sampled[int(np.argmax(heights))]
     return {"height": float(heights.max()), "width": best * STEP / UI, "centre": float(centre),
             "times": sampled, "heights": heights,

@@ -332,19 +332,14 @@ def corner_setup():
 
 
 def step_deck(corner):
-    """Spine into two delay lines at codes 0 and 31, each loaded by its two slicers' clock inputs."""
+    """Spine into two delay lines at codes 0 and 31, loaded as in the model's clock run."""
     vdd = corner["vdd"]
     period = 1e-9
     lines = [f"delay line span at {corner['name']}", f".include {corner['header']}",
              f".include {corner['netlist']}", f"Vdd vdd 0 {vdd}"]
     lines.append(pwl("ck", "spine_in", *Timing(2e9).clock(12 * period, vdd)))
     lines.append("Xspine spine_in ck vdd 0 clk_spine")
-    for code in (0, CODES - 1):
-        levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
-        lines.append(f"Xline{code} ck {levels} cko{code} ckob{code} vdd 0 rx_delay")
-        lines.append(f"Xeven{code} mid mid cko{code} de{code} deb{code} vdd 0 rx_slicer")
-        lines.append(f"Xodd{code} mid mid ckob{code} do{code} dob{code} vdd 0 rx_slicer")
-    lines.append(f"Vmid mid 0 {0.33}")
+    lines += model.loaded_delay_lines(corner)
     lines += [".options klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(cko0) v(cko31)", f"tran 5p {12 * period:.5e}", "wrdata lane.dat v(cko0) v(cko31)",
               ".endc", ".end"]

@@ -109,6 +109,19 @@ def eye_opening(time, value, bits, ui, first, polarity=1, phases=64):
     return float(heights.max()), best / phases, centre
 
 
+def open_run(heights):
+    """Longest run of positive heights and the index at its middle (None where none is open)."""
+    run = best = 0
+    end = None
+    for index, height in enumerate(heights):
+        run = run + 1 if height > 0 else 0
+        if run > best:
+            best, end = run, index
+    if best == 0:
+        return 0, None
+    return best, end - (best - 1) / 2
+
+
 def eye_centred(time, value, bits, ui, first, polarity=1, phases=64):
     """Eye opening read in a window centred on the eye.
 
@@ -124,16 +137,9 @@ def eye_centred(time, value, bits, ui, first, polarity=1, phases=64):
         offset = index / phases * ui
         height, _, _ = eye_opening(time, value, bits, ui, first + offset, polarity, phases=1)
         scan.append(height)
-    run = best = 0
-    end = None
-    for index, height in enumerate(scan):
-        run = run + 1 if height > 0 else 0
-        if run > best:
-            best, end = run, index
-    if best == 0:
+    best, centre = open_run(scan)
+    if centre is None:
         centre = int(np.argmax(scan))
-    else:
-        centre = end - (best - 1) / 2
     shift = ((centre - phases // 2) / phases - 0.5) * ui
     height, width, middle = eye_opening(time, value, bits, ui, first + shift, polarity, phases)
     return height, width, (middle + shift / ui) % 1.0

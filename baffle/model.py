@@ -123,6 +123,21 @@ def gray(code):
     return code ^ (code >> 1)
 
 
+def loaded_delay_lines(corner, clock="ck"):
+    """Delay lines at codes 0 and 31, each loaded by its two slicers and the demux's clock inverters."""
+    lines = [f"Vmid mid 0 {0.35 * corner['vdd'] / 1.2:.4g}"]      # limiting stages' common mode
+    for code in (0, CODES - 1):
+        levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
+        lines.append(f"Xline{code} {clock} {levels} cko{code} ckob{code} vdd 0 rx_delay")
+        lines.append(f"Xeven{code} mid mid cko{code} de{code} deb{code} vdd 0 rx_slicer")
+        lines.append(f"Xodd{code} mid mid ckob{code} do{code} dob{code} vdd 0 rx_slicer")
+        lines.append(f"XMPD{code}a dk{code} ckob{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
+        lines.append(f"XMND{code}a dk{code} ckob{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
+        lines.append(f"XMPD{code}b dkb{code} cko{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
+        lines.append(f"XMND{code}b dkb{code} cko{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
+    return lines
+
+
 def clock_deck(corner):
     """Forwarded clock through its line and receiver into delay lines at codes 0 and 31."""
     edges = [(1e-9 + index * UI, (index + 1) % 2) for index in range(int((CLOCK_STOP - 1.5e-9) / UI))]
@@ -133,17 +148,7 @@ def clock_deck(corner):
     lines.append("Xline tx_pad rx_pad 0 channel_clock")
     lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
 
-    # DELAY LINES WITH THEIR SLICER AND DEMUX LOADS
-    lines.append(f"Vmid mid 0 {0.35 * corner['vdd'] / 1.2:.4g}")      # limiting stages' common mode
-    for code in (0, CODES - 1):
-        levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
-        lines.append(f"Xline{code} ck {levels} cko{code} ckob{code} vdd 0 rx_delay")
-        lines.append(f"Xeven{code} mid mid cko{code} de{code} deb{code} vdd 0 rx_slicer")
-        lines.append(f"Xodd{code} mid mid ckob{code} do{code} dob{code} vdd 0 rx_slicer")
-        lines.append(f"XMPD{code}a dk{code} ckob{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
-        lines.append(f"XMND{code}a dk{code} ckob{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
-        lines.append(f"XMPD{code}b dkb{code} cko{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
-        lines.append(f"XMND{code}b dkb{code} cko{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
+    lines += loaded_delay_lines(corner)
     saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", f"v(cko{CODES - 1})"]
     lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
     return "\n".join(lines) + "\n"

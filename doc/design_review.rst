@@ -221,10 +221,13 @@ The first lane was reviewed in the same way after it landed. Its findings and th
      - Comment rewritten.
      - ``dac`` bench.
    * - LN2
-     - The spine bench loaded the lines with 9u/4.5u where the real load is 15u/7.5u.
+     - The spine bench loaded the lines with 9u/4.5u where the real load is 15u/7.5u, and the
+       lane's delay-span run left out the demux's clock inverters.
      - Minor
-     - The spine bench loads cko and ckob with two slicers and the real demux.
-     - ``spine`` bench.
+     - The spine bench loads cko and ckob with two slicers and the real demux, and the lane's
+       delay-span run and the model's clock run share one builder that loads each line with
+       both slicers and the demux's clock inverters.
+     - ``spine`` bench, lane bench and model.
    * - LN3
      - The deskew bench judged only rising edges of cko and printed at 20 ps.
      - Minor

@@ -75,7 +75,7 @@ def test_quantiles_of_a_gaussian():
     ([-1, -1], 0, None),
 ])
 def test_longest_open_run(heights, length, middle):
-    assert eye.open_run(heights) == (length, middle)
+    assert measure.open_run(heights) == (length, middle)
 
 
 # STATISTICAL EYE
