@@ -81,9 +81,21 @@ Limiting stage, slicer and converter
   current, a wider unit diode and the output common mode lowered to 0.33 V.
 - **Slow set-reset latch.** The NOR latch's rising output went through two gates with stacked
   PMOS. Fix: an inverter and a single PMOS driver with a keeper, about 45 ps faster.
-- **Slicer resolution at slow.** A 5 mV input takes 437 ps at slow against 250 ps. Wider or
-  longer latch devices, bulk ties, a larger tail and a larger clock inverter each gained less
-  than 15 ps. Still open.
+- **Slicer resolution at slow.** A 5 mV input takes 480 ps at slow (536 ps at slow transistors
+  and 0 C) against 250 ps. At slow the latch regenerates around 0.55 V with a time constant near
+  54 ps, and the set-reset stage adds about 110 ps. Three attempts, each run at slow on a copy of
+  the cell:
+
+  1. Wider or longer latch devices, bulk ties, a larger tail and a larger clock inverter each
+     gained under 15 ps.
+  2. A double-tail latch (PMOS preamplifier releasing an NMOS-tail latch held high) gave 388 ps
+     at best, because the latch tail turns on before the preamplifier outputs move and the
+     decision still ends around mid-rail.
+  3. A two-stage comparator whose preamplifier drives the NMOS inputs of a second StrongARM gave
+     330 ps, but carried the previous decision over unless its middle nodes were reset, and with
+     that reset it gave 355 ps.
+
+  Still open. The slicer still turns over 5 mV at slow and 0 C before the demux latch closes.
 
 - **Constant-gm reference at minimum length did not track.** The tracking reference for the
   cross-coupled tails still let the loop gain spread from 0.85 to 1.16, because the drain voltage
@@ -91,8 +103,12 @@ Limiting stage, slicer and converter
   from units of the load resistor, giving 0.69 to 0.84.
 - **Stage 1 gain at the hot crossing.** Miller load from stage 2's 56u pair held stage 1 to 2.26
   at fast transistors, 105 C and 1.14 V. Doubling the peaking capacitor gave 2.24. Fix: a 48u pair
-  and an l=0.18u tail, giving 2.44. The cost is a slicer common mode of 0.293 V at slow
-  transistors and 0 C, which stands in the pending list.
+  and an l=0.18u tail, giving 2.44.
+- **Stage 2 common mode at cold.** The constant-gm tails and the input tail lose about 12 % of
+  stage 2's current from 105 to 0 C, so the slicers' common mode fell to 0.293 V at slow
+  transistors and 0 C. A higher rppd load could not be used, because stage 2's input tail had only
+  54 mV of saturation margin at slow. Fix: a fifth of each load is rhigh (-2300 ppm/K), which gives
+  0.307 V at slow and 0 C and 0.332 V with 56 mV of margin at slow.
 
 Delay line, spine and demux
 ---------------------------
