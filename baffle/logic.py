@@ -1,6 +1,7 @@
 """Logic bench: the RTL of two dies trained against each other in Icarus, around the model's numbers."""
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,7 @@ LOG = "{case}.log"
 
 CHECK = re.compile(r"^check (\S+) (\S+) (pass|fail)\b(.*)$")
 CODE = re.compile(r"^code 1 (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$")
+DUTY = re.compile(r"^duty 1 (\d+) ([01])$")
 TRACE_CAL = re.compile(r"^trace cal (\d+) (\d+) (\d+) (\d+)$")
 TRACE_SWEEP = re.compile(r"^trace sweep (\d+) (\d+) (\d+)$")
 FIGURE = re.compile(r"^(train_us|reset_unknowns|failures) = (-?[0-9]+(?:\.[0-9]+)?)$")
@@ -49,7 +51,8 @@ def compile_bench(folder):
 # STAND-IN NUMBERS
 
 def check_numbers(numbers):
-    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "offsets_mv", "skews_ps"):
+    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "offsets_mv", "skews_ps", "clock_duty_ps",
+                "clock_duty_step_ps"):
         if key not in numbers:
             raise LogicError(f"model numbers lack {key}")
     if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
@@ -60,16 +63,26 @@ def check_numbers(numbers):
         raise LogicError(f"implausible DAC or delay step: {numbers['dac_step_mv']} mV, {numbers['delay_step_ps']} ps")
     if not 0 <= numbers["eye_width_ui"] <= 1:
         raise LogicError(f"eye width {numbers['eye_width_ui']} UI is not a fraction of a UI")
+    try:
+        duty_ps, duty_step_ps = float(numbers["clock_duty_ps"]), float(numbers["clock_duty_step_ps"])
+    except (TypeError, ValueError):
+        raise LogicError(f"clock duty numbers are not numbers: {numbers['clock_duty_ps']!r}, "
+                         f"{numbers['clock_duty_step_ps']!r}") from None
+    if not math.isfinite(duty_ps) or not 0 < duty_step_ps < 20:
+        raise LogicError(f"implausible clock duty error or step: {duty_ps} ps, {duty_step_ps} ps a code")
 
 
-def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None):
-    """Text of the stand-in file: DAC step (uV) and delay step (fs), then per bit the offset (uV),
-    the skew at code 0 (fs), whole UI of extra lateness and the half eye width (fs)."""
+def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None):
+    """Text of the stand-in file: DAC step (uV), delay step (fs), the clock lane's duty error at code
+    64 and its change per code (fs), then per bit the offset (uV), the skew at code 0 (fs), whole UI
+    of extra lateness and the half eye width (fs)."""
     check_numbers(numbers)
     offsets_mv = offsets_mv or numbers["offsets_mv"]
     extra_ui = extra_ui or [0] * LANES
     eye_width_ui = eye_width_ui or [numbers["eye_width_ui"]] * LANES
-    lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)}"]
+    clock_duty_ps = numbers["clock_duty_ps"] if clock_duty_ps is None else clock_duty_ps
+    lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
+             f"{round(clock_duty_ps * 1e3)} {round(numbers['clock_duty_step_ps'] * 1e3)}"]
     for lane in range(LANES):
         skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
         half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
@@ -98,6 +111,7 @@ def cases(numbers):
     closed = [numbers["eye_width_ui"]] * LANES
     closed[NO_PASS] = 0.0
     late = [LATE.get(lane, 0) for lane in range(LANES)]
+    duty_beyond = -(64 * numbers["clock_duty_step_ps"] + 20)
 
     mask = lambda *lanes: f"{sum(1 << lane for lane in lanes):04x}"
     return {
@@ -109,6 +123,7 @@ def cases(numbers):
         "no_pass": (stand_in(numbers, eye_width_ui=closed), {"expect_deskew": mask(NO_PASS)}),
         "one_ui": (stand_in(numbers, extra_ui=late), {}),
         "prbs31": (stand_in(numbers), {"prbs31": 1}),
+        "duty_out_of_range": (stand_in(numbers, clock_duty_ps=duty_beyond), {"expect_duty": 1}),
     }
 
 
@@ -116,7 +131,7 @@ def cases(numbers):
 
 def parse(text, case):
     """Checks, codes, trace and figures of one case; any other line is an error."""
-    result = {"checks": [], "codes": {}, "cal": [], "sweep": [], "figures": {}, "ended": False}
+    result = {"checks": [], "codes": {}, "duty": None, "cal": [], "sweep": [], "figures": {}, "ended": False}
     for line in text.splitlines():
         line = line.strip()
         if not line:
@@ -132,6 +147,11 @@ def parse(text, case):
             if lane >= LANES or dac > 127 or delay > 31 or slip > 31 or lane in result["codes"]:
                 raise LogicError(f"{case}: bad code line {line!r}")
             result["codes"][lane] = (dac, delay, slip, bool(cal), bool(deskew))
+        elif match := DUTY.match(line):
+            code, flag = map(int, match.groups())
+            if code > 127 or result["duty"] is not None:
+                raise LogicError(f"{case}: bad duty line {line!r}")
+            result["duty"] = (code, bool(flag))
         elif match := TRACE_CAL.match(line):
             result["cal"].append(tuple(map(int, match.groups())))
         elif match := TRACE_SWEEP.match(line):
@@ -182,7 +202,7 @@ def train(numbers, folder):
     """Codes that the sequencer chose for the receiving die in the nominal two-die case."""
     folder, image = prepare(numbers, folder)
     result = run_case(image, folder, "train", stand_in(numbers), {})
-    if sorted(result["codes"]) != list(range(LANES)) or "train_us" not in result["figures"]:
+    if sorted(result["codes"]) != list(range(LANES)) or result["duty"] is None or "train_us" not in result["figures"]:
         raise LogicError("train: the receiving die did not finish training")
     codes = [result["codes"][lane] for lane in range(LANES)]
     return {
@@ -191,6 +211,8 @@ def train(numbers, folder):
         "slips": [code[2] for code in codes],
         "cal_timeout": [code[3] for code in codes],
         "deskew_timeout": [code[4] for code in codes],
+        "dac_clock": result["duty"][0],
+        "duty_timeout": result["duty"][1],
         "train_us": result["figures"]["train_us"],
         "failures": int(result["figures"]["failures"]),
     }
@@ -205,7 +227,7 @@ def summarise(results):
     for name, result in results.items():
         if name == "no_clock":
             continue
-        if "train_us" not in result["figures"] or len(result["codes"]) != LANES:
+        if "train_us" not in result["figures"] or len(result["codes"]) != LANES or result["duty"] is None:
             raise LogicError(f"{name}: no training time or codes")
         train_us.append(result["figures"]["train_us"])
     flagged = all(results["out_of_range"]["codes"][lane][3] for lane in (OUT_HIGH, OUT_LOW))
@@ -214,10 +236,12 @@ def summarise(results):
         "train_us": max(train_us),
         "cal_timeout_flagged": int(flagged),
         "reset_unknowns": int(sum(result["figures"]["reset_unknowns"] for result in results.values())),
+        "duty_code": results["nominal"]["duty"][0],
     }
 
 
-CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31")
+CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31",
+              "duty_out_of_range")
 
 
 def bench(numbers, folder):

@@ -21,6 +21,7 @@ module apb_regs
   output logic                   prbs31_select,
   output logic                   errors_clear,
   output logic                   dac_write,
+  output logic                   clock_dac_write,
   output logic                   delay_write,
   output logic [3:0]             write_lane,
   output logic [6:0]             write_code,
@@ -32,9 +33,11 @@ module apb_regs
   input  logic                   step_timeout,
   input  logic                   train_timeout,
   input  logic                   align_timeout,
+  input  logic                   duty_timeout,
   input  logic [LANES-1:0]       cal_timeout,
   input  logic [LANES-1:0]       deskew_timeout,
   input  logic [LANES-1:0][6:0]  dac_code,
+  input  logic [6:0]             dac_clock,
   input  logic [LANES-1:0][4:0]  delay_code,
   input  logic [LANES-1:0][4:0]  slip,
   input  logic [LANES-1:0][7:0]  error_total
@@ -50,6 +53,7 @@ module apb_regs
   localparam logic [3:0] REG_STATUS         = 4'd1;
   localparam logic [3:0] REG_CAL_TIMEOUT    = 4'd2;
   localparam logic [3:0] REG_DESKEW_TIMEOUT = 4'd3;
+  localparam logic [3:0] REG_CLOCK_DAC      = 4'd4;
 
   // APB SIDE
   logic        req_toggle, ack_toggle, ack_sync, ack_q, pending;
@@ -103,20 +107,22 @@ module apb_regs
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      req_q         <= 1'b0;
-      ack_toggle    <= 1'b0;
-      read_data     <= '0;
-      start         <= 1'b0;
-      prbs31_select <= 1'b0;
-      errors_clear  <= 1'b0;
-      dac_write     <= 1'b0;
-      delay_write   <= 1'b0;
+      req_q           <= 1'b0;
+      ack_toggle      <= 1'b0;
+      read_data       <= '0;
+      start           <= 1'b0;
+      prbs31_select   <= 1'b0;
+      errors_clear    <= 1'b0;
+      dac_write       <= 1'b0;
+      clock_dac_write <= 1'b0;
+      delay_write     <= 1'b0;
     end else begin
-      req_q        <= req_sync;
-      start        <= 1'b0;
-      errors_clear <= 1'b0;
-      dac_write    <= 1'b0;
-      delay_write  <= 1'b0;
+      req_q           <= req_sync;
+      start           <= 1'b0;
+      errors_clear    <= 1'b0;
+      dac_write       <= 1'b0;
+      clock_dac_write <= 1'b0;
+      delay_write     <= 1'b0;
 
       if (access) begin
         ack_toggle <= !ack_toggle;
@@ -126,8 +132,9 @@ module apb_regs
             prbs31_select <= held_data[1];
             errors_clear  <= held_data[2];
           end
-          dac_write   <= bank == BANK_DAC;
-          delay_write <= bank == BANK_DELAY;
+          dac_write       <= bank == BANK_DAC;
+          clock_dac_write <= bank == BANK_CONTROL && index == REG_CLOCK_DAC;
+          delay_write     <= bank == BANK_DELAY;
         end
 
         read_data <= '0;
@@ -135,10 +142,11 @@ module apb_regs
           BANK_CONTROL:
             case (index)
               REG_CONTROL:        read_data <= {30'd0, prbs31_select, 1'b0};
-              REG_STATUS:         read_data <= {20'd0, phase, 1'b0, align_timeout, train_timeout,
+              REG_STATUS:         read_data <= {20'd0, phase, duty_timeout, align_timeout, train_timeout,
                                                 step_timeout, clock_timeout, !busy && !done, busy, done};
               REG_CAL_TIMEOUT:    read_data <= {16'd0, cal_timeout};
               REG_DESKEW_TIMEOUT: read_data <= {16'd0, deskew_timeout};
+              REG_CLOCK_DAC:      read_data <= {25'd0, dac_clock};
               default:            read_data <= '0;
             endcase
           BANK_DAC:    read_data <= {25'd0, dac_code[index]};

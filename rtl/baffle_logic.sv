@@ -29,9 +29,13 @@ module baffle_logic
   input  logic [LANES-1:0][7:0]  rx_data,        // from the demuxes, bit 0 received first
   output logic                   demux_rstb,
   output logic [LANES-1:0][6:0]  dac_code,
+  output logic [6:0]             dac_clock,      // clock lane's DAC
   output logic [LANES-1:0][4:0]  delay_gray,
   output logic [LANES-1:0][15:0] rx_word,
   output logic                   rx_word_valid,
+
+  // clock lane's duty detector, on clk125
+  input  logic                   duty_q,
 
   output logic                   train_done,
   output logic                   train_fail
@@ -45,12 +49,12 @@ module baffle_logic
   reset_sync rx_reset     (.clk(rx_clk250), .rst_n, .rst_n_out(rx_rst_n));
 
   // REGISTERS
-  logic                   start, prbs31_select, errors_clear, dac_write, delay_write;
+  logic                   start, prbs31_select, errors_clear, dac_write, clock_dac_write, delay_write;
   logic [3:0]             write_lane;
   logic [6:0]             write_code;
   logic                   done, busy;
   logic [3:0]             phase;
-  logic                   clock_timeout, step_timeout, train_timeout, align_timeout;
+  logic                   clock_timeout, step_timeout, train_timeout, align_timeout, duty_timeout;
   logic [LANES-1:0]       cal_timeout, deskew_timeout;
   logic [LANES-1:0][7:0]  error_total;
 
@@ -61,6 +65,9 @@ module baffle_logic
   logic [LANES-1:0][10:0] counts;
   logic                   detect_enable, clock_detected, detector_timeout, beacon;
 
+  // DUTY DETECTOR
+  logic                   duty_sync;
+
   // TRANSMIT
   logic                   prbs31_tx, parity;
   logic [LANES-1:0][15:0] tx_word;
@@ -68,9 +75,10 @@ module baffle_logic
   apb_regs registers (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .clk(clk125), .rst_n(rst125_n),
-    .start, .prbs31_select, .errors_clear, .dac_write, .delay_write, .write_lane, .write_code,
-    .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
-    .cal_timeout, .deskew_timeout, .dac_code, .delay_code(target), .slip(slip_word),
+    .start, .prbs31_select, .errors_clear, .dac_write, .clock_dac_write, .delay_write, .write_lane,
+    .write_code, .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
+    .duty_timeout, .cal_timeout, .deskew_timeout, .dac_code, .dac_clock, .delay_code(target),
+    .slip(slip_word),
     .error_total
   );
 
@@ -79,19 +87,22 @@ module baffle_logic
     .detected(clock_detected), .timeout(detector_timeout)
   );
 
+  // q changes on clk125 but is synchronised anyway, because the detector's flop is outside the flow's timing.
+  sync_bit duty_synchroniser (.clk(clk125), .rst_n(rst125_n), .d(duty_q), .q(duty_sync));
+
   train_sequencer sequencer (
     .clk(clk125), .rst_n(rst125_n), .start, .prbs31_select,
     .detect_enable, .clock_detected, .clock_timeout_in(detector_timeout),
     .req_toggle, .ack_toggle, .op, .drop, .target, .slip(slip_word), .prbs31_rx, .counts,
-    .tx_park, .tx_clock_run, .prbs31_tx, .demux_rstb, .dac_code,
-    .dac_write, .delay_write, .write_lane, .write_code, .errors_clear,
+    .tx_park, .tx_clock_run, .prbs31_tx, .demux_rstb, .dac_code, .dac_clock, .duty_q(duty_sync),
+    .dac_write, .clock_dac_write, .delay_write, .write_lane, .write_code, .errors_clear,
     .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
-    .cal_timeout, .deskew_timeout, .error_total
+    .duty_timeout, .cal_timeout, .deskew_timeout, .error_total
   );
 
   assign train_done = done;
   assign train_fail = !busy && !done || clock_timeout || step_timeout || train_timeout || align_timeout
-                      || |cal_timeout || |deskew_timeout;
+                      || duty_timeout || |cal_timeout || |deskew_timeout;
 
   // TRANSMIT PATH
   prbs_gen generator (.clk(clk125), .rst_n(rst125_n), .prbs31(prbs31_tx), .word(tx_word));

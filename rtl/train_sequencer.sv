@@ -28,9 +28,14 @@ module train_sequencer
   output logic                   prbs31_tx,
   output logic                   demux_rstb,
   output logic [LANES-1:0][6:0]  dac_code,
+  output logic [6:0]             dac_clock,
+
+  // duty detector on the clock lane, synchronised
+  input  logic                   duty_q,
 
   // register overrides
   input  logic                   dac_write,
+  input  logic                   clock_dac_write,
   input  logic                   delay_write,
   input  logic [3:0]             write_lane,
   input  logic [6:0]             write_code,
@@ -44,6 +49,7 @@ module train_sequencer
   output logic                   step_timeout,
   output logic                   train_timeout,
   output logic                   align_timeout,
+  output logic                   duty_timeout,
   output logic [LANES-1:0]       cal_timeout,
   output logic [LANES-1:0]       deskew_timeout,
   output logic [LANES-1:0][7:0]  error_total
@@ -51,7 +57,8 @@ module train_sequencer
 
   typedef enum logic [3:0] {
     S_WAIT_CLOCK, S_CENTRE, S_RELEASE, S_CALIBRATE, S_CAL_NEXT, S_SWEEP_WAIT, S_SWEEP,
-    S_SWEEP_NEXT, S_APPLY, S_ALIGN, S_ALIGN_WAIT, S_VERIFY, S_VERIFY_WAIT, S_DONE, S_FAIL
+    S_SWEEP_NEXT, S_APPLY, S_ALIGN, S_ALIGN_WAIT, S_VERIFY, S_VERIFY_WAIT, S_DONE, S_FAIL,
+    S_DUTY
   } state_t;
 
   state_t     state;
@@ -60,6 +67,7 @@ module train_sequencer
   logic [12:0] schedule;      // word clocks since the far clock was detected
   logic       scheduling;
 
+  logic       duty_start, duty_step, duty_finished;
   logic       cal_start, cal_valid, cal_finished;
   logic       sweep_start, sweep_valid, sweep_finished, sweeping;
   logic [4:0] sweep_code;
@@ -87,6 +95,11 @@ module train_sequencer
   assign error_sum = 12'(error_total[accumulate_lane]) + 12'(counts[accumulate_lane]);
 
   sync_bit ack_synchroniser (.clk, .rst_n, .d(ack_toggle), .q(ack_sync));
+
+  duty_trim clock_duty (
+    .clk, .rst_n, .start(duty_start), .duty_q, .write_enable(clock_dac_write), .write_code,
+    .code(dac_clock), .timeout(duty_timeout), .step_done(duty_step), .finished(duty_finished)
+  );
 
   offset_cal offset_calibration (
     .clk, .rst_n, .start(cal_start), .result_valid(cal_valid), .ones(counts),
@@ -121,6 +134,7 @@ module train_sequencer
       tx_clock_run   <= 1'b0;
       prbs31_tx      <= 1'b0;
       demux_rstb     <= 1'b0;
+      duty_start     <= 1'b0;
       cal_start      <= 1'b0;
       cal_valid      <= 1'b0;
       sweep_start    <= 1'b0;
@@ -142,6 +156,7 @@ module train_sequencer
     end else begin
       ack_q        <= ack_sync;
       tx_clock_run <= 1'b1;
+      duty_start   <= 1'b0;
       cal_start    <= 1'b0;
       cal_valid    <= 1'b0;
       sweep_start  <= 1'b0;
@@ -216,9 +231,22 @@ module train_sequencer
           // Every code is 16 before the per-bit dividers are released together.
           S_CENTRE:
             if (ack_seen) begin
-              demux_rstb <= 1'b1;
-              cal_start  <= 1'b1;
-              state      <= S_RELEASE;
+              demux_rstb  <= 1'b1;
+              duty_start  <= 1'b1;
+              waiting     <= 1'b1;
+              wait_cycles <= '0;
+              state       <= S_DUTY;
+            end
+
+          // CLOCK DUTY TRIM
+          // The trim answers on the word clock itself, so each of its counts restarts the step time-out.
+          S_DUTY:
+            if (duty_finished && !duty_start) begin
+              waiting   <= 1'b0;
+              cal_start <= 1'b1;
+              state     <= S_RELEASE;
+            end else if (duty_step) begin
+              wait_cycles <= '0;
             end
 
           S_RELEASE: begin

@@ -12,7 +12,10 @@ module link_channel
   output logic [15:0][7:0] rx_data,
   input  logic [15:0][6:0] dac_code,
   input  logic [15:0][4:0] delay_gray,
-  input  logic             demux_rstb
+  input  logic             demux_rstb,
+  input  logic             rx_clk125,         // receiving die's word clock, clocks its duty detector
+  input  logic [6:0]       dac_clock,
+  output logic             duty_q
 );
 
   localparam real UI_FS        = 500000.0;
@@ -20,10 +23,14 @@ module link_channel
   localparam int  LATENCY      = 3;       // transmit words from serialiser to demux
   localparam int  NOISE_UV     = 1500;    // pad-referred rms noise
   localparam int  DEPTH        = 64;
+  localparam int  DUTY_NOISE   = 500;     // fs rms a decision, detector noise and filter ripple
+  localparam int  DUTY_CLOCK_Q = 200;     // ps, detector clock to q
 
   // MODEL NUMBERS
   integer dac_step_uv;
   integer delay_step_fs;
+  integer clock_duty_fs;
+  integer clock_duty_step_fs;
   integer offset_uv [16];
   integer skew_fs [16];
   integer extra_ui [16];
@@ -31,6 +38,7 @@ module link_channel
   integer seed;
   integer noise_uv [16384];
   integer noise_index = 0;
+  integer duty_seed;
 
   // SENT BITS, TIME ORDER, NEWEST AT THE TOP
   logic [511:0] line [16];
@@ -54,8 +62,8 @@ module link_channel
       $display("error cannot open %s", path);
       $finish(0);
     end
-    status = $fscanf(file, "%d %d\n", dac_step_uv, delay_step_fs);
-    if (status != 2) begin
+    status = $fscanf(file, "%d %d %d %d\n", dac_step_uv, delay_step_fs, clock_duty_fs, clock_duty_step_fs);
+    if (status != 4) begin
       $display("error bad header in %s", path);
       $finish(0);
     end
@@ -68,6 +76,7 @@ module link_channel
     end
     $fclose(file);
     seed = noise_seed;
+    duty_seed = noise_seed + 1000;
     for (int k = 0; k < 16384; k++)
       noise_uv[k] = $dist_normal(seed, 0, NOISE_UV);
     for (int lane = 0; lane < 16; lane++) begin
@@ -143,6 +152,20 @@ module link_channel
       end
       rx_data[lane] <= demux_rstb ? received : 8'h00;
     end
+  end
+
+  // DUTY DETECTOR
+  // Duty error of the clock lane at its present DAC code, positive when its high time is long.
+  function automatic integer duty_error_fs(input integer code);
+    return clock_duty_fs + (code - 64) * clock_duty_step_fs;
+  endfunction
+
+  initial duty_q = 1'b0;
+
+  always @(posedge rx_clk125) begin
+    integer error;
+    error = duty_error_fs(integer'(dac_clock)) + $dist_normal(duty_seed, 0, DUTY_NOISE);
+    duty_q <= #(DUTY_CLOCK_Q) tx_clock_run && clock_present && error > 0;
   end
 
   // Every change of a delay code must be one Gray step.

@@ -10,7 +10,7 @@ module tb_link;
   string  numbers_forward, numbers_backward;
   integer reset_ns [DIES];
   integer clock_present [DIES];
-  integer expect_cal, expect_deskew, expect_clock_timeout, test_prbs31, readback, trace, stop_us;
+  integer expect_cal, expect_deskew, expect_duty, expect_clock_timeout, test_prbs31, readback, trace, stop_us;
 
   // CLOCKS AND RESETS
   logic clk250 [DIES], clk125 [DIES], pclk [DIES], rst_n [DIES];
@@ -24,12 +24,15 @@ module tb_link;
   logic [LANES-1:0][7:0]  tx_data [DIES], rx_data [DIES];
   logic                   tx_park [DIES], tx_clock_run [DIES], rx_clk250 [DIES], demux_rstb [DIES];
   logic [LANES-1:0][6:0]  dac_code [DIES];
+  logic [6:0]             dac_clock [DIES];
+  logic                   duty_q [DIES];
   logic [LANES-1:0][4:0]  delay_gray [DIES];
   logic [LANES-1:0][15:0] rx_word [DIES];
   logic                   rx_word_valid [DIES], train_done [DIES], train_fail [DIES];
 
   integer failures = 0;
   integer unknowns = 0;
+  integer clock_dac_moves [DIES];
   real    done_time [DIES];
 
   // Local clocks of the two dies differ by 500 ppm, so nothing but the forwarded clock ties them.
@@ -62,7 +65,8 @@ module tb_link;
       .tx_data(tx_data[die]), .tx_park(tx_park[die]), .tx_clock_run(tx_clock_run[die]),
       .rx_clk250(rx_clk250[die]), .rx_data(rx_data[die]), .demux_rstb(demux_rstb[die]),
       .dac_code(dac_code[die]), .delay_gray(delay_gray[die]), .rx_word(rx_word[die]),
-      .rx_word_valid(rx_word_valid[die]), .train_done(train_done[die]), .train_fail(train_fail[die])
+      .rx_word_valid(rx_word_valid[die]), .train_done(train_done[die]), .train_fail(train_fail[die]),
+      .dac_clock(dac_clock[die]), .duty_q(duty_q[die])
     );
   end
 
@@ -70,13 +74,15 @@ module tb_link;
   link_channel forward (
     .tx_clk250(clk250[0]), .tx_data(tx_data[0]), .tx_park(tx_park[0]), .tx_clock_run(tx_clock_run[0]),
     .clock_present(clock_present[0] != 0), .rx_clk250(rx_clk250[1]), .rx_data(rx_data[1]),
-    .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1])
+    .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1]),
+    .rx_clk125(clk125[1]), .dac_clock(dac_clock[1]), .duty_q(duty_q[1])
   );
 
   link_channel backward (
     .tx_clk250(clk250[1]), .tx_data(tx_data[1]), .tx_park(tx_park[1]), .tx_clock_run(tx_clock_run[1]),
     .clock_present(clock_present[1] != 0), .rx_clk250(rx_clk250[0]), .rx_data(rx_data[0]),
-    .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0])
+    .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0]),
+    .rx_clk125(clk125[0]), .dac_clock(dac_clock[0]), .duty_q(duty_q[0])
   );
 
   // CHECKS
@@ -88,7 +94,7 @@ module tb_link;
   task automatic count_unknowns(input integer die);
     logic [2047:0] outputs;
     integer count;
-    outputs = {tx_data[die], tx_park[die], tx_clock_run[die], demux_rstb[die], dac_code[die],
+    outputs = {tx_data[die], tx_park[die], tx_clock_run[die], demux_rstb[die], dac_code[die], dac_clock[die],
                delay_gray[die], rx_word[die], rx_word_valid[die], train_done[die], train_fail[die],
                prdata[die], pready[die], pslverr[die]};
     count = 0;
@@ -153,6 +159,12 @@ module tb_link;
                     : 64.0 + real'(backward.offset_uv[lane]) / backward.dac_step_uv;
   endfunction
 
+  // Duty error at the final clock code, in steps of the clock DAC.
+  function automatic real duty_steps(input integer die);
+    return die == 1 ? real'(forward.duty_error_fs(integer'(dac_clock[die]))) / forward.clock_duty_step_fs
+                    : real'(backward.duty_error_fs(integer'(dac_clock[die]))) / backward.clock_duty_step_fs;
+  endfunction
+
   // PRBS7 bit at any index
   function automatic logic prbs7_at(input integer index);
     logic [255:0] sequence_bits;
@@ -193,10 +205,11 @@ module tb_link;
     check($sformatf("die%0d_alignment", die), bad_lanes == 0, $sformatf("lanes_off %0d", bad_lanes));
   endtask
 
-  task automatic check_die(input integer die, input logic [15:0] want_cal, input logic [15:0] want_deskew);
+  task automatic check_die(input integer die, input logic [15:0] want_cal, input logic [15:0] want_deskew,
+                           input logic want_duty);
     logic [31:0] status, value;
     integer bad_dac, bad_delay, bad_read, want, errors;
-    real ideal;
+    real ideal, residual;
     apb(die, 1'b0, 8'h04, 0, status);
     check($sformatf("die%0d_done", die), status[0] === 1'b1 && train_done[die] === 1'b1,
           $sformatf("status %0h", status));
@@ -207,6 +220,17 @@ module tb_link;
     apb(die, 1'b0, 8'h0c, 0, value);
     check($sformatf("die%0d_deskew_timeout", die), value[15:0] === want_deskew,
           $sformatf("flags %04h expected %04h", value[15:0], want_deskew));
+
+    // The search ends on the last code whose decisions are mostly 0, so the residual is up to one
+    // step low, and a code on the threshold may go either way in the detector's noise.
+    residual = duty_steps(die);
+    check($sformatf("die%0d_duty_timeout", die), status[7] === want_duty,
+          $sformatf("status %0h expected %0d", status, want_duty));
+    if (want_duty)
+      check($sformatf("die%0d_duty_code", die), dac_clock[die] === 7'd64, $sformatf("code %0d", dac_clock[die]));
+    else
+      check($sformatf("die%0d_duty_code", die), residual >= -1.2 && residual <= 0.2,
+            $sformatf("code %0d residual %.2f steps", dac_clock[die], residual));
 
     bad_dac = 0; bad_delay = 0; bad_read = 0;
     for (int lane = 0; lane < 16; lane++) begin
@@ -230,6 +254,10 @@ module tb_link;
         apb(die, 1'b0, 8'h80 + 8'(4 * lane), 0, value);
         if (value[4:0] !== 5'(delay_of(die, lane))) bad_read = bad_read + 1;
       end
+    end
+    if (readback != 0) begin
+      apb(die, 1'b0, 8'h10, 0, value);
+      if (value[6:0] !== dac_clock[die]) bad_read = bad_read + 1;
     end
     check($sformatf("die%0d_dac_codes", die), bad_dac == 0, $sformatf("lanes_off %0d", bad_dac));
     check($sformatf("die%0d_delay_codes", die), bad_delay == 0, $sformatf("lanes_off %0d", bad_delay));
@@ -262,6 +290,7 @@ module tb_link;
       $display("code 1 %0d %0d %0d %0d %0d %0d", lane, dac_of(1, lane), delay_of(1, lane), lane_slip,
                cal[lane], deskew[lane]);
     end
+    $display("duty 1 %0d %0d", dac_clock[1], dies[1].dut.duty_timeout);
   endtask
 
   // TRAINING TRACE
@@ -288,6 +317,12 @@ module tb_link;
       #200ns;
       count_unknowns(die);
     end
+  end
+
+  // A trim that never starts leaves the clock code at 64 throughout.
+  for (genvar die = 0; die < DIES; die++) begin : clock_dac_monitors
+    initial clock_dac_moves[die] = 0;
+    always @(dac_clock[die]) if (released && rst_n[die] === 1'b1) clock_dac_moves[die] = clock_dac_moves[die] + 1;
   end
 
   for (genvar die = 0; die < DIES; die++) begin : done_times
@@ -322,6 +357,7 @@ module tb_link;
     clock_present[1] = setting;
     if (!$value$plusargs("expect_cal=%h", expect_cal)) expect_cal = 0;
     if (!$value$plusargs("expect_deskew=%h", expect_deskew)) expect_deskew = 0;
+    if (!$value$plusargs("expect_duty=%d", expect_duty)) expect_duty = 0;
     if (!$value$plusargs("expect_clock_timeout=%d", expect_clock_timeout)) expect_clock_timeout = 0;
     if (!$value$plusargs("prbs31=%d", test_prbs31)) test_prbs31 = 0;
     if (!$value$plusargs("trace=%d", trace)) trace = 0;
@@ -354,9 +390,12 @@ module tb_link;
       apb(1, 1'b0, 8'h04, 0, value);
       check("die1_clock_timeout", value[3] === 1'b1 && train_done[1] === 1'b0 && train_fail[1] === 1'b1,
             $sformatf("status %0h", value));
+      check("die1_no_duty_trim", clock_dac_moves[1] == 0 && dac_clock[1] === 7'd64 && value[7] === 1'b0,
+            $sformatf("moves %0d code %0d status %0h", clock_dac_moves[1], dac_clock[1], value));
     end else begin
       for (int die = 0; die < DIES; die++)
-        check_die(die, die == 1 ? 16'(expect_cal) : 16'h0000, die == 1 ? 16'(expect_deskew) : 16'h0000);
+        check_die(die, die == 1 ? 16'(expect_cal) : 16'h0000, die == 1 ? 16'(expect_deskew) : 16'h0000,
+                  die == 1 && expect_duty != 0);
       check("code_steps", forward.code_jumps == 0 && backward.code_jumps == 0,
             $sformatf("jumps %0d %0d", forward.code_jumps, backward.code_jumps));
       check_alignment(1, 16'(expect_deskew));
@@ -412,23 +451,27 @@ module tb_link;
     check("prbs31_received", received_breaks == 0, $sformatf("breaks %0d", received_breaks));
   endtask
 
-  // Register writes reach the DAC and the delay line, one step at a time, and come back.
+  // Register writes reach the DACs and the delay line, one step at a time, and come back.
   task automatic check_override();
     logic [31:0] value;
-    integer original_dac, original_delay, wanted;
+    integer original_dac, original_clock, original_delay, wanted;
     original_dac = dac_of(1, 2);
+    original_clock = dac_clock[1];
     original_delay = delay_of(1, 3);
     wanted = original_delay > 20 ? original_delay - 6 : original_delay + 6;
     apb(1, 1'b1, 8'h48, 32'd5, value);
+    apb(1, 1'b1, 8'h10, 32'd9, value);
     apb(1, 1'b1, 8'h8c, wanted, value);
     #2us;
     check("dac_override", dac_of(1, 2) == 5, $sformatf("code %0d", dac_of(1, 2)));
+    check("clock_dac_override", dac_clock[1] == 9, $sformatf("code %0d", dac_clock[1]));
     check("delay_override", delay_of(1, 3) == wanted, $sformatf("code %0d wanted %0d", delay_of(1, 3), wanted));
     apb(1, 1'b1, 8'h48, original_dac, value);
+    apb(1, 1'b1, 8'h10, original_clock, value);
     apb(1, 1'b1, 8'h8c, original_delay, value);
     #2us;
-    check("override_restored", dac_of(1, 2) == original_dac && delay_of(1, 3) == original_delay
-          && forward.code_jumps == 0, $sformatf("jumps %0d", forward.code_jumps));
+    check("override_restored", dac_of(1, 2) == original_dac && dac_clock[1] == original_clock
+          && delay_of(1, 3) == original_delay && forward.code_jumps == 0, $sformatf("jumps %0d", forward.code_jumps));
   endtask
 
 endmodule

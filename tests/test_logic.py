@@ -13,14 +13,14 @@ def numbers():
     return json.loads((CASES / "logic_numbers.json").read_text())
 
 
-def case_output(case="nominal", failures=0, train_us=35.2, cal=(0, 0), extra=""):
+def case_output(case="nominal", failures=0, train_us=35.2, cal=(0, 0), duty=60, extra=""):
     lines = [f"check {case} die1_done pass status d01"]
     lines += [f"check {case} die1_dac_codes fail lanes_off 1"] * failures
     lines += [f"train_us = {train_us}"]
     for lane in range(16):
         flag = cal[0] if lane == logic.OUT_HIGH else cal[1] if lane == logic.OUT_LOW else 0
         lines.append(f"code 1 {lane} {64 + lane} {lane + 3} 0 {flag} 0")
-    lines += ["trace cal 0 5 64 900", "trace sweep 3 5 17", "reset_unknowns = 0", f"failures = {failures}", extra,
+    lines += [f"duty 1 {duty} 0","trace cal 0 5 64 900", "trace sweep 3 5 17", "reset_unknowns = 0", f"failures = {failures}", extra,
               f"end {case}"]
     return "\n".join(lines) + "\n"
 
@@ -31,7 +31,7 @@ def test_stand_in_units_and_wrap():
     values = numbers()
     values["skews_ps"][0] = 620.0
     lines = logic.stand_in(values).splitlines()
-    assert lines[0] == "1220 17000"
+    assert lines[0] == "1220 17000 9000 2500"
     assert lines[1] == "7600 120000 0 150000"
     assert lines[2] == "9300 142900 0 150000"
     assert len(lines) == 17
@@ -45,8 +45,23 @@ def test_stand_in_overrides_one_bit():
     assert lines[4] == "-90000 61500 2 150000"
 
 
+def test_stand_in_takes_a_clock_duty_beyond_the_range():
+    values = numbers()
+    text, settings = logic.cases(values)["duty_out_of_range"]
+    assert text.splitlines()[0] == "1220 17000 -180000 2500"
+    assert settings == {"expect_duty": 1}
+    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 2500"
+
+
 @pytest.mark.parametrize("change", [
     lambda values: values.pop("skews_ps"),
+    lambda values: values.pop("clock_duty_ps"),
+    lambda values: values.pop("clock_duty_step_ps"),
+    lambda values: values.update(clock_duty_step_ps=0.0),
+    lambda values: values.update(clock_duty_step_ps=-2.5),
+    lambda values: values.update(clock_duty_step_ps=2500.0),
+    lambda values: values.update(clock_duty_ps="9 ps"),
+    lambda values: values.update(clock_duty_ps=float("nan")),
     lambda values: values["offsets_mv"].pop(),
     lambda values: values.update(dac_step_mv=1220.0),
     lambda values: values.update(eye_width_ui=300.0),
@@ -79,12 +94,16 @@ def test_parse_known_output():
     assert [passed for _, passed, _ in result["checks"]] == [True, False]
     assert result["cal"] == [(0, 5, 64, 900)]
     assert result["sweep"] == [(3, 5, 17)]
+    assert result["duty"] == (60, False)
 
 
 @pytest.mark.parametrize("text", [
     case_output(extra="VCD warning: something"),
     case_output(extra="train_us = 12.0"),
     case_output(extra="code 1 3 200 4 0 0 0"),
+    case_output(extra="duty 1 61 0"),
+    case_output(duty=128),
+    case_output(duty="-3"),
     case_output().replace("end nominal", ""),
     case_output().replace("end nominal", "end prbs31"),
     case_output().replace("failures = 0", "failures = 2"),
@@ -119,6 +138,19 @@ def test_summary_needs_both_out_of_range_bits_flagged():
     assert logic.summarise(all_cases(cal=(1, 1)))["cal_timeout_flagged"] == 1
     assert logic.summarise(all_cases(cal=(1, 0)))["cal_timeout_flagged"] == 0
     assert logic.summarise(all_cases(cal=(0, 1)))["cal_timeout_flagged"] == 0
+
+
+def test_summary_prints_the_nominal_duty_code():
+    results = all_cases()
+    results["nominal"] = logic.parse(case_output(duty=57), "nominal")
+    assert logic.summarise(results)["duty_code"] == 57
+
+
+def test_summary_fails_without_the_clock_code():
+    results = all_cases()
+    results["reset_skew"] = logic.parse(case_output("reset_skew").replace("duty 1 60 0\n", ""), "reset_skew")
+    with pytest.raises(LogicError):
+        logic.summarise(results)
 
 
 def test_summary_fails_on_a_missing_case():
@@ -159,6 +191,9 @@ def test_train_finds_every_code(tmp_path):
     assert result["failures"] == 0
     assert not any(result["cal_timeout"]) and not any(result["deskew_timeout"])
     assert 20 < result["train_us"] < 50
+    ideal = 64 - values["clock_duty_ps"] / values["clock_duty_step_ps"]
+    assert ideal - 1.2 <= result["dac_clock"] <= ideal + 0.2
+    assert not result["duty_timeout"]
     for lane in range(16):
         ideal = 64 + values["offsets_mv"][lane] / values["dac_step_mv"]
         assert ideal - 1.2 <= result["dac_codes"][lane] <= ideal + 0.2

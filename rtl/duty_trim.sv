@@ -1,0 +1,79 @@
+// Duty trim: binary search of the clock lane's DAC code against the duty detector.
+module duty_trim
+  import baffle_pkg::*;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       duty_q,          // synchronised, one decision a word clock
+  input  logic       write_enable,    // register override
+  input  logic [6:0] write_code,
+  output logic [6:0] code,
+  output logic       timeout,
+  output logic       step_done,
+  output logic       finished
+);
+
+  localparam logic [6:0] STEP_WORDS = 7'(DUTY_SETTLE + DUTY_DECISIONS);
+  localparam logic [6:0] HALF       = 7'(DUTY_DECISIONS / 2);
+  localparam logic [6:0] ALL        = 7'(DUTY_DECISIONS);
+
+  logic [2:0] step;       // 0 to 6 search bit 6 down to 0, 7 the final count
+  logic       running;
+  logic [6:0] mask;
+  logic [6:0] word;       // settling words, then decisions
+  logic [6:0] ones, total;
+
+  assign mask  = 7'b1000000 >> step;
+  assign total = ones + 7'(duty_q);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      step      <= '0;
+      running   <= 1'b0;
+      finished  <= 1'b0;
+      timeout   <= 1'b0;
+      step_done <= 1'b0;
+      word      <= '0;
+      ones      <= '0;
+      code      <= 7'd64;
+    end else if (start) begin
+      step      <= '0;
+      running   <= 1'b1;
+      finished  <= 1'b0;
+      timeout   <= 1'b0;
+      step_done <= 1'b0;
+      word      <= '0;
+      ones      <= '0;
+      code      <= 7'd64;
+    end else if (running) begin
+      step_done <= 1'b0;
+
+      // COUNT
+      if (word != STEP_WORDS - 7'd1) begin
+        word <= word + 7'd1;
+        if (word >= 7'(DUTY_SETTLE)) ones <= total;
+
+      // DECIDE
+      end else begin
+        word      <= '0;
+        ones      <= '0;
+        step_done <= 1'b1;
+        if (step != 3'd7) begin
+          code <= (total < HALF ? code : code & ~mask) | (mask >> 1);
+          step <= step + 3'd1;
+        end else begin
+          if ((code == 7'd0 && total == ALL) || (code == 7'd127 && total == 7'd0)) begin
+            timeout <= 1'b1;
+            code    <= 7'd64;
+          end
+          running  <= 1'b0;
+          finished <= 1'b1;
+        end
+      end
+    end else begin
+      step_done <= 1'b0;
+      if (write_enable) code <= write_code;
+    end
+
+endmodule
