@@ -43,6 +43,34 @@ Front end, DAC and bias
   from 7.8 to 5.3 % and slowed the fall edge to 53 ps. The pull-up weakens when cold (threshold
   limited) and the pull-down when hot (mobility limited). Fix: both devices wider, the chain stages
   scaled and the rppd trimmed, giving 4.1 and 4.5 % at the two crossings.
+- **Input resistance at fast.** Rin was 42.4 ohm at fast against 43, with 58.3 ohm at slow
+  against 60, so its spread over the corners (1.375) nearly filled the window (1.395). Fix: the
+  passive part moved to 310 and 420 ohm, 58 ohm under the PMOS and a 184 ohm RF, giving 43.4 to
+  59.6 ohm and a gain of -1.38 to -1.79.
+- **Front-end current at fast.** 6.14 mA at fast and 5.56 mA at fast transistors, 105 C and
+  1.14 V, against 5.5 mA. About 2.4 mA of it holds the pad near 0.5 V against the parked driver,
+  and RD takes 1.3 mA. Three attempts, each run at every front-end corner:
+
+  1. A larger passive resistance (RD 500 or RU 350 ohm) gave 6.07 to 6.13 mA.
+  2. A pull-up alone with a stronger inverter gave 5.56 to 5.62 mA, but widened the Rin spread to
+     1.37 to 1.41, with slow Rin over 60 ohm and the bandwidth at high resistors against fast
+     transistors down to 1.84 to 2.15 GHz.
+  3. More degeneration with a larger RF gave 5.76 to 5.96 mA, with slow Rin over 60 ohm and the
+     same bandwidth loss.
+
+  Still open.
+- **Gain and threshold with low resistors against slow transistors.** There the gain is -1.24
+  against -1.3 to -2 and the data threshold -3.37 mV against 3 mV. The gain window is no wider
+  than the design's spread over the corners. Three attempts:
+
+  1. The passive values that closed Rin at fast moved the gain from -1.20 to -1.24 and the
+     threshold from -3.31 to -3.37 mV.
+  2. A larger RF that brings this crossing in takes high resistors against fast transistors past
+     a gain of -2 and under 2 GHz.
+  3. More PMOS degeneration halves the threshold's spread but costs gain and raises slow Rin over
+     60 ohm.
+
+  Still open.
 - **Control values lost between analyses.** A value kept with ``let`` did not survive into the
   next analysis in the return-loss and operating-point benches. Fix: ``set`` variables.
 
