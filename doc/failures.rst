@@ -168,13 +168,36 @@ Delay line, spine and demux
   with at most two units a node, each half switched through a transmission gate into one NMOS
   capacitor. The line now adds under 4 ps from code 0 to 31, and the duty error is 12.7 ps at slow
   (clock_path bench), most of it from the path ahead of the line.
-- **CMOS cell edges at slow, not mended.** The latch and mux give 66.9 and 71.4 ps at slow against
-  60. The stacked input stage limits the internal node. Sizes that meet 60 ps (latch input 8u/4u
-  with a 14u/7u output, mux branches 8u/4u with a 12u/6u output) were found in a copy, but they
-  double the clock-pin load, which carries into the transmit clock trunks and the demux clocks.
-  The divider's internal node went from 2u/1u to 4u/2u, which brings it under 60 ps at slow.
+- **CMOS cell edges at slow.** The latch and mux gave 66.9 and 71.4 ps at slow against 60,
+  because the stacked clocked stage drove the whole output inverter. Upsizing that stage (8u/4u
+  with a 14u/7u output) met 60 ps but doubled the clock-pin load. Fix: an input inverter and a
+  two-stage output taper, so the stack drives only a 2.5u/1.5u (mux 3.5u/2u) inverter. The
+  clocked devices keep their sizes. The edges are now 45.8 and 52.1 ps at slow, the data pins
+  are half as heavy, and clock-to-output is about 20 ps longer. The divider's internal node went
+  from 2u/1u to 4u/2u, which brings it under 60 ps at slow.
 - **Comparison in control scripts.** ``let b = x > y`` redirects output in ngspice and gave
   non-integer error counts. Fix: ``gt``.
+
+Duty detector and trim
+----------------------
+
+- **Detector on both converter outputs.** The first detector compared the averages of the
+  converter's out and outb, so it nulled where both had the same duty. Only out drives the spine,
+  and outb carries a duty error of its own, so the spine's input was left 3 to 5.5 ps off in the
+  detector bench, and the clock path bench gave -3.8 ps on out against -0.9 ps on outb at slow.
+  Fix: the detector compares the spine's input with its own complement from a small inverter.
+- **StrongARM kick on the averaging filters.** With the comparator's gates on the filter outputs,
+  each clock edge moved them 230 mV and a decision left 47 mV between them at the next sample.
+  Fix: a continuous-time preamplifier between the filters and the StrongARM.
+- **DAC trim behind an AC-coupled converter.** The clock lane's DAC shifts the front end's level,
+  and the converter's input coupling cancels most of that within about 15 ns. Once settled, the
+  spine input's duty moves 0.11 ps a code at slow, 0.54 ps a code at slow transistors and 0 C, and
+  -0.32 ps a code at typical, so a search with a fixed sense ran to the wrong end at typical. Fix:
+  the trim counts the detector at codes 0 and 127 first and searches in the sense it finds.
+- **Model's duty from an unsettled run.** The model's 8.5 ns clock run read the converter while its
+  coupling was still settling, with the duty 40 to 100 ps off in the first cycles at codes 32 and
+  96, and gave a step of 2.4 ps a code against 0.1 in the settled transistor runs. Fix: two 20 ns
+  runs at codes 32 and 96, read after 15 ns.
 
 Lane and runner
 ---------------
