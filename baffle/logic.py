@@ -17,7 +17,7 @@ LOG = "{case}.log"
 
 CHECK = re.compile(r"^check (\S+) (\S+) (pass|fail)\b(.*)$")
 CODE = re.compile(r"^code 1 (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$")
-DUTY = re.compile(r"^duty 1 (\d+) ([01])$")
+DUTY = re.compile(r"^duty 1 (\d+) ([01]) ([01])$")
 TRACE_CAL = re.compile(r"^trace cal (\d+) (\d+) (\d+) (\d+)$")
 TRACE_SWEEP = re.compile(r"^trace sweep (\d+) (\d+) (\d+)$")
 FIGURE = re.compile(r"^(train_us|reset_unknowns|failures) = (-?[0-9]+(?:\.[0-9]+)?)$")
@@ -68,11 +68,12 @@ def check_numbers(numbers):
     except (TypeError, ValueError):
         raise LogicError(f"clock duty numbers are not numbers: {numbers['clock_duty_ps']!r}, "
                          f"{numbers['clock_duty_step_ps']!r}") from None
-    if not math.isfinite(duty_ps) or not 0 < duty_step_ps < 20:
+    if not math.isfinite(duty_ps) or not 0.01 <= abs(duty_step_ps) <= 20:
         raise LogicError(f"implausible clock duty error or step: {duty_ps} ps, {duty_step_ps} ps a code")
 
 
-def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None):
+def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None,
+             clock_duty_step_ps=None):
     """Text of the stand-in file: DAC step (uV), delay step (fs), the clock lane's duty error at code
     64 and its change per code (fs), then per bit the offset (uV), the skew at code 0 (fs), whole UI
     of extra lateness and the half eye width (fs)."""
@@ -81,8 +82,9 @@ def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_d
     extra_ui = extra_ui or [0] * LANES
     eye_width_ui = eye_width_ui or [numbers["eye_width_ui"]] * LANES
     clock_duty_ps = numbers["clock_duty_ps"] if clock_duty_ps is None else clock_duty_ps
+    clock_duty_step_ps = numbers["clock_duty_step_ps"] if clock_duty_step_ps is None else clock_duty_step_ps
     lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
-             f"{round(clock_duty_ps * 1e3)} {round(numbers['clock_duty_step_ps'] * 1e3)}"]
+             f"{round(clock_duty_ps * 1e3)} {round(clock_duty_step_ps * 1e3)}"]
     for lane in range(LANES):
         skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
         half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
@@ -111,7 +113,9 @@ def cases(numbers):
     closed = [numbers["eye_width_ui"]] * LANES
     closed[NO_PASS] = 0.0
     late = [LATE.get(lane, 0) for lane in range(LANES)]
-    duty_beyond = -(64 * numbers["clock_duty_step_ps"] + 20)
+    # The crossing lies 20 ps past code 127 whatever the DAC's sense.
+    duty_step = numbers["clock_duty_step_ps"]
+    duty_beyond = -(64 * duty_step + math.copysign(20, duty_step))
 
     mask = lambda *lanes: f"{sum(1 << lane for lane in lanes):04x}"
     return {
@@ -124,6 +128,7 @@ def cases(numbers):
         "one_ui": (stand_in(numbers, extra_ui=late), {}),
         "prbs31": (stand_in(numbers), {"prbs31": 1}),
         "duty_out_of_range": (stand_in(numbers, clock_duty_ps=duty_beyond), {"expect_duty": 1}),
+        "duty_inverted": (stand_in(numbers, clock_duty_step_ps=-duty_step), {}),
     }
 
 
@@ -148,10 +153,10 @@ def parse(text, case):
                 raise LogicError(f"{case}: bad code line {line!r}")
             result["codes"][lane] = (dac, delay, slip, bool(cal), bool(deskew))
         elif match := DUTY.match(line):
-            code, flag = map(int, match.groups())
+            code, flag, inverted = map(int, match.groups())
             if code > 127 or result["duty"] is not None:
                 raise LogicError(f"{case}: bad duty line {line!r}")
-            result["duty"] = (code, bool(flag))
+            result["duty"] = (code, bool(flag), bool(inverted))
         elif match := TRACE_CAL.match(line):
             result["cal"].append(tuple(map(int, match.groups())))
         elif match := TRACE_SWEEP.match(line):
@@ -213,6 +218,7 @@ def train(numbers, folder):
         "deskew_timeout": [code[4] for code in codes],
         "dac_clock": result["duty"][0],
         "duty_timeout": result["duty"][1],
+        "duty_inverted": result["duty"][2],
         "train_us": result["figures"]["train_us"],
         "failures": int(result["figures"]["failures"]),
     }
@@ -241,7 +247,7 @@ def summarise(results):
 
 
 CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31",
-              "duty_out_of_range")
+              "duty_out_of_range", "duty_inverted")
 
 
 def bench(numbers, folder):

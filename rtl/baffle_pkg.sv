@@ -16,9 +16,9 @@ package baffle_pkg;
   localparam int DETECT_TIMEOUT  = 2500;    // 20 us
   localparam int DUTY_SETTLE     = 16;      // words after a clock DAC change
   localparam int DUTY_DECISIONS  = 64;
-  localparam int DUTY_CYCLES     = 8 * (DUTY_SETTLE + DUTY_DECISIONS);  // 5.1 us, eight counts
-  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 12.1 us, far trim and calibration plus guard
-  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 14.1 us, far park plus guard
+  localparam int DUTY_CYCLES     = 10 * (DUTY_SETTLE + DUTY_DECISIONS); // 6.4 us, two end codes and eight counts
+  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 13.4 us, far trim and calibration plus guard
+  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 15.4 us, far park plus guard
   localparam int STEP_TIMEOUT    = 256;     // one request, about 2 us
   localparam int TRAIN_TIMEOUT   = 6000;    // 48 us after detection
 

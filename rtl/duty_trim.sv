@@ -1,4 +1,4 @@
-// Duty trim: binary search of the clock lane's DAC code against the duty detector.
+// Duty trim: the clock lane DAC's sense from its end codes, then a binary search against the duty detector.
 module duty_trim
   import baffle_pkg::*;
 (
@@ -15,22 +15,26 @@ module duty_trim
 );
 
   localparam logic [6:0] STEP_WORDS = 7'(DUTY_SETTLE + DUTY_DECISIONS);
-  localparam logic [6:0] HALF       = 7'(DUTY_DECISIONS / 2);
-  localparam logic [6:0] ALL        = 7'(DUTY_DECISIONS);
+  localparam logic [7:0] HALF       = 8'(DUTY_DECISIONS / 2);
+  localparam logic [7:0] ALL        = 8'(DUTY_DECISIONS);
+  localparam logic [3:0] SENSE_LOW  = 4'd14;
+  localparam logic [3:0] SENSE_HIGH = 4'd15;
 
-  logic [2:0] step;       // 0 to 6 search bit 6 down to 0, 7 the final count
+  logic [3:0] step;       // 14 code 0, 15 code 127, 0 to 6 search bit 6 down to 0, 7 the final count
   logic       running;
+  logic       inverted;   // count the zeros
   logic [6:0] mask;
   logic [6:0] word;       // settling words, then decisions
-  logic [6:0] ones, total;
+  logic [7:0] ones, total;
 
-  assign mask  = 7'b1000000 >> step;
-  assign total = ones + 7'(duty_q);
+  assign mask  = 7'b1000000 >> step[2:0];
+  assign total = ones + 8'(duty_q ^ inverted);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step      <= '0;
       running   <= 1'b0;
+      inverted  <= 1'b0;
       finished  <= 1'b0;
       timeout   <= 1'b0;
       step_done <= 1'b0;
@@ -38,14 +42,15 @@ module duty_trim
       ones      <= '0;
       code      <= 7'd64;
     end else if (start) begin
-      step      <= '0;
+      step      <= SENSE_LOW;
       running   <= 1'b1;
+      inverted  <= 1'b1;
       finished  <= 1'b0;
       timeout   <= 1'b0;
       step_done <= 1'b0;
       word      <= '0;
       ones      <= '0;
-      code      <= 7'd64;
+      code      <= 7'd0;
     end else if (running) begin
       step_done <= 1'b0;
 
@@ -59,11 +64,28 @@ module duty_trim
         word      <= '0;
         ones      <= '0;
         step_done <= 1'b1;
-        if (step != 3'd7) begin
+        step      <= step + 4'd1;
+
+        // The zeros at code 0 and the ones at code 127 share one count, which passes half of the
+        // 128 decisions when q = 1 grows likelier with the code. The sense differs by corner.
+        if (step == SENSE_LOW) begin
+          ones     <= total;
+          inverted <= 1'b0;
+          code     <= 7'd127;
+        end else if (step == SENSE_HIGH) begin
+          inverted <= total < ALL;
+          code     <= 7'd64;
+          if (total == ALL) begin
+            timeout  <= 1'b1;
+            running  <= 1'b0;
+            finished <= 1'b1;
+          end
+
+        end else if (step != 4'd7) begin
           code <= (total < HALF ? code : code & ~mask) | (mask >> 1);
-          step <= step + 3'd1;
+
         end else begin
-          if ((code == 7'd0 && total == ALL) || (code == 7'd127 && total == 7'd0)) begin
+          if ((code == 7'd0 && total == ALL) || (code == 7'd127 && total == 8'd0)) begin
             timeout <= 1'b1;
             code    <= 7'd64;
           end

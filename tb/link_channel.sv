@@ -160,6 +160,13 @@ module link_channel
     return clock_duty_fs + (code - 64) * clock_duty_step_fs;
   endfunction
 
+  // A majority of DUTY_DECISIONS resolves the duty to DUTY_NOISE * sqrt(pi / 2 / DUTY_DECISIONS) rms (78 fs).
+  function automatic real duty_resolution_steps();
+    real step_fs;
+    step_fs = clock_duty_step_fs < 0 ? -clock_duty_step_fs : clock_duty_step_fs;
+    return DUTY_NOISE * $sqrt(3.14159265 / 2.0 / DUTY_DECISIONS) / step_fs;
+  endfunction
+
   initial duty_q = 1'b0;
 
   always @(posedge rx_clk125) begin

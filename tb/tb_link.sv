@@ -159,10 +159,19 @@ module tb_link;
                     : 64.0 + real'(backward.offset_uv[lane]) / backward.dac_step_uv;
   endfunction
 
-  // Duty error at the final clock code, in steps of the clock DAC.
+  // Duty error at the final clock code, in steps of the clock DAC, whose sign makes it the code's
+  // distance from the crossing.
   function automatic real duty_steps(input integer die);
     return die == 1 ? real'(forward.duty_error_fs(integer'(dac_clock[die]))) / forward.clock_duty_step_fs
                     : real'(backward.duty_error_fs(integer'(dac_clock[die]))) / backward.clock_duty_step_fs;
+  endfunction
+
+  function automatic real duty_slack(input integer die);
+    return 4.0 * (die == 1 ? forward.duty_resolution_steps() : backward.duty_resolution_steps());
+  endfunction
+
+  function automatic logic duty_falls(input integer die);
+    return die == 1 ? forward.clock_duty_step_fs < 0 : backward.clock_duty_step_fs < 0;
   endfunction
 
   // PRBS7 bit at any index
@@ -209,7 +218,8 @@ module tb_link;
                            input logic want_duty);
     logic [31:0] status, value;
     integer bad_dac, bad_delay, bad_read, want, errors;
-    real ideal, residual;
+    real ideal, residual, slack;
+    logic inverted;
     apb(die, 1'b0, 8'h04, 0, status);
     check($sformatf("die%0d_done", die), status[0] === 1'b1 && train_done[die] === 1'b1,
           $sformatf("status %0h", status));
@@ -221,16 +231,22 @@ module tb_link;
     check($sformatf("die%0d_deskew_timeout", die), value[15:0] === want_deskew,
           $sformatf("flags %04h expected %04h", value[15:0], want_deskew));
 
-    // The search ends on the last code whose decisions are mostly 0, so the residual is up to one
-    // step low, and a code on the threshold may go either way in the detector's noise.
+    // The search ends on the last code whose decisions are mostly 0 in the sense found, so the
+    // residual is up to one step low. Every trial code may also move by the detector's noise, for
+    // which we allow four times the majority's resolution either side.
     residual = duty_steps(die);
+    slack = duty_slack(die);
+    inverted = die == 1 ? dies[1].dut.sequencer.clock_duty.inverted : dies[0].dut.sequencer.clock_duty.inverted;
     check($sformatf("die%0d_duty_timeout", die), status[7] === want_duty,
           $sformatf("status %0h expected %0d", status, want_duty));
-    if (want_duty)
+    if (want_duty) begin
       check($sformatf("die%0d_duty_code", die), dac_clock[die] === 7'd64, $sformatf("code %0d", dac_clock[die]));
-    else
-      check($sformatf("die%0d_duty_code", die), residual >= -1.2 && residual <= 0.2,
-            $sformatf("code %0d residual %.2f steps", dac_clock[die], residual));
+    end else begin
+      check($sformatf("die%0d_duty_sense", die), inverted === duty_falls(die),
+            $sformatf("inverted %0d step falls %0d", inverted, duty_falls(die)));
+      check($sformatf("die%0d_duty_code", die), residual >= -1.2 - slack && residual <= 0.2 + slack,
+            $sformatf("code %0d residual %.2f steps slack %.2f", dac_clock[die], residual, slack));
+    end
 
     bad_dac = 0; bad_delay = 0; bad_read = 0;
     for (int lane = 0; lane < 16; lane++) begin
@@ -290,7 +306,7 @@ module tb_link;
       $display("code 1 %0d %0d %0d %0d %0d %0d", lane, dac_of(1, lane), delay_of(1, lane), lane_slip,
                cal[lane], deskew[lane]);
     end
-    $display("duty 1 %0d %0d", dac_clock[1], dies[1].dut.duty_timeout);
+    $display("duty 1 %0d %0d %0d", dac_clock[1], dies[1].dut.duty_timeout, dies[1].dut.sequencer.clock_duty.inverted);
   endtask
 
   // TRAINING TRACE

@@ -1,4 +1,6 @@
 import json
+import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,6 +9,7 @@ from baffle import logic
 from baffle.logic import LogicError
 
 CASES = Path(__file__).parent / "cases"
+DUTY_NOISE_PS = 0.5     # link_channel's rms noise a decision
 
 
 def numbers():
@@ -20,7 +23,7 @@ def case_output(case="nominal", failures=0, train_us=35.2, cal=(0, 0), duty=60, 
     for lane in range(16):
         flag = cal[0] if lane == logic.OUT_HIGH else cal[1] if lane == logic.OUT_LOW else 0
         lines.append(f"code 1 {lane} {64 + lane} {lane + 3} 0 {flag} 0")
-    lines += [f"duty 1 {duty} 0","trace cal 0 5 64 900", "trace sweep 3 5 17", "reset_unknowns = 0", f"failures = {failures}", extra,
+    lines += [f"duty 1 {duty} 0 0", "trace cal 0 5 64 900", "trace sweep 3 5 17", "reset_unknowns = 0", f"failures = {failures}", extra,
               f"end {case}"]
     return "\n".join(lines) + "\n"
 
@@ -31,7 +34,7 @@ def test_stand_in_units_and_wrap():
     values = numbers()
     values["skews_ps"][0] = 620.0
     lines = logic.stand_in(values).splitlines()
-    assert lines[0] == "1220 17000 9000 2500"
+    assert lines[0] == "1220 17000 1500 110"
     assert lines[1] == "7600 120000 0 150000"
     assert lines[2] == "9300 142900 0 150000"
     assert len(lines) == 17
@@ -48,9 +51,32 @@ def test_stand_in_overrides_one_bit():
 def test_stand_in_takes_a_clock_duty_beyond_the_range():
     values = numbers()
     text, settings = logic.cases(values)["duty_out_of_range"]
-    assert text.splitlines()[0] == "1220 17000 -180000 2500"
+    assert text.splitlines()[0] == "1220 17000 -27040 110"
     assert settings == {"expect_duty": 1}
-    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 2500"
+    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110"
+
+
+@pytest.mark.parametrize("step", [0.11, -0.32, 2.5, -2.5])
+def test_duty_crossing_lies_past_code_127_in_either_sense(step):
+    values = numbers()
+    values["clock_duty_step_ps"] = step
+    duty_ps, step_ps = (int(field) for field in logic.cases(values)["duty_out_of_range"][0].split()[2:4])
+    assert 64 - duty_ps / step_ps > 127 + 19 / abs(step)
+
+
+def test_duty_inverted_flips_the_step_only():
+    values = numbers()
+    text, settings = logic.cases(values)["duty_inverted"]
+    assert text.splitlines()[0] == "1220 17000 1500 -110"
+    assert text.splitlines()[1:] == logic.stand_in(values).splitlines()[1:]
+    assert settings == {}
+
+
+@pytest.mark.parametrize("step", [-0.32, -20.0, 0.01, 20.0])
+def test_stand_in_takes_either_duty_sense(step):
+    values = numbers()
+    values["clock_duty_step_ps"] = step
+    assert logic.stand_in(values).splitlines()[0].split()[3] == str(round(step * 1e3))
 
 
 @pytest.mark.parametrize("change", [
@@ -58,8 +84,12 @@ def test_stand_in_takes_a_clock_duty_beyond_the_range():
     lambda values: values.pop("clock_duty_ps"),
     lambda values: values.pop("clock_duty_step_ps"),
     lambda values: values.update(clock_duty_step_ps=0.0),
-    lambda values: values.update(clock_duty_step_ps=-2.5),
-    lambda values: values.update(clock_duty_step_ps=2500.0),
+    lambda values: values.update(clock_duty_step_ps=0.005),
+    lambda values: values.update(clock_duty_step_ps=-0.005),
+    lambda values: values.update(clock_duty_step_ps=25.0),
+    lambda values: values.update(clock_duty_step_ps=-2500.0),
+    lambda values: values.update(clock_duty_step_ps=None),
+    lambda values: values.update(clock_duty_step_ps="-0.3 ps"),
     lambda values: values.update(clock_duty_ps="9 ps"),
     lambda values: values.update(clock_duty_ps=float("nan")),
     lambda values: values["offsets_mv"].pop(),
@@ -94,14 +124,16 @@ def test_parse_known_output():
     assert [passed for _, passed, _ in result["checks"]] == [True, False]
     assert result["cal"] == [(0, 5, 64, 900)]
     assert result["sweep"] == [(3, 5, 17)]
-    assert result["duty"] == (60, False)
+    assert result["duty"] == (60, False, False)
+    assert logic.parse(case_output().replace("duty 1 60 0 0", "duty 1 53 0 1"), "nominal")["duty"] == (53, False, True)
 
 
 @pytest.mark.parametrize("text", [
     case_output(extra="VCD warning: something"),
     case_output(extra="train_us = 12.0"),
     case_output(extra="code 1 3 200 4 0 0 0"),
-    case_output(extra="duty 1 61 0"),
+    case_output(extra="duty 1 61 0 0"),
+    case_output().replace("duty 1 60 0 0", "duty 1 60 0"),
     case_output(duty=128),
     case_output(duty="-3"),
     case_output().replace("end nominal", ""),
@@ -148,7 +180,7 @@ def test_summary_prints_the_nominal_duty_code():
 
 def test_summary_fails_without_the_clock_code():
     results = all_cases()
-    results["reset_skew"] = logic.parse(case_output("reset_skew").replace("duty 1 60 0\n", ""), "reset_skew")
+    results["reset_skew"] = logic.parse(case_output("reset_skew").replace("duty 1 60 0 0\n", ""), "reset_skew")
     with pytest.raises(LogicError):
         logic.summarise(results)
 
@@ -191,10 +223,39 @@ def test_train_finds_every_code(tmp_path):
     assert result["failures"] == 0
     assert not any(result["cal_timeout"]) and not any(result["deskew_timeout"])
     assert 20 < result["train_us"] < 50
-    ideal = 64 - values["clock_duty_ps"] / values["clock_duty_step_ps"]
-    assert ideal - 1.2 <= result["dac_clock"] <= ideal + 0.2
-    assert not result["duty_timeout"]
+    step = values["clock_duty_step_ps"]
+    ideal = 64 - values["clock_duty_ps"] / step
+    slack = 4 * DUTY_NOISE_PS * math.sqrt(math.pi / 2 / 64) / abs(step)
+    assert ideal - 1.2 - slack <= result["dac_clock"] <= ideal + 0.2 + slack
+    assert not result["duty_timeout"] and not result["duty_inverted"]
     for lane in range(16):
         ideal = 64 + values["offsets_mv"][lane] / values["dac_step_mv"]
         assert ideal - 1.2 <= result["dac_codes"][lane] <= ideal + 0.2
         assert result["delay_codes"][lane] == middle_of_longest_run(values, lane)
+
+
+# DUTY TRIM ALONE
+
+@pytest.fixture(scope="module")
+def duty_trim_image(tmp_path_factory):
+    image = tmp_path_factory.mktemp("duty_trim") / "tb_duty_trim.vvp"
+    sources = [logic.RTL / "baffle_pkg.sv", logic.RTL / "duty_trim.sv", logic.TB / "tb_duty_trim.sv"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    return image
+
+
+@pytest.mark.parametrize("mode, crossing, expected", [
+    ("rising", 40, (39, 0, 0, 10)),
+    ("falling", 40, (39, 0, 1, 10)),
+    ("rising", 1, (0, 0, 0, 10)),
+    ("falling", 127, (126, 0, 1, 10)),
+    ("high", 64, (64, 1, 0, 2)),
+    ("low", 64, (64, 1, 0, 2)),
+    ("alternate", 64, (64, 1, 0, 2)),
+])
+def test_duty_trim_finds_its_sense_or_gives_up(duty_trim_image, mode, crossing, expected):
+    result = subprocess.run(["vvp", "-n", str(duty_trim_image), f"+mode={mode}", f"+crossing={crossing}"],
+                            capture_output=True, text=True, check=True)
+    fields = result.stdout.split()
+    assert fields[:2] == ["trim", "1"]
+    assert tuple(map(int, fields[2:])) == expected
