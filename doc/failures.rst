@@ -175,6 +175,10 @@ Delay line, spine and demux
   clocked devices keep their sizes. The edges are now 45.8 and 52.1 ps at slow, the data pins
   are half as heavy, and clock-to-output is about 20 ps longer. The divider's internal node went
   from 2u/1u to 4u/2u, which brings it under 60 ps at slow.
+- **Spine bench operating point at slow and 0 C.** After the latches gained input inverters, the
+  spine bench's operating point failed at slow transistors and 0 C through gmin and source stepping.
+  Fix: 1 Tohm shunts at every node (``rshunt``), which left every figure at typical the same to
+  0.002 ps.
 - **Comparison in control scripts.** ``let b = x > y`` redirects output in ngspice and gave
   non-integer error counts. Fix: ``gt``.
 
