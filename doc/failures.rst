@@ -133,10 +133,21 @@ Limiting stage, slicer and converter
   at fast transistors, 105 C and 1.14 V. Doubling the peaking capacitor gave 2.24. Fix: a 48u pair
   and an l=0.18u tail, giving 2.44.
 - **Stage 2 common mode at cold.** The constant-gm tails and the input tail lose about 12 % of
-  stage 2's current from 105 to 0 C, so the slicers' common mode fell to 0.293 V at slow
-  transistors and 0 C. A higher rppd load could not be used, because stage 2's input tail had only
-  54 mV of saturation margin at slow. Fix: a fifth of each load is rhigh (-2300 ppm/K), which gives
-  0.307 V at slow and 0 C and 0.332 V with 56 mV of margin at slow.
+  stage 2's current from 105 to 0 C, so the slicers' common mode falls to 0.293 V at slow
+  transistors and 0 C against 0.30 V. Three attempts:
+
+  1. The 48u pair and l=0.18u tail that mended stage 1's gain at the hot crossing caused it, and
+     the 56u pair before it held stage 1 to 2.26 there.
+  2. A larger load lifts the common mode but leaves stage 2's input tail under its 50 mV
+     saturation margin at slow. About 15 % more (1.9u of rppd with 1.2u of rhigh) gave 0.347 V and
+     37 mV of margin at slow.
+  3. A fifth of each load in rhigh (-2300 ppm/K) gave 0.307 V at slow and 0 C with 56 mV of margin
+     at slow, but rhigh's spread does not track the rppd of the constant-gm reference, and with the
+     passives at their best case against slow transistors the common mode fell to 0.286 V (0.263 V
+     at 0 C), while stage 1 rose to 0.458 V against 0.45 with the passives at their worst against
+     fast transistors. It was taken out again.
+
+  Still open.
 
 Delay line, spine and demux
 ---------------------------

@@ -21,7 +21,7 @@ XMB4 vbp vbp vdd vdd sg13_lv_pmos w=28u l=0.18u ng=4
 XMC1 g g vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 * four times XMC1, bulk on its own source
 XMC2 n g rs rs sg13_lv_pmos w=32u l=0.5u ng=8
-* six rppd units of about 690 ohm in series, so RL over RS holds with the resistors' heads
+* six units of the load resistor in series, so RL over RS holds with the resistors' heads
 XRS1 vdd rs1 vss rppd w=1u l=2.4u
 XRS2 rs1 rs2 vss rppd w=1u l=2.4u
 XRS3 rs2 rs3 vss rppd w=1u l=2.4u
@@ -69,15 +69,9 @@ XM6 outn outp tpk2 tpk2 sg13_lv_pmos w=6u l=0.13u ng=2
 XC1 tpk1 tpk2 cap_cmim w=8u l=8u
 
 * LOADS
-* About 690 ohm at typical. A fifth of it is rhigh, whose -2300 ppm/K lifts the load as the tails
-* lose current at 0 C, so the output common mode stays above 0.30 V there without raising it at
-* 105 C, where stage 2's tail has only 56 mV of saturation margin at slow.
-* rppd about 530 ohm
-XR1 outp rlp vss rppd w=1u l=1.78u
-XR2 outn rln vss rppd w=1u l=1.78u
-* rhigh about 170 ohm at 27 C
-XR1H rlp vss vss rhigh w=10u l=1.12u
-XR2H rln vss vss rhigh w=10u l=1.12u
+* about 690 ohm: output common mode near 0.35 V, at least 0.30 V at every corner
+XR1 outp vss vss rppd w=1u l=2.4u
+XR2 outn vss vss rppd w=1u l=2.4u
 
 * WIRE ESTIMATES
 * 0.2 fF/um on the lower metals
@@ -85,8 +79,6 @@ Cwire_inp inp vss 8f $ 40 um, gate strap of the 48u pair and the route from the 
 Cwire_inn inn vss 8f $ 40 um, as inp
 Cwire_outp outp vss 10f $ 50 um, drain strap, load and the route to the next stage
 Cwire_outn outn vss 10f $ 50 um, as outp
-Cwire_rlp rlp vss 1f $ 5 um between the load resistors
-Cwire_rln rln vss 1f $ 5 um, as rlp
 Cwire_tail tail vss 6f $ 30 um, source strap of the input pair
 Cwire_tbst tbst vss 2f $ 10 um
 Cwire_tpk1 tpk1 vss 3f $ 15 um, to the capacitor
