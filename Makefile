@@ -23,7 +23,7 @@ bench: setup
 # each block's shortest bench once at the crossings that the specification's ranges allow
 JOBS ?= 8
 LINE_BENCHES ?= rl dac fe_op fe_ac driver la_ac
-CORE_BENCHES ?= pad slicer cml2cmos cells spine demux
+CORE_BENCHES ?= pad slicer cml2cmos cells spine demux duty
 COLD := --corner slow --at temp=0
 HOT := --corner fast --at temp=105 --at vdd=1.14
 # vddtx moves with vdd, and only the benches with a line take it

@@ -146,6 +146,7 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
 
     # CLOCK AND RESETS
     lines.append(pwl("ckin", "ckin", *timing.clock(stop, vdd)))
+    lines += model.duty_clock("duty_clk", vdd)
     lines.append(pwl("rstb_tx", "rstb_tx", [0, timing.tx_release], [0, vdd], ohm=1000))
     lines.append(pwl("rstb_rx", "rstb_rx", [0, timing.rx_release], [0, vdd], ohm=1000))
 
@@ -472,6 +473,18 @@ def victim_codes(trained):
     return dac, delay
 
 
+def clock_code(trained):
+    """The clock lane's DAC code from the duty trim, refusing a flagged or missing one."""
+    if "dac_clock" not in trained or "duty_timeout" not in trained:
+        raise LaneError("the logic returned no clock lane code")
+    if trained["duty_timeout"]:
+        raise LaneError("the logic flagged the clock lane's duty trim")
+    code = int(trained["dac_clock"])
+    if not 0 <= code < DAC_CODES:
+        raise LaneError(f"the logic chose clock code {code}, outside the range")
+    return code
+
+
 def model_error(transistor, predicted):
     if transistor <= 0:
         raise LaneError("the transistor eye is closed, so the model cannot be compared with it")
@@ -492,8 +505,7 @@ def arguments(argv=None):
     parser.add_argument("--rate", type=float, default=2e9)
     parser.add_argument("--delay-code", type=code_argument(CODES), help="victim's delay code, in place of the logic's")
     parser.add_argument("--dac-bit", type=code_argument(DAC_CODES), help="victim's DAC code, in place of the logic's")
-    parser.add_argument("--dac-clock", type=code_argument(DAC_CODES), default=MID_CODE,
-                        help="clock lane's DAC code")
+    parser.add_argument("--dac-clock", type=code_argument(DAC_CODES), help="clock lane's DAC code, in place of the logic's")
     return parser.parse_args(argv)
 
 
@@ -503,7 +515,8 @@ def main(argv=None):
     check_transistors([corner["netlist"], CHANNEL] + [ROOT / "spice" / f"{level}.sp" for level in LEVELS])
     rate = args.rate
     timeout = 3 * 3600
-    codes = {"delay": 0, "dac_bit": MID_CODE, "dac_clock": args.dac_clock}
+    # The probe runs at mid-code on both lanes, before the logic has trimmed them.
+    codes = {"delay": 0, "dac_bit": MID_CODE, "dac_clock": MID_CODE}
 
     # PROBE AND MODEL
     found = probe(corner, folder, environment, rate, codes, timeout,
@@ -522,6 +535,7 @@ def main(argv=None):
     dac, delay = victim_codes(trained)
     codes["dac_bit"] = dac if args.dac_bit is None else args.dac_bit
     codes["delay"] = delay if args.delay_code is None else args.delay_code
+    codes["dac_clock"] = clock_code(trained) if args.dac_clock is None else args.dac_clock
     print(f"train_us = {trained['train_us']:.2f}")
     print(f"delay_code = {codes['delay']}")
     print(f"code_margin_low = {codes['delay']}")

@@ -5,6 +5,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,11 @@ SETTLE_LIMIT = 0.01             # share of the step still to come at the end of 
 CLOCK_STOP = 8.5e-9
 CLOCK_SETTLE = 4.8e-9
 DAC_CODES = (0, 32, 64, 96, 127)
+# The converter's input coupling takes some 15 ns to settle after the clock starts, and until then
+# its duty follows the DAC code many times harder than it does once settled.
+DUTY_CODES = (32, 96)
+DUTY_STOP = 20e-9
+DUTY_SETTLE = 15e-9
 FAILED = re.compile(r"^\s*Error\b|fatal|aborted|Too many iterations|timestep too small", re.M | re.I)
 
 
@@ -61,15 +67,21 @@ def pwl(name, node, edges, high, ohm, edge=EDGE, start=0):
     return [f"V{name} {name}_source 0 PWL({body})", f"R{name} {name}_source {node} {ohm}"]
 
 
-def receiver(name, pad, vdd_node, code=64, clock="ck"):
+def receiver(name, pad, vdd_node, vdd, code=64, clock="ck"):
     """The clock level as the receiver, its DAC at a fixed code.
 
     It holds the same pad, DAC, front end, parked replica, dummy and limiting stages as the data
     level, without the slicers and demux that would need a sampling clock.
     """
     bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
-    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} vddtx {vdd_node} 0 rx_clock",
-            f"Iref_{name} {vdd_node} iref_{name} 50u"]
+    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} duty_clk_{name} duty_q_{name} vddtx {vdd_node} 0 "
+            "rx_clock",
+            f"Iref_{name} {vdd_node} iref_{name} 50u"] + duty_clock(f"duty_clk_{name}", vdd)
+
+
+def duty_clock(node, vdd):
+    """The duty detector's 125 MHz word clock behind 50 ohm, running as it does in the logic."""
+    return [f"V{node} {node}_source 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)", f"R{node} {node}_source {node} {SOURCE_OHM}"]
 
 
 def preamble(title, corner):
@@ -112,7 +124,7 @@ def step_deck(corner):
     lines += transmitter("tx_pad", VICTIM_EDGES, corner)
     lines += aggressor_lines(AGGRESSOR_EDGES, corner)
     lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
-    lines += receiver("rx", "rx_pad", "vdd")
+    lines += receiver("rx", "rx_pad", "vdd", corner["vdd"])
     saved = ["v(tx_pad)", "v(a1_in)", "v(a2_in)", "v(rx_pad)", "v(xrx.fe_sig)", "v(xrx.fe_ref)",
              "v(xrx.la2p)", "v(xrx.la2n)"]
     lines += control(f"tran 5p {STEP_STOP:.4e} 0 10p", saved, "steps.dat")
@@ -146,11 +158,23 @@ def clock_deck(corner):
     # converter's coupling capacitors start settled.
     lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - UI / 2)
     lines.append("Xline tx_pad rx_pad 0 channel_clock")
-    lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
+    lines += receiver("rxc", "rx_pad", "vdd", corner["vdd"], clock="ck")
 
     lines += loaded_delay_lines(corner)
     saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", f"v(cko{CODES - 1})"]
     lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
+    return "\n".join(lines) + "\n"
+
+
+def duty_deck(corner, code):
+    """The clock run at another code of the clock lane's DAC, long enough for the converter to settle."""
+    edges = [(1e-9 + index * UI, (index + 1) % 2) for index in range(int((DUTY_STOP - 1.5e-9) / UI))]
+    lines = preamble(f"model converter duty at {corner['name']}, clock DAC code {code}", corner)
+    lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - UI / 2)
+    lines.append("Xline tx_pad rx_pad 0 channel_clock")
+    lines += receiver("rxc", "rx_pad", "vdd", corner["vdd"], code=code, clock="ck")
+    lines += loaded_delay_lines(corner)
+    lines += control(f"tran 5p {DUTY_STOP:.4e} 0 10p", ["v(xrxc.cmos)"], f"duty{code}.dat")
     return "\n".join(lines) + "\n"
 
 
@@ -161,7 +185,8 @@ def dac_deck(corner):
     lines.append("Xtx_pad tx_pad vdd 0 io_pad")
     lines += aggressor_lines({}, corner)
     lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
-    lines.append(f"Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd 0 rx_clock")
+    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_q vddtx vdd 0 rx_clock")
+    lines += duty_clock("duty_clk", corner["vdd"])
     lines.append("Iref vdd iref 50u")
     lines += [f"Vc{bit} c{bit} 0 0" for bit in range(7)]
     lines += [".options klu", ".control", "set num_threads=1"]
@@ -309,6 +334,26 @@ def clock_timing(waves, corner):
     return {"phase0": phase, "step": span / (CODES - 1)}
 
 
+def spine_shortfall(waves, corner):
+    """Half a period less the high time of the spine's input, averaged over the cycles after DUTY_SETTLE.
+
+    This is the figure that the duty detector nulls, and it is positive where the detector's
+    decision is 1.
+    """
+    time, level = waves["time"], waves["v(xrxc.cmos)"]
+    half = corner["vdd"] / 2
+    rise = all_crossings(time, level, half, DUTY_SETTLE, rising=True)
+    fall = all_crossings(time, level, half, DUTY_SETTLE, rising=False)
+    if rise.size < 3:
+        raise ModelError("the converter gave too few edges for its duty")
+    fall = fall[np.searchsorted(fall, rise[0]):]
+    count = min(rise.size - 1, fall.size)
+    if count < 2:
+        raise ModelError("the converter gave too few edges for its duty")
+    periods = np.diff(rise)[:count]
+    return float(np.mean(periods / 2 - (fall[:count] - rise[:count])))
+
+
 def all_crossings(time, value, level, after, rising=None):
     above = np.asarray(value) > level
     change = above[1:] != above[:-1]
@@ -380,7 +425,10 @@ class Model:
         run_ngspice(folder, "steps", step_deck(corner), environment)
         run_ngspice(folder, "dac", dac_deck(corner), environment)
         if clock:
-            run_ngspice(folder, "clock", clock_deck(corner), environment)
+            decks = {"clock": clock_deck(corner)}
+            decks.update({f"duty{code}": duty_deck(corner, code) for code in DUTY_CODES})
+            with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+                list(pool.map(lambda name: run_ngspice(folder, name, decks[name], environment), decks))
         return cls.from_runs(corner, folder, clock)
 
     @classmethod
@@ -389,7 +437,8 @@ class Model:
         folder = Path(folder)
         responses = step_responses(read_table(folder / "steps.dat"), corner)
         if clock:
-            clock = clock_timing(read_table(folder / "clock.dat"), corner)
+            shortfalls = [spine_shortfall(read_table(folder / f"duty{code}.dat"), corner) for code in DUTY_CODES]
+            clock = dict(clock_timing(read_table(folder / "clock.dat"), corner), shortfalls=shortfalls)
         else:
             clock = None
         log = folder / "dac.log"
@@ -441,6 +490,15 @@ class Model:
         if self.clock is None:
             raise ModelError("the model was built without its clock path run")
         return self.clock
+
+    def clock_duty(self):
+        """The spine input's shortfall at mid-code and its change for one code of the clock lane's DAC.
+
+        Both come from the two settled runs, taken as a straight line between their codes.
+        """
+        low, high = self.timing()["shortfalls"]
+        step = (high - low) / (DUTY_CODES[1] - DUTY_CODES[0])
+        return low + (64 - DUTY_CODES[0]) * step, step
 
     def skews(self):
         """Eye centre against the code-0 sampling phase of each bit, modulo one UI, in seconds.
@@ -513,6 +571,8 @@ def numbers_of(model):
         "eye_width_ui": model.statistical_eye()["width"],
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
         "skews_ps": [float(value * 1e12) for value in model.skews()],
+        "clock_duty_ps": model.clock_duty()[0] * 1e12,
+        "clock_duty_step_ps": model.clock_duty()[1] * 1e12,
     }
 
 
@@ -541,6 +601,8 @@ def main(argv=None):
         numbers = numbers_of(model)
         print(f"delay_step_ps = {numbers['delay_step_ps']:.2f}")
         print(f"clock_phase0_ps = {model.clock['phase0'] * 1e12:.1f}")
+        print(f"clock_duty_ps = {numbers['clock_duty_ps']:.2f}")
+        print(f"clock_duty_step_ps = {numbers['clock_duty_step_ps']:.3f}")
         print(f"limiting_delay_ps = {model.responses['limiting'] * 1e12:.1f}")
         print(f"skew_nominal_ps = {model.nominal_skew() * 1e12:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -11,6 +11,7 @@ Forwarded clock from the transmit tree to the slicer clock pins, duty error at t
 .include spice/rx_cml2cmos.sp
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
+.include spice/rx_duty.sp
 .include spice/rx_slicer.sp
 .include spice/tx_clock.sp
 .include spice/rx_clock.sp
@@ -50,8 +51,23 @@ Rrst rstraw rstb 200
 * TRANSMITTER, GUARDED LINE AND CLOCK RECEIVER
 Xtx ckin rstb ck1g ck1gb ck500 ck500b ck250 ck250b tx_pad vddtx_tx vdd_tx 0 tx_clock
 Xline tx_pad rx_pad 0 channel_clock
-* DAC at mid-code (64), as no duty detector trims it
-Xrx rx_pad 0 0 0 0 0 0 vdd_rx iref ck vddtx_rx vdd_rx 0 rx_clock
+* DAC bits as held levels, set by the trim below
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1
+Vc0 c0 0 {vdd*b0}
+Vc1 c1 0 {vdd*b1}
+Vc2 c2 0 {vdd*b2}
+Vc3 c3 0 {vdd*b3}
+Vc4 c4 0 {vdd*b4}
+Vc5 c5 0 {vdd*b5}
+Vc6 c6 0 {vdd*b6}
+Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_q vddtx_rx vdd_rx 0 rx_clock
+
+* DUTY DETECTOR CLOCK AND LOAD
+* the local 125 MHz word clock behind 50 ohm, and a synchroniser's input inverter on q
+Vdck dckraw 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)
+Rdck dckraw duty_clk 50
+XMQP qs duty_q vdd_rx vdd_rx sg13_lv_pmos w=0.6u l=0.13u
+XMQN qs duty_q 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * TWO BITS AT THE ENDS OF THE CODE RANGE
 * Each line has its two slicers and the demux's clock input. The second line adds one input stage to
@@ -71,55 +87,141 @@ Xdemux31 cko31 ckob31 vdd_rx 0 demux_clock
 .options klu
 .control
 set num_threads=1
-* The converter's input coupling settles with about 6 ns, so the edges are read from 28 ns on.
-tran 5p 36n 0 5p
-let half = v(vdd_rx)[0]/2
+* The converter's coupling takes about 15 ns to settle after the clock starts near 4 ns, so the
+* edges are read from 28 ns on.
 let start = 28e-9
 let cycles = 6
-let missing = 0
-let worst = 0
 set unit = _ps
-foreach line 0 31
-  let high = 0
-  let highb = 0
-  let spacing = 0
+
+* TWO RUNS ACROSS THE TRIM
+* The detector compares the spine's input with its complement, and its decision is 1 while that
+* input is high for less than half a period. Runs at codes 32 and 96 give this shortfall and the
+* sampling clock's errors at the slicers. The shortfall's slope changes sign with the corner once
+* the converter's coupling has settled, and the logic's search, in the sense it finds, ends on
+* the whole code just below the crossing. The slicers' errors are read at that code on the line
+* through the two runs, which is within 0.2 ps of a run at mid-code at slow. Vectors made after an
+* analysis do not survive the next one, so the figures pass between runs as variables.
+set at = _at_
+foreach value 32 96
+  set tag = a
+  if $value eq 96
+    set tag = b
+  end
+  let code = $value
+  let bit = 0
+  let weight = 1
+  while bit lt 7
+    let level = floor(code/weight) - 2*floor(code/(2*weight))
+    alterparam b$&bit = $&level
+    let bit = bit + 1
+    let weight = weight*2
+  end
+  reset
+  tran 5p 36n 0 5p
+  let half = v(vdd_rx)[0]/2
+  let lost = 0
+
+  * spine input's shortfall
+  let sum = 0
   let k = 1
   while k le cycles
     let next = k + 1
     let r = -1
     let f = -1
-    let rb = -1
-    let fb = -1
     let r2 = -1
-    meas tran r when v(cko$line)=$&half rise=$&k td=$&start
-    meas tran f when v(cko$line)=$&half fall=1 td=$&r
-    meas tran rb when v(ckob$line)=$&half rise=1 td=$&r
-    meas tran fb when v(ckob$line)=$&half fall=1 td=$&rb
-    meas tran r2 when v(cko$line)=$&half rise=$&next td=$&start
-    let missing = missing + (r lt 0) + (f lt 0) + (rb lt 0) + (fb lt 0) + (r2 lt 0)
-    let period = r2 - r
-    let high = high + (f - r - period/2)/cycles
-    let highb = highb + (fb - rb - period/2)/cycles
-    let spacing = spacing + (rb - r - period/2)/cycles
+    meas tran r when v(xrx.cmos)=$&half rise=$&k td=$&start
+    meas tran f when v(xrx.cmos)=$&half fall=1 td=$&r
+    meas tran r2 when v(xrx.cmos)=$&half rise=$&next td=$&start
+    let lost = lost + (r lt 0) + (f lt 0) + (r2 lt 0)
+    let sum = sum + ((r2 - r)/2 - (f - r))/cycles
     let k = k + 1
   end
+  let shown = sum*1e12
+  set shortfall$tag = "$&shown"
+  echo "shortfall_at_$value$unit = $&shown"
+
   * cko high time, ckob high time, and the odd slicer's edge against the even one, each against half a period
-  let high_ps = high*1e12
-  let highb_ps = highb*1e12
-  let spacing_ps = spacing*1e12
-  echo "cko_high_error_$line$unit = $&high_ps"
-  echo "ckob_high_error_$line$unit = $&highb_ps"
-  echo "odd_edge_error_$line$unit = $&spacing_ps"
-  if abs(high_ps) gt worst
-    let worst = abs(high_ps)
+  foreach line 0 31
+    let high = 0
+    let highb = 0
+    let spacing = 0
+    let k = 1
+    while k le cycles
+      let next = k + 1
+      let r = -1
+      let f = -1
+      let rb = -1
+      let fb = -1
+      let r2 = -1
+      meas tran r when v(cko$line)=$&half rise=$&k td=$&start
+      meas tran f when v(cko$line)=$&half fall=1 td=$&r
+      meas tran rb when v(ckob$line)=$&half rise=1 td=$&r
+      meas tran fb when v(ckob$line)=$&half fall=1 td=$&rb
+      meas tran r2 when v(cko$line)=$&half rise=$&next td=$&start
+      let lost = lost + (r lt 0) + (f lt 0) + (rb lt 0) + (fb lt 0) + (r2 lt 0)
+      let period = r2 - r
+      let high = high + (f - r - period/2)/cycles
+      let highb = highb + (fb - rb - period/2)/cycles
+      let spacing = spacing + (rb - r - period/2)/cycles
+      let k = k + 1
+    end
+    let high_ps = high*1e12
+    let highb_ps = highb*1e12
+    let spacing_ps = spacing*1e12
+    set high$line$tag = "$&high_ps"
+    set highb$line$tag = "$&highb_ps"
+    set spacing$line$tag = "$&spacing_ps"
+    echo "cko_high_error_$line$at$value$unit = $&high_ps"
+    echo "ckob_high_error_$line$at$value$unit = $&highb_ps"
+    echo "odd_edge_error_$line$at$value$unit = $&spacing_ps"
   end
-  if abs(highb_ps) gt worst
-    let worst = abs(highb_ps)
-  end
-  if abs(spacing_ps) gt worst
-    let worst = abs(spacing_ps)
+  set lost$tag = "$&lost"
+end
+
+* TRIM
+* a crossing outside the codes, or a flat line, is the logic's time-out: back to mid-code
+let slope = ($shortfallb - $shortfalla)/64
+let trim = 64
+let flagged = 1
+if abs(slope) gt 0
+  let zero = floor(32 - $shortfalla/slope)
+  if zero ge 0
+    if zero le 127
+      let trim = zero
+      let flagged = 0
+    end
   end
 end
+echo "trim_code = $&trim"
+echo "trim_flagged = $&flagged"
+echo "trim_step_ps = $&slope"
+let share = (trim - 32)/64
+let predicted = $shortfalla + share*($shortfallb - $shortfalla)
+echo "trim_shortfall_ps = $&predicted"
+
+* SAMPLING CLOCK AT THE TRIMMED CODE
+let missing = $losta + $lostb
+let worst = 0
+let errors = vector(6)
+let errors[0] = $high0a + share*($high0b - $high0a)
+let errors[1] = $highb0a + share*($highb0b - $highb0a)
+let errors[2] = $spacing0a + share*($spacing0b - $spacing0a)
+let errors[3] = $high31a + share*($high31b - $high31a)
+let errors[4] = $highb31a + share*($highb31b - $highb31a)
+let errors[5] = $spacing31a + share*($spacing31b - $spacing31a)
+let e0 = errors[0]
+let e1 = errors[1]
+let e2 = errors[2]
+let e3 = errors[3]
+let e4 = errors[4]
+let e5 = errors[5]
+echo "cko_high_error_0_ps = $&e0"
+echo "ckob_high_error_0_ps = $&e1"
+echo "odd_edge_error_0_ps = $&e2"
+echo "cko_high_error_31_ps = $&e3"
+echo "ckob_high_error_31_ps = $&e4"
+echo "odd_edge_error_31_ps = $&e5"
+let worst = vecmax(abs(errors))
 
 * PAD SWING
 let pad_high = 0

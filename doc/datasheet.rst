@@ -278,25 +278,31 @@ Logic
 The logic holds the APB registers, the forwarded-clock detector, the training sequencer on the
 local 125 MHz word clock, the 16-bit PRBS7 and PRBS31 generator and self-synchronising checkers,
 offset calibration, the deskew sweep, word alignment, and the 16:8 serialiser and 8:16
-deserialiser at 250 MHz. It maps to 11,634 cells in a quick Yosys mapping onto the kit's
-standard cells. The stock OpenROAD flow has not been run on it yet.
+deserialiser at 250 MHz, and the clock lane's duty trim. It maps to 11,753 cells in a quick Yosys
+mapping onto the kit's standard cells. The stock OpenROAD flow has not been run on it yet.
 
 Training starts when each die's detector has seen the other's forwarded clock for two 1 us
 windows. Each die parks its data bits from reset and holds every transmit pattern for the far
-die's step plus a 2 us guard. The receive side then runs, for all 16 bits at once:
+die's step plus a 2 us guard. The receive side then runs:
 
-- offset calibration, a seven-step binary search on the parked line, counting both slicers over
+- the duty trim of the clock lane, which first counts the duty detector at codes 0 and 127 to find
+  the DAC's sense, then runs a seven-step binary search of the clock lane's DAC code in that sense
+  and one more count at the final code, waiting 16 words after each code and counting 64
+  decisions (equal counts at the two ends, or a final code of 0 or 127 with every decision on one
+  side, return the code to 64 and set the duty time-out);
+- for all 16 bits at once, offset calibration, a seven-step binary search on the parked line, counting both slicers over
   64 words a step, then one more count at the final code (a bit that ends at code 0 or 127 with
   every decision on one side returns to code 64 and sets its calibration time-out);
-- the deskew sweep over all 32 delay codes under PRBS7, dropping 8 and counting 64 words a code,
+- for all 16 bits at once, the deskew sweep over all 32 delay codes under PRBS7, dropping 8 and counting 64 words a code,
   which takes the middle of the longest error-free run (a bit with none sets its deskew time-out);
-- word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.
+- for all 16 bits at once, word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.
 
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
 its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains all 16 bits in 37.9 us from the later
-reset (logic bench, RTL against the typical model), against 50 us.
+detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 44.3 us
+from the later reset (logic bench, RTL against the typical model), against 50 us. The duty trim
+adds 6.4 us, and each die's park grew from 7 to 13.4 us to cover it.
 
 .. list-table:: Registers (APB, 32-bit, word addresses)
    :header-rows: 1
@@ -314,7 +320,7 @@ reset (logic bench, RTL against the typical model), against 50 us.
      - STATUS
      - RO
      - 0 DONE, 1 BUSY, 2 FAILED, 3 CLOCK_TIMEOUT, 4 STEP_TIMEOUT, 5 TRAIN_TIMEOUT,
-       6 ALIGN_TIMEOUT, 11:8 sequencer state
+       6 ALIGN_TIMEOUT, 7 DUTY_TIMEOUT, 11:8 sequencer state (15 is the duty trim)
    * - 0x08
      - CAL_TIMEOUT
      - RO
@@ -323,6 +329,11 @@ reset (logic bench, RTL against the typical model), against 50 us.
      - DESKEW_TIMEOUT
      - RO
      - 15:0 one deskew time-out flag per bit
+   * - 0x10
+     - CLOCK_DAC
+     - RW
+     - 6:0 DAC code of the clock lane, 64 from reset. A write applies while the duty trim is not
+       running.
    * - 0x40 + 4n
      - DAC_CODE n
      - RW

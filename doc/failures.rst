@@ -186,6 +186,11 @@ Delay line, spine and demux
   clocked devices keep their sizes. The edges are now 45.8 and 52.1 ps at slow, the data pins
   are half as heavy, and clock-to-output is about 20 ps longer. The divider's internal node went
   from 2u/1u to 4u/2u, which brings it under 60 ps at slow.
+- **Duty error behind the trimmed input.** With the duty trim nulling the spine's input, the
+  sampling clock at the slicers was still 10.65 ps off at slow (clock_path bench), because the
+  spine and the delay lines shorten the high phase there by about 10 ps, against 1 to 3 ps at
+  typical and fast. Fix: the spine's output NMOS from 17u to 15u, which lengthens the high phase
+  by 5.4 ps at typical and 7.7 ps at slow (spine bench) and centres the error over the corners.
 - **Spine bench operating point at slow and 0 C.** After the latches gained input inverters, the
   spine bench's operating point failed at slow transistors and 0 C through gmin and source stepping.
   Fix: 1 Tohm shunts at every node (``rshunt``), which left every figure at typical the same to
@@ -201,9 +206,33 @@ Duty detector and trim
   and outb carries a duty error of its own, so the spine's input was left 3 to 5.5 ps off in the
   detector bench, and the clock path bench gave -3.8 ps on out against -0.9 ps on outb at slow.
   Fix: the detector compares the spine's input with its own complement from a small inverter.
+- **Detector threshold at fast transistors, 105 C and 1.14 V.** The inverter that makes the
+  complement trips away from mid-supply there, and its output carries about 9 ps more high time
+  than the complement of its input, so the threshold is about -4.4 ps against 2 ps (duty bench,
+  extrapolated past the sweep's -4 ps end). Three attempts:
+
+  1. The first detector, comparing the converter's out and outb, gave 3.9 ps at typical and
+     5.5 ps at slow transistors and 0 C.
+  2. The spine's input against its complement from a 1u/0.5u inverter meets 2 ps at the three
+     corners (0.89, -0.37 and -0.88 ps) but not at this crossing.
+  3. The spine's input against half the supply from two equal rhigh gave -0.89 ps at this
+     crossing but -2.38 ps at typical, because the average of the converter's output is not its
+     half-level duty once its edges are unequal.
+
+  Still open. The design keeps the inverter.
 - **StrongARM kick on the averaging filters.** With the comparator's gates on the filter outputs,
   each clock edge moved them 230 mV and a decision left 47 mV between them at the next sample.
   Fix: a continuous-time preamplifier between the filters and the StrongARM.
+- **Undecided detector decisions at slow transistors and 0 C.** The first bench read its
+  decisions 27.5 to 43.5 ns after a half-supply start, while the filtered difference was still 28
+  to 6 % from its final value (an 11 ns tail at that corner), so near the flip the decisions
+  disagreed and two counted as missing. Fix: the bench reads the decisions after the filters have
+  settled. The logic waits 16 words (128 ns) after each DAC code.
+- **Detector offset from matching.** With a 4u/2u preamplifier pair the detector's offset had a
+  sigma of 1.17 ps at typical and one of 20 samples reached -3.06 ps against 3 ps. The StrongARM's
+  own offset behind a gain of about 4 was as large as the pair's. Fix: a 16u/2u pair, which raises
+  the gain to about 7.5 and gives a sigma of 0.66 ps (worst -1.78 ps). Its gate load slows the
+  filters' tail to about 24 ns at slow transistors and 0 C, still within the logic's wait.
 - **DAC trim behind an AC-coupled converter.** The clock lane's DAC shifts the front end's level,
   and the converter's input coupling cancels most of that within about 15 ns. Once settled, the
   spine input's duty moves 0.11 ps a code at slow, 0.54 ps a code at slow transistors and 0 C, and

@@ -1,4 +1,4 @@
-.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd vss
+.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_q vddtx vdd vss
 
 * PAD, TRIM AND FRONT END
 Xpad pad vdd vss io_pad
@@ -19,6 +19,19 @@ Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
 Xconvert la2p la2n cmos cmosb pb vdd vss rx_cml2cmos
 
+* DUTY DETECTOR
+* The spine's input is compared with its own complement. The converter's other output carries a
+* duty error of its own that nothing behind it sees, so it is not used.
+* 1u/0.5u: a light load on the spine's input
+XMDP cmos_inv cmos vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMDN cmos_inv cmos vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xduty cmos_inv cmos duty_clk duty_q vdd vss rx_duty
+
 * SPINE TO THE DELAY LINES
 Xspine cmos ck vdd vss clk_spine
+
+* WIRE ESTIMATES
+* 0.2 fF/um on the lower metals
+Cwire_duty cmos vss 4f $ 20 um from the converter's output to the detector
+Cwire_duty_inv cmos_inv vss 2f $ 10 um, inverter to the detector's filter
 .ends rx_clock

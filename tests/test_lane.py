@@ -182,9 +182,9 @@ def test_codes_out_of_range_are_refused(argv):
         lane.arguments(argv)
 
 
-def test_codes_default_to_the_logic_and_mid_code():
+def test_codes_default_to_the_logic():
     args = lane.arguments([])
-    assert (args.dac_bit, args.dac_clock, args.delay_code) == (None, 64, None)
+    assert (args.dac_bit, args.dac_clock, args.delay_code) == (None, None, None)
     args = lane.arguments(["--dac-bit", "70", "--dac-clock", "0x3f", "--delay-code", "31"])
     assert (args.dac_bit, args.dac_clock, args.delay_code) == (70, 63, 31)
 
@@ -231,6 +231,22 @@ def test_victim_codes_are_the_victims():
 def test_victim_codes_refuse_flags_and_ranges(change):
     with pytest.raises(lane.LaneError):
         lane.victim_codes(trained(**change))
+
+
+def test_clock_code_from_the_trim():
+    assert lane.clock_code(dict(trained(), dac_clock=41, duty_timeout=False)) == 41
+
+
+@pytest.mark.parametrize("change", [{"duty_timeout": True}, {"dac_clock": 128}, {"dac_clock": -1}, {}])
+def test_clock_code_refuses_flags_ranges_and_absence(change):
+    result = dict(trained(), **change)
+    if not change:
+        result.pop("dac_clock", None)
+    else:
+        result.setdefault("dac_clock", 64)
+        result.setdefault("duty_timeout", False)
+    with pytest.raises(lane.LaneError):
+        lane.clock_code(result)
 
 
 def test_victim_codes_need_every_bit():

@@ -296,6 +296,38 @@ def test_clock_timing_refuses_a_line_that_does_not_delay():
         model.clock_timing(waves, {"vdd": 1.2})
 
 
+def spine_waves(high_time, stop=20e-9, period=1e-9, edge=40e-12):
+    """A 1 GHz clock at the spine's input whose high phase lasts high_time at half level."""
+    time = np.arange(0, stop, 1e-12)
+    phase = (time - 0.3e-9) % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high_time) / edge, 0, 1)
+    return {"time": time, "v(xrxc.cmos)": 1.2 * (rise - fall)}
+
+
+@pytest.mark.parametrize("high, shortfall", [(490e-12, 10e-12), (507e-12, -7e-12)])
+def test_spine_shortfall_of_a_known_clock(high, shortfall):
+    assert model.spine_shortfall(spine_waves(high), {"vdd": 1.2}) == pytest.approx(shortfall, abs=0.2e-12)
+
+
+def test_spine_shortfall_needs_settled_edges():
+    with pytest.raises(model.ModelError):
+        model.spine_shortfall(spine_waves(500e-12, stop=16e-9), {"vdd": 1.2})
+    flat = spine_waves(500e-12)
+    flat["v(xrxc.cmos)"] = np.zeros_like(flat["time"])
+    with pytest.raises(model.ModelError):
+        model.spine_shortfall(flat, {"vdd": 1.2})
+
+
+@pytest.mark.parametrize("low, high", [(-3.3e-12, 3.5e-12), (3.5e-12, -3.3e-12)])
+def test_clock_duty_line_through_both_codes(low, high):
+    instance = model.Model.__new__(model.Model)
+    instance.clock = {"shortfalls": [low, high]}
+    middle, step = instance.clock_duty()
+    assert step == pytest.approx((high - low) / 64)
+    assert middle == pytest.approx((low + high) / 2)
+
+
 def offset_model(shift):
     """A front end with gain -1.6 about 0.40 V at the pad, its output moved by shift."""
     instance = model.Model.__new__(model.Model)

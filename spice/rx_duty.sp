@@ -1,0 +1,91 @@
+.subckt rx_duty ckp ckn clk q vdd vss
+
+* AVERAGING FILTERS
+* Four rhigh and cap_cmim sections a side, the last one closed by the preamplifier's gates. They leave
+* about 1e-4 of the 1 GHz fundamental, and the first 10k keeps the converter's load near 3 fF.
+* 10k, 100 fF: 1 ns each, the lightest input that keeps the first poles short
+XRP1 ckp fp1 vss rhigh w=0.5u l=3.3u
+XCP1 fp1 vss cap_cmim w=8.2u l=8.2u
+XRP2 fp1 fp2 vss rhigh w=0.5u l=3.3u
+XCP2 fp2 vss cap_cmim w=8.2u l=8.2u
+* 20k, 50 fF: rising impedance, so this section loads the one before it little
+XRP3 fp2 fp3 vss rhigh w=0.5u l=6.6u
+XCP3 fp3 vss cap_cmim w=5.8u l=5.8u
+* 20k into about 250 fF of preamplifier gate
+XRP4 fp3 fp4 vss rhigh w=0.5u l=6.6u
+XRN1 ckn fn1 vss rhigh w=0.5u l=3.3u
+XCN1 fn1 vss cap_cmim w=8.2u l=8.2u
+XRN2 fn1 fn2 vss rhigh w=0.5u l=3.3u
+XCN2 fn2 vss cap_cmim w=8.2u l=8.2u
+XRN3 fn2 fn3 vss rhigh w=0.5u l=6.6u
+XCN3 fn3 vss cap_cmim w=5.8u l=5.8u
+XRN4 fn3 fn4 vss rhigh w=0.5u l=6.6u
+
+* PREAMPLIFIER
+* The StrongARM pulled the filter ends 230 mV at each clock edge, and its decision left a 47 mV
+* difference that reached the next sample. A continuous-time stage keeps that kick off the filters.
+* 16u/2u: 0.66 ps sigma of offset at typical (1.17 ps at 4u/2u), and a steady gate load that the
+* last section counts as its capacitor. That load slows the filters' tail to 24 ns at slow, 0 C.
+XMA1 an fp4 tp vss sg13_lv_nmos w=16u l=2u
+XMA2 ap fn4 tp vss sg13_lv_nmos w=16u l=2u
+* 20k tail from the input common mode, about 16 uA
+XRT tp vss vss rhigh w=0.5u l=6.6u
+* 60k loads: gain about 7.5, output near 0.7 V, and the StrongARM's reset kick gone before the next decision
+XRLP vdd ap vss rhigh w=0.5u l=20u
+XRLN vdd an vss rhigh w=0.5u l=20u
+
+* CLOCK BUFFER
+* minimum sizes, a light load on the word clock
+XMB1 ckb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMB2 ckb clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMB3 cki ckb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMB4 cki ckb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* STRONGARM
+* speed does not matter at 125 MHz, so the tail is small
+XMT ts cki vss vss sg13_lv_nmos w=1u l=0.13u
+* 2u/0.5u: an estimated 0.45 ps sigma of offset behind the preamplifier's gain
+XM1 xp ap ts vss sg13_lv_nmos w=2u l=0.5u
+XM2 xn an ts vss sg13_lv_nmos w=2u l=0.5u
+* latch 2u/0.25u: at 1u/0.5u the outputs hung near 0.5 V and the output latch's load decided
+XM3 outn outp xp vss sg13_lv_nmos w=2u l=0.25u
+XM4 outp outn xn vss sg13_lv_nmos w=2u l=0.25u
+XM5 outn outp vdd vdd sg13_lv_pmos w=2u l=0.25u
+XM6 outp outn vdd vdd sg13_lv_pmos w=2u l=0.25u
+
+* RESET WHILE CLK LOW
+XMR1 xp cki vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMR2 xn cki vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMR3 outn cki vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMR4 outp cki vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* OUTPUT LATCH
+* Inverters load outp and outn equally, so q's own load never takes part in the decision.
+XMI1 opb outp vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMI2 opb outp vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMI3 onb outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMI4 onb outn vss vss sg13_lv_nmos w=0.5u l=0.13u
+* NOR set-reset latch, holding q while both StrongARM outputs rest high in reset
+XMS1 sa opb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMS2 q qb sa vdd sg13_lv_pmos w=2u l=0.13u
+XMS3 q opb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMS4 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMS5 sb onb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMS6 qb q sb vdd sg13_lv_pmos w=2u l=0.13u
+XMS7 qb onb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMS8 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* WIRE ESTIMATES
+* 0.2 fF/um on the lower metals
+Cwire_ckp ckp vss 2f $ 10 um to the first resistor
+Cwire_ckn ckn vss 2f $ as ckp
+Cwire_fp4 fp4 vss 2f $ 10 um to the preamplifier gate
+Cwire_fn4 fn4 vss 2f $ as fp4
+Cwire_ap ap vss 2f $ 10 um to the StrongARM input
+Cwire_an an vss 2f $ as ap
+Cwire_clk clk vss 2f $ 10 um to the clock buffer
+Cwire_cki cki vss 3f $ 15 um, tail and the four reset gates
+Cwire_outp outp vss 1.5f $ 8 um, latch and inverter gates
+Cwire_outn outn vss 1.5f $ as outp
+Cwire_q q vss 4f $ 20 um to the logic
+.ends rx_duty
