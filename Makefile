@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test lane channel plots bench crossings crossings-blocks crossings-clock crossings-offset signoff clean
+.PHONY: setup test lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -23,7 +23,7 @@ bench: setup
 # each block's shortest bench once at the crossings that the specification's ranges allow
 JOBS ?= 8
 LINE_BENCHES ?= rl dac fe_op fe_ac driver la_ac
-CORE_BENCHES ?= pad slicer cml2cmos cells spine demux duty
+CORE_BENCHES ?= pad slicer cml2cmos cells spine demux
 COLD := --corner slow --at temp=0
 HOT := --corner fast --at temp=105 --at vdd=1.14
 # vddtx moves with vdd, and only the benches with a line take it
@@ -34,11 +34,13 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
 	clock_slow_cold="Clock path, slow transistors at 0 C" clock_fast_hot_low="Clock path, fast transistors at 105 C and 1.14 V" \
 	clock_passives="Clock path, passives against transistors" \
+	duty_slow_cold="Duty detector, slow transistors at 0 C" duty_fast_hot_low="Duty detector, fast transistors at 105 C and 1.14 V" \
+	duty_passives="Duty detector, passives against transistors" \
 	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
 	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples"
 SIM := signoff sim -j $(JOBS)
 
-crossings: crossings-blocks crossings-clock crossings-offset
+crossings: crossings-blocks crossings-clock crossings-duty crossings-offset
 	crossings/record.sh $(CROSSING_RUNS) > crossings/results.md
 
 crossings-blocks: setup
@@ -51,6 +53,12 @@ crossings-clock: setup
 	-$(SIM) signoff/baffle_link.toml clock_path $(COLD) --out build/crossings/clock_slow_cold
 	-$(SIM) signoff/baffle_link.toml clock_path $(HOT_LINE) --out build/crossings/clock_fast_hot_low
 	-$(SIM) crossings/passives.toml clock_path $(PASSIVES) --out build/crossings/clock_passives
+
+# the threshold search only, since the offset bench's samples are a row of the three corners
+crossings-duty: setup
+	-$(SIM) signoff/baffle_link.toml duty $(COLD) --samples 0 --out build/crossings/duty_slow_cold
+	-$(SIM) signoff/baffle_link.toml duty $(HOT) --samples 0 --out build/crossings/duty_fast_hot_low
+	-$(SIM) crossings/passives.toml duty $(PASSIVES) --samples 0 --out build/crossings/duty_passives
 
 crossings-offset: setup
 	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold
