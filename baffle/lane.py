@@ -174,10 +174,11 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
 
     # Gmin stepping never converges on this deck and costs 30 CPU s before source stepping finds the
     # same operating point, so it is skipped. reltol of 2e-3 takes a fifth off the transient and
-    # moved the front-end eye by 0.3 mV at typical.
+    # moved the front-end eye by 0.3 mV at typical. Since the latches gained input inverters, the
+    # transient's first operating point fails at slow without 1 Tohm shunts at every node.
     saved = " ".join(probes)
     lines += [
-        ".options klu gminsteps=0 reltol=2e-3",
+        ".options klu gminsteps=0 reltol=2e-3 rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

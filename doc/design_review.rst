@@ -75,12 +75,16 @@ says that the part is not built yet.
    * - M2
      - Clock duty error of 26 to 66 ps against a 10 ps budget.
      - Moderate
-     - Driver high and low resistances matched within 5 %, and a duty detector trims the clock
-       lane's DAC.
+     - Driver high and low resistances matched within 5 %. Untrimmed, the sampling clock was still
+       12.7 ps off at slow and 21.0 ps at slow transistors and 0 C, so the duty detector (rx_duty)
+       was built. It compares the spine's input with its complement, the logic trims the clock
+       lane's DAC against it in the sense it finds first, and the spine is sized to centre what the
+       delay lines add behind the trimmed input.
      - ``driver_balance`` rows at every corner and at both crossings. The ``clock_path`` bench
-       measures the sampling clock's duty error at the slicers through the whole forwarded-clock
-       path: 12.7 ps at slow and 21.0 ps at slow transistors and 0 C, over the 10 ps budget, so the
-       duty detector is needed. It is not built yet and is listed.
+       trims the code as the logic does and reads the duty error at the slicers (row
+       ``clock_duty_error``). The ``duty`` and ``duty_offset`` benches give the detector's
+       threshold and its mismatch over 20 samples, and the logic bench's duty cases check the
+       search in both senses and out of range.
    * - M3
      - Clock crosstalk onto its neighbours was a tone locked to sampling.
      - Moderate

@@ -191,6 +191,10 @@ Delay line, spine and demux
   spine and the delay lines shorten the high phase there by about 10 ps, against 1 to 3 ps at
   typical and fast. Fix: the spine's output NMOS from 17u to 15u, which lengthens the high phase
   by 5.4 ps at typical and 7.7 ps at slow (spine bench) and centres the error over the corners.
+- **Lane operating point at slow.** With the same latches the lane's first transient point failed
+  at slow (timestep too small at the transmit clock pad's diode) in the sign-off run, after source
+  stepping. Fix: the same 1 Tohm shunts in the lane deck, which a 0.5 ns start of the probe run at
+  slow confirmed.
 - **Spine bench operating point at slow and 0 C.** After the latches gained input inverters, the
   spine bench's operating point failed at slow transistors and 0 C through gmin and source stepping.
   Fix: 1 Tohm shunts at every node (``rshunt``), which left every figure at typical the same to
