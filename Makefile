@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset signoff clean
+.PHONY: setup test lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -41,6 +41,10 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 SIM := signoff sim -j $(JOBS)
 
 crossings: crossings-blocks crossings-clock crossings-duty crossings-offset
+	$(MAKE) crossings-record
+
+# the record of the last runs, without running them again
+crossings-record:
 	crossings/record.sh $(CROSSING_RUNS) > crossings/results.md
 
 crossings-blocks: setup

@@ -172,13 +172,13 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     lines += held_code("dac_bit", codes["dac_bit"], DAC_BITS, vdd)
     lines += held_code("dac_clock", codes["dac_clock"], DAC_BITS, vdd)
 
-    # Gmin stepping never converges on this deck and costs 30 CPU s before source stepping finds the
-    # same operating point, so it is skipped. reltol of 2e-3 takes a fifth off the transient and
-    # moved the front-end eye by 0.3 mV at typical. Since the latches gained input inverters, the
-    # transient's first operating point fails at slow without 1 Tohm shunts at every node.
+    # Since the latches gained input inverters, the transient's first operating point at slow needs
+    # gmin stepping ahead of source stepping and 1 Tohm shunts at every node. Either alone failed on
+    # one of the slow segments, and gmin stepping costs about 30 CPU s a run. reltol of 2e-3 takes a
+    # fifth off the transient and moved the front-end eye by 0.3 mV at typical.
     saved = " ".join(probes)
     lines += [
-        ".options klu gminsteps=0 reltol=2e-3 rshunt=1e12",
+        ".options klu reltol=2e-3 rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

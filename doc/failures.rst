@@ -193,8 +193,10 @@ Delay line, spine and demux
   by 5.4 ps at typical and 7.7 ps at slow (spine bench) and centres the error over the corners.
 - **Lane operating point at slow.** With the same latches the lane's first transient point failed
   at slow (timestep too small at the transmit clock pad's diode) in the sign-off run, after source
-  stepping. Fix: the same 1 Tohm shunts in the lane deck, which a 0.5 ns start of the probe run at
-  slow confirmed.
+  stepping. The same 1 Tohm shunts mended the probe run, but the next sign-off run failed the same
+  way on the first segment at the trained codes. Fix: gmin stepping ahead of source stepping as
+  well as the shunts, which a 0.3 ns start of that segment's deck at slow confirmed (47 CPU s),
+  where source stepping with more steps still failed.
 - **Spine bench operating point at slow and 0 C.** After the latches gained input inverters, the
   spine bench's operating point failed at slow transistors and 0 C through gmin and source stepping.
   Fix: 1 Tohm shunts at every node (``rshunt``), which left every figure at typical the same to
