@@ -9,23 +9,23 @@ Slow transistors at 0 C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Return loss at the receiver pad, 10 MHz to 1 GHz, transistors | at least 10 | 13.82 | dB | slow temp=0.0 | 13.82 | 13.82 | met on the schematic |
-| Offset DAC step referred to the pad | at most 1.5 | 1.036 | mV | slow temp=0.0 | 1.036 | 1.036 | met on the schematic |
-| Offset DAC range referred to the pad, the smaller of the two sides | at least 45 | 59.678 | mV | slow temp=0.0 | 59.678 | 59.678 | met on the schematic |
-| Return loss at the receiver pad, worst of the line held low, parked and held high, slow transistors at 0 C | at least 10 | 13.82 | dB | slow temp=0.0 | 13.82 | 13.82 | met on the schematic |
-| Return loss at the receiver pad, worst of the three line states, fast transistors at 105 C and 1.14 V | at least 10 | 13.82 | dB | slow temp=0.0 vdd=1.14 vddtx=0.57 | 13.82 | 13.82 | met on the schematic |
-| Front-end input resistance with the line parked, 1 MHz | at least 43, at most 60 | 57.467 | ohm | slow temp=0.0 | 57.467 | 57.467 | met on the schematic |
-| Front-end gain from the pad to the inverter output with the line parked | at least -2, at most -1.3 | -1.3447 |  | slow temp=0.0 | -1.3447 | -1.3447 | met on the schematic |
-| Front-end -3 dB bandwidth from the line to the follower output | at least 2 | 2.745 | GHz | slow temp=0.0 | 2.745 | 2.745 | met on the schematic |
-| Front-end supply current with the line parked, follower included | at most 5.5 | 3.5076 | mA | slow temp=0.0 | 3.5076 | 3.5076 | met on the schematic |
-| Follower current with the line parked | at most 0.5 | 0.19654 | mA | slow temp=0.0 | 0.19654 | 0.19654 | met on the schematic |
-| Smallest Vds - Vdsat of the front-end transistors with the line parked | at least 50 | 350.81 | mV | slow temp=0.0 | 350.81 | 350.81 | met on the schematic |
-| Data threshold at the pad (midpoint of the differential output held low and high) minus the park level | at least -3, at most 3 | 0.49011 | mV | slow temp=0.0 | 0.49011 | 0.49011 | met on the schematic |
-| Data threshold at the pad minus the park level, slow transistors at 0 C | at least -3, at most 3 | 0.49011 | mV | slow temp=0.0 | 0.49011 | 0.49011 | met on the schematic |
-| Data threshold at the pad minus the park level, fast transistors at 105 C and 1.14 V | at least -3, at most 3 | 0.49011 | mV | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.49011 | 0.49011 | met on the schematic |
-| Dummy front-end input minus the signal pad's park level | at least -3, at most 3 | 1.4489 | mV | slow temp=0.0 | 1.4489 | 1.4489 | met on the schematic |
-| Offset DAC mean step over the 127 codes, referred to the pad | at least 0.9, at most 1.4 | 0.97973 | mV | slow temp=0.0 | 0.97973 | 0.97973 | met on the schematic |
-| Offset DAC range referred to the pad, the smaller side, against the offset budget | at least 55 | 59.678 | mV | slow temp=0.0 | 59.678 | 59.678 | met on the schematic |
+| Return loss at the receiver pad, 10 MHz to 1 GHz, transistors | at least 10 | 13.186 | dB | slow temp=0.0 | 13.186 | 13.186 | met on the schematic |
+| Offset DAC step referred to the pad | at most 1.5 | 1.049 | mV | slow temp=0.0 | 1.049 | 1.049 | met on the schematic |
+| Offset DAC range referred to the pad, the smaller of the two sides | at least 45 | 60.484 | mV | slow temp=0.0 | 60.484 | 60.484 | met on the schematic |
+| Return loss at the receiver pad, worst of the line held low, parked and held high, slow transistors at 0 C | at least 10 | 13.186 | dB | slow temp=0.0 | 13.186 | 13.186 | met on the schematic |
+| Return loss at the receiver pad, worst of the three line states, fast transistors at 105 C and 1.14 V | at least 10 | 13.186 | dB | slow temp=0.0 vdd=1.14 vddtx=0.57 | 13.186 | 13.186 | met on the schematic |
+| Front-end input resistance with the line parked, 1 MHz | at least 43, at most 60 | 58.702 | ohm | slow temp=0.0 | 58.702 | 58.702 | met on the schematic |
+| Front-end gain from the pad to the inverter output with the line parked | at least -2, at most -1.3 | -1.3832 |  | slow temp=0.0 | -1.3832 | -1.3832 | met on the schematic |
+| Front-end -3 dB bandwidth from the line to the follower output | at least 2 | 2.5751 | GHz | slow temp=0.0 | 2.5751 | 2.5751 | met on the schematic |
+| Front-end supply current with the line parked, follower included | at most 5.5 | 3.4967 | mA | slow temp=0.0 | 3.4967 | 3.4967 | met on the schematic |
+| Follower current with the line parked | at most 0.5 | 0.19248 | mA | slow temp=0.0 | 0.19248 | 0.19248 | met on the schematic |
+| Smallest Vds - Vdsat of the front-end transistors with the line parked | at least 50 | 354.53 | mV | slow temp=0.0 | 354.53 | 354.53 | met on the schematic |
+| Data threshold at the pad (midpoint of the differential output held low and high) minus the park level | at least -3, at most 3 | 0.71968 | mV | slow temp=0.0 | 0.71968 | 0.71968 | met on the schematic |
+| Data threshold at the pad minus the park level, slow transistors at 0 C | at least -3, at most 3 | 0.71968 | mV | slow temp=0.0 | 0.71968 | 0.71968 | met on the schematic |
+| Data threshold at the pad minus the park level, fast transistors at 105 C and 1.14 V | at least -3, at most 3 | 0.71968 | mV | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.71968 | 0.71968 | met on the schematic |
+| Dummy front-end input minus the signal pad's park level | at least -3, at most 3 | 1.4697 | mV | slow temp=0.0 | 1.4697 | 1.4697 | met on the schematic |
+| Offset DAC mean step over the 127 codes, referred to the pad | at least 0.9, at most 1.4 | 0.992 | mV | slow temp=0.0 | 0.992 | 0.992 | met on the schematic |
+| Offset DAC range referred to the pad, the smaller side, against the offset budget | at least 55 | 60.484 | mV | slow temp=0.0 | 60.484 | 60.484 | met on the schematic |
 | Offset DAC pad level rises with every code (1 is monotonic) | at least 1 | 1 |  | slow temp=0.0 | 1 | 1 | met on the schematic |
 | Driver output resistance at the high level | at least 42.5, at most 57.5 | 55.977 | ohm | slow temp=0.0 | 55.977 | 55.977 | met on the schematic |
 | Driver output resistance at the low level | at least 42.5, at most 57.5 | 53.71 | ohm | slow temp=0.0 | 53.71 | 53.71 | met on the schematic |
@@ -33,75 +33,75 @@ Slow transistors at 0 C
 | Driver high and low output resistances apart, slow transistors at 0 C | at most 5 | 4.1339 | % | slow temp=0.0 | 4.1339 | 4.1339 | met on the schematic |
 | Driver high and low output resistances apart, fast transistors at 105 C and 1.14 V | at most 5 | 4.1339 | % | slow temp=0.0 vdd=1.14 vddtx=0.57 | 4.1339 | 4.1339 | met on the schematic |
 | Pad and ESD capacitance at 1 GHz | at least 140, at most 160 | 149.44 | fF | slow temp=0.0 | 149.44 | 149.44 | met on the schematic |
-| Loop gain of the cross-coupled pairs, gm times RL of boost and peaking pair together, worse stage | at most 0.9 | 0.70732 |  | slow temp=0.0 | 0.70732 | 0.70732 | met on the schematic |
-| Loop gain of the cross-coupled pairs at slow transistors and 0 C | at most 0.9 | 0.70732 |  | slow temp=0.0 | 0.70732 | 0.70732 | met on the schematic |
-| Loop gain of the cross-coupled pairs at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.70732 |  | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.70732 | 0.70732 | met on the schematic |
-| Stage 1 gain at 1 GHz behind the front end, loaded by stage 2 | at least 2 | 2.6591 |  | slow temp=0.0 | 2.6591 | 2.6591 | met on the schematic |
-| Stage 1 gain at 1 GHz at slow transistors and 0 C | at least 2 | 2.6591 |  | slow temp=0.0 | 2.6591 | 2.6591 | met on the schematic |
-| Stage 1 gain at 1 GHz at fast transistors, 105 C and 1.14 V | at least 2 | 2.6591 |  | slow temp=0.0 vdd=1.14 vddtx=0.57 | 2.6591 | 2.6591 | met on the schematic |
-| Stage 2 gain at 1 GHz loaded by both slicers while they are clocked, lower of the clocked and held readings | at least 2 | 4.3959 |  | slow temp=0.0 | 4.3959 | 4.3959 | met on the schematic |
-| Stage 2 gain at 1 GHz with clocked slicers at slow transistors and 0 C | at least 2 | 4.3959 |  | slow temp=0.0 | 4.3959 | 4.3959 | met on the schematic |
-| Stage 2 gain at 1 GHz with clocked slicers at fast transistors, 105 C and 1.14 V | at least 2 | 4.3959 |  | slow temp=0.0 vdd=1.14 vddtx=0.57 | 4.3959 | 4.3959 | met on the schematic |
-| Supply current of stage 1 | at most 1.5 | 0.98957 | mA | slow temp=0.0 | 0.98957 | 0.98957 | met on the schematic |
-| Supply current of stage 2 | at most 1.5 | 0.91119 | mA | slow temp=0.0 | 0.91119 | 0.91119 | met on the schematic |
-| Peaking zero over the stage bandwidth, so the zero sits below the dominant pole | at most 1 | 0.16013 |  | slow temp=0.0 | 0.16013 | 0.16013 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices of both stages at the mean level | at least 0.05 | 0.078757 | V | slow temp=0.0 | 0.078757 | 0.078757 | met on the schematic |
-| Output common mode of stage 1 | at least 0.3, at most 0.45 | 0.32257 | V | slow temp=0.0 | 0.32257 | 0.32257 | met on the schematic |
-| Output common mode of stage 2, the slicers' input common mode | at least 0.3, at most 0.45 | 0.29329 | V | slow temp=0.0 | 0.29329 | 0.29329 | missed on the schematic |
-| Smallest Vds - Vdsat of the biased devices at slow transistors and 0 C | at least 0.05 | 0.078757 | V | slow temp=0.0 | 0.078757 | 0.078757 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices at fast transistors, 105 C and 1.14 V | at least 0.05 | 0.078757 | V | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.078757 | 0.078757 | met on the schematic |
-| Slicers' input common mode at slow transistors and 0 C | at least 0.3, at most 0.45 | 0.29329 | V | slow temp=0.0 | 0.29329 | 0.29329 | missed on the schematic |
-| Slicers' input common mode at fast transistors, 105 C and 1.14 V | at least 0.3, at most 0.45 | 0.29329 | V | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.29329 | 0.29329 | missed on the schematic |
-| Supply current of stage 1 at fast transistors, 105 C and 1.14 V | at most 1.5 | 0.98957 | mA | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.98957 | 0.98957 | met on the schematic |
-| Smallest input at the pad, through the measured gains at 1 GHz, that the slicer turns over before its clock falls and the demux latch closes; at most the smallest DAC step | at most 0.9 | 0.5952 | mV | slow temp=0.0 | 0.5952 | 0.5952 | met on the schematic |
-| Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.5952 | mV | slow temp=0.0 | 0.5952 | 0.5952 | met on the schematic |
-| Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.5952 | mV | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.5952 | 0.5952 | met on the schematic |
+| Loop gain of the cross-coupled pairs, gm times RL of boost and peaking pair together, worse stage | at most 0.9 | 0.70734 |  | slow temp=0.0 | 0.70734 | 0.70734 | met on the schematic |
+| Loop gain of the cross-coupled pairs at slow transistors and 0 C | at most 0.9 | 0.70734 |  | slow temp=0.0 | 0.70734 | 0.70734 | met on the schematic |
+| Loop gain of the cross-coupled pairs at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.70734 |  | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.70734 | 0.70734 | met on the schematic |
+| Stage 1 gain at 1 GHz behind the front end, loaded by stage 2 | at least 2 | 2.6511 |  | slow temp=0.0 | 2.6511 | 2.6511 | met on the schematic |
+| Stage 1 gain at 1 GHz at slow transistors and 0 C | at least 2 | 2.6511 |  | slow temp=0.0 | 2.6511 | 2.6511 | met on the schematic |
+| Stage 1 gain at 1 GHz at fast transistors, 105 C and 1.14 V | at least 2 | 2.6511 |  | slow temp=0.0 vdd=1.14 vddtx=0.57 | 2.6511 | 2.6511 | met on the schematic |
+| Stage 2 gain at 1 GHz loaded by both slicers while they are clocked, lower of the clocked and held readings | at least 2 | 4.3957 |  | slow temp=0.0 | 4.3957 | 4.3957 | met on the schematic |
+| Stage 2 gain at 1 GHz with clocked slicers at slow transistors and 0 C | at least 2 | 4.3957 |  | slow temp=0.0 | 4.3957 | 4.3957 | met on the schematic |
+| Stage 2 gain at 1 GHz with clocked slicers at fast transistors, 105 C and 1.14 V | at least 2 | 4.3957 |  | slow temp=0.0 vdd=1.14 vddtx=0.57 | 4.3957 | 4.3957 | met on the schematic |
+| Supply current of stage 1 | at most 1.5 | 0.99082 | mA | slow temp=0.0 | 0.99082 | 0.99082 | met on the schematic |
+| Supply current of stage 2 | at most 1.5 | 0.91095 | mA | slow temp=0.0 | 0.91095 | 0.91095 | met on the schematic |
+| Peaking zero over the stage bandwidth, so the zero sits below the dominant pole | at most 1 | 0.16014 |  | slow temp=0.0 | 0.16014 | 0.16014 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices of both stages at the mean level | at least 0.05 | 0.078352 | V | slow temp=0.0 | 0.078352 | 0.078352 | met on the schematic |
+| Output common mode of stage 1 | at least 0.3, at most 0.45 | 0.32304 | V | slow temp=0.0 | 0.32304 | 0.32304 | met on the schematic |
+| Output common mode of stage 2, the slicers' input common mode | at least 0.3, at most 0.45 | 0.2932 | V | slow temp=0.0 | 0.2932 | 0.2932 | missed on the schematic |
+| Smallest Vds - Vdsat of the biased devices at slow transistors and 0 C | at least 0.05 | 0.078352 | V | slow temp=0.0 | 0.078352 | 0.078352 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices at fast transistors, 105 C and 1.14 V | at least 0.05 | 0.078352 | V | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.078352 | 0.078352 | met on the schematic |
+| Slicers' input common mode at slow transistors and 0 C | at least 0.3, at most 0.45 | 0.2932 | V | slow temp=0.0 | 0.2932 | 0.2932 | missed on the schematic |
+| Slicers' input common mode at fast transistors, 105 C and 1.14 V | at least 0.3, at most 0.45 | 0.2932 | V | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.2932 | 0.2932 | missed on the schematic |
+| Supply current of stage 1 at fast transistors, 105 C and 1.14 V | at most 1.5 | 0.99082 | mA | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.99082 | 0.99082 | met on the schematic |
+| Smallest input at the pad, through the measured gains at 1 GHz, that the slicer turns over before its clock falls and the demux latch closes; at most the smallest DAC step | at most 0.9 | 0.58869 | mV | slow temp=0.0 | 0.58869 | 0.58869 | met on the schematic |
+| Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.58869 | mV | slow temp=0.0 | 0.58869 | 0.58869 | met on the schematic |
+| Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.58869 | mV | slow temp=0.0 vdd=1.14 vddtx=0.57 | 0.58869 | 0.58869 | met on the schematic |
 | Clock to q of the slicer at 5 mV | at most 250 | 535.57 | ps | slow temp=0.0 | 535.57 | 535.57 | missed on the schematic |
 | Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.549 | % | slow temp=0.0 | 49.549 | 49.549 | met on the schematic |
 | Duty cycle of the converter's outb | at least 48, at most 52 | 49.161 | % | slow temp=0.0 | 49.161 | 49.161 | met on the schematic |
 | Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.549 | % | slow temp=0.0 | 49.549 | 49.549 | met on the schematic |
 | Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.549 | % | slow temp=0.0 vdd=1.14 | 49.549 | 49.549 | met on the schematic |
-| Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 60.095 | ps | slow temp=0.0 | 60.095 | 60.095 | missed on the schematic |
-| Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 59.726 | ps | slow temp=0.0 | 59.726 | 59.726 | met on the schematic |
-| Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 63.614 | ps | slow temp=0.0 | 63.614 | 63.614 | missed on the schematic |
-| Mux output fall, 90-10 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 64.786 | ps | slow temp=0.0 | 64.786 | 64.786 | missed on the schematic |
-| Divider output rise, 10-90 %, into the next divider and a clock buffer | at least 0, at most 60 | 50.451 | ps | slow temp=0.0 | 50.451 | 50.451 | met on the schematic |
-| Divider output fall, 90-10 %, into the next divider and a clock buffer | at least 0, at most 60 | 42.657 | ps | slow temp=0.0 | 42.657 | 42.657 | met on the schematic |
-| Mux output rise, 10-90 %, at slow transistors and 0 C | at least 0, at most 60 | 63.614 | ps | slow temp=0.0 | 63.614 | 63.614 | missed on the schematic |
-| Mux output rise, 10-90 %, at fast transistors, 105 C and 1.14 V | at least 0, at most 60 | 63.614 | ps | slow temp=0.0 vdd=1.14 | 63.614 | 63.614 | missed on the schematic |
+| Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 41.046 | ps | slow temp=0.0 | 41.046 | 41.046 | met on the schematic |
+| Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 40.486 | ps | slow temp=0.0 | 40.486 | 40.486 | met on the schematic |
+| Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 46.795 | ps | slow temp=0.0 | 46.795 | 46.795 | met on the schematic |
+| Mux output fall, 90-10 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 42.021 | ps | slow temp=0.0 | 42.021 | 42.021 | met on the schematic |
+| Divider output rise, 10-90 %, into the next divider and a clock buffer | at least 0, at most 60 | 50.52 | ps | slow temp=0.0 | 50.52 | 50.52 | met on the schematic |
+| Divider output fall, 90-10 %, into the next divider and a clock buffer | at least 0, at most 60 | 42.619 | ps | slow temp=0.0 | 42.619 | 42.619 | met on the schematic |
+| Mux output rise, 10-90 %, at slow transistors and 0 C | at least 0, at most 60 | 46.795 | ps | slow temp=0.0 | 46.795 | 46.795 | met on the schematic |
+| Mux output rise, 10-90 %, at fast transistors, 105 C and 1.14 V | at least 0, at most 60 | 46.795 | ps | slow temp=0.0 vdd=1.14 | 46.795 | 46.795 | met on the schematic |
 | Latch bits wrong out of 16 | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
 | Mux half periods wrong out of 30 | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
 | Divider samples wrong out of 14, reset included | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
-| Divider output period from a 1 GHz clock | at least 1.99, at most 2.01 | 2.001 | ns | slow temp=0.0 | 2.001 | 2.001 | met on the schematic |
+| Divider output period from a 1 GHz clock | at least 1.99, at most 2.01 | 2.0003 | ns | slow temp=0.0 | 2.0003 | 2.0003 | met on the schematic |
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | slow temp=0.0 | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.285 | % | slow temp=0.0 | 50.285 | 50.285 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 137.7 | ps | slow temp=0.0 | 137.7 | 137.7 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 115.78 | ps | slow temp=0.0 | 115.78 | 115.78 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.971 | % | slow temp=0.0 | 50.971 | 50.971 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 135.91 | ps | slow temp=0.0 | 135.91 | 135.91 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 120.66 | ps | slow temp=0.0 | 120.66 | 120.66 | met on the schematic |
 
 Fast transistors at 105 C and 1.14 V, blocks on the line
 --------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Return loss at the receiver pad, 10 MHz to 1 GHz, transistors | at least 10 | 17.276 | dB | fast temp=105.0 vdd=1.14 vddtx=0.57 | 17.276 | 17.276 | met on the schematic |
-| Offset DAC step referred to the pad | at most 1.5 | 1.051 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.051 | 1.051 | met on the schematic |
-| Offset DAC range referred to the pad, the smaller of the two sides | at least 45 | 63.493 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 63.493 | 63.493 | met on the schematic |
-| Return loss at the receiver pad, worst of the line held low, parked and held high, slow transistors at 0 C | at least 10 | 17.276 | dB | fast temp=105.0 vdd=1.14 vddtx=0.57 | 17.276 | 17.276 | met on the schematic |
-| Return loss at the receiver pad, worst of the three line states, fast transistors at 105 C and 1.14 V | at least 10 | 17.276 | dB | fast temp=105.0 vdd=1.14 vddtx=0.57 | 17.276 | 17.276 | met on the schematic |
-| Front-end input resistance with the line parked, 1 MHz | at least 43, at most 60 | 45.941 | ohm | fast temp=105.0 vdd=1.14 vddtx=0.57 | 45.941 | 45.941 | met on the schematic |
-| Front-end gain from the pad to the inverter output with the line parked | at least -2, at most -1.3 | -1.5057 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | -1.5057 | -1.5057 | met on the schematic |
-| Front-end -3 dB bandwidth from the line to the follower output | at least 2 | 3.4451 | GHz | fast temp=105.0 vdd=1.14 vddtx=0.57 | 3.4451 | 3.4451 | met on the schematic |
-| Front-end supply current with the line parked, follower included | at most 5.5 | 5.6308 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 5.6308 | 5.6308 | missed on the schematic |
-| Follower current with the line parked | at most 0.5 | 0.3775 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.3775 | 0.3775 | met on the schematic |
-| Smallest Vds - Vdsat of the front-end transistors with the line parked | at least 50 | 145.75 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 145.75 | 145.75 | met on the schematic |
-| Data threshold at the pad (midpoint of the differential output held low and high) minus the park level | at least -3, at most 3 | 0.11881 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.11881 | 0.11881 | met on the schematic |
-| Data threshold at the pad minus the park level, slow transistors at 0 C | at least -3, at most 3 | 0.11881 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.11881 | 0.11881 | met on the schematic |
-| Data threshold at the pad minus the park level, fast transistors at 105 C and 1.14 V | at least -3, at most 3 | 0.11881 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.11881 | 0.11881 | met on the schematic |
-| Dummy front-end input minus the signal pad's park level | at least -3, at most 3 | -2.0733 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | -2.0733 | -2.0733 | met on the schematic |
-| Offset DAC mean step over the 127 codes, referred to the pad | at least 0.9, at most 1.4 | 1.0149 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.0149 | 1.0149 | met on the schematic |
-| Offset DAC range referred to the pad, the smaller side, against the offset budget | at least 55 | 63.493 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 63.493 | 63.493 | met on the schematic |
+| Return loss at the receiver pad, 10 MHz to 1 GHz, transistors | at least 10 | 16.939 | dB | fast temp=105.0 vdd=1.14 vddtx=0.57 | 16.939 | 16.939 | met on the schematic |
+| Offset DAC step referred to the pad | at most 1.5 | 1.065 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.065 | 1.065 | met on the schematic |
+| Offset DAC range referred to the pad, the smaller of the two sides | at least 45 | 64.248 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 64.248 | 64.248 | met on the schematic |
+| Return loss at the receiver pad, worst of the line held low, parked and held high, slow transistors at 0 C | at least 10 | 16.939 | dB | fast temp=105.0 vdd=1.14 vddtx=0.57 | 16.939 | 16.939 | met on the schematic |
+| Return loss at the receiver pad, worst of the three line states, fast transistors at 105 C and 1.14 V | at least 10 | 16.939 | dB | fast temp=105.0 vdd=1.14 vddtx=0.57 | 16.939 | 16.939 | met on the schematic |
+| Front-end input resistance with the line parked, 1 MHz | at least 43, at most 60 | 46.956 | ohm | fast temp=105.0 vdd=1.14 vddtx=0.57 | 46.956 | 46.956 | met on the schematic |
+| Front-end gain from the pad to the inverter output with the line parked | at least -2, at most -1.3 | -1.5461 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | -1.5461 | -1.5461 | met on the schematic |
+| Front-end -3 dB bandwidth from the line to the follower output | at least 2 | 3.2448 | GHz | fast temp=105.0 vdd=1.14 vddtx=0.57 | 3.2448 | 3.2448 | met on the schematic |
+| Front-end supply current with the line parked, follower included | at most 5.5 | 5.5624 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 5.5624 | 5.5624 | missed on the schematic |
+| Follower current with the line parked | at most 0.5 | 0.36637 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36637 | 0.36637 | met on the schematic |
+| Smallest Vds - Vdsat of the front-end transistors with the line parked | at least 50 | 153.94 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 153.94 | 153.94 | met on the schematic |
+| Data threshold at the pad (midpoint of the differential output held low and high) minus the park level | at least -3, at most 3 | -0.3635 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | -0.3635 | -0.3635 | met on the schematic |
+| Data threshold at the pad minus the park level, slow transistors at 0 C | at least -3, at most 3 | -0.3635 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | -0.3635 | -0.3635 | met on the schematic |
+| Data threshold at the pad minus the park level, fast transistors at 105 C and 1.14 V | at least -3, at most 3 | -0.3635 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | -0.3635 | -0.3635 | met on the schematic |
+| Dummy front-end input minus the signal pad's park level | at least -3, at most 3 | -2.0789 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | -2.0789 | -2.0789 | met on the schematic |
+| Offset DAC mean step over the 127 codes, referred to the pad | at least 0.9, at most 1.4 | 1.028 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.028 | 1.028 | met on the schematic |
+| Offset DAC range referred to the pad, the smaller side, against the offset budget | at least 55 | 64.248 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 64.248 | 64.248 | met on the schematic |
 | Offset DAC pad level rises with every code (1 is monotonic) | at least 1 | 1 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1 | 1 | met on the schematic |
 | Driver output resistance at the high level | at least 42.5, at most 57.5 | 44.788 | ohm | fast temp=105.0 vdd=1.14 vddtx=0.57 | 44.788 | 44.788 | met on the schematic |
 | Driver output resistance at the low level | at least 42.5, at most 57.5 | 46.872 | ohm | fast temp=105.0 vdd=1.14 vddtx=0.57 | 46.872 | 46.872 | met on the schematic |
@@ -111,26 +111,26 @@ Fast transistors at 105 C and 1.14 V, blocks on the line
 | Loop gain of the cross-coupled pairs, gm times RL of boost and peaking pair together, worse stage | at most 0.9 | 0.79882 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.79882 | 0.79882 | met on the schematic |
 | Loop gain of the cross-coupled pairs at slow transistors and 0 C | at most 0.9 | 0.79882 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.79882 | 0.79882 | met on the schematic |
 | Loop gain of the cross-coupled pairs at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.79882 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.79882 | 0.79882 | met on the schematic |
-| Stage 1 gain at 1 GHz behind the front end, loaded by stage 2 | at least 2 | 2.4415 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.4415 | 2.4415 | met on the schematic |
-| Stage 1 gain at 1 GHz at slow transistors and 0 C | at least 2 | 2.4415 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.4415 | 2.4415 | met on the schematic |
-| Stage 1 gain at 1 GHz at fast transistors, 105 C and 1.14 V | at least 2 | 2.4415 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.4415 | 2.4415 | met on the schematic |
-| Stage 2 gain at 1 GHz loaded by both slicers while they are clocked, lower of the clocked and held readings | at least 2 | 4.5291 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.5291 | 4.5291 | met on the schematic |
-| Stage 2 gain at 1 GHz with clocked slicers at slow transistors and 0 C | at least 2 | 4.5291 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.5291 | 4.5291 | met on the schematic |
-| Stage 2 gain at 1 GHz with clocked slicers at fast transistors, 105 C and 1.14 V | at least 2 | 4.5291 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.5291 | 4.5291 | met on the schematic |
-| Supply current of stage 1 | at most 1.5 | 1.3863 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.3863 | 1.3863 | met on the schematic |
-| Supply current of stage 2 | at most 1.5 | 1.3379 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.3379 | 1.3379 | met on the schematic |
-| Peaking zero over the stage bandwidth, so the zero sits below the dominant pole | at most 1 | 0.1893 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.1893 | 0.1893 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices of both stages at the mean level | at least 0.05 | 0.10483 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.10483 | 0.10483 | met on the schematic |
-| Output common mode of stage 1 | at least 0.3, at most 0.45 | 0.37636 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.37636 | 0.37636 | met on the schematic |
-| Output common mode of stage 2, the slicers' input common mode | at least 0.3, at most 0.45 | 0.36116 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36116 | 0.36116 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices at slow transistors and 0 C | at least 0.05 | 0.10483 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.10483 | 0.10483 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices at fast transistors, 105 C and 1.14 V | at least 0.05 | 0.10483 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.10483 | 0.10483 | met on the schematic |
-| Slicers' input common mode at slow transistors and 0 C | at least 0.3, at most 0.45 | 0.36116 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36116 | 0.36116 | met on the schematic |
-| Slicers' input common mode at fast transistors, 105 C and 1.14 V | at least 0.3, at most 0.45 | 0.36116 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36116 | 0.36116 | met on the schematic |
-| Supply current of stage 1 at fast transistors, 105 C and 1.14 V | at most 1.5 | 1.3863 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.3863 | 1.3863 | met on the schematic |
-| Smallest input at the pad, through the measured gains at 1 GHz, that the slicer turns over before its clock falls and the demux latch closes; at most the smallest DAC step | at most 0.9 | 0.0002205 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.0002205 | 0.0002205 | met on the schematic |
-| Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.0002205 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.0002205 | 0.0002205 | met on the schematic |
-| Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.0002205 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.0002205 | 0.0002205 | met on the schematic |
+| Stage 1 gain at 1 GHz behind the front end, loaded by stage 2 | at least 2 | 2.4357 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.4357 | 2.4357 | met on the schematic |
+| Stage 1 gain at 1 GHz at slow transistors and 0 C | at least 2 | 2.4357 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.4357 | 2.4357 | met on the schematic |
+| Stage 1 gain at 1 GHz at fast transistors, 105 C and 1.14 V | at least 2 | 2.4357 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.4357 | 2.4357 | met on the schematic |
+| Stage 2 gain at 1 GHz loaded by both slicers while they are clocked, lower of the clocked and held readings | at least 2 | 4.5299 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.5299 | 4.5299 | met on the schematic |
+| Stage 2 gain at 1 GHz with clocked slicers at slow transistors and 0 C | at least 2 | 4.5299 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.5299 | 4.5299 | met on the schematic |
+| Stage 2 gain at 1 GHz with clocked slicers at fast transistors, 105 C and 1.14 V | at least 2 | 4.5299 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.5299 | 4.5299 | met on the schematic |
+| Supply current of stage 1 | at most 1.5 | 1.3886 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.3886 | 1.3886 | met on the schematic |
+| Supply current of stage 2 | at most 1.5 | 1.3377 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.3377 | 1.3377 | met on the schematic |
+| Peaking zero over the stage bandwidth, so the zero sits below the dominant pole | at most 1 | 0.18933 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.18933 | 0.18933 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices of both stages at the mean level | at least 0.05 | 0.097642 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.097642 | 0.097642 | met on the schematic |
+| Output common mode of stage 1 | at least 0.3, at most 0.45 | 0.37709 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.37709 | 0.37709 | met on the schematic |
+| Output common mode of stage 2, the slicers' input common mode | at least 0.3, at most 0.45 | 0.36107 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36107 | 0.36107 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices at slow transistors and 0 C | at least 0.05 | 0.097642 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.097642 | 0.097642 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices at fast transistors, 105 C and 1.14 V | at least 0.05 | 0.097642 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.097642 | 0.097642 | met on the schematic |
+| Slicers' input common mode at slow transistors and 0 C | at least 0.3, at most 0.45 | 0.36107 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36107 | 0.36107 | met on the schematic |
+| Slicers' input common mode at fast transistors, 105 C and 1.14 V | at least 0.3, at most 0.45 | 0.36107 | V | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.36107 | 0.36107 | met on the schematic |
+| Supply current of stage 1 at fast transistors, 105 C and 1.14 V | at most 1.5 | 1.3886 | mA | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.3886 | 1.3886 | met on the schematic |
+| Smallest input at the pad, through the measured gains at 1 GHz, that the slicer turns over before its clock falls and the demux latch closes; at most the smallest DAC step | at most 0.9 | 0.00021823 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.00021823 | 0.00021823 | met on the schematic |
+| Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.00021823 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.00021823 | 0.00021823 | met on the schematic |
+| Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.00021823 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.00021823 | 0.00021823 | met on the schematic |
 
 Fast transistors at 105 C and 1.14 V, core blocks
 -------------------------------------------------
@@ -143,47 +143,47 @@ Fast transistors at 105 C and 1.14 V, core blocks
 | Duty cycle of the converter's outb | at least 48, at most 52 | 50.369 | % | fast temp=105.0 vdd=1.14 | 50.369 | 50.369 | met on the schematic |
 | Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.914 | % | fast temp=105.0 vdd=1.14 | 49.914 | 49.914 | met on the schematic |
 | Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.914 | % | fast temp=105.0 vdd=1.14 | 49.914 | 49.914 | met on the schematic |
-| Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 51.938 | ps | fast temp=105.0 vdd=1.14 | 51.938 | 51.938 | met on the schematic |
-| Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 50.704 | ps | fast temp=105.0 vdd=1.14 | 50.704 | 50.704 | met on the schematic |
-| Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 54.264 | ps | fast temp=105.0 vdd=1.14 | 54.264 | 54.264 | met on the schematic |
-| Mux output fall, 90-10 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 52.131 | ps | fast temp=105.0 vdd=1.14 | 52.131 | 52.131 | met on the schematic |
-| Divider output rise, 10-90 %, into the next divider and a clock buffer | at least 0, at most 60 | 42.555 | ps | fast temp=105.0 vdd=1.14 | 42.555 | 42.555 | met on the schematic |
-| Divider output fall, 90-10 %, into the next divider and a clock buffer | at least 0, at most 60 | 40.445 | ps | fast temp=105.0 vdd=1.14 | 40.445 | 40.445 | met on the schematic |
-| Mux output rise, 10-90 %, at slow transistors and 0 C | at least 0, at most 60 | 54.264 | ps | fast temp=105.0 vdd=1.14 | 54.264 | 54.264 | met on the schematic |
-| Mux output rise, 10-90 %, at fast transistors, 105 C and 1.14 V | at least 0, at most 60 | 54.264 | ps | fast temp=105.0 vdd=1.14 | 54.264 | 54.264 | met on the schematic |
+| Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 34.283 | ps | fast temp=105.0 vdd=1.14 | 34.283 | 34.283 | met on the schematic |
+| Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 34.558 | ps | fast temp=105.0 vdd=1.14 | 34.558 | 34.558 | met on the schematic |
+| Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 38.67 | ps | fast temp=105.0 vdd=1.14 | 38.67 | 38.67 | met on the schematic |
+| Mux output fall, 90-10 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 38.002 | ps | fast temp=105.0 vdd=1.14 | 38.002 | 38.002 | met on the schematic |
+| Divider output rise, 10-90 %, into the next divider and a clock buffer | at least 0, at most 60 | 42.603 | ps | fast temp=105.0 vdd=1.14 | 42.603 | 42.603 | met on the schematic |
+| Divider output fall, 90-10 %, into the next divider and a clock buffer | at least 0, at most 60 | 40.447 | ps | fast temp=105.0 vdd=1.14 | 40.447 | 40.447 | met on the schematic |
+| Mux output rise, 10-90 %, at slow transistors and 0 C | at least 0, at most 60 | 38.67 | ps | fast temp=105.0 vdd=1.14 | 38.67 | 38.67 | met on the schematic |
+| Mux output rise, 10-90 %, at fast transistors, 105 C and 1.14 V | at least 0, at most 60 | 38.67 | ps | fast temp=105.0 vdd=1.14 | 38.67 | 38.67 | met on the schematic |
 | Latch bits wrong out of 16 | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | Mux half periods wrong out of 30 | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | Divider samples wrong out of 14, reset included | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
-| Divider output period from a 1 GHz clock | at least 1.99, at most 2.01 | 2.0008 | ns | fast temp=105.0 vdd=1.14 | 2.0008 | 2.0008 | met on the schematic |
+| Divider output period from a 1 GHz clock | at least 1.99, at most 2.01 | 2.0003 | ns | fast temp=105.0 vdd=1.14 | 2.0003 | 2.0003 | met on the schematic |
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | fast temp=105.0 vdd=1.14 | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.327 | % | fast temp=105.0 vdd=1.14 | 49.327 | 49.327 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 109.17 | ps | fast temp=105.0 vdd=1.14 | 109.17 | 109.17 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 95.13 | ps | fast temp=105.0 vdd=1.14 | 95.13 | 95.13 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.902 | % | fast temp=105.0 vdd=1.14 | 49.902 | 49.902 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 107.7 | ps | fast temp=105.0 vdd=1.14 | 107.7 | 107.7 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 99.332 | ps | fast temp=105.0 vdd=1.14 | 99.332 | 99.332 | met on the schematic |
 
 Passives at best case with slow transistors, at worst case with fast ones
 -------------------------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Return loss at the receiver pad, 10 MHz to 1 GHz, transistors | at least 10 | 14.533 | dB | fast_mos_high_rc | 14.533 | 17.848 | met on the schematic |
-| Offset DAC step referred to the pad | at most 1.5 | 1.299 | mV | fast_mos_high_rc | 0.955 | 1.299 | met on the schematic |
-| Offset DAC range referred to the pad, the smaller of the two sides | at least 45 | 56.801 | mV | slow_mos_low_rc | 56.801 | 76.381 | met on the schematic |
-| Return loss at the receiver pad, worst of the line held low, parked and held high, slow transistors at 0 C | at least 10 | 14.533 | dB | fast_mos_high_rc temp=0 | 14.533 | 17.293 | met on the schematic |
-| Return loss at the receiver pad, worst of the three line states, fast transistors at 105 C and 1.14 V | at least 10 | 13.352 | dB | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 13.352 | 17.848 | met on the schematic |
-| Front-end input resistance with the line parked, 1 MHz | at least 43, at most 60 | 49.761 | ohm | fast_mos_high_rc | 49.761 | 50.305 | met on the schematic |
-| Front-end gain from the pad to the inverter output with the line parked | at least -2, at most -1.3 | -1.2041 |  | slow_mos_low_rc | -1.8581 | -1.2041 | missed on the schematic |
-| Front-end -3 dB bandwidth from the line to the follower output | at least 2 | 2.3214 | GHz | fast_mos_high_rc | 2.3214 | 4.3453 | met on the schematic |
-| Front-end supply current with the line parked, follower included | at most 5.5 | 5.4264 | mA | fast_mos_high_rc | 4.4258 | 5.4264 | met on the schematic |
-| Follower current with the line parked | at most 0.5 | 0.39531 | mA | fast_mos_high_rc | 0.2449 | 0.39531 | met on the schematic |
-| Smallest Vds - Vdsat of the front-end transistors with the line parked | at least 50 | 192.94 | mV | fast_mos_high_rc | 192.94 | 293.96 | met on the schematic |
-| Data threshold at the pad (midpoint of the differential output held low and high) minus the park level | at least -3, at most 3 | -3.309 | mV | slow_mos_low_rc | -3.309 | 2.9146 | missed on the schematic |
-| Data threshold at the pad minus the park level, slow transistors at 0 C | at least -3, at most 3 | 2.9146 | mV | fast_mos_high_rc temp=0 | 0.40883 | 2.9146 | met on the schematic |
-| Data threshold at the pad minus the park level, fast transistors at 105 C and 1.14 V | at least -3, at most 3 | -3.309 | mV | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | -3.309 | 2.8726 | missed on the schematic |
-| Dummy front-end input minus the signal pad's park level | at least -3, at most 3 | -2.035 | mV | slow_mos_low_rc | -2.035 | 1.6373 | met on the schematic |
-| Offset DAC mean step over the 127 codes, referred to the pad | at least 0.9, at most 1.4 | 0.91774 | mV | slow_mos_low_rc | 0.91774 | 1.2388 | met on the schematic |
-| Offset DAC range referred to the pad, the smaller side, against the offset budget | at least 55 | 56.801 | mV | slow_mos_low_rc | 56.801 | 76.381 | met on the schematic |
+| Return loss at the receiver pad, 10 MHz to 1 GHz, transistors | at least 10 | 14.149 | dB | fast_mos_high_rc | 14.149 | 17.262 | met on the schematic |
+| Offset DAC step referred to the pad | at most 1.5 | 1.319 | mV | fast_mos_high_rc | 0.966 | 1.319 | met on the schematic |
+| Offset DAC range referred to the pad, the smaller of the two sides | at least 45 | 57.497 | mV | slow_mos_low_rc | 57.497 | 77.381 | met on the schematic |
+| Return loss at the receiver pad, worst of the line held low, parked and held high, slow transistors at 0 C | at least 10 | 14.149 | dB | fast_mos_high_rc temp=0 | 14.149 | 16.61 | met on the schematic |
+| Return loss at the receiver pad, worst of the three line states, fast transistors at 105 C and 1.14 V | at least 10 | 13.004 | dB | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 13.004 | 17.262 | met on the schematic |
+| Front-end input resistance with the line parked, 1 MHz | at least 43, at most 60 | 50.974 | ohm | fast_mos_high_rc | 50.974 | 51.305 | met on the schematic |
+| Front-end gain from the pad to the inverter output with the line parked | at least -2, at most -1.3 | -1.2429 |  | slow_mos_low_rc | -1.9007 | -1.2429 | missed on the schematic |
+| Front-end -3 dB bandwidth from the line to the follower output | at least 2 | 2.1868 | GHz | fast_mos_high_rc | 2.1868 | 4.0903 | met on the schematic |
+| Front-end supply current with the line parked, follower included | at most 5.5 | 5.3449 | mA | fast_mos_high_rc | 4.4072 | 5.3449 | met on the schematic |
+| Follower current with the line parked | at most 0.5 | 0.38244 | mA | fast_mos_high_rc | 0.2393 | 0.38244 | met on the schematic |
+| Smallest Vds - Vdsat of the front-end transistors with the line parked | at least 50 | 202.94 | mV | fast_mos_high_rc | 202.94 | 289.44 | met on the schematic |
+| Data threshold at the pad (midpoint of the differential output held low and high) minus the park level | at least -3, at most 3 | -3.3695 | mV | slow_mos_low_rc | -3.3695 | 2.4248 | missed on the schematic |
+| Data threshold at the pad minus the park level, slow transistors at 0 C | at least -3, at most 3 | 2.4248 | mV | fast_mos_high_rc temp=0 | 0.59357 | 2.4248 | met on the schematic |
+| Data threshold at the pad minus the park level, fast transistors at 105 C and 1.14 V | at least -3, at most 3 | -3.3695 | mV | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | -3.3695 | 2.2715 | missed on the schematic |
+| Dummy front-end input minus the signal pad's park level | at least -3, at most 3 | -2.0601 | mV | slow_mos_low_rc | -2.0601 | 1.6399 | met on the schematic |
+| Offset DAC mean step over the 127 codes, referred to the pad | at least 0.9, at most 1.4 | 0.9285 | mV | slow_mos_low_rc | 0.9285 | 1.2564 | met on the schematic |
+| Offset DAC range referred to the pad, the smaller side, against the offset budget | at least 55 | 57.497 | mV | slow_mos_low_rc | 57.497 | 77.381 | met on the schematic |
 | Offset DAC pad level rises with every code (1 is monotonic) | at least 1 | 1 |  | slow_mos_low_rc | 1 | 1 | met on the schematic |
 | Driver output resistance at the high level | at least 42.5, at most 57.5 | 47.331 | ohm | slow_mos_low_rc | 47.331 | 51.461 | met on the schematic |
 | Driver output resistance at the low level | at least 42.5, at most 57.5 | 52.832 | ohm | fast_mos_high_rc | 47.367 | 52.832 | met on the schematic |
@@ -191,88 +191,112 @@ Passives at best case with slow transistors, at worst case with fast ones
 | Driver high and low output resistances apart, slow transistors at 0 C | at most 5 | 4.4213 | % | slow_mos_low_rc temp=0 | 2.6299 | 4.4213 | met on the schematic |
 | Driver high and low output resistances apart, fast transistors at 105 C and 1.14 V | at most 5 | 3.6879 | % | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 0.076744 | 3.6879 | met on the schematic |
 | Pad and ESD capacitance at 1 GHz | at least 140, at most 160 | 152.56 | fF | slow_mos_low_rc | 148.83 | 152.56 | met on the schematic |
-| Loop gain of the cross-coupled pairs, gm times RL of boost and peaking pair together, worse stage | at most 0.9 | 0.84339 |  | fast_mos_high_rc | 0.72101 | 0.84339 | met on the schematic |
-| Loop gain of the cross-coupled pairs at slow transistors and 0 C | at most 0.9 | 0.84339 |  | fast_mos_high_rc temp=0 | 0.68967 | 0.84339 | met on the schematic |
-| Loop gain of the cross-coupled pairs at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.81597 |  | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 0.72101 | 0.81597 | met on the schematic |
-| Stage 1 gain at 1 GHz behind the front end, loaded by stage 2 | at least 2 | 2.4314 |  | slow_mos_low_rc | 2.4314 | 2.8142 | met on the schematic |
-| Stage 1 gain at 1 GHz at slow transistors and 0 C | at least 2 | 2.659 |  | slow_mos_low_rc temp=0 | 2.659 | 2.8142 | met on the schematic |
-| Stage 1 gain at 1 GHz at fast transistors, 105 C and 1.14 V | at least 2 | 2.3769 |  | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 2.3769 | 2.4314 | met on the schematic |
-| Stage 2 gain at 1 GHz loaded by both slicers while they are clocked, lower of the clocked and held readings | at least 2 | 3.8119 |  | slow_mos_low_rc | 3.8119 | 5.8315 | met on the schematic |
-| Stage 2 gain at 1 GHz with clocked slicers at slow transistors and 0 C | at least 2 | 3.8473 |  | slow_mos_low_rc temp=0 | 3.8473 | 5.8315 | met on the schematic |
-| Stage 2 gain at 1 GHz with clocked slicers at fast transistors, 105 C and 1.14 V | at least 2 | 3.8119 |  | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 3.8119 | 4.8788 | met on the schematic |
-| Supply current of stage 1 | at most 1.5 | 1.3018 | mA | fast_mos_high_rc | 1.1892 | 1.3018 | met on the schematic |
-| Supply current of stage 2 | at most 1.5 | 1.2382 | mA | fast_mos_high_rc | 1.1335 | 1.2382 | met on the schematic |
-| Peaking zero over the stage bandwidth, so the zero sits below the dominant pole | at most 1 | 0.19266 |  | fast_mos_high_rc | 0.16902 | 0.19266 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices of both stages at the mean level | at least 0.05 | 0.068794 | V | slow_mos_low_rc | 0.068794 | 0.18234 | met on the schematic |
-| Output common mode of stage 1 | at least 0.3, at most 0.45 | 0.31858 | V | slow_mos_low_rc | 0.31858 | 0.43069 | met on the schematic |
-| Output common mode of stage 2, the slicers' input common mode | at least 0.3, at most 0.45 | 0.30107 | V | slow_mos_low_rc | 0.30107 | 0.40693 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices at slow transistors and 0 C | at least 0.05 | 0.11324 | V | slow_mos_low_rc temp=0 | 0.11324 | 0.18234 | met on the schematic |
-| Smallest Vds - Vdsat of the biased devices at fast transistors, 105 C and 1.14 V | at least 0.05 | 0.068794 | V | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.068794 | 0.079733 | met on the schematic |
-| Slicers' input common mode at slow transistors and 0 C | at least 0.3, at most 0.45 | 0.26425 | V | slow_mos_low_rc temp=0 | 0.26425 | 0.40693 | missed on the schematic |
-| Slicers' input common mode at fast transistors, 105 C and 1.14 V | at least 0.3, at most 0.45 | 0.30107 | V | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.30107 | 0.40123 | met on the schematic |
-| Supply current of stage 1 at fast transistors, 105 C and 1.14 V | at most 1.5 | 1.2845 | mA | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 1.1892 | 1.2845 | met on the schematic |
-| Smallest input at the pad, through the measured gains at 1 GHz, that the slicer turns over before its clock falls and the demux latch closes; at most the smallest DAC step | at most 0.9 | 0.35486 | mV | slow_mos_low_rc | 0.00010926 | 0.35486 | met on the schematic |
-| Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.76255 | mV | slow_mos_low_rc temp=0 | 0.00010926 | 0.76255 | met on the schematic |
-| Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.35486 | mV | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.00019583 | 0.35486 | met on the schematic |
+| Loop gain of the cross-coupled pairs, gm times RL of boost and peaking pair together, worse stage | at most 0.9 | 0.84345 |  | fast_mos_high_rc | 0.72101 | 0.84345 | met on the schematic |
+| Loop gain of the cross-coupled pairs at slow transistors and 0 C | at most 0.9 | 0.84345 |  | fast_mos_high_rc temp=0 | 0.68968 | 0.84345 | met on the schematic |
+| Loop gain of the cross-coupled pairs at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.81598 |  | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 0.72101 | 0.81598 | met on the schematic |
+| Stage 1 gain at 1 GHz behind the front end, loaded by stage 2 | at least 2 | 2.4229 |  | slow_mos_low_rc | 2.4229 | 2.8118 | met on the schematic |
+| Stage 1 gain at 1 GHz at slow transistors and 0 C | at least 2 | 2.652 |  | slow_mos_low_rc temp=0 | 2.652 | 2.8118 | met on the schematic |
+| Stage 1 gain at 1 GHz at fast transistors, 105 C and 1.14 V | at least 2 | 2.3649 |  | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 2.3649 | 2.4229 | met on the schematic |
+| Stage 2 gain at 1 GHz loaded by both slicers while they are clocked, lower of the clocked and held readings | at least 2 | 3.8119 |  | slow_mos_low_rc | 3.8119 | 5.8332 | met on the schematic |
+| Stage 2 gain at 1 GHz with clocked slicers at slow transistors and 0 C | at least 2 | 3.8838 |  | slow_mos_low_rc temp=0 | 3.8838 | 5.8332 | met on the schematic |
+| Stage 2 gain at 1 GHz with clocked slicers at fast transistors, 105 C and 1.14 V | at least 2 | 3.8119 |  | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 3.8119 | 4.8798 | met on the schematic |
+| Supply current of stage 1 | at most 1.5 | 1.3061 | mA | fast_mos_high_rc | 1.1903 | 1.3061 | met on the schematic |
+| Supply current of stage 2 | at most 1.5 | 1.2373 | mA | fast_mos_high_rc | 1.1334 | 1.2373 | met on the schematic |
+| Peaking zero over the stage bandwidth, so the zero sits below the dominant pole | at most 1 | 0.19274 |  | fast_mos_high_rc | 0.16903 | 0.19274 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices of both stages at the mean level | at least 0.05 | 0.068472 | V | slow_mos_low_rc | 0.068472 | 0.18091 | met on the schematic |
+| Output common mode of stage 1 | at least 0.3, at most 0.45 | 0.43232 | V | fast_mos_high_rc | 0.31892 | 0.43232 | met on the schematic |
+| Output common mode of stage 2, the slicers' input common mode | at least 0.3, at most 0.45 | 0.30103 | V | slow_mos_low_rc | 0.30103 | 0.40663 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices at slow transistors and 0 C | at least 0.05 | 0.11296 | V | slow_mos_low_rc temp=0 | 0.11296 | 0.18091 | met on the schematic |
+| Smallest Vds - Vdsat of the biased devices at fast transistors, 105 C and 1.14 V | at least 0.05 | 0.068472 | V | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.068472 | 0.071186 | met on the schematic |
+| Slicers' input common mode at slow transistors and 0 C | at least 0.3, at most 0.45 | 0.2642 | V | slow_mos_low_rc temp=0 | 0.2642 | 0.40663 | missed on the schematic |
+| Slicers' input common mode at fast transistors, 105 C and 1.14 V | at least 0.3, at most 0.45 | 0.30103 | V | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.30103 | 0.40106 | met on the schematic |
+| Supply current of stage 1 at fast transistors, 105 C and 1.14 V | at most 1.5 | 1.2872 | mA | fast_mos_high_rc temp=105 vdd=1.14 vddtx=0.57 | 1.1903 | 1.2872 | met on the schematic |
+| Smallest input at the pad, through the measured gains at 1 GHz, that the slicer turns over before its clock falls and the demux latch closes; at most the smallest DAC step | at most 0.9 | 0.34958 | mV | slow_mos_low_rc | 0.00010859 | 0.34958 | met on the schematic |
+| Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.74151 | mV | slow_mos_low_rc temp=0 | 0.00010859 | 0.74151 | met on the schematic |
+| Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.34958 | mV | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.00019522 | 0.34958 | met on the schematic |
 | Clock to q of the slicer at 5 mV | at most 250 | 479.7 | ps | slow_mos_low_rc | 231.91 | 479.7 | missed on the schematic |
-| Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.49 | % | slow_mos_low_rc | 49.49 | 49.8 | met on the schematic |
+| Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.49 | % | slow_mos_low_rc | 49.49 | 49.801 | met on the schematic |
 | Duty cycle of the converter's outb | at least 48, at most 52 | 50.412 | % | fast_mos_high_rc | 49.821 | 50.412 | met on the schematic |
-| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.401 | % | slow_mos_low_rc temp=0 | 49.401 | 49.8 | met on the schematic |
+| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.402 | % | slow_mos_low_rc temp=0 | 49.402 | 49.801 | met on the schematic |
 | Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.49 | % | slow_mos_low_rc temp=105 vdd=1.14 | 49.49 | 50.002 | met on the schematic |
-| Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 66.908 | ps | slow_mos_low_rc | 40.469 | 66.908 | missed on the schematic |
-| Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 66.508 | ps | slow_mos_low_rc | 39.274 | 66.508 | missed on the schematic |
-| Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 70.499 | ps | slow_mos_low_rc | 41.807 | 70.499 | missed on the schematic |
-| Mux output fall, 90-10 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 71.441 | ps | slow_mos_low_rc | 40.515 | 71.441 | missed on the schematic |
-| Divider output rise, 10-90 %, into the next divider and a clock buffer | at least 0, at most 60 | 57.033 | ps | slow_mos_low_rc | 33.525 | 57.033 | met on the schematic |
-| Divider output fall, 90-10 %, into the next divider and a clock buffer | at least 0, at most 60 | 49.505 | ps | slow_mos_low_rc | 30.464 | 49.505 | met on the schematic |
-| Mux output rise, 10-90 %, at slow transistors and 0 C | at least 0, at most 60 | 63.614 | ps | slow_mos_low_rc temp=0 | 41.807 | 63.614 | missed on the schematic |
-| Mux output rise, 10-90 %, at fast transistors, 105 C and 1.14 V | at least 0, at most 60 | 70.499 | ps | slow_mos_low_rc temp=105 vdd=1.14 | 54.264 | 70.499 | missed on the schematic |
+| Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 45.833 | ps | slow_mos_low_rc | 27.366 | 45.833 | met on the schematic |
+| Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 44.969 | ps | slow_mos_low_rc | 26.665 | 44.969 | met on the schematic |
+| Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 52.11 | ps | slow_mos_low_rc | 30.728 | 52.11 | met on the schematic |
+| Mux output fall, 90-10 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 47.367 | ps | slow_mos_low_rc | 29.076 | 47.367 | met on the schematic |
+| Divider output rise, 10-90 %, into the next divider and a clock buffer | at least 0, at most 60 | 56.955 | ps | slow_mos_low_rc | 33.737 | 56.955 | met on the schematic |
+| Divider output fall, 90-10 %, into the next divider and a clock buffer | at least 0, at most 60 | 49.499 | ps | slow_mos_low_rc | 30.48 | 49.499 | met on the schematic |
+| Mux output rise, 10-90 %, at slow transistors and 0 C | at least 0, at most 60 | 46.795 | ps | slow_mos_low_rc temp=0 | 30.728 | 46.795 | met on the schematic |
+| Mux output rise, 10-90 %, at fast transistors, 105 C and 1.14 V | at least 0, at most 60 | 52.11 | ps | slow_mos_low_rc temp=105 vdd=1.14 | 38.67 | 52.11 | met on the schematic |
 | Latch bits wrong out of 16 | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
 | Mux half periods wrong out of 30 | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
 | Divider samples wrong out of 14, reset included | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
-| Divider output period from a 1 GHz clock | at least 1.99, at most 2.01 | 2.001 | ns | slow_mos_low_rc | 2.0006 | 2.001 | met on the schematic |
+| Divider output period from a 1 GHz clock | at least 1.99, at most 2.01 | 2.0004 | ns | slow_mos_low_rc | 2.0003 | 2.0004 | met on the schematic |
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | slow_mos_low_rc | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.752 | % | fast_mos_high_rc | 49.752 | 49.799 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 147.7 | ps | slow_mos_low_rc | 89.783 | 147.7 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 124.58 | ps | slow_mos_low_rc | 77.322 | 124.58 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.571 | % | slow_mos_low_rc | 50.187 | 50.571 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 145.71 | ps | slow_mos_low_rc | 88.728 | 145.71 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 130.02 | ps | slow_mos_low_rc | 80.408 | 130.02 | met on the schematic |
 
 Clock path, slow transistors at 0 C
 -----------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 21.011 | ps | slow temp=0.0 | 21.011 | 21.011 | missed on the schematic |
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 9.1439 | ps | slow temp=0.0 | 9.1439 | 9.1439 | met on the schematic |
 
 Clock path, fast transistors at 105 C and 1.14 V
 ------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 4.9858 | ps | fast temp=105.0 vdd=1.14 vddtx=0.57 | 4.9858 | 4.9858 | met on the schematic |
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 5.4796 | ps | fast temp=105.0 vdd=1.14 vddtx=0.57 | 5.4796 | 5.4796 | met on the schematic |
 
 Clock path, passives against transistors
 ----------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 13.707 | ps | slow_mos_low_rc | 0.83667 | 13.707 | missed on the schematic |
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 3.7725 | ps | slow_mos_low_rc | 3.7725 | 4.5147 | met on the schematic |
+
+Duty detector, slow transistors at 0 C
+--------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) at which q turns to 1 | at least -2, at most 2 | 0.395 | ps | slow temp=0.0 | 0.395 | 0.395 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
+
+Duty detector, fast transistors at 105 C and 1.14 V
+---------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) at which q turns to 1 | at least -2, at most 2 | -99 | ps | fast temp=105.0 vdd=1.14 | -99 | -99 | missed on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
+
+Duty detector, passives against transistors
+-------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) at which q turns to 1 | at least -2, at most 2 | -1.1287 | ps | fast_mos_high_rc | -1.1287 | -1.1119 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
 
 Offset, slow transistors at 0 C, 4 samples
 ------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim, worst of the mismatch run | at most 8 | 1.6403 | mV | slow temp=0.0 sample 3 | 0.3444 | 1.6403 | met on the schematic |
-| Input-referred offset before trim, worst of the mismatch run | no limit | 1.97 | mV | slow temp=0.0 sample 1 | 1.5033 | 3.2791 | measured on the schematic (stretch) |
-| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 0.5933 | mV | slow temp=0.0 sample 3 | 0.4267 | 0.5933 | met on the schematic (stretch) |
+| Input-referred offset after trim, worst of the mismatch run | at most 8 | 1.3363 | mV | slow temp=0.0 sample 3 | 0.1504 | 1.3363 | met on the schematic |
+| Input-referred offset before trim, worst of the mismatch run | no limit | 1.7626 | mV | slow temp=0.0 sample 1 | 1.1517 | 3.2159 | measured on the schematic (stretch) |
+| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 0.7311 | mV | slow temp=0.0 sample 2 | 0.4413 | 0.7311 | met on the schematic (stretch) |
 
 Offset, fast transistors at 105 C and 1.14 V, 4 samples
 -------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim, worst of the mismatch run | at most 8 | 4.5269 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 3 | 0.9478 | 4.5269 | met on the schematic |
-| Input-referred offset before trim, worst of the mismatch run | no limit | 14.759 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 1 | 2.6667 | 14.759 | measured on the schematic (stretch) |
-| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 3.1708 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 1 | 0.7983 | 3.1708 | missed on the schematic (stretch) |
+| Input-referred offset after trim, worst of the mismatch run | at most 8 | 4.7343 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 3 | 1.3768 | 4.7343 | met on the schematic |
+| Input-referred offset before trim, worst of the mismatch run | no limit | 13.849 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 1 | 3.0997 | 13.849 | measured on the schematic (stretch) |
+| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 2.8525 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 1 | 0.3133 | 2.8525 | met on the schematic (stretch) |
