@@ -8,9 +8,9 @@ transistor cells, and the training logic is synthesisable SystemVerilog.
 
 Every figure names the bench that printed it and says whether it is schematic (transistors with
 kit models and estimated wire loads), model (the statistical model built from transistor runs) or
-extracted. No block is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path and
-slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) on
-this tree. The other block figures come from ``signoff sim`` runs of the named bench at the named
+extracted. No block is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path, duty
+and slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``)
+of commit 2632934 in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the named
 corner on the same cells.
 
 Operating conditions
@@ -55,7 +55,8 @@ Lane
 The lane bench runs one victim bit between two aggressor lines (bench sources behind 50 ohm),
 and the forwarded clock lane, on transistors through the package model. At each corner it first
 runs the block simulations and the statistical model, then runs the training logic in Icarus
-against that model, and runs the transistor lane on the DAC and delay codes that the logic chose.
+against that model, and runs the transistor lane on the DAC and delay codes that the logic chose,
+the clock lane's DAC code from the duty trim included.
 It compares 254 bits in two runs of 127 from reset, so each slicer sees every pattern. A run of
 254 bits proves no low error rate.
 
@@ -73,39 +74,44 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - 0 in 254
      - schematic
    * - Front-end eye height
-     - 180.6 mV
-     - 123.6 mV
-     - 219.3 mV
+     - 186.2 mV
+     - 127.6 mV
+     - 226.0 mV
      - schematic
    * - Front-end eye width
      - 0.859 UI
      - 0.828 UI
-     - 0.891 UI
+     - 0.875 UI
      - schematic
    * - Model eye height over the same bits, no noise or jitter
-     - 188.2 mV (4.2 % off)
-     - 135.6 mV (9.7 % off)
-     - 225.3 mV (2.7 % off)
+     - 194.2 mV (4.3 % off)
+     - 139.6 mV (9.4 % off)
+     - 232.1 mV (2.7 % off)
      - model
    * - Energy per bit
-     - 11.26 pJ
-     - 9.06 pJ
-     - 14.35 pJ
+     - 11.42 pJ
+     - 9.22 pJ
+     - 14.48 pJ
      - schematic
    * - Delay code from the logic (codes to spare below, above)
-     - 16 (16, 15)
+     - 17 (17, 14)
      - 6 (6, 25)
-     - 15 (15, 16)
+     - 14 (14, 17)
      - schematic, logic on the model
    * - DAC code from the logic
      - 67
      - 70
      - 65
      - logic on the model
+   * - Clock lane's DAC code from the duty trim
+     - 52
+     - 59
+     - 59
+     - logic on the model
    * - Training time of the corner's logic run
-     - 37.9 us
-     - 38.0 us
-     - 37.9 us
+     - 44.3 us
+     - 44.4 us
+     - 44.3 us
      - logic on the model
 
 The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
@@ -132,9 +138,9 @@ noise referred to the pad and 6 ps rms random jitter.
      - Fast
      - Bench, kind
    * - Eye height at 1e-12, front-end output
-     - 162.0 mV
-     - 116 mV
-     - 193.8 mV
+     - 166.8 mV
+     - 118.6 mV
+     - 200.1 mV
      - model, model
    * - Eye width at 1e-12
      - 0.735 UI
@@ -156,54 +162,54 @@ Receiver pad, front end and trim
      - Fast
      - Bench, kind
    * - Return loss, worst of line low, parked and high, 10 MHz to 1 GHz
-     - 17.6 dB
-     - 14.3 dB
-     - 18.7 dB
+     - 17.0 dB
+     - 13.7 dB
+     - 18.5 dB
      - rl, schematic
    * - Termination, line low / parked / high
-     - 55.5 / 49.1 / 49.1 ohm
-     - 63.9 / 58.3 / 59.0 ohm
-     - 50.2 / 42.4 / 42.3 ohm
+     - 57.0 / 50.2 / 50.2 ohm
+     - 65.6 / 59.6 / 60.2 ohm
+     - 51.4 / 43.4 / 43.3 ohm
      - rl, schematic
    * - Front-end gain with the line parked
-     - -1.59
-     - -1.34
-     - -1.75
-     - fe_op, schematic
+     - -1.63
+     - -1.38
+     - -1.79
+     - fe_ac, schematic
    * - Front-end bandwidth
-     - 2.82 GHz
-     - 3.04 GHz
-     - 2.94 GHz
+     - 2.65 GHz
+     - 2.85 GHz
+     - 2.77 GHz
      - fe_ac, schematic
    * - Front-end current, each of signal and dummy
-     - 4.83 mA
-     - 3.87 mA
-     - 6.22 mA
+     - 4.79 mA
+     - 3.84 mA
+     - 6.14 mA
      - fe_ac, schematic
    * - Data threshold minus park level at the pad
-     - -1.32 mV
-     - -2.85 mV
-     - 0.20 mV
+     - -1.54 mV
+     - -2.94 mV
+     - -0.20 mV
      - fe_op, schematic
    * - DAC step, largest, at the pad
-     - 1.14 mV
-     - 0.96 mV
-     - 1.30 mV
+     - 1.15 mV
+     - 0.98 mV
+     - 1.32 mV
      - dac, schematic
    * - DAC range, smaller side, at the pad
-     - 66.8 mV
-     - 56.8 mV
-     - 77.0 mV
+     - 67.7 mV
+     - 57.5 mV
+     - 78.0 mV
      - dac, schematic
    * - Offset before trim, worst of 20 mismatch samples
-     - 14.84 mV
-     - 12.37 mV
-     - 16.30 mV
+     - 14.62 mV
+     - 12.14 mV
+     - 16.17 mV
      - offset, schematic
    * - Offset after trim, worst of 20 mismatch samples
-     - 4.84 mV
-     - 6.34 mV
-     - 4.24 mV
+     - 5.59 mV
+     - 6.95 mV
+     - 4.03 mV
      - offset, schematic
    * - Driver output resistance, high / low
      - 48.9 / 49.5 ohm
@@ -258,19 +264,39 @@ Limiting stages, slicers and clocking
      - cml2cmos, schematic
    * - Deskew range, code 0 to 31, worse of the two slicer edges
      - 502 ps
-     - 687 ps
+     - 686 ps
      - 378 ps
      - deskew, schematic
    * - Deskew step, largest, worse of the two edges
      - 16.7 ps
-     - 23.4 ps
+     - 23.6 ps
      - 12.8 ps
      - deskew, schematic
-   * - Sampling clock duty error at the slicers, worse of codes 0 and 31
-     - 6.1 ps
-     - 12.7 ps
-     - 7.1 ps
+   * - Sampling clock duty error at the slicers after the duty trim, worse of codes 0 and 31
+     - 7.07 ps
+     - 5.70 ps
+     - 4.65 ps
      - clock_path, schematic
+   * - Clock lane's DAC code that the trim reaches on the bench's transmit clock tree
+     - 54
+     - 42
+     - 57
+     - clock_path, schematic
+   * - Clock lane's DAC, change of the spine input's duty a code once settled
+     - -0.31 ps
+     - +0.13 ps
+     - -0.86 ps
+     - clock_path, schematic
+   * - Duty detector threshold, the spine input's shortfall at which its decision turns
+     - 0.89 ps
+     - -0.36 ps
+     - -0.88 ps
+     - duty, schematic
+   * - Duty detector offset from matching, worst of 20 samples
+     - -1.78 ps
+     - -2.19 ps
+     - -1.65 ps
+     - duty_offset, schematic
 
 Logic
 -----

@@ -31,29 +31,31 @@ Results
 -------
 
 Every figure below is from the schematic (transistors, kit models, estimated wire loads) unless
-it says model. No layout is extracted yet. The lane, offset, return-loss, DAC and deskew figures
-come from the sign-off run of this tree (`signoff run signoff/baffle_link.toml`), the others from
-`signoff sim` of the named bench at the named corner on the same cells. The lane runs on the codes that the training logic found on
+it says model. No layout is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path,
+duty and slow-corner model figures come from the sign-off run (`signoff run signoff/baffle_link.toml`)
+of commit 2632934 in a clean clone, and the others from `signoff sim` of the named bench at the named
+corner on the same cells. The lane runs on the codes that the training logic found on
 that corner's statistical model.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
 | PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic |
-| front-end eye height | 180.6 / 123.6 / 219.3 mV | lane | schematic |
-| front-end eye width | 0.859 / 0.828 / 0.891 UI | lane | schematic |
-| model against transistors, eye height | 4.2 / 9.7 / 2.7 % | lane | model |
-| energy per bit | 11.26 / 9.06 / 14.35 pJ | lane | schematic |
-| delay code from the logic (to spare below, above) | 16 (16, 15) / 6 (6, 25) / 15 (15, 16) | lane | logic on the model |
-| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 162.0 / 116 / 193.8 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
-| sampling clock duty error at the slicers | 6.1 / 12.7 / 7.1 ps | clock_path | schematic |
-| training time, all 16 bits from reset | 37.9 us (typical model) | logic | RTL against the model |
-| return loss, worst of line low, parked, high | 17.6 / 14.3 / 18.7 dB | rl | schematic |
-| offset after trim, worst of 20 samples | 4.84 / 6.34 / 4.24 mV | offset | schematic |
-| offset before trim, worst of 20 samples | 14.84 / 12.37 / 16.30 mV | offset | schematic |
-| DAC step, largest | 1.14 / 0.96 / 1.30 mV | dac | schematic |
-| DAC range, smaller side | 66.8 / 56.8 / 77.0 mV | dac | schematic |
-| deskew range, code 0 to 31 | 502 / 687 / 378 ps | deskew | schematic |
-| deskew largest step | 16.7 / 23.4 / 12.8 ps | deskew | schematic |
+| front-end eye height | 186.2 / 127.6 / 226.0 mV | lane | schematic |
+| front-end eye width | 0.859 / 0.828 / 0.875 UI | lane | schematic |
+| model against transistors, eye height | 4.3 / 9.4 / 2.7 % | lane | model |
+| energy per bit | 11.42 / 9.22 / 14.48 pJ | lane | schematic |
+| delay code from the logic (to spare below, above) | 17 (17, 14) / 6 (6, 25) / 14 (14, 17) | lane | logic on the model |
+| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 166.8 / 118.6 / 200.1 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
+| sampling clock duty error at the slicers, after the duty trim | 7.07 / 5.70 / 4.65 ps | clock_path | schematic |
+| duty detector threshold, and worst offset of 20 mismatch samples | 0.89 / -0.36 / -0.88 ps, -1.78 / -2.19 / -1.65 ps | duty, duty_offset | schematic |
+| training time, clock lane and all 16 bits from reset | 44.3 us (typical model) | logic | RTL against the model |
+| return loss, worst of line low, parked, high | 17.0 / 13.7 / 18.5 dB | rl | schematic |
+| offset after trim, worst of 20 samples | 5.59 / 6.95 / 4.03 mV | offset | schematic |
+| offset before trim, worst of 20 samples | 14.62 / 12.14 / 16.17 mV | offset | schematic |
+| DAC step, largest | 1.15 / 0.98 / 1.32 mV | dac | schematic |
+| DAC range, smaller side | 67.7 / 57.5 / 78.0 mV | dac | schematic |
+| deskew range, code 0 to 31 | 502 / 686 / 378 ps | deskew | schematic |
+| deskew largest step | 16.7 / 23.6 / 12.8 ps | deskew | schematic |
 | channel loss at 1 GHz | 4.01 dB | channel | package model |
 | far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | channel | package model |
 
