@@ -238,9 +238,9 @@ Limiting stages, slicers and clocking
      - 2.88
      - la_ac, schematic
    * - Stage 2 gain at 1 GHz, slicers clocked
-     - 5.37
-     - 4.56
-     - 5.72
+     - 5.35
+     - 4.57
+     - 5.70
      - la_ac, schematic
    * - Cross-coupled loop gain, worst pair
      - 0.77
@@ -283,7 +283,7 @@ Limiting stages, slicers and clocking
      - 57
      - clock_path, schematic
    * - Clock lane's DAC, change of the spine input's duty a code once settled
-     - -0.31 ps
+     - -0.30 ps
      - +0.13 ps
      - -0.86 ps
      - clock_path, schematic

@@ -123,7 +123,7 @@ says that the part is not built yet.
      - The flow's run time at 15,000 cells threatened CI.
      - Moderate
      - Logic held to 12,000 cells, flow started first, time recorded.
-     - The logic maps to 11,634 cells in a quick Yosys run. The flow is not built yet.
+     - The logic maps to 11,753 cells in a quick Yosys run. The flow is not built yet.
    * - M10
      - The energy table left out the parked replica.
      - Moderate

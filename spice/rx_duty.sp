@@ -88,4 +88,20 @@ Cwire_cki cki vss 3f $ 15 um, tail and the four reset gates
 Cwire_outp outp vss 1.5f $ 8 um, latch and inverter gates
 Cwire_outn outn vss 1.5f $ as outp
 Cwire_q q vss 4f $ 20 um to the logic
+Cwire_fp1 fp1 vss 1f $ 5 um between filter sections
+Cwire_fp2 fp2 vss 1f $ as fp1
+Cwire_fp3 fp3 vss 1f $ as fp1
+Cwire_fn1 fn1 vss 1f $ as fp1
+Cwire_fn2 fn2 vss 1f $ as fp1
+Cwire_fn3 fn3 vss 1f $ as fp1
+Cwire_tp tp vss 2f $ 10 um, source strap of the 16u pair
+Cwire_ckb ckb vss 1f $ 5 um inside the clock buffer
+Cwire_ts ts vss 1f $ 5 um, StrongARM tail
+Cwire_xp xp vss 1f $ 5 um, StrongARM internal
+Cwire_xn xn vss 1f $ as xp
+Cwire_opb opb vss 1f $ 5 um to the set-reset latch
+Cwire_onb onb vss 1f $ as opb
+Cwire_sa sa vss 0.5f $ inside the NOR stack
+Cwire_sb sb vss 0.5f $ as sa
+Cwire_qb qb vss 1f $ 5 um, cross-coupling
 .ends rx_duty
