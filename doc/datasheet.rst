@@ -10,7 +10,8 @@ Every figure names the bench that printed it and says whether it is schematic (t
 kit models and estimated wire loads), model (the statistical model built from transistor runs) or
 extracted. No block is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path, duty
 and slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``)
-of commit 2632934 in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the named
+of commit 2632934 in a clean clone. The duty detector's offset comes from ``signoff sim`` runs of
+duty_offset with 20 samples a corner, after its deck moved to Gear integration. The other block figures come from ``signoff sim`` runs of the named bench at the named
 corner on the same cells.
 
 Operating conditions
@@ -294,7 +295,7 @@ Limiting stages, slicers and clocking
      - duty, schematic
    * - Duty detector offset from matching, worst of 20 samples
      - -1.78 ps
-     - -2.19 ps
+     - -2.25 ps
      - -1.65 ps
      - duty_offset, schematic
 
