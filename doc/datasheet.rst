@@ -10,8 +10,7 @@ Every figure names the bench that printed it and says whether it is schematic (t
 kit models and estimated wire loads), model (the statistical model built from transistor runs) or
 extracted. No block is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path, duty
 and slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``)
-of commit 2632934 in a clean clone. The duty detector's offset comes from ``signoff sim`` runs of
-duty_offset with 20 samples a corner, after its deck moved to Gear integration. The other block figures come from ``signoff sim`` runs of the named bench at the named
+of commit 528b460 in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the named
 corner on the same cells.
 
 Operating conditions
@@ -77,7 +76,7 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
    * - Front-end eye height
      - 186.2 mV
      - 127.6 mV
-     - 226.0 mV
+     - 225.8 mV
      - schematic
    * - Front-end eye width
      - 0.859 UI
@@ -87,7 +86,7 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
    * - Model eye height over the same bits, no noise or jitter
      - 194.2 mV (4.3 % off)
      - 139.6 mV (9.4 % off)
-     - 232.1 mV (2.7 % off)
+     - 232.1 mV (2.8 % off)
      - model
    * - Energy per bit
      - 11.42 pJ
@@ -95,7 +94,7 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - 14.48 pJ
      - schematic
    * - Delay code from the logic (codes to spare below, above)
-     - 17 (17, 14)
+     - 16 (16, 15)
      - 6 (6, 25)
      - 14 (14, 17)
      - schematic, logic on the model

@@ -33,18 +33,18 @@ Results
 Every figure below is from the schematic (transistors, kit models, estimated wire loads) unless
 it says model. No layout is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path,
 duty and slow-corner model figures come from the sign-off run (`signoff run signoff/baffle_link.toml`)
-of commit 2632934 in a clean clone, and the others from `signoff sim` of the named bench at the named
+of commit 528b460 in a clean clone, and the others from `signoff sim` of the named bench at the named
 corner on the same cells. The lane runs on the codes that the training logic found on
 that corner's statistical model.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
 | PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic |
-| front-end eye height | 186.2 / 127.6 / 226.0 mV | lane | schematic |
+| front-end eye height | 186.2 / 127.6 / 225.8 mV | lane | schematic |
 | front-end eye width | 0.859 / 0.828 / 0.875 UI | lane | schematic |
-| model against transistors, eye height | 4.3 / 9.4 / 2.7 % | lane | model |
+| model against transistors, eye height | 4.3 / 9.4 / 2.8 % | lane | model |
 | energy per bit | 11.42 / 9.22 / 14.48 pJ | lane | schematic |
-| delay code from the logic (to spare below, above) | 17 (17, 14) / 6 (6, 25) / 14 (14, 17) | lane | logic on the model |
+| delay code from the logic (to spare below, above) | 16 (16, 15) / 6 (6, 25) / 14 (14, 17) | lane | logic on the model |
 | model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 166.8 / 118.6 / 200.1 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
 | sampling clock duty error at the slicers, after the duty trim | 7.07 / 5.70 / 4.65 ps | clock_path | schematic |
 | duty detector threshold, and worst offset of 20 mismatch samples | 0.89 / -0.36 / -0.88 ps, -1.78 / -2.25 / -1.65 ps | duty, duty_offset | schematic |
