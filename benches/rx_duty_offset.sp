@@ -24,8 +24,8 @@ Cload_q q 0 3f $ flip-flop input in the logic
 .ic v(xduty.fp1)={vdd/2-4m} v(xduty.fp2)={vdd/2-4m} v(xduty.fp3)={vdd/2-4m} v(xduty.fp4)={vdd/2-4m}
 .ic v(xduty.fn1)={vdd/2+4m} v(xduty.fn2)={vdd/2+4m} v(xduty.fn3)={vdd/2+4m} v(xduty.fn4)={vdd/2+4m}
 
-* One fast mismatch sample stopped on a time step too small at a StrongARM decision under trapezoidal
-* integration, so this deck integrates with Gear.
+* One fast mismatch sample stopped on a time step too small 70 ps after a clock edge (ngspice named the
+* input node ckp) under trapezoidal integration, so this deck integrates with Gear.
 .options method=gear
 
 .control

@@ -289,7 +289,7 @@ Limiting stages, slicers and clocking
      - clock_path, schematic
    * - Duty detector threshold, the spine input's shortfall at which its decision turns
      - 0.89 ps
-     - -0.36 ps
+     - -0.37 ps
      - -0.88 ps
      - duty, schematic
    * - Duty detector offset from matching, worst of 20 samples

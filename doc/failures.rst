@@ -249,9 +249,10 @@ Duty detector and trim
   96, and gave a step of 2.4 ps a code against 0.1 in the settled transistor runs. Fix: two 20 ns
   runs at codes 32 and 96, read after 15 ns.
 - **Offset bench stopped on one sample.** After wire estimates went on the detector's inner
-  nets, fast mismatch sample 19 of the offset ramp stopped at 275.6 ns with a time step too small
-  at a StrongARM decision, so two rows had no value and the sign-off run failed. Fix: the offset
-  deck integrates with Gear. The same sample then reads 0.16 ps.
+  nets, fast mismatch sample 19 of the offset ramp stopped at 275.59 ns, 70 ps after the clock edge
+  of a decision, with a time step too small on the input node ckp, so two rows had no value and the
+  sign-off run failed. Fix: the offset deck integrates with Gear. The same sample then reads
+  0.16 ps.
 
 Lane and runner
 ---------------

@@ -47,7 +47,7 @@ that corner's statistical model.
 | delay code from the logic (to spare below, above) | 16 (16, 15) / 6 (6, 25) / 14 (14, 17) | lane | logic on the model |
 | model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 166.8 / 118.6 / 200.1 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
 | sampling clock duty error at the slicers, after the duty trim | 7.07 / 5.70 / 4.65 ps | clock_path | schematic |
-| duty detector threshold, and worst offset of 20 mismatch samples | 0.89 / -0.36 / -0.88 ps, -1.78 / -2.25 / -1.65 ps | duty, duty_offset | schematic |
+| duty detector threshold, and worst offset of 20 mismatch samples | 0.89 / -0.37 / -0.88 ps, -1.78 / -2.25 / -1.65 ps | duty, duty_offset | schematic |
 | training time, clock lane and all 16 bits from reset | 44.3 us (typical model) | logic | RTL against the model |
 | return loss, worst of line low, parked, high | 17.0 / 13.7 / 18.5 dB | rl | schematic |
 | offset after trim, worst of 20 samples | 5.59 / 6.95 / 4.03 mV | offset | schematic |
