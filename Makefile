@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-record signoff clean
+.PHONY: setup test layout lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -11,6 +11,11 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# the limiting stage's layout from the kit's PCells, needing the klayout module of $PYTHON_EXE
+PYTHON_EXE ?= $(PYTHON)
+layout:
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/rx_la_stage.py
 
 # the whole lane at one corner, through the same header and cells as sign-off
 lane: setup

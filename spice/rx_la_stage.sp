@@ -73,23 +73,4 @@ XC1 tpk1 tpk2 cap_cmim w=8u l=8u
 XR1 outp vss vss rppd w=1u l=2.4u
 XR2 outn vss vss rppd w=1u l=2.4u
 
-* WIRE ESTIMATES
-* 0.2 fF/um on the lower metals
-Cwire_inp inp vss 8f $ 40 um, gate strap of the 48u pair and the route from the previous stage
-Cwire_inn inn vss 8f $ 40 um, as inp
-Cwire_outp outp vss 10f $ 50 um, drain strap, load and the route to the next stage
-Cwire_outn outn vss 10f $ 50 um, as outp
-Cwire_tail tail vss 6f $ 30 um, source strap of the input pair
-Cwire_tbst tbst vss 2f $ 10 um
-Cwire_tpk1 tpk1 vss 3f $ 15 um, to the capacitor
-Cwire_tpk2 tpk2 vss 3f $ 15 um, to the capacitor
-Cwire_vbp vbp vss 8f $ 40 um, across the tail row
-Cwire_vbx vbx vss 6f $ 30 um, to the three small tails
-Cwire_nb1 nb1 vss 2f $ 10 um
-Cwire_pb pb vss 20f $ 100 um, bias line from the bit's rx_bias
-Cwire_g g vss 2f $ 10 um
-Cwire_n n vss 2f $ 10 um
-Cwire_rs rs vss 2f $ 10 um
-Cwire_su su vss 1f $ 5 um
-
 .ends rx_la_stage
