@@ -8,7 +8,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # project tests, then the sign-off of every configuration
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
