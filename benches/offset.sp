@@ -48,6 +48,11 @@ Xdummy dummy_in fe_ref vdd vss rx_fe
 * LIMITING STAGES
 Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
+Cwire_fe_sig fe_sig vss 4f $ wire estimate, 20 um from the front end at 0.2 fF/um
+Cwire_fe_ref fe_ref vss 4f $ wire estimate, 20 um from the dummy front end at 0.2 fF/um
+Cwire_la1p la1p vss 4f $ wire estimate, 20 um from stage 1 to stage 2 at 0.2 fF/um
+Cwire_la1n la1n vss 4f $ wire estimate, 20 um from stage 1 to stage 2 at 0.2 fF/um
+Cwire_pb pb vss 40f $ wire estimate, two 100 um bias lines from rx_bias at 0.2 fF/um
 Cwire_la2p la2p vss 10f $ wire estimate, 50 um to both slicers at 0.2 fF/um
 Cwire_la2n la2n vss 10f $ wire estimate, 50 um to both slicers at 0.2 fF/um
 

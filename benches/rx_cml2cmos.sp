@@ -23,6 +23,14 @@ Rsn sn a1n 200
 XLA1 a1p a1n b1p b1n pb vdd vss rx_la_stage
 XLA2 b1p b1n c1p c1n pb vdd vss rx_la_stage
 XCONV c1p c1n out outb pb vddc vss rx_cml2cmos
+* wire estimates as in rx_clock, 0.2 fF/um
+Cwire_a1p a1p vss 4f $ 20 um from the front end
+Cwire_a1n a1n vss 4f $ as a1p
+Cwire_b1p b1p vss 4f $ 20 um, stage 1 to stage 2
+Cwire_b1n b1n vss 4f $ as b1p
+Cwire_c1p c1p vss 6f $ 30 um to the converter
+Cwire_c1n c1n vss 6f $ as c1p
+Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias
 
 * LOAD
 * the clock spine on out, its 4u/2u input inverter alone on outb

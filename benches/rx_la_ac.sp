@@ -34,6 +34,19 @@ Xdummy dummy_in fe_ref vdd vss rx_fe
 * STAGES
 Xla1 fe_ref fe_sig la1p la1n pb vdd1 vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd2 vss rx_la_stage
+* wire estimates as in rx_bit, 0.2 fF/um
+Cwire_fe_sig fe_sig vss 4f $ 20 um from the front end
+Cwire_fe_ref fe_ref vss 4f $ 20 um from the dummy front end
+Cwire_la1p la1p vss 4f $ 20 um, stage 1 to stage 2
+Cwire_la1n la1n vss 4f $ as la1p
+Cwire_la2p la2p vss 10f $ 50 um to both slicers
+Cwire_la2n la2n vss 10f $ as la2p
+Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias
+
+* LOOP PROBES
+* AC current into one output of each stage, zero at DC and in tran, so open in every other analysis
+Iprobe1 0 la1p dc 0 ac 0
+Iprobe2 0 la2p dc 0 ac 0
 
 * CLOCKS
 * Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.
@@ -100,53 +113,14 @@ let la2_idd_ma = 1000*i(vidd2)
 let la1_cm_v = (v(la1p)+v(la1n))/2
 let la2_cm_v = (v(la2p)+v(la2n))/2
 
-* LOOP GAINS
-* gm times RL of both cross-coupled pairs, which is the half circuit's loop gain above the peaking zero
-let rl1 = v(la1p)/(@n.xla1.xm2.nsg13_lv_pmos[ids]+@n.xla1.xm3.nsg13_lv_pmos[ids]+@n.xla1.xm5.nsg13_lv_pmos[ids])
-let rl2 = v(la2p)/(@n.xla2.xm2.nsg13_lv_pmos[ids]+@n.xla2.xm3.nsg13_lv_pmos[ids]+@n.xla2.xm5.nsg13_lv_pmos[ids])
-let la1_boost_gm_rl = @n.xla1.xm3.nsg13_lv_pmos[gm]*rl1
-let la2_boost_gm_rl = @n.xla2.xm3.nsg13_lv_pmos[gm]*rl2
-let la1_loop_gain = (@n.xla1.xm3.nsg13_lv_pmos[gm]+@n.xla1.xm5.nsg13_lv_pmos[gm])*rl1
-let la2_loop_gain = (@n.xla2.xm3.nsg13_lv_pmos[gm]+@n.xla2.xm5.nsg13_lv_pmos[gm])*rl2
-let la_loop_gain = max(la1_loop_gain, la2_loop_gain)
-* The peaking pair sees twice the 96 fF coupling capacitor in its half circuit.
-let la_zero_ghz = max(@n.xla1.xm5.nsg13_lv_pmos[gm], @n.xla2.xm5.nsg13_lv_pmos[gm])/(2*pi*2*96e-15)/1e9
-
 * SATURATION MARGIN
-let la_vds_margin_v = 1
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xmt1.nsg13_lv_pmos[vds]-@n.xla1.xmt1.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm1.nsg13_lv_pmos[vds]-@n.xla1.xm1.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm2.nsg13_lv_pmos[vds]-@n.xla1.xm2.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xmt2.nsg13_lv_pmos[vds]-@n.xla1.xmt2.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm3.nsg13_lv_pmos[vds]-@n.xla1.xm3.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm4.nsg13_lv_pmos[vds]-@n.xla1.xm4.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xmt3.nsg13_lv_pmos[vds]-@n.xla1.xmt3.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xmt4.nsg13_lv_pmos[vds]-@n.xla1.xmt4.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm5.nsg13_lv_pmos[vds]-@n.xla1.xm5.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla1.xm6.nsg13_lv_pmos[vds]-@n.xla1.xm6.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xmt1.nsg13_lv_pmos[vds]-@n.xla2.xmt1.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm1.nsg13_lv_pmos[vds]-@n.xla2.xm1.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm2.nsg13_lv_pmos[vds]-@n.xla2.xm2.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xmt2.nsg13_lv_pmos[vds]-@n.xla2.xmt2.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm3.nsg13_lv_pmos[vds]-@n.xla2.xm3.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm4.nsg13_lv_pmos[vds]-@n.xla2.xm4.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xmt3.nsg13_lv_pmos[vds]-@n.xla2.xmt3.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xmt4.nsg13_lv_pmos[vds]-@n.xla2.xmt4.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm5.nsg13_lv_pmos[vds]-@n.xla2.xm5.nsg13_lv_pmos[vdss])
-let la_vds_margin_v = min(la_vds_margin_v, @n.xla2.xm6.nsg13_lv_pmos[vds]-@n.xla2.xm6.nsg13_lv_pmos[vdss])
+* The operating point of every device goes to a file, and the post script picks the biased ones by their nets.
+show all : vds vdss > devices.txt
 
 echo "la1_idd_ma = $&la1_idd_ma"
 echo "la2_idd_ma = $&la2_idd_ma"
 echo "la1_cm_v = $&la1_cm_v"
 echo "la2_cm_v = $&la2_cm_v"
-echo "la1_boost_gm_rl = $&la1_boost_gm_rl"
-echo "la2_boost_gm_rl = $&la2_boost_gm_rl"
-echo "la1_loop_gain = $&la1_loop_gain"
-echo "la2_loop_gain = $&la2_loop_gain"
-echo "la_loop_gain = $&la_loop_gain"
-echo "la_vds_margin_v = $&la_vds_margin_v"
-echo "la_zero_ghz = $&la_zero_ghz"
-set zero = "$&la_zero_ghz"
 
 * SMALL SIGNAL WITH THE SLICERS IN RESET
 ac dec 40 10meg 20g
@@ -158,11 +132,51 @@ let g2half = la2_held_dc/sqrt(2)
 meas ac la2_bw when g2=g2half fall=last
 let la_peak_db = 20*log10(la2_held_max/la2_held_dc)
 let la_bw_ghz = la2_bw/1e9
-let la_zero_over_bw = $zero/la_bw_ghz
 echo "la2_held_gain_1g = $&la2_held_1g"
 set held = "$&la2_held_1g"
 echo "la_peak_db = $&la_peak_db"
 echo "la_bw_ghz = $&la_bw_ghz"
+set bw = "$&la_bw_ghz"
+
+* LOOP GAINS
+* Current into one output gives Z11 and Z21. The half circuit's differential admittance then carries the
+* cross-coupled pairs, and the common mode at 10 MHz draws no current from them, which leaves RL.
+alter @vtone[acmag] = 0
+alter @iprobe1[acmag] = 1
+ac dec 40 10meg 10g
+let ydiff = 1/(v(la1p)-v(la1n))
+let ycm = 1/(v(la1p)+v(la1n))
+let loop = 1-real(ydiff)/real(ycm[0])
+let la1_loop_gain_dc = loop[0]
+let la1_loop_gain = vecmax(loop)
+let half = (loop[0]+la1_loop_gain)/2
+meas ac la1_zero when loop=half rise=1
+echo "la1_loop_gain_dc = $&la1_loop_gain_dc"
+echo "la1_loop_gain = $&la1_loop_gain"
+set loop1 = "$&la1_loop_gain"
+set zero1 = "$&la1_zero"
+
+alter @iprobe1[acmag] = 0
+alter @iprobe2[acmag] = 1
+ac dec 40 10meg 10g
+let ydiff = 1/(v(la2p)-v(la2n))
+let ycm = 1/(v(la2p)+v(la2n))
+let loop = 1-real(ydiff)/real(ycm[0])
+let la2_loop_gain_dc = loop[0]
+let la2_loop_gain = vecmax(loop)
+let half = (loop[0]+la2_loop_gain)/2
+meas ac la2_zero when loop=half rise=1
+echo "la2_loop_gain_dc = $&la2_loop_gain_dc"
+echo "la2_loop_gain = $&la2_loop_gain"
+alter @iprobe2[acmag] = 0
+alter @vtone[acmag] = 1
+
+let la_loop_gain = max($loop1, la2_loop_gain)
+* the zero is where the loop gain is halfway up from 10 MHz to its peak
+let la_zero_ghz = max($zero1, la2_zero)/1e9
+let la_zero_over_bw = la_zero_ghz/$bw
+echo "la_loop_gain = $&la_loop_gain"
+echo "la_zero_ghz = $&la_zero_ghz"
 echo "la_zero_over_bw = $&la_zero_over_bw"
 
 * TONE WITH THE SLICERS CLOCKED

@@ -34,6 +34,14 @@ Xdummy dummy_in fe_ref vdd vss rx_fe
 * STAGES
 Xla1 fe_ref fe_sig la1p la1n pb vdd1 vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd2 vss rx_la_stage
+* wire estimates as in rx_bit, 0.2 fF/um
+Cwire_fe_sig fe_sig vss 4f $ 20 um from the front end
+Cwire_fe_ref fe_ref vss 4f $ 20 um from the dummy front end
+Cwire_la1p la1p vss 4f $ 20 um, stage 1 to stage 2
+Cwire_la1n la1n vss 4f $ as la1p
+Cwire_la2p la2p vss 10f $ 50 um to both slicers
+Cwire_la2n la2n vss 10f $ as la2p
+Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias
 
 * CLOCKS
 * Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.

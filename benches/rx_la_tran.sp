@@ -9,6 +9,7 @@ vss vss 0 0
 * BIAS
 iref vdd iref 50u
 XBIAS iref nb pb vdd vss rx_bias
+Cwire_pb pb vss 40f $ wire estimate, two 100 um bias lines from rx_bias at 0.2 fF/um
 
 * CLOCKS
 * Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.
@@ -224,12 +225,25 @@ Rsnl snl a1nl 200
 * SMALL INPUT
 XLA1S a1ps a1ns b1ps b1ns pb vdd vss rx_la_stage
 XLA2S b1ps b1ns c1ps c1ns pb vdd vss rx_la_stage
+* wire estimates as in rx_bit, 0.2 fF/um
+Cwire_a1ps a1ps vss 4f $ 20 um from the front end
+Cwire_a1ns a1ns vss 4f $ as a1ps
+Cwire_b1ps b1ps vss 4f $ 20 um, stage 1 to stage 2
+Cwire_b1ns b1ns vss 4f $ as b1ps
+Cwire_c1ps c1ps vss 10f $ 50 um to both slicers
+Cwire_c1ns c1ns vss 10f $ as c1ps
 XSES c1ps c1ns clke qes qbes vdd vss rx_slicer
 XSOS c1ps c1ns clko qos qbos vdd vss rx_slicer
 
 * LIMITING INPUT
 XLA1L a1pl a1nl b1pl b1nl pb vdd vss rx_la_stage
 XLA2L b1pl b1nl c1pl c1nl pb vdd vss rx_la_stage
+Cwire_a1pl a1pl vss 4f $ as the small input's chain
+Cwire_a1nl a1nl vss 4f
+Cwire_b1pl b1pl vss 4f
+Cwire_b1nl b1nl vss 4f
+Cwire_c1pl c1pl vss 10f
+Cwire_c1nl c1nl vss 10f
 XSEL c1pl c1nl clke qel qbel vdd vss rx_slicer
 XSOL c1pl c1nl clko qol qbol vdd vss rx_slicer
 

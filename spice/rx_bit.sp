@@ -26,4 +26,14 @@ Xdelay ck g0 g1 g2 g3 g4 cko ckob vdd_dly vss rx_delay
 Xeven la2p la2n cko de deb vdd vss rx_slicer
 Xodd la2p la2n ckob do dob vdd vss rx_slicer
 Xdemux de do cko ckob rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 vdd vss rx_demux
+
+* WIRE ESTIMATES
+* 0.2 fF/um on the lower metals
+Cwire_fe_sig fe_sig vss 4f $ 20 um from the front end to stage 1
+Cwire_fe_ref fe_ref vss 4f $ 20 um from the dummy front end to stage 1
+Cwire_la1p la1p vss 4f $ 20 um, stage 1 to stage 2
+Cwire_la1n la1n vss 4f $ as la1p
+Cwire_la2p la2p vss 10f $ 50 um from stage 2 to both slicers
+Cwire_la2n la2n vss 10f $ as la2p
+Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias to the stages
 .ends rx_bit

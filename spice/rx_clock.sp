@@ -34,4 +34,11 @@ Xspine cmos ck vdd vss clk_spine
 * 0.2 fF/um on the lower metals
 Cwire_duty cmos vss 4f $ 20 um from the converter's output to the detector
 Cwire_duty_inv cmos_inv vss 2f $ 10 um, inverter to the detector's filter
+Cwire_fe_sig fe_sig vss 4f $ 20 um from the front end to stage 1
+Cwire_fe_ref fe_ref vss 4f $ 20 um from the dummy front end to stage 1
+Cwire_la1p la1p vss 4f $ 20 um, stage 1 to stage 2
+Cwire_la1n la1n vss 4f $ as la1p
+Cwire_la2p la2p vss 6f $ 30 um from stage 2 to the converter
+Cwire_la2n la2n vss 6f $ as la2p
+Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias to the stages and the converter
 .ends rx_clock
