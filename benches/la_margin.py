@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ STAGES = ("xla1", "xla2")
 CELL = "rx_la_stage"
 BIASED_NETS = ("tail", "tbst", "tpk1", "tpk2")
 MODELS = ("sg13_lv_pmos", "sg13_lv_nmos")
+PEAKING_FARADS = 96e-15  # XC1, which the peaking pair's half circuit sees twice
 
 
 class MarginError(Exception):
@@ -92,12 +94,62 @@ def margins(cell_text, table_text, stages=STAGES):
     return found
 
 
+def read_outputs(text):
+    """The deck's operating-point levels, one 'name value' a line."""
+    levels = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MarginError(f"unreadable level line: {line!r}")
+        try:
+            levels[words[0]] = float(words[1])
+        except ValueError:
+            raise MarginError(f"{words[0]} is not a number") from None
+    return levels
+
+
+def loop_gains(cell_text, table_text, levels, stages=STAGES):
+    """{stage: (loop gain, gm of the peaking pair)} on the outp side.
+
+    The loop gain is gm times RL of the boost and peaking devices together, where RL is outp's level over
+    the current of every device on outp, so it is the load resistor alone.
+    """
+    devices = read_cell(cell_text)
+    table = read_table(table_text)
+    found = {}
+    for stage in stages:
+        if stage not in levels:
+            raise MarginError(f"no level of {stage}'s outp")
+        current = boost = peaking = 0.0
+        for name, (drain, gate, source, _, model) in devices.items():
+            ends = {drain, source}
+            if "outp" not in ends:
+                continue
+            full = f"n.{stage}.{name}.n{model}"
+            row = lookup(table, full)
+            current += number(row, "ids", full)
+            if gate == "outn" and "tbst" in ends:
+                boost += number(row, "gm", full)
+            elif gate == "outn" and "tpk1" in ends:
+                peaking += number(row, "gm", full)
+        if current <= 0 or boost <= 0 or peaking <= 0:
+            raise MarginError(f"{stage} has no current on outp, or no boost or peaking device")
+        found[stage] = ((boost + peaking) * levels[stage] / current, peaking)
+    return found
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
         cell_text = (folder / "cells.spice").read_text()
         table_text = (folder / "devices.txt").read_text()
+        levels = read_outputs((folder / "levels.txt").read_text())
         found = margins(cell_text, table_text)
+        loops = loop_gains(cell_text, table_text, levels)
+        if levels.get("bandwidth_ghz", 0) <= 0:
+            raise MarginError("no bandwidth")
     except (OSError, UnicodeDecodeError, MarginError) as error:
         print(f"la_margin: {error}", file=sys.stderr)
         return 1
@@ -105,6 +157,13 @@ def main(argv):
     worst = min(found, key=found.get)
     print(f"smallest margin at {worst}, {len(found)} devices")
     print(f"la_vds_margin_v = {found[worst]:.6g}")
+
+    for stage, (loop, _) in loops.items():
+        print(f"{stage[1:]}_loop_gain = {loop:.6g}")
+    print(f"la_loop_gain = {max(loop for loop, _ in loops.values()):.6g}")
+    zero = max(peaking for _, peaking in loops.values()) / (2 * math.pi * 2 * PEAKING_FARADS) / 1e9
+    print(f"la_zero_ghz = {zero:.6g}")
+    print(f"la_zero_over_bw = {zero / levels['bandwidth_ghz']:.6g}")
     return 0
 
 

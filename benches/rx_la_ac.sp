@@ -114,8 +114,13 @@ let la1_cm_v = (v(la1p)+v(la1n))/2
 let la2_cm_v = (v(la2p)+v(la2n))/2
 
 * SATURATION MARGIN
-* The operating point of every device goes to a file, and the post script picks the biased ones by their nets.
-show all : vds vdss > devices.txt
+* The operating point of every device goes to a file, with the outputs' levels. The post script picks the
+* devices by their nets for the saturation margins and the loop gains.
+show all : vds vdss gm ids > devices.txt
+let level1 = v(la1p)
+let level2 = v(la2p)
+echo "xla1 $&level1" > levels.txt
+echo "xla2 $&level2" >> levels.txt
 
 echo "la1_idd_ma = $&la1_idd_ma"
 echo "la2_idd_ma = $&la2_idd_ma"
@@ -136,25 +141,21 @@ echo "la2_held_gain_1g = $&la2_held_1g"
 set held = "$&la2_held_1g"
 echo "la_peak_db = $&la_peak_db"
 echo "la_bw_ghz = $&la_bw_ghz"
-set bw = "$&la_bw_ghz"
+echo "bandwidth_ghz $&la_bw_ghz" >> levels.txt
 
-* LOOP GAINS
+* NET LOOP GAINS
 * Current into one output gives Z11 and Z21. The half circuit's differential admittance then carries the
-* cross-coupled pairs, and the common mode at 10 MHz draws no current from them, which leaves RL.
+* cross-coupled pairs and every output conductance, and the common mode at 10 MHz draws no current from
+* the pairs, which leaves RL. The figure is 1 - Re(Ydiff) RL, which reaches 1 where the stage latches.
 alter @vtone[acmag] = 0
 alter @iprobe1[acmag] = 1
 ac dec 40 10meg 10g
 let ydiff = 1/(v(la1p)-v(la1n))
 let ycm = 1/(v(la1p)+v(la1n))
 let loop = 1-real(ydiff)/real(ycm[0])
-let la1_loop_gain_dc = loop[0]
-let la1_loop_gain = vecmax(loop)
-let half = (loop[0]+la1_loop_gain)/2
-meas ac la1_zero when loop=half rise=1
-echo "la1_loop_gain_dc = $&la1_loop_gain_dc"
-echo "la1_loop_gain = $&la1_loop_gain"
-set loop1 = "$&la1_loop_gain"
-set zero1 = "$&la1_zero"
+let la1_net_loop_gain = vecmax(loop)
+echo "la1_net_loop_gain = $&la1_net_loop_gain"
+set loop1 = "$&la1_net_loop_gain"
 
 alter @iprobe1[acmag] = 0
 alter @iprobe2[acmag] = 1
@@ -162,22 +163,12 @@ ac dec 40 10meg 10g
 let ydiff = 1/(v(la2p)-v(la2n))
 let ycm = 1/(v(la2p)+v(la2n))
 let loop = 1-real(ydiff)/real(ycm[0])
-let la2_loop_gain_dc = loop[0]
-let la2_loop_gain = vecmax(loop)
-let half = (loop[0]+la2_loop_gain)/2
-meas ac la2_zero when loop=half rise=1
-echo "la2_loop_gain_dc = $&la2_loop_gain_dc"
-echo "la2_loop_gain = $&la2_loop_gain"
+let la2_net_loop_gain = vecmax(loop)
+echo "la2_net_loop_gain = $&la2_net_loop_gain"
 alter @iprobe2[acmag] = 0
 alter @vtone[acmag] = 1
-
-let la_loop_gain = max($loop1, la2_loop_gain)
-* the zero is where the loop gain is halfway up from 10 MHz to its peak
-let la_zero_ghz = max($zero1, la2_zero)/1e9
-let la_zero_over_bw = la_zero_ghz/$bw
-echo "la_loop_gain = $&la_loop_gain"
-echo "la_zero_ghz = $&la_zero_ghz"
-echo "la_zero_over_bw = $&la_zero_over_bw"
+let la_net_loop_gain = max($loop1, la2_net_loop_gain)
+echo "la_net_loop_gain = $&la_net_loop_gain"
 
 * TONE WITH THE SLICERS CLOCKED
 tran 5p 25n

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import shutil
 from pathlib import Path
 
@@ -14,7 +15,7 @@ spec.loader.exec_module(la_margin)
 
 @pytest.fixture
 def folder(tmp_path):
-    for name in ("cells.spice", "devices.txt"):
+    for name in ("cells.spice", "devices.txt", "levels.txt"):
         shutil.copy(CASE / name, tmp_path / name)
     return tmp_path
 
@@ -23,6 +24,29 @@ def edit(path, old, new):
     text = path.read_text()
     assert text.count(old) == 1
     path.write_text(text.replace(old, new))
+
+
+def set_value(folder, device, parameter, value):
+    """Write one value of the device table, in the column of that device."""
+    lines = (folder / "devices.txt").read_text().splitlines()
+    column = None
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] == "device":
+            column = words.index(device) if device in words else None
+        elif column is not None and words and words[0] == parameter:
+            words[column] = value
+            lines[number] = words[0].rjust(11) + "".join(word.rjust(22) for word in words[1:])
+            (folder / "devices.txt").write_text("\n".join(lines) + "\n")
+            return
+    raise AssertionError(f"{device} {parameter} not in the table")
+
+
+def figure(out, name):
+    for line in out.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split(" = ")[1])
+    raise AssertionError(f"{name} not printed")
 
 
 def run(folder, capsys):
@@ -122,5 +146,67 @@ def test_no_device_on_a_biased_net_fails(folder, capsys):
 
 def test_binary_file_fails(folder, capsys):
     (folder / "devices.txt").write_bytes(bytes(range(256)))
+    code, out = run(folder, capsys)
+    assert code != 0
+
+
+# LOOP GAIN AND PEAKING ZERO
+# 0.4 mA into outp over 0.36 V is 900 ohm. Stage 1 has 0.5 mS of boost and 0.3 mS of peaking, stage 2
+# 0.6 and 0.3 mS, so 0.72 and 0.81. The zero is 0.3 mS over 2 x 2 pi x 96 fF.
+
+def test_loop_gain_known_answer(folder, capsys):
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la1_loop_gain") == pytest.approx(0.72, rel=1e-4)
+    assert figure(out, "la2_loop_gain") == pytest.approx(0.81, rel=1e-4)
+    assert figure(out, "la_loop_gain") == pytest.approx(0.81, rel=1e-4)
+    assert figure(out, "la_zero_ghz") == pytest.approx(0.3e-3 / (2 * math.pi * 2 * 96e-15) / 1e9, rel=1e-4)
+    assert figure(out, "la_zero_over_bw") == pytest.approx(figure(out, "la_zero_ghz") / 2.0, rel=1e-4)
+
+
+def test_loop_gain_first_stage_larger(folder, capsys):
+    set_value(folder, "n.xla1.x5.nsg13_lv_pm", "gm", "0.000800")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la_loop_gain") == pytest.approx(0.99, rel=1e-4)
+
+
+def test_loop_gain_follows_the_load(folder, capsys):
+    # half the current at the same level doubles RL
+    for stage in ("xla1", "xla2"):
+        set_value(folder, f"n.{stage}.x2.nsg13_lv_pm", "ids", "0.000100")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la_loop_gain") == pytest.approx(1.62, rel=1e-4)
+
+
+def test_zero_takes_the_larger_peaking_pair_in_either_stage(folder, capsys):
+    set_value(folder, "n.xla2.x9.nsg13_lv_pm", "gm", "0.000600")
+    code, out = run(folder, capsys)
+    first = figure(out, "la_zero_ghz")
+    set_value(folder, "n.xla2.x9.nsg13_lv_pm", "gm", "0.000300")
+    set_value(folder, "n.xla1.x9.nsg13_lv_pm", "gm", "0.000600")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la_zero_ghz") == pytest.approx(first, rel=1e-6)
+    assert first == pytest.approx(0.6e-3 / (2 * math.pi * 2 * 96e-15) / 1e9, rel=1e-4)
+
+
+def test_missing_level_fails(folder, capsys):
+    (folder / "levels.txt").write_text("xla1 0.36\nbandwidth_ghz 2.0\n")
+    code, out = run(folder, capsys)
+    assert code != 0
+    assert "la_loop_gain" not in out
+
+
+def test_garbled_level_fails(folder, capsys):
+    (folder / "levels.txt").write_text("xla1 0.36\nxla2 nan?\nbandwidth_ghz 2.0\n")
+    code, out = run(folder, capsys)
+    assert code != 0
+
+
+def test_no_peaking_device_fails(folder, capsys):
+    text = (folder / "cells.spice").read_text().replace("tpk1 tpk1 sg13_lv_pmos", "tpkx tpk1 sg13_lv_pmos")
+    (folder / "cells.spice").write_text(text)
     code, out = run(folder, capsys)
     assert code != 0
