@@ -12,10 +12,14 @@ test: setup layout
 	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# the limiting stage's layout from the kit's PCells, needing the klayout module of $PYTHON_EXE
+# the limiting stage's layout from the kit's PCells, needing the klayout module of $PYTHON_EXE;
+# then Magic's capacitance extraction, whose parallel fingers are merged into one multiplied
+# device each for the lane's transient (layout/merge_fingers.py says why)
 PYTHON_EXE ?= $(PYTHON)
 layout:
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/rx_la_stage.py
+	signoff extract signoff/rx_la_stage.toml rx_la_stage -D la_extracted= --out build/extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/rx_la_stage.spice build/extracted/rx_la_stage.merged.spice
 
 # the whole lane at one corner, through the same header and cells as sign-off
 lane: setup
