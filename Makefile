@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-record signoff clean
+.PHONY: setup test layout lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -46,10 +46,15 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	duty_slow_cold="Duty detector, slow transistors at 0 C" duty_fast_hot_low="Duty detector, fast transistors at 105 C and 1.14 V" \
 	duty_passives="Duty detector, passives against transistors" \
 	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
-	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples"
+	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples" \
+	stage_slow_cold="Extracted limiting stage's gain, slow transistors at 0 C" \
+	stage_fast_hot_low="Extracted limiting stage's gain, fast transistors at 105 C and 1.14 V" \
+	stage_passives="Extracted limiting stage's gain, passives against transistors" \
+	lane_slow_cold="Lane with the extracted stage, slow transistors at 0 C" \
+	lane_fast_hot_low="Lane with the extracted stage, fast transistors at 105 C and 1.14 V"
 SIM := signoff sim -j $(JOBS)
 
-crossings: crossings-blocks crossings-clock crossings-duty crossings-offset
+crossings: crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout
 	$(MAKE) crossings-record
 
 # the record of the last runs, without running them again
@@ -76,6 +81,14 @@ crossings-duty: setup
 crossings-offset: setup
 	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold
 	-$(SIM) signoff/baffle_link.toml offset $(HOT_LINE) --samples 4 --out build/crossings/offset_fast_hot_low
+
+# the drawn limiting stage's gain, and the lane on it, which trains itself at each crossing
+crossings-layout: setup layout
+	-$(SIM) signoff/rx_la_stage.toml stage_gain $(COLD) --out build/crossings/stage_slow_cold
+	-$(SIM) signoff/rx_la_stage.toml stage_gain $(HOT_LINE) --out build/crossings/stage_fast_hot_low
+	-$(SIM) crossings/passives_stage.toml stage_gain $(PASSIVES) --out build/crossings/stage_passives
+	-$(SIM) signoff/baffle_link.toml lane $(COLD) --out build/crossings/lane_slow_cold
+	-$(SIM) signoff/baffle_link.toml lane $(HOT_LINE) --out build/crossings/lane_fast_hot_low
 
 channel: setup
 	$(PYTHON) -m baffle.channel

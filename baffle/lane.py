@@ -178,7 +178,7 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     # fifth off the transient and moved the front-end eye by 0.3 mV at typical.
     saved = " ".join(probes)
     lines += [
-        ".options klu reltol=2e-3 rshunt=1e12",
+        f".options klu reltol=2e-3 {SHUNT}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -192,10 +192,29 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     return "\n".join(lines) + "\n"
 
 
+# At slow transistors and 0 C the probe deck's first operating point stopped at the clock pad's ESD
+# diode with 1 Tohm shunts, on the schematic stage and the extracted one alike, and was found with
+# 10 Tohm (and with 10 Gohm, or none). A deck whose first operating point fails is run once more with
+# 10 Tohm shunts; every other failure, and a second one, stands.
+SHUNT = "rshunt=1e12"
+RETRY_SHUNT = "rshunt=1e13"
+OP_FAILED = "Transient op failed"
+
+
 def run(folder, text, environment, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lane.sp").write_text(text)
-    _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
+    try:
+        _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
+    except spice.SpiceError:
+        log = folder / "lane.log"
+        if SHUNT not in text or not log.exists() or OP_FAILED not in log.read_text():
+            raise
+        log.rename(folder / "lane_first_op.log")
+        print(f"{folder.name}: the first operating point failed with {SHUNT}; again with {RETRY_SHUNT}",
+              file=sys.stderr)
+        (folder / "lane.sp").write_text(text.replace(SHUNT, RETRY_SHUNT))
+        _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
     print(f"{folder.name}: {cpu:.0f} CPU s", file=sys.stderr)
     waves = read_waves(folder)
     waves["cpu_s"] = cpu

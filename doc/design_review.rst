@@ -237,3 +237,45 @@ The first lane was reviewed in the same way after it landed. Its findings and th
      - Minor
      - Both slicer edges are judged, with a 10 ps time step.
      - ``deskew`` bench and its locked rows.
+
+The drawn limiting stage's extraction was read net by net against the schematic's removed
+estimates (``make layout``, then ``build/extracted/rx_la_stage.spice``). Its findings and their
+cover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LY1
+     - Magic's netlist holds each of a stage's 202 fingers as a device of its own. The limiting
+       stages' transient at slow ran over 14 minutes on it, against about 3 on the schematic, and
+       did not end inside its 20-minute limit with CI loading the machine. The lane holds four
+       stages.
+     - Serious
+     - ``layout/merge_fingers.py`` merges fingers with the same terminals and sizes into one
+       multiplied device with their junction totals on each net, and keeps every extracted
+       capacitance. The 32 merged devices match the schematic in sign-off's LVS.
+     - ``tests/test_merge_fingers.py``, and the stage's gain at 1 GHz, which is 2.859 / 2.619 /
+       3.160 on Magic's netlist and 2.8589 / 2.6192 / 3.1602 on the merged one (``stage_gain``).
+   * - LY2
+     - Nets that carry a well or a long gate bar hold far more than their estimates: tail 117.9 fF
+       against 6, vbp 55.4 against 8, vbx 27.6 against 6, tbst 18.6 against 2. The signal nets
+       were close: outp and outn 13.8 and 14.2 fF against 10, inp and inn 3.5 and 2.8 fF against
+       8 (which held the route from the stage before).
+     - Moderate
+     - None needed in this stage: its rows are met on the extraction. The leaves not drawn yet
+       keep their estimates, and the same kind of net in them is likely to be low in the same way.
+     - The stage's rows on the extraction at every corner (``la_ac``, ``stage_gain``). Not covered
+       for the leaves not drawn yet.
+   * - LY3
+     - The input pair's gates are not loaded alike: inp 3.5 fF and inn 2.8 fF, and each input
+       couples to the output of its own sign by 0.26 fF (inp) and 0.09 fF (inn).
+     - Minor
+     - Left as drawn: the difference is 0.7 fF against the 6 um fingers' gate capacitance and the
+       4 fF route estimate of the level above.
+     - The offset bench, which runs the stage's extraction with mismatch at every corner.

@@ -320,3 +320,31 @@ Model
   refuses any response more than 1 % from settled, and the windows are 6 ns.
 - **Skew without the stages.** The first skew left out the data's delay through the limiting
   stages (167 ps at typical). Fix: added.
+
+Limiting stage layout
+---------------------
+
+- **Gate bar across two rows.** The tail's two 56-finger rows share one vbp poly bar, which at
+  first touched both rows' Activ (Gat.d, Cnt.f). Fix: 0.66 um between the rows, so that the
+  bar runs between them clear of both.
+- **Implant gaps and notches.** Neighbouring PMOS left pSD gaps under 0.31 um (pSD.b), and the
+  guard ring's corners left pSD notches. Fix: one pSD shape over each group of neighbouring PMOS,
+  and one over each ring bar.
+- **Plain capacitors refused by LVS.** The schematic's named wire estimates are plain C, which
+  the match treats as ideal elements. Fix: the extraction replaces them, and the bias line's
+  estimate (the route from rx_bias) moved to rx_bit and rx_clock, where pb is routed.
+- **vdd shorted to vss.** The vss wire to the start-up PMOS's gate ran in Metal2 across Metal2
+  columns over the vdd taps. Fix: those columns were dropped.
+- **A source off its strap.** The constant-gm PMOS diode's 4 um fingers ended 6.2 um from the vdd
+  strap, so its sources were open. Fix: the strap extended.
+- **Supply joined only through the well.** The top vdd strap reached the row straps only through
+  the n-well, which netgen matched and sign-off refused. Fix: Metal2 drops at both ends of the
+  well join them.
+- **Buried layer too close.** Two ntap rows' nBuLay stood 0.6 um apart on the same net (NBL.b).
+  Fix: the top tap row overlaps the columns' nBuLay.
+- **A flat netlist too slow for the lane.** Magic writes each of the 202 fingers of a stage as a
+  device of its own, and the limiting stages' transient at slow ran over 14 minutes on it against
+  about 3 on the schematic; the lane holds four stages. Fix: ``layout/merge_fingers.py`` merges
+  fingers that share every terminal and size into one multiplied device with the fingers' junction
+  totals, and keeps every extracted capacitance. The stage's gain at 1 GHz is the same to four
+  digits on both netlists (2.619 at slow).

@@ -1,3 +1,4 @@
+import os
 import numpy as np
 import pytest
 
@@ -315,3 +316,57 @@ def test_unique_subcircuits_refuses_an_open_cell(tmp_path):
     source.write_text(".subckt a x\nR1 x 0 1k\n")
     with pytest.raises(lane.LaneError):
         lane.unique_subcircuits(source, tmp_path / "unique.spice")
+
+
+FAKE_NGSPICE = """#!/usr/bin/env python3
+# A stand-in for ngspice in these tests: it reads the deck's shunt and writes what the case asks.
+import sys
+deck = open(sys.argv[2]).read()
+mode = open("mode").read().strip()
+if mode == "op" and "rshunt=1e12" in deck or mode == "always":
+    print("Error: Transient op failed, timestep too small")
+    sys.exit(1)
+if mode == "other":
+    print("Error: no such vector v(fe_sig)")
+    sys.exit(1)
+with open("lane.dat", "w") as out:
+    out.write("time v(fe_sig)\\n")
+    for step in range(20):
+        out.write(f"{step * 1e-11} {0.1 * step}\\n")
+"""
+
+
+def fake_run(tmp_path, mode):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(FAKE_NGSPICE)
+    (tools / "ngspice").chmod(0o755)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "mode").write_text(mode)
+    environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
+    codes = {"delay": 0, "dac_bit": 64, "dac_clock": 64}
+    text = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9)
+    return folder, lambda: lane.run(folder, text, environment, 60)
+
+
+def test_a_failed_first_operating_point_runs_again_with_larger_shunts(tmp_path):
+    folder, go = fake_run(tmp_path, "op")
+    waves = go()
+    assert len(waves["v(fe_sig)"]) == 20
+    assert "rshunt=1e13" in (folder / "lane.sp").read_text()
+    assert "Transient op failed" in (folder / "lane_first_op.log").read_text()
+
+
+@pytest.mark.parametrize("mode", ["other", "always"])
+def test_other_failures_and_a_second_one_stand(tmp_path, mode):
+    folder, go = fake_run(tmp_path, mode)
+    with pytest.raises(lane.spice.SpiceError):
+        go()
+
+
+def test_a_deck_that_runs_is_run_once(tmp_path):
+    folder, go = fake_run(tmp_path, "fine")
+    go()
+    assert "rshunt=1e12" in (folder / "lane.sp").read_text()
+    assert not (folder / "lane_first_op.log").exists()
