@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-record signoff clean
+.PHONY: setup test gds layout lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -12,12 +12,14 @@ test: setup layout
 	$(PYTHON) -m pytest -q -n 8 --dist loadfile tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# the limiting stage's layout from the kit's PCells, needing the klayout module of $PYTHON_EXE;
-# then Magic's capacitance extraction, whose parallel fingers are merged into one multiplied
-# device each for the lane's transient (layout/merge_fingers.py says why)
+# the limiting stage's GDS alone, from the kit's PCells, needing the klayout module of $PYTHON_EXE
 PYTHON_EXE ?= $(PYTHON)
-layout:
+gds:
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/rx_la_stage.py
+
+# the GDS, then Magic's capacitance extraction with its parallel fingers merged into one
+# multiplied device each for the lane's transient (layout/merge_fingers.py says why)
+layout: gds
 	signoff extract signoff/rx_la_stage.toml rx_la_stage -D la_extracted= --out build/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/rx_la_stage.spice build/extracted/rx_la_stage.merged.spice
 
