@@ -95,7 +95,8 @@ crossings-layout: setup layout
 channel: setup
 	$(PYTHON) -m baffle.channel
 
-plots: setup
+plots: setup gds
+	$(PYTHON) doc/plot_layout.py
 	$(PYTHON) -m baffle.plots channel
 	$(PYTHON) -m baffle.plots eye
 	$(PYTHON) -m baffle.plots model
