@@ -8,10 +8,12 @@ transistor cells, and the training logic is synthesisable SystemVerilog.
 
 Every figure names the bench that printed it and says whether it is schematic (transistors with
 kit models and estimated wire loads), model (the statistical model built from transistor runs) or
-extracted. No block is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path, duty
-and slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``)
-of commit 528b460 in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the named
-corner on the same cells.
+extracted. The limiting stage is drawn and capacitance-extracted, and every bench that holds a
+limiting stage runs on its extraction: its figures say "extracted stage". The other blocks are
+schematics. The lane, offset, return-loss, DAC, deskew, clock-path, duty and slow-corner model
+figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) of commit RUNCOMMIT
+in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the
+named corner on the same cells.
 
 Operating conditions
 --------------------
@@ -297,6 +299,92 @@ Limiting stages, slicers and clocking
      - -2.25 ps
      - -1.65 ps
      - duty_offset, schematic
+
+Limiting stage layout
+---------------------
+
+One limiting stage is drawn (``layout/rx_la_stage.py``, the kit's PCells) and signed off by
+``signoff run signoff/rx_la_stage.toml``: no error in the kit's DRC deck, an LVS match of 32
+devices and 7 ports, and Magic's capacitance extraction, whose parallel fingers ``make layout``
+merges into multiplied devices for simulation. Both stages of the data bit and of the clock lane
+are this extraction. The plot is ``doc/rx_la_stage_layout.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Bench, kind
+   * - Size
+     - 39.32 um x 54.92 um, 2159.5 um2
+     -
+     -
+     - lvs, extracted
+   * - Extracted wiring capacitance, all nets
+     - 261.1 fF
+     -
+     -
+     - pex, extracted
+   * - Stage gain at 1 GHz, loaded by stage 2 with the slicers clocked
+     - 2.86
+     - 2.62
+     - 3.16
+     - stage_gain, extracted
+   * - The same with the schematic's former wire estimates
+     - 2.59
+     - 2.40
+     - 2.85
+     - stage_gain, schematic
+
+At the crossings the extracted stage's gain is 2.87 (slow transistors, 0 C), 2.66 (fast
+transistors, 105 C, 1.14 V), 2.60 and 3.10 (passives at best case against slow transistors, at
+worst against fast), against at least 2 (``make crossings-layout``).
+
+.. list-table:: Extracted capacitance of the stage's nets against the schematic's former estimates
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Extracted, all
+     - Of which to vdd and vss
+   * - inp, inn
+     - 8, 8 fF
+     - 3.5, 2.8 fF
+     - 0.6, 0.3 fF
+   * - outp, outn
+     - 10, 10 fF
+     - 13.8, 14.2 fF
+     - 1.3, 1.4 fF
+   * - tail
+     - 6 fF
+     - 117.9 fF
+     - 88.1 fF
+   * - tbst
+     - 2 fF
+     - 18.6 fF
+     - 10.1 fF
+   * - tpk1, tpk2
+     - 3, 3 fF
+     - 9.9, 10.9 fF
+     - 5.6, 5.6 fF
+   * - vbp
+     - 8 fF
+     - 55.4 fF
+     - 35.9 fF
+   * - vbx
+     - 6 fF
+     - 27.6 fF
+     - 18.1 fF
+   * - pb
+     - 20 fF
+     - 0.9 fF
+     - 0.7 fF
+
+The input and pb estimates held the routes from the stage before and from rx_bias. Those routes
+are wire estimates at the levels above now: 4 fF on each input and 40 fF for the two bias lines
+in rx_bit and rx_clock.
 
 Logic
 -----

@@ -31,11 +31,14 @@ Results
 -------
 
 Every figure below is from the schematic (transistors, kit models, estimated wire loads) unless
-it says model. No layout is extracted yet. The lane, offset, return-loss, DAC, deskew, clock-path,
-duty and slow-corner model figures come from the sign-off run (`signoff run signoff/baffle_link.toml`)
-of commit 528b460 in a clean clone, and the others from `signoff sim` of the named bench at the named
-corner on the same cells. The lane runs on the codes that the training logic found on
-that corner's statistical model.
+it says model or extracted. The limiting stage is drawn (`layout/rx_la_stage.py`) and
+capacitance-extracted, and every bench that holds a limiting stage runs on its extraction, both
+instances in the data bit and in the clock lane: those figures are marked "schematic, extracted
+stage". The other blocks are schematics with wire estimates. The lane, offset, return-loss, DAC,
+deskew, clock-path, duty and slow-corner model figures come from the sign-off run
+(`signoff run signoff/baffle_link.toml`) of commit RUNCOMMIT in a clean clone, and the others from
+`signoff sim` of the named bench at the named corner on the same cells. The lane runs on the codes
+that the training logic found on that corner's statistical model.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
@@ -63,8 +66,47 @@ The energy limit (24 pJ/bit) and its stretch goal (14 pJ/bit) are held at typica
 has one victim bit, both aggressor lines driven by seeded PRBS7 bench sources behind 50 ohm, and
 the forwarded clock lane. Two runs of 127 compared bits each start from reset, the second one bit
 past a whole PRBS7 period, so each slicer sees every pattern. A run of 254 bits proves no low
-error rate. The stretch row at 2.5 Gb/s is not run yet. The rows that ask for the extracted
-limiting stage are met on the schematic only, because the stage is not drawn yet.
+error rate. The stretch row at 2.5 Gb/s is not run yet.
+
+Limiting stage layout
+---------------------
+
+The stage is drawn by one KLayout script with the kit's PCells: the input pair split into halves
+placed ABBA around a well tap, the tail as two 56-finger rows under one gate bar, the peaking
+cap_cmim over the boost row, symmetric output straps and a substrate ring
+(`doc/rx_la_stage_layout.png`, `python3 doc/plot_layout.py`). `signoff run signoff/rx_la_stage.toml`
+gives no DRC error in the kit's deck, an LVS match of 32 devices and 7 ports, and the stage's gain
+row on the extraction. It is 39.32 um by 54.92 um, 2159.5 um2, with 261.1 fF of extracted wiring.
+Magic's netlist holds each finger as a device, on which the stages' transient at slow ran over
+14 minutes against 3 on the merged netlist (and about 2 on the schematic). So `make layout`
+merges fingers that share every terminal and size into one multiplied device with their junction
+totals, keeping every extracted capacitance (`layout/merge_fingers.py`), and the gain below agrees
+to four digits on both netlists.
+
+| figure | typical / slow / fast | bench | kind |
+|---|---|---|---|
+| stage gain at 1 GHz, loaded by stage 2 with the slicers clocked | 2.59 / 2.40 / 2.85 | stage_gain | schematic with its estimates |
+| the same | 2.86 / 2.62 / 3.16 | stage_gain | extracted |
+| the same, slow transistors at 0 C; fast at 105 C and 1.14 V; passives against slow, fast | 2.87; 2.66; 2.60, 3.10 | stage_gain | extracted |
+
+The schematic figure is the stage with the estimates that it carried before the layout, in the
+same bench, which adds 4 fF of route at the input. The extraction raised the gain mostly through
+the peaking nets, which hold 9.9 and 10.9 fF beside the 96 fF capacitor against an estimated 3 fF.
+
+| net | estimate (fF) | extracted, all (fF) | of which to vdd and vss (fF) |
+|---|---|---|---|
+| inp, inn | 8, 8 | 3.5, 2.8 | 0.6, 0.3 |
+| outp, outn | 10, 10 | 13.8, 14.2 | 1.3, 1.4 |
+| tail | 6 | 117.9 | 88.1 |
+| tbst | 2 | 18.6 | 10.1 |
+| tpk1, tpk2 | 3, 3 | 9.9, 10.9 | 5.6, 5.6 |
+| vbp | 8 | 55.4 | 35.9 |
+| vbx | 6 | 27.6 | 18.1 |
+| pb | 20 | 0.9 | 0.7 |
+
+The input estimates held the route from the stage before, and pb's the bias line from rx_bias:
+those routes are now wire estimates at the levels above (rx_bit, rx_clock), 4 fF an input and
+40 fF for the two bias lines.
 
 Block budgets of the plan are project rows in `signoff/baffle_link.toml`, so every block bench
 runs at every corner inside `signoff run`. The budgets still missed, with their figures, stand in
@@ -75,9 +117,11 @@ findings with the run that covers each, and `doc/failures.rst` the design failur
 Sign-off
 --------
 
-The project needs the `signoff` command (version 1.6 or later) on the PATH, with ngspice 45, Icarus Verilog and
-the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/baffle_link.toml` judges every row of
-the specification, and only its last line `SIGNOFF PASS` is signed off. While parts are missing
+The project needs the `signoff` command (version 1.6 or later) on the PATH, with ngspice 45, Icarus Verilog,
+the IHP SG13G2 kit under `$PDK_ROOT`, and KLayout's Python module in `$PYTHON_EXE`.
+`signoff run signoff/baffle_link.toml` judges every row of the specification, and
+`signoff run signoff/rx_la_stage.toml` the drawn limiting stage's DRC, LVS, extraction, gain row
+and layout fault, and only its last line `SIGNOFF PASS` is signed off. While parts are missing
 the run ends in `SIGNOFF OPEN`, and `signoff/pending` lists each row, cell and fault that is not
 built or not met, with its reason.
 
@@ -91,9 +135,11 @@ make lane    # the whole lane at typical on trained codes, prints its figures
 make test    # the project's tests, then signoff run on every configuration in signoff/
 ```
 
-`make bench BENCH=rl CORNER=slow` runs one bench at one corner through `signoff sim`, with the
-same header and cells that sign-off uses. `make crossings` runs each block's shortest bench at
-the crossings and writes `crossings/results.md`. `make plots` redraws the figures in `doc/`.
+`make layout` draws the limiting stage into `build/layout/`, extracts it and merges its fingers
+(`make test` does it first). `make bench BENCH=rl CORNER=slow` runs one bench at one corner through
+`signoff sim`, with the same header and cells that sign-off uses. `make crossings` runs each block's shortest bench at
+the crossings, the drawn stage's gain and the lane on it included, and writes
+`crossings/results.md`. `make plots` redraws the figures in `doc/`.
 The lane script takes `--delay-code`, `--dac-bit` and `--dac-clock` to run on chosen codes in
 place of the logic's.
 
@@ -101,6 +147,7 @@ place of the logic's.
 |---|---|
 | `spice/` | one leaf block a file, and the levels tx_bit, tx_clock, rx_bit, rx_clock and lane |
 | `rtl/`, `tb/` | training logic in SystemVerilog, one module a file, and its two-die Icarus bench |
+| `layout/` | the limiting stage's KLayout script and the finger merger of its extraction |
 | `crossings/` | the passives' crossing configuration and the record of `make crossings` |
 | `benches/` | block benches, the package channel (generated by `baffle/channel.py`) and its benches |
 | `baffle/` | lane script, statistical model, channel generator and fit, logic bench runner, measurements and plots |
