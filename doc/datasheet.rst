@@ -327,7 +327,7 @@ are this extraction. The plot is ``doc/rx_la_stage_layout.png``.
      -
      -
      - pex, extracted
-   * - Stage gain at 1 GHz, loaded by stage 2 with the slicers clocked
+   * - Smaller stage gain at 1 GHz, stage 1 loaded by stage 2, stage 2 by the clocked slicers
      - 2.86
      - 2.62
      - 3.16

@@ -85,7 +85,7 @@ to four digits on both netlists.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
-| stage gain at 1 GHz, loaded by stage 2 with the slicers clocked | 2.59 / 2.40 / 2.85 | stage_gain | schematic with its estimates |
+| smaller stage gain at 1 GHz, stage 1 loaded by stage 2, stage 2 by the clocked slicers | 2.59 / 2.40 / 2.85 | stage_gain | schematic with its estimates |
 | the same | 2.86 / 2.62 / 3.16 | stage_gain | extracted |
 | the same, slow transistors at 0 C; fast at 105 C and 1.14 V; passives against slow, fast | 2.87; 2.66; 2.60, 3.10 | stage_gain | extracted |
 
