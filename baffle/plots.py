@@ -77,7 +77,7 @@ def eye_plot(run=ROOT / "build" / "lane" / "typical", output=DOC / "fe_eye_typic
     axes.set_xlim(-1, 1)
     axes.grid(True, linewidth=0.3)
     bits = lane.SEGMENT_BITS * len(lane.SEGMENTS)
-    axes.set_title(f"Front-end output, lane bench of signoff run at typical, schematic, {bits} bits\n"
+    axes.set_title(f"Front-end output, lane bench of signoff run at typical, extracted limiting stage, {bits} bits\n"
                    f"eye {min(heights) * 1e3:.0f} mV, {min(widths):.2f} UI", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)

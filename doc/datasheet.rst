@@ -11,7 +11,7 @@ kit models and estimated wire loads), model (the statistical model built from tr
 extracted. The limiting stage is drawn and capacitance-extracted, and every bench that holds a
 limiting stage runs on its extraction: its figures say "extracted stage". The other blocks are
 schematics. The lane, offset, return-loss, DAC, deskew, clock-path, duty and slow-corner model
-figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) of commit RUNCOMMIT
+figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) of commit d2b5345
 in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the
 named corner on the same cells.
 
@@ -74,46 +74,46 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - 0 in 254
      - 0 in 254
      - 0 in 254
-     - schematic
+     - schematic, extracted stage
    * - Front-end eye height
-     - 186.2 mV
-     - 127.6 mV
-     - 225.8 mV
-     - schematic
+     - 188.7 mV
+     - 129.4 mV
+     - 228.2 mV
+     - schematic, extracted stage
    * - Front-end eye width
      - 0.859 UI
      - 0.828 UI
-     - 0.875 UI
-     - schematic
+     - 0.891 UI
+     - schematic, extracted stage
    * - Model eye height over the same bits, no noise or jitter
-     - 194.2 mV (4.3 % off)
-     - 139.6 mV (9.4 % off)
-     - 232.1 mV (2.8 % off)
+     - 196.0 mV (3.9 % off)
+     - 141.6 mV (9.4 % off)
+     - 234.4 mV (2.7 % off)
      - model
    * - Energy per bit
      - 11.42 pJ
-     - 9.22 pJ
+     - 9.23 pJ
      - 14.48 pJ
-     - schematic
+     - schematic, extracted stage
    * - Delay code from the logic (codes to spare below, above)
-     - 16 (16, 15)
+     - 17 (17, 14)
      - 6 (6, 25)
-     - 14 (14, 17)
-     - schematic, logic on the model
+     - 15 (15, 16)
+     - schematic, extracted stage, logic on the model
    * - DAC code from the logic
      - 67
      - 70
      - 65
      - logic on the model
    * - Clock lane's DAC code from the duty trim
-     - 52
-     - 59
-     - 59
+     - 54
+     - 43
+     - 60
      - logic on the model
    * - Training time of the corner's logic run
-     - 44.3 us
+     - 44.2 us
      - 44.4 us
-     - 44.3 us
+     - 44.2 us
      - logic on the model
 
 The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
@@ -140,17 +140,19 @@ noise referred to the pad and 6 ps rms random jitter.
      - Fast
      - Bench, kind
    * - Eye height at 1e-12, front-end output
-     - 166.8 mV
-     - 118.6 mV
-     - 200.1 mV
-     - model, model
+     - 170.1 mV
+     - 120.7 mV
+     - 202.4 mV
+     - model, model from the extracted stage
    * - Eye width at 1e-12
      - 0.735 UI
-     - 0.715 UI
+     - 0.72 UI
      - 0.75 UI
-     - model, model
+     - model, model from the extracted stage
 
-The statistical eye at slow is in ``doc/model_eye_slow.png`` (``python3 -m baffle.plots model``).
+The statistical eye at slow is in ``doc/model_eye_slow.png`` (``python3 -m baffle.plots model``, drawn
+from the model bench of the sign-off run of d2b5345), and the lane's eye at typical from the same
+run in ``doc/fe_eye_typical.png``.
 
 Receiver pad, front end and trim
 --------------------------------
@@ -164,35 +166,35 @@ Receiver pad, front end and trim
      - Fast
      - Bench, kind
    * - Return loss, worst of line low, parked and high, 10 MHz to 1 GHz
-     - 17.0 dB
+     - 16.9 dB
      - 13.7 dB
      - 18.5 dB
-     - rl, schematic
+     - rl, schematic, extracted stage
    * - Termination, line low / parked / high
      - 57.0 / 50.2 / 50.2 ohm
      - 65.6 / 59.6 / 60.2 ohm
      - 51.4 / 43.4 / 43.3 ohm
-     - rl, schematic
+     - rl, schematic, extracted stage
    * - Front-end gain with the line parked
      - -1.63
      - -1.38
      - -1.79
-     - fe_ac, schematic
+     - fe_ac, schematic, extracted stage
    * - Front-end bandwidth
-     - 2.65 GHz
-     - 2.85 GHz
-     - 2.77 GHz
-     - fe_ac, schematic
+     - 2.81 GHz
+     - 3.06 GHz
+     - 2.91 GHz
+     - fe_ac, schematic, extracted stage
    * - Front-end current, each of signal and dummy
      - 4.79 mA
      - 3.84 mA
      - 6.14 mA
-     - fe_ac, schematic
+     - fe_ac, schematic, extracted stage
    * - Data threshold minus park level at the pad
      - -1.54 mV
      - -2.94 mV
      - -0.20 mV
-     - fe_op, schematic
+     - fe_op, schematic, extracted stage
    * - DAC step, largest, at the pad
      - 1.15 mV
      - 0.98 mV
@@ -204,15 +206,15 @@ Receiver pad, front end and trim
      - 78.0 mV
      - dac, schematic
    * - Offset before trim, worst of 20 mismatch samples
-     - 14.62 mV
-     - 12.14 mV
-     - 16.17 mV
-     - offset, schematic
+     - 8.92 mV
+     - 7.49 mV
+     - 9.90 mV
+     - offset, schematic, extracted stage
    * - Offset after trim, worst of 20 mismatch samples
-     - 5.59 mV
-     - 6.95 mV
-     - 4.03 mV
-     - offset, schematic
+     - 4.93 mV
+     - 5.80 mV
+     - 3.32 mV
+     - offset, schematic, extracted stage
    * - Driver output resistance, high / low
      - 48.9 / 49.5 ohm
      - 55.3 / 55.2 ohm
@@ -235,35 +237,35 @@ Limiting stages, slicers and clocking
      - Fast
      - Bench, kind
    * - Stage 1 gain at 1 GHz
-     - 2.62
-     - 2.43
-     - 2.88
-     - la_ac, schematic
-   * - Stage 2 gain at 1 GHz, slicers clocked
-     - 5.35
-     - 4.57
-     - 5.70
-     - la_ac, schematic
+     - 2.90
+     - 2.66
+     - 3.20
+     - la_ac, schematic, extracted stage
+   * - Stage 2 gain at 1 GHz, the lower of the slicers clocked and held
+     - 4.71
+     - 4.04
+     - 5.34
+     - la_ac, schematic, extracted stage
    * - Cross-coupled loop gain, worst pair
      - 0.77
      - 0.74
      - 0.82
-     - la_ac, schematic
+     - la_ac, schematic, extracted stage
    * - Smallest input resolved before the demux latch closes, at the pad
      - under 0.001 mV
-     - 0.29 mV
+     - 0.27 mV
      - under 0.001 mV
-     - la_ac, schematic
+     - la_ac, schematic, extracted stage
    * - Slicer, 5 mV resolved, clock to output
      - 333 ps
      - 480 ps
      - 232 ps
      - slicer, schematic
    * - Converter duty cycle, out / outb
-     - 49.70 / 50.39 %
-     - 49.60 / 49.89 %
-     - 49.84 / 50.52 %
-     - cml2cmos, schematic
+     - 49.74 / 50.34 %
+     - 49.62 / 49.82 %
+     - 49.86 / 50.49 %
+     - cml2cmos, schematic, extracted stage
    * - Deskew range, code 0 to 31, worse of the two slicer edges
      - 502 ps
      - 686 ps
@@ -275,20 +277,20 @@ Limiting stages, slicers and clocking
      - 12.8 ps
      - deskew, schematic
    * - Sampling clock duty error at the slicers after the duty trim, worse of codes 0 and 31
-     - 7.07 ps
-     - 5.70 ps
-     - 4.65 ps
-     - clock_path, schematic
+     - 6.93 ps
+     - 5.99 ps
+     - 4.28 ps
+     - clock_path, schematic, extracted stage
    * - Clock lane's DAC code that the trim reaches on the bench's transmit clock tree
-     - 54
-     - 42
+     - 55
+     - 26
      - 57
-     - clock_path, schematic
+     - clock_path, schematic, extracted stage
    * - Clock lane's DAC, change of the spine input's duty a code once settled
-     - -0.30 ps
-     - +0.13 ps
-     - -0.86 ps
-     - clock_path, schematic
+     - -0.35 ps
+     - +0.09 ps
+     - -0.88 ps
+     - clock_path, schematic, extracted stage
    * - Duty detector threshold, the spine input's shortfall at which its decision turns
      - 0.89 ps
      - -0.37 ps
@@ -414,7 +416,7 @@ die's step plus a 2 us guard. The receive side then runs:
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
 its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 44.3 us
+detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 44.2 us
 from the later reset (logic bench, RTL against the typical model), against 50 us. The duty trim
 adds 6.4 us, and each die's park grew from 7 to 13.4 us to cover it.
 

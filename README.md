@@ -36,25 +36,25 @@ capacitance-extracted, and every bench that holds a limiting stage runs on its e
 instances in the data bit and in the clock lane: those figures are marked "schematic, extracted
 stage". The other blocks are schematics with wire estimates. The lane, offset, return-loss, DAC,
 deskew, clock-path, duty and slow-corner model figures come from the sign-off run
-(`signoff run signoff/baffle_link.toml`) of commit RUNCOMMIT in a clean clone, and the others from
+(`signoff run signoff/baffle_link.toml`) of commit d2b5345 in a clean clone, and the others from
 `signoff sim` of the named bench at the named corner on the same cells. The lane runs on the codes
 that the training logic found on that corner's statistical model.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
-| PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic |
-| front-end eye height | 186.2 / 127.6 / 225.8 mV | lane | schematic |
-| front-end eye width | 0.859 / 0.828 / 0.875 UI | lane | schematic |
-| model against transistors, eye height | 4.3 / 9.4 / 2.8 % | lane | model |
-| energy per bit | 11.42 / 9.22 / 14.48 pJ | lane | schematic |
-| delay code from the logic (to spare below, above) | 16 (16, 15) / 6 (6, 25) / 14 (14, 17) | lane | logic on the model |
-| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 166.8 / 118.6 / 200.1 mV, 0.735 / 0.715 / 0.75 UI | model | model estimate |
-| sampling clock duty error at the slicers, after the duty trim | 7.07 / 5.70 / 4.65 ps | clock_path | schematic |
+| PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic, extracted stage |
+| front-end eye height | 188.7 / 129.4 / 228.2 mV | lane | schematic, extracted stage |
+| front-end eye width | 0.859 / 0.828 / 0.891 UI | lane | schematic, extracted stage |
+| model against transistors, eye height | 3.9 / 9.4 / 2.7 % | lane | model |
+| energy per bit | 11.42 / 9.23 / 14.48 pJ | lane | schematic, extracted stage |
+| delay code from the logic (to spare below, above) | 17 (17, 14) / 6 (6, 25) / 15 (15, 16) | lane | logic on the model |
+| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 170.1 / 120.7 / 202.4 mV, 0.735 / 0.72 / 0.75 UI | model | model estimate, from the extracted stage |
+| sampling clock duty error at the slicers, after the duty trim | 6.93 / 5.99 / 4.28 ps | clock_path | schematic, extracted stage |
 | duty detector threshold, and worst offset of 20 mismatch samples | 0.89 / -0.37 / -0.88 ps, -1.78 / -2.25 / -1.65 ps | duty, duty_offset | schematic |
-| training time, clock lane and all 16 bits from reset | 44.3 us (typical model) | logic | RTL against the model |
-| return loss, worst of line low, parked, high | 17.0 / 13.7 / 18.5 dB | rl | schematic |
-| offset after trim, worst of 20 samples | 5.59 / 6.95 / 4.03 mV | offset | schematic |
-| offset before trim, worst of 20 samples | 14.62 / 12.14 / 16.17 mV | offset | schematic |
+| training time, clock lane and all 16 bits from reset | 44.2 us (typical model) | logic | RTL against the model |
+| return loss, worst of line low, parked, high | 16.9 / 13.7 / 18.5 dB | rl | schematic, extracted stage |
+| offset after trim, worst of 20 samples | 4.93 / 5.80 / 3.32 mV | offset | schematic, extracted stage |
+| offset before trim, worst of 20 samples | 8.92 / 7.49 / 9.90 mV | offset | schematic, extracted stage |
 | DAC step, largest | 1.15 / 0.98 / 1.32 mV | dac | schematic |
 | DAC range, smaller side | 67.7 / 57.5 / 78.0 mV | dac | schematic |
 | deskew range, code 0 to 31 | 502 / 686 / 378 ps | deskew | schematic |
@@ -67,6 +67,18 @@ has one victim bit, both aggressor lines driven by seeded PRBS7 bench sources be
 the forwarded clock lane. Two runs of 127 compared bits each start from reset, the second one bit
 past a whole PRBS7 period, so each slicer sees every pattern. A run of 254 bits proves no low
 error rate. The stretch row at 2.5 Gb/s is not run yet.
+
+At the crossings (`make crossings-layout`, `crossings/results.md`) the lane on the extracted stage
+trains itself and makes 0 errors in 254 bits at slow transistors and 0 C (front-end eye 137.2 mV,
+0.812 UI, energy 8.62 pJ/bit) and at fast transistors, 105 C and 1.14 V (162.1 mV, 0.891 UI,
+12.00 pJ/bit). The probe run at slow transistors and 0 C found its first operating point only on
+the second try, with 10 Tohm node shunts in place of 1 Tohm, which the lane script now does by
+itself; the schematic stage stopped at the same point.
+
+The offsets before and after trim were 14.62 / 12.14 / 16.17 and 5.59 / 6.95 / 4.03 mV with the
+schematic stage. The extraction lists the stage's devices in another order than the schematic, so
+the same seed gives its transistors other mismatch draws; that this is the whole cause was not
+checked sample by sample.
 
 Limiting stage layout
 ---------------------
