@@ -102,8 +102,10 @@ to four digits on both netlists.
 | the same, slow transistors at 0 C; fast at 105 C and 1.14 V; passives against slow, fast | 2.87; 2.66; 2.60, 3.10 | stage_gain | extracted |
 
 The schematic figure is the stage with the estimates that it carried before the layout, in the
-same bench, which adds 4 fF of route at the input. The extraction raised the gain mostly through
-the peaking nets, which hold 9.9 and 10.9 fF beside the 96 fF capacitor against an estimated 3 fF.
+same bench, whose 4 fF route estimate at each input comes on top of the schematic's own 8 fF,
+which already held that route. The extraction raised the gain by 9 to 11 %; which nets did it was
+not isolated. The peaking nets, for one, hold 9.9 and 10.9 fF beside the 96 fF capacitor against
+an estimated 3 fF.
 
 | net | estimate (fF) | extracted, all (fF) | of which to vdd and vss (fF) |
 |---|---|---|---|
