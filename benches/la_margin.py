@@ -111,32 +111,37 @@ def read_outputs(text):
 
 
 def loop_gains(cell_text, table_text, levels, stages=STAGES):
-    """{stage: (loop gain, gm of the peaking pair)} on the outp side.
+    """{stage: (loop gain, gm of the peaking pair)}, the larger of the outp and outn sides.
 
-    The loop gain is gm times RL of the boost and peaking devices together, where RL is outp's level over
-    the current of every device on outp, so it is the load resistor alone.
+    On each side the loop gain is gm times RL of the boost and peaking devices that drive that output, where
+    RL is the output's level over the current of every device on it, so it is the load resistor alone. The
+    extracted layout need not be symmetric, so both sides are read.
     """
     devices = read_cell(cell_text)
     table = read_table(table_text)
     found = {}
     for stage in stages:
-        if stage not in levels:
-            raise MarginError(f"no level of {stage}'s outp")
-        current = boost = peaking = 0.0
-        for name, (drain, gate, source, _, model) in devices.items():
-            ends = {drain, source}
-            if "outp" not in ends:
-                continue
-            full = f"n.{stage}.{name}.n{model}"
-            row = lookup(table, full)
-            current += number(row, "ids", full)
-            if gate == "outn" and "tbst" in ends:
-                boost += number(row, "gm", full)
-            elif gate == "outn" and "tpk1" in ends:
-                peaking += number(row, "gm", full)
-        if current <= 0 or boost <= 0 or peaking <= 0:
-            raise MarginError(f"{stage} has no current on outp, or no boost or peaking device")
-        found[stage] = ((boost + peaking) * levels[stage] / current, peaking)
+        loops = []
+        for out, other, peak in (("outp", "outn", "tpk1"), ("outn", "outp", "tpk2")):
+            key = f"{stage}.{out}"
+            if key not in levels:
+                raise MarginError(f"no level of {key}")
+            current = boost = peaking = 0.0
+            for name, (drain, gate, source, _, model) in devices.items():
+                ends = {drain, source}
+                if out not in ends:
+                    continue
+                full = f"n.{stage}.{name}.n{model}"
+                row = lookup(table, full)
+                current += number(row, "ids", full)
+                if gate == other and "tbst" in ends:
+                    boost += number(row, "gm", full)
+                elif gate == other and peak in ends:
+                    peaking += number(row, "gm", full)
+            if current <= 0 or boost <= 0 or peaking <= 0:
+                raise MarginError(f"{key} has no current, or no boost or peaking device")
+            loops.append(((boost + peaking) * levels[key] / current, peaking))
+        found[stage] = (max(loop for loop, _ in loops), max(gm for _, gm in loops))
     return found
 
 

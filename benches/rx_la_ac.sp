@@ -117,10 +117,14 @@ let la2_cm_v = (v(la2p)+v(la2n))/2
 * The operating point of every device goes to a file, with the outputs' levels. The post script picks the
 * devices by their nets for the saturation margins and the loop gains.
 show all : vds vdss gm ids > devices.txt
-let level1 = v(la1p)
-let level2 = v(la2p)
-echo "xla1 $&level1" > levels.txt
-echo "xla2 $&level2" >> levels.txt
+let level1p = v(la1p)
+let level1n = v(la1n)
+let level2p = v(la2p)
+let level2n = v(la2n)
+echo "xla1.outp $&level1p" > levels.txt
+echo "xla1.outn $&level1n" >> levels.txt
+echo "xla2.outp $&level2p" >> levels.txt
+echo "xla2.outn $&level2n" >> levels.txt
 
 echo "la1_idd_ma = $&la1_idd_ma"
 echo "la2_idd_ma = $&la2_idd_ma"

@@ -151,8 +151,8 @@ def test_binary_file_fails(folder, capsys):
 
 
 # LOOP GAIN AND PEAKING ZERO
-# 0.4 mA into outp over 0.36 V is 900 ohm. Stage 1 has 0.5 mS of boost and 0.3 mS of peaking, stage 2
-# 0.6 and 0.3 mS, so 0.72 and 0.81. The zero is 0.3 mS over 2 x 2 pi x 96 fF.
+# 0.4 mA into each output over 0.36 V is 900 ohm. Stage 1 has 0.5 mS of boost and 0.3 mS of peaking on
+# each side, stage 2 0.6 and 0.3 mS, so 0.72 and 0.81. The zero is 0.3 mS over 2 x 2 pi x 96 fF.
 
 def test_loop_gain_known_answer(folder, capsys):
     code, out = run(folder, capsys)
@@ -171,10 +171,33 @@ def test_loop_gain_first_stage_larger(folder, capsys):
     assert figure(out, "la_loop_gain") == pytest.approx(0.99, rel=1e-4)
 
 
+def test_loop_gain_takes_the_larger_side(folder, capsys):
+    # the outn side's boost (x6, gate outp) larger, then the outp side's (x5, gate outn): both give 0.99
+    set_value(folder, "n.xla1.x6.nsg13_lv_pm", "gm", "0.000800")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la1_loop_gain") == pytest.approx(0.99, rel=1e-4)
+    set_value(folder, "n.xla1.x6.nsg13_lv_pm", "gm", "0.000500")
+    set_value(folder, "n.xla1.x5.nsg13_lv_pm", "gm", "0.000800")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la1_loop_gain") == pytest.approx(0.99, rel=1e-4)
+
+
+def test_loop_gain_side_reads_its_own_level(folder, capsys):
+    # outn at twice outp's level doubles the outn side's RL: stage 2 goes to 1.62
+    edit(folder / "levels.txt", "xla2.outn 0.36", "xla2.outn 0.72")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la2_loop_gain") == pytest.approx(1.62, rel=1e-4)
+    assert figure(out, "la1_loop_gain") == pytest.approx(0.72, rel=1e-4)
+
+
 def test_loop_gain_follows_the_load(folder, capsys):
     # half the current at the same level doubles RL
     for stage in ("xla1", "xla2"):
         set_value(folder, f"n.{stage}.x2.nsg13_lv_pm", "ids", "0.000100")
+        set_value(folder, f"n.{stage}.x3.nsg13_lv_pm", "ids", "0.000100")
     code, out = run(folder, capsys)
     assert code == 0
     assert figure(out, "la_loop_gain") == pytest.approx(1.62, rel=1e-4)
@@ -190,17 +213,23 @@ def test_zero_takes_the_larger_peaking_pair_in_either_stage(folder, capsys):
     assert code == 0
     assert figure(out, "la_zero_ghz") == pytest.approx(first, rel=1e-6)
     assert first == pytest.approx(0.6e-3 / (2 * math.pi * 2 * 96e-15) / 1e9, rel=1e-4)
+    # and on the outn side's peaking device
+    set_value(folder, "n.xla1.x9.nsg13_lv_pm", "gm", "0.000300")
+    set_value(folder, "n.xla1.x10.nsg13_lv_p", "gm", "0.000600")
+    code, out = run(folder, capsys)
+    assert code == 0
+    assert figure(out, "la_zero_ghz") == pytest.approx(first, rel=1e-6)
 
 
 def test_missing_level_fails(folder, capsys):
-    (folder / "levels.txt").write_text("xla1 0.36\nbandwidth_ghz 2.0\n")
+    edit(folder / "levels.txt", "xla2.outn 0.36\n", "")
     code, out = run(folder, capsys)
     assert code != 0
     assert "la_loop_gain" not in out
 
 
 def test_garbled_level_fails(folder, capsys):
-    (folder / "levels.txt").write_text("xla1 0.36\nxla2 nan?\nbandwidth_ghz 2.0\n")
+    edit(folder / "levels.txt", "xla2.outp 0.36", "xla2.outp nan?")
     code, out = run(folder, capsys)
     assert code != 0
 
