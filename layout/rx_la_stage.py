@@ -229,19 +229,27 @@ drop(X_SU, Y4 + 0.2, TRACK["su"], "Metal2", "Metal4")
 via(xms1.x + 1.0, y_su_bar, "Metal1", "Metal2")
 hwire("Metal2", -1.2, xms1.x + 1.0, y_su_bar, 0.3)
 
+def abba(y, w, fingers, tap_height):
+    """Two PMOS of w um and l=0.13 um, each split into halves placed A B tap B A about XC, from the left.
+
+    Each outer half stands 0.6 um from its inner neighbour, and the 1 um well tap 0.3 um from both inner halves.
+    """
+    x = XC - 2 * width(0.13, fingers) - 0.9 - 0.5
+    halves = []
+    for name in ("Aa", "Ba", "tap", "Bb", "Ab"):
+        if name == "tap":
+            taps(x, y + 0.4, 1.0, tap_height)
+            x += 1.3
+            continue
+        halves.append(Mos("pmos", x, y, w, 0.13, fingers))
+        x = halves[-1].x1 + (0.3 if name == "Ba" else 0.6)
+    return halves
+
+
 # INPUT PAIR AND PEAKING WELLS
 # XM1 and XM2 are split into halves placed ABBA around the well tap. XM1 takes its gate from below and XM2
 # from above, and the output straps lie on both sides of the tail strap, so both halves see the same wiring.
-pair_width = width(0.13, 4)
-x = XC - 2 * pair_width - 0.9 - 0.5
-pair = []
-for name in ("XM1a", "XM2a", "tap", "XM2b", "XM1b"):
-    if name == "tap":
-        taps(x, Y2A + 0.4, 1.0, 5.2)
-        x += 1.3
-        continue
-    pair.append(Mos("pmos", x, Y2A, 24, 0.13, 4))
-    x = pair[-1].x1 + (0.6 if name == "XM1a" else 0.3 if name == "XM2a" else 0.6)
+pair = abba(Y2A, 24, 4, 5.2)
 xm1a, xm2a, xm2b, xm1b = pair
 cover_psd([xm1a, xm2a])
 cover_psd([xm2b, xm1b])
@@ -295,16 +303,7 @@ hwire("Metal2", xm5.strips[1] - 0.15, xr2[0] + 0.8, Y_OUTN, 0.3)
 
 # GAIN-BOOST WELL
 # XM3 and XM4 halves ABBA again, XM3 gated from above and XM4 from below.
-x = XC - 2 * width(0.13, 1) - 0.9 - 0.5
-boost = []
-for name in ("XM3a", "XM4a", "tap", "XM4b", "XM3b"):
-    if name == "tap":
-        taps(x, Y2B + 0.4, 1.0, 3.2)
-        x += 1.3
-        continue
-    boost.append(Mos("pmos", x, Y2B, 4, 0.13, 1))
-    x = boost[-1].x1 + (0.6 if name == "XM3a" else 0.3 if name == "XM4a" else 0.6)
-xm3a, xm4a, xm4b, xm3b = boost
+xm3a, xm4a, xm4b, xm3b = abba(Y2B, 4, 1, 3.2)
 cover_psd([xm3a, xm4a])
 cover_psd([xm4b, xm3b])
 rect("NWell", xm3a.x - 0.4, Y2B - 0.6, xm3b.x1 + 0.4, Y2B + 4.6)
