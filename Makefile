@@ -24,11 +24,11 @@ layout: gds
 	$(PYTHON) layout/merge_fingers.py build/extracted/rx_la_stage.spice build/extracted/rx_la_stage.merged.spice
 
 # the whole lane at one corner, through the same header and cells as sign-off
-lane: setup
+lane: setup layout
 	signoff sim signoff/baffle_link.toml lane --corner $(CORNER)
 
 # one bench at one corner, as sign-off runs it: make bench BENCH=rl CORNER=slow
-bench: setup
+bench: setup layout
 	signoff sim signoff/baffle_link.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)/$(CORNER)
 
 # each block's shortest bench once at the crossings that the specification's ranges allow

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +21,7 @@ CODE = re.compile(r"^code 1 (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$")
 DUTY = re.compile(r"^duty 1 (\d+) ([01]) ([01])$")
 TRACE_CAL = re.compile(r"^trace cal (\d+) (\d+) (\d+) (\d+)$")
 TRACE_SWEEP = re.compile(r"^trace sweep (\d+) (\d+) (\d+)$")
-FIGURE = re.compile(r"^(train_us|reset_unknowns|failures) = (-?[0-9]+(?:\.[0-9]+)?)$")
+FIGURE = re.compile(r"^(train_us|retrain_us|reset_unknowns|failures) = (-?[0-9]+(?:\.[0-9]+)?)$")
 END = re.compile(r"^end (\S+)$")
 
 
@@ -51,8 +52,8 @@ def compile_bench(folder):
 # STAND-IN NUMBERS
 
 def check_numbers(numbers):
-    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "offsets_mv", "skews_ps", "clock_duty_ps",
-                "clock_duty_step_ps"):
+    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "offsets_mv", "skews_ps",
+                "clock_duty_ps", "clock_duty_step_ps"):
         if key not in numbers:
             raise LogicError(f"model numbers lack {key}")
     if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
@@ -63,6 +64,8 @@ def check_numbers(numbers):
         raise LogicError(f"implausible DAC or delay step: {numbers['dac_step_mv']} mV, {numbers['delay_step_ps']} ps")
     if not 0 <= numbers["eye_width_ui"] <= 1:
         raise LogicError(f"eye width {numbers['eye_width_ui']} UI is not a fraction of a UI")
+    if not 1 <= numbers["eye_height_pad_mv"] <= 600:
+        raise LogicError(f"implausible eye height at the pad: {numbers['eye_height_pad_mv']} mV")
     try:
         duty_ps, duty_step_ps = float(numbers["clock_duty_ps"]), float(numbers["clock_duty_step_ps"])
     except (TypeError, ValueError):
@@ -75,8 +78,8 @@ def check_numbers(numbers):
 def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None,
              clock_duty_step_ps=None):
     """Text of the stand-in file: DAC step (uV), delay step (fs), the clock lane's duty error at code
-    64 and its change per code (fs), then per bit the offset (uV), the skew at code 0 (fs), whole UI
-    of extra lateness and the half eye width (fs)."""
+    64 and its change per code (fs), half the eye height at the pad (uV), then per bit the offset
+    (uV), the skew at code 0 (fs), whole UI of extra lateness and the half eye width (fs)."""
     check_numbers(numbers)
     offsets_mv = offsets_mv or numbers["offsets_mv"]
     extra_ui = extra_ui or [0] * LANES
@@ -84,7 +87,8 @@ def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_d
     clock_duty_ps = numbers["clock_duty_ps"] if clock_duty_ps is None else clock_duty_ps
     clock_duty_step_ps = numbers["clock_duty_step_ps"] if clock_duty_step_ps is None else clock_duty_step_ps
     lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
-             f"{round(clock_duty_ps * 1e3)} {round(clock_duty_step_ps * 1e3)}"]
+             f"{round(clock_duty_ps * 1e3)} {round(clock_duty_step_ps * 1e3)} "
+             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)}"]
     for lane in range(LANES):
         skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
         half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
@@ -129,6 +133,8 @@ def cases(numbers):
         "prbs31": (stand_in(numbers), {"prbs31": 1}),
         "duty_out_of_range": (stand_in(numbers, clock_duty_ps=duty_beyond), {"expect_duty": 1}),
         "duty_inverted": (stand_in(numbers, clock_duty_step_ps=-duty_step), {}),
+        "restart_start": (stand_in(numbers), {"restart_die": 1, "restart_by": "start", "stop_us": 70}),
+        "restart_reset": (stand_in(numbers), {"restart_die": 0, "restart_by": "reset", "stop_us": 70}),
     }
 
 
@@ -237,25 +243,58 @@ def summarise(results):
             raise LogicError(f"{name}: no training time or codes")
         train_us.append(result["figures"]["train_us"])
     flagged = all(results["out_of_range"]["codes"][lane][3] for lane in (OUT_HIGH, OUT_LOW))
+    restart = restart_codes(results)
     return {
-        "failures": failures,
+        "failures": failures + restart["mismatches"],
         "train_us": max(train_us),
+        "retrain_us": restart["retrain_us"],
+        "restart_dac_diff": restart["dac_diff"],
+        "restart_delay_diff": restart["delay_diff"],
         "cal_timeout_flagged": int(flagged),
         "reset_unknowns": int(sum(result["figures"]["reset_unknowns"] for result in results.values())),
         "duty_code": results["nominal"]["duty"][0],
     }
 
 
+def restart_codes(results):
+    """The restart cases' codes against the nominal case's on the receiving die.
+
+    A DAC code may move by one step with the stand-in's noise, a delay code not at all.
+    """
+    nominal = results["nominal"]["codes"]
+    dac_diff = delay_diff = mismatches = 0
+    retrain_us = []
+    for name in RESTARTS:
+        result = results[name]
+        if result["figures"].get("retrain_us", -1.0) < 0:
+            raise LogicError(f"{name}: no retraining time")
+        retrain_us.append(result["figures"]["retrain_us"])
+        for lane in range(LANES):
+            dac = abs(result["codes"][lane][0] - nominal[lane][0])
+            delay = abs(result["codes"][lane][1] - nominal[lane][1])
+            dac_diff, delay_diff = max(dac_diff, dac), max(delay_diff, delay)
+            if dac > 1 or delay > 0:
+                mismatches += 1
+                print(f"# {name} bit {lane} codes {result['codes'][lane][:2]} against nominal {nominal[lane][:2]}",
+                      file=sys.stderr)
+    return {"dac_diff": dac_diff, "delay_diff": delay_diff, "mismatches": mismatches, "retrain_us": max(retrain_us)}
+
+
 CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31",
-              "duty_out_of_range", "duty_inverted")
+              "duty_out_of_range", "duty_inverted", "restart_start", "restart_reset")
+RESTARTS = ("restart_start", "restart_reset")
 
 
-def bench(numbers, folder):
+def bench(numbers, folder, workers=4):
+    """Every case, each in its own Icarus process, a few at a time."""
     folder, image = prepare(numbers, folder)
-    results = {}
-    for case, (text, settings) in cases(numbers).items():
-        results[case] = run_case(image, folder, case, text, settings)
-        for name, passed, detail in results[case]["checks"]:
+    settings = cases(numbers)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {case: pool.submit(run_case, image, folder, case, text, options)
+                   for case, (text, options) in settings.items()}
+        results = {case: future.result() for case, future in futures.items()}
+    for case, result in results.items():
+        for name, passed, detail in result["checks"]:
             if not passed:
                 print(f"# {case} {name} failed {detail}", file=sys.stderr)
     return summarise(results)

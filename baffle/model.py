@@ -23,7 +23,10 @@ EDGE = 30e-12
 SOURCE_OHM = 50
 DRIVE_OHM = 100                 # source resistance of the bench's driver inputs
 SEED = 20261
-OFFSET_SIGMA_MV = 3.0
+# Spread of the pad-referred offset before trim, by MOS corner: the standard deviation of
+# untrimmed_even_mv and untrimmed_odd_mv over the offset bench's 20 fixed-seed samples (signoff sim
+# offset --samples 20 at typical, slow and fast, extracted limiting stage, commit 1f308a9).
+OFFSET_SIGMA_MV = {"tt": 3.15, "ss": 3.10, "ff": 3.92}
 DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
 CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
 
@@ -377,6 +380,7 @@ def corner_of(environment):
     try:
         return {
             "name": environment["SIGNOFF_CORNER"],
+            "process": environment["SIGNOFF_PROCESS"],
             "vdd": float(environment["SIGNOFF_VDD"]),
             "vddtx": float(environment["SIGNOFF_VDDTX"]),
             "header": environment["SIGNOFF_HEADER"],
@@ -483,7 +487,10 @@ class Model:
 
     def offsets(self):
         """Pad-referred offset of each bit against the data's own threshold, in volts."""
-        random = np.random.default_rng(SEED + 1).normal(0.0, OFFSET_SIGMA_MV * 1e-3, BITS)
+        process = self.corner.get("process")
+        if process not in OFFSET_SIGMA_MV:
+            raise ModelError(f"no offset spread from the offset bench at process {process}")
+        random = np.random.default_rng(SEED + 1).normal(0.0, OFFSET_SIGMA_MV[process] * 1e-3, BITS)
         return self.systematic_offset() + random
 
     def timing(self):
@@ -569,6 +576,7 @@ def numbers_of(model):
         "dac_step_mv": model.dac_step * 1e3,
         "delay_step_ps": model.timing()["step"] * 1e12,
         "eye_width_ui": model.statistical_eye()["width"],
+        "eye_height_pad_mv": model.statistical_eye()["height_mv"] / abs(model.gain),
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
         "skews_ps": [float(value * 1e12) for value in model.skews()],
         "clock_duty_ps": model.clock_duty()[0] * 1e12,

@@ -30,6 +30,7 @@ module apb_regs
   input  logic                   busy,
   input  logic [3:0]             phase,
   input  logic                   clock_timeout,
+  input  logic                   clock_lost,
   input  logic                   step_timeout,
   input  logic                   train_timeout,
   input  logic                   align_timeout,
@@ -142,8 +143,9 @@ module apb_regs
           BANK_CONTROL:
             case (index)
               REG_CONTROL:        read_data <= {30'd0, prbs31_select, 1'b0};
-              REG_STATUS:         read_data <= {20'd0, phase, duty_timeout, align_timeout, train_timeout,
-                                                step_timeout, clock_timeout, !busy && !done, busy, done};
+              REG_STATUS:         read_data <= {19'd0, clock_lost, phase, duty_timeout, align_timeout,
+                                                train_timeout, step_timeout, clock_timeout, !busy && !done,
+                                                busy, done};
               REG_CAL_TIMEOUT:    read_data <= {16'd0, cal_timeout};
               REG_DESKEW_TIMEOUT: read_data <= {16'd0, deskew_timeout};
               REG_CLOCK_DAC:      read_data <= {25'd0, dac_clock};

@@ -54,7 +54,7 @@ module baffle_logic
   logic [6:0]             write_code;
   logic                   done, busy;
   logic [3:0]             phase;
-  logic                   clock_timeout, step_timeout, train_timeout, align_timeout, duty_timeout;
+  logic                   clock_timeout, clock_lost, step_timeout, train_timeout, align_timeout, duty_timeout;
   logic [LANES-1:0]       cal_timeout, deskew_timeout;
   logic [LANES-1:0][7:0]  error_total;
 
@@ -63,7 +63,7 @@ module baffle_logic
   op_t                    op;
   logic [LANES-1:0][4:0]  target, slip_word, slip_rx;
   logic [LANES-1:0][10:0] counts;
-  logic                   detect_enable, clock_detected, detector_timeout, beacon;
+  logic                   detect_enable, detector_clear, clock_detected, detector_lost, detector_timeout, beacon;
 
   // DUTY DETECTOR
   logic                   duty_sync;
@@ -76,15 +76,15 @@ module baffle_logic
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .clk(clk125), .rst_n(rst125_n),
     .start, .prbs31_select, .errors_clear, .dac_write, .clock_dac_write, .delay_write, .write_lane,
-    .write_code, .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
+    .write_code, .done, .busy, .phase, .clock_timeout, .clock_lost, .step_timeout, .train_timeout, .align_timeout,
     .duty_timeout, .cal_timeout, .deskew_timeout, .dac_code, .dac_clock, .delay_code(target),
     .slip(slip_word),
     .error_total
   );
 
   clock_detector detector (
-    .clk(clk125), .rst_n(rst125_n), .enable(detect_enable), .beacon,
-    .detected(clock_detected), .timeout(detector_timeout)
+    .clk(clk125), .rst_n(rst125_n), .enable(detect_enable), .clear(detector_clear), .beacon,
+    .detected(clock_detected), .lost(detector_lost), .timeout(detector_timeout)
   );
 
   // q changes on clk125 but is synchronised anyway, because the detector's flop is outside the flow's timing.
@@ -92,11 +92,12 @@ module baffle_logic
 
   train_sequencer sequencer (
     .clk(clk125), .rst_n(rst125_n), .start, .prbs31_select,
-    .detect_enable, .clock_detected, .clock_timeout_in(detector_timeout),
+    .detect_enable, .detector_clear, .clock_detected, .clock_lost_in(detector_lost),
+    .clock_timeout_in(detector_timeout),
     .req_toggle, .ack_toggle, .op, .drop, .target, .slip(slip_word), .prbs31_rx, .counts,
     .tx_park, .tx_clock_run, .prbs31_tx, .demux_rstb, .dac_code, .dac_clock, .duty_q(duty_sync),
     .dac_write, .clock_dac_write, .delay_write, .write_lane, .write_code, .errors_clear,
-    .done, .busy, .phase, .clock_timeout, .step_timeout, .train_timeout, .align_timeout,
+    .done, .busy, .phase, .clock_timeout, .clock_lost, .step_timeout, .train_timeout, .align_timeout,
     .duty_timeout, .cal_timeout, .deskew_timeout, .error_total
   );
 

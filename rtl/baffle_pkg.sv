@@ -14,6 +14,8 @@ package baffle_pkg;
   // TIMING IN WORD CLOCKS (125 MHz)
   localparam int DETECT_WINDOW   = 125;     // 1 us
   localparam int DETECT_TIMEOUT  = 2500;    // 20 us
+  localparam int LOSS_CYCLES     = 32;      // no beacon edge for four beacon periods
+  localparam int QUIET_CYCLES    = 125;     // 1 us with the forwarded clock stopped, after reset or START
   localparam int DUTY_SETTLE     = 16;      // words after a clock DAC change
   localparam int DUTY_DECISIONS  = 64;
   localparam int DUTY_CYCLES     = 10 * (DUTY_SETTLE + DUTY_DECISIONS); // 6.4 us, two end codes and eight counts

@@ -5,6 +5,7 @@ module duty_trim
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       abort,           // restart of training, the code stays
   input  logic       duty_q,          // synchronised, one decision a word clock
   input  logic       write_enable,    // register override
   input  logic [6:0] write_code,
@@ -41,6 +42,11 @@ module duty_trim
       word      <= '0;
       ones      <= '0;
       code      <= 7'd64;
+    end else if (abort) begin
+      running   <= 1'b0;
+      finished  <= 1'b0;
+      timeout   <= 1'b0;
+      step_done <= 1'b0;
     end else if (start) begin
       step      <= SENSE_LOW;
       running   <= 1'b1;

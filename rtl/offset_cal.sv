@@ -5,6 +5,7 @@ module offset_cal
   input  logic                   clk,
   input  logic                   rst_n,
   input  logic                   start,
+  input  logic                   abort,          // restart of training, the codes stay
   input  logic                   result_valid,   // ones counted at the present codes
   input  logic [LANES-1:0][10:0] ones,           // of 1024 decisions
   input  logic                   write_enable,   // register override
@@ -32,6 +33,10 @@ module offset_cal
       timeout  <= '0;
       for (int lane = 0; lane < LANES; lane++)
         code[lane] <= 7'd64;
+    end else if (abort) begin
+      running  <= 1'b0;
+      finished <= 1'b0;
+      timeout  <= '0;
     end else if (start) begin
       step     <= '0;
       running  <= 1'b1;

@@ -9,7 +9,9 @@ module train_sequencer
 
   // forwarded-clock detector
   output logic                   detect_enable,
+  output logic                   detector_clear,
   input  logic                   clock_detected,
+  input  logic                   clock_lost_in,
   input  logic                   clock_timeout_in,
 
   // receive-domain requests, data held while a request is open
@@ -46,6 +48,7 @@ module train_sequencer
   output logic                   busy,
   output logic [3:0]             phase,
   output logic                   clock_timeout,
+  output logic                   clock_lost,       // the far clock went after detection and training restarted
   output logic                   step_timeout,
   output logic                   train_timeout,
   output logic                   align_timeout,
@@ -62,7 +65,10 @@ module train_sequencer
   } state_t;
 
   state_t     state;
-  logic       ack_sync, ack_q, ack_seen, waiting;
+  logic       ack_sync, ack_q, ack_seen, waiting, outstanding;
+  logic [6:0] quiet_count;   // word clocks left with the local forwarded clock stopped
+  logic       listening;     // the detector's outputs belong to the present search
+  logic       abort;
   logic [8:0] wait_cycles;
   logic [12:0] schedule;      // word clocks since the far clock was detected
   logic       scheduling;
@@ -71,7 +77,8 @@ module train_sequencer
   logic       cal_start, cal_valid, cal_finished;
   logic       sweep_start, sweep_valid, sweep_finished, sweeping;
   logic [4:0] sweep_code;
-  logic [LANES-1:0][4:0] chosen;
+  logic [LANES-1:0][4:0] chosen, placed;
+  logic [LANES-1:0]      sweep_timeout, untrimmed;
   logic       align_clear, align_start, align_verify, align_failed, align_finished;
   logic [LANES-1:0][6:0] captured;
 
@@ -84,8 +91,10 @@ module train_sequencer
   logic [4:0] delay_value;
 
   assign phase         = state;
-  assign detect_enable = (state == S_WAIT_CLOCK);
+  assign detect_enable = quiet_count == '0;
+  assign listening     = detect_enable && !detector_clear;
   assign ack_seen      = ack_sync != ack_q;
+  assign outstanding   = req_toggle != ack_sync;
   assign busy          = !(state == S_DONE || state == S_FAIL);
 
   always_comb
@@ -96,30 +105,43 @@ module train_sequencer
 
   sync_bit ack_synchroniser (.clk, .rst_n, .d(ack_toggle), .q(ack_sync));
 
+  // A bit whose offset the DAC cannot reach carries no data, so its sweep and alignment are left
+  // out under its calibration flag, and its delay code stays at mid-range.
+  assign deskew_timeout = sweep_timeout & ~cal_timeout;
+  assign untrimmed      = sweep_timeout | cal_timeout;
+
+  always_comb
+    for (int lane = 0; lane < LANES; lane++)
+      placed[lane] = cal_timeout[lane] ? 5'd16 : chosen[lane];
+
   duty_trim clock_duty (
-    .clk, .rst_n, .start(duty_start), .duty_q, .write_enable(clock_dac_write), .write_code,
+    .clk, .rst_n, .start(duty_start), .abort, .duty_q, .write_enable(clock_dac_write), .write_code,
     .code(dac_clock), .timeout(duty_timeout), .step_done(duty_step), .finished(duty_finished)
   );
 
   offset_cal offset_calibration (
-    .clk, .rst_n, .start(cal_start), .result_valid(cal_valid), .ones(counts),
+    .clk, .rst_n, .start(cal_start), .abort, .result_valid(cal_valid), .ones(counts),
     .write_enable(dac_write), .write_lane, .write_code,
     .code(dac_code), .timeout(cal_timeout), .finished(cal_finished)
   );
 
   deskew_sweep deskew (
     .clk, .rst_n, .start(sweep_start), .result_valid(sweep_valid), .errors(counts),
-    .sweep_code, .chosen, .timeout(deskew_timeout), .running(sweeping), .finished(sweep_finished)
+    .sweep_code, .chosen, .timeout(sweep_timeout), .running(sweeping), .finished(sweep_finished)
   );
 
   word_align alignment (
     .clk, .rst_n, .clear(align_clear), .start(align_start), .verify(align_verify), .state(captured),
-    .exclude(deskew_timeout), .slip, .failed(align_failed), .finished(align_finished)
+    .exclude(untrimmed), .slip, .failed(align_failed), .finished(align_finished)
   );
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state          <= S_WAIT_CLOCK;
+      quiet_count    <= 7'(QUIET_CYCLES);
+      detector_clear <= 1'b0;
+      abort          <= 1'b0;
+      clock_lost     <= 1'b0;
       ack_q          <= 1'b0;
       req_toggle     <= 1'b0;
       waiting        <= 1'b0;
@@ -154,8 +176,11 @@ module train_sequencer
       delay_lane     <= '0;
       delay_value    <= '0;
     end else begin
-      ack_q        <= ack_sync;
-      tx_clock_run <= 1'b1;
+      ack_q          <= ack_sync;
+      tx_clock_run   <= quiet_count == '0;
+      detector_clear <= 1'b0;
+      abort          <= 1'b0;
+      if (quiet_count != '0) quiet_count <= quiet_count - 7'd1;
       duty_start   <= 1'b0;
       cal_start    <= 1'b0;
       cal_valid    <= 1'b0;
@@ -196,23 +221,37 @@ module train_sequencer
 
       if (errors_clear) error_total <= '0;
 
-      if (start) begin
-        state         <= S_WAIT_CLOCK;
-        waiting       <= 1'b0;
-        scheduling    <= 1'b0;
-        schedule      <= '0;
-        tx_park       <= 1'b1;
-        demux_rstb    <= 1'b0;
-        done          <= 1'b0;
-        clock_timeout <= 1'b0;
-        step_timeout  <= 1'b0;
-        train_timeout <= 1'b0;
-        align_timeout <= 1'b0;
-        accumulating  <= 1'b0;
+      // RESTART
+      // A START stops the forwarded clock for longer than the far detector takes to call it lost,
+      // so the far die parks its line and waits too, and both dies train again together.
+      if (start || (listening && clock_lost_in)) begin
+        state          <= S_WAIT_CLOCK;
+        detector_clear <= 1'b1;
+        abort          <= 1'b1;
+        waiting        <= 1'b0;
+        scheduling     <= 1'b0;
+        schedule       <= '0;
+        tx_park        <= 1'b1;
+        demux_rstb     <= 1'b0;
+        done           <= 1'b0;
+        clock_timeout  <= 1'b0;
+        step_timeout   <= 1'b0;
+        train_timeout  <= 1'b0;
+        align_timeout  <= 1'b0;
+        accumulating   <= 1'b0;
+        if (start) begin
+          quiet_count <= 7'(QUIET_CYCLES);
+          clock_lost  <= 1'b0;
+        end else begin
+          clock_lost  <= 1'b1;
+        end
       end else begin
         case (state)
-          S_WAIT_CLOCK:
-            if (clock_detected) begin
+          // A request left open by a restart is answered once the far clock runs again, before
+          // any new request goes out.
+          S_WAIT_CLOCK: begin
+            align_clear <= 1'b1;
+            if (listening && clock_detected && !outstanding) begin
               scheduling <= 1'b1;
               target     <= {LANES{5'd16}};
               align_clear <= 1'b1;
@@ -223,10 +262,11 @@ module train_sequencer
               waiting    <= 1'b1;
               wait_cycles <= '0;
               state      <= S_CENTRE;
-            end else if (clock_timeout_in) begin
+            end else if (listening && clock_timeout_in) begin
               clock_timeout <= 1'b1;
               state         <= S_FAIL;
             end
+          end
 
           // Every code is 16 before the per-bit dividers are released together.
           S_CENTRE:
@@ -282,9 +322,10 @@ module train_sequencer
               state       <= S_SWEEP_NEXT;
             end
 
+          // A restart can leave the last sweep's result standing until the new start reaches it.
           S_SWEEP_NEXT:
-            if (sweep_finished) begin
-              target      <= chosen;
+            if (sweep_finished && !sweep_start) begin
+              target      <= placed;
               op          <= OP_APPLY;
               drop        <= 1'b0;
               req_toggle  <= !req_toggle;
@@ -371,7 +412,14 @@ module train_sequencer
             end
           end
 
-          S_FAIL: done <= 1'b0;
+          // A slice that found no clock trains as soon as one arrives.
+          S_FAIL: begin
+            done <= 1'b0;
+            if (clock_timeout && clock_detected) begin
+              clock_timeout <= 1'b0;
+              state         <= S_WAIT_CLOCK;
+            end
+          end
 
           default: state <= S_FAIL;
         endcase

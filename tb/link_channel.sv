@@ -13,6 +13,7 @@ module link_channel
   input  logic [15:0][6:0] dac_code,
   input  logic [15:0][4:0] delay_gray,
   input  logic             demux_rstb,
+  input  logic             rx_rst_n,          // receiving die's reset
   input  logic             rx_clk125,         // receiving die's word clock, clocks its duty detector
   input  logic [6:0]       dac_clock,
   output logic             duty_q
@@ -28,6 +29,7 @@ module link_channel
 
   // MODEL NUMBERS
   integer dac_step_uv;
+  integer half_eye_uv;      // pad-referred, half the eye height
   integer delay_step_fs;
   integer clock_duty_fs;
   integer clock_duty_step_fs;
@@ -62,8 +64,9 @@ module link_channel
       $display("error cannot open %s", path);
       $finish(0);
     end
-    status = $fscanf(file, "%d %d %d %d\n", dac_step_uv, delay_step_fs, clock_duty_fs, clock_duty_step_fs);
-    if (status != 4) begin
+    status = $fscanf(file, "%d %d %d %d %d\n", dac_step_uv, delay_step_fs, clock_duty_fs, clock_duty_step_fs,
+                     half_eye_uv);
+    if (status != 5 || half_eye_uv <= 0) begin
       $display("error bad header in %s", path);
       $finish(0);
     end
@@ -129,26 +132,24 @@ module link_channel
   end
 
   // RECEIVED WORDS
+  // Every decision sees the lane's offset, its DAC and the noise, so a wrong trim fails on live
+  // data too. A parked bit sits at the threshold, a sent bit half the eye above or below it.
   initial rx_data = '0;
 
   always @(negedge rx_clk250) begin
-    integer first, unit, cycle, noise;
-    logic [7:0] received;
+    integer first, unit, level, noise;
+    logic [7:0] sent, received;
     for (int lane = 0; lane < 16; lane++) begin
       first = 8 * (tag - LATENCY) - extra_ui[lane] + lane_shift[lane];
       if (first < 0) first = 0;
-      received = 8'(line[lane] >> (512 - 8 * tx_cycle + first));
-      if (sent_park[(first / 8) % DEPTH] || sent_park[((first + 7) / 8) % DEPTH]) begin
-        for (int j = 0; j < 8; j++) begin
-          unit = first + j;
-          if (sent_park[(unit / 8) % DEPTH]) begin
-            noise = noise_uv[noise_index];
-            noise_index = (noise_index + 1) % 16384;
-            received[j] = (integer'(dac_code[lane]) - 64) * dac_step_uv - offset_uv[lane] + noise > 0;
-          end
-        end
-      end else if (!lane_open[lane]) begin
-        received = received ^ 8'($random(seed));
+      sent = 8'(line[lane] >> (512 - 8 * tx_cycle + first));
+      if (!lane_open[lane]) sent = sent ^ 8'($random(seed));
+      for (int j = 0; j < 8; j++) begin
+        unit = first + j;
+        level = sent_park[(unit / 8) % DEPTH] ? 0 : sent[j] ? half_eye_uv : -half_eye_uv;
+        noise = noise_uv[noise_index];
+        noise_index = (noise_index + 1) % 16384;
+        received[j] = level + (integer'(dac_code[lane]) - 64) * dac_step_uv - offset_uv[lane] + noise > 0;
       end
       rx_data[lane] <= demux_rstb ? received : 8'h00;
     end
@@ -175,7 +176,8 @@ module link_channel
     duty_q <= #(DUTY_CLOCK_Q) tx_clock_run && clock_present && error > 0;
   end
 
-  // Every change of a delay code must be one Gray step.
+  // Every change of a delay code must be one Gray step. A reset of the receiving die moves its
+  // codes to 16 at once, which holds its dividers in reset too, so that jump is not counted.
   initial last_gray = '0;
   always @(delay_gray) begin
     logic [4:0] current, previous, change;
@@ -187,7 +189,7 @@ module link_channel
       current  = delay_gray[lane];
       previous = last_gray[lane];
       change   = current ^ previous;
-      if (current !== previous && last_gray !== '0)
+      if (current !== previous && last_gray !== '0 && rx_rst_n === 1'b1)
         if ((change & (change - 5'd1)) != 5'd0 ||
             (gray_to_binary(current) - gray_to_binary(previous) != 1 && gray_to_binary(previous) - gray_to_binary(current) != 1))
           code_jumps = code_jumps + 1;

@@ -13,7 +13,7 @@ module tb_duty_trim;
   integer     crossing, counts = 0;
 
   duty_trim trim (
-    .clk, .rst_n, .start, .duty_q, .write_enable(1'b0), .write_code(7'd0),
+    .clk, .rst_n, .start, .abort(1'b0), .duty_q, .write_enable(1'b0), .write_code(7'd0),
     .code, .timeout, .step_done, .finished
   );
 

@@ -11,6 +11,8 @@ module tb_link;
   integer reset_ns [DIES];
   integer clock_present [DIES];
   integer expect_cal, expect_deskew, expect_duty, expect_clock_timeout, test_prbs31, readback, trace, stop_us;
+  integer restart_die;      // -1, or the die restarted once both are trained
+  string  restart_by;       // start or reset
 
   // CLOCKS AND RESETS
   logic clk250 [DIES], clk125 [DIES], pclk [DIES], rst_n [DIES];
@@ -34,6 +36,8 @@ module tb_link;
   integer unknowns = 0;
   integer clock_dac_moves [DIES];
   real    done_time [DIES];
+  real    redone_time [DIES];
+  real    restart_time = -1.0;
 
   // Local clocks of the two dies differ by 500 ppm, so nothing but the forwarded clock ties them.
   for (genvar die = 0; die < DIES; die++) begin : clocks
@@ -74,14 +78,14 @@ module tb_link;
   link_channel forward (
     .tx_clk250(clk250[0]), .tx_data(tx_data[0]), .tx_park(tx_park[0]), .tx_clock_run(tx_clock_run[0]),
     .clock_present(clock_present[0] != 0), .rx_clk250(rx_clk250[1]), .rx_data(rx_data[1]),
-    .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1]),
+    .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1]), .rx_rst_n(rst_n[1]),
     .rx_clk125(clk125[1]), .dac_clock(dac_clock[1]), .duty_q(duty_q[1])
   );
 
   link_channel backward (
     .tx_clk250(clk250[1]), .tx_data(tx_data[1]), .tx_park(tx_park[1]), .tx_clock_run(tx_clock_run[1]),
     .clock_present(clock_present[1] != 0), .rx_clk250(rx_clk250[0]), .rx_data(rx_data[0]),
-    .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0]),
+    .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0]), .rx_rst_n(rst_n[0]),
     .rx_clk125(clk125[0]), .dac_clock(dac_clock[0]), .duty_q(duty_q[0])
   );
 
@@ -258,7 +262,7 @@ module tb_link;
         $display("check %s die%0d_dac_lane%0d fail code %0d ideal %.2f", case_name, die, lane, dac_of(die, lane), ideal);
         failures = failures + 1;
       end
-      want = want_deskew[lane] ? 16 : expected_delay(die, lane);
+      want = want_deskew[lane] || want_cal[lane] ? 16 : expected_delay(die, lane);
       if (delay_of(die, lane) != want) begin
         bad_delay = bad_delay + 1;
         $display("check %s die%0d_delay_lane%0d fail code %0d expected %0d", case_name, die, lane, delay_of(die, lane), want);
@@ -343,7 +347,11 @@ module tb_link;
 
   for (genvar die = 0; die < DIES; die++) begin : done_times
     initial done_time[die] = -1.0;
-    always @(posedge train_done[die]) if (done_time[die] < 0) done_time[die] = $realtime;
+    initial redone_time[die] = -1.0;
+    always @(posedge train_done[die]) begin
+      if (done_time[die] < 0) done_time[die] = $realtime;
+      if (restart_time >= 0 && redone_time[die] < 0) redone_time[die] = $realtime;
+    end
   end
 
   // The case must end within its own simulated time.
@@ -379,6 +387,8 @@ module tb_link;
     if (!$value$plusargs("trace=%d", trace)) trace = 0;
     if (!$value$plusargs("readback=%d", readback)) readback = 0;
     if (!$value$plusargs("stop_us=%d", stop_us)) stop_us = 60;
+    if (!$value$plusargs("restart_die=%d", restart_die)) restart_die = -1;
+    if (!$value$plusargs("restart_by=%s", restart_by)) restart_by = "start";
 
     forward.load(numbers_forward, 11);
     backward.load(numbers_backward, 23);
@@ -401,6 +411,7 @@ module tb_link;
            !((train_done[0] || train_fail[0]) && (train_done[1] || train_fail[1])))
       #100ns;
     #1us;
+    if (restart_die >= 0) restart_trained();
 
     if (expect_clock_timeout != 0) begin
       apb(1, 1'b0, 8'h04, 0, value);
@@ -414,7 +425,7 @@ module tb_link;
                   die == 1 && expect_duty != 0);
       check("code_steps", forward.code_jumps == 0 && backward.code_jumps == 0,
             $sformatf("jumps %0d %0d", forward.code_jumps, backward.code_jumps));
-      check_alignment(1, 16'(expect_deskew));
+      check_alignment(1, 16'(expect_deskew | expect_cal));
       check_alignment(0, 16'h0000);
       train_us = ((done_time[0] > done_time[1] ? done_time[0] : done_time[1]) - later_reset) / 1.0e6;
       $display("train_us = %.3f", train_us);
@@ -424,11 +435,14 @@ module tb_link;
         apb(0, 1'b1, 8'h00, 32'h2, value);
         apb(1, 1'b1, 8'h00, 32'h2, value);
         #1us;
-        check_errors(1, 16'(expect_deskew), "prbs31_errors");
+        check_errors(1, 16'(expect_deskew | expect_cal), "prbs31_errors");
         check_prbs31_stream();
       end else if (readback != 0) begin
-        check_errors(1, 16'(expect_deskew), "prbs7_errors");
+        check_errors(1, 16'(expect_deskew | expect_cal), "prbs7_errors");
         check_override();
+      end else if (restart_die >= 0) begin
+        check_errors(1, 16'(expect_deskew | expect_cal), "prbs7_errors");
+        check_errors(0, 16'h0000, "prbs7_errors");
       end
     end
 
@@ -438,6 +452,43 @@ module tb_link;
     $display("end %s", case_name);
     $finish(0);
   end
+
+  // RESTART OF ONE DIE
+  // Both dies must leave DONE, train again from the start, and end on live data without errors.
+  task automatic restart_trained();
+    logic [31:0] value;
+    integer far, waited;
+    real retrain_us;
+    far = 1 - restart_die;
+    check("trained_before_restart", train_done[0] === 1'b1 && train_done[1] === 1'b1,
+          $sformatf("done %0d %0d", train_done[0], train_done[1]));
+    restart_time = $realtime;
+    if (restart_by == "reset") begin
+      rst_n[restart_die] = 1'b0;
+      #200ns;
+      rst_n[restart_die] = 1'b1;
+      #200ns;
+      count_unknowns(restart_die);
+    end else begin
+      apb(restart_die, 1'b1, 8'h00, 32'h1, value);
+    end
+    waited = 0;
+    while ((train_done[0] === 1'b1 || train_done[1] === 1'b1) && waited < 50) begin
+      #100ns;
+      waited = waited + 1;
+    end
+    check("restart_leaves_done", train_done[0] === 1'b0 && train_done[1] === 1'b0,
+          $sformatf("done %0d %0d after %0d ns", train_done[0], train_done[1], 100 * waited));
+    while ($realtime < restart_time + stop_us * 1.0e6 &&
+           !((train_done[0] || train_fail[0]) && (train_done[1] || train_fail[1])))
+      #100ns;
+    #1us;
+    apb(far, 1'b0, 8'h04, 0, value);
+    check($sformatf("die%0d_clock_lost", far), value[12] === 1'b1, $sformatf("status %0h", value));
+    retrain_us = ((redone_time[0] > redone_time[1] ? redone_time[0] : redone_time[1]) - restart_time) / 1.0e6;
+    if (redone_time[0] < 0 || redone_time[1] < 0) retrain_us = -1.0;
+    $display("retrain_us = %.3f", retrain_us);
+  endtask
 
   // The transmitted lane 0 obeys PRBS31 and not PRBS7, and so do the received words.
   task automatic check_prbs31_stream();

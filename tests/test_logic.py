@@ -16,13 +16,17 @@ def numbers():
     return json.loads((CASES / "logic_numbers.json").read_text())
 
 
-def case_output(case="nominal", failures=0, train_us=35.2, cal=(0, 0), duty=60, extra=""):
+def case_output(case="nominal", failures=0, train_us=35.2, cal=(0, 0), duty=60, extra="", codes=None, retrain_us=None):
+    codes = codes or {}
     lines = [f"check {case} die1_done pass status d01"]
     lines += [f"check {case} die1_dac_codes fail lanes_off 1"] * failures
     lines += [f"train_us = {train_us}"]
+    if retrain_us is not None:
+        lines += [f"retrain_us = {retrain_us}"]
     for lane in range(16):
         flag = cal[0] if lane == logic.OUT_HIGH else cal[1] if lane == logic.OUT_LOW else 0
-        lines.append(f"code 1 {lane} {64 + lane} {lane + 3} 0 {flag} 0")
+        dac, delay = codes.get(lane, (64 + lane, lane + 3))
+        lines.append(f"code 1 {lane} {dac} {delay} 0 {flag} 0")
     lines += [f"duty 1 {duty} 0 0", "trace cal 0 5 64 900", "trace sweep 3 5 17", "reset_unknowns = 0", f"failures = {failures}", extra,
               f"end {case}"]
     return "\n".join(lines) + "\n"
@@ -34,7 +38,7 @@ def test_stand_in_units_and_wrap():
     values = numbers()
     values["skews_ps"][0] = 620.0
     lines = logic.stand_in(values).splitlines()
-    assert lines[0] == "1220 17000 1500 110"
+    assert lines[0] == "1220 17000 1500 110 45000"
     assert lines[1] == "7600 120000 0 150000"
     assert lines[2] == "9300 142900 0 150000"
     assert len(lines) == 17
@@ -51,9 +55,9 @@ def test_stand_in_overrides_one_bit():
 def test_stand_in_takes_a_clock_duty_beyond_the_range():
     values = numbers()
     text, settings = logic.cases(values)["duty_out_of_range"]
-    assert text.splitlines()[0] == "1220 17000 -27040 110"
+    assert text.splitlines()[0] == "1220 17000 -27040 110 45000"
     assert settings == {"expect_duty": 1}
-    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110"
+    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110 45000"
 
 
 @pytest.mark.parametrize("step", [0.11, -0.32, 2.5, -2.5])
@@ -67,7 +71,7 @@ def test_duty_crossing_lies_past_code_127_in_either_sense(step):
 def test_duty_inverted_flips_the_step_only():
     values = numbers()
     text, settings = logic.cases(values)["duty_inverted"]
-    assert text.splitlines()[0] == "1220 17000 1500 -110"
+    assert text.splitlines()[0] == "1220 17000 1500 -110 45000"
     assert text.splitlines()[1:] == logic.stand_in(values).splitlines()[1:]
     assert settings == {}
 
@@ -96,6 +100,9 @@ def test_stand_in_takes_either_duty_sense(step):
     lambda values: values.update(dac_step_mv=1220.0),
     lambda values: values.update(eye_width_ui=300.0),
     lambda values: values.update(ui_ps=400.0),
+    lambda values: values.pop("eye_height_pad_mv"),
+    lambda values: values.update(eye_height_pad_mv=0.0),
+    lambda values: values.update(eye_height_pad_mv=900.0),
 ])
 def test_stand_in_rejects_bad_numbers(change):
     values = numbers()
@@ -150,11 +157,15 @@ def test_parse_rejects_garbled_or_missing_output(text):
 
 # BENCH FIGURES
 
-def all_cases(train_us=None, cal=(1, 1)):
+def all_cases(train_us=None, cal=(1, 1), retrain_us=None, codes=None):
     train_us = train_us or {}
+    retrain_us = retrain_us or {}
+    codes = codes or {}
     results = {}
     for case in logic.CASE_NAMES:
-        text = case_output(case, train_us=train_us.get(case, 30.0), cal=cal if case == "out_of_range" else (0, 0))
+        retrain = retrain_us.get(case, 40.0) if case in logic.RESTARTS else None
+        text = case_output(case, train_us=train_us.get(case, 30.0), cal=cal if case == "out_of_range" else (0, 0),
+                           retrain_us=retrain, codes=codes.get(case))
         if case == "no_clock":
             text = "check no_clock die1_clock_timeout pass\nreset_unknowns = 0\nfailures = 0\nend no_clock\n"
         results[case] = logic.parse(text, case)
@@ -188,6 +199,44 @@ def test_summary_fails_without_the_clock_code():
 def test_summary_fails_on_a_missing_case():
     results = all_cases()
     del results["one_ui"]
+    with pytest.raises(LogicError):
+        logic.summarise(results)
+
+
+def test_restart_codes_match_the_nominal_case():
+    summary = logic.summarise(all_cases(codes={"restart_start": {3: (67, 6)}, "restart_reset": {9: (73, 12)}}))
+    assert summary["failures"] == 0
+    assert summary["restart_dac_diff"] == 0 and summary["restart_delay_diff"] == 0
+
+
+@pytest.mark.parametrize("changed, dac_diff, delay_diff", [
+    ((66, 6), 1, 0),
+    ((68, 6), 1, 0),
+])
+def test_restart_dac_may_move_one_step(changed, dac_diff, delay_diff):
+    summary = logic.summarise(all_cases(codes={"restart_reset": {3: changed}}))
+    assert summary["failures"] == 0
+    assert (summary["restart_dac_diff"], summary["restart_delay_diff"]) == (dac_diff, delay_diff)
+
+
+@pytest.mark.parametrize("case", ["restart_start", "restart_reset"])
+@pytest.mark.parametrize("changed", [(65, 6), (69, 6), (67, 5), (67, 7), (0, 6)])
+def test_restart_codes_off_the_nominal_fail(case, changed):
+    summary = logic.summarise(all_cases(codes={case: {3: changed}}))
+    assert summary["failures"] == 1
+    assert summary["restart_dac_diff"] == abs(changed[0] - 67)
+    assert summary["restart_delay_diff"] == abs(changed[1] - 6)
+
+
+def test_restart_takes_the_longer_retraining_in_either_order():
+    assert logic.summarise(all_cases(retrain_us={"restart_start": 45.6, "restart_reset": 47.1}))["retrain_us"] == 47.1
+    assert logic.summarise(all_cases(retrain_us={"restart_start": 47.1, "restart_reset": 45.6}))["retrain_us"] == 47.1
+
+
+@pytest.mark.parametrize("retrain", [-1.0, None])
+def test_restart_without_retraining_fails(retrain):
+    results = all_cases()
+    results["restart_start"] = logic.parse(case_output("restart_start", retrain_us=retrain), "restart_start")
     with pytest.raises(LogicError):
         logic.summarise(results)
 

@@ -342,6 +342,23 @@ def test_offset_is_the_threshold_against_the_data_midpoint(shift, offset):
     assert offset_model(shift).systematic_offset() == pytest.approx(offset, abs=1e-6)
 
 
+@pytest.mark.parametrize("process, sigma_mv", [("tt", 3.15), ("ss", 3.10), ("ff", 3.92)])
+def test_offset_spread_follows_the_offset_bench_at_the_corner(process, sigma_mv):
+    instance = offset_model(0.0)
+    instance.corner = {"process": process}
+    random = instance.offsets() - instance.systematic_offset()
+    draws = np.random.default_rng(model.SEED + 1).normal(0.0, 1.0, model.BITS)
+    assert random == pytest.approx(draws * sigma_mv * 1e-3)
+
+
+@pytest.mark.parametrize("corner", [{"process": "nokit"}, {}])
+def test_offset_spread_of_an_unknown_process_fails(corner):
+    instance = offset_model(0.0)
+    instance.corner = corner
+    with pytest.raises(model.ModelError):
+        instance.offsets()
+
+
 def test_offset_outside_the_sweep_fails():
     with pytest.raises(model.ModelError):
         offset_model(0.2).systematic_offset()
