@@ -397,9 +397,10 @@ offset calibration, the deskew sweep, word alignment, and the 16:8 serialiser an
 deserialiser at 250 MHz, and the clock lane's duty trim. It maps to 11,753 cells in a quick Yosys
 mapping onto the kit's standard cells. The stock OpenROAD flow has not been run on it yet.
 
-Training starts when each die's detector has seen the other's forwarded clock for two 1 us
-windows. Each die parks its data bits from reset and holds every transmit pattern for the far
-die's step plus a 2 us guard. The receive side then runs:
+After reset each die parks its data bits and holds its forwarded clock off for 1 us. Training
+starts when each die's detector has seen the other's forwarded clock for two 1 us windows. Each
+die holds every transmit pattern for the far die's step plus a 2 us guard. The receive side then
+runs:
 
 - the duty trim of the clock lane, which first counts the duty detector at codes 0 and 127 to find
   the DAC's sense, then runs a seven-step binary search of the clock lane's DAC code in that sense
@@ -412,6 +413,25 @@ die's step plus a 2 us guard. The receive side then runs:
 - for all 16 bits at once, the deskew sweep over all 32 delay codes under PRBS7, dropping 8 and counting 64 words a code,
   which takes the middle of the longest error-free run (a bit with none sets its deskew time-out);
 - for all 16 bits at once, word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.
+
+A bit with its calibration time-out set cannot be trimmed, so it carries no data. Its delay code
+stays at 16, it takes no part in alignment, and its deskew flag is not set on top.
+
+Both dies train again together after a restart of either one, from any state, DONE and FAILED
+included:
+
+- A write of CONTROL.START, or a reset of one die alone, stops that die's forwarded clock for
+  1 us and parks its data bits. Its training then starts again as after reset.
+- Once the far clock has been detected, every state watches it. A clock that shows no beacon edge
+  for 32 word clocks (256 ns), or a 1 us window outside 14 to 17 edges, is lost. The die then parks
+  its data bits, holds its demux in reset, drops DONE, clears its time-out flags, sets
+  STATUS.CLOCK_LOST and waits for the far clock again, with its own clock running.
+- A die that has timed out for want of a clock (CLOCK_TIMEOUT) trains as soon as a clock arrives.
+- A request still open in the receive domain when the far clock stopped is answered once the clock
+  runs again, and no new request goes out before that.
+
+So the far die is back in its clock wait within about 0.3 us of the restart, both detectors see
+each other's clock within 3 us after the 1 us pause, and calibration never runs on live data.
 
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
@@ -430,13 +450,15 @@ adds 6.4 us, and each die's park grew from 7 to 13.4 us to cover it.
    * - 0x00
      - CONTROL
      - RW
-     - 0 START (write 1 restarts training, reads 0), 1 PRBS31 (send and check PRBS31 after
-       training), 2 ERRORS_CLEAR (write 1, reads 0)
+     - 0 START (write 1 restarts training on both dies, reads 0), 1 PRBS31 (send and check
+       PRBS31 after training), 2 ERRORS_CLEAR (write 1, reads 0)
    * - 0x04
      - STATUS
      - RO
      - 0 DONE, 1 BUSY, 2 FAILED, 3 CLOCK_TIMEOUT, 4 STEP_TIMEOUT, 5 TRAIN_TIMEOUT,
-       6 ALIGN_TIMEOUT, 7 DUTY_TIMEOUT, 11:8 sequencer state (15 is the duty trim)
+       6 ALIGN_TIMEOUT, 7 DUTY_TIMEOUT, 11:8 sequencer state (15 is the duty trim),
+       12 CLOCK_LOST (the far clock stopped after it was detected and training started again;
+       cleared by reset and START)
    * - 0x08
      - CAL_TIMEOUT
      - RO

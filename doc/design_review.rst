@@ -279,3 +279,41 @@ cover:
      - Left as drawn: the difference is 0.7 fF against the 6 um fingers' gate capacitance and the
        4 fF route estimate of the level above.
      - The offset bench, which runs the stage's extraction with mismatch at every corner.
+
+The trained lane with the drawn stage was reviewed in the same way. Its findings in the logic and
+their cover:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - One die restarted by START, or reset alone, while the other was trained and sending PRBS7.
+       The far die stayed in DONE, so the restarting die calibrated on live decisions and walked
+       its DAC codes toward 0 with no flag.
+     - Serious
+     - A restart holds the die's forwarded clock off for 1 us. Every state after the clock wait
+       watches the far clock, and on its loss parks the line, holds the demux and waits for it
+       again, so both dies train together from any state.
+     - Logic bench cases ``restart_start`` (die 1 writes START) and ``restart_reset`` (die 0 reset
+       alone), each after both dies are trained. Both must leave DONE, train again with no flag,
+       match the nominal case's codes and pass PRBS7 on live data on both dies.
+   * - T4
+     - The stand-in applied the DAC code and offset to parked bits only, so a wrong trim passed on
+       live data, and drew offsets with a fixed 3 mV sigma.
+     - Moderate
+     - DAC and offset act on every decision, a sent bit sitting half the model's pad-referred eye
+       height from the threshold. The offset spread comes from the offset bench at the corner
+       (3.15, 3.10 and 3.92 mV at tt, ss and ff).
+     - The logic bench, whose restart cases fail on the old RTL, and ``tests/test_model.py``.
+   * - T2, T3
+     - The duty trim on the real detector, and the skewed process corners.
+     - Serious, moderate
+     - Not mended yet: clock_duty_error still reads the trim to zero shortfall at the spine's
+       input, and sf and fs are run nowhere.
+     - None yet.

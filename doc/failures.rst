@@ -305,6 +305,21 @@ Logic
   deskew sweep and error counts served one bit a clock (11,634 cells in a Yosys mapping).
 - **Unroll limit.** Seed functions called in reset code hit the synthesis front end's unroll
   limit. Fix: the seeds are local parameters.
+- **A restarting die trained on live data.** A START or a reset of one die left the far die in
+  DONE sending PRBS7, so the restarting die's calibration counted live decisions and walked every
+  DAC code toward 0 with no flag. The stand-in applied DAC and offset only to parked bits, so no
+  case saw it. The logic bench's restart cases on the old RTL end with DAC codes 34 to 97 against
+  68 to 75, and with the far die still in DONE. Fix: a restart holds the die's forwarded clock off
+  for 1 us, every state after the clock wait returns to it and parks its line when the far clock
+  stops, and the stand-in applies DAC and offset to every decision.
+- **Stale sweep result after a restart.** The first restart fix retrained in 24 us, because the
+  sequencer read the previous training's sweep_finished in the clock that its new start was
+  issued, and kept the old delay codes. Fix: the sweep's result is taken only once its start has
+  gone.
+- **Untrimmable bit passed the sweep.** With DAC and offset on every decision, a bit pushed past
+  the DAC range decides all zeros, which the self-synchronising checker counts as error-free at
+  every code, while the other out-of-range bit failed alignment and set ALIGN_TIMEOUT. Fix: a bit
+  with its calibration time-out keeps delay code 16 and is left out of alignment.
 
 Model
 -----
