@@ -179,5 +179,38 @@ echo "offset = $&offset"
 * the first bit of each word must come from the even slicer
 let odd_offset = offset % 2
 echo "odd_offset = $&odd_offset"
+
+* CLOCK TO OUTPUT
+* Each word bit's first rise and first fall after 12 ns, from the ck250 rising edge that launched it.
+* A failed measure keeps its old value, so each starts from -1 and is checked.
+let ck_to_q_max = 0
+let ck_to_q_min = 1
+let ck_to_q_missing = 0
+foreach node q0 q1 q2 q3 q4 q5 q6 q7
+  foreach sense rise fall
+    let tq = -1
+    let tck = -1
+    meas tran tq when v($node)=$&half $sense=1 from=12n
+    if tq > 0
+      meas tran tck when v(ck250)=$&half rise=last from=10n to=$&tq
+    end
+    if tck > 0
+      let delay = tq - tck
+      if delay > ck_to_q_max
+        let ck_to_q_max = delay
+      end
+      if delay < ck_to_q_min
+        let ck_to_q_min = delay
+      end
+    else
+      let ck_to_q_missing = ck_to_q_missing + 1
+    end
+  end
+end
+let ck_to_q_max_ps = ck_to_q_max*1e12
+let ck_to_q_min_ps = ck_to_q_min*1e12
+echo "ck_to_q_max_ps = $&ck_to_q_max_ps"
+echo "ck_to_q_min_ps = $&ck_to_q_min_ps"
+echo "ck_to_q_missing = $&ck_to_q_missing"
 .endc
 .end

@@ -115,6 +115,61 @@ let clock_duty_pct = (padc_fall - padc_t1)/(clock_period_ns*1e-9)*100
 echo "clock_period_ns = $&clock_period_ns"
 echo "clock_duty_pct = $&clock_duty_pct"
 
+* TREE INPUTS
+* The first-level latches are open while ck250 is high and take the word on its falling edge. For
+* each input's first change after 8 ns: its delay to the latch output, which bounds the latch's
+* setup, and how long the data waited for the latch to open (0 while it was open). A failed
+* measure keeps its old value, so each starts from -1 and is checked.
+let half = 0.5*v(vdd_tree)[0]
+set latches = ( p0 r0 q0 s0 p1 r1 q1 s1 )
+let tree_d_to_q_max = 0
+let tree_wait_max = 0
+let tree_missing = 0
+let k = 0
+while k < 8
+  let j = k + 1
+  let td = -1
+  let tq = -1
+  let topen = -1
+  let tshut = -1
+  meas tran td when v(d$&k)=$&half cross=1 from=8n
+  if td > 0
+    meas tran tq when v(xbit.$latches[$&j])=$&half cross=1 from=$&td
+    meas tran topen when v(ck250)=$&half rise=last from=4n to=$&td
+    meas tran tshut when v(ck250)=$&half fall=last from=4n to=$&td
+  end
+  if tq > 0 and topen > 0 and tshut > 0
+    let delay = tq - td
+    if delay > tree_d_to_q_max
+      let tree_d_to_q_max = delay
+    end
+    if tshut > topen
+      let topen = -1
+      meas tran topen when v(ck250)=$&half rise=1 from=$&td
+      let wait = topen - td
+      if wait > tree_wait_max
+        let tree_wait_max = wait
+      end
+    end
+  else
+    let tree_missing = tree_missing + 1
+  end
+  let k = k + 1
+end
+let tree_d_to_q_ps = tree_d_to_q_max*1e12
+let tree_wait_ps = tree_wait_max*1e12
+echo "tree_d_to_q_ps = $&tree_d_to_q_ps"
+echo "tree_wait_ps = $&tree_wait_ps"
+echo "tree_missing = $&tree_missing"
+
+* The latches close only once ck250b has risen as well, so its lag bounds their hold.
+let tck = -1
+let tckb = -1
+meas tran tck when v(ck250)=$&half fall=1 from=8n
+meas tran tckb when v(ck250b)=$&half rise=1 from=8n
+let tree_close_lag_ps = (tckb - tck)*1e12
+echo "tree_close_lag_ps = $&tree_close_lag_ps"
+
 * LATENCY FROM THE FIRST FALLING EDGE, BETWEEN BITS 6 AND 7
 let from = (3.5 + 4.91 + 1.5)*1e-9
 let t_first = 0
