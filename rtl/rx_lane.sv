@@ -20,6 +20,8 @@ module rx_lane
   logic [7:0]  slipped;
   logic [7:0]  first_half;
   logic [7:0]  counted;
+  logic [3:0]  ones;       // the previous byte's count
+  logic        adding;     // count_enable a clock ago
 
   // SLIP
   // Whole bytes first, then bits, which takes far fewer multiplexers than one 32-way shift.
@@ -34,18 +36,24 @@ module rx_lane
     if (!rst_n) begin
       stream     <= '0;
       first_half <= '0;
+      ones       <= '0;
+      adding     <= 1'b0;
       count      <= '0;
     end else begin
       stream     <= {data, stream[38:8]};
       first_half <= slipped;
 
       // COUNTER
+      // A byte's count is registered before it is added, because checker, count and adder in one
+      // clock miss 250 MHz at slow. Each window's last byte is added with the acknowledge.
+      ones   <= popcount8(counted);
+      adding <= count_enable;
       if (count_clear)
         count <= '0;
       else if (capture)
         count <= {4'b0000, slipped[1], slipped[2], slipped[3], slipped[4], slipped[5], slipped[6], slipped[7]};
-      else if (count_enable)
-        count <= count + 11'(popcount8(counted));
+      else if (adding)
+        count <= count + 11'(ones);
     end
 
 endmodule
