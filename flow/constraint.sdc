@@ -15,17 +15,15 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # CROSSINGS
-# clk125 and clk250 come from one divider and are timed together. Every other crossing goes
-# through sync_bit, or is held data that is read only after a synchronised toggle, so its hold
-# check is dropped and its delay is held within one period of the receiving clock.
-set receiving_period {clk125 8 clk250 4 rx_clk250 4 pclk 10}
-foreach {from to} {
-  clk125 rx_clk250  clk250 rx_clk250  rx_clk250 clk125  rx_clk250 clk250
-  clk125 pclk       clk250 pclk       pclk clk125       pclk clk250
-  rx_clk250 pclk    pclk rx_clk250
+# clk125 and clk250 come from one divider and are timed together. The word clock's crossings to
+# the receive side and to APB go through sync_bit, or are held data read only after a synchronised
+# toggle, so their hold checks are dropped and their delay is held within one period of the
+# receiving clock. No other pair of clocks shares a path.
+foreach {from to period} {
+  clk125 rx_clk250 4  rx_clk250 clk125 8
+  clk125 pclk 10      pclk clk125 8
 } {
-  set_max_delay [dict get $receiving_period $to] -ignore_clock_latency \
-    -from [get_clocks $from] -to [get_clocks $to]
+  set_max_delay $period -ignore_clock_latency -from [get_clocks $from] -to [get_clocks $to]
   set_false_path -hold -from [get_clocks $from] -to [get_clocks $to]
 }
 
