@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-record signoff clean
+.PHONY: setup test gds layout flow lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -22,6 +22,10 @@ gds:
 layout: gds
 	signoff extract signoff/rx_la_stage.toml rx_la_stage -D la_extracted= --out build/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/rx_la_stage.spice build/extracted/rx_la_stage.merged.spice
+
+# the logic through the stock OpenROAD flow into build/flow, with its figures (about 40 minutes)
+flow: setup
+	$(PYTHON) flow/run.py
 
 # the whole lane at one corner, through the same header and cells as sign-off
 lane: setup layout
