@@ -101,6 +101,7 @@ channel: setup
 
 plots: setup gds
 	$(PYTHON) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_logic_layout.py
 	$(PYTHON) -m baffle.plots channel
 	$(PYTHON) -m baffle.plots eye
 	$(PYTHON) -m baffle.plots model

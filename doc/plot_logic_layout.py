@@ -8,7 +8,7 @@ import klayout.lay as lay
 
 SOURCE = sys.argv[1] if len(sys.argv) > 1 else "build/flow/results/ihp-sg13g2/baffle_logic/base/6_final.gds"
 TARGET = sys.argv[2] if len(sys.argv) > 2 else "doc/logic_layout.png"
-WIDTH = 800
+WIDTH = 640
 
 # Routing layers, bottom first; the cells' own layers and Metal1 are left out, and the power grid
 # on the top metals is drawn as outlines so the signal routing shows through.
