@@ -394,8 +394,38 @@ Logic
 The logic holds the APB registers, the forwarded-clock detector, the training sequencer on the
 local 125 MHz word clock, the 16-bit PRBS7 and PRBS31 generator and self-synchronising checkers,
 offset calibration, the deskew sweep, word alignment, and the 16:8 serialiser and 8:16
-deserialiser at 250 MHz, and the clock lane's duty trim. It maps to 11,753 cells in a quick Yosys
-mapping onto the kit's standard cells. The stock OpenROAD flow has not been run on it yet.
+deserialiser at 250 MHz, and the clock lane's duty trim. It goes through the kit's stock
+OpenROAD flow (``flow/``, ``python3 flow/run.py`` on commit 8190847) at the slow and fast corners
+with a 5 % derate early and late: 13,908 cells after synthesis and 15,180 after routing (fill
+left out), 56.6 % utilisation on 0.553 mm2, no routing violation, and worst setup and hold slack
+of 0.091 and 0.180 ns at slow and 0.542 and 0.044 ns at fast, each corner read with its own
+Liberty alone. The routed logic is in ``doc/logic_layout.png``.
+
+.. list-table:: Clocks and port budgets of the flow's SDC
+   :header-rows: 1
+
+   * - Clock or ports
+     - Period or budget
+     - Basis
+   * - clk250, clk125
+     - 4 ns, 8 ns, one divider, timed together
+     - transmit side
+   * - rx_clk250
+     - 4 ns
+     - receive side, from the reference delay line
+   * - pclk
+     - 10 ns
+     - APB
+   * - rx_data, from the demux
+     - launched on the falling edge of rx_clk250, arriving 0.162 - 0.378 ns early to
+       0.369 + 0.686 ns late
+     - demux clock to output at fast and slow, widened by the deskew range at fast and slow
+   * - tx_data, to the tree's first latches
+     - taken on the falling edge of clk250, 0.340 ns setup
+     - tree's data to latch output at slow
+   * - crossings between the three groups
+     - one period of the receiving clock, no hold check
+     - two-flop synchronisers and held data behind a synchronised toggle
 
 After reset each die parks its data bits and holds its forwarded clock off for 1 us. Training
 starts when each die's detector has seen the other's forwarded clock for two 1 us windows. Each
@@ -436,9 +466,11 @@ each other's clock within 3 us after the 1 us pause, and calibration never runs 
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
 its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 44.2 us
-from the later reset (logic bench, RTL against the typical model), against 50 us. The duty trim
-adds 6.4 us, and each die's park grew from 7 to 13.4 us to cover it.
+detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 45.2 us
+from the later reset, and in 45.6 us after a START or a reset of either die (logic bench, RTL
+against the typical model, ``signoff sim`` on commit 9de67da), against 50 us. The duty trim adds
+6.4 us, and each die's park grew from 7 to 13.4 us to cover it. The lane table above is from the
+run of d2b5345, before the 1 us pause of the forwarded clock after reset was added.
 
 .. list-table:: Registers (APB, 32-bit, word addresses)
    :header-rows: 1

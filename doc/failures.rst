@@ -321,6 +321,14 @@ Logic
   every code, while the other out-of-range bit failed alignment and set ALIGN_TIMEOUT. Fix: a bit
   with its calibration time-out keeps delay code 16 and is left out of alignment.
 
+Logic flow
+----------
+
+- **Receive count missed 250 MHz at slow.** The checker, the byte's popcount and the 11-bit adder
+  of each lane's counter sat in one rx_clk250 cycle, which missed setup by 1.35 ns at slow after
+  placement. Fix: each byte's count is registered before it is added, and a window's last byte is
+  added with the acknowledge.
+
 Model
 -----
 
