@@ -148,10 +148,12 @@ is read on the routed logic with that corner's Liberty alone.
 | utilisation, die area | 56.6 %, 0.553 mm2 |
 | flow wall time | 38 min 17 s, on 8 cores shared with a second flow run |
 
-The logic is 16 % over the plan's 12,000 cells after synthesis. A Yosys count with the hierarchy
-kept, on the typical Liberty and the logic before the restart mend, put 4,528 cells in the 16
-receive lanes, 2,685 in the sequencer, 1,613 in the deskew sweep, 1,420 in offset calibration,
-1,169 in the receive control and 997 in word alignment. None of them was shrunk yet. The routed logic is in
+The flow's flat synthesis is 16 % over the plan's 12,000 cells, about 2,000 of its cells being
+buffers that ABC adds for speed. A Yosys count with the hierarchy kept, on the typical Liberty and
+the logic before the restart mend, gave 11,819 cells: 4,175 in the 16 receive lanes, 1,622 in the
+sequencer's own logic, 1,332 in the deskew sweep, 1,318 in the receive control, 932 in offset
+calibration and 888 in word alignment. The sequencer's and the sweep's 16-way indexed reads and
+write decoders are the likeliest savings. None of them was shrunk yet. The routed logic is in
 `doc/logic_layout.png` (`$PYTHON_EXE doc/plot_logic_layout.py`).
 
 Block budgets of the plan are project rows in `signoff/baffle_link.toml`, so every block bench
