@@ -285,7 +285,7 @@ CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock
 RESTARTS = ("restart_start", "restart_reset")
 
 
-def bench(numbers, folder, workers=4):
+def bench(numbers, folder, workers=8):
     """Every case, each in its own Icarus process, a few at a time."""
     folder, image = prepare(numbers, folder)
     settings = cases(numbers)
