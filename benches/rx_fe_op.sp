@@ -70,20 +70,25 @@ foreach state low park high
   echo "fe_mn_vov_margin_{$state}_mv = $&mn"
   echo "fol_mn_vov_margin_{$state}_mv = $&mf"
 
-  * the replica and dummy at the parked line
+  * least margin of the three devices and of the states so far
+  let worst = mp
+  if mn < worst
+    let worst = mn
+  end
+  if mf < worst
+    let worst = mf
+  end
+  if worst < $margin_min
+    set margin_min = "$&worst"
+  end
+
+  * the parked line's margin, replica and dummy
   if $index = 1
+    set margin_park = "$&worst"
     let dummy = 1000*(v(dummy_in) - v(pad))
     let trace = (v(replica_out) - v(dummy_in))/i(vsense)
     echo "dummy_minus_park_mv = $&dummy"
     echo "replica_trace_ohm = $&trace"
-    let worst = mp
-    if mn < worst
-      let worst = mn
-    end
-    if mf < worst
-      let worst = mf
-    end
-    set margin_min = "$&worst"
   end
 
   ac lin 1 1e6 1e6
@@ -94,7 +99,12 @@ foreach state low park high
   let next = $index + 1
   set index = "$&next"
 end
-echo "vov_margin_park_min_mv = $margin_min"
+if $index = 3
+  echo "vov_margin_park_min_mv = $margin_park"
+  echo "vov_margin_min_mv = $margin_min"
+else
+  echo "Error: only $index line states were measured"
+end
 
 * DATA THRESHOLD
 * Parked line, pad moved by the bench current. The threshold is the pad level at which the

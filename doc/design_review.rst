@@ -20,9 +20,12 @@ says that the part is not built yet.
      - Serious
      - Levels derived from the pad with the trace. FE designed at pad low, mean and high with
        RF about 125 ohm, a longer-channel NMOS and an L of about 1 um follower on an rppd load.
-     - The ``fe_op`` bench prints Vds minus Vdsat of every front-end transistor and Rin in the
-       three line states, held by the ``fe_headroom`` and ``fe_rin`` rows at every corner. The model
-       takes full-swing rising and falling step responses from transistor runs (``model`` bench).
+     - The ``fe_op`` bench prints Vds minus Vdsat of every front-end transistor in the three line
+       states. Row ``fe_headroom`` holds the least of them at every corner and is still pending
+       with the line low, and ``fe_headroom_park`` holds the parked line. The ``rl`` bench prints
+       Rin and return loss in the three states, the return-loss rows hold the worst of them at every
+       corner and crossing, and ``fe_rin`` holds Rin with the line parked. The model takes
+       full-swing rising and falling step responses from transistor runs (``model`` bench).
    * - R2
      - A PRBS lock at code 16 before deskew sampled on the transition at slow, so every bit
        timed out.
