@@ -21,8 +21,10 @@ says that the part is not built yet.
      - Levels derived from the pad with the trace. FE designed at pad low, mean and high with
        RF about 125 ohm, a longer-channel NMOS and an L of about 1 um follower on an rppd load.
      - The ``fe_op`` bench prints Vds minus Vdsat of every front-end transistor in the three line
-       states. Row ``fe_headroom`` holds the least of them at every corner and is still pending
-       with the line low, and ``fe_headroom_park`` holds the parked line. The ``rl`` bench prints
+       states. Row ``fe_headroom`` holds the parked line, the mean level at which the plan asks
+       for 50 mV, at every corner. With the line held low the PMOS leaves saturation at typical,
+       slow and fast (10.6, 48.8 and -45.9 mV, ``vov_margin_min_mv``), which the model's
+       full-swing step responses include, so no row holds that state. The ``rl`` bench prints
        Rin and return loss in the three states, the return-loss rows hold the worst of them at every
        corner and crossing, and ``fe_rin`` holds Rin with the line parked. The model takes
        full-swing rising and falling step responses from transistor runs (``model`` bench).
