@@ -29,6 +29,9 @@ DAC_CODES = 128
 MID_CODE = 64
 DAC_BITS = 7
 LATENCY_BOUND = 6.5e-9
+# The forwarded clock reaches the clock lane near 6 ns, and its converter's coupling settles some
+# 15 ns later.
+CLOCK_SETTLED = 22e-9
 BITS = 16
 VICTIM = 8                      # an inner bit of the model's 16, with a neighbour on each side as in the lane
 SUPPLIES = {
@@ -146,7 +149,7 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
 
     # CLOCK AND RESETS
     lines.append(pwl("ckin", "ckin", *timing.clock(stop, vdd)))
-    lines += model.duty_clock("duty_clk", vdd)
+    lines += model.duty_clock("duty_clk", vdd) + model.duty_chop("duty_chop")
     lines.append(pwl("rstb_tx", "rstb_tx", [0, timing.tx_release], [0, vdd], ohm=1000))
     lines.append(pwl("rstb_rx", "rstb_rx", [0, timing.rx_release], [0, vdd], ohm=1000))
 
@@ -382,7 +385,7 @@ def probe(corner, folder, environment, rate, codes, timeout, beside=None):
     bits = measure.prbs7(count)
     stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + PROBE_TAIL_BITS, LATENCY_BOUND)
     probes = ["v(tx_bit_pad)", "v(fe_sig)", "v(fe_ref)", "v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)",
-              "v(xrx_bit.ckob)"]
+              "v(xrx_bit.ckob)", "v(xrx_clock.cmos)"]
 
     def second():
         span_run = run(folder / "delay_span", step_deck(corner), environment, timeout)
@@ -419,8 +422,11 @@ def probe(corner, folder, environment, rate, codes, timeout, beside=None):
     _, _, fe_centre, fe_lag = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)", window, first, ui, -1, PROBE_TAIL_BITS - 2)
     middle = measure.eye_midpoint(waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"], window, ui,
                                   first + fe_lag * ui, fe_centre, -1)
+    # the clock lane's own shortfall at the probe's DAC code, with the lane's mismatch
+    shortfall = model.spine_shortfall(waves, corner, "v(xrx_clock.cmos)", CLOCK_SETTLED)
     return {"latency": timing.latency, "step": step * ui, "skew": ((centre - phase0) % 1.0) * ui, "code": best,
-            "fe_middle": middle, "cpu_s": waves["cpu_s"] + span_run["cpu_s"], "beside": side}
+            "fe_middle": middle, "clock_shortfall": shortfall, "cpu_s": waves["cpu_s"] + span_run["cpu_s"],
+            "beside": side}
 
 
 def segment_bits(index):
@@ -467,9 +473,12 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
         return list(pool.map(segment, range(len(SEGMENTS))))
 
 
-def victim_numbers(numbers, offset_mv, skew_ps):
-    """The model's numbers with the lane's measured victim in place of bit VICTIM."""
+def victim_numbers(numbers, offset_mv, skew_ps, clock_duty_ps=None):
+    """The model's numbers with the lane's measured victim in place of bit VICTIM, and the lane's own
+    clock lane at mid-code against the detector's threshold where it is given."""
     numbers = dict(numbers)
+    if clock_duty_ps is not None:
+        numbers["clock_duty_ps"] = float(clock_duty_ps)
     for key, value in (("offsets_mv", offset_mv), ("skews_ps", skew_ps)):
         values = list(numbers[key])
         if len(values) != BITS:
@@ -550,7 +559,11 @@ def main(argv=None):
     print(f"probe_code = {found['code']}")
 
     # CODES FROM THE LOGIC ON THE MODEL
-    numbers = victim_numbers(model.numbers_of(corner_model), offset * 1e3, found["skew"] * 1e12)
+    clock_duty = found["clock_shortfall"] - corner_model.detector_threshold()
+    print(f"clock_shortfall_ps = {found['clock_shortfall'] * 1e12:.2f}")
+    print(f"model_clock_shortfall_ps = {corner_model.clock_duty()[0] * 1e12:.2f}")
+    print(f"detector_threshold_ps = {corner_model.detector_threshold() * 1e12:.2f}")
+    numbers = victim_numbers(model.numbers_of(corner_model), offset * 1e3, found["skew"] * 1e12, clock_duty * 1e12)
     trained = logic.train(numbers, folder / "logic")
     dac, delay = victim_codes(trained)
     codes["dac_bit"] = dac if args.dac_bit is None else args.dac_bit

@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from baffle import eye, fit
+from baffle import eye, fit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches" / "channel.sp"
 RX_LEVEL = ROOT / "spice" / "rx_clock.sp"
+DETECTOR_DECK = ROOT / "benches" / "rx_duty.sp"
 
 UI = 500e-12
 BITS = 16
@@ -29,6 +30,9 @@ SEED = 20261
 OFFSET_SIGMA_MV = {"tt": 3.15, "ss": 3.10, "ff": 3.92}
 DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
 CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
+# Spread of the duty detector's offset in one chop state, from the duty_offset bench's 20 fixed-seed
+# samples at each corner (PLACEHOLDER).
+DETECTOR_OFFSET_SIGMA_PS = {"tt": 2.0, "ss": 2.0, "ff": 2.0}
 
 # STEP RUN SCHEDULE
 # The victim rises and falls with quiet neighbours, then each neighbour rises and falls with the
@@ -77,14 +81,20 @@ def receiver(name, pad, vdd_node, vdd, code=64, clock="ck"):
     level, without the slicers and demux that would need a sampling clock.
     """
     bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
-    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} duty_clk_{name} duty_q_{name} vddtx {vdd_node} 0 "
-            "rx_clock",
-            f"Iref_{name} {vdd_node} iref_{name} 50u"] + duty_clock(f"duty_clk_{name}", vdd)
+    return ([f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} duty_clk_{name} duty_chop_{name} duty_q_{name} "
+             f"vddtx {vdd_node} 0 rx_clock",
+             f"Iref_{name} {vdd_node} iref_{name} 50u"]
+            + duty_clock(f"duty_clk_{name}", vdd) + duty_chop(f"duty_chop_{name}"))
 
 
 def duty_clock(node, vdd):
     """The duty detector's 125 MHz word clock behind 50 ohm, running as it does in the logic."""
     return [f"V{node} {node}_source 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)", f"R{node} {node}_source {node} {SOURCE_OHM}"]
+
+
+def duty_chop(node):
+    """The detector's chop input held low by the logic, behind 50 ohm."""
+    return [f"V{node} {node}_source 0 0", f"R{node} {node}_source {node} {SOURCE_OHM}"]
 
 
 def preamble(title, corner):
@@ -188,8 +198,8 @@ def dac_deck(corner):
     lines.append("Xtx_pad tx_pad vdd 0 io_pad")
     lines += aggressor_lines({}, corner)
     lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
-    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_q vddtx vdd 0 rx_clock")
-    lines += duty_clock("duty_clk", corner["vdd"])
+    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_chop duty_q vddtx vdd 0 rx_clock")
+    lines += duty_clock("duty_clk", corner["vdd"]) + duty_chop("duty_chop")
     lines.append("Iref vdd iref 50u")
     lines += [f"Vc{bit} c{bit} 0 0" for bit in range(7)]
     lines += [".options klu", ".control", "set num_threads=1"]
@@ -337,16 +347,16 @@ def clock_timing(waves, corner):
     return {"phase0": phase, "step": span / (CODES - 1)}
 
 
-def spine_shortfall(waves, corner):
-    """Half a period less the high time of the spine's input, averaged over the cycles after DUTY_SETTLE.
+def spine_shortfall(waves, corner, node="v(xrxc.cmos)", after=DUTY_SETTLE):
+    """Half a period less the high time of the spine's input, averaged over the cycles after `after`.
 
     This is the figure that the duty detector nulls, and it is positive where the detector's
     decision is 1.
     """
-    time, level = waves["time"], waves["v(xrxc.cmos)"]
+    time, level = waves["time"], waves[node]
     half = corner["vdd"] / 2
-    rise = all_crossings(time, level, half, DUTY_SETTLE, rising=True)
-    fall = all_crossings(time, level, half, DUTY_SETTLE, rising=False)
+    rise = all_crossings(time, level, half, after, rising=True)
+    fall = all_crossings(time, level, half, after, rising=False)
     if rise.size < 3:
         raise ModelError("the converter gave too few edges for its duty")
     fall = fall[np.searchsorted(fall, rise[0]):]
@@ -355,6 +365,19 @@ def spine_shortfall(waves, corner):
         raise ModelError("the converter gave too few edges for its duty")
     periods = np.diff(rise)[:count]
     return float(np.mean(periods / 2 - (fall[:count] - rise[:count])))
+
+
+def detector_thresholds(log):
+    """The detector's flips in both chop states and their mean, as its threshold search printed them."""
+    log = Path(log)
+    if not log.exists():
+        raise ModelError(f"no detector run in {log.parent}")
+    found = printed(log.read_text(), ["duty_threshold_chop_low_ps", "duty_threshold_chop_high_ps",
+                                      "duty_threshold_ps", "duty_missing"])
+    if found["duty_missing"] or abs(found["duty_threshold_ps"]) > 90:
+        raise ModelError("the detector's threshold search found no clean flip in both chop states")
+    return {"low": found["duty_threshold_chop_low_ps"] * 1e-12, "high": found["duty_threshold_chop_high_ps"] * 1e-12,
+            "mean": found["duty_threshold_ps"] * 1e-12}
 
 
 def all_crossings(time, value, level, after, rising=None):
@@ -431,6 +454,7 @@ class Model:
         if clock:
             decks = {"clock": clock_deck(corner)}
             decks.update({f"duty{code}": duty_deck(corner, code) for code in DUTY_CODES})
+            decks["detector"] = spice.with_corner(DETECTOR_DECK, corner, spice.subcircuits(corner["netlist"]))
             with ThreadPoolExecutor(max_workers=len(decks)) as pool:
                 list(pool.map(lambda name: run_ngspice(folder, name, decks[name], environment), decks))
         return cls.from_runs(corner, folder, clock)
@@ -442,7 +466,8 @@ class Model:
         responses = step_responses(read_table(folder / "steps.dat"), corner)
         if clock:
             shortfalls = [spine_shortfall(read_table(folder / f"duty{code}.dat"), corner) for code in DUTY_CODES]
-            clock = dict(clock_timing(read_table(folder / "clock.dat"), corner), shortfalls=shortfalls)
+            clock = dict(clock_timing(read_table(folder / "clock.dat"), corner), shortfalls=shortfalls,
+                         detector=detector_thresholds(folder / "detector.log"))
         else:
             clock = None
         log = folder / "dac.log"
@@ -506,6 +531,17 @@ class Model:
         low, high = self.timing()["shortfalls"]
         step = (high - low) / (DUTY_CODES[1] - DUTY_CODES[0])
         return low + (64 - DUTY_CODES[0]) * step, step
+
+    def detector_threshold(self):
+        """The shortfall of the spine's input at which the detector's two chop states meet on average."""
+        return self.timing()["detector"]["mean"]
+
+    def detector_offset(self):
+        """A fixed-seed draw of the detector's offset in one chop state, which the chopped search cancels."""
+        sigma = DETECTOR_OFFSET_SIGMA_PS.get(self.corner["process"])
+        if sigma is None:
+            raise ModelError(f"no detector offset spread for process {self.corner['process']!r}")
+        return float(np.random.default_rng(SEED + 3).normal(0.0, sigma)) * 1e-12
 
     def skews(self):
         """Eye centre against the code-0 sampling phase of each bit, modulo one UI, in seconds.
@@ -579,8 +615,9 @@ def numbers_of(model):
         "eye_height_pad_mv": model.statistical_eye()["height_mv"] / abs(model.gain),
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
         "skews_ps": [float(value * 1e12) for value in model.skews()],
-        "clock_duty_ps": model.clock_duty()[0] * 1e12,
+        "clock_duty_ps": (model.clock_duty()[0] - model.detector_threshold()) * 1e12,
         "clock_duty_step_ps": model.clock_duty()[1] * 1e12,
+        "detector_offset_ps": model.detector_offset() * 1e12,
     }
 
 
@@ -610,6 +647,7 @@ def main(argv=None):
         print(f"delay_step_ps = {numbers['delay_step_ps']:.2f}")
         print(f"clock_phase0_ps = {model.clock['phase0'] * 1e12:.1f}")
         print(f"clock_duty_ps = {numbers['clock_duty_ps']:.2f}")
+        print(f"detector_threshold_ps = {model.detector_threshold() * 1e12:.2f}")
         print(f"clock_duty_step_ps = {numbers['clock_duty_step_ps']:.3f}")
         print(f"limiting_delay_ps = {model.responses['limiting'] * 1e12:.1f}")
         print(f"skew_nominal_ps = {model.nominal_skew() * 1e12:.1f}")

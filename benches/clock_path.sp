@@ -1,4 +1,4 @@
-Forwarded clock from the transmit tree to the slicer clock pins, duty error at the slicers
+Forwarded clock from the transmit tree to the slicer clock pins, at two codes of the clock lane's DAC
 .include spice/cmos_latch.sp
 .include spice/cmos_mux2.sp
 .include spice/cmos_div2.sp
@@ -60,12 +60,14 @@ Vc3 c3 0 {vdd*b3}
 Vc4 c4 0 {vdd*b4}
 Vc5 c5 0 {vdd*b5}
 Vc6 c6 0 {vdd*b6}
-Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_q vddtx_rx vdd_rx 0 rx_clock
+Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_chop duty_q vddtx_rx vdd_rx 0 rx_clock
 
 * DUTY DETECTOR CLOCK AND LOAD
 * the local 125 MHz word clock behind 50 ohm, and a synchroniser's input inverter on q
 Vdck dckraw 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)
 Rdck dckraw duty_clk 50
+Vchop chop_raw 0 0
+Rchop chop_raw duty_chop 200
 XMQP qs duty_q vdd_rx vdd_rx sg13_lv_pmos w=0.6u l=0.13u
 XMQN qs duty_q 0 0 sg13_lv_nmos w=0.3u l=0.13u
 
@@ -94,13 +96,10 @@ let cycles = 6
 set unit = _ps
 
 * TWO RUNS ACROSS THE TRIM
-* The detector compares the spine's input with its complement, and its decision is 1 while that
-* input is high for less than half a period. Runs at codes 32 and 96 give this shortfall and the
-* sampling clock's errors at the slicers. The shortfall's slope changes sign with the corner once
-* the converter's coupling has settled, and the logic's search, in the sense it finds, ends on
-* the whole code just below the crossing. The slicers' errors are read at that code on the line
-* through the two runs, which is within 0.2 ps of a run at mid-code at slow. Vectors made after an
-* analysis do not survive the next one, so the figures pass between runs as variables.
+* Runs at codes 32 and 96 give the shortfall of the spine's input (half a period less its high time)
+* and the sampling clock's errors at the slicers. The clock path bench finds the code where the
+* detector's search ends on the line through them, and reads the errors there. Vectors made after
+* an analysis do not survive the next one, so the figures pass between runs as variables.
 set at = _at_
 foreach value 32 96
   set tag = a
@@ -178,50 +177,7 @@ foreach value 32 96
   set lost$tag = "$&lost"
 end
 
-* TRIM
-* a crossing outside the codes, or a flat line, is the logic's time-out: back to mid-code
-let slope = ($shortfallb - $shortfalla)/64
-let trim = 64
-let flagged = 1
-if abs(slope) gt 0
-  let zero = floor(32 - $shortfalla/slope)
-  if zero ge 0
-    if zero le 127
-      let trim = zero
-      let flagged = 0
-    end
-  end
-end
-echo "trim_code = $&trim"
-echo "trim_flagged = $&flagged"
-echo "trim_step_ps = $&slope"
-let share = (trim - 32)/64
-let predicted = $shortfalla + share*($shortfallb - $shortfalla)
-echo "trim_shortfall_ps = $&predicted"
-
-* SAMPLING CLOCK AT THE TRIMMED CODE
 let missing = $losta + $lostb
-let worst = 0
-let errors = vector(6)
-let errors[0] = $high0a + share*($high0b - $high0a)
-let errors[1] = $highb0a + share*($highb0b - $highb0a)
-let errors[2] = $spacing0a + share*($spacing0b - $spacing0a)
-let errors[3] = $high31a + share*($high31b - $high31a)
-let errors[4] = $highb31a + share*($highb31b - $highb31a)
-let errors[5] = $spacing31a + share*($spacing31b - $spacing31a)
-let e0 = errors[0]
-let e1 = errors[1]
-let e2 = errors[2]
-let e3 = errors[3]
-let e4 = errors[4]
-let e5 = errors[5]
-echo "cko_high_error_0_ps = $&e0"
-echo "ckob_high_error_0_ps = $&e1"
-echo "odd_edge_error_0_ps = $&e2"
-echo "cko_high_error_31_ps = $&e3"
-echo "ckob_high_error_31_ps = $&e4"
-echo "odd_edge_error_31_ps = $&e5"
-let worst = vecmax(abs(errors))
 
 * PAD SWING
 let pad_high = 0
@@ -230,7 +186,6 @@ meas tran pad_high max v(rx_pad) from=$&start to=36n
 meas tran pad_low min v(rx_pad) from=$&start to=36n
 let pad_swing_mv = (pad_high - pad_low)*1e3
 echo "pad_swing_mv = $&pad_swing_mv"
-echo "duty_error_ps = $&worst"
 echo "missing = $&missing"
 .endc
 .end

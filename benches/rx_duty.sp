@@ -1,4 +1,4 @@
-Clock lane duty detector, threshold against the shortfall of the spine's input
+Clock lane duty detector, chopped threshold against the shortfall of the spine's input
 .include spice/rx_duty.sp
 .include spice/clk_spine.sp
 
@@ -34,24 +34,27 @@ Cwire_outb cmosb 0 4f $ as in the converter, outb has no other load
 * SPINE AND DETECTOR ON CMOS
 * as in the clock lane
 Xspine cmos spine vdd_drive 0 clk_spine
-XMDP cmos_inv cmos vdd_drive vdd_drive sg13_lv_pmos w=1u l=0.13u
-XMDN cmos_inv cmos 0 0 sg13_lv_nmos w=0.5u l=0.13u
 Cwire_duty cmos 0 4f $ 20 um from the converter's output to the detector
-Cwire_duty_inv cmos_inv 0 2f $ 10 um, inverter to the detector's filter
 
 * WORD CLOCK
 * 125 MHz with 40 ps edges behind 100 ohm, rising 3.5 ns into each 8 ns period
 Vclk clk_raw 0 pulse(0 {vdd} 3.5n 40p 40p 3.96n 8n)
 Rclk clk_raw clk 100
 
-Xduty cmos_inv cmos clk q vdd_duty 0 rx_duty
+* CHOP
+* held for each run, set by alter
+Vchop chop_raw 0 0
+Rchop chop_raw chop 200
+
+Xduty cmos clk chop q vdd_duty 0 rx_duty
 Cload_q q 0 3f $ flip-flop input in the logic
 
-* FILTERS START AT HALF SUPPLY
-* They sit near there in the running clock lane before training. A start from the rails would
-* lengthen every run.
-.ic v(xduty.fp1)={vdd/2} v(xduty.fp2)={vdd/2} v(xduty.fp3)={vdd/2} v(xduty.fp4)={vdd/2}
-.ic v(xduty.fn1)={vdd/2} v(xduty.fn2)={vdd/2} v(xduty.fn3)={vdd/2} v(xduty.fn4)={vdd/2}
+* FILTERS START NEAR THEIR SETTLED LEVELS
+* The reference's side starts at its operating point. The clock's side starts where the last run's
+* filter ended, moved by the change of shortfall, so that each run settles in 40 ns instead of the
+* 120 ns that a start from half supply took at slow, 0 C.
+.param clock_start=0.6
+.ic v(xduty.fn1)={clock_start} v(xduty.fn2)={clock_start} v(xduty.fn3)={clock_start} v(xduty.fn4)={clock_start}
 
 .control
 set num_threads=1
@@ -85,164 +88,198 @@ let own_now = 1e12*((last_rise - first_rise)/12 - high_sum/6)
 set own_shortfall = "$&own_now"
 destroy all
 
-* SWEEP AND BISECTION
-* Five runs from -4 to 4 ps of shortfall, then three halvings between the last 0 and the first 1.
-* Each run makes a new plot, so the running state is kept in shell variables.
+* SWEEP AND BISECTION, CHOP LOW THEN HIGH
+* In each state five runs from -6 to 6 ps, then three halvings between the last 0 and the first 1.
+* With chop high the decisions are counted inverted, so in both states a 1 means a shortfall above
+* that state's flip. Each run makes a new plot, so the running state is kept in shell variables.
 set missing = 0
-set transitions = 0
-set previous_q = -1
-set first_q = -1
-set low_set = -99
-set high_set = 99
-set low_measured = -99
-set high_measured = 99
+set level_error = 0
 set ripple_mv = 99
 set idd_ua = -1
-set stop = 0
-foreach run 1 2 3 4 5 6 7 8
-  if $stop = 0
-    if $run le 5
-      let set_shortfall = 2*$run - 6
-    else
-      let set_shortfall = ($low_set + $high_set)/2
-    end
-    let width = 470e-12 - (set_shortfall - $own_shortfall)*1e-12
-    set width = "$&width"
-    set set_now = "$&set_shortfall"
-    alter @vsa[pulse] = [ $supply 0 0.25n 30p 30p $width 1n ]
-    alter @vsb[pulse] = [ 0 $supply 0.25n 30p 30p $width 1n ]
-    tran 4p 143n 0 4p
-    let missing = $missing
-    let set_shortfall = $set_now
-
-    * shortfall at cmos over 16 cycles from 82 ns
-    * Measure results keep 7 digits, so the edges are read before 100 ns, where that is 10 fs.
-    let high_sum = 0
-    let cycle = 1
-    while cycle le 16
-      let rise = -1
-      let fall = -1
-      meas tran rise when v(cmos)=$half rise=$&cycle td=82n
-      meas tran fall when v(cmos)=$half fall=1 td=$&rise
-      if rise lt 0
-        let missing = missing + 1
-      end
-      if fall lt 0
-        let missing = missing + 1
-      end
-      let high_sum = high_sum + fall - rise
-      let cycle = cycle + 1
-    end
-    let first_rise = -1
-    let last_rise = -1
-    meas tran first_rise when v(cmos)=$half rise=1 td=82n
-    meas tran last_rise when v(cmos)=$half rise=17 td=82n
-    let period = (last_rise - first_rise)/16
-    let shortfall = 1e12*(period/2 - high_sum/16)
-
-    * three decisions, each read 3 ns after its clock edge
-    * From 123.5 ns on, because in a 120 ns run at slow, 0 C the filters' 24 ns tail was within 1.5 % by 120 ns.
-    let ones = 0
-    let decision = 1
-    while decision le 3
-      let sample_time = 115.5e-9 + 8e-9*decision + 3e-9
-      let q_level = -1
-      let outp_level = -1
-      let outn_level = -1
-      meas tran q_level find v(q) at=$&sample_time
-      meas tran outp_level find v(xduty.outp) at=$&sample_time
-      meas tran outn_level find v(xduty.outn) at=$&sample_time
-      if q_level gt $high_level
-        let ones = ones + 1
+foreach state low high
+  set transitions = 0
+  set previous_q = -1
+  set first_q = -1
+  set low_set = -99
+  set high_set = 99
+  set low_measured = -99
+  set high_measured = 99
+  set stop = 0
+  set chop_level = 0
+  if $state eq high
+    set chop_level = $supply
+  end
+  foreach run 1 2 3 4 5 6 7 8
+    if $stop = 0
+      if $run le 5
+        let set_shortfall = 3*$run - 9
       else
-        if q_level ge $low_level
+        let set_shortfall = ($low_set + $high_set)/2
+      end
+      let width = 470e-12 - (set_shortfall - $own_shortfall)*1e-12
+      set width = "$&width"
+      set set_now = "$&set_shortfall"
+      let start_level = $supply*(0.5 - set_shortfall*1e-3) + $level_error
+      set start_now = "$&start_level"
+      alterparam clock_start = $start_now
+      reset
+      alter @vsa[pulse] = [ $supply 0 0.25n 30p 30p $width 1n ]
+      alter @vsb[pulse] = [ 0 $supply 0.25n 30p 30p $width 1n ]
+      alter vchop dc = $chop_level
+      tran 4p 68n 0 4p
+      let missing = $missing
+      let set_shortfall = $set_now
+
+      * shortfall at cmos over 16 cycles from 20 ns
+      let high_sum = 0
+      let cycle = 1
+      while cycle le 16
+        let rise = -1
+        let fall = -1
+        meas tran rise when v(cmos)=$half rise=$&cycle td=20n
+        meas tran fall when v(cmos)=$half fall=1 td=$&rise
+        if rise lt 0
+          let missing = missing + 1
+        end
+        if fall lt 0
+          let missing = missing + 1
+        end
+        let high_sum = high_sum + fall - rise
+        let cycle = cycle + 1
+      end
+      let first_rise = -1
+      let last_rise = -1
+      meas tran first_rise when v(cmos)=$half rise=1 td=20n
+      meas tran last_rise when v(cmos)=$half rise=17 td=20n
+      let period = (last_rise - first_rise)/16
+      let shortfall = 1e12*(period/2 - high_sum/16)
+
+      * three decisions, each read 3 ns after its clock edge, from 43.5 ns on
+      let ones = 0
+      let decision = 1
+      while decision le 3
+        let sample_time = 35.5e-9 + 8e-9*decision + 3e-9
+        let q_level = -1
+        let outp_level = -1
+        let outn_level = -1
+        meas tran q_level find v(q) at=$&sample_time
+        meas tran outp_level find v(xduty.outp) at=$&sample_time
+        meas tran outn_level find v(xduty.outn) at=$&sample_time
+        if q_level gt $high_level
+          let ones = ones + 1
+        else
+          if q_level ge $low_level
+            let missing = missing + 1
+          end
+        end
+        let lows = (outp_level lt $half) + (outn_level lt $half)
+        if lows ne 1
+          let missing = missing + 1
+        end
+        let decision = decision + 1
+      end
+      let q_now = 0
+      if ones eq 3
+        let q_now = 1
+      else
+        if ones ne 0
           let missing = missing + 1
         end
       end
-      let lows = (outp_level lt $half) + (outn_level lt $half)
-      if lows ne 1
-        let missing = missing + 1
+      if $state eq high
+        let q_now = 1 - q_now
       end
-      let decision = decision + 1
-    end
-    let q_now = 0
-    if ones eq 3
-      let q_now = 1
-    else
-      if ones ne 0
-        let missing = missing + 1
+
+      * filter levels over one word, which holds one kick of the StrongARM
+      let difference = v(xduty.fp4) - v(xduty.fn4)
+      meas tran difference_early avg difference from=27.5n to=35.5n
+      meas tran difference_late avg difference from=59.5n to=67.5n
+      meas tran clock_level avg v(xduty.fn4) from=59.5n to=67.5n
+      let error_now = clock_level - $supply*(0.5 - shortfall*1e-3)
+      set level_error = "$&error_now"
+      echo "chop $state run $run set $&set_shortfall ps, cmos $&shortfall ps, q $&q_now, difference $&difference_early to $&difference_late"
+
+      * filter figures, from the first run at 6 ps
+      if $run = 5
+        if $state eq low
+          meas tran ripple_high max difference from=57.5n to=59.4n
+          meas tran ripple_low min difference from=57.5n to=59.4n
+          let ripple_now = 1000*(ripple_high - ripple_low)
+          set ripple_mv = "$&ripple_now"
+          meas tran idd_average avg i(vidd) from=43.5n to=59.5n
+          let idd_now = 1e6*idd_average
+          set idd_ua = "$&idd_now"
+        end
       end
-    end
-    let difference = v(xduty.fp4) - v(xduty.fn4)
-    meas tran difference_early find difference at=123.5n
-    meas tran difference_late find difference at=139.5n
-    echo "run $run set $&set_shortfall ps, cmos $&shortfall ps, ones $&ones, difference $&difference_early to $&difference_late"
 
-    * filter figures, from the run at 4 ps
-    if $run = 5
-      meas tran ripple_high max difference from=137.5n to=139.4n
-      meas tran ripple_low min difference from=137.5n to=139.4n
-      let ripple_now = 1000*(ripple_high - ripple_low)
-      set ripple_mv = "$&ripple_now"
-      meas tran idd_average avg i(vidd) from=123.5n to=139.5n
-      let idd_now = 1e6*idd_average
-      set idd_ua = "$&idd_now"
-    end
-
-    * bracket of the flip
-    if $run le 5
-      if $previous_q ge 0
-        if q_now ne $previous_q
-          let transitions_now = $transitions + 1
-          set transitions = "$&transitions_now"
+      * bracket of the flip
+      if $run le 5
+        if $previous_q ge 0
+          if q_now ne $previous_q
+            let transitions_now = $transitions + 1
+            set transitions = "$&transitions_now"
+          end
+        else
+          set first_q = "$&q_now"
+        end
+        set previous_q = "$&q_now"
+      end
+      if q_now eq 0
+        if set_shortfall gt $low_set
+          set low_set = "$&set_shortfall"
+          set low_measured = "$&shortfall"
         end
       else
-        set first_q = "$&q_now"
+        if set_shortfall lt $high_set
+          set high_set = "$&set_shortfall"
+          set high_measured = "$&shortfall"
+        end
       end
-      set previous_q = "$&q_now"
+      if $run = 5
+        if $transitions gt 1
+          let missing = missing + 1
+        end
+        if $transitions ne 1
+          set stop = 1
+        end
+        if $first_q ne 0
+          set stop = 1
+        end
+      end
+      set missing = "$&missing"
+      destroy all
     end
-    if q_now eq 0
-      if set_shortfall gt $low_set
-        set low_set = "$&set_shortfall"
-        set low_measured = "$&shortfall"
-      end
-    else
-      if set_shortfall lt $high_set
-        set high_set = "$&set_shortfall"
-        set high_measured = "$&shortfall"
-      end
-    end
-    if $run = 5
-      if $transitions gt 1
-        let missing = missing + 1
-      end
-      if $transitions ne 1
-        set stop = 1
-      end
-      if $first_q ne 0
-        set stop = 1
-      end
-    end
-    set missing = "$&missing"
-    destroy all
   end
+
+  * a flip outside the sweep prints a threshold that fails its row
+  let missing = $missing
+  if $low_measured ge $high_measured
+    let missing = missing + 1
+  end
+  set missing = "$&missing"
+  let threshold_now = ($low_measured + $high_measured)/2
+  if $low_set lt -90
+    let threshold_now = -99
+  end
+  if $high_set gt 90
+    let threshold_now = 99
+  end
+  set threshold_$state = "$&threshold_now"
 end
 
-* a flip outside the sweep prints a threshold that fails its row
-let missing = $missing
-if $low_measured ge $high_measured
-  let missing = missing + 1
+* The logic trims to the mean of the two states' flips, so that is the detector's threshold.
+let threshold_ps = ($threshold_low + $threshold_high)/2
+if abs($threshold_low) gt 90
+  let threshold_ps = $threshold_low
 end
-let threshold_ps = ($low_measured + $high_measured)/2
-if $low_set lt -90
-  let threshold_ps = -99
+if abs($threshold_high) gt 90
+  let threshold_ps = $threshold_high
 end
-if $high_set gt 90
-  let threshold_ps = 99
-end
+echo "duty_threshold_chop_low_ps = $threshold_low"
+echo "duty_threshold_chop_high_ps = $threshold_high"
 echo "duty_threshold_ps = $&threshold_ps"
 echo "duty_ripple_mv = $ripple_mv"
 echo "duty_idd_ua = $idd_ua"
-echo "duty_missing = $&missing"
+echo "duty_missing = $missing"
 .endc
 .end

@@ -8,7 +8,7 @@ Xclock_line tx_clock_pad rx_clock_pad 0 channel_clock
 
 * RECEIVER
 Xrx_clock rx_clock_pad dac_clock0 dac_clock1 dac_clock2 dac_clock3 dac_clock4 dac_clock5 dac_clock6 iref_clock ck
-+ duty_clk duty_q vddtx_rxc vdd_rxc 0 rx_clock
++ duty_clk duty_chop duty_q vddtx_rxc vdd_rxc 0 rx_clock
 * the logic's synchroniser input on the detector's output
 XMduty_qp duty_qs duty_q vdd_rxc vdd_rxc sg13_lv_pmos w=0.6u l=0.13u
 XMduty_qn duty_qs duty_q 0 0 sg13_lv_nmos w=0.3u l=0.13u

@@ -1,4 +1,4 @@
-.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_q vddtx vdd vss
+.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_chop duty_q vddtx vdd vss
 
 * PAD, TRIM AND FRONT END
 Xpad pad vdd vss io_pad
@@ -20,12 +20,10 @@ Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
 Xconvert la2p la2n cmos cmosb pb vdd vss rx_cml2cmos
 
 * DUTY DETECTOR
-* The spine's input is compared with its own complement. The converter's other output carries a
-* duty error of its own that nothing behind it sees, so it is not used.
-* 1u/0.5u: a light load on the spine's input
-XMDP cmos_inv cmos vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMDN cmos_inv cmos vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xduty cmos_inv cmos duty_clk duty_q vdd vss rx_duty
+* The spine's input is compared with half the supply. The converter's other output carries a duty
+* error of its own that nothing behind it sees, and an inverter's complement moved the threshold by
+* 4 ps at fast transistors and 105 C, so neither is used.
+Xduty cmos duty_clk duty_chop duty_q vdd vss rx_duty
 
 * SPINE TO THE DELAY LINES
 Xspine cmos ck vdd vss clk_spine
@@ -33,7 +31,6 @@ Xspine cmos ck vdd vss clk_spine
 * WIRE ESTIMATES
 * 0.2 fF/um on the lower metals
 Cwire_duty cmos vss 4f $ 20 um from the converter's output to the detector
-Cwire_duty_inv cmos_inv vss 2f $ 10 um, inverter to the detector's filter
 Cwire_fe_sig fe_sig vss 4f $ 20 um from the front end to stage 1
 Cwire_fe_ref fe_ref vss 4f $ 20 um from the dummy front end to stage 1
 Cwire_la1p la1p vss 4f $ 20 um, stage 1 to stage 2

@@ -1,8 +1,18 @@
-.subckt rx_duty ckp ckn clk q vdd vss
+.subckt rx_duty ck clk chop q vdd vss
+
+* REFERENCE
+* Half the supply less 2.5 mV. The mean of the converter's output sits 1.2 to 3.7 mV above half the
+* supply where its high time is half a period (duty bench: 1.0 ps at fast, 2.4 at typical, 3.1 at
+* slow), because its edges are not mirror images, so the reference is set to the middle of that.
+* rppd for its matching, about 0.1 % a resistor at 1.5u by 150u, 0.35 ps sigma at the preamplifier,
+* which the chopper does not cancel. 2 x 26k, 23 uA.
+XRD1 vdd ckp vss rppd w=1.5u l=151.2u
+XRD2 ckp vss vss rppd w=1.5u l=150u
 
 * AVERAGING FILTERS
 * Four rhigh and cap_cmim sections a side, the last one closed by the preamplifier's gates. They leave
-* about 1e-4 of the 1 GHz fundamental, and the first 10k keeps the converter's load near 3 fF.
+* about 1e-4 of the 1 GHz fundamental, and the first 10k keeps the converter's load near 3 fF. The
+* reference's side matches the clock's, so both gates see the same source.
 * 10k, 100 fF: 1 ns each, the lightest input that keeps the first poles short
 XRP1 ckp fp1 vss rhigh w=0.5u l=3.3u
 XCP1 fp1 vss cap_cmim w=8.2u l=8.2u
@@ -13,7 +23,7 @@ XRP3 fp2 fp3 vss rhigh w=0.5u l=6.6u
 XCP3 fp3 vss cap_cmim w=5.8u l=5.8u
 * 20k into about 250 fF of preamplifier gate
 XRP4 fp3 fp4 vss rhigh w=0.5u l=6.6u
-XRN1 ckn fn1 vss rhigh w=0.5u l=3.3u
+XRN1 ck fn1 vss rhigh w=0.5u l=3.3u
 XCN1 fn1 vss cap_cmim w=8.2u l=8.2u
 XRN2 fn1 fn2 vss rhigh w=0.5u l=3.3u
 XCN2 fn2 vss cap_cmim w=8.2u l=8.2u
@@ -21,18 +31,34 @@ XRN3 fn2 fn3 vss rhigh w=0.5u l=6.6u
 XCN3 fn3 vss cap_cmim w=5.8u l=5.8u
 XRN4 fn3 fn4 vss rhigh w=0.5u l=6.6u
 
+* CHOPPER
+* chop swaps the preamplifier's gates, so the logic can count both ways and take the mean. The gates
+* carry no current. A swap trades the gates' charge between the two sides, which the filters take
+* about 100 ns to restore, so the logic waits its settling words after it.
+XMCI chopb chop vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMCN chopb chop vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMC1 fp4 chopb gp vss sg13_lv_nmos w=0.3u l=0.13u
+XMC2 fp4 chop gp vdd sg13_lv_pmos w=0.3u l=0.13u
+XMC3 fn4 chopb gn vss sg13_lv_nmos w=0.3u l=0.13u
+XMC4 fn4 chop gn vdd sg13_lv_pmos w=0.3u l=0.13u
+XMC5 fp4 chop gn vss sg13_lv_nmos w=0.3u l=0.13u
+XMC6 fp4 chopb gn vdd sg13_lv_pmos w=0.3u l=0.13u
+XMC7 fn4 chop gp vss sg13_lv_nmos w=0.3u l=0.13u
+XMC8 fn4 chopb gp vdd sg13_lv_pmos w=0.3u l=0.13u
+
 * PREAMPLIFIER
 * The StrongARM pulled the filter ends 230 mV at each clock edge, and its decision left a 47 mV
 * difference that reached the next sample. A continuous-time stage keeps that kick off the filters.
-* 16u/2u: 0.66 ps sigma of offset at typical (1.17 ps at 4u/2u), and a steady gate load that the
-* last section counts as its capacitor. That load slows the filters' tail to 24 ns at slow, 0 C.
-XMA1 an fp4 tp vss sg13_lv_nmos w=16u l=2u
-XMA2 ap fn4 tp vss sg13_lv_nmos w=16u l=2u
+* 16u/2u: 1.3 ps sigma of offset against the reference, which the chopper cancels but which must stay
+* inside the trim's range of about 2.4 ps below the balance at slow. 4u/0.5u left 5 to 6 ps.
+XMA1 an gp tp vss sg13_lv_nmos w=16u l=2u
+XMA2 ap gn tp vss sg13_lv_nmos w=16u l=2u
 * 20k tail from the input common mode, about 16 uA
 XRT tp vss vss rhigh w=0.5u l=6.6u
-* 60k loads: gain about 7.5, output near 0.7 V, and the StrongARM's reset kick gone before the next decision
-XRLP vdd ap vss rhigh w=0.5u l=20u
-XRLN vdd an vss rhigh w=0.5u l=20u
+* 60k loads: gain about 7.5, output near 0.7 V, and the StrongARM's reset kick gone before the next decision.
+* 2u by 80u: at 0.5u by 20u their mismatch gave 1.2 ps of the 1.8 ps sigma in one chop state.
+XRLP vdd ap vss rhigh w=2u l=80u
+XRLN vdd an vss rhigh w=2u l=80u
 
 * CLOCK BUFFER
 * minimum sizes, a light load on the word clock
@@ -44,9 +70,9 @@ XMB4 cki ckb vss vss sg13_lv_nmos w=1u l=0.13u
 * STRONGARM
 * speed does not matter at 125 MHz, so the tail is small
 XMT ts cki vss vss sg13_lv_nmos w=1u l=0.13u
-* 2u/0.5u: an estimated 0.45 ps sigma of offset behind the preamplifier's gain
-XM1 xp ap ts vss sg13_lv_nmos w=2u l=0.5u
-XM2 xn an ts vss sg13_lv_nmos w=2u l=0.5u
+* 4u/1u: about 0.3 ps sigma of offset behind the preamplifier's gain
+XM1 xp ap ts vss sg13_lv_nmos w=4u l=1u
+XM2 xn an ts vss sg13_lv_nmos w=4u l=1u
 * latch 2u/0.25u: at 1u/0.5u the outputs hung near 0.5 V and the output latch's load decided
 XM3 outn outp xp vss sg13_lv_nmos w=2u l=0.25u
 XM4 outp outn xn vss sg13_lv_nmos w=2u l=0.25u
@@ -77,10 +103,14 @@ XMS8 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * WIRE ESTIMATES
 * 0.2 fF/um on the lower metals
-Cwire_ckp ckp vss 2f $ 10 um to the first resistor
-Cwire_ckn ckn vss 2f $ as ckp
+Cwire_ckp ckp vss 2f $ 10 um, reference to the first resistor
+Cwire_ck ck vss 2f $ 10 um to the first resistor
 Cwire_fp4 fp4 vss 2f $ 10 um to the preamplifier gate
 Cwire_fn4 fn4 vss 2f $ as fp4
+Cwire_gp gp vss 1f $ 5 um, switches to the preamplifier gate
+Cwire_gn gn vss 1f $ as gp
+Cwire_chop chop vss 4f $ 20 um from the logic
+Cwire_chopb chopb vss 1f $ 5 um to the switches
 Cwire_ap ap vss 2f $ 10 um to the StrongARM input
 Cwire_an an vss 2f $ as ap
 Cwire_clk clk vss 2f $ 10 um to the clock buffer
@@ -94,7 +124,7 @@ Cwire_fp3 fp3 vss 1f $ as fp1
 Cwire_fn1 fn1 vss 1f $ as fp1
 Cwire_fn2 fn2 vss 1f $ as fp1
 Cwire_fn3 fn3 vss 1f $ as fp1
-Cwire_tp tp vss 2f $ 10 um, source strap of the 16u pair
+Cwire_tp tp vss 2f $ 10 um, source strap of the pair
 Cwire_ckb ckb vss 1f $ 5 um inside the clock buffer
 Cwire_ts ts vss 1f $ 5 um, StrongARM tail
 Cwire_xp xp vss 1f $ 5 um, StrongARM internal

@@ -1,0 +1,113 @@
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from baffle import lane, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+PATH_DECK = ROOT / "benches" / "clock_path.sp"
+DUTY_DECK = ROOT / "benches" / "rx_duty.sp"
+RUN_CODES = (32, 96)
+DAC_CODES = 128
+ERRORS = ("cko_high_error_0", "ckob_high_error_0", "odd_edge_error_0",
+          "cko_high_error_31", "ckob_high_error_31", "odd_edge_error_31")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+TIMEOUT = 3 * 3600
+
+
+class ClockPathError(RuntimeError):
+    pass
+
+
+def figures(text, names, where):
+    found = {name: value for name, value in FIGURE.findall(text)}
+    values = {}
+    for name in names:
+        if name not in found:
+            raise ClockPathError(f"{where} printed no {name}")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise ClockPathError(f"{where} printed {name} = {found[name]!r}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise ClockPathError(f"{where} printed {name} = {found[name]}")
+    return values
+
+
+def search_code(low_shortfall, high_shortfall, threshold):
+    """The code on which the logic's search ends against one chop state's flip.
+
+    The shortfall is a straight line through the two runs. The search, in the sense it finds, ends
+    on the whole code just below the crossing. None where the crossing lies outside the codes or
+    the line is flat, which the logic flags.
+    """
+    slope = (high_shortfall - low_shortfall) / (RUN_CODES[1] - RUN_CODES[0])
+    if slope == 0:
+        return None
+    code = math.floor(RUN_CODES[0] + (threshold - low_shortfall) / slope)
+    return code if 0 <= code < DAC_CODES else None
+
+
+def trim(path, duty):
+    """The logic's code, the mean of its two searches, and the slicers' errors there."""
+    low, high = path[f"shortfall_at_{RUN_CODES[0]}_ps"], path[f"shortfall_at_{RUN_CODES[1]}_ps"]
+    codes = [search_code(low, high, duty[name]) if abs(duty[name]) < 90 else None
+             for name in ("duty_threshold_chop_low_ps", "duty_threshold_chop_high_ps")]
+    flagged = any(code is None for code in codes)
+    code = 64 if flagged else (codes[0] + codes[1] + 1) >> 1
+    share = (code - RUN_CODES[0]) / (RUN_CODES[1] - RUN_CODES[0])
+    errors = {name: path[f"{name}_at_{RUN_CODES[0]}_ps"]
+              + share * (path[f"{name}_at_{RUN_CODES[1]}_ps"] - path[f"{name}_at_{RUN_CODES[0]}_ps"])
+              for name in ERRORS}
+    return {"codes": codes, "code": code, "flagged": flagged, "shortfall": low + share * (high - low),
+            "step": (high - low) / (RUN_CODES[1] - RUN_CODES[0]), "errors": errors}
+
+
+def run_deck(folder, text, environment):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    log, cpu = spice.ngspice(folder, "run.sp", environment, TIMEOUT)
+    print(f"{folder.name}: {cpu:.0f} CPU s", file=sys.stderr)
+    return log
+
+
+def main():
+    corner, folder, environment = lane.corner_setup()
+    leaves = spice.subcircuits(corner["netlist"])
+    decks = {"path": spice.with_corner(PATH_DECK, corner, leaves), "duty": spice.with_corner(DUTY_DECK, corner, leaves)}
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        logs = dict(zip(decks, pool.map(lambda name: run_deck(folder / name, decks[name], environment), decks)))
+
+    path_names = [f"shortfall_at_{code}_ps" for code in RUN_CODES]
+    path_names += [f"{name}_at_{code}_ps" for name in ERRORS for code in RUN_CODES]
+    path = figures(logs["path"], path_names + ["missing", "pad_swing_mv"], "the clock path run")
+    duty = figures(logs["duty"], ["duty_threshold_chop_low_ps", "duty_threshold_chop_high_ps", "duty_threshold_ps",
+                                  "duty_missing"], "the detector's threshold search")
+
+    result = trim(path, duty)
+    print(f"detector_threshold_ps = {duty['duty_threshold_ps']:.3f}")
+    print(f"detector_missing = {int(duty['duty_missing'])}")
+    print(f"detector_threshold_chop_low_ps = {duty['duty_threshold_chop_low_ps']:.3f}")
+    print(f"detector_threshold_chop_high_ps = {duty['duty_threshold_chop_high_ps']:.3f}")
+    for index, code in enumerate(result["codes"]):
+        print(f"search_code_{'ab'[index]} = {-1 if code is None else code}")
+    print(f"trim_code = {result['code']}")
+    print(f"trim_flagged = {int(result['flagged'])}")
+    print(f"trim_step_ps = {result['step']:.4f}")
+    print(f"trim_shortfall_ps = {result['shortfall']:.3f}")
+    for name, value in result["errors"].items():
+        print(f"{name}_ps = {value:.3f}")
+    print(f"pad_swing_mv = {path['pad_swing_mv']:.2f}")
+    print(f"duty_error_ps = {max(abs(value) for value in result['errors'].values()):.3f}")
+    print(f"missing = {int(path['missing'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ClockPathError, lane.LaneError, spice.SpiceError) as error:
+        print(f"clock path failed: {error}", file=sys.stderr)
+        sys.exit(1)
