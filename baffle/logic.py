@@ -53,7 +53,7 @@ def compile_bench(folder):
 
 def check_numbers(numbers):
     for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "offsets_mv", "skews_ps",
-                "clock_duty_ps", "clock_duty_step_ps"):
+                "clock_duty_ps", "clock_duty_step_ps", "detector_offset_ps"):
         if key not in numbers:
             raise LogicError(f"model numbers lack {key}")
     if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
@@ -73,22 +73,30 @@ def check_numbers(numbers):
                          f"{numbers['clock_duty_step_ps']!r}") from None
     if not math.isfinite(duty_ps) or not 0.01 <= abs(duty_step_ps) <= 20:
         raise LogicError(f"implausible clock duty error or step: {duty_ps} ps, {duty_step_ps} ps a code")
+    try:
+        detector_offset_ps = float(numbers["detector_offset_ps"])
+    except (TypeError, ValueError):
+        raise LogicError(f"duty detector offset is not a number: {numbers['detector_offset_ps']!r}") from None
+    if not math.isfinite(detector_offset_ps) or abs(detector_offset_ps) > 20:
+        raise LogicError(f"implausible duty detector offset: {detector_offset_ps} ps")
 
 
 def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None,
-             clock_duty_step_ps=None):
+             clock_duty_step_ps=None, detector_offset_ps=None):
     """Text of the stand-in file: DAC step (uV), delay step (fs), the clock lane's duty error at code
-    64 and its change per code (fs), half the eye height at the pad (uV), then per bit the offset
-    (uV), the skew at code 0 (fs), whole UI of extra lateness and the half eye width (fs)."""
+    64 and its change per code (fs), half the eye height at the pad (uV), the duty detector's offset
+    (fs), then per bit the offset (uV), the skew at code 0 (fs), whole UI of extra lateness and the
+    half eye width (fs)."""
     check_numbers(numbers)
     offsets_mv = offsets_mv or numbers["offsets_mv"]
     extra_ui = extra_ui or [0] * LANES
     eye_width_ui = eye_width_ui or [numbers["eye_width_ui"]] * LANES
     clock_duty_ps = numbers["clock_duty_ps"] if clock_duty_ps is None else clock_duty_ps
     clock_duty_step_ps = numbers["clock_duty_step_ps"] if clock_duty_step_ps is None else clock_duty_step_ps
+    detector_offset_ps = numbers["detector_offset_ps"] if detector_offset_ps is None else detector_offset_ps
     lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
              f"{round(clock_duty_ps * 1e3)} {round(clock_duty_step_ps * 1e3)} "
-             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)}"]
+             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(detector_offset_ps * 1e3)}"]
     for lane in range(LANES):
         skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
         half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
@@ -100,6 +108,7 @@ def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_d
 
 OUT_HIGH, OUT_LOW = 5, 12       # bits pushed past the DAC range
 NO_PASS = 9                     # bit with a closed eye
+DETECTOR_OFFSET_CODES = 10      # extra duty detector offset, in clock DAC steps
 LATE = {3: 1, 7: 1, 12: 2}      # bits arriving whole UI late
 
 
@@ -120,6 +129,9 @@ def cases(numbers):
     # The crossing lies 20 ps past code 127 whatever the DAC's sense.
     duty_step = numbers["clock_duty_step_ps"]
     duty_beyond = -(64 * duty_step + math.copysign(20, duty_step))
+    # Ten codes more detector offset than the model's, and of the other sign.
+    offset = numbers["detector_offset_ps"]
+    offset_beyond = -math.copysign(abs(offset) + DETECTOR_OFFSET_CODES * abs(duty_step), offset)
 
     mask = lambda *lanes: f"{sum(1 << lane for lane in lanes):04x}"
     return {
@@ -133,6 +145,7 @@ def cases(numbers):
         "prbs31": (stand_in(numbers), {"prbs31": 1}),
         "duty_out_of_range": (stand_in(numbers, clock_duty_ps=duty_beyond), {"expect_duty": 1}),
         "duty_inverted": (stand_in(numbers, clock_duty_step_ps=-duty_step), {}),
+        "detector_offset": (stand_in(numbers, detector_offset_ps=offset_beyond), {}),
         "restart_start": (stand_in(numbers), {"restart_die": 1, "restart_by": "start", "stop_us": 70}),
         "restart_reset": (stand_in(numbers), {"restart_die": 0, "restart_by": "reset", "stop_us": 70}),
     }
@@ -244,8 +257,12 @@ def summarise(results):
         train_us.append(result["figures"]["train_us"])
     flagged = all(results["out_of_range"]["codes"][lane][3] for lane in (OUT_HIGH, OUT_LOW))
     restart = restart_codes(results)
+    offset_diff = abs(results["detector_offset"]["duty"][0] - results["nominal"]["duty"][0])
+    if offset_diff > 1:
+        print(f"# detector_offset clock code {results['detector_offset']['duty'][0]} against nominal "
+              f"{results['nominal']['duty'][0]}", file=sys.stderr)
     return {
-        "failures": failures + restart["mismatches"],
+        "failures": failures + restart["mismatches"] + int(offset_diff > 1),
         "train_us": max(train_us),
         "retrain_us": restart["retrain_us"],
         "restart_dac_diff": restart["dac_diff"],
@@ -253,6 +270,7 @@ def summarise(results):
         "cal_timeout_flagged": int(flagged),
         "reset_unknowns": int(sum(result["figures"]["reset_unknowns"] for result in results.values())),
         "duty_code": results["nominal"]["duty"][0],
+        "duty_offset_code_diff": offset_diff,
     }
 
 
@@ -281,7 +299,7 @@ def restart_codes(results):
 
 
 CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31",
-              "duty_out_of_range", "duty_inverted", "restart_start", "restart_reset")
+              "duty_out_of_range", "duty_inverted", "detector_offset", "restart_start", "restart_reset")
 RESTARTS = ("restart_start", "restart_reset")
 
 

@@ -60,7 +60,7 @@ set_output_delay {*}$tx_clock -clock_fall -min 0.0 [get_ports {tx_data[*]}]
 set word_clock [at_mean_arrival clk125]
 set_input_delay {*}$word_clock -max 2.0 [get_ports duty_q]
 set_input_delay {*}$word_clock -min 0.0 [get_ports duty_q]
-set word_outputs [get_ports {tx_park tx_clock_run demux_rstb dac_code[*] dac_clock[*] train_done train_fail}]
+set word_outputs [get_ports {tx_park tx_clock_run demux_rstb dac_code[*] dac_clock[*] duty_chop train_done train_fail}]
 set_output_delay {*}$word_clock -max 2.0 $word_outputs
 set_output_delay {*}$word_clock -min 0.0 $word_outputs
 

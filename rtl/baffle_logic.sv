@@ -36,6 +36,7 @@ module baffle_logic
 
   // clock lane's duty detector, on clk125
   input  logic                   duty_q,
+  output logic                   duty_chop,      // detector inputs swapped
 
   output logic                   train_done,
   output logic                   train_fail
@@ -95,7 +96,7 @@ module baffle_logic
     .detect_enable, .detector_clear, .clock_detected, .clock_lost_in(detector_lost),
     .clock_timeout_in(detector_timeout),
     .req_toggle, .ack_toggle, .op, .drop, .target, .slip(slip_word), .prbs31_rx, .counts,
-    .tx_park, .tx_clock_run, .prbs31_tx, .demux_rstb, .dac_code, .dac_clock, .duty_q(duty_sync),
+    .tx_park, .tx_clock_run, .prbs31_tx, .demux_rstb, .dac_code, .dac_clock, .duty_q(duty_sync), .duty_chop,
     .dac_write, .clock_dac_write, .delay_write, .write_lane, .write_code, .errors_clear,
     .done, .busy, .phase, .clock_timeout, .clock_lost, .step_timeout, .train_timeout, .align_timeout,
     .duty_timeout, .cal_timeout, .deskew_timeout, .error_total

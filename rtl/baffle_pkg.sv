@@ -17,10 +17,10 @@ package baffle_pkg;
   localparam int LOSS_CYCLES     = 32;      // no beacon edge for four beacon periods
   localparam int QUIET_CYCLES    = 125;     // 1 us with the forwarded clock stopped, after reset or START
   localparam int DUTY_SETTLE     = 16;      // words after a clock DAC change
-  localparam int DUTY_DECISIONS  = 64;
-  localparam int DUTY_CYCLES     = 10 * (DUTY_SETTLE + DUTY_DECISIONS); // 6.4 us, two end codes and eight counts
-  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 13.4 us, far trim and calibration plus guard
-  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 15.4 us, far park plus guard
+  localparam int DUTY_DECISIONS  = 32;
+  localparam int DUTY_CYCLES     = 18 * (DUTY_SETTLE + DUTY_DECISIONS); // 6.9 us, two end codes and two searches of eight counts
+  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 13.9 us, far trim and calibration plus guard
+  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 15.9 us, far park plus guard
   localparam int STEP_TIMEOUT    = 256;     // one request, about 2 us
   localparam int TRAIN_TIMEOUT   = 6000;    // 48 us after detection
 

@@ -1,4 +1,4 @@
-// Duty trim: the clock lane DAC's sense from its end codes, then a binary search against the duty detector.
+// Duty trim: the clock lane DAC's sense from its end codes, then binary searches against the duty detector, straight and chopped.
 module duty_trim
   import baffle_pkg::*;
 (
@@ -10,6 +10,7 @@ module duty_trim
   input  logic       write_enable,    // register override
   input  logic [6:0] write_code,
   output logic [6:0] code,
+  output logic       chop,            // detector inputs swapped, search B only
   output logic       timeout,
   output logic       step_done,
   output logic       finished
@@ -27,23 +28,33 @@ module duty_trim
   logic [6:0] mask;
   logic [6:0] word;       // settling words, then decisions
   logic [7:0] ones, total;
+  logic [6:0] code_a;     // result of search A
+  logic [7:0] code_sum;
+  logic       end_code;
 
-  assign mask  = 7'b1000000 >> step[2:0];
-  assign total = ones + 8'(duty_q ^ inverted);
+  // With chop set the detector's q is inverted, so the count flips with it and both searches
+  // look for the same crossing of the duty error.
+  assign mask     = 7'b1000000 >> step[2:0];
+  assign total    = ones + 8'(duty_q ^ inverted ^ chop);
+  assign code_sum = {1'b0, code_a} + {1'b0, code} + 8'd1;
+  assign end_code = (code == 7'd0 && total == ALL) || (code == 7'd127 && total == 8'd0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       step      <= '0;
       running   <= 1'b0;
       inverted  <= 1'b0;
+      chop      <= 1'b0;
       finished  <= 1'b0;
       timeout   <= 1'b0;
       step_done <= 1'b0;
       word      <= '0;
       ones      <= '0;
       code      <= 7'd64;
+      code_a    <= 7'd64;
     end else if (abort) begin
       running   <= 1'b0;
+      chop      <= 1'b0;
       finished  <= 1'b0;
       timeout   <= 1'b0;
       step_done <= 1'b0;
@@ -51,6 +62,7 @@ module duty_trim
       step      <= SENSE_LOW;
       running   <= 1'b1;
       inverted  <= 1'b1;
+      chop      <= 1'b0;
       finished  <= 1'b0;
       timeout   <= 1'b0;
       step_done <= 1'b0;
@@ -73,7 +85,8 @@ module duty_trim
         step      <= step + 4'd1;
 
         // The zeros at code 0 and the ones at code 127 share one count, which passes half of the
-        // 128 decisions when q = 1 grows likelier with the code. The sense differs by corner.
+        // 2 * DUTY_DECISIONS decisions when q = 1 grows likelier with the code. The sense differs
+        // by corner.
         if (step == SENSE_LOW) begin
           ones     <= total;
           inverted <= 1'b0;
@@ -90,11 +103,27 @@ module duty_trim
         end else if (step != 4'd7) begin
           code <= (total < HALF ? code : code & ~mask) | (mask >> 1);
 
-        end else begin
-          if ((code == 7'd0 && total == ALL) || (code == 7'd127 && total == 8'd0)) begin
-            timeout <= 1'b1;
-            code    <= 7'd64;
+        // END OF SEARCH A
+        end else if (!chop) begin
+          if (end_code) begin
+            timeout  <= 1'b1;
+            code     <= 7'd64;
+            running  <= 1'b0;
+            finished <= 1'b1;
+          end else begin
+            code_a <= code;
+            code   <= 7'd64;
+            chop   <= 1'b1;
+            step   <= 4'd0;
           end
+
+        // END OF SEARCH B
+        // The mean of the two codes cancels the detector's threshold and offset, which enter
+        // the two searches with opposite signs.
+        end else begin
+          code     <= end_code ? 7'd64 : code_sum[7:1];
+          timeout  <= end_code;
+          chop     <= 1'b0;
           running  <= 1'b0;
           finished <= 1'b1;
         end

@@ -32,8 +32,9 @@ module train_sequencer
   output logic [LANES-1:0][6:0]  dac_code,
   output logic [6:0]             dac_clock,
 
-  // duty detector on the clock lane, synchronised
+  // duty detector on the clock lane, q synchronised
   input  logic                   duty_q,
+  output logic                   duty_chop,
 
   // register overrides
   input  logic                   dac_write,
@@ -116,7 +117,7 @@ module train_sequencer
 
   duty_trim clock_duty (
     .clk, .rst_n, .start(duty_start), .abort, .duty_q, .write_enable(clock_dac_write), .write_code,
-    .code(dac_clock), .timeout(duty_timeout), .step_done(duty_step), .finished(duty_finished)
+    .code(dac_clock), .chop(duty_chop), .timeout(duty_timeout), .step_done(duty_step), .finished(duty_finished)
   );
 
   offset_cal offset_calibration (

@@ -16,6 +16,7 @@ module link_channel
   input  logic             rx_rst_n,          // receiving die's reset
   input  logic             rx_clk125,         // receiving die's word clock, clocks its duty detector
   input  logic [6:0]       dac_clock,
+  input  logic             duty_chop,
   output logic             duty_q
 );
 
@@ -33,6 +34,7 @@ module link_channel
   integer delay_step_fs;
   integer clock_duty_fs;
   integer clock_duty_step_fs;
+  integer detector_offset_fs;
   integer offset_uv [16];
   integer skew_fs [16];
   integer extra_ui [16];
@@ -59,14 +61,19 @@ module link_channel
 
   task automatic load(input string path, input integer noise_seed);
     integer file, lane, status;
+    string header, rest;
     file = $fopen(path, "r");
     if (file == 0) begin
       $display("error cannot open %s", path);
       $finish(0);
     end
-    status = $fscanf(file, "%d %d %d %d %d\n", dac_step_uv, delay_step_fs, clock_duty_fs, clock_duty_step_fs,
-                     half_eye_uv);
-    if (status != 5 || half_eye_uv <= 0) begin
+
+    // A seventh item means trailing text on the header line.
+    status = $fgets(header, file);
+    if (status > 0)
+      status = $sscanf(header, "%d %d %d %d %d %d %s", dac_step_uv, delay_step_fs, clock_duty_fs,
+                       clock_duty_step_fs, half_eye_uv, detector_offset_fs, rest);
+    if (status != 6 || half_eye_uv <= 0) begin
       $display("error bad header in %s", path);
       $finish(0);
     end
@@ -161,19 +168,23 @@ module link_channel
     return clock_duty_fs + (code - 64) * clock_duty_step_fs;
   endfunction
 
-  // A majority of DUTY_DECISIONS resolves the duty to DUTY_NOISE * sqrt(pi / 2 / DUTY_DECISIONS) rms (78 fs).
+  // A majority of DUTY_DECISIONS resolves the duty to DUTY_NOISE * sqrt(pi / 2 / DUTY_DECISIONS) rms
+  // (111 fs), and the mean of the trim's two searches to DUTY_NOISE * sqrt(pi / 4 / DUTY_DECISIONS) (78 fs).
   function automatic real duty_resolution_steps();
     real step_fs;
     step_fs = clock_duty_step_fs < 0 ? -clock_duty_step_fs : clock_duty_step_fs;
-    return DUTY_NOISE * $sqrt(3.14159265 / 2.0 / DUTY_DECISIONS) / step_fs;
+    return DUTY_NOISE * $sqrt(3.14159265 / 4.0 / DUTY_DECISIONS) / step_fs;
   endfunction
 
+  // The chop swaps the comparator's inputs behind the filters, so the duty error changes sign
+  // and the comparator's own offset does not.
   initial duty_q = 1'b0;
 
   always @(posedge rx_clk125) begin
     integer error;
     error = duty_error_fs(integer'(dac_clock)) + $dist_normal(duty_seed, 0, DUTY_NOISE);
-    duty_q <= #(DUTY_CLOCK_Q) tx_clock_run && clock_present && error > 0;
+    if (duty_chop === 1'b1) error = -error;
+    duty_q <= #(DUTY_CLOCK_Q) tx_clock_run && clock_present && error + detector_offset_fs > 0;
   end
 
   // Every change of a delay code must be one Gray step. A reset of the receiving die moves its

@@ -1,4 +1,4 @@
-// Duty trim alone against a noiseless detector whose decision follows the clock code.
+// Duty trim alone against a noiseless, chopped detector whose decision follows the clock code.
 `timescale 1ns/1ps
 module tb_duty_trim;
   import baffle_pkg::*;
@@ -7,34 +7,43 @@ module tb_duty_trim;
 
   logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, duty_q = 1'b0;
   logic [6:0] code;
-  logic       timeout, step_done, finished;
+  logic       chop, timeout, step_done, finished;
   string      mode;
   pattern_t   pattern;
-  integer     crossing, counts = 0;
+  integer     crossing, offset, chopped_offset, error;
+  integer     counts = 0, chopped_counts = 0;
 
   duty_trim trim (
     .clk, .rst_n, .start, .abort(1'b0), .duty_q, .write_enable(1'b0), .write_code(7'd0),
-    .code, .timeout, .step_done, .finished
+    .code, .chop, .timeout, .step_done, .finished
   );
 
   always #4 clk = !clk;
 
   // DETECTOR
-  always @(posedge clk)
+  // The error is in codes from the crossing, and the offset in codes too. The chop turns the
+  // error round and leaves the offset, which may differ between the two states.
+  always @(posedge clk) begin
+    error = pattern == FALLING ? crossing - 1 - integer'(code) : integer'(code) - crossing;
     case (pattern)
-      RISING:    duty_q <= #1 code >= crossing;
-      FALLING:   duty_q <= #1 code < crossing;
-      HIGH:      duty_q <= #1 1'b1;
-      ALTERNATE: duty_q <= #1 !duty_q;
-      default:   duty_q <= #1 1'b0;
+      RISING, FALLING: duty_q <= #1 chop ? chopped_offset - error > 0 : error + offset >= 0;
+      HIGH:            duty_q <= #1 1'b1;
+      ALTERNATE:       duty_q <= #1 !duty_q;
+      default:         duty_q <= #1 1'b0;
     endcase
+  end
 
-  always @(posedge step_done) counts = counts + 1;
+  always @(posedge step_done) begin
+    counts = counts + 1;
+    if (chop) chopped_counts = chopped_counts + 1;
+  end
 
   // SEQUENCE
   initial begin
     if (!$value$plusargs("mode=%s", mode)) mode = "low";
     if (!$value$plusargs("crossing=%d", crossing)) crossing = 64;
+    if (!$value$plusargs("offset=%d", offset)) offset = 0;
+    if (!$value$plusargs("chopped_offset=%d", chopped_offset)) chopped_offset = offset;
     if (mode == "rising") pattern = RISING;
     else if (mode == "falling") pattern = FALLING;
     else if (mode == "high") pattern = HIGH;
@@ -45,10 +54,11 @@ module tb_duty_trim;
     @(posedge clk) start <= 1'b0;
     fork
       wait (finished);
-      #20us;
+      #40us;
     join_any
     @(posedge clk);
-    $display("trim %0d %0d %0d %0d %0d", finished, code, timeout, trim.inverted, counts);
+    $display("trim %0d %0d %0d %0d %0d %0d %0d %0d", finished, code, timeout, trim.inverted, counts, chopped_counts,
+             chop, trim.code_a);
     $finish(0);
   end
 

@@ -27,7 +27,7 @@ module tb_link;
   logic                   tx_park [DIES], tx_clock_run [DIES], rx_clk250 [DIES], demux_rstb [DIES];
   logic [LANES-1:0][6:0]  dac_code [DIES];
   logic [6:0]             dac_clock [DIES];
-  logic                   duty_q [DIES];
+  logic                   duty_q [DIES], duty_chop [DIES];
   logic [LANES-1:0][4:0]  delay_gray [DIES];
   logic [LANES-1:0][15:0] rx_word [DIES];
   logic                   rx_word_valid [DIES], train_done [DIES], train_fail [DIES];
@@ -70,7 +70,7 @@ module tb_link;
       .rx_clk250(rx_clk250[die]), .rx_data(rx_data[die]), .demux_rstb(demux_rstb[die]),
       .dac_code(dac_code[die]), .delay_gray(delay_gray[die]), .rx_word(rx_word[die]),
       .rx_word_valid(rx_word_valid[die]), .train_done(train_done[die]), .train_fail(train_fail[die]),
-      .dac_clock(dac_clock[die]), .duty_q(duty_q[die])
+      .dac_clock(dac_clock[die]), .duty_q(duty_q[die]), .duty_chop(duty_chop[die])
     );
   end
 
@@ -79,14 +79,14 @@ module tb_link;
     .tx_clk250(clk250[0]), .tx_data(tx_data[0]), .tx_park(tx_park[0]), .tx_clock_run(tx_clock_run[0]),
     .clock_present(clock_present[0] != 0), .rx_clk250(rx_clk250[1]), .rx_data(rx_data[1]),
     .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1]), .rx_rst_n(rst_n[1]),
-    .rx_clk125(clk125[1]), .dac_clock(dac_clock[1]), .duty_q(duty_q[1])
+    .rx_clk125(clk125[1]), .dac_clock(dac_clock[1]), .duty_chop(duty_chop[1]), .duty_q(duty_q[1])
   );
 
   link_channel backward (
     .tx_clk250(clk250[1]), .tx_data(tx_data[1]), .tx_park(tx_park[1]), .tx_clock_run(tx_clock_run[1]),
     .clock_present(clock_present[1] != 0), .rx_clk250(rx_clk250[0]), .rx_data(rx_data[0]),
     .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0]), .rx_rst_n(rst_n[0]),
-    .rx_clk125(clk125[0]), .dac_clock(dac_clock[0]), .duty_q(duty_q[0])
+    .rx_clk125(clk125[0]), .dac_clock(dac_clock[0]), .duty_chop(duty_chop[0]), .duty_q(duty_q[0])
   );
 
   // CHECKS
@@ -99,7 +99,7 @@ module tb_link;
     logic [2047:0] outputs;
     integer count;
     outputs = {tx_data[die], tx_park[die], tx_clock_run[die], demux_rstb[die], dac_code[die], dac_clock[die],
-               delay_gray[die], rx_word[die], rx_word_valid[die], train_done[die], train_fail[die],
+               duty_chop[die], delay_gray[die], rx_word[die], rx_word_valid[die], train_done[die], train_fail[die],
                prdata[die], pready[die], pslverr[die]};
     count = 0;
     for (int k = 0; k < 2048; k++)
@@ -235,9 +235,11 @@ module tb_link;
     check($sformatf("die%0d_deskew_timeout", die), value[15:0] === want_deskew,
           $sformatf("flags %04h expected %04h", value[15:0], want_deskew));
 
-    // The search ends on the last code whose decisions are mostly 0 in the sense found, so the
-    // residual is up to one step low. Every trial code may also move by the detector's noise, for
-    // which we allow four times the majority's resolution either side.
+    // Each search ends on the last code whose decisions are mostly 0 in the sense found, a step
+    // below its own crossing at most. The detector's offset moves the two crossings apart by the
+    // same amount either side of the duty's, so the rounded mean of the codes lies from one step
+    // low to half a step high. Every trial code may also move by the detector's noise, for which we
+    // allow four times the resolution of the mean either side.
     residual = duty_steps(die);
     slack = duty_slack(die);
     inverted = die == 1 ? dies[1].dut.sequencer.clock_duty.inverted : dies[0].dut.sequencer.clock_duty.inverted;
@@ -248,7 +250,7 @@ module tb_link;
     end else begin
       check($sformatf("die%0d_duty_sense", die), inverted === duty_falls(die),
             $sformatf("inverted %0d step falls %0d", inverted, duty_falls(die)));
-      check($sformatf("die%0d_duty_code", die), residual >= -1.2 - slack && residual <= 0.2 + slack,
+      check($sformatf("die%0d_duty_code", die), residual >= -1.2 - slack && residual <= 0.7 + slack,
             $sformatf("code %0d residual %.2f steps slack %.2f", dac_clock[die], residual, slack));
     end
 

@@ -10,6 +10,7 @@ from baffle.logic import LogicError
 
 CASES = Path(__file__).parent / "cases"
 DUTY_NOISE_PS = 0.5     # link_channel's rms noise a decision
+DUTY_DECISIONS = 32     # baffle_pkg, a count of each search
 
 
 def numbers():
@@ -38,7 +39,7 @@ def test_stand_in_units_and_wrap():
     values = numbers()
     values["skews_ps"][0] = 620.0
     lines = logic.stand_in(values).splitlines()
-    assert lines[0] == "1220 17000 1500 110 45000"
+    assert lines[0] == "1220 17000 1500 110 45000 1500"
     assert lines[1] == "7600 120000 0 150000"
     assert lines[2] == "9300 142900 0 150000"
     assert len(lines) == 17
@@ -55,9 +56,9 @@ def test_stand_in_overrides_one_bit():
 def test_stand_in_takes_a_clock_duty_beyond_the_range():
     values = numbers()
     text, settings = logic.cases(values)["duty_out_of_range"]
-    assert text.splitlines()[0] == "1220 17000 -27040 110 45000"
+    assert text.splitlines()[0] == "1220 17000 -27040 110 45000 1500"
     assert settings == {"expect_duty": 1}
-    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110 45000"
+    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110 45000 1500"
 
 
 @pytest.mark.parametrize("step", [0.11, -0.32, 2.5, -2.5])
@@ -71,7 +72,7 @@ def test_duty_crossing_lies_past_code_127_in_either_sense(step):
 def test_duty_inverted_flips_the_step_only():
     values = numbers()
     text, settings = logic.cases(values)["duty_inverted"]
-    assert text.splitlines()[0] == "1220 17000 1500 -110 45000"
+    assert text.splitlines()[0] == "1220 17000 1500 -110 45000 1500"
     assert text.splitlines()[1:] == logic.stand_in(values).splitlines()[1:]
     assert settings == {}
 
@@ -81,6 +82,41 @@ def test_stand_in_takes_either_duty_sense(step):
     values = numbers()
     values["clock_duty_step_ps"] = step
     assert logic.stand_in(values).splitlines()[0].split()[3] == str(round(step * 1e3))
+
+
+@pytest.mark.parametrize("offset", [-20.0, -1.5, 0.0, 0.37, 20.0])
+def test_stand_in_writes_the_detector_offset_last_on_its_header(offset):
+    values = numbers()
+    values["detector_offset_ps"] = offset
+    header = logic.stand_in(values).splitlines()[0].split()
+    assert header[:5] == ["1220", "17000", "1500", "110", "45000"]
+    assert header[5] == str(round(offset * 1e3))
+    assert logic.stand_in(values, detector_offset_ps=-4.2).splitlines()[0].split()[5] == "-4200"
+
+
+@pytest.mark.parametrize("offset", [1.5, -1.5, 0.0, 3.1])
+@pytest.mark.parametrize("step", [0.11, -0.35])
+def test_detector_offset_case_takes_a_larger_offset_of_the_other_sign(offset, step):
+    values = numbers()
+    values.update(detector_offset_ps=offset, clock_duty_step_ps=step)
+    text, settings = logic.cases(values)["detector_offset"]
+    lines = text.splitlines()
+    changed = int(lines[0].split()[5]) / 1e3
+    assert abs(changed) == pytest.approx(abs(offset) + logic.DETECTOR_OFFSET_CODES * abs(step))
+    assert changed * offset <= 0 and changed != 0
+    assert lines[0].split()[:5] == logic.stand_in(values).splitlines()[0].split()[:5]
+    assert lines[1:] == logic.stand_in(values).splitlines()[1:]
+    assert settings == {}
+
+
+def test_detector_offset_case_keeps_both_crossings_inside_the_range():
+    values = numbers()
+    ideal = 64 - values["clock_duty_ps"] / values["clock_duty_step_ps"]
+    header = logic.cases(values)["detector_offset"][0].split()
+    shift = int(header[5]) / int(header[3])
+    assert abs(shift) > 2 * logic.DETECTOR_OFFSET_CODES
+    for crossing in (ideal - shift, ideal + shift):
+        assert 8 < crossing < 119
 
 
 @pytest.mark.parametrize("change", [
@@ -96,6 +132,13 @@ def test_stand_in_takes_either_duty_sense(step):
     lambda values: values.update(clock_duty_step_ps="-0.3 ps"),
     lambda values: values.update(clock_duty_ps="9 ps"),
     lambda values: values.update(clock_duty_ps=float("nan")),
+    lambda values: values.pop("detector_offset_ps"),
+    lambda values: values.update(detector_offset_ps=None),
+    lambda values: values.update(detector_offset_ps="1.5 ps"),
+    lambda values: values.update(detector_offset_ps=float("nan")),
+    lambda values: values.update(detector_offset_ps=float("inf")),
+    lambda values: values.update(detector_offset_ps=20.5),
+    lambda values: values.update(detector_offset_ps=-25.0),
     lambda values: values["offsets_mv"].pop(),
     lambda values: values.update(dac_step_mv=1220.0),
     lambda values: values.update(eye_width_ui=300.0),
@@ -157,15 +200,16 @@ def test_parse_rejects_garbled_or_missing_output(text):
 
 # BENCH FIGURES
 
-def all_cases(train_us=None, cal=(1, 1), retrain_us=None, codes=None):
+def all_cases(train_us=None, cal=(1, 1), retrain_us=None, codes=None, duty=None):
     train_us = train_us or {}
     retrain_us = retrain_us or {}
     codes = codes or {}
+    duty = duty or {}
     results = {}
     for case in logic.CASE_NAMES:
         retrain = retrain_us.get(case, 40.0) if case in logic.RESTARTS else None
         text = case_output(case, train_us=train_us.get(case, 30.0), cal=cal if case == "out_of_range" else (0, 0),
-                           retrain_us=retrain, codes=codes.get(case))
+                           retrain_us=retrain, codes=codes.get(case), duty=duty.get(case, 60))
         if case == "no_clock":
             text = "check no_clock die1_clock_timeout pass\nreset_unknowns = 0\nfailures = 0\nend no_clock\n"
         results[case] = logic.parse(text, case)
@@ -199,6 +243,29 @@ def test_summary_fails_without_the_clock_code():
 def test_summary_fails_on_a_missing_case():
     results = all_cases()
     del results["one_ui"]
+    with pytest.raises(LogicError):
+        logic.summarise(results)
+
+
+@pytest.mark.parametrize("nominal, chopped, diff", [(57, 57, 0), (57, 58, 1), (57, 56, 1), (0, 1, 1)])
+def test_detector_offset_code_may_move_one_step(nominal, chopped, diff):
+    summary = logic.summarise(all_cases(duty={"nominal": nominal, "detector_offset": chopped}))
+    assert summary["failures"] == 0
+    assert summary["duty_offset_code_diff"] == diff
+    assert summary["duty_code"] == nominal
+
+
+@pytest.mark.parametrize("nominal, chopped", [(57, 59), (57, 55), (57, 64), (64, 44)])
+def test_detector_offset_code_off_the_nominal_fails(nominal, chopped):
+    summary = logic.summarise(all_cases(duty={"nominal": nominal, "detector_offset": chopped}))
+    assert summary["failures"] == 1
+    assert summary["duty_offset_code_diff"] == abs(chopped - nominal)
+
+
+def test_summary_fails_without_the_detector_offset_code():
+    results = all_cases()
+    results["detector_offset"] = logic.parse(case_output("detector_offset").replace("duty 1 60 0 0\n", ""),
+                                             "detector_offset")
     with pytest.raises(LogicError):
         logic.summarise(results)
 
@@ -274,13 +341,33 @@ def test_train_finds_every_code(tmp_path):
     assert 20 < result["train_us"] < 50
     step = values["clock_duty_step_ps"]
     ideal = 64 - values["clock_duty_ps"] / step
-    slack = 4 * DUTY_NOISE_PS * math.sqrt(math.pi / 2 / 64) / abs(step)
-    assert ideal - 1.2 - slack <= result["dac_clock"] <= ideal + 0.2 + slack
+    slack = 4 * DUTY_NOISE_PS * math.sqrt(math.pi / 4 / DUTY_DECISIONS) / abs(step)
+    assert ideal - 1.2 - slack <= result["dac_clock"] <= ideal + 0.7 + slack
     assert not result["duty_timeout"] and not result["duty_inverted"]
     for lane in range(16):
         ideal = 64 + values["offsets_mv"][lane] / values["dac_step_mv"]
         assert ideal - 1.2 <= result["dac_codes"][lane] <= ideal + 0.2
         assert result["delay_codes"][lane] == middle_of_longest_run(values, lane)
+
+
+@pytest.fixture(scope="module")
+def bench_image(tmp_path_factory):
+    return logic.prepare(numbers(), tmp_path_factory.mktemp("bench"))
+
+
+@pytest.mark.parametrize("header", [
+    "1220 17000 1500 110 45000",
+    "1220 17000 1500 110 45000 1.5",
+    "1220 17000 1500 110 45000 1500x",
+    "1220 17000 1500 110 45000 offset",
+    "1220 17000 1500 110 45000 1500 7",
+])
+def test_bench_refuses_a_missing_or_garbled_detector_offset(bench_image, header):
+    folder, image = bench_image
+    lines = logic.stand_in(numbers()).splitlines()
+    text = "\n".join([header, *lines[1:]]) + "\n"
+    with pytest.raises(LogicError, match="bad header"):
+        logic.run_case(image, folder, "garbled", text, {})
 
 
 # DUTY TRIM ALONE
@@ -293,18 +380,63 @@ def duty_trim_image(tmp_path_factory):
     return image
 
 
+def run_trim(image, mode, crossing, offset=0, chopped_offset=None):
+    arguments = [f"+mode={mode}", f"+crossing={crossing}", f"+offset={offset}"]
+    if chopped_offset is not None:
+        arguments.append(f"+chopped_offset={chopped_offset}")
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, check=True)
+    fields = result.stdout.split()
+    assert fields[:2] == ["trim", "1"]
+    code, timeout, inverted, counts, chopped, chop, code_a = map(int, fields[2:])
+    assert chop == 0
+    return {"code": code, "timeout": timeout, "inverted": inverted, "counts": counts, "chopped": chopped,
+            "code_a": code_a}
+
+
 @pytest.mark.parametrize("mode, crossing, expected", [
-    ("rising", 40, (39, 0, 0, 10)),
-    ("falling", 40, (39, 0, 1, 10)),
-    ("rising", 1, (0, 0, 0, 10)),
-    ("falling", 127, (126, 0, 1, 10)),
+    ("rising", 40, (39, 0, 0, 18)),
+    ("falling", 40, (39, 0, 1, 18)),
+    ("rising", 1, (0, 0, 0, 18)),
+    ("falling", 127, (126, 0, 1, 18)),
     ("high", 64, (64, 1, 0, 2)),
     ("low", 64, (64, 1, 0, 2)),
     ("alternate", 64, (64, 1, 0, 2)),
 ])
 def test_duty_trim_finds_its_sense_or_gives_up(duty_trim_image, mode, crossing, expected):
-    result = subprocess.run(["vvp", "-n", str(duty_trim_image), f"+mode={mode}", f"+crossing={crossing}"],
-                            capture_output=True, text=True, check=True)
-    fields = result.stdout.split()
-    assert fields[:2] == ["trim", "1"]
-    assert tuple(map(int, fields[2:])) == expected
+    result = run_trim(duty_trim_image, mode, crossing)
+    assert (result["code"], result["timeout"], result["inverted"], result["counts"]) == expected
+    assert result["chopped"] == (8 if expected[3] == 18 else 0)
+
+
+# Search A stops at c - k - 1 below its crossing at c - k, search B at c + k - 1, and their
+# rounded mean at c - 1, as the single search did without an offset.
+@pytest.mark.parametrize("mode", ["rising", "falling"])
+@pytest.mark.parametrize("crossing, offset", [(40, 7), (40, -7), (64, 25), (70, -30), (50, 1)])
+def test_duty_trim_lands_on_the_mean_of_its_two_crossings(duty_trim_image, mode, crossing, offset):
+    result = run_trim(duty_trim_image, mode, crossing, offset)
+    assert abs(result["code"] - crossing) <= 1
+    assert result["code"] == crossing - 1
+    sign = 1 if mode == "rising" else -1
+    assert result["code_a"] == crossing - sign * offset - 1
+    assert (result["timeout"], result["inverted"], result["counts"], result["chopped"]) == (0, mode == "falling", 18, 8)
+
+
+@pytest.mark.parametrize("offset, chopped_offset", [(3, 8), (8, 3), (-3, -8), (-8, -3), (-6, 11), (11, -6)])
+def test_duty_trim_rounds_the_mean_of_unequal_offsets_up(duty_trim_image, offset, chopped_offset):
+    result = run_trim(duty_trim_image, "rising", 40, offset, chopped_offset)
+    code_a, code_b = 40 - offset - 1, 40 + chopped_offset - 1
+    assert result["code_a"] == code_a
+    assert result["code"] == (code_a + code_b + 1) // 2
+    assert (result["timeout"], result["counts"]) == (0, 18)
+
+
+@pytest.mark.parametrize("mode, crossing, chopped_offset", [
+    ("rising", 100, 40),
+    ("rising", 20, -30),
+    ("falling", 100, -40),
+    ("falling", 20, 30),
+])
+def test_duty_trim_gives_up_when_the_chopped_search_ends_on_a_code(duty_trim_image, mode, crossing, chopped_offset):
+    result = run_trim(duty_trim_image, mode, crossing, 0, chopped_offset)
+    assert (result["code"], result["timeout"], result["counts"], result["chopped"]) == (64, 1, 18, 8)
+    assert result["code_a"] == crossing - 1
