@@ -18,9 +18,9 @@ package baffle_pkg;
   localparam int QUIET_CYCLES    = 125;     // 1 us with the forwarded clock stopped, after reset or START
   localparam int DUTY_SETTLE     = 16;      // words after a clock DAC change
   localparam int DUTY_DECISIONS  = 32;
-  localparam int DUTY_CYCLES     = 18 * (DUTY_SETTLE + DUTY_DECISIONS); // 6.9 us, two end codes and two searches of eight counts
-  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 13.9 us, far trim and calibration plus guard
-  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 15.9 us, far park plus guard
+  localparam int DUTY_CYCLES     = 20 * (DUTY_SETTLE + DUTY_DECISIONS); // 7.7 us, end codes in both chop states and two searches of eight counts
+  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 14.7 us, far trim and calibration plus guard
+  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 16.7 us, far park plus guard
   localparam int STEP_TIMEOUT    = 256;     // one request, about 2 us
   localparam int TRAIN_TIMEOUT   = 6000;    // 48 us after detection
 

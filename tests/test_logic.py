@@ -394,18 +394,18 @@ def run_trim(image, mode, crossing, offset=0, chopped_offset=None):
 
 
 @pytest.mark.parametrize("mode, crossing, expected", [
-    ("rising", 40, (39, 0, 0, 18)),
-    ("falling", 40, (39, 0, 1, 18)),
-    ("rising", 1, (0, 0, 0, 18)),
-    ("falling", 127, (126, 0, 1, 18)),
-    ("high", 64, (64, 1, 0, 2)),
-    ("low", 64, (64, 1, 0, 2)),
-    ("alternate", 64, (64, 1, 0, 2)),
+    ("rising", 40, (39, 0, 0, 20)),
+    ("falling", 40, (39, 0, 1, 20)),
+    ("rising", 1, (0, 0, 0, 20)),
+    ("falling", 127, (126, 0, 1, 20)),
+    ("high", 64, (64, 1, 0, 4)),
+    ("low", 64, (64, 1, 0, 4)),
+    ("alternate", 64, (64, 1, 0, 4)),
 ])
 def test_duty_trim_finds_its_sense_or_gives_up(duty_trim_image, mode, crossing, expected):
     result = run_trim(duty_trim_image, mode, crossing)
     assert (result["code"], result["timeout"], result["inverted"], result["counts"]) == expected
-    assert result["chopped"] == (8 if expected[3] == 18 else 0)
+    assert result["chopped"] == (10 if expected[3] == 20 else 2)
 
 
 # Search A stops at c - k - 1 below its crossing at c - k, search B at c + k - 1, and their
@@ -418,7 +418,7 @@ def test_duty_trim_lands_on_the_mean_of_its_two_crossings(duty_trim_image, mode,
     assert result["code"] == crossing - 1
     sign = 1 if mode == "rising" else -1
     assert result["code_a"] == crossing - sign * offset - 1
-    assert (result["timeout"], result["inverted"], result["counts"], result["chopped"]) == (0, mode == "falling", 18, 8)
+    assert (result["timeout"], result["inverted"], result["counts"], result["chopped"]) == (0, mode == "falling", 20, 10)
 
 
 @pytest.mark.parametrize("offset, chopped_offset", [(3, 8), (8, 3), (-3, -8), (-8, -3), (-6, 11), (11, -6)])
@@ -427,16 +427,31 @@ def test_duty_trim_rounds_the_mean_of_unequal_offsets_up(duty_trim_image, offset
     code_a, code_b = 40 - offset - 1, 40 + chopped_offset - 1
     assert result["code_a"] == code_a
     assert result["code"] == (code_a + code_b + 1) // 2
-    assert (result["timeout"], result["counts"]) == (0, 18)
+    assert (result["timeout"], result["counts"]) == (0, 20)
 
 
-@pytest.mark.parametrize("mode, crossing, chopped_offset", [
-    ("rising", 100, 40),
-    ("rising", 20, -30),
-    ("falling", 100, -40),
-    ("falling", 20, 30),
+# A crossing past an end in one chop state counts at that end, so the mean moves by half the
+# overshoot: codes 99 and 127 give 113, codes 19 and 0 give 10.
+@pytest.mark.parametrize("mode, crossing, chopped_offset, expected", [
+    ("rising", 100, 40, 113),
+    ("rising", 20, -30, 10),
+    ("falling", 100, -40, 113),
+    ("falling", 20, 30, 10),
 ])
-def test_duty_trim_gives_up_when_the_chopped_search_ends_on_a_code(duty_trim_image, mode, crossing, chopped_offset):
+def test_duty_trim_counts_a_chopped_search_past_an_end_at_that_end(duty_trim_image, mode, crossing, chopped_offset,
+                                                                   expected):
     result = run_trim(duty_trim_image, mode, crossing, 0, chopped_offset)
-    assert (result["code"], result["timeout"], result["counts"], result["chopped"]) == (64, 1, 18, 8)
+    assert (result["code"], result["timeout"], result["counts"], result["chopped"]) == (expected, 0, 20, 10)
     assert result["code_a"] == crossing - 1
+
+
+# The straight state's crossing at -15 and 35 with the chopped one at 10: the sense comes from both.
+@pytest.mark.parametrize("mode, code_a, expected", [("rising", 0, 5), ("falling", 34, 22)])
+def test_duty_trim_finds_its_sense_with_one_state_past_an_end(duty_trim_image, mode, code_a, expected):
+    result = run_trim(duty_trim_image, mode, 10, 25, 0)
+    assert (result["code"], result["timeout"], result["code_a"]) == (expected, 0, code_a)
+
+
+def test_duty_trim_gives_up_when_both_states_lie_past_one_end(duty_trim_image):
+    result = run_trim(duty_trim_image, "rising", 120, -20, 20)
+    assert (result["code"], result["timeout"]) == (64, 1)
