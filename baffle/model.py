@@ -28,11 +28,15 @@ SEED = 20261
 # untrimmed_even_mv and untrimmed_odd_mv over the offset bench's 20 fixed-seed samples (signoff sim
 # offset --samples 20 at typical, slow and fast, extracted limiting stage, commit 1f308a9).
 OFFSET_SIGMA_MV = {"tt": 3.15, "ss": 3.10, "ff": 3.92}
+# The skewed corners take the largest of the three until their own offset run gives a spread.
+OFFSET_SIGMA_MV.update(sf=OFFSET_SIGMA_MV["ff"], fs=OFFSET_SIGMA_MV["ff"])
 DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
 CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
-# Spread of the duty detector's offset in one chop state, from the duty_offset bench's 20 fixed-seed
-# samples at each corner (PLACEHOLDER).
-DETECTOR_OFFSET_SIGMA_PS = {"tt": 2.0, "ss": 2.0, "ff": 2.0}
+# Spread of the duty detector's offset in one chop state, which the chopped search cancels: the
+# standard deviation of duty_offset_chop_low_ps and -duty_offset_chop_high_ps over the duty_offset
+# bench's 20 fixed-seed samples at typical (signoff sim, schematic detector). The other corners take it
+# too until their own runs.
+DETECTOR_OFFSET_SIGMA_PS = dict.fromkeys(("tt", "ss", "ff", "sf", "fs"), 1.11)
 
 # STEP RUN SCHEDULE
 # The victim rises and falls with quiet neighbours, then each neighbour rises and falls with the
