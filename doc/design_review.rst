@@ -285,8 +285,7 @@ cover:
        4 fF route estimate of the level above.
      - The offset bench, which runs the stage's extraction with mismatch at every corner.
 
-The trained lane with the drawn stage was reviewed in the same way. Its findings in the logic and
-their cover:
+The trained lane with the drawn stage was reviewed in the same way. Its findings and their cover:
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +315,33 @@ their cover:
        height from the threshold. The offset spread comes from the offset bench at the corner
        (3.15, 3.10 and 3.92 mV at tt, ss and ff).
      - The logic bench, whose restart cases fail on the old RTL, and ``tests/test_model.py``.
-   * - T2, T3
-     - The duty trim on the real detector, and the skewed process corners.
-     - Serious, moderate
-     - Not mended yet: clock_duty_error still reads the trim to zero shortfall at the spine's
-       input, and sf and fs are run nowhere.
-     - None yet.
+   * - T2
+     - The clock path, the model and the stand-in trimmed the spine's input to zero shortfall,
+       while the logic stops where the detector flips, about -4.4 ps at fast transistors, 105 C
+       and 1.14 V, plus its mismatch offset. The lane's clock code came from the model's runs,
+       which share no mismatch sample with the lane.
+     - Serious
+     - The detector compares the spine's input with a reference and has a chopper at its
+       preamplifier's gates. The logic searches in both chop states and takes the mean, so the
+       comparator's threshold and offset cancel. The clock path bench runs the detector's threshold
+       search beside the path and trims where the logic's two searches would end. The model runs
+       the same search, and the stand-in flips at its mean with a drawn offset in each chop state.
+       The lane takes its clock lane's shortfall at mid-code from its own probe run.
+     - ``clock_duty_error`` and ``duty_detector_threshold`` from the clock path bench at every
+       corner, ``duty_detector_threshold_mismatch`` over 20 samples, the logic bench's
+       ``detector_offset`` case, ``tests/test_clock_path.py``, and the clock path sections of
+       ``crossings/results.md``.
+   * - T3
+     - The skewed MOS corners sf and fs were run nowhere.
+     - Moderate
+     - ``crossings/skewed.toml`` holds sf and fs at 27 C and 1.2 V and at 0 C and 105 C with
+       1.14 V, and ``make crossings`` runs the block benches, the offset run, the clock path and
+       the lane there.
+     - The skewed sections of ``crossings/results.md``.
+   * - Minor
+     - The duty bench's sweep ended at -4 ps, the crossings' block sections ran on the schematic
+       stage, and this table said that ``fe_headroom`` holds the three line states.
+     - Minor
+     - The threshold search sweeps -6 to 6 ps in each chop state. The block sections were run
+       again on the extraction. ``fe_headroom`` holds the parked line, which R1 now says.
+     - The clock path bench and ``crossings/results.md``.

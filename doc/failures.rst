@@ -225,7 +225,13 @@ Duty detector and trim
      crossing but -2.38 ps at typical, because the average of the converter's output is not its
      half-level duty once its edges are unequal.
 
-  Still open. The design keeps the inverter.
+  Fix, a fourth scheme: the spine's input against a reference, with a chopper that swaps the
+  preamplifier's gates, and the logic's trim the mean of a search in each chop state, so the
+  comparator's own threshold and offset cancel. The reference sits 2.5 mV under half the supply,
+  the middle of where the converter's output averages to half a period over the corners (1.0 ps
+  at fast, 2.4 ps at typical, 3.3 ps at slow, from the threshold search with an unshifted
+  reference). The search then reads -1.4, -0.5 and 0.9 ps at slow, typical and fast from its
+  first runs (clock path bench, schematic).
 - **StrongARM kick on the averaging filters.** With the comparator's gates on the filter outputs,
   each clock edge moved them 230 mV and a decision left 47 mV between them at the next sample.
   Fix: a continuous-time preamplifier between the filters and the StrongARM.
@@ -239,6 +245,26 @@ Duty detector and trim
   own offset behind a gain of about 4 was as large as the pair's. Fix: a 16u/2u pair, which raises
   the gain to about 7.5 and gives a sigma of 0.66 ps (worst -1.78 ps). Its gate load slows the
   filters' tail to about 24 ns at slow transistors and 0 C, still within the logic's wait.
+- **Chopper with a small preamplifier.** With the gates swapped behind the filters, the 16u/2u
+  pair's 250 fF of gate charge moved to the other side at each swap and took about 100 ns to
+  restore, so a first 4u/0.5u pair with 200 fF on each filter end was tried. Its offset in one
+  chop state reached 5 to 6 ps (duty_offset, two samples at typical), and at slow the clock lane's
+  whole DAC range spans about 12 ps with only 2.4 ps of it below the balance, so one state's
+  crossing would fall past code 0. Fix: the 16u/2u pair again, with the logic's settling words
+  after the swap, 2u by 80u loads in place of 0.5u by 20u and a 4u/1u StrongARM pair. One chop
+  state's offset then has a sigma of 1.11 ps and the chopped mean stays within 0.3 ps over 20
+  samples at typical (the loads had given 1.2 ps of the 1.85 ps sigma before).
+- **Trim timed out by an offset at slow.** Even at 1.11 ps sigma an offset can put one chop
+  state's crossing past an end of the DAC range at slow, where the first chopped trim timed out,
+  and its sense check at codes 0 and 127 found no sense once the straight state's crossing lay
+  outside. Fix: the sense is counted in both chop states, and a search whose crossing lies past
+  an end counts at that end, which moves the mean by half the overshoot (a few tenths of a ps at
+  slow's 0.09 ps a code). Only both states past one end time out.
+- **Threshold search that never settled.** The first chopped search started every run from half
+  supply and swapped the gates inside the run, and the filters' difference still drifted 1.3 mV
+  in the 60 ns before the decisions. Fix: one chop state a run, the reference's side at its
+  operating point, and the clock's side started where the last run's filter ended, moved by the
+  change of shortfall, so each run settles in 40 ns.
 - **DAC trim behind an AC-coupled converter.** The clock lane's DAC shifts the front end's level,
   and the converter's input coupling cancels most of that within about 15 ns. Once settled, the
   spine input's duty moves 0.11 ps a code at slow, 0.54 ps a code at slow transistors and 0 C, and
