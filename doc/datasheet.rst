@@ -432,11 +432,13 @@ starts when each die's detector has seen the other's forwarded clock for two 1 u
 die holds every transmit pattern for the far die's step plus a 2 us guard. The receive side then
 runs:
 
-- the duty trim of the clock lane, which first counts the duty detector at codes 0 and 127 to find
-  the DAC's sense, then runs a seven-step binary search of the clock lane's DAC code in that sense
-  and one more count at the final code, waiting 16 words after each code and counting 64
-  decisions (equal counts at the two ends, or a final code of 0 or 127 with every decision on one
-  side, return the code to 64 and set the duty time-out);
+- the duty trim of the clock lane, which first counts the duty detector at codes 0 and 127 in
+  both chop states to find the DAC's sense, then runs a seven-step binary search of the clock
+  lane's DAC code and one more count at the final code with ``duty_chop`` low, and the same again
+  with it high, and takes the rounded mean of the two codes. It waits 16 words after each code or
+  chop change and counts 32 decisions. Equal counts at the two ends, or both searches ending past
+  the same end of the range, return the code to 64 and set the duty time-out. A search that ends
+  past one end counts at that end;
 - for all 16 bits at once, offset calibration, a seven-step binary search on the parked line, counting both slicers over
   64 words a step, then one more count at the final code (a bit that ends at code 0 or 127 with
   every decision on one side returns to code 64 and sets its calibration time-out);
@@ -466,11 +468,11 @@ each other's clock within 3 us after the 1 us pause, and calibration never runs 
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
 its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 45.2 us
-from the later reset, and in 45.6 us after a START or a reset of either die (logic bench, RTL
-against the typical model, ``signoff sim`` on commit 9de67da), against 50 us. The duty trim adds
-6.4 us, and each die's park grew from 7 to 13.4 us to cover it. The lane table above is from the
-run of d2b5345, before the 1 us pause of the forwarded clock after reset was added.
+detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in TRAIN_US us
+from the later reset, and in RETRAIN_US us after a START or a reset of either die (logic bench, RTL
+against the typical model, LOGIC_RUN), against 50 us. The duty trim takes 7.7 us, and each die's
+park of 14.7 us covers it. The lane table above is from the run of d2b5345, before the 1 us pause
+of the forwarded clock after reset and the chopped detector were added.
 
 .. list-table:: Registers (APB, 32-bit, word addresses)
    :header-rows: 1

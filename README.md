@@ -13,7 +13,8 @@ cross-coupled gain boost and cap_cmim peaking follow, then two StrongARM slicers
 2:8 demux. The forwarded clock passes through the same front end and stages, a CML-to-CMOS
 converter, the clock spine and one switched-load delay line per bit. A 7-bit push-pull DAC at
 each front-end input trims offset, and on the clock lane it trims the duty cycle against a duty
-detector that compares the spine's input with its complement.
+detector that compares the spine's input with a reference, chopped so that the logic's two
+searches cancel the comparator's offset.
 
 ```
  d[7:0] 250 Mb/s -> 8:1 CMOS tree -> 2:1 half-rate mux -> SST driver (vddtx 0.6 V) -> pad
@@ -24,7 +25,7 @@ detector that compares the spine's input with its complement.
                                                                  ^ cko/ckob from rx_delay (Gray code)
  forwarded clock: tx mux 1/0 -> driver -> guarded line -> rx_fe -> 2 x rx_la_stage
    -> rx_cml2cmos -> clk_spine (17 delay lines) -> rx_delay per bit
-                  \-> rx_duty (spine input against its complement) -> duty trim of the clock lane's DAC
+                  \-> rx_duty (spine input against a reference, chopped) -> duty trim of the clock lane's DAC
 ```
 
 Results
