@@ -89,7 +89,8 @@ set own_shortfall = "$&own_now"
 destroy all
 
 * SWEEP AND BISECTION, CHOP LOW THEN HIGH
-* In each state five runs from -6 to 6 ps, then three halvings between the last 0 and the first 1.
+* In each state four runs from -4.5 to 4.5 ps, then two halvings between the last 0 and the first 1,
+* which leave the flip within 0.375 ps.
 * With chop high the decisions are counted inverted, so in both states a 1 means a shortfall above
 * that state's flip. Each run makes a new plot, so the running state is kept in shell variables.
 set missing = 0
@@ -109,10 +110,10 @@ foreach state low high
   if $state eq high
     set chop_level = $supply
   end
-  foreach run 1 2 3 4 5 6 7 8
+  foreach run 1 2 3 4 5 6
     if $stop = 0
-      if $run le 5
-        let set_shortfall = 3*$run - 9
+      if $run le 4
+        let set_shortfall = 3*$run - 7.5
       else
         let set_shortfall = ($low_set + $high_set)/2
       end
@@ -126,7 +127,7 @@ foreach state low high
       alter @vsa[pulse] = [ $supply 0 0.25n 30p 30p $width 1n ]
       alter @vsb[pulse] = [ 0 $supply 0.25n 30p 30p $width 1n ]
       alter vchop dc = $chop_level
-      tran 4p 68n 0 4p
+      tran 4p 68n 0 5p
       let missing = $missing
       let set_shortfall = $set_now
 
@@ -199,8 +200,8 @@ foreach state low high
       set level_error = "$&error_now"
       echo "chop $state run $run set $&set_shortfall ps, cmos $&shortfall ps, q $&q_now, difference $&difference_early to $&difference_late"
 
-      * filter figures, from the first run at 6 ps
-      if $run = 5
+      * filter figures, from the first run at 4.5 ps
+      if $run = 4
         if $state eq low
           meas tran ripple_high max difference from=57.5n to=59.4n
           meas tran ripple_low min difference from=57.5n to=59.4n
@@ -213,7 +214,7 @@ foreach state low high
       end
 
       * bracket of the flip
-      if $run le 5
+      if $run le 4
         if $previous_q ge 0
           if q_now ne $previous_q
             let transitions_now = $transitions + 1
@@ -235,7 +236,7 @@ foreach state low high
           set high_measured = "$&shortfall"
         end
       end
-      if $run = 5
+      if $run = 4
         if $transitions gt 1
           let missing = missing + 1
         end
