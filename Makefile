@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout flow lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-record signoff clean
+.PHONY: setup test gds layout flow lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -44,6 +44,8 @@ HOT := --corner fast --at temp=105 --at vdd=1.14
 # vddtx moves with vdd, and only the benches with a line take it
 HOT_LINE := $(HOT) --at vddtx=0.57
 PASSIVES := --corner slow_mos_low_rc,fast_mos_high_rc
+SKEWED := --corner sf,fs
+SKEWED_ENDS := --corner sf_cold,fs_cold,sf_hot,fs_hot
 CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transistors at 105 C and 1.14 V, blocks on the line" \
 	fast_hot_low_core="Fast transistors at 105 C and 1.14 V, core blocks" \
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
@@ -57,17 +59,27 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	stage_fast_hot_low="Extracted limiting stage's gain, fast transistors at 105 C and 1.14 V" \
 	stage_passives="Extracted limiting stage's gain, passives against transistors" \
 	lane_slow_cold="Lane with the extracted stage, slow transistors at 0 C" \
-	lane_fast_hot_low="Lane with the extracted stage, fast transistors at 105 C and 1.14 V"
+	lane_fast_hot_low="Lane with the extracted stage, fast transistors at 105 C and 1.14 V" \
+	skewed="Skewed transistors at 27 C and 1.2 V" \
+	skewed_ends="Skewed transistors at 0 C and at 105 C, 1.14 V" \
+	offset_skewed="Offset, skewed transistors at 27 C and 1.2 V, 20 samples" \
+	offset_skewed_ends="Offset, skewed transistors at 0 C and at 105 C, 1.14 V, 20 samples" \
+	clock_skewed="Clock path, skewed transistors at 27 C and 1.2 V" \
+	clock_skewed_ends="Clock path, skewed transistors at 0 C and at 105 C, 1.14 V" \
+	duty_skewed="Duty detector, skewed transistors at 27 C and 1.2 V" \
+	duty_skewed_ends="Duty detector, skewed transistors at 0 C and at 105 C, 1.14 V" \
+	lane_skewed="Lane with the extracted stage, skewed transistors at 27 C and 1.2 V"
 SIM := signoff sim -j $(JOBS)
 
-crossings: crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout
+crossings: crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout \
+	crossings-skewed crossings-skewed-clock crossings-skewed-lane
 	$(MAKE) crossings-record
 
 # the record of the last runs, without running them again
 crossings-record:
 	crossings/record.sh $(CROSSING_RUNS) > crossings/results.md
 
-crossings-blocks: setup
+crossings-blocks: setup layout
 	-$(SIM) signoff/baffle_link.toml $(LINE_BENCHES) $(CORE_BENCHES) $(COLD) --samples 0 --out build/crossings/slow_cold
 	-$(SIM) signoff/baffle_link.toml $(LINE_BENCHES) $(HOT_LINE) --samples 0 --out build/crossings/fast_hot_low
 	-$(SIM) signoff/baffle_link.toml $(CORE_BENCHES) $(HOT) --samples 0 --out build/crossings/fast_hot_low_core
@@ -84,7 +96,7 @@ crossings-duty: setup
 	-$(SIM) signoff/baffle_link.toml duty $(HOT) --samples 0 --out build/crossings/duty_fast_hot_low
 	-$(SIM) crossings/passives.toml duty $(PASSIVES) --samples 0 --out build/crossings/duty_passives
 
-crossings-offset: setup
+crossings-offset: setup layout
 	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold
 	-$(SIM) signoff/baffle_link.toml offset $(HOT_LINE) --samples 4 --out build/crossings/offset_fast_hot_low
 
@@ -95,6 +107,23 @@ crossings-layout: setup layout
 	-$(SIM) crossings/passives_stage.toml stage_gain $(PASSIVES) --out build/crossings/stage_passives
 	-$(SIM) signoff/baffle_link.toml lane $(COLD) --out build/crossings/lane_slow_cold
 	-$(SIM) signoff/baffle_link.toml lane $(HOT_LINE) --out build/crossings/lane_fast_hot_low
+
+# the kit's skewed sf and fs transistors (crossings/skewed.toml), the offset on sign-off's own draw
+crossings-skewed: setup layout
+	-$(SIM) crossings/skewed.toml $(LINE_BENCHES) $(CORE_BENCHES) $(SKEWED) --samples 0 --out build/crossings/skewed
+	-$(SIM) crossings/skewed.toml $(LINE_BENCHES) $(CORE_BENCHES) $(SKEWED_ENDS) --samples 0 --out build/crossings/skewed_ends
+	-$(SIM) crossings/skewed.toml offset $(SKEWED) --samples 20 --out build/crossings/offset_skewed
+	-$(SIM) crossings/skewed.toml offset $(SKEWED_ENDS) --samples 20 --out build/crossings/offset_skewed_ends
+
+crossings-skewed-clock: setup layout
+	-$(SIM) crossings/skewed.toml clock_path $(SKEWED) --out build/crossings/clock_skewed
+	-$(SIM) crossings/skewed.toml clock_path $(SKEWED_ENDS) --out build/crossings/clock_skewed_ends
+	-$(SIM) crossings/skewed.toml duty $(SKEWED) --samples 0 --out build/crossings/duty_skewed
+	-$(SIM) crossings/skewed.toml duty $(SKEWED_ENDS) --samples 0 --out build/crossings/duty_skewed_ends
+
+# the lane at sf and fs only, since each lane takes most of an hour
+crossings-skewed-lane: setup layout
+	-$(SIM) crossings/skewed.toml lane $(SKEWED) --out build/crossings/lane_skewed
 
 channel: setup
 	$(PYTHON) -m baffle.channel
