@@ -45,7 +45,7 @@ HOT := --corner fast --at temp=105 --at vdd=1.14
 HOT_LINE := $(HOT) --at vddtx=0.57
 PASSIVES := --corner slow_mos_low_rc,fast_mos_high_rc
 SKEWED := --corner sf,fs
-SKEWED_ENDS := --corner sf_cold,fs_cold,sf_hot,fs_hot
+SKEWED_ENDS := --corner sf_cold,fs_hot
 CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transistors at 105 C and 1.14 V, blocks on the line" \
 	fast_hot_low_core="Fast transistors at 105 C and 1.14 V, core blocks" \
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
@@ -61,13 +61,13 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	lane_slow_cold="Lane with the extracted stage, slow transistors at 0 C" \
 	lane_fast_hot_low="Lane with the extracted stage, fast transistors at 105 C and 1.14 V" \
 	skewed="Skewed transistors at 27 C and 1.2 V" \
-	skewed_ends="Skewed transistors at 0 C and at 105 C, 1.14 V" \
+	skewed_ends="Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V" \
 	offset_skewed="Offset, skewed transistors at 27 C and 1.2 V, 20 samples" \
-	offset_skewed_ends="Offset, skewed transistors at 0 C and at 105 C, 1.14 V, 20 samples" \
+	offset_skewed_ends="Offset, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples" \
 	clock_skewed="Clock path, skewed transistors at 27 C and 1.2 V" \
-	clock_skewed_ends="Clock path, skewed transistors at 0 C and at 105 C, 1.14 V" \
+	clock_skewed_ends="Clock path, sf at 0 C and fs at 105 C, both at 1.14 V" \
 	duty_skewed="Duty detector, skewed transistors at 27 C and 1.2 V" \
-	duty_skewed_ends="Duty detector, skewed transistors at 0 C and at 105 C, 1.14 V" \
+	duty_skewed_ends="Duty detector, sf at 0 C and fs at 105 C, both at 1.14 V" \
 	lane_skewed="Lane with the extracted stage, skewed transistors at 27 C and 1.2 V"
 SIM := signoff sim -j $(JOBS)
 

@@ -71,6 +71,27 @@ Front end, DAC and bias
      60 ohm.
 
   Still open.
+- **Data threshold at the skewed corners.** The threshold is -4.82 mV at fs, -4.57 mV at fs and
+  0 C, and -5.61 mV at fs, 105 C and 1.14 V, against 3 mV, while sf gives +2.41 to +2.69 mV and
+  typical -1.54 mV. On a low bit the pad nears the NMOS threshold, so the inverter's gain there
+  follows the NMOS against the PMOS. A weak NMOS (sf) compresses the low side and pushes the
+  threshold up, and a strong one (fs) leaves the follower's compression on the high side to pull
+  it down. The spread from sf to fs at 105 C and 1.14 V is 8.31 mV against a 6 mV window, so a
+  shift alone cannot close it. Three attempts, each a hand run of the fe_op deck as signoff wrote
+  it, with only rx_fe changed, at typical, sf, fs and both at 105 C and 1.14 V:
+
+  1. A follower load of 824 ohm (was 700) moved every corner by +0.4 to +0.5 mV and left the
+     spread at 8.20 mV (fs at 105 C -5.16 mV, sf at 105 C +3.04 mV).
+  2. Rebalancing the inverter moved the threshold without narrowing it. A 360u NMOS gave -6.56
+     to +1.66 mV (spread 8.22) and a 205u PMOS -5.00 to +3.95 mV (spread 8.95). An 80 ohm NMOS
+     source resistor (was 66) gave a spread of 8.54 mV and a gain of -1.33 at sf, 105 C.
+  3. A 280 ohm RU (was 310), which lifts the pad so the NMOS conducts further on a low bit,
+     narrowed the spread to 7.85 mV but moved every corner down by about 1.1 mV, to -6.62 mV at
+     fs, 105 C. Closing the window this way needs roughly five times the change, with RU near
+     200 ohm, which the front-end current (already over at fast) and Rin cannot take.
+
+  Still open. The offset calibration lands on the park level, so this gap adds to the trimmed
+  offset at fs.
 - **Control values lost between analyses.** A value kept with ``let`` did not survive into the
   next analysis in the return-loss and operating-point benches. Fix: ``set`` variables.
 
