@@ -49,7 +49,8 @@ Operating conditions
 The crossings that these ranges allow are run once outside CI by ``make crossings``, and its
 record is ``crossings/results.md``: slow transistors at 0 C, fast transistors at 105 C and
 1.14 V, and the passives at their best case against slow transistors and at their worst against
-fast ones.
+fast ones. The kit's skewed transistors (sf and fs) are run at 27 C and 1.2 V, and at the ends
+where their slow device is weakest: sf at 0 C and fs at 105 C, both at 1.14 V.
 
 Lane
 ----

@@ -311,6 +311,15 @@ Offset bench
   after the ramp.
 - **Out-of-range sides swapped.** The first deck flagged the wrong end against the logic. Fix:
   code 0 with every decision 1, or code 127 with every decision 0.
+- **Trimmed offset at fs, 105 C and 1.14 V.** In the 20-sample run the trim leaves 8.81 mV
+  (sample 8, park gap 6.55 mV) and 8.03 mV (sample 16) against 8 mV, with 7.44 mV at fs and 27 C.
+  The calibration lands on the park level, and the front end's data threshold sits 5.61 mV from it
+  there. Its three attempts are those of the data threshold at the skewed corners. Still open.
+- **Time step too small at sf and 0 C.** Mismatch sample 7 of the 20-sample run at sf, 0 C and
+  1.14 V stopped at 17.49 ns in the final count's transient, on the pad's ESD diode, so the run's
+  three rows read as not measured. The other 19 samples give at most 3.27 mV after trim. Gear
+  integration, which cured the duty detector's offset deck, was not tried here, because the
+  change would have to be rerun at the three corners. Still open.
 
 Logic
 -----
