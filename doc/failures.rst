@@ -168,7 +168,7 @@ Limiting stage, slicer and converter
      at 0 C), while stage 1 rose to 0.458 V against 0.45 with the passives at their worst against
      fast transistors. It was taken out again.
 
-  Still open.
+  Still open. The skewed crossings add fs at 0 C and 1.14 V, at 0.2998 V.
 
 Delay line, spine and demux
 ---------------------------
