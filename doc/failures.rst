@@ -71,6 +71,27 @@ Front end, DAC and bias
      60 ohm.
 
   Still open.
+- **Data threshold at the skewed corners.** The threshold is -4.82 mV at fs, -4.57 mV at fs and
+  0 C, and -5.61 mV at fs, 105 C and 1.14 V, against 3 mV, while sf gives +2.41 to +2.69 mV and
+  typical -1.54 mV. On a low bit the pad nears the NMOS threshold, so the inverter's gain there
+  follows the NMOS against the PMOS. A weak NMOS (sf) compresses the low side and pushes the
+  threshold up, and a strong one (fs) leaves the follower's compression on the high side to pull
+  it down. The spread from sf to fs at 105 C and 1.14 V is 8.31 mV against a 6 mV window, so a
+  shift alone cannot close it. Three attempts, each a hand run of the fe_op deck as signoff wrote
+  it, with only rx_fe changed, at typical, sf, fs and both at 105 C and 1.14 V:
+
+  1. A follower load of 824 ohm (was 700) moved every corner by +0.4 to +0.5 mV and left the
+     spread at 8.20 mV (fs at 105 C -5.16 mV, sf at 105 C +3.04 mV).
+  2. Rebalancing the inverter moved the threshold without narrowing it. A 360u NMOS gave -6.56
+     to +1.66 mV (spread 8.22) and a 205u PMOS -5.00 to +3.95 mV (spread 8.95). An 80 ohm NMOS
+     source resistor (was 66) gave a spread of 8.54 mV and a gain of -1.33 at sf, 105 C.
+  3. A 280 ohm RU (was 310), which lifts the pad so the NMOS conducts further on a low bit,
+     narrowed the spread to 7.85 mV but moved every corner down by about 1.1 mV, to -6.62 mV at
+     fs, 105 C. Closing the window this way needs roughly five times the change, with RU near
+     200 ohm, which the front-end current (already over at fast) and Rin cannot take.
+
+  Still open. The offset calibration lands on the park level, so this gap adds to the trimmed
+  offset at fs.
 - **Control values lost between analyses.** A value kept with ``let`` did not survive into the
   next analysis in the return-loss and operating-point benches. Fix: ``set`` variables.
 
@@ -147,7 +168,7 @@ Limiting stage, slicer and converter
      at 0 C), while stage 1 rose to 0.458 V against 0.45 with the passives at their worst against
      fast transistors. It was taken out again.
 
-  Still open.
+  Still open. The skewed crossings add fs at 0 C and 1.14 V, at 0.2998 V.
 
 Delay line, spine and demux
 ---------------------------
@@ -316,6 +337,15 @@ Offset bench
   after the ramp.
 - **Out-of-range sides swapped.** The first deck flagged the wrong end against the logic. Fix:
   code 0 with every decision 1, or code 127 with every decision 0.
+- **Trimmed offset at fs, 105 C and 1.14 V.** In the 20-sample run the trim leaves 8.81 mV
+  (sample 8, park gap 6.55 mV) and 8.03 mV (sample 16) against 8 mV, with 7.44 mV at fs and 27 C.
+  The calibration lands on the park level, and the front end's data threshold sits 5.61 mV from it
+  there. Its three attempts are those of the data threshold at the skewed corners. Still open.
+- **Time step too small at sf and 0 C.** Mismatch sample 7 of the 20-sample run at sf, 0 C and
+  1.14 V stopped at 17.49 ns in the final count's transient, on the pad's ESD diode, so the run's
+  three rows read as not measured. The other 19 samples give at most 3.27 mV after trim. Gear
+  integration, which cured the duty detector's offset deck, was not tried here, because the
+  change would have to be rerun at the three corners. Still open.
 
 Logic
 -----
