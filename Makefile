@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout flow lane channel plots bench crossings crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record signoff clean
+.PHONY: setup test gds layout flow lane channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -51,8 +51,6 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
 	clock_slow_cold="Clock path, slow transistors at 0 C" clock_fast_hot_low="Clock path, fast transistors at 105 C and 1.14 V" \
 	clock_passives="Clock path, passives against transistors" \
-	duty_slow_cold="Duty detector, slow transistors at 0 C" duty_fast_hot_low="Duty detector, fast transistors at 105 C and 1.14 V" \
-	duty_passives="Duty detector, passives against transistors" \
 	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
 	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples" \
 	stage_slow_cold="Extracted limiting stage's gain, slow transistors at 0 C" \
@@ -64,14 +62,12 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	skewed_ends="Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V" \
 	offset_skewed="Offset, skewed transistors at 27 C and 1.2 V, 20 samples" \
 	offset_skewed_ends="Offset, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples" \
-	clock_skewed="Clock path, skewed transistors at 27 C and 1.2 V" \
-	clock_skewed_ends="Clock path, sf at 0 C and fs at 105 C, both at 1.14 V" \
-	duty_skewed="Duty detector, skewed transistors at 27 C and 1.2 V" \
-	duty_skewed_ends="Duty detector, sf at 0 C and fs at 105 C, both at 1.14 V" \
-	lane_skewed="Lane with the extracted stage, skewed transistors at 27 C and 1.2 V"
+	clock_sf="Clock path and duty detector, sf at 27 C and 1.2 V" clock_fs="Clock path and duty detector, fs at 27 C and 1.2 V" \
+	clock_skewed_ends="Clock path and duty detector, sf at 0 C and fs at 105 C, both at 1.14 V" \
+	lane_sf="Lane with the extracted stage, sf at 27 C and 1.2 V" lane_fs="Lane with the extracted stage, fs at 27 C and 1.2 V"
 SIM := signoff sim -j $(JOBS)
 
-crossings: crossings-blocks crossings-clock crossings-duty crossings-offset crossings-layout \
+crossings: crossings-blocks crossings-clock crossings-offset crossings-layout \
 	crossings-skewed crossings-skewed-clock crossings-skewed-lane
 	$(MAKE) crossings-record
 
@@ -85,16 +81,11 @@ crossings-blocks: setup layout
 	-$(SIM) signoff/baffle_link.toml $(CORE_BENCHES) $(HOT) --samples 0 --out build/crossings/fast_hot_low_core
 	-$(SIM) crossings/passives.toml $(LINE_BENCHES) $(CORE_BENCHES) $(PASSIVES) --samples 0 --out build/crossings/passives
 
-crossings-clock: setup
+# the clock path bench runs the duty detector's threshold search too
+crossings-clock: setup layout
 	-$(SIM) signoff/baffle_link.toml clock_path $(COLD) --out build/crossings/clock_slow_cold
 	-$(SIM) signoff/baffle_link.toml clock_path $(HOT_LINE) --out build/crossings/clock_fast_hot_low
 	-$(SIM) crossings/passives.toml clock_path $(PASSIVES) --out build/crossings/clock_passives
-
-# the threshold search only, since the offset bench's samples are a row of the three corners
-crossings-duty: setup
-	-$(SIM) signoff/baffle_link.toml duty $(COLD) --samples 0 --out build/crossings/duty_slow_cold
-	-$(SIM) signoff/baffle_link.toml duty $(HOT) --samples 0 --out build/crossings/duty_fast_hot_low
-	-$(SIM) crossings/passives.toml duty $(PASSIVES) --samples 0 --out build/crossings/duty_passives
 
 crossings-offset: setup layout
 	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold
@@ -116,14 +107,14 @@ crossings-skewed: setup layout
 	-$(SIM) crossings/skewed.toml offset $(SKEWED_ENDS) --samples 20 --out build/crossings/offset_skewed_ends
 
 crossings-skewed-clock: setup layout
-	-$(SIM) crossings/skewed.toml clock_path $(SKEWED) --out build/crossings/clock_skewed
+	-$(SIM) crossings/skewed.toml clock_path --corner sf --out build/crossings/clock_sf
+	-$(SIM) crossings/skewed.toml clock_path --corner fs --out build/crossings/clock_fs
 	-$(SIM) crossings/skewed.toml clock_path $(SKEWED_ENDS) --out build/crossings/clock_skewed_ends
-	-$(SIM) crossings/skewed.toml duty $(SKEWED) --samples 0 --out build/crossings/duty_skewed
-	-$(SIM) crossings/skewed.toml duty $(SKEWED_ENDS) --samples 0 --out build/crossings/duty_skewed_ends
 
 # the lane at sf and fs only, since each lane takes most of an hour
 crossings-skewed-lane: setup layout
-	-$(SIM) crossings/skewed.toml lane $(SKEWED) --out build/crossings/lane_skewed
+	-$(SIM) crossings/skewed.toml lane --corner sf --out build/crossings/lane_sf
+	-$(SIM) crossings/skewed.toml lane --corner fs --out build/crossings/lane_fs
 
 channel: setup
 	$(PYTHON) -m baffle.channel
