@@ -469,10 +469,10 @@ each other's clock within 3 us after the 1 us pause, and calibration never runs 
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
 its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in TRAIN_US us
-from the later reset, and in RETRAIN_US us after a START or a reset of either die (logic bench, RTL
-against the typical model, LOGIC_RUN), against 50 us. The duty trim takes 7.7 us, and each die's
-park of 14.7 us covers it. The lane table above is from the run of d2b5345, before the 1 us pause
+detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 46.5 us
+from the later reset, and in 46.9 us after a START or a reset of either die (logic bench, RTL
+against the typical model, ``signoff sim`` on commit d72136d), against 50 us. The duty trim takes
+7.7 us, and each die's park of 14.7 us covers it. The lane table above is from the run of d2b5345, before the 1 us pause
 of the forwarded clock after reset and the chopped detector were added.
 
 .. list-table:: Registers (APB, 32-bit, word addresses)

@@ -52,8 +52,8 @@ that the training logic found on that corner's statistical model.
 | model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 170.1 / 120.7 / 202.4 mV, 0.735 / 0.72 / 0.75 UI | model | model estimate, from the extracted stage |
 | sampling clock duty error at the slicers, after the duty trim | 6.93 / 5.99 / 4.28 ps | clock_path | schematic, extracted stage |
 | duty detector threshold, and worst offset of 20 mismatch samples | 0.89 / -0.37 / -0.88 ps, -1.78 / -2.25 / -1.65 ps | duty, duty_offset | schematic |
-| training time, clock lane and all 16 bits from reset | 45.2 us (typical model) | logic | RTL against the model |
-| training time again after a START or a reset of either die | 45.6 us (typical model) | logic | RTL against the model |
+| training time, clock lane and all 16 bits from reset | 46.5 us (typical model, d72136d) | logic | RTL against the model |
+| training time again after a START or a reset of either die | 46.9 us (typical model, d72136d) | logic | RTL against the model |
 | return loss, worst of line low, parked, high | 16.9 / 13.7 / 18.5 dB | rl | schematic, extracted stage |
 | offset after trim, worst of 20 samples | 4.93 / 5.80 / 3.32 mV | offset | schematic, extracted stage |
 | offset before trim, worst of 20 samples | 8.92 / 7.49 / 9.90 mV | offset | schematic, extracted stage |
