@@ -88,7 +88,7 @@ let own_now = 1e12*((last_rise - first_rise)/12 - high_sum/6)
 set own_shortfall = "$&own_now"
 destroy all
 
-* SWEEP AND BISECTION, CHOP LOW THEN HIGH
+* SWEEP AND BISECTION, CHOP LOW (0) THEN HIGH (1)
 * In each state four runs from -4.5 to 4.5 ps, then two halvings between the last 0 and the first 1,
 * which leave the flip within 0.375 ps.
 * With chop high the decisions are counted inverted, so in both states a 1 means a shortfall above
@@ -97,7 +97,7 @@ set missing = 0
 set level_error = 0
 set ripple_mv = 99
 set idd_ua = -1
-foreach state low high
+foreach state 0 1
   set transitions = 0
   set previous_q = -1
   set first_q = -1
@@ -107,7 +107,7 @@ foreach state low high
   set high_measured = 99
   set stop = 0
   set chop_level = 0
-  if $state eq high
+  if $state = 1
     set chop_level = $supply
   end
   foreach run 1 2 3 4 5 6
@@ -187,7 +187,7 @@ foreach state low high
           let missing = missing + 1
         end
       end
-      if $state eq high
+      if $state = 1
         let q_now = 1 - q_now
       end
 
@@ -202,7 +202,7 @@ foreach state low high
 
       * filter figures, from the first run at 4.5 ps
       if $run = 4
-        if $state eq low
+        if $state = 0
           meas tran ripple_high max difference from=57.5n to=59.4n
           meas tran ripple_low min difference from=57.5n to=59.4n
           let ripple_now = 1000*(ripple_high - ripple_low)
@@ -269,15 +269,15 @@ foreach state low high
 end
 
 * The logic trims to the mean of the two states' flips, so that is the detector's threshold.
-let threshold_ps = ($threshold_low + $threshold_high)/2
-if abs($threshold_low) gt 90
-  let threshold_ps = $threshold_low
+let threshold_ps = ($threshold_0 + $threshold_1)/2
+if abs($threshold_0) gt 90
+  let threshold_ps = $threshold_0
 end
-if abs($threshold_high) gt 90
-  let threshold_ps = $threshold_high
+if abs($threshold_1) gt 90
+  let threshold_ps = $threshold_1
 end
-echo "duty_threshold_chop_low_ps = $threshold_low"
-echo "duty_threshold_chop_high_ps = $threshold_high"
+echo "duty_threshold_chop_low_ps = $threshold_0"
+echo "duty_threshold_chop_high_ps = $threshold_1"
 echo "duty_threshold_ps = $&threshold_ps"
 echo "duty_ripple_mv = $ripple_mv"
 echo "duty_idd_ua = $idd_ua"

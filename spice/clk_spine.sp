@@ -4,11 +4,11 @@
 * 4u/2u: light load on the converter output
 XMP1 a in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XMN1 a in vss vss sg13_lv_nmos w=2u l=0.13u
-* 28u/15u: 1 mm of wire and 17 line inputs with edges near 100 ps at the far end. The duty trim
-* nulls the spine's input, and the delay lines behind it shorten the high phase by up to 10 ps at
-* slow, so the NMOS is left weak enough to lengthen it by 5 to 8 ps.
+* 28u/17u: 1 mm of wire and 17 line inputs with edges near 100 ps at the far end. At 15u the NMOS
+* lengthened the high phase by 5.4 ps at typical and 6.9 ps at slow, 0 C, which the delay lines no
+* longer take back, so the sampling clock's high phase ran 7.6 and 11.1 ps long behind the trim.
 XMP2 w0 a vdd vdd sg13_lv_pmos w=28u l=0.13u ng=8
-XMN2 w0 a vss vss sg13_lv_nmos w=15u l=0.13u ng=4
+XMN2 w0 a vss vss sg13_lv_nmos w=17u l=0.13u ng=4
 
 * WIRE
 * 1 mm in four 250 um sections, wire estimate at 0.1 ohm/um and 0.2 fF/um, and 10 um between the buffers
