@@ -34,9 +34,10 @@ DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
 CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
 # Spread of the duty detector's offset in one chop state, which the chopped search cancels: the
 # standard deviation of duty_offset_chop_low_ps and -duty_offset_chop_high_ps over the duty_offset
-# bench's 20 fixed-seed samples at typical (signoff sim, schematic detector). The other corners take it
-# too until their own runs.
-DETECTOR_OFFSET_SIGMA_PS = dict.fromkeys(("tt", "ss", "ff", "sf", "fs"), 1.11)
+# bench's 20 fixed-seed samples at each corner (signoff sim, schematic detector, commit 58ecbfe).
+# The skewed corners take the largest.
+DETECTOR_OFFSET_SIGMA_PS = {"tt": 1.11, "ss": 1.44, "ff": 1.02}
+DETECTOR_OFFSET_SIGMA_PS.update(sf=DETECTOR_OFFSET_SIGMA_PS["ss"], fs=DETECTOR_OFFSET_SIGMA_PS["ss"])
 
 # STEP RUN SCHEDULE
 # The victim rises and falls with quiet neighbours, then each neighbour rises and falls with the

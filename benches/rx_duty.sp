@@ -198,7 +198,7 @@ foreach state 0 1
       meas tran clock_level avg v(xduty.fn4) from=59.5n to=67.5n
       let error_now = clock_level - $supply*(0.5 - shortfall*1e-3)
       set level_error = "$&error_now"
-      echo "chop $state run $run set $&set_shortfall ps, cmos $&shortfall ps, q $&q_now, difference $&difference_early to $&difference_late"
+      echo "chop $state run $run set $&set_shortfall ps, cmos $&shortfall ps, q $&q_now, difference $&difference_early to $&difference_late, missing $&missing"
 
       * filter figures, from the first run at 4.5 ps
       if $run = 4
