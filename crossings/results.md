@@ -249,6 +249,15 @@ Passives at best case with slow transistors, at worst case with fast ones
 | Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 145.71 | ps | slow_mos_low_rc | 88.728 | 145.71 | met on the schematic |
 | Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 130.02 | ps | slow_mos_low_rc | 80.408 | 130.02 | met on the schematic |
 
+Clock path, slow transistors at 0 C
+-----------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 7.931 | ps | slow temp=0.0 | 7.931 | 7.931 | met on the schematic |
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | -1.058 | ps | slow temp=0.0 | -1.058 | -1.058 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
+
 Offset, slow transistors at 0 C, 4 samples
 ------------------------------------------
 
