@@ -212,6 +212,13 @@ Delay line, spine and demux
   spine and the delay lines shorten the high phase there by about 10 ps, against 1 to 3 ps at
   typical and fast. Fix: the spine's output NMOS from 17u to 15u, which lengthens the high phase
   by 5.4 ps at typical and 7.7 ps at slow (spine bench) and centres the error over the corners.
+- **Duty error behind the chopped detector.** Once the trim ended where the real detector flips,
+  the sampling clock's high phase ran 7.64 ps long at typical and 11.13 ps at slow transistors and
+  0 C (clock path bench, 15u spine NMOS), because the delay lines no longer shorten it as they did
+  before their switches were mended. Fix: the spine's output NMOS back to 17u, which shortens the
+  spine's high phase by 5.4 ps at typical and 6.9 ps at slow and 0 C (spine bench). The clock path
+  bench then gives 2.45 ps at typical and 7.93 ps at slow and 0 C, the deskew bench's skew 1.4 and
+  0.51 ps at slow and fast.
 - **Lane operating point at slow.** With the same latches the lane's first transient point failed
   at slow (timestep too small at the transmit clock pad's diode) in the sign-off run, after source
   stepping. The same 1 Tohm shunts mended the probe run, but the next sign-off run failed the same
