@@ -258,6 +258,15 @@ Clock path, slow transistors at 0 C
 | Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | -1.058 | ps | slow temp=0.0 | -1.058 | -1.058 | met on the schematic |
 | Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
 
+Clock path, fast transistors at 105 C and 1.14 V
+------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 6.975 | ps | fast temp=105.0 vdd=1.14 vddtx=0.57 | 6.975 | 6.975 | met on the schematic |
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | 1.156 | ps | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.156 | 1.156 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0 | 0 | met on the schematic |
+
 Offset, slow transistors at 0 C, 4 samples
 ------------------------------------------
 
