@@ -258,8 +258,9 @@ Duty detector and trim
   comparator's own threshold and offset cancel. The reference sits 2.5 mV under half the supply,
   the middle of where the converter's output averages to half a period over the corners (1.0 ps
   at fast, 2.4 ps at typical, 3.3 ps at slow, from the threshold search with an unshifted
-  reference). The search then reads -1.4, -0.5 and 0.9 ps at slow, typical and fast from its
-  first runs (clock path bench, schematic).
+  reference). The clock path bench's search then reads -0.36 ps at typical, -1.06 ps at slow
+  transistors and 0 C, and 1.16 ps at fast transistors, 105 C and 1.14 V (``signoff sim`` on
+  d87fcb3, schematic).
 - **StrongARM kick on the averaging filters.** With the comparator's gates on the filter outputs,
   each clock edge moved them 230 mV and a decision left 47 mV between them at the next sample.
   Fix: a continuous-time preamplifier between the filters and the StrongARM.
