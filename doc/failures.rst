@@ -294,6 +294,12 @@ Duty detector and trim
   in the 60 ns before the decisions. Fix: one chop state a run, the reference's side at its
   operating point, and the clock's side started where the last run's filter ended, moved by the
   change of shortfall, so each run settles in 40 ns.
+- **Undecided decisions from settling.** In the clean-clone run of ecdb77e the slow lane's model
+  stopped, because its threshold search counted two runs undecided: the filters' last 0.3 mV of
+  settling crossed the threshold between the three decisions of the run at -1.5 ps. Fix: each run
+  takes the majority of its decisions, as the logic does, and only a q between 20 and 80 % of the
+  supply or equal StrongARM outputs count as undecided. The same search then reads -1.83 ps with
+  none undecided (the slow lane's header from that run).
 - **DAC trim behind an AC-coupled converter.** The clock lane's DAC shifts the front end's level,
   and the converter's input coupling cancels most of that within about 15 ns. Once settled, the
   spine input's duty moves 0.11 ps a code at slow, 0.54 ps a code at slow transistors and 0 C, and
