@@ -307,7 +307,8 @@ The clock-path and detector rows above are from the run of d2b5345, before the c
 the spine's 17u output NMOS. On the present design the clock path bench gives a duty error of
 2.45 ps at typical (trim code 56, detector threshold -0.36 ps) and 7.93 ps at slow transistors and
 0 C (code 37, threshold -1.06 ps), ``signoff sim`` on commit d87fcb3, schematic with the extracted
-stage. The chopped detector's offset stays within 0.29, 0.66 and 0.21 ps over 20 mismatch samples at
+stage. At slow it gives 7.01 ps (code 6, threshold -1.83 ps, ``signoff sim`` on 3c8043e), and at fast
+2.81 ps (code 56, threshold 0.37 ps, the clean-clone sign-off run of ecdb77e). The chopped detector's offset stays within 0.29, 0.66 and 0.21 ps over 20 mismatch samples at
 typical, slow and fast (duty_offset, schematic), against 1.11, 1.44 and 1.02 ps sigma in one chop
 state.
 

@@ -50,7 +50,7 @@ that the training logic found on that corner's statistical model.
 | energy per bit | 11.42 / 9.23 / 14.48 pJ | lane | schematic, extracted stage |
 | delay code from the logic (to spare below, above) | 17 (17, 14) / 6 (6, 25) / 15 (15, 16) | lane | logic on the model |
 | model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 170.1 / 120.7 / 202.4 mV, 0.735 / 0.72 / 0.75 UI | model | model estimate, from the extracted stage |
-| sampling clock duty error at the slicers, after the duty trim | 2.45 ps typical, 7.93 ps slow at 0 C (d87fcb3) | clock_path | schematic, extracted stage |
+| sampling clock duty error at the slicers, after the duty trim | 2.45 / 7.01 / 2.81 ps, and 7.93 ps slow at 0 C (ecdb77e and 3c8043e) | clock_path | schematic, extracted stage |
 | duty detector threshold, chopped, and its worst offset over 20 mismatch samples | -0.36 ps typical, -1.06 ps slow at 0 C (d87fcb3); 0.29 / 0.66 / 0.21 ps | clock_path, duty_offset | schematic |
 | training time, clock lane and all 16 bits from reset | 46.5 us (typical model, d72136d) | logic | RTL against the model |
 | training time again after a START or a reset of either die | 46.9 us (typical model, d72136d) | logic | RTL against the model |
