@@ -1,11 +1,12 @@
 .subckt rx_duty ck clk chop q vdd vss
 
 * REFERENCE
-* Half the supply less 2.5 mV. The mean of the converter's output sits 1.2 to 3.7 mV above half the
-* supply where its high time is half a period (duty bench: 1.0 ps at fast, 2.4 at typical, 3.1 at
-* slow), because its edges are not mirror images, so the reference is set to the middle of that.
+* About 2.4 mV under half the supply (operating point: 0.5976 V at typical, 0.5677 V at slow). The
+* mean of the converter's output sits 1.2 to 4 mV above half the supply where its high time is half a
+* period (threshold search on an equal divider: about 1.0 ps at fast, 2.4 at typical, 3.3 at slow),
+* because its edges are not mirror images, so the reference is set near the middle of that.
 * rppd for its matching, about 0.1 % a resistor at 1.5u by 150u, 0.35 ps sigma at the preamplifier,
-* which the chopper does not cancel. 2 x 26k, 23 uA.
+* estimated, which the chopper does not cancel. 2 x 26k, 23 uA.
 XRD1 vdd ckp vss rppd w=1.5u l=151.2u
 XRD2 ckp vss vss rppd w=1.5u l=150u
 
@@ -49,14 +50,16 @@ XMC8 fn4 chopb gp vdd sg13_lv_pmos w=0.3u l=0.13u
 * PREAMPLIFIER
 * The StrongARM pulled the filter ends 230 mV at each clock edge, and its decision left a 47 mV
 * difference that reached the next sample. A continuous-time stage keeps that kick off the filters.
-* 16u/2u: 1.3 ps sigma of offset against the reference, which the chopper cancels but which must stay
-* inside the trim's range of about 2.4 ps below the balance at slow. 4u/0.5u left 5 to 6 ps.
+* 16u/2u: one chop state's offset, which the chopper cancels, must stay inside the trim's range of
+* about 2.4 ps below the balance at slow. It has a 1.11 ps sigma at typical over 20 samples
+* (duty_offset). 4u/0.5u left 5 to 6 ps on two samples.
 XMA1 an gp tp vss sg13_lv_nmos w=16u l=2u
 XMA2 ap gn tp vss sg13_lv_nmos w=16u l=2u
 * 20k tail from the input common mode, about 16 uA
 XRT tp vss vss rhigh w=0.5u l=6.6u
 * 60k loads: gain about 7.5, output near 0.7 V, and the StrongARM's reset kick gone before the next decision.
-* 2u by 80u: at 0.5u by 20u their mismatch gave 1.2 ps of the 1.8 ps sigma in one chop state.
+* 2u by 80u: at 0.5u by 20u one chop state's offset had a 1.85 ps sigma, about 1.2 ps of it from
+* the loads' mismatch by estimate.
 XRLP vdd ap vss rhigh w=2u l=80u
 XRLN vdd an vss rhigh w=2u l=80u
 
@@ -70,7 +73,7 @@ XMB4 cki ckb vss vss sg13_lv_nmos w=1u l=0.13u
 * STRONGARM
 * speed does not matter at 125 MHz, so the tail is small
 XMT ts cki vss vss sg13_lv_nmos w=1u l=0.13u
-* 4u/1u: about 0.3 ps sigma of offset behind the preamplifier's gain
+* 4u/1u: an estimated 0.3 ps sigma of offset behind the preamplifier's gain
 XM1 xp ap ts vss sg13_lv_nmos w=4u l=1u
 XM2 xn an ts vss sg13_lv_nmos w=4u l=1u
 * latch 2u/0.25u: at 1u/0.5u the outputs hung near 0.5 V and the output latch's load decided
