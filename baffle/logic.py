@@ -52,8 +52,8 @@ def compile_bench(folder):
 # STAND-IN NUMBERS
 
 def check_numbers(numbers):
-    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "offsets_mv", "skews_ps",
-                "clock_duty_ps", "clock_duty_step_ps", "detector_offset_ps"):
+    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "park_mv", "offsets_mv",
+                "skews_ps", "clock_duty_ps", "clock_duty_step_ps", "detector_offset_ps"):
         if key not in numbers:
             raise LogicError(f"model numbers lack {key}")
     if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
@@ -66,6 +66,12 @@ def check_numbers(numbers):
         raise LogicError(f"eye width {numbers['eye_width_ui']} UI is not a fraction of a UI")
     if not 1 <= numbers["eye_height_pad_mv"] <= 600:
         raise LogicError(f"implausible eye height at the pad: {numbers['eye_height_pad_mv']} mV")
+    try:
+        park_mv = float(numbers["park_mv"])
+    except (TypeError, ValueError):
+        raise LogicError(f"the parked line's level is not a number: {numbers['park_mv']!r}") from None
+    if not math.isfinite(park_mv) or abs(park_mv) > 20:
+        raise LogicError(f"implausible parked line's level against the data's threshold: {park_mv} mV")
     try:
         duty_ps, duty_step_ps = float(numbers["clock_duty_ps"]), float(numbers["clock_duty_step_ps"])
     except (TypeError, ValueError):
@@ -85,8 +91,8 @@ def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_d
              clock_duty_step_ps=None, detector_offset_ps=None):
     """Text of the stand-in file: DAC step (uV), delay step (fs), the clock lane's duty error at code
     64 and its change per code (fs), half the eye height at the pad (uV), the duty detector's offset
-    (fs), then per bit the offset (uV), the skew at code 0 (fs), whole UI of extra lateness and the
-    half eye width (fs)."""
+    (fs), the parked line's level against the data's threshold at the pad (uV), then per bit the
+    offset (uV), the skew at code 0 (fs), whole UI of extra lateness and the half eye width (fs)."""
     check_numbers(numbers)
     offsets_mv = offsets_mv or numbers["offsets_mv"]
     extra_ui = extra_ui or [0] * LANES
@@ -96,7 +102,8 @@ def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_d
     detector_offset_ps = numbers["detector_offset_ps"] if detector_offset_ps is None else detector_offset_ps
     lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
              f"{round(clock_duty_ps * 1e3)} {round(clock_duty_step_ps * 1e3)} "
-             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(detector_offset_ps * 1e3)}"]
+             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(detector_offset_ps * 1e3)} "
+             f"{round(numbers['park_mv'] * 1e3)}"]
     for lane in range(LANES):
         skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
         half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
@@ -116,13 +123,16 @@ def cases(numbers):
     """The bench's cases, each a setting of the two dies and the forward stand-in."""
     step = numbers["dac_step_mv"]
     offsets = list(numbers["offsets_mv"])
+    # The parked search ends where the parked line meets the threshold, so the ends are reckoned
+    # from the parked line's level.
+    park = numbers["park_mv"]
 
     beyond = list(offsets)
-    beyond[OUT_HIGH] = 64 * step + 10
-    beyond[OUT_LOW] = -65 * step - 10
+    beyond[OUT_HIGH] = park + 64 * step + 10
+    beyond[OUT_LOW] = park - 65 * step - 10
     inside = list(offsets)
-    inside[OUT_HIGH] = 61 * step
-    inside[OUT_LOW] = -62 * step
+    inside[OUT_HIGH] = park + 61 * step
+    inside[OUT_LOW] = park - 62 * step
     closed = [numbers["eye_width_ui"]] * LANES
     closed[NO_PASS] = 0.0
     late = [LATE.get(lane, 0) for lane in range(LANES)]

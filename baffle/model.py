@@ -618,6 +618,7 @@ def numbers_of(model):
         "delay_step_ps": model.timing()["step"] * 1e12,
         "eye_width_ui": model.statistical_eye()["width"],
         "eye_height_pad_mv": model.statistical_eye()["height_mv"] / abs(model.gain),
+        "park_mv": -model.threshold_from_park() * 1e3,
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
         "skews_ps": [float(value * 1e12) for value in model.skews()],
         "clock_duty_ps": (model.clock_duty()[0] - model.detector_threshold()) * 1e12,

@@ -94,8 +94,14 @@ XMLK4 0 ckob vss vss sg13_lv_nmos w=1.5u l=0.13u
 Cwire_even_q even_q vss 5f $ wire estimate, 25 um to the demux at 0.2 fF/um
 Cwire_odd_q odd_q vss 5f $ wire estimate, 25 um to the demux at 0.2 fF/um
 
+* Gear integration: with the trapezoidal rule one mismatch sample at sf, 0 C and 1.14 V stopped on a
+* time step too small at the pad's ESD diode during the ramp.
+.option method=gear
+
 .control
 set num_threads=1
+* The logic's calibration target (CAL_TARGET in rtl/baffle_pkg.sv), in codes after the search.
+set cal_target = 2
 * Direct Newton never converges from zero here, so every operating point goes straight to gmin stepping.
 option noopiter
 op
@@ -212,8 +218,6 @@ foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
   set rest = "$&next_rest"
 end
 tran 10p 1.8n 0 50p
-let park_now = v(pad)[0]
-set park_trimmed = "$&park_now"
 linearize v(even_q) v(odd_q)
 let zeros = 0
 if even_q[125] < $half
@@ -237,9 +241,16 @@ if $code = 127
 end
 set out_of_range = "$&out_of_range"
 set search_code = $code
-* the logic returns a bit out of range to mid-code
+* the logic returns a bit out of range to mid-code, and moves a code in range on by its calibration
+* target, stopping at the top code
 if $out_of_range = 1
   set code = 64
+else
+  let moved = $code + $cal_target
+  if moved > 127
+    let moved = 127
+  end
+  set code = "$&moved"
 end
 
 * DATA THRESHOLDS
@@ -256,6 +267,15 @@ foreach which 0 1
     alter $source dc = $&level
     let next_rest = floor($rest/2)
     set rest = "$&next_rest"
+  end
+  * the parked pad level at the code that the logic ends on
+  if $which = 1
+    alter vpark dc = $supply
+    alter vdin dc = 0
+    alter vdinb dc = $supply
+    op
+    let park_now = v(pad)
+    set park_trimmed = "$&park_now"
   end
   alter vpark dc = 0
   alter vdin dc = $supply

@@ -451,7 +451,11 @@ runs:
   past one end counts at that end;
 - for all 16 bits at once, offset calibration, a seven-step binary search on the parked line, counting both slicers over
   64 words a step, then one more count at the final code (a bit that ends at code 0 or 127 with
-  every decision on one side returns to code 64 and sets its calibration time-out);
+  every decision on one side returns to code 64 and sets its calibration time-out). A bit in range
+  then moves on by the calibration target, two codes (2.0 to 2.5 mV at the pad), stopping at code
+  127: the parked line sits off the data's threshold by the front end's curvature, from 6.6 mV above
+  it at fs, 105 C and 1.14 V to 4.2 mV below it at sf (offset bench, 20 samples, schematic with the
+  extracted stage), and the target puts the threshold in the middle of that spread;
 - for all 16 bits at once, the deskew sweep over all 32 delay codes under PRBS7, dropping 8 and counting 64 words a code,
   which takes the middle of the longest error-free run (a bit with none sets its deskew time-out);
 - for all 16 bits at once, word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.

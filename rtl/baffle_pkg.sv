@@ -24,6 +24,13 @@ package baffle_pkg;
   localparam int STEP_TIMEOUT    = 256;     // one request, about 2 us
   localparam int TRAIN_TIMEOUT   = 6000;    // 48 us after detection
 
+  // CALIBRATION TARGET
+  // Codes added to the parked search's result. The parked line sits off the data's threshold by
+  // the front end's curvature, from 6.6 mV above it (fs, 105 C, 1.14 V) to 4.2 mV below it (sf),
+  // and the parked search alone left -4.0 to +8.8 mV after trim on the offset bench's 20-sample
+  // runs. Two codes (2.0 to 2.5 mV) put the threshold in the middle of that spread.
+  localparam int CAL_TARGET = 2;
+
   // Every lane carries the same sequence, lane i advanced by 8 * i bits.
   localparam int PHASE_STEP = 8;
 

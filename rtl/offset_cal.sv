@@ -1,4 +1,5 @@
-// Offset calibration: binary search of every lane's DAC code at once on the parked line.
+// Offset calibration: binary search of every lane's DAC code at once on the parked line, then the
+// calibration target's step towards the data's threshold.
 module offset_cal
   import baffle_pkg::*;
 (
@@ -18,6 +19,7 @@ module offset_cal
 
   localparam logic [10:0] HALF = 11'd512;
   localparam logic [10:0] ALL  = 11'd1024;
+  localparam logic [6:0]  TOP  = 7'(127 - CAL_TARGET);
 
   logic [2:0] step;      // 0 to 6 search bit 6 down to 0, 7 the final count
   logic       running;
@@ -51,11 +53,14 @@ module offset_cal
           code[lane] <= (ones[lane] < HALF ? code[lane] : code[lane] & ~mask) | (mask >> 1);
         step <= step + 3'd1;
       end else begin
-        // An end code with every decision on one side is out of range.
+        // An end code with every decision on one side is out of range. A code in range moves
+        // on by the calibration target, stopping at the top code.
         for (int lane = 0; lane < LANES; lane++)
           if ((code[lane] == 7'd0 && ones[lane] >= ALL) || (code[lane] == 7'd127 && ones[lane] == 11'd0)) begin
             timeout[lane] <= 1'b1;
             code[lane]    <= 7'd64;
+          end else begin
+            code[lane]    <= code[lane] > TOP ? 7'd127 : code[lane] + 7'(CAL_TARGET);
           end
         running  <= 1'b0;
         finished <= 1'b1;

@@ -31,6 +31,7 @@ module link_channel
   // MODEL NUMBERS
   integer dac_step_uv;
   integer half_eye_uv;      // pad-referred, half the eye height
+  integer park_uv;          // pad-referred, the parked line against the data's threshold
   integer delay_step_fs;
   integer clock_duty_fs;
   integer clock_duty_step_fs;
@@ -68,12 +69,12 @@ module link_channel
       $finish(0);
     end
 
-    // A seventh item means trailing text on the header line.
+    // An eighth item means trailing text on the header line.
     status = $fgets(header, file);
     if (status > 0)
-      status = $sscanf(header, "%d %d %d %d %d %d %s", dac_step_uv, delay_step_fs, clock_duty_fs,
-                       clock_duty_step_fs, half_eye_uv, detector_offset_fs, rest);
-    if (status != 6 || half_eye_uv <= 0) begin
+      status = $sscanf(header, "%d %d %d %d %d %d %d %s", dac_step_uv, delay_step_fs, clock_duty_fs,
+                       clock_duty_step_fs, half_eye_uv, detector_offset_fs, park_uv, rest);
+    if (status != 7 || half_eye_uv <= 0) begin
       $display("error bad header in %s", path);
       $finish(0);
     end
@@ -140,7 +141,8 @@ module link_channel
 
   // RECEIVED WORDS
   // Every decision sees the lane's offset, its DAC and the noise, so a wrong trim fails on live
-  // data too. A parked bit sits at the threshold, a sent bit half the eye above or below it.
+  // data too. A parked bit sits at the parked line's level, a sent bit half the eye above or below
+  // the data's threshold.
   initial rx_data = '0;
 
   always @(negedge rx_clk250) begin
@@ -153,7 +155,7 @@ module link_channel
       if (!lane_open[lane]) sent = sent ^ 8'($random(seed));
       for (int j = 0; j < 8; j++) begin
         unit = first + j;
-        level = sent_park[(unit / 8) % DEPTH] ? 0 : sent[j] ? half_eye_uv : -half_eye_uv;
+        level = sent_park[(unit / 8) % DEPTH] ? park_uv : sent[j] ? half_eye_uv : -half_eye_uv;
         noise = noise_uv[noise_index];
         noise_index = (noise_index + 1) % 16384;
         received[j] = level + (integer'(dac_code[lane]) - 64) * dac_step_uv - offset_uv[lane] + noise > 0;

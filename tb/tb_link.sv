@@ -158,9 +158,13 @@ module tb_link;
     return best == 0 ? -1 : best_start + (best - 1) / 2;
   endfunction
 
+  // The parked search ends where the parked line meets the bit's threshold, and the target moves
+  // it on, stopping at the top code.
   function automatic real ideal_dac(input integer die, input integer lane);
-    return die == 1 ? 64.0 + real'(forward.offset_uv[lane]) / forward.dac_step_uv
-                    : 64.0 + real'(backward.offset_uv[lane]) / backward.dac_step_uv;
+    real found;
+    found = die == 1 ? 64.0 + real'(forward.offset_uv[lane] - forward.park_uv) / forward.dac_step_uv
+                     : 64.0 + real'(backward.offset_uv[lane] - backward.park_uv) / backward.dac_step_uv;
+    return found + CAL_TARGET > 127.0 ? 127.0 : found + CAL_TARGET;
   endfunction
 
   // Duty error at the final clock code, in steps of the clock DAC, whose sign makes it the code's

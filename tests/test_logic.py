@@ -39,7 +39,7 @@ def test_stand_in_units_and_wrap():
     values = numbers()
     values["skews_ps"][0] = 620.0
     lines = logic.stand_in(values).splitlines()
-    assert lines[0] == "1220 17000 1500 110 45000 1500"
+    assert lines[0] == "1220 17000 1500 110 45000 1500 2300"
     assert lines[1] == "7600 120000 0 150000"
     assert lines[2] == "9300 142900 0 150000"
     assert len(lines) == 17
@@ -56,9 +56,9 @@ def test_stand_in_overrides_one_bit():
 def test_stand_in_takes_a_clock_duty_beyond_the_range():
     values = numbers()
     text, settings = logic.cases(values)["duty_out_of_range"]
-    assert text.splitlines()[0] == "1220 17000 -27040 110 45000 1500"
+    assert text.splitlines()[0] == "1220 17000 -27040 110 45000 1500 2300"
     assert settings == {"expect_duty": 1}
-    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110 45000 1500"
+    assert logic.stand_in(values, clock_duty_ps=-3.4).splitlines()[0] == "1220 17000 -3400 110 45000 1500 2300"
 
 
 @pytest.mark.parametrize("step", [0.11, -0.32, 2.5, -2.5])
@@ -72,7 +72,7 @@ def test_duty_crossing_lies_past_code_127_in_either_sense(step):
 def test_duty_inverted_flips_the_step_only():
     values = numbers()
     text, settings = logic.cases(values)["duty_inverted"]
-    assert text.splitlines()[0] == "1220 17000 1500 -110 45000 1500"
+    assert text.splitlines()[0] == "1220 17000 1500 -110 45000 1500 2300"
     assert text.splitlines()[1:] == logic.stand_in(values).splitlines()[1:]
     assert settings == {}
 
@@ -146,6 +146,11 @@ def test_detector_offset_case_keeps_both_crossings_inside_the_range():
     lambda values: values.pop("eye_height_pad_mv"),
     lambda values: values.update(eye_height_pad_mv=0.0),
     lambda values: values.update(eye_height_pad_mv=900.0),
+    lambda values: values.pop("park_mv"),
+    lambda values: values.update(park_mv=None),
+    lambda values: values.update(park_mv="2.3 mV"),
+    lambda values: values.update(park_mv=float("nan")),
+    lambda values: values.update(park_mv=-25.0),
 ])
 def test_stand_in_rejects_bad_numbers(change):
     values = numbers()
@@ -158,11 +163,32 @@ def test_cases_push_two_bits_past_the_range():
     values = numbers()
     text, settings = logic.cases(values)["out_of_range"]
     lines = text.splitlines()
-    assert int(lines[1 + logic.OUT_HIGH].split()[0]) == round((64 * 1.22 + 10) * 1e3)
-    assert int(lines[1 + logic.OUT_LOW].split()[0]) == round((-65 * 1.22 - 10) * 1e3)
+    assert int(lines[1 + logic.OUT_HIGH].split()[0]) == round((2.3 + 64 * 1.22 + 10) * 1e3)
+    assert int(lines[1 + logic.OUT_LOW].split()[0]) == round((2.3 - 65 * 1.22 - 10) * 1e3)
     assert settings["expect_cal"] == f"{(1 << logic.OUT_HIGH) | (1 << logic.OUT_LOW):04x}"
     inside = logic.cases(values)["inside_range"][0].splitlines()
-    assert abs(int(inside[1 + logic.OUT_HIGH].split()[0])) < 64 * 1220
+    assert abs(int(inside[1 + logic.OUT_HIGH].split()[0]) - 2300) < 64 * 1220
+
+
+@pytest.mark.parametrize("park", [-6.1, 3.4])
+def test_range_cases_are_reckoned_from_the_parked_line(park):
+    values = numbers()
+    values["park_mv"] = park
+    beyond = logic.cases(values)["out_of_range"][0].splitlines()
+    inside = logic.cases(values)["inside_range"][0].splitlines()
+    # the search's code, 64 + (offset - park) / step, past each end and just inside it
+    code = lambda lines, lane: 64 + (int(lines[1 + lane].split()[0]) / 1e3 - park) / 1.22
+    assert code(beyond, logic.OUT_HIGH) > 127 and code(beyond, logic.OUT_LOW) < 0
+    assert 124 < code(inside, logic.OUT_HIGH) <= 125 and 1 <= code(inside, logic.OUT_LOW) < 3
+
+
+@pytest.mark.parametrize("park", [-6.1, 0.0, 3.4])
+def test_stand_in_writes_the_parked_line_last_on_its_header(park):
+    values = numbers()
+    values["park_mv"] = park
+    header = logic.stand_in(values).splitlines()[0].split()
+    assert len(header) == 7
+    assert header[6] == str(round(park * 1e3))
 
 
 # OUTPUT PARSING
@@ -357,12 +383,15 @@ def bench_image(tmp_path_factory):
 
 @pytest.mark.parametrize("header", [
     "1220 17000 1500 110 45000",
-    "1220 17000 1500 110 45000 1.5",
-    "1220 17000 1500 110 45000 1500x",
-    "1220 17000 1500 110 45000 offset",
-    "1220 17000 1500 110 45000 1500 7",
+    "1220 17000 1500 110 45000 1.5 2300",
+    "1220 17000 1500 110 45000 1500x 2300",
+    "1220 17000 1500 110 45000 offset 2300",
+    "1220 17000 1500 110 45000 1500",
+    "1220 17000 1500 110 45000 1500 2.3",
+    "1220 17000 1500 110 45000 1500 2300x",
+    "1220 17000 1500 110 45000 1500 2300 7",
 ])
-def test_bench_refuses_a_missing_or_garbled_detector_offset(bench_image, header):
+def test_bench_refuses_a_missing_or_garbled_detector_offset_or_park(bench_image, header):
     folder, image = bench_image
     lines = logic.stand_in(numbers()).splitlines()
     text = "\n".join([header, *lines[1:]]) + "\n"
