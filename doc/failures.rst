@@ -90,8 +90,8 @@ Front end, DAC and bias
      fs, 105 C. Closing the window this way needs roughly five times the change, with RU near
      200 ohm, which the front-end current (already over at fast) and Rin cannot take.
 
-  Still open. The offset calibration lands on the park level, so this gap adds to the trimmed
-  offset at fs.
+  Still open. The offset calibration lands on the park level plus a fixed calibration target of
+  two codes, which centres this gap's spread in the trimmed offset (Offset bench, below).
 - **Control values lost between analyses.** A value kept with ``let`` did not survive into the
   next analysis in the return-loss and operating-point benches. Fix: ``set`` variables.
 
@@ -314,6 +314,32 @@ Duty detector and trim
   of a decision, with a time step too small on the input node ckp, so two rows had no value and the
   sign-off run failed. Fix: the offset deck integrates with Gear. The same sample then reads
   0.16 ps.
+- **Duty error behind the detector at the skewed corners.** At sf and fs the detector's
+  threshold meets its row (0.37 ps at sf, -1.10 ps at fs, 0.40 ps at sf, 0 C and 1.14 V, -1.84 ps at
+  fs, 105 C and 1.14 V) and the trim leaves the spine's input within 1.7 ps, but the slicers'
+  clocks end 13.21, 11.05, 17.59 and 10.11 ps off against 10 ps (clock path bench on 0c64c2b,
+  schematic with the extracted stage). The error arises behind the detector. Each inverter in
+  the spine and the delay line moves the duty by twice its trip point's shift over its input's
+  slew, and at sf and fs the trip points move with the NMOS against the PMOS. The stages
+  alternate in sign, but their input slews differ, so the shifts do not cancel. A hand-run deck
+  held clk_spine, one rx_delay at code 0 with its two slicers, and a driver of two 4u/2u inverters
+  behind 50 ohm, on the schematic at typical, sf, fs, sf at 0 C and 1.14 V, and fs at 105 C and
+  1.14 V. Taken from the spine's input, cko moved +1.4, -10.2, +11.4, -13.9 and +8.9 ps, and
+  ckob's true-polarity duty moved -3.3, +7.7, -13.3, +7.3 and -14.8 ps. The spine's first stage
+  moved it by -10 ps at sf and +13 ps at fs, and the splitter's first inverter by -11 and +13.5
+  ps. Three attempts in the same deck:
+
+  1. Both spine buffers twice as wide (8u/4u and 56u/34u): -6.9 to +15.4 ps on cko and up to
+     16.2 ps on ckob.
+  2. Only the spine's output stage twice as wide: +34.8 and -36.8 ps at fs.
+  3. The delay line's output buffer twice as wide (4.8u/2u): -27.3 ps at sf and -32.9 ps at sf
+     and 0 C.
+
+  Each change moved the balance of the stages instead of removing it. A remedy would take the
+  detector's input from the end of the clock path, a delay line's own output, so that the trim
+  takes in the spine and the line. The DAC's reach is then the limit: at sf and 0 C the clock
+  DAC's step is 0.141 ps a code (clock path bench), and the 66 codes above that trim reach
+  9.3 ps of the 13.2 that cko needs. Still open.
 
 Lane and runner
 ---------------
@@ -354,12 +380,34 @@ Offset bench
 - **Trimmed offset at fs, 105 C and 1.14 V.** In the 20-sample run the trim leaves 8.81 mV
   (sample 8, park gap 6.55 mV) and 8.03 mV (sample 16) against 8 mV, with 7.44 mV at fs and 27 C.
   The calibration lands on the park level, and the front end's data threshold sits 5.61 mV from it
-  there. Its three attempts are those of the data threshold at the skewed corners. Still open.
+  there. Over all the 20-sample and 4-sample runs the parked search alone left -4.0 mV (sf) to
+  +8.8 mV (fs, 105 C and 1.14 V) after trim.
+
+  A last step on live data that takes the middle of the error-free DAC codes was analysed first
+  and not built, for three reasons:
+
+  1. The slicers decide on a sign, behind a front end that is monotonic, so the error-free codes
+     are bounded by the pad's own levels. Their middle is the middle of the pad's eye, not of the
+     front end's output, which the offset row reads. With the line held high and low, the offset
+     deck (hand run with the pad's levels printed, nominal sample) puts that middle 1.85 mV under
+     the park level at fs, 105 C and 1.14 V, where the data's threshold is 5.6 mV under it, and
+     2.9 mV under the park level at sf, where the data's threshold is 2.45 mV above it. The step
+     would leave 3.75 mV at fs, 105 C and 5.36 mV of the other sign at sf, before mismatch.
+  2. At the eye's centre the eye at the pad is 155 to 170 mV (the model built from the
+     transistor runs in the lane folders of a clean-clone run of 0c64c2b, at the three
+     corners). The DAC reaches 60 to 80 mV either side, so every code would be error-free.
+  3. Two edge searches take about 12 counts of 1024 decisions, about 7 us. Only 3.5 us are left
+     under the 50 us training limit.
+
+  Fix: a calibration target. The logic moves a code in range on by two codes (2.0 to 2.5 mV)
+  after the parked search, stopping at code 127, and the offset bench does the same. The target
+  is the middle of that spread. The nominal sample at fs, 105 C and 1.14 V goes from 6.36 to
+  4.66 mV (``signoff sim`` on fa1ebb6).
 - **Time step too small at sf and 0 C.** Mismatch sample 7 of the 20-sample run at sf, 0 C and
-  1.14 V stopped at 17.49 ns in the final count's transient, on the pad's ESD diode, so the run's
-  three rows read as not measured. The other 19 samples give at most 3.27 mV after trim. Gear
-  integration, which cured the duty detector's offset deck, was not tried here, because the
-  change would have to be rerun at the three corners. Still open.
+  1.14 V stopped at 17.49 ns, during the ramp, on the pad's ESD diode. The run's three rows then
+  read as not measured. The other 19 samples gave at most 3.27 mV after trim. Fix: the deck
+  integrates with Gear. The same sample, run by hand on the old deck with Gear, reads 1.34 mV
+  with no error. At fs, 105 C and 1.14 V the nominal sample moves by 1 uV.
 
 Logic
 -----
