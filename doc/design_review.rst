@@ -336,8 +336,13 @@ The trained lane with the drawn stage was reviewed in the same way. Its findings
      - Moderate
      - ``crossings/skewed.toml`` holds sf and fs at 27 C and 1.2 V and at 0 C and 105 C with
        1.14 V, and ``make crossings`` runs the block benches, the offset run, the clock path and
-       the lane there.
-     - The skewed sections of ``crossings/results.md``.
+       the lane there. The parked search's code moves on by a calibration target of two codes,
+       which centres the front end's park-to-data gap (sf to fs) in the trimmed offset. A step on
+       live data would land on the pad's eye, not the front end's, and its edges lie past the
+       DAC's reach (doc/failures.rst, Offset bench). The slicers' clocks miss 10 ps at sf and fs
+       behind a detector that meets its own row; that stays pending with three attempts.
+     - The skewed sections of ``crossings/results.md``, ``offset_trimmed`` over 20 samples,
+       ``tests/test_offset_target.py`` and the logic bench's range cases.
    * - Minor
      - The duty bench's sweep ended at -4 ps, the crossings' block sections ran on the schematic
        stage, and this table said that ``fe_headroom`` holds the three line states.
