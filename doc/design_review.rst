@@ -339,7 +339,7 @@ The trained lane with the drawn stage was reviewed in the same way. Its findings
        the lane there. The parked search's code moves on by a calibration target of two codes,
        which centres the front end's park-to-data gap (sf to fs) in the trimmed offset. A step on
        live data would land on the pad's eye, not the front end's, and its edges lie past the
-       DAC's reach (doc/failures.rst, Offset bench). The slicers' clocks miss 10 ps at sf and fs
+       DAC's reach (Design failures, Offset bench). The slicers' clocks miss 10 ps at sf and fs
        behind a detector that meets its own row; that stays pending with three attempts.
      - The skewed sections of ``crossings/results.md``, ``offset_trimmed`` over 20 samples,
        ``tests/test_offset_target.py`` and the logic bench's range cases.
