@@ -402,12 +402,15 @@ Offset bench
   Fix: a calibration target. The logic moves a code in range on by two codes (2.0 to 2.5 mV)
   after the parked search, stopping at code 127, and the offset bench does the same. The target
   is the middle of that spread. The nominal sample at fs, 105 C and 1.14 V goes from 6.36 to
-  4.66 mV (``signoff sim`` on fa1ebb6).
+  4.66 mV (``signoff sim`` on fa1ebb6). The 20-sample runs on fa1ebb6 (``make crossings``
+  targets, schematic with the extracted stage) give at most 5.39 mV at sf and fs, and 7.04 mV
+  at sf, 0 C and fs, 105 C, both at 1.14 V (sample 8 at fs, 105 C), against 8 mV.
 - **Time step too small at sf and 0 C.** Mismatch sample 7 of the 20-sample run at sf, 0 C and
   1.14 V stopped at 17.49 ns, during the ramp, on the pad's ESD diode. The run's three rows then
   read as not measured. The other 19 samples gave at most 3.27 mV after trim. Fix: the deck
   integrates with Gear. The same sample, run by hand on the old deck with Gear, reads 1.34 mV
-  with no error. At fs, 105 C and 1.14 V the nominal sample moves by 1 uV.
+  with no error. At fs, 105 C and 1.14 V the nominal sample moves by 1 uV. All 20 samples at sf,
+  0 C and 1.14 V then ran on fa1ebb6.
 
 Logic
 -----
