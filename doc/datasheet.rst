@@ -312,6 +312,12 @@ stage. At slow it gives 7.01 ps (code 6, threshold -1.83 ps, ``signoff sim`` on 
 typical, slow and fast (duty_offset, schematic), against 1.11, 1.44 and 1.02 ps sigma in one chop
 state.
 
+At the kit's skewed corners the detector's threshold holds (0.37 ps at sf, -1.10 ps at fs, 0.40 ps
+at sf, 0 C and 1.14 V, -1.84 ps at fs, 105 C and 1.14 V), but the slicers' clocks end 13.21,
+11.05, 17.59 and 10.11 ps off against 10 ps (clock path bench on 0c64c2b, schematic with the
+extracted stage). The spine and the delay lines move the duty behind the detector there, as
+their inverters' trip points follow the NMOS against the PMOS. This is not met and stays pending.
+
 Limiting stage layout
 ---------------------
 
