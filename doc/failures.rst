@@ -340,6 +340,17 @@ Duty detector and trim
   takes in the spine and the line. The DAC's reach is then the limit: at sf and 0 C the clock
   DAC's step is 0.141 ps a code (clock path bench), and the 66 codes above that trim reach
   9.3 ps of the 13.2 that cko needs. Still open.
+- **No trim at slow transistors with low passives.** At slow_mos_low_rc the clock lane's DAC
+  moves the spine's input by 0.0043 ps a code (against 0.93 ps a code at fast_mos_high_rc). Both
+  searches of the trim then end past code 0, the trim times out and returns to code 64, and the
+  slicers' clocks end 17.76 ps off against 10 ps. The detector's threshold there reads -2.60 ps
+  against 2 ps (clock path bench on fa1ebb6, schematic with the extracted stage). The DAC trims
+  the front end's level, and the converter's input coupling removes a level shift. Each
+  inverter behind it biases itself at its own trip point, so only the limited waveform's shape
+  carries the trim, and that authority ranges from 0.004 to 0.9 ps a code over the corners and
+  crossings. A remedy would move the trim behind the coupling, as a current into the biased
+  inverters' gates that sets the converter's crossing, with the detector at the end of the path.
+  No attempt is recorded yet. Still open.
 
 Lane and runner
 ---------------
