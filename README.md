@@ -82,6 +82,14 @@ schematic stage. The extraction lists the stage's devices in another order than 
 the same seed gives its transistors other mismatch draws; that this is the whole cause was not
 checked sample by sample.
 
+At the kit's skewed corners (`crossings/skewed.toml`, fa1ebb6, schematic with the extracted stage)
+the lane trains itself and makes 0 errors in 254 bits at sf (front-end eye 190.85 mV, 0.891 UI,
+11.60 pJ/bit, model agreement 3.41 %) and at fs (183.36 mV, 0.828 UI, 11.24 pJ/bit, 5.47 %). The
+offset after trim, 20 samples with the calibration target of two codes, is at most 5.39 mV at sf
+and fs and 7.04 mV at sf, 0 C and fs, 105 C, both at 1.14 V. The slicers' clocks miss 10 ps
+there (13.21 ps at sf, 11.05 at fs, 17.59 at sf and 0 C, 10.11 at fs and 105 C), and at slow
+transistors with the passives at best case (17.76 ps); both stay in `signoff/pending`.
+
 Limiting stage layout
 ---------------------
 
