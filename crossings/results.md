@@ -81,9 +81,9 @@ Slow transistors at 0 C
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | slow temp=0.0 | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | slow temp=0.0 | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.971 | % | slow temp=0.0 | 50.971 | 50.971 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 135.91 | ps | slow temp=0.0 | 135.91 | 135.91 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 120.66 | ps | slow temp=0.0 | 120.66 | 120.66 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.285 | % | slow temp=0.0 | 50.285 | 50.285 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 137.7 | ps | slow temp=0.0 | 137.7 | 137.7 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 115.78 | ps | slow temp=0.0 | 115.78 | 115.78 | met on the schematic |
 
 Fast transistors at 105 C and 1.14 V, blocks on the line
 --------------------------------------------------------
@@ -144,10 +144,10 @@ Fast transistors at 105 C and 1.14 V, core blocks
 |---|---|---|---|---|---|---|---|
 | Pad and ESD capacitance at 1 GHz | at least 140, at most 160 | 152.56 | fF | fast temp=105.0 vdd=1.14 | 152.56 | 152.56 | met on the schematic |
 | Clock to q of the slicer at 5 mV | at most 250 | 282.64 | ps | fast temp=105.0 vdd=1.14 | 282.64 | 282.64 | missed on the schematic |
-| Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.908 | % | fast temp=105.0 vdd=1.14 | 49.908 | 49.908 | met on the schematic |
+| Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.907 | % | fast temp=105.0 vdd=1.14 | 49.907 | 49.907 | met on the schematic |
 | Duty cycle of the converter's outb | at least 48, at most 52 | 50.343 | % | fast temp=105.0 vdd=1.14 | 50.343 | 50.343 | met on the schematic |
-| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.908 | % | fast temp=105.0 vdd=1.14 | 49.908 | 49.908 | met on the schematic |
-| Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.908 | % | fast temp=105.0 vdd=1.14 | 49.908 | 49.908 | met on the schematic |
+| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.907 | % | fast temp=105.0 vdd=1.14 | 49.907 | 49.907 | met on the schematic |
+| Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.907 | % | fast temp=105.0 vdd=1.14 | 49.907 | 49.907 | met on the schematic |
 | Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 34.283 | ps | fast temp=105.0 vdd=1.14 | 34.283 | 34.283 | met on the schematic |
 | Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 34.558 | ps | fast temp=105.0 vdd=1.14 | 34.558 | 34.558 | met on the schematic |
 | Mux output rise, 10-90 %, at 1 GHz into the driver's splitter | at least 0, at most 60 | 38.67 | ps | fast temp=105.0 vdd=1.14 | 38.67 | 38.67 | met on the schematic |
@@ -166,9 +166,9 @@ Fast transistors at 105 C and 1.14 V, core blocks
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | fast temp=105.0 vdd=1.14 | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.902 | % | fast temp=105.0 vdd=1.14 | 49.902 | 49.902 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 107.7 | ps | fast temp=105.0 vdd=1.14 | 107.7 | 107.7 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 99.332 | ps | fast temp=105.0 vdd=1.14 | 99.332 | 99.332 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.327 | % | fast temp=105.0 vdd=1.14 | 49.327 | 49.327 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 109.17 | ps | fast temp=105.0 vdd=1.14 | 109.17 | 109.17 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 95.13 | ps | fast temp=105.0 vdd=1.14 | 95.13 | 95.13 | met on the schematic |
 
 Passives at best case with slow transistors, at worst case with fast ones
 -------------------------------------------------------------------------
@@ -223,9 +223,9 @@ Passives at best case with slow transistors, at worst case with fast ones
 | Smallest pad input resolved in time at slow transistors and 0 C | at most 0.9 | 0.70747 | mV | slow_mos_low_rc temp=0 | 9.8197e-05 | 0.70747 | met on the schematic |
 | Smallest pad input resolved in time at fast transistors, 105 C and 1.14 V | at most 0.9 | 0.32549 | mV | slow_mos_low_rc temp=105 vdd=1.14 vddtx=0.57 | 0.00017706 | 0.32549 | met on the schematic |
 | Clock to q of the slicer at 5 mV | at most 250 | 479.7 | ps | slow_mos_low_rc | 231.91 | 479.7 | missed on the schematic |
-| Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.517 | % | slow_mos_low_rc | 49.517 | 49.817 | met on the schematic |
+| Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.517 | % | slow_mos_low_rc | 49.517 | 49.816 | met on the schematic |
 | Duty cycle of the converter's outb | at least 48, at most 52 | 50.377 | % | fast_mos_high_rc | 49.734 | 50.377 | met on the schematic |
-| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.461 | % | slow_mos_low_rc temp=0 | 49.461 | 49.817 | met on the schematic |
+| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.459 | % | slow_mos_low_rc temp=0 | 49.459 | 49.816 | met on the schematic |
 | Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.517 | % | slow_mos_low_rc temp=105 vdd=1.14 | 49.517 | 49.992 | met on the schematic |
 | Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 45.833 | ps | slow_mos_low_rc | 27.366 | 45.833 | met on the schematic |
 | Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 44.969 | ps | slow_mos_low_rc | 26.665 | 44.969 | met on the schematic |
@@ -245,9 +245,9 @@ Passives at best case with slow transistors, at worst case with fast ones
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | slow_mos_low_rc | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.571 | % | slow_mos_low_rc | 50.187 | 50.571 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 145.71 | ps | slow_mos_low_rc | 88.728 | 145.71 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 130.02 | ps | slow_mos_low_rc | 80.408 | 130.02 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.753 | % | fast_mos_high_rc | 49.753 | 49.799 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 147.7 | ps | slow_mos_low_rc | 89.78 | 147.7 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 124.58 | ps | slow_mos_low_rc | 77.323 | 124.58 | met on the schematic |
 
 Clock path, slow transistors at 0 C
 -----------------------------------
@@ -267,23 +267,87 @@ Clock path, fast transistors at 105 C and 1.14 V
 | Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | 1.156 | ps | fast temp=105.0 vdd=1.14 vddtx=0.57 | 1.156 | 1.156 | met on the schematic |
 | Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0 | 0 | met on the schematic |
 
+Clock path, passives against transistors
+----------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 17.762 | ps | slow_mos_low_rc | 3.526 | 17.762 | missed on the schematic |
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | -2.601 | ps | slow_mos_low_rc | -2.601 | 1.118 | missed on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | slow_mos_low_rc | 0 | 0 | met on the schematic |
+
 Offset, slow transistors at 0 C, 4 samples
 ------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim, worst of the mismatch run | at most 8 | 0.9999 | mV | slow temp=0.0 sample 3 | 0.288 | 0.9999 | met on the schematic |
+| Input-referred offset after trim, worst of the mismatch run | at most 8 | 1.9661 | mV | slow temp=0.0 sample 2 | 1.1667 | 1.9661 | met on the schematic |
 | Input-referred offset before trim, worst of the mismatch run | no limit | 1.0194 | mV | slow temp=0.0 sample 1 | 0.5086 | 4.1406 | measured on the schematic (stretch) |
-| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 0.872 | mV | slow temp=0.0 sample 1 | 0.2351 | 0.872 | met on the schematic (stretch) |
+| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 0.7913 | mV | slow temp=0.0 sample 4 | 0.2145 | 0.7913 | met on the schematic (stretch) |
 
 Offset, fast transistors at 105 C and 1.14 V, 4 samples
 -------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim, worst of the mismatch run | at most 8 | 1.5946 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 3 | 0.614 | 1.5946 | met on the schematic |
-| Input-referred offset before trim, worst of the mismatch run | no limit | 4.7217 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 1 | 3.3251 | 7.1433 | measured on the schematic (stretch) |
-| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 1.8696 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 3 | 0.7566 | 1.8696 | met on the schematic (stretch) |
+| Input-referred offset after trim, worst of the mismatch run | at most 8 | 3.172 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 3 | 1.725 | 3.172 | met on the schematic |
+| Input-referred offset before trim, worst of the mismatch run | no limit | 4.7217 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 1 | 3.3261 | 7.1433 | measured on the schematic (stretch) |
+| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 1.443 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 sample 3 | 0.3546 | 1.443 | met on the schematic (stretch) |
+
+Extracted limiting stage's gain, slow transistors at 0 C
+--------------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential gain at 1 GHz of either stage behind the front end, stage 1 loaded by stage 2 and stage 2 by both slicers while they are clocked | at least 2 | 2.8651 |  | slow temp=0.0 | 2.8651 | 2.8651 | met |
+
+Extracted limiting stage's gain, fast transistors at 105 C and 1.14 V
+---------------------------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential gain at 1 GHz of either stage behind the front end, stage 1 loaded by stage 2 and stage 2 by both slicers while they are clocked | at least 2 | 2.6629 |  | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.6629 | 2.6629 | met |
+
+Extracted limiting stage's gain, passives against transistors
+-------------------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential gain at 1 GHz of either stage behind the front end, stage 1 loaded by stage 2 and stage 2 by both slicers while they are clocked | at least 2 | 2.6001 |  | slow_mos_low_rc | 2.6001 | 3.1032 | met |
+
+Lane with the extracted stage, slow transistors at 0 C
+------------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s on transistors, typical corner | at most 0 | 0 | bits | slow temp=0.0 | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at the typical corner | at least 127 | 254 | bits | slow temp=0.0 | 254 | 254 | met on the schematic |
+| Bit rate of the typical-corner PRBS7 run | at least 2 | 2 | Gb/s | slow temp=0.0 | 2 | 2 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s on transistors with the extracted stage | at most 0 | 0 | bits | slow temp=0.0 | 0 | 0 | met on the schematic |
+| PRBS7 bits compared | at least 127 | 254 | bits | slow temp=0.0 | 254 | 254 | met on the schematic |
+| Bit rate of the PRBS7 run | at least 2 | 2 | Gb/s | slow temp=0.0 | 2 | 2 | met on the schematic |
+| Eye height at the front-end differential output, transistors, extracted stage | at least 80 | 136.88 | mV | slow temp=0.0 | 136.88 | 136.88 | met on the schematic |
+| Eye width at the front-end differential output, transistors, extracted stage | at least 0.5 | 0.812 | UI | slow temp=0.0 | 0.812 | 0.812 | met on the schematic |
+| Energy per bit: transmit and receive data path of one bit, its delay line and 1/16 of the shared clock path | at most 24 | 8.654 | pJ/bit | slow temp=0.0 | 8.654 | 8.654 | met on the schematic |
+| Energy per bit, stretch goal | at most 14 | 8.654 | pJ/bit | slow temp=0.0 | 8.654 | 8.654 | met on the schematic (stretch) |
+| Model against transistors, eye height at the front-end output | at most 20 | 10.64 | % | slow temp=0.0 | 10.64 | 10.64 | met on the schematic |
+
+Lane with the extracted stage, fast transistors at 105 C and 1.14 V
+-------------------------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s on transistors, typical corner | at most 0 | 0 | bits | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at the typical corner | at least 127 | 254 | bits | fast temp=105.0 vdd=1.14 vddtx=0.57 | 254 | 254 | met on the schematic |
+| Bit rate of the typical-corner PRBS7 run | at least 2 | 2 | Gb/s | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2 | 2 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s on transistors with the extracted stage | at most 0 | 0 | bits | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0 | 0 | met on the schematic |
+| PRBS7 bits compared | at least 127 | 254 | bits | fast temp=105.0 vdd=1.14 vddtx=0.57 | 254 | 254 | met on the schematic |
+| Bit rate of the PRBS7 run | at least 2 | 2 | Gb/s | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2 | 2 | met on the schematic |
+| Eye height at the front-end differential output, transistors, extracted stage | at least 80 | 161.96 | mV | fast temp=105.0 vdd=1.14 vddtx=0.57 | 161.96 | 161.96 | met on the schematic |
+| Eye width at the front-end differential output, transistors, extracted stage | at least 0.5 | 0.891 | UI | fast temp=105.0 vdd=1.14 vddtx=0.57 | 0.891 | 0.891 | met on the schematic |
+| Energy per bit: transmit and receive data path of one bit, its delay line and 1/16 of the shared clock path | at most 24 | 12.027 | pJ/bit | fast temp=105.0 vdd=1.14 vddtx=0.57 | 12.027 | 12.027 | met on the schematic |
+| Energy per bit, stretch goal | at most 14 | 12.027 | pJ/bit | fast temp=105.0 vdd=1.14 vddtx=0.57 | 12.027 | 12.027 | met on the schematic (stretch) |
+| Model against transistors, eye height at the front-end output | at most 20 | 2.35 | % | fast temp=105.0 vdd=1.14 vddtx=0.57 | 2.35 | 2.35 | met on the schematic |
 
 Skewed transistors at 27 C and 1.2 V
 ------------------------------------
@@ -340,7 +404,7 @@ Skewed transistors at 27 C and 1.2 V
 | Clock to q of the slicer at 5 mV | at most 250 | 346.16 | ps | fs | 320.83 | 346.16 | missed on the schematic |
 | Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.069 | % | fs | 49.069 | 50.391 | met on the schematic |
 | Duty cycle of the converter's outb | at least 48, at most 52 | 50.305 | % | fs | 50.275 | 50.305 | met on the schematic |
-| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.062 | % | fs temp=0 | 49.062 | 50.438 | met on the schematic |
+| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 49.061 | % | fs temp=0 | 49.061 | 50.437 | met on the schematic |
 | Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.156 | % | fs temp=105 vdd=1.14 | 49.156 | 50.433 | met on the schematic |
 | Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 35.977 | ps | fs | 33.02 | 35.977 | met on the schematic |
 | Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 33.373 | ps | fs | 33.373 | 33.373 | met on the schematic |
@@ -360,9 +424,9 @@ Skewed transistors at 27 C and 1.2 V
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | sf | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 51.2 | % | fs | 49.892 | 51.2 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 114.77 | ps | fs | 107.32 | 114.77 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 99.325 | ps | fs | 98.046 | 99.325 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.282 | % | sf | 49.282 | 50.711 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 116.12 | ps | fs | 108.79 | 116.12 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 96.127 | ps | fs | 93.531 | 96.127 | met on the schematic |
 
 Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V
 -------------------------------------------------------------
@@ -419,7 +483,7 @@ Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V
 | Clock to q of the slicer at 5 mV | at most 250 | 380.03 | ps | fs_hot | 375.04 | 380.03 | missed on the schematic |
 | Duty cycle of the converter's out at 1 GHz behind both stages | at least 48, at most 52 | 49.156 | % | fs_hot | 49.156 | 50.492 | met on the schematic |
 | Duty cycle of the converter's outb | at least 48, at most 52 | 50.207 | % | fs_hot | 49.98 | 50.207 | met on the schematic |
-| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 48.977 | % | fs_hot temp=0 | 48.977 | 50.492 | met on the schematic |
+| Duty cycle of out at slow transistors and 0 C | at least 48, at most 52 | 48.976 | % | fs_hot temp=0 | 48.976 | 50.492 | met on the schematic |
 | Duty cycle of out at fast transistors, 105 C and 1.14 V | at least 48, at most 52 | 49.156 | % | fs_hot temp=105 vdd=1.14 | 49.156 | 50.433 | met on the schematic |
 | Latch output rise, 10-90 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 42.059 | ps | fs_hot | 34.723 | 42.059 | met on the schematic |
 | Latch output fall, 90-10 %, at 1 GHz into a mux and a latch input | at least 0, at most 60 | 39.749 | ps | fs_hot | 35.394 | 39.749 | met on the schematic |
@@ -439,24 +503,85 @@ Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V
 | Demux word bits wrong against the two slicer streams | at most 0 | 0 |  | sf_cold | 0 | 0 | met on the schematic |
 | Demux bits compared | at least 48 | 48 |  | sf_cold | 48 | 48 | met on the schematic |
 | First bit of each word taken from the odd slicer (0 is the even one) | at most 0 | 0 |  | sf_cold | 0 | 0 | met on the schematic |
-| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 50.999 | % | fs_hot | 49.881 | 50.999 | met on the schematic |
-| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 130.35 | ps | fs_hot | 113.63 | 130.35 | met on the schematic |
-| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 114.19 | ps | fs_hot | 104.24 | 114.19 | met on the schematic |
+| Spine output duty cycle into its 17 delay lines | at least 48, at most 52 | 49.23 | % | sf_cold | 49.23 | 50.406 | met on the schematic |
+| Spine output rise, 10-90 %, at the far end | at least 0, at most 150 | 131.98 | ps | fs_hot | 115.23 | 131.98 | met on the schematic |
+| Spine output fall, 90-10 %, at the far end | at least 0, at most 150 | 110.32 | ps | fs_hot | 99.336 | 110.32 | met on the schematic |
 
 Offset, skewed transistors at 27 C and 1.2 V, 20 samples
 --------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim, worst of the mismatch run | at most 8 | 7.4417 | mV | fs sample 8 | 1.1 | 7.4417 | met on the schematic |
-| Input-referred offset before trim, worst of the mismatch run | no limit | 6.0729 | mV | sf sample 1 | 0.7593 | 11.439 | measured on the schematic (stretch) |
-| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 5.6254 | mV | fs sample 7 | 1.935 | 5.6254 | missed on the schematic (stretch) |
+| Input-referred offset after trim, worst of the mismatch run | at most 8 | 5.3894 | mV | fs sample 8 | 2.0479 | 5.3894 | met on the schematic |
+| Input-referred offset before trim, worst of the mismatch run | no limit | 5.8239 | mV | sf sample 1 | 0.7593 | 11.439 | measured on the schematic (stretch) |
+| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 5.9472 | mV | fs sample 7 | 1.5412 | 5.9472 | missed on the schematic (stretch) |
 
 Offset, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples
 -------------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred offset after trim, worst of the mismatch run | at most 8 |  | mV |  |  |  | not measured |
-| Input-referred offset before trim, worst of the mismatch run | no limit |  | mV |  |  |  | not measured (stretch) |
-| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 |  | mV |  |  |  | not measured (stretch) |
+| Input-referred offset after trim, worst of the mismatch run | at most 8 | 7.0358 | mV | fs_hot sample 8 | 2.3222 | 7.0358 | met on the schematic |
+| Input-referred offset before trim, worst of the mismatch run | no limit | 5.2048 | mV | sf_cold sample 1 | 0.8447 | 12.359 | measured on the schematic (stretch) |
+| Data threshold against the parked pad level, at mid-code and at the code found, worst of the mismatch run | at most 3 | 6.8768 | mV | fs_hot sample 8 | 1.3178 | 6.8768 | missed on the schematic (stretch) |
+
+Clock path and duty detector, sf at 27 C and 1.2 V
+--------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 13.211 | ps | sf | 13.211 | 13.211 | missed on the schematic |
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | 0.371 | ps | sf | 0.371 | 0.371 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
+
+Clock path and duty detector, fs at 27 C and 1.2 V
+--------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 11.046 | ps | fs | 11.046 | 11.046 | missed on the schematic |
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | -1.099 | ps | fs | -1.099 | -1.099 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
+
+Clock path and duty detector, sf at 0 C and fs at 105 C, both at 1.14 V
+-----------------------------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Sampling clock duty error at the slicers through the whole forwarded-clock path, codes 0 and 31 | at least 0, at most 10 | 17.587 | ps | sf_cold | 10.109 | 17.587 | missed on the schematic |
+| Shortfall of the spine's input (half period minus high time, vdd/2 crossings) where the detector's two chop states meet on average | at least -2, at most 2 | -1.835 | ps | fs_hot | -1.835 | 0.4 | met on the schematic |
+| Detector decisions undecided, missing or out of order over the threshold search | at most 0 | 0 |  | sf_cold | 0 | 0 | met on the schematic |
+
+Lane with the extracted stage, sf at 27 C and 1.2 V
+---------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s on transistors, typical corner | at most 0 | 0 | bits | sf | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at the typical corner | at least 127 | 254 | bits | sf | 254 | 254 | met on the schematic |
+| Bit rate of the typical-corner PRBS7 run | at least 2 | 2 | Gb/s | sf | 2 | 2 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s on transistors with the extracted stage | at most 0 | 0 | bits | sf | 0 | 0 | met on the schematic |
+| PRBS7 bits compared | at least 127 | 254 | bits | sf | 254 | 254 | met on the schematic |
+| Bit rate of the PRBS7 run | at least 2 | 2 | Gb/s | sf | 2 | 2 | met on the schematic |
+| Eye height at the front-end differential output, transistors, extracted stage | at least 80 | 190.85 | mV | sf | 190.85 | 190.85 | met on the schematic |
+| Eye width at the front-end differential output, transistors, extracted stage | at least 0.5 | 0.891 | UI | sf | 0.891 | 0.891 | met on the schematic |
+| Energy per bit: transmit and receive data path of one bit, its delay line and 1/16 of the shared clock path | at most 24 | 11.596 | pJ/bit | sf | 11.596 | 11.596 | met on the schematic |
+| Energy per bit, stretch goal | at most 14 | 11.596 | pJ/bit | sf | 11.596 | 11.596 | met on the schematic (stretch) |
+| Model against transistors, eye height at the front-end output | at most 20 | 3.41 | % | sf | 3.41 | 3.41 | met on the schematic |
+
+Lane with the extracted stage, fs at 27 C and 1.2 V
+---------------------------------------------------
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| PRBS7 bit errors at 2 Gb/s on transistors, typical corner | at most 0 | 0 | bits | fs | 0 | 0 | met on the schematic |
+| PRBS7 bits compared at the typical corner | at least 127 | 254 | bits | fs | 254 | 254 | met on the schematic |
+| Bit rate of the typical-corner PRBS7 run | at least 2 | 2 | Gb/s | fs | 2 | 2 | met on the schematic |
+| PRBS7 bit errors at 2 Gb/s on transistors with the extracted stage | at most 0 | 0 | bits | fs | 0 | 0 | met on the schematic |
+| PRBS7 bits compared | at least 127 | 254 | bits | fs | 254 | 254 | met on the schematic |
+| Bit rate of the PRBS7 run | at least 2 | 2 | Gb/s | fs | 2 | 2 | met on the schematic |
+| Eye height at the front-end differential output, transistors, extracted stage | at least 80 | 183.36 | mV | fs | 183.36 | 183.36 | met on the schematic |
+| Eye width at the front-end differential output, transistors, extracted stage | at least 0.5 | 0.828 | UI | fs | 0.828 | 0.828 | met on the schematic |
+| Energy per bit: transmit and receive data path of one bit, its delay line and 1/16 of the shared clock path | at most 24 | 11.239 | pJ/bit | fs | 11.239 | 11.239 | met on the schematic |
+| Energy per bit, stretch goal | at most 14 | 11.239 | pJ/bit | fs | 11.239 | 11.239 | met on the schematic (stretch) |
+| Model against transistors, eye height at the front-end output | at most 20 | 5.47 | % | fs | 5.47 | 5.47 | met on the schematic |
