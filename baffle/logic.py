@@ -66,12 +66,7 @@ def check_numbers(numbers):
         raise LogicError(f"eye width {numbers['eye_width_ui']} UI is not a fraction of a UI")
     if not 1 <= numbers["eye_height_pad_mv"] <= 600:
         raise LogicError(f"implausible eye height at the pad: {numbers['eye_height_pad_mv']} mV")
-    try:
-        park_mv = float(numbers["park_mv"])
-    except (TypeError, ValueError):
-        raise LogicError(f"the parked line's level is not a number: {numbers['park_mv']!r}") from None
-    if not math.isfinite(park_mv) or abs(park_mv) > 20:
-        raise LogicError(f"implausible parked line's level against the data's threshold: {park_mv} mV")
+    bounded_number(numbers, "park_mv", "the parked line's level against the data's threshold", 20, "mV")
     try:
         duty_ps, duty_step_ps = float(numbers["clock_duty_ps"]), float(numbers["clock_duty_step_ps"])
     except (TypeError, ValueError):
@@ -79,12 +74,18 @@ def check_numbers(numbers):
                          f"{numbers['clock_duty_step_ps']!r}") from None
     if not math.isfinite(duty_ps) or not 0.01 <= abs(duty_step_ps) <= 20:
         raise LogicError(f"implausible clock duty error or step: {duty_ps} ps, {duty_step_ps} ps a code")
+    bounded_number(numbers, "detector_offset_ps", "duty detector offset", 20, "ps")
+
+
+def bounded_number(numbers, key, what, limit, unit):
+    """A finite number within +-limit, or a LogicError that names it."""
     try:
-        detector_offset_ps = float(numbers["detector_offset_ps"])
+        value = float(numbers[key])
     except (TypeError, ValueError):
-        raise LogicError(f"duty detector offset is not a number: {numbers['detector_offset_ps']!r}") from None
-    if not math.isfinite(detector_offset_ps) or abs(detector_offset_ps) > 20:
-        raise LogicError(f"implausible duty detector offset: {detector_offset_ps} ps")
+        raise LogicError(f"{what} is not a number: {numbers[key]!r}") from None
+    if not math.isfinite(value) or abs(value) > limit:
+        raise LogicError(f"implausible {what}: {value} {unit}")
+    return value
 
 
 def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None,
