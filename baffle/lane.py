@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baffle import clock_path, logic, measure, model, spice, txdata
+from baffle import logic, measure, model, spice, txdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["tx_bit", "tx_clock", "rx_bit", "rx_clock", "lane"]
@@ -29,9 +29,6 @@ DAC_CODES = 128
 MID_CODE = 64
 DAC_BITS = 7
 LATENCY_BOUND = 6.5e-9
-# The forwarded clock reaches the clock lane near 6 ns, and its converter's coupling settles some
-# 15 ns later.
-CLOCK_SETTLED = 22e-9
 BITS = 16
 VICTIM = 8                      # an inner bit of the model's 16, with a neighbour on each side as in the lane
 SUPPLIES = {
@@ -39,6 +36,8 @@ SUPPLIES = {
     "vdd_rxd": "vdd", "vddtx_rxd": "vddtx", "vdd_rxc": "vdd", "vddtx_rxc": "vddtx",
     "vdd_delay": "vdd", "vdd_aux": "vdd",
 }
+SLICER_CLOCKS = {"even": "v(xrx_bit.ck_even)", "odd": "v(xrx_bit.ck_odd)"}
+SLICER_PROBES = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", *SLICER_CLOCKS.values()]
 BIT_SUPPLIES = ["vdd_txd", "vddtx_txd", "vdd_rxd", "vddtx_rxd", "vdd_delay"]
 CLOCK_SUPPLIES = ["vdd_txc", "vddtx_txc", "vdd_rxc", "vddtx_rxc"]
 CLOCK_SHARE = 1 / 16
@@ -135,8 +134,8 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     vddtx = corner["vddtx"]
     ui = 1 / rate
     timing = Timing(rate, latency)
-    lines = [f"lane at {corner['name']}, delay code {codes['delay']}, DAC codes {codes['dac_bit']} "
-             f"and {codes['dac_clock']}"]
+    lines = [f"lane at {corner['name']}, delay codes {codes['delay_even']} and {codes['delay_odd']}, "
+             f"DAC codes {codes['dac_bit']} and {codes['dac_clock']}"]
     lines += [f".include {corner['header']}", f".include {corner['netlist']}"]
     lines += [f".include {ROOT / 'spice' / level}.sp" for level in LEVELS]
     lines.append(f".include {CHANNEL}")
@@ -149,7 +148,6 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
 
     # CLOCK AND RESETS
     lines.append(pwl("ckin", "ckin", *timing.clock(stop, vdd)))
-    lines += model.duty_clock("duty_clk", vdd) + model.duty_chop("duty_chop")
     lines.append(pwl("rstb_tx", "rstb_tx", [0, timing.tx_release], [0, vdd], ohm=1000))
     lines.append(pwl("rstb_rx", "rstb_rx", [0, timing.rx_release], [0, vdd], ohm=1000))
 
@@ -171,7 +169,8 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     lines.append(f"Vterm term 0 {vddtx / 2}")
 
     # CODES
-    lines += held_code("g", gray(codes["delay"]), 5, vdd)
+    lines += held_code("ge", gray(codes["delay_even"]), 5, vdd)
+    lines += held_code("go", gray(codes["delay_odd"]), 5, vdd)
     lines += held_code("dac_bit", codes["dac_bit"], DAC_BITS, vdd)
     lines += held_code("dac_clock", codes["dac_clock"], DAC_BITS, vdd)
 
@@ -351,21 +350,20 @@ def probe(corner, folder, environment, rate, codes, timeout, corner_model):
 
     The probe holds the aggressors at mid-level, because their timing waits on the transmit latency
     that the probe itself reads from the transmitter's pad. It places the eye centre at the slicer
-    input against the sampling clock, and the code whose sampling phase lies nearest the centre is
-    the one that the probe offers for comparison with the logic's. `corner_model` builds the model in
-    the second worker, and the model is returned under "model".
+    input against each slicer's sampling clock, and the code whose sampling phase lies nearest the
+    centre is the one that the probe offers for comparison with the logic's. `corner_model` builds
+    the model in the second worker, and the model is returned under "model".
     """
     ui = 1 / rate
     timing = Timing(rate)
     count = PROBE_PREAMBLE_BITS + PROBE_BITS + 24
     bits = measure.prbs7(count)
     stop = timing.pad_start(PROBE_PREAMBLE_BITS + PROBE_BITS + PROBE_TAIL_BITS, LATENCY_BOUND)
-    probes = ["v(tx_bit_pad)", "v(fe_sig)", "v(fe_ref)", "v(xrx_bit.la2p)", "v(xrx_bit.la2n)", "v(xrx_bit.cko)",
-              "v(xrx_bit.ckob)", "v(xrx_clock.cmos)"]
+    probes = ["v(tx_bit_pad)", "v(fe_sig)", "v(fe_ref)"] + SLICER_PROBES
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        probe_run = pool.submit(run, folder / "probe_code0", deck(corner, bits, dict(codes, delay=0), stop, probes,
-                                                                 rate), environment, timeout)
+        probe_run = pool.submit(run, folder / "probe_code0", deck(corner, bits, dict(codes, delay_even=0, delay_odd=0), stop,
+                                                                 probes, rate), environment, timeout)
         model_run = pool.submit(corner_model)
         waves = probe_run.result()
         built = model_run.result()
@@ -379,23 +377,36 @@ def probe(corner, folder, environment, rate, codes, timeout, corner_model):
     timing.latency = measure.transmit_latency(waves["time"], waves["v(tx_bit_pad)"], sent, timing.first, ui,
                                               LATENCY_BOUND)
     first = timing.pad_start(PROBE_PREAMBLE_BITS)
-    even = rising_edges(waves, "v(xrx_bit.cko)", threshold, first)
-    odd = rising_edges(waves, "v(xrx_bit.ckob)", threshold, first)
-    phase0 = circular_mean(np.concatenate([(even - first) / ui, (odd - first) / ui]) % 1.0)
+    phase0 = {slicer: circular_mean((rising_edges(waves, node, threshold, first) - first) / ui % 1.0)
+              for slicer, node in SLICER_CLOCKS.items()}
     _, _, centre, _ = aligned_eye(waves, "v(xrx_bit.la2p)", "v(xrx_bit.la2n)",
                                   bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS], first, ui, 1,
                                   PROBE_TAIL_BITS - 2)
-    best = min(range(CODES), key=lambda code: abs(((phase0 + code * step - centre + 0.5) % 1.0) - 0.5))
+    best = {slicer: min(range(CODES), key=lambda code: abs(((phase + code * step - centre + 0.5) % 1.0) - 0.5))
+            for slicer, phase in phase0.items()}
 
     # data threshold at the front-end output, the midpoint of its levels
     window = bits[PROBE_PREAMBLE_BITS:PROBE_PREAMBLE_BITS + PROBE_BITS]
     _, _, fe_centre, fe_lag = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)", window, first, ui, -1, PROBE_TAIL_BITS - 2)
     middle = measure.eye_midpoint(waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"], window, ui,
                                   first + fe_lag * ui, fe_centre, -1)
-    # the clock lane's own shortfall at the probe's DAC code, with the lane's mismatch
-    shortfall = model.spine_shortfall(waves, corner, "v(xrx_clock.cmos)", CLOCK_SETTLED)
-    return {"latency": timing.latency, "step": step * ui, "skew": ((centre - phase0) % 1.0) * ui, "code": best,
-            "fe_middle": middle, "clock_shortfall": shortfall, "cpu_s": waves["cpu_s"], "model": built}
+    skews = {slicer: ((centre - phase) % 1.0) * ui for slicer, phase in phase0.items()}
+    return {"latency": timing.latency, "step": step * ui, "skews": skews, "codes": best,
+            "fe_middle": middle, "cpu_s": waves["cpu_s"], "model": built}
+
+
+def sampling_points(waves, bits, start, ui, threshold):
+    """Each slicer's sampling phase against the centre of the eye at the slicers' input, and its
+    margin to the nearer edge of that eye, both in seconds."""
+    _, width, centre, _ = aligned_eye(waves, "v(xrx_bit.la2p)", "v(xrx_bit.la2n)", bits, start, ui, 1, 8)
+    if width <= 0:
+        raise LaneError("the eye at the slicers' input is closed")
+    found = {"eye_width": width * ui}
+    for slicer, node in SLICER_CLOCKS.items():
+        phase = circular_mean((rising_edges(waves, node, threshold, start) - start) / ui % 1.0)
+        offset = ((phase - centre + 0.5) % 1.0) - 0.5
+        found[slicer] = {"offset": offset * ui, "margin": (width / 2 - abs(offset)) * ui}
+    return found
 
 
 def segment_bits(index):
@@ -419,7 +430,7 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
     stop = timing.pad_start(PREAMBLE_BITS + SEGMENT_BITS + TAIL_BITS)
     start = timing.pad_start(PREAMBLE_BITS)
     window = start + SEGMENT_BITS * ui
-    probes = ["v(fe_sig)", "v(fe_ref)", "v(ck250_rx)"] + [f"v(q{index})" for index in range(8)]
+    probes = ["v(fe_sig)", "v(fe_ref)", "v(ck250_rx)"] + [f"v(q{index})" for index in range(8)] + SLICER_PROBES
     probes += [f"i(v{name})" for name in SUPPLIES]
 
     def segment(index):
@@ -431,24 +442,24 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
         errors, compared, _ = measure.compare_bits(bits, received, SEGMENT_BITS, count - SEGMENT_BITS)
         height, width, _, _ = aligned_eye(waves, "v(fe_sig)", "v(fe_ref)",
                                           bits[PREAMBLE_BITS:PREAMBLE_BITS + SEGMENT_BITS], start, ui, -1, 8)
+        sampling = sampling_points(waves, bits[PREAMBLE_BITS:PREAMBLE_BITS + SEGMENT_BITS], start, ui,
+                                   corner["vdd"] / 2)
         powers = {}
         for name, kind in SUPPLIES.items():
             volts = corner["vdd"] if kind == "vdd" else corner["vddtx"]
             powers[name] = measure.average_power(waves["time"], volts, -waves[f"i(v{name})"], start, window)
         return {"errors": errors, "bits": compared, "height": height, "width": width, "powers": powers,
+                "sampling": sampling,
                 "cpu_s": waves["cpu_s"], "simulated_ns": stop * 1e9}
 
     with ThreadPoolExecutor(max_workers=len(SEGMENTS)) as pool:
         return list(pool.map(segment, range(len(SEGMENTS))))
 
 
-def victim_numbers(numbers, offset_mv, skew_ps, clock_duty_ps=None):
-    """The model's numbers with the lane's measured victim in place of bit VICTIM, and the lane's own
-    clock lane at mid-code against the detector's threshold where it is given."""
+def victim_numbers(numbers, offset_mv, skew_even_ps, skew_odd_ps):
+    """The model's numbers with the lane's measured victim in place of bit VICTIM."""
     numbers = dict(numbers)
-    if clock_duty_ps is not None:
-        numbers["clock_duty_ps"] = float(clock_duty_ps)
-    for key, value in (("offsets_mv", offset_mv), ("skews_ps", skew_ps)):
+    for key, value in (("offsets_mv", offset_mv), ("skews_even_ps", skew_even_ps), ("skews_odd_ps", skew_odd_ps)):
         values = list(numbers[key])
         if len(values) != BITS:
             raise LaneError(f"the model gives {len(values)} {key}, not {BITS}")
@@ -459,28 +470,17 @@ def victim_numbers(numbers, offset_mv, skew_ps, clock_duty_ps=None):
 
 def victim_codes(trained):
     """The victim's codes from the logic's result, refusing a flagged or missing code."""
-    for key in ("dac_codes", "delay_codes", "cal_timeout", "deskew_timeout"):
+    for key in ("dac_codes", "delay_codes_even", "delay_codes_odd", "cal_timeout", "deskew_timeout"):
         if len(trained.get(key, ())) != BITS:
             raise LaneError(f"the logic returned no {key} for {BITS} bits")
     if trained["cal_timeout"][VICTIM] or trained["deskew_timeout"][VICTIM]:
         raise LaneError(f"the logic flagged the victim bit {VICTIM}: calibration "
                         f"{bool(trained['cal_timeout'][VICTIM])}, deskew {bool(trained['deskew_timeout'][VICTIM])}")
-    dac, delay = int(trained["dac_codes"][VICTIM]), int(trained["delay_codes"][VICTIM])
-    if not 0 <= dac < DAC_CODES or not 0 <= delay < CODES:
-        raise LaneError(f"the logic chose codes {dac} and {delay}, outside the ranges")
-    return dac, delay
-
-
-def clock_code(trained):
-    """The clock lane's DAC code from the duty trim, refusing a flagged or missing one."""
-    if "dac_clock" not in trained or "duty_timeout" not in trained:
-        raise LaneError("the logic returned no clock lane code")
-    if trained["duty_timeout"]:
-        raise LaneError("the logic flagged the clock lane's duty trim")
-    code = int(trained["dac_clock"])
-    if not 0 <= code < DAC_CODES:
-        raise LaneError(f"the logic chose clock code {code}, outside the range")
-    return code
+    dac = int(trained["dac_codes"][VICTIM])
+    even, odd = int(trained["delay_codes_even"][VICTIM]), int(trained["delay_codes_odd"][VICTIM])
+    if not 0 <= dac < DAC_CODES or not 0 <= even < CODES or not 0 <= odd < CODES:
+        raise LaneError(f"the logic chose codes {dac}, {even} and {odd}, outside the ranges")
+    return dac, even, odd
 
 
 def model_error(transistor, predicted):
@@ -501,9 +501,10 @@ def code_argument(limit):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="run the lane at the corner that signoff gives")
     parser.add_argument("--rate", type=float, default=2e9)
-    parser.add_argument("--delay-code", type=code_argument(CODES), help="victim's delay code, in place of the logic's")
+    parser.add_argument("--delay-even", type=code_argument(CODES), help="victim's even delay code, in place of the logic's")
+    parser.add_argument("--delay-odd", type=code_argument(CODES), help="victim's odd delay code, in place of the logic's")
     parser.add_argument("--dac-bit", type=code_argument(DAC_CODES), help="victim's DAC code, in place of the logic's")
-    parser.add_argument("--dac-clock", type=code_argument(DAC_CODES), help="clock lane's DAC code, in place of the logic's")
+    parser.add_argument("--dac-clock", type=code_argument(DAC_CODES), help="clock lane's DAC code, in place of mid-code")
     return parser.parse_args(argv)
 
 
@@ -513,8 +514,9 @@ def main(argv=None):
     check_transistors([corner["netlist"], CHANNEL] + [ROOT / "spice" / f"{level}.sp" for level in LEVELS])
     rate = args.rate
     timeout = 3 * 3600
-    # The probe runs at mid-code on both lanes, before the logic has trimmed them.
-    codes = {"delay": 0, "dac_bit": MID_CODE, "dac_clock": MID_CODE}
+    # The probe runs at mid-code on both lanes, before the logic has trimmed them. The clock lane's
+    # DAC stays at mid-code, where the logic's register leaves it.
+    codes = {"delay_even": 0, "delay_odd": 0, "dac_bit": MID_CODE, "dac_clock": MID_CODE}
 
     # PROBE AND MODEL
     found = probe(corner, folder, environment, rate, codes, timeout,
@@ -523,24 +525,26 @@ def main(argv=None):
     offset = corner_model.pad_at(0.0) - corner_model.pad_at(found["fe_middle"])
     print(f"transmit_latency_ns = {found['latency'] * 1e9:.3f}")
     print(f"delay_step_ps = {found['step'] * 1e12:.2f}")
-    print(f"skew_code0_ps = {found['skew'] * 1e12:.1f}")
+    for slicer in ("even", "odd"):
+        print(f"skew_code0_{slicer}_ps = {found['skews'][slicer] * 1e12:.1f}")
+        print(f"probe_code_{slicer} = {found['codes'][slicer]}")
     print(f"victim_offset_mv = {offset * 1e3:.2f}")
-    print(f"probe_code = {found['code']}")
 
     # CODES FROM THE LOGIC ON THE MODEL
-    clock_duty = found["clock_shortfall"] - corner_model.detector_threshold()
-    print(f"clock_shortfall_ps = {found['clock_shortfall'] * 1e12:.2f}")
-    print(f"model_clock_shortfall_ps = {corner_model.clock_duty()[0] * 1e12:.2f}")
-    numbers = victim_numbers(model.numbers_of(corner_model), offset * 1e3, found["skew"] * 1e12, clock_duty * 1e12)
+    numbers = victim_numbers(model.numbers_of(corner_model), offset * 1e3, found["skews"]["even"] * 1e12,
+                             found["skews"]["odd"] * 1e12)
     trained = logic.train(numbers, folder / "logic")
-    dac, delay = victim_codes(trained)
+    dac, even, odd = victim_codes(trained)
     codes["dac_bit"] = dac if args.dac_bit is None else args.dac_bit
-    codes["delay"] = delay if args.delay_code is None else args.delay_code
-    codes["dac_clock"] = clock_code(trained) if args.dac_clock is None else args.dac_clock
+    codes["delay_even"] = even if args.delay_even is None else args.delay_even
+    codes["delay_odd"] = odd if args.delay_odd is None else args.delay_odd
+    if args.dac_clock is not None:
+        codes["dac_clock"] = args.dac_clock
     print(f"train_us = {trained['train_us']:.2f}")
-    print(f"delay_code = {codes['delay']}")
-    print(f"code_margin_low = {codes['delay']}")
-    print(f"code_margin_high = {CODES - 1 - codes['delay']}")
+    for slicer in ("even", "odd"):
+        print(f"delay_code_{slicer} = {codes['delay_' + slicer]}")
+    print(f"code_margin_low = {min(codes['delay_even'], codes['delay_odd'])}")
+    print(f"code_margin_high = {CODES - 1 - max(codes['delay_even'], codes['delay_odd'])}")
     for name in ("dac_bit", "dac_clock"):
         print(f"{name}_code = {codes[name]}")
         print(f"{name}_margin_low = {codes[name]}")
@@ -554,23 +558,24 @@ def main(argv=None):
         eye = corner_model.noise_free_eye(victim, aggressors["a1"], aggressors["a2"], PREAMBLE_BITS, SEGMENT_BITS)
         predicted.append(eye["height_mv"] / 1e3)
 
-    # WHOLE LANE, AND THE CLOCK PATH BESIDE IT
-    # The clock path's two runs across the clock DAC take the detector's thresholds from the model's
-    # own search, so that one search a corner serves the logic's codes and the clock path's rows.
-    with ThreadPoolExecutor(max_workers=2) as side:
-        path_run = side.submit(clock_path.run_deck, folder / "clock_path", clock_path.path_deck(corner), environment)
-        ends_run = side.submit(clock_path.run_ends, folder / "clock_ends", corner, environment)
-        results = run_segments(corner, folder, environment, rate, codes, found["latency"], timeout)
-        path_log = path_run.result()
-        ends = ends_run.result()
-    detector_log = folder / "model" / "detector.log"
-    for name, value in clock_path.report(path_log, detector_log.read_text()) + ends:
-        print(f"{name} = {value}")
+    # WHOLE LANE
+    results = run_segments(corner, folder, environment, rate, codes, found["latency"], timeout)
     print(f"errors = {sum(result['errors'] for result in results)}")
     print(f"bits = {sum(result['bits'] for result in results)}")
     print(f"rate_gbps = {rate / 1e9:.3f}")
     print(f"fe_eye_mv = {min(result['height'] for result in results) * 1e3:.2f}")
     print(f"fe_eye_ui = {min(result['width'] for result in results):.3f}")
+
+    # SAMPLING POINTS
+    # Each slicer's phase against the centre of the eye at its input, and the margin to the nearer
+    # edge of that eye, the worse of the two segments.
+    print(f"slicer_eye_ui = {min(result['sampling']['eye_width'] for result in results) * rate:.3f}")
+    for slicer in ("even", "odd"):
+        worst = min((result["sampling"][slicer] for result in results), key=lambda point: point["margin"])
+        print(f"sample_{slicer}_ps = {worst['offset'] * 1e12:.1f}")
+        print(f"margin_{slicer}_ps = {worst['margin'] * 1e12:.1f}")
+    margin = min(result["sampling"][slicer]["margin"] for result in results for slicer in ("even", "odd"))
+    print(f"slicer_margin_ps = {margin * 1e12:.1f}")
 
     powers = {name: np.mean([result["powers"][name] for result in results]) for name in SUPPLIES}
     for name in SUPPLIES:
@@ -596,6 +601,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, measure.MeasureError, spice.SpiceError, clock_path.ClockPathError, model.ModelError, RuntimeError) as error:
+    except (LaneError, measure.MeasureError, spice.SpiceError, model.ModelError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

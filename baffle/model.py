@@ -15,7 +15,6 @@ from baffle import eye, fit, spice
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches" / "channel.sp"
 RX_LEVEL = ROOT / "spice" / "rx_clock.sp"
-DETECTOR_DECK = ROOT / "benches" / "rx_duty.sp"
 
 UI = 500e-12
 BITS = 16
@@ -31,13 +30,12 @@ OFFSET_SIGMA_MV = {"tt": 3.15, "ss": 3.10, "ff": 3.92}
 # The skewed corners take the largest of the three until their own offset run gives a spread.
 OFFSET_SIGMA_MV.update(sf=OFFSET_SIGMA_MV["ff"], fs=OFFSET_SIGMA_MV["ff"])
 DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
-CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits
-# Spread of the duty detector's offset in one chop state, which the chopped search cancels: the
-# standard deviation of duty_offset_chop_low_ps and -duty_offset_chop_high_ps over the duty_offset
-# bench's 20 fixed-seed samples at each corner (signoff sim, schematic detector, commit 58ecbfe).
-# The skewed corners take the largest.
-DETECTOR_OFFSET_SIGMA_PS = {"tt": 1.11, "ss": 1.44, "ff": 1.02}
-DETECTOR_OFFSET_SIGMA_PS.update(sf=DETECTOR_OFFSET_SIGMA_PS["ss"], fs=DETECTOR_OFFSET_SIGMA_PS["ss"])
+CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits, drawn for each line
+# Each slicer's sampling point after its own training, against its eye's centre: the worst of
+# residual_ps over the bit_clock bench's 20 fixed-seed samples at each corner. The statistical eye
+# is read that far off its centre. The skewed corners take the largest.
+SLICER_RESIDUAL_PS = {"tt": 0.0, "ss": 0.0, "ff": 0.0}
+SLICER_RESIDUAL_PS.update(sf=max(SLICER_RESIDUAL_PS.values()), fs=max(SLICER_RESIDUAL_PS.values()))
 
 # STEP RUN SCHEDULE
 # The victim rises and falls with quiet neighbours, then each neighbour rises and falls with the
@@ -54,11 +52,6 @@ SETTLE_LIMIT = 0.01             # share of the step still to come at the end of 
 CLOCK_STOP = 8.5e-9
 CLOCK_SETTLE = 4.8e-9
 DAC_CODES = (0, 32, 64, 96, 127)
-# The converter's input coupling takes some 15 ns to settle after the clock starts, and until then
-# its duty follows the DAC code many times harder than it does once settled.
-DUTY_CODES = (32, 96)
-DUTY_STOP = 20e-9
-DUTY_SETTLE = 15e-9
 FAILED = re.compile(r"^\s*Error\b|fatal|aborted|Too many iterations|timestep too small", re.M | re.I)
 
 
@@ -79,27 +72,15 @@ def pwl(name, node, edges, high, ohm, edge=EDGE, start=0):
     return [f"V{name} {name}_source 0 PWL({body})", f"R{name} {name}_source {node} {ohm}"]
 
 
-def receiver(name, pad, vdd_node, vdd, code=64, clock="ck"):
+def receiver(name, pad, vdd_node, code=64, clock="ck"):
     """The clock level as the receiver, its DAC at a fixed code.
 
     It holds the same pad, DAC, front end, parked replica, dummy and limiting stages as the data
     level, without the slicers and demux that would need a sampling clock.
     """
     bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
-    return ([f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} duty_clk_{name} duty_chop_{name} duty_q_{name} "
-             f"vddtx {vdd_node} 0 rx_clock",
-             f"Iref_{name} {vdd_node} iref_{name} 50u"]
-            + duty_clock(f"duty_clk_{name}", vdd) + duty_chop(f"duty_chop_{name}"))
-
-
-def duty_clock(node, vdd):
-    """The duty detector's 125 MHz word clock behind 50 ohm, running as it does in the logic."""
-    return [f"V{node} {node}_source 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)", f"R{node} {node}_source {node} {SOURCE_OHM}"]
-
-
-def duty_chop(node):
-    """The detector's chop input held low by the logic, behind 50 ohm."""
-    return [f"V{node} {node}_source 0 0", f"R{node} {node}_source {node} {SOURCE_OHM}"]
+    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} vddtx {vdd_node} 0 rx_clock",
+            f"Iref_{name} {vdd_node} iref_{name} 50u"]
 
 
 def preamble(title, corner):
@@ -142,7 +123,7 @@ def step_deck(corner):
     lines += transmitter("tx_pad", VICTIM_EDGES, corner)
     lines += aggressor_lines(AGGRESSOR_EDGES, corner)
     lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
-    lines += receiver("rx", "rx_pad", "vdd", corner["vdd"])
+    lines += receiver("rx", "rx_pad", "vdd")
     saved = ["v(tx_pad)", "v(a1_in)", "v(a2_in)", "v(rx_pad)", "v(xrx.fe_sig)", "v(xrx.fe_ref)",
              "v(xrx.la2p)", "v(xrx.la2n)"]
     lines += control(f"tran 5p {STEP_STOP:.4e} 0 10p", saved, "steps.dat")
@@ -176,23 +157,11 @@ def clock_deck(corner):
     # converter's coupling capacitors start settled.
     lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - UI / 2)
     lines.append("Xline tx_pad rx_pad 0 channel_clock")
-    lines += receiver("rxc", "rx_pad", "vdd", corner["vdd"], clock="ck")
+    lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
 
     lines += loaded_delay_lines(corner)
-    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", f"v(cko{CODES - 1})"]
+    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", "v(ckob0)", f"v(cko{CODES - 1})"]
     lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
-    return "\n".join(lines) + "\n"
-
-
-def duty_deck(corner, code, tmax=10e-12):
-    """The clock run at another code of the clock lane's DAC, long enough for the converter to settle."""
-    edges = [(1e-9 + index * UI, (index + 1) % 2) for index in range(int((DUTY_STOP - 1.5e-9) / UI))]
-    lines = preamble(f"model converter duty at {corner['name']}, clock DAC code {code}", corner)
-    lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - UI / 2)
-    lines.append("Xline tx_pad rx_pad 0 channel_clock")
-    lines += receiver("rxc", "rx_pad", "vdd", corner["vdd"], code=code, clock="ck")
-    lines += loaded_delay_lines(corner)
-    lines += control(f"tran 5p {DUTY_STOP:.4e} 0 {tmax * 1e12:.0f}p", ["v(xrxc.cmos)"], f"duty{code}.dat")
     return "\n".join(lines) + "\n"
 
 
@@ -203,8 +172,7 @@ def dac_deck(corner):
     lines.append("Xtx_pad tx_pad vdd 0 io_pad")
     lines += aggressor_lines({}, corner)
     lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
-    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_chop duty_q vddtx vdd 0 rx_clock")
-    lines += duty_clock("duty_clk", corner["vdd"]) + duty_chop("duty_chop")
+    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd 0 rx_clock")
     lines.append("Iref vdd iref 50u")
     lines += [f"Vc{bit} c{bit} 0 0" for bit in range(7)]
     lines += [".options klu", ".control", "set num_threads=1"]
@@ -332,7 +300,11 @@ def step_responses(waves, corner):
 
 
 def clock_timing(waves, corner):
-    """Delay from the clock's front-end mid crossing to the code-0 sampling edge, and the code step."""
+    """Delay from the clock's front-end mid crossing to each slicer's code-0 sampling edge, and the code step.
+
+    The even slicer samples on the line's rising output and the odd one on the rising complement,
+    both taken modulo one UI, so the odd phase carries the clock path's duty error.
+    """
     time = waves["time"]
     diff = waves["v(xrxc.fe_sig)"] - waves["v(xrxc.fe_ref)"]
     late = time > CLOCK_SETTLE
@@ -340,49 +312,18 @@ def clock_timing(waves, corner):
     half = corner["vdd"] / 2
     fe_edges = all_crossings(time, diff, middle, CLOCK_SETTLE)
     first = all_crossings(time, waves["v(cko0)"], half, CLOCK_SETTLE, rising=True)
+    odd = all_crossings(time, waves["v(ckob0)"], half, CLOCK_SETTLE, rising=True)
     last = all_crossings(time, waves[f"v(cko{CODES - 1})"], half, CLOCK_SETTLE, rising=True)
-    if fe_edges.size < 6 or first.size < 3 or last.size < 3:
+    if fe_edges.size < 6 or first.size < 3 or odd.size < 3 or last.size < 3:
         raise ModelError("the clock path gave too few edges")
     phase = circular_mean(((first[:, None] - fe_edges[None, :]) / UI).ravel() % 1.0) * UI
+    phase_odd = circular_mean(((odd[:, None] - fe_edges[None, :]) / UI).ravel() % 1.0) * UI
     index = np.searchsorted(last, first)
     keep = index < last.size
     span = float(np.median(last[index[keep]] - first[keep]))
     if not 0 < span < 4 * UI:
         raise ModelError(f"the delay line span of {span * 1e12:.0f} ps is not believable")
-    return {"phase0": phase, "step": span / (CODES - 1)}
-
-
-def spine_shortfall(waves, corner, node="v(xrxc.cmos)", after=DUTY_SETTLE):
-    """Half a period less the high time of the spine's input, averaged over the cycles after `after`.
-
-    This is the figure that the duty detector nulls, and it is positive where the detector's
-    decision is 1.
-    """
-    time, level = waves["time"], waves[node]
-    half = corner["vdd"] / 2
-    rise = all_crossings(time, level, half, after, rising=True)
-    fall = all_crossings(time, level, half, after, rising=False)
-    if rise.size < 3:
-        raise ModelError("the converter gave too few edges for its duty")
-    fall = fall[np.searchsorted(fall, rise[0]):]
-    count = min(rise.size - 1, fall.size)
-    if count < 2:
-        raise ModelError("the converter gave too few edges for its duty")
-    periods = np.diff(rise)[:count]
-    return float(np.mean(periods / 2 - (fall[:count] - rise[:count])))
-
-
-def detector_thresholds(log):
-    """The detector's flips in both chop states and their mean, as its threshold search printed them."""
-    log = Path(log)
-    if not log.exists():
-        raise ModelError(f"no detector run in {log.parent}")
-    found = printed(log.read_text(), ["duty_threshold_chop_low_ps", "duty_threshold_chop_high_ps",
-                                      "duty_threshold_ps", "duty_missing"])
-    if found["duty_missing"] or abs(found["duty_threshold_ps"]) > 90:
-        raise ModelError("the detector's threshold search found no clean flip in both chop states")
-    return {"low": found["duty_threshold_chop_low_ps"] * 1e-12, "high": found["duty_threshold_chop_high_ps"] * 1e-12,
-            "mean": found["duty_threshold_ps"] * 1e-12}
+    return {"phase0": phase, "phase0_odd": phase_odd, "step": span / (CODES - 1)}
 
 
 def all_crossings(time, value, level, after, rising=None):
@@ -450,18 +391,15 @@ class Model:
         """Run the corner's short transistor runs in folder and build the model from them.
 
         The clock path's run only serves the per-bit skews and the delay step, so the eye alone
-        can be built without it.
+        can be built without it. It runs beside the step and DAC runs.
         """
         corner = corner_of(environment)
         folder = Path(folder)
-        run_ngspice(folder, "steps", step_deck(corner), environment)
-        run_ngspice(folder, "dac", dac_deck(corner), environment)
+        decks = {"steps": step_deck(corner), "dac": dac_deck(corner)}
         if clock:
-            decks = {"clock": clock_deck(corner)}
-            decks.update({f"duty{code}": duty_deck(corner, code) for code in DUTY_CODES})
-            decks["detector"] = spice.with_corner(DETECTOR_DECK, corner, spice.subcircuits(corner["netlist"]))
-            with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-                list(pool.map(lambda name: run_ngspice(folder, name, decks[name], environment), decks))
+            decks["clock"] = clock_deck(corner)
+        with ThreadPoolExecutor(max_workers=2 if clock else 1) as pool:
+            list(pool.map(lambda name: run_ngspice(folder, name, decks[name], environment), decks))
         return cls.from_runs(corner, folder, clock)
 
     @classmethod
@@ -470,9 +408,7 @@ class Model:
         folder = Path(folder)
         responses = step_responses(read_table(folder / "steps.dat"), corner)
         if clock:
-            shortfalls = [spine_shortfall(read_table(folder / f"duty{code}.dat"), corner) for code in DUTY_CODES]
-            clock = dict(clock_timing(read_table(folder / "clock.dat"), corner), shortfalls=shortfalls,
-                         detector=detector_thresholds(folder / "detector.log"))
+            clock = clock_timing(read_table(folder / "clock.dat"), corner)
         else:
             clock = None
         log = folder / "dac.log"
@@ -528,39 +464,22 @@ class Model:
             raise ModelError("the model was built without its clock path run")
         return self.clock
 
-    def clock_duty(self):
-        """The spine input's shortfall at mid-code and its change for one code of the clock lane's DAC.
-
-        Both come from the two settled runs, taken as a straight line between their codes.
-        """
-        low, high = self.timing()["shortfalls"]
-        step = (high - low) / (DUTY_CODES[1] - DUTY_CODES[0])
-        return low + (64 - DUTY_CODES[0]) * step, step
-
-    def detector_threshold(self):
-        """The shortfall of the spine's input at which the detector's two chop states meet on average."""
-        return self.timing()["detector"]["mean"]
-
-    def detector_offset(self):
-        """A fixed-seed draw of the detector's offset in one chop state, which the chopped search cancels."""
-        sigma = DETECTOR_OFFSET_SIGMA_PS.get(self.corner["process"])
-        if sigma is None:
-            raise ModelError(f"no detector offset spread for process {self.corner['process']!r}")
-        return float(np.random.default_rng(SEED + 3).normal(0.0, sigma)) * 1e-12
-
-    def skews(self):
-        """Eye centre against the code-0 sampling phase of each bit, modulo one UI, in seconds.
+    def skews(self, slicer="even"):
+        """Eye centre against one slicer's code-0 sampling phase for each bit, modulo one UI, in seconds.
 
         Data and clock leave the transmitter edge-aligned and reach their front ends together. The
         sampling edge follows the clock's front-end crossing by phase0, and the data's eye reaches
-        the slicers one limiting-stage delay after its own front-end eye.
+        the slicers one limiting-stage delay after its own front-end eye. Each slicer's line draws
+        its own mismatch.
         """
-        clock = np.random.default_rng(SEED + 2).normal(0.0, CLOCK_SKEW_SIGMA_PS * 1e-12, BITS)
-        return (self.nominal_skew() + self.data_skews() - clock) % UI
+        seed = {"even": SEED + 2, "odd": SEED + 4}[slicer]
+        clock = np.random.default_rng(seed).normal(0.0, CLOCK_SKEW_SIGMA_PS * 1e-12, BITS)
+        return (self.nominal_skew(slicer) + self.data_skews() - clock) % UI
 
-    def nominal_skew(self):
+    def nominal_skew(self, slicer="even"):
         centre = self.statistical_eye()["centre"] - self.responses["delay"] + self.responses["limiting"]
-        return (centre - self.timing()["phase0"]) % UI
+        phase = self.timing()["phase0" if slicer == "even" else "phase0_odd"]
+        return (centre - phase) % UI
 
     # EYES
 
@@ -591,6 +510,24 @@ class Model:
                                           height_mv=results[worst]["height"] * 1e3, width_ui=results[worst]["width"])
         return self._statistical[key]
 
+    def sampled_eye(self, residual=None):
+        """The statistical eye read where a trained slicer samples, `residual` seconds off each bit's centre.
+
+        The height is the lower of the two sides at that distance, and the width is what is left
+        symmetric about the sampling point. Without a residual the corner's bit_clock figure is taken.
+        """
+        if residual is None:
+            process = self.corner.get("process")
+            if process not in SLICER_RESIDUAL_PS:
+                raise ModelError(f"no slicer residual from the bit_clock bench at process {process}")
+            residual = SLICER_RESIDUAL_PS[process] * 1e-12
+        if residual < 0:
+            raise ModelError("the sampling residual is a distance and cannot be negative")
+        results = [off_centre(result, residual) for result in self.statistical_eye()["bits"]]
+        worst = worst_bit(results)
+        return dict(results[worst], bit=worst, height_mv=results[worst]["height"] * 1e3,
+                    width_ui=results[worst]["width"], residual_ps=residual * 1e12)
+
     def noise_free_eye(self, victim, aggressor1, aggressor2, first, count):
         """Eye without noise or jitter over victim bits first to first + count, read as the lane reads its own.
 
@@ -599,6 +536,16 @@ class Model:
         """
         result = eye.deterministic(self.pulses, victim, {"a1": aggressor1, "a2": aggressor2}, first, count)
         return {"height_mv": result["height"] * 1e3, "width_ui": result["width"]}
+
+
+def off_centre(result, residual):
+    """One bit's eye height and width at residual seconds either side of its centre."""
+    times, heights, centre = result["times"], result["heights"], result["centre"]
+    if not (times[0] <= centre - residual and centre + residual <= times[-1]):
+        raise ModelError(f"a residual of {residual * 1e12:.1f} ps leaves the eye's phase grid")
+    height = min(np.interp(centre - residual, times, heights), np.interp(centre + residual, times, heights))
+    return {"height": float(max(height, 0.0)), "width": max(result["width"] - 2 * residual / UI, 0.0),
+            "centre": centre}
 
 
 def worst_bit(results):
@@ -620,10 +567,8 @@ def numbers_of(model):
         "eye_height_pad_mv": model.statistical_eye()["height_mv"] / abs(model.gain),
         "park_mv": -model.threshold_from_park() * 1e3,
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
-        "skews_ps": [float(value * 1e12) for value in model.skews()],
-        "clock_duty_ps": (model.clock_duty()[0] - model.detector_threshold()) * 1e12,
-        "clock_duty_step_ps": model.clock_duty()[1] * 1e12,
-        "detector_offset_ps": model.detector_offset() * 1e12,
+        "skews_even_ps": [float(value * 1e12) for value in model.skews("even")],
+        "skews_odd_ps": [float(value * 1e12) for value in model.skews("odd")],
     }
 
 
@@ -635,10 +580,14 @@ def main(argv=None):
     environment = dict(os.environ)
     folder = Path(environment.get("SIGNOFF_DIR", ROOT / "build" / "model" / "run"))
     model = Model.at_corner(environment, folder, clock=args.clock)
-    result = model.statistical_eye()
+    centred = model.statistical_eye()
+    result = model.sampled_eye()
     print(f"eye_mv = {result['height_mv']:.2f}")
     print(f"eye_ui = {result['width_ui']:.3f}")
     print(f"eye_bit = {result['bit']}")
+    print(f"eye_centred_mv = {centred['height_mv']:.2f}")
+    print(f"eye_centred_ui = {centred['width_ui']:.3f}")
+    print(f"slicer_residual_ps = {result['residual_ps']:.2f}")
     print(f"fe_gain = {model.gain:.3f}")
     print(f"fe_swing_mv = {abs(model.responses['high'] - model.responses['low']) * 1e3:.1f}")
     print(f"fe_delay_ps = {model.responses['delay'] * 1e12:.1f}")
@@ -652,11 +601,10 @@ def main(argv=None):
         numbers = numbers_of(model)
         print(f"delay_step_ps = {numbers['delay_step_ps']:.2f}")
         print(f"clock_phase0_ps = {model.clock['phase0'] * 1e12:.1f}")
-        print(f"clock_duty_ps = {numbers['clock_duty_ps']:.2f}")
-        print(f"detector_threshold_ps = {model.detector_threshold() * 1e12:.2f}")
-        print(f"clock_duty_step_ps = {numbers['clock_duty_step_ps']:.3f}")
+        print(f"clock_phase0_odd_ps = {model.clock['phase0_odd'] * 1e12:.1f}")
         print(f"limiting_delay_ps = {model.responses['limiting'] * 1e12:.1f}")
         print(f"skew_nominal_ps = {model.nominal_skew() * 1e12:.1f}")
+        print(f"skew_nominal_odd_ps = {model.nominal_skew('odd') * 1e12:.1f}")
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - started + children.ru_utime + children.ru_stime:.1f}")
     return 0

@@ -5,7 +5,6 @@ import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 FAILED = re.compile(r"^\s*Error\b|fatal|aborted|Too many iterations|timestep too small", re.M | re.I)
 
 
@@ -37,22 +36,3 @@ def ngspice(folder, deck_name, environment, timeout):
         raise SpiceError(f"ngspice failed in {folder}, see {log_path.name}")
     return text, usage.ru_utime + usage.ru_stime
 
-
-def with_corner(deck, corner, leaves):
-    """A bench deck with signoff's header and cells in place of its own copies of the leaves."""
-    lines = deck.read_text().splitlines()
-    kept = [lines[0], f".include {corner['header']}", f".include {corner['netlist']}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            path = Path(match.group(1))
-            if path.parts[0] == "spice" and path.stem in leaves:
-                continue
-            line = f".include {ROOT / path}"
-        kept.append(line)
-    return "\n".join(kept) + "\n"
-
-
-def subcircuits(netlist):
-    return {line.split()[1].lower() for line in Path(netlist).read_text().splitlines()
-            if line.lower().startswith(".subckt")}

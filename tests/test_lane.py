@@ -68,6 +68,38 @@ def test_aligned_eye_reads_whole_width_at_any_delay(delay):
     assert abs(((centre - delay - 0.5) + 0.5) % 1.0 - 0.5) < 0.04
 
 
+@pytest.mark.parametrize("even_ps, odd_ps", [(-40.0, 60.0), (60.0, -40.0)])
+def test_sampling_points_against_the_eye_centre(even_ps, odd_ps):
+    ui = 500e-12
+    bits = measure.prbs7(200)
+    waves = nrz_waves(bits, ui, 2e-9 + 0.2 * ui, 1)
+    waves = {"time": waves["time"], "v(xrx_bit.la2p)": waves["v(p)"], "v(xrx_bit.la2n)": waves["v(n)"]}
+    # eye centre at phase 0.7; each clock's 50 % crossing lands offset from it, the odd one a UI later
+    centre = 2e-9 + 0.7 * ui
+    for slicer, offset in (("even", even_ps), ("odd", odd_ps)):
+        launch = centre + (ui if slicer == "odd" else 0.0) + offset * 1e-12 - 15e-12
+        waves[lane.SLICER_CLOCKS[slicer]] = square(waves["time"], 2 * ui, launch)
+    found = lane.sampling_points(waves, bits[:127], 2e-9, ui, 0.6)
+    half = found["eye_width"] / 2
+    assert 0.9 * ui < found["eye_width"] <= ui
+    for slicer, offset in (("even", even_ps), ("odd", odd_ps)):
+        assert found[slicer]["offset"] == pytest.approx(offset * 1e-12, abs=3e-12)
+        assert found[slicer]["margin"] == pytest.approx(half - abs(offset) * 1e-12, abs=3e-12)
+
+
+def test_sampling_points_need_both_clocks():
+    ui = 500e-12
+    bits = measure.prbs7(200)
+    waves = nrz_waves(bits, ui, 2e-9, 1)
+    waves = {"time": waves["time"], "v(xrx_bit.la2p)": waves["v(p)"], "v(xrx_bit.la2n)": waves["v(n)"],
+             lane.SLICER_CLOCKS["even"]: square(waves["time"], 2 * ui, 2e-9)}
+    with pytest.raises(KeyError):
+        lane.sampling_points(waves, bits[:127], 2e-9, ui, 0.6)
+    waves[lane.SLICER_CLOCKS["odd"]] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.LaneError):
+        lane.sampling_points(waves, bits[:127], 2e-9, ui, 0.6)
+
+
 def test_aligned_eye_needs_right_polarity():
     ui = 500e-12
     bits = measure.prbs7(200)
@@ -129,10 +161,11 @@ def held_levels(text, name, count):
 
 
 def test_deck_sets_codes_and_supplies():
-    codes = {"delay": 5, "dac_bit": 0x51, "dac_clock": 0x2E}
+    codes = {"delay_even": 5, "delay_odd": 9, "dac_bit": 0x51, "dac_clock": 0x2E}
     text = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9, latency=5e-9)
-    gray = lane.gray(5)
-    assert held_levels(text, "g", 5) == [1.2 if (gray >> bit) & 1 else 0 for bit in range(5)]
+    for name, code in (("ge", 5), ("go", 9)):
+        gray = lane.gray(code)
+        assert held_levels(text, name, 5) == [1.2 if (gray >> bit) & 1 else 0 for bit in range(5)]
     assert held_levels(text, "dac_bit", 7) == [1.2, 0, 0, 0, 1.2, 0, 1.2]
     assert held_levels(text, "dac_clock", 7) == [0, 1.2, 1.2, 1.2, 0, 1.2, 0]
     for name in lane.SUPPLIES:
@@ -142,13 +175,13 @@ def test_deck_sets_codes_and_supplies():
 
 def test_lane_level_ties_no_code():
     text = (lane.ROOT / "spice" / "lane.sp").read_text()
-    for name, count in (("g", 5), ("dac_bit", 7), ("dac_clock", 7)):
+    for name, count in (("ge", 5), ("go", 5), ("dac_bit", 7), ("dac_clock", 7)):
         for bit in range(count):
             assert f" {name}{bit} " in text.replace("\n", " \n")
 
 
 def test_probe_deck_holds_aggressors():
-    codes = {"delay": 0, "dac_bit": 64, "dac_clock": 64}
+    codes = {"delay_even": 0, "delay_odd": 0, "dac_bit": 64, "dac_clock": 64}
     quiet = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9)
     assert "Vaggressor1 aggressor1_source 0 0.3\n" in quiet and "PWL" not in quiet.split("Vaggressor1")[1][:40]
     driven = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9, latency=5e-9)
@@ -163,8 +196,8 @@ def test_timing_needs_the_latency():
     assert lane.Timing(2e9, 4e-9).pad_start(0) == pytest.approx(timing.first + 3.75e-9)
 
 
-@pytest.mark.parametrize("argv", [["--dac-bit", "128"], ["--dac-clock", "-1"], ["--delay-code", "32"],
-                                  ["--dac-bit", "x"]])
+@pytest.mark.parametrize("argv", [["--dac-bit", "128"], ["--dac-clock", "-1"], ["--delay-even", "32"],
+                                  ["--delay-odd", "-1"], ["--dac-bit", "x"]])
 def test_codes_out_of_range_are_refused(argv):
     with pytest.raises(SystemExit):
         lane.arguments(argv)
@@ -172,69 +205,59 @@ def test_codes_out_of_range_are_refused(argv):
 
 def test_codes_default_to_the_logic():
     args = lane.arguments([])
-    assert (args.dac_bit, args.dac_clock, args.delay_code) == (None, None, None)
-    args = lane.arguments(["--dac-bit", "70", "--dac-clock", "0x3f", "--delay-code", "31"])
-    assert (args.dac_bit, args.dac_clock, args.delay_code) == (70, 63, 31)
+    assert (args.dac_bit, args.dac_clock, args.delay_even, args.delay_odd) == (None, None, None, None)
+    args = lane.arguments(["--dac-bit", "70", "--dac-clock", "0x3f", "--delay-even", "31", "--delay-odd", "2"])
+    assert (args.dac_bit, args.dac_clock, args.delay_even, args.delay_odd) == (70, 63, 31, 2)
 
 
 # CODES FROM THE LOGIC
 
 def model_numbers():
     return {"ui_ps": 500.0, "dac_step_mv": 1.2, "delay_step_ps": 14.0, "eye_width_ui": 0.7,
-            "offsets_mv": [float(bit) for bit in range(16)], "skews_ps": [100.0 + bit for bit in range(16)]}
+            "offsets_mv": [float(bit) for bit in range(16)], "skews_even_ps": [100.0 + bit for bit in range(16)],
+            "skews_odd_ps": [200.0 + bit for bit in range(16)]}
 
 
 def test_victim_numbers_replace_one_bit_only():
     numbers = model_numbers()
-    changed = lane.victim_numbers(numbers, -7.5, 321.0)
-    assert changed["offsets_mv"][lane.VICTIM] == -7.5 and changed["skews_ps"][lane.VICTIM] == 321.0
+    changed = lane.victim_numbers(numbers, -7.5, 321.0, 45.0)
+    assert changed["offsets_mv"][lane.VICTIM] == -7.5
+    assert changed["skews_even_ps"][lane.VICTIM] == 321.0 and changed["skews_odd_ps"][lane.VICTIM] == 45.0
     for bit in set(range(16)) - {lane.VICTIM}:
-        assert changed["offsets_mv"][bit] == bit and changed["skews_ps"][bit] == 100.0 + bit
+        assert changed["offsets_mv"][bit] == bit and changed["skews_even_ps"][bit] == 100.0 + bit
+        assert changed["skews_odd_ps"][bit] == 200.0 + bit
     assert numbers["offsets_mv"][lane.VICTIM] == lane.VICTIM
 
 
-def test_victim_numbers_need_sixteen_bits():
-    numbers = dict(model_numbers(), skews_ps=[0.0] * 15)
+@pytest.mark.parametrize("key", ["skews_even_ps", "skews_odd_ps"])
+def test_victim_numbers_need_sixteen_bits(key):
+    numbers = dict(model_numbers(), **{key: [0.0] * 15})
     with pytest.raises(lane.LaneError):
-        lane.victim_numbers(numbers, 0.0, 0.0)
+        lane.victim_numbers(numbers, 0.0, 0.0, 0.0)
 
 
 def trained(**changes):
-    result = {"dac_codes": [64] * 16, "delay_codes": [10] * 16, "cal_timeout": [False] * 16,
-              "deskew_timeout": [False] * 16, "train_us": 38.0}
+    result = {"dac_codes": [64] * 16, "delay_codes_even": [10] * 16, "delay_codes_odd": [11] * 16,
+              "cal_timeout": [False] * 16, "deskew_timeout": [False] * 16, "train_us": 38.0}
     result["dac_codes"][lane.VICTIM] = 71
-    result["delay_codes"][lane.VICTIM] = 23
+    result["delay_codes_even"][lane.VICTIM] = 23
+    result["delay_codes_odd"][lane.VICTIM] = 19
     for key, (bit, value) in changes.items():
         result[key][bit] = value
     return result
 
 
 def test_victim_codes_are_the_victims():
-    assert lane.victim_codes(trained()) == (71, 23)
-    assert lane.victim_codes(trained(cal_timeout=(lane.VICTIM + 1, True))) == (71, 23)
+    assert lane.victim_codes(trained()) == (71, 23, 19)
+    assert lane.victim_codes(trained(cal_timeout=(lane.VICTIM + 1, True))) == (71, 23, 19)
 
 
 @pytest.mark.parametrize("change", [{"cal_timeout": (lane.VICTIM, True)}, {"deskew_timeout": (lane.VICTIM, True)},
-                                    {"delay_codes": (lane.VICTIM, 32)}, {"dac_codes": (lane.VICTIM, -1)}])
+                                    {"delay_codes_even": (lane.VICTIM, 32)}, {"delay_codes_odd": (lane.VICTIM, -1)},
+                                    {"dac_codes": (lane.VICTIM, -1)}])
 def test_victim_codes_refuse_flags_and_ranges(change):
     with pytest.raises(lane.LaneError):
         lane.victim_codes(trained(**change))
-
-
-def test_clock_code_from_the_trim():
-    assert lane.clock_code(dict(trained(), dac_clock=41, duty_timeout=False)) == 41
-
-
-@pytest.mark.parametrize("change", [{"duty_timeout": True}, {"dac_clock": 128}, {"dac_clock": -1}, {}])
-def test_clock_code_refuses_flags_ranges_and_absence(change):
-    result = dict(trained(), **change)
-    if not change:
-        result.pop("dac_clock", None)
-    else:
-        result.setdefault("dac_clock", 64)
-        result.setdefault("duty_timeout", False)
-    with pytest.raises(lane.LaneError):
-        lane.clock_code(result)
 
 
 def test_victim_codes_need_every_bit():
@@ -332,7 +355,7 @@ def fake_run(tmp_path, mode):
     folder.mkdir()
     (folder / "mode").write_text(mode)
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}")
-    codes = {"delay": 0, "dac_bit": 64, "dac_clock": 64}
+    codes = {"delay_even": 0, "delay_odd": 0, "dac_bit": 64, "dac_clock": 64}
     text = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9)
     return folder, lambda: lane.run(folder, text, environment, 60)
 

@@ -266,7 +266,7 @@ def test_event_response_starts_at_the_source_edge():
     assert response[250] == pytest.approx(0.1)
 
 
-def clock_waves(phase, step):
+def clock_waves(phase, step, odd_late=0.0):
     time = np.arange(0, model.CLOCK_STOP, 1e-12)
     edges = 1e-9 + np.arange(16) * UI
     fe = np.where(((time - 1e-9) // UI) % 2 == 0, 0.08, -0.08)
@@ -276,14 +276,18 @@ def clock_waves(phase, step):
         return np.where(((time - 1e-9 - delay) // UI) % 2 == 0, 1.2, 0.0)
 
     first, last = clock(phase), clock(phase + 31 * step)
+    # the complement rises half a period after the line's output falls, late by odd_late
+    odd = 1.2 - clock(phase + odd_late)
     return {"time": time, "v(xrxc.fe_sig)": fe / 2, "v(xrxc.fe_ref)": -fe / 2, "v(cko0)": first,
-            "v(cko31)": last}, edges
+            "v(ckob0)": odd, "v(cko31)": last}, edges
 
 
-def test_clock_timing_of_a_known_path():
-    waves, _ = clock_waves(120e-12, 15e-12)
+@pytest.mark.parametrize("odd_late", [20e-12, -30e-12])
+def test_clock_timing_of_a_known_path(odd_late):
+    waves, _ = clock_waves(120e-12, 15e-12, odd_late)
     timing = model.clock_timing(waves, {"vdd": 1.2})
     assert timing["phase0"] == pytest.approx(120e-12, abs=2e-12)
+    assert timing["phase0_odd"] == pytest.approx(120e-12 + odd_late, abs=2e-12)
     assert timing["step"] == pytest.approx(15e-12, rel=0.01)
 
 
@@ -294,38 +298,6 @@ def test_clock_timing_refuses_a_line_that_does_not_delay():
     waves["v(cko31)"] = np.zeros_like(waves["time"])
     with pytest.raises(model.ModelError):
         model.clock_timing(waves, {"vdd": 1.2})
-
-
-def spine_waves(high_time, stop=20e-9, period=1e-9, edge=40e-12):
-    """A 1 GHz clock at the spine's input whose high phase lasts high_time at half level."""
-    time = np.arange(0, stop, 1e-12)
-    phase = (time - 0.3e-9) % period
-    rise = np.clip(phase / edge, 0, 1)
-    fall = np.clip((phase - high_time) / edge, 0, 1)
-    return {"time": time, "v(xrxc.cmos)": 1.2 * (rise - fall)}
-
-
-@pytest.mark.parametrize("high, shortfall", [(490e-12, 10e-12), (507e-12, -7e-12)])
-def test_spine_shortfall_of_a_known_clock(high, shortfall):
-    assert model.spine_shortfall(spine_waves(high), {"vdd": 1.2}) == pytest.approx(shortfall, abs=0.2e-12)
-
-
-def test_spine_shortfall_needs_settled_edges():
-    with pytest.raises(model.ModelError):
-        model.spine_shortfall(spine_waves(500e-12, stop=16e-9), {"vdd": 1.2})
-    flat = spine_waves(500e-12)
-    flat["v(xrxc.cmos)"] = np.zeros_like(flat["time"])
-    with pytest.raises(model.ModelError):
-        model.spine_shortfall(flat, {"vdd": 1.2})
-
-
-@pytest.mark.parametrize("low, high", [(-3.3e-12, 3.5e-12), (3.5e-12, -3.3e-12)])
-def test_clock_duty_line_through_both_codes(low, high):
-    instance = model.Model.__new__(model.Model)
-    instance.clock = {"shortfalls": [low, high]}
-    middle, step = instance.clock_duty()
-    assert step == pytest.approx((high - low) / 64)
-    assert middle == pytest.approx((low + high) / 2)
 
 
 def offset_model(shift):
@@ -465,3 +437,49 @@ def test_unsettled_front_end_is_refused():
         model.Model({"vddtx": 0.6}, responses, None, sweep, None)
     responses["rising"] = -0.2 * np.ones(400)
     assert model.Model({"vddtx": 0.6}, responses, None, sweep, None).settle_error() == pytest.approx(0.0)
+
+
+# EYE AT THE TRAINED SAMPLING POINT
+
+def triangle_eye(centre, half_width=200e-12, peak=0.1):
+    """A bit's eye whose height falls linearly from peak at its centre to zero half_width away."""
+    times = centre + np.arange(-500, 501) * 1e-12
+    heights = np.clip(peak * (1 - np.abs(times - centre) / half_width), -peak, peak)
+    return {"times": times, "heights": heights, "centre": centre, "width": 2 * half_width / UI, "height": peak}
+
+
+@pytest.mark.parametrize("residual, height", [(20e-12, 0.09), (40e-12, 0.08), (0.0, 0.1)])
+def test_off_centre_reads_the_eye_a_residual_away(residual, height):
+    found = model.off_centre(triangle_eye(300e-12), residual)
+    assert found["height"] == pytest.approx(height, abs=1e-4)
+    assert found["width"] == pytest.approx((400e-12 - 2 * residual) / UI)
+
+
+def test_off_centre_takes_the_lower_side():
+    lopsided = triangle_eye(300e-12)
+    lopsided["heights"] = np.where(lopsided["times"] > 300e-12, lopsided["heights"] / 2, lopsided["heights"])
+    assert model.off_centre(lopsided, 40e-12)["height"] == pytest.approx(0.04, abs=1e-4)
+
+
+def test_off_centre_refuses_a_residual_past_the_grid():
+    with pytest.raises(model.ModelError):
+        model.off_centre(triangle_eye(300e-12), 600e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sampled_eye_takes_the_worse_bit(order):
+    instance = model.Model.__new__(model.Model)
+    instance.corner = {"process": "ss"}
+    bits = [triangle_eye(300e-12), triangle_eye(300e-12, half_width=150e-12)]
+    bits = [bits[index] for index in order]
+    instance._statistical = {}
+    instance.statistical_eye = lambda: {"bits": bits}
+    found = instance.sampled_eye(30e-12)
+    assert found["bit"] == order.index(1)
+    assert found["width_ui"] == pytest.approx((300e-12 - 60e-12) / UI)
+    assert found["residual_ps"] == pytest.approx(30.0)
+    with pytest.raises(model.ModelError):
+        instance.sampled_eye(-1e-12)
+    instance.corner = {"process": "xx"}
+    with pytest.raises(model.ModelError):
+        instance.sampled_eye()
