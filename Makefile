@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout flow lane channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record signoff clean
+.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -61,8 +61,9 @@ SKEWED_ENDS := --corner sf_cold,fs_hot
 CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transistors at 105 C and 1.14 V, blocks on the line" \
 	fast_hot_low_core="Fast transistors at 105 C and 1.14 V, core blocks" \
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
-	clock_slow_cold="Clock path, slow transistors at 0 C" clock_fast_hot_low="Clock path, fast transistors at 105 C and 1.14 V" \
-	clock_passives="Clock path, passives against transistors" \
+	clock_slow_cold="Bit clocking, slow transistors at 0 C, 20 samples" \
+	clock_fast_hot_low="Bit clocking, fast transistors at 105 C and 1.14 V, 20 samples" \
+	clock_passives="Bit clocking, passives against transistors, 20 samples" \
 	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
 	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples" \
 	stage_slow_cold="Extracted limiting stage's gain, slow transistors at 0 C" \
@@ -74,8 +75,8 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	skewed_ends="Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V" \
 	offset_skewed="Offset, skewed transistors at 27 C and 1.2 V, 20 samples" \
 	offset_skewed_ends="Offset, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples" \
-	clock_sf="Clock path and duty detector, sf at 27 C and 1.2 V" clock_fs="Clock path and duty detector, fs at 27 C and 1.2 V" \
-	clock_skewed_ends="Clock path and duty detector, sf at 0 C and fs at 105 C, both at 1.14 V" \
+	clock_skewed="Bit clocking, sf and fs at 27 C and 1.2 V, 20 samples" \
+	clock_skewed_ends="Bit clocking, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples" \
 	lane_sf="Lane with the extracted stage, sf at 27 C and 1.2 V" lane_fs="Lane with the extracted stage, fs at 27 C and 1.2 V"
 SIM := signoff sim -j $(JOBS)
 
@@ -93,12 +94,11 @@ crossings-blocks: setup layout
 	-$(SIM) signoff/baffle_link.toml $(CORE_BENCHES) $(HOT) --samples 0 --out build/crossings/fast_hot_low_core
 	-$(SIM) crossings/passives.toml $(LINE_BENCHES) $(CORE_BENCHES) $(PASSIVES) --samples 0 --out build/crossings/passives
 
-# the clock path bench runs the duty detector's threshold search too; its rows are in
-# crossings/clock_rows.toml, since CI reads the same figures from the lane
+# each slicer's residual after its own training, on 20 mismatch samples
 crossings-clock: setup layout
-	-$(SIM) crossings/clock.toml clock_path $(COLD) --out build/crossings/clock_slow_cold
-	-$(SIM) crossings/clock.toml clock_path $(HOT_LINE) --out build/crossings/clock_fast_hot_low
-	-$(SIM) crossings/clock_passives.toml clock_path $(PASSIVES) --out build/crossings/clock_passives
+	-$(SIM) signoff/baffle_link.toml bit_clock $(COLD) --samples 20 --out build/crossings/clock_slow_cold
+	-$(SIM) signoff/baffle_link.toml bit_clock $(HOT) --samples 20 --out build/crossings/clock_fast_hot_low
+	-$(SIM) crossings/clock_passives.toml bit_clock $(PASSIVES) --samples 20 --out build/crossings/clock_passives
 
 crossings-offset: setup layout
 	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold
@@ -120,14 +120,18 @@ crossings-skewed: setup layout
 	-$(SIM) crossings/skewed.toml offset $(SKEWED_ENDS) --samples 20 --out build/crossings/offset_skewed_ends
 
 crossings-skewed-clock: setup layout
-	-$(SIM) crossings/clock_skewed.toml clock_path --corner sf --out build/crossings/clock_sf
-	-$(SIM) crossings/clock_skewed.toml clock_path --corner fs --out build/crossings/clock_fs
-	-$(SIM) crossings/clock_skewed.toml clock_path $(SKEWED_ENDS) --out build/crossings/clock_skewed_ends
+	-$(SIM) crossings/clock_skewed.toml bit_clock $(SKEWED) --samples 20 --out build/crossings/clock_skewed
+	-$(SIM) crossings/clock_skewed.toml bit_clock $(SKEWED_ENDS) --samples 20 --out build/crossings/clock_skewed_ends
 
 # the lane at sf and fs only, since each lane takes most of an hour
 crossings-skewed-lane: setup layout
 	-$(SIM) crossings/skewed.toml lane --corner sf --out build/crossings/lane_sf
 	-$(SIM) crossings/skewed.toml lane --corner fs --out build/crossings/lane_fs
+
+# the lane at slow with two fixed-seed mismatch samples, each trained on its own sample's numbers
+lane-mismatch: setup layout
+	-$(SIM) signoff/baffle_link.toml lane --corner slow --samples 2 --seed 11 --out build/crossings/lane_mismatch
+	crossings/record.sh lane_mismatch="Lane at slow, two mismatch samples, seed 11" > crossings/lane_mismatch.md
 
 channel: setup
 	$(PYTHON) -m baffle.channel
