@@ -21,10 +21,11 @@ module apb_regs
   output logic                   prbs31_select,
   output logic                   errors_clear,
   output logic                   dac_write,
-  output logic                   clock_dac_write,
   output logic                   delay_write,
   output logic [3:0]             write_lane,
   output logic [6:0]             write_code,
+  output logic [4:0]             write_code_odd,
+  output logic [6:0]             dac_clock,        // clock lane's DAC
 
   input  logic                   done,
   input  logic                   busy,
@@ -34,12 +35,11 @@ module apb_regs
   input  logic                   step_timeout,
   input  logic                   train_timeout,
   input  logic                   align_timeout,
-  input  logic                   duty_timeout,
   input  logic [LANES-1:0]       cal_timeout,
   input  logic [LANES-1:0]       deskew_timeout,
   input  logic [LANES-1:0][6:0]  dac_code,
-  input  logic [6:0]             dac_clock,
-  input  logic [LANES-1:0][4:0]  delay_code,
+  input  logic [LANES-1:0][4:0]  delay_even,
+  input  logic [LANES-1:0][4:0]  delay_odd,
   input  logic [LANES-1:0][4:0]  slip,
   input  logic [LANES-1:0][7:0]  error_total
 );
@@ -47,7 +47,7 @@ module apb_regs
   // REGISTER MAP
   localparam logic [1:0] BANK_CONTROL = 2'd0;   // 0x00 to 0x3c
   localparam logic [1:0] BANK_DAC     = 2'd1;   // 0x40 + 4 * lane
-  localparam logic [1:0] BANK_DELAY   = 2'd2;   // 0x80 + 4 * lane
+  localparam logic [1:0] BANK_DELAY   = 2'd2;   // 0x80 + 4 * lane, even code at 4:0 and odd at 20:16
   localparam logic [1:0] BANK_ERRORS  = 2'd3;   // 0xc0 + 4 * lane
 
   localparam logic [3:0] REG_CONTROL        = 4'd0;
@@ -100,11 +100,12 @@ module apb_regs
 
   sync_bit req_synchroniser (.clk, .rst_n, .d(req_toggle), .q(req_sync));
 
-  assign access     = req_sync != req_q;
-  assign bank       = held_address[7:6];
-  assign index      = held_address[5:2];
-  assign write_lane = index;
-  assign write_code = held_data[6:0];
+  assign access         = req_sync != req_q;
+  assign bank           = held_address[7:6];
+  assign index          = held_address[5:2];
+  assign write_lane     = index;
+  assign write_code     = held_data[6:0];
+  assign write_code_odd = held_data[20:16];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -115,14 +116,13 @@ module apb_regs
       prbs31_select   <= 1'b0;
       errors_clear    <= 1'b0;
       dac_write       <= 1'b0;
-      clock_dac_write <= 1'b0;
       delay_write     <= 1'b0;
+      dac_clock       <= 7'd64;
     end else begin
       req_q           <= req_sync;
       start           <= 1'b0;
       errors_clear    <= 1'b0;
       dac_write       <= 1'b0;
-      clock_dac_write <= 1'b0;
       delay_write     <= 1'b0;
 
       if (access) begin
@@ -133,8 +133,8 @@ module apb_regs
             prbs31_select <= held_data[1];
             errors_clear  <= held_data[2];
           end
+          if (bank == BANK_CONTROL && index == REG_CLOCK_DAC) dac_clock <= held_data[6:0];
           dac_write       <= bank == BANK_DAC;
-          clock_dac_write <= bank == BANK_CONTROL && index == REG_CLOCK_DAC;
           delay_write     <= bank == BANK_DELAY;
         end
 
@@ -143,7 +143,7 @@ module apb_regs
           BANK_CONTROL:
             case (index)
               REG_CONTROL:        read_data <= {30'd0, prbs31_select, 1'b0};
-              REG_STATUS:         read_data <= {19'd0, clock_lost, phase, duty_timeout, align_timeout,
+              REG_STATUS:         read_data <= {19'd0, clock_lost, phase, 1'b0, align_timeout,
                                                 train_timeout, step_timeout, clock_timeout, !busy && !done,
                                                 busy, done};
               REG_CAL_TIMEOUT:    read_data <= {16'd0, cal_timeout};
@@ -152,7 +152,7 @@ module apb_regs
               default:            read_data <= '0;
             endcase
           BANK_DAC:    read_data <= {25'd0, dac_code[index]};
-          BANK_DELAY:  read_data <= {19'd0, slip[index], 3'd0, delay_code[index]};
+          BANK_DELAY:  read_data <= {11'd0, delay_odd[index], 3'd0, slip[index], 3'd0, delay_even[index]};
           BANK_ERRORS: read_data <= {24'd0, error_total[index]};
         endcase
       end

@@ -29,14 +29,11 @@ module baffle_logic
   input  logic [LANES-1:0][7:0]  rx_data,        // from the demuxes, bit 0 received first
   output logic                   demux_rstb,     // on rx_clk250, to the bits' release flop
   output logic [LANES-1:0][6:0]  dac_code,
-  output logic [6:0]             dac_clock,      // clock lane's DAC
-  output logic [LANES-1:0][4:0]  delay_gray,
+  output logic [6:0]             dac_clock,        // clock lane's DAC
+  output logic [LANES-1:0][4:0]  delay_gray_even,  // even slicer's and demux's delay line
+  output logic [LANES-1:0][4:0]  delay_gray_odd,   // odd slicer's delay line
   output logic [LANES-1:0][15:0] rx_word,
   output logic                   rx_word_valid,
-
-  // clock lane's duty detector, on clk125
-  input  logic                   duty_q,
-  output logic                   duty_chop,      // detector inputs swapped
 
   output logic                   train_done,
   output logic                   train_fail
@@ -50,24 +47,23 @@ module baffle_logic
   reset_sync rx_reset     (.clk(rx_clk250), .rst_n, .rst_n_out(rx_rst_n));
 
   // REGISTERS
-  logic                   start, prbs31_select, errors_clear, dac_write, clock_dac_write, delay_write;
+  logic                   start, prbs31_select, errors_clear, dac_write, delay_write;
   logic [3:0]             write_lane;
   logic [6:0]             write_code;
+  logic [4:0]             write_code_odd;
   logic                   done, busy;
   logic [3:0]             phase;
-  logic                   clock_timeout, clock_lost, step_timeout, train_timeout, align_timeout, duty_timeout;
+  logic                   clock_timeout, clock_lost, step_timeout, train_timeout, align_timeout;
   logic [LANES-1:0]       cal_timeout, deskew_timeout;
   logic [LANES-1:0][7:0]  error_total;
 
   // CROSSING TO THE RECEIVE DOMAIN
   logic                   req_toggle, ack_toggle, drop, prbs31_rx, release_bits;
   op_t                    op;
-  logic [LANES-1:0][4:0]  target, slip_word, slip_rx;
+  logic [LANES-1:0][4:0]  target_even, target_odd, slip_word, slip_rx;
   logic [LANES-1:0][10:0] counts;
+  logic [LANES-1:0][1:0]  slicer_errors;
   logic                   detect_enable, detector_clear, clock_detected, detector_lost, detector_timeout, beacon;
-
-  // DUTY DETECTOR
-  logic                   duty_sync;
 
   // TRANSMIT
   logic                   prbs31_tx, parity;
@@ -76,11 +72,10 @@ module baffle_logic
   apb_regs registers (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .clk(clk125), .rst_n(rst125_n),
-    .start, .prbs31_select, .errors_clear, .dac_write, .clock_dac_write, .delay_write, .write_lane,
-    .write_code, .done, .busy, .phase, .clock_timeout, .clock_lost, .step_timeout, .train_timeout, .align_timeout,
-    .duty_timeout, .cal_timeout, .deskew_timeout, .dac_code, .dac_clock, .delay_code(target),
-    .slip(slip_word),
-    .error_total
+    .start, .prbs31_select, .errors_clear, .dac_write, .delay_write, .write_lane, .write_code,
+    .write_code_odd, .dac_clock, .done, .busy, .phase, .clock_timeout, .clock_lost, .step_timeout, .train_timeout,
+    .align_timeout, .cal_timeout, .deskew_timeout, .dac_code, .delay_even(target_even), .delay_odd(target_odd),
+    .slip(slip_word), .error_total
   );
 
   clock_detector detector (
@@ -88,23 +83,20 @@ module baffle_logic
     .detected(clock_detected), .lost(detector_lost), .timeout(detector_timeout)
   );
 
-  // q changes on clk125 but is synchronised anyway, because the detector's flop is outside the flow's timing.
-  sync_bit duty_synchroniser (.clk(clk125), .rst_n(rst125_n), .d(duty_q), .q(duty_sync));
-
   train_sequencer sequencer (
     .clk(clk125), .rst_n(rst125_n), .start, .prbs31_select,
     .detect_enable, .detector_clear, .clock_detected, .clock_lost_in(detector_lost),
     .clock_timeout_in(detector_timeout),
-    .req_toggle, .ack_toggle, .op, .drop, .target, .slip(slip_word), .prbs31_rx, .release_bits, .counts,
-    .tx_park, .tx_clock_run, .prbs31_tx, .dac_code, .dac_clock, .duty_q(duty_sync), .duty_chop,
-    .dac_write, .clock_dac_write, .delay_write, .write_lane, .write_code, .errors_clear,
+    .req_toggle, .ack_toggle, .op, .drop, .target_even, .target_odd, .slip(slip_word), .prbs31_rx,
+    .release_bits, .counts, .slicer_errors, .tx_park, .tx_clock_run, .prbs31_tx, .dac_code,
+    .dac_write, .delay_write, .write_lane, .write_code, .write_code_odd, .errors_clear,
     .done, .busy, .phase, .clock_timeout, .clock_lost, .step_timeout, .train_timeout, .align_timeout,
-    .duty_timeout, .cal_timeout, .deskew_timeout, .error_total
+    .cal_timeout, .deskew_timeout, .error_total
   );
 
   assign train_done = done;
   assign train_fail = !busy && !done || clock_timeout || step_timeout || train_timeout || align_timeout
-                      || duty_timeout || |cal_timeout || |deskew_timeout;
+                      || |cal_timeout || |deskew_timeout;
 
   // TRANSMIT PATH
   prbs_gen generator (.clk(clk125), .rst_n(rst125_n), .prbs31(prbs31_tx), .word(tx_word));
@@ -119,8 +111,8 @@ module baffle_logic
   logic word_phase, count_clear, count_enable, count_errors, capture, prbs31_check;
 
   rx_control receive_control (
-    .clk(rx_clk250), .rst_n(rx_rst_n), .req_toggle, .op, .drop, .target, .slip_in(slip_word),
-    .prbs31_in(prbs31_rx), .release_bits, .ack_toggle, .demux_rstb, .delay_gray, .slip(slip_rx),
+    .clk(rx_clk250), .rst_n(rx_rst_n), .req_toggle, .op, .drop, .target_even, .target_odd, .slip_in(slip_word),
+    .prbs31_in(prbs31_rx), .release_bits, .ack_toggle, .demux_rstb, .delay_gray_even, .delay_gray_odd, .slip(slip_rx),
     .prbs31(prbs31_check), .word_phase, .count_clear, .count_enable, .count_errors, .capture, .beacon
   );
 
@@ -128,7 +120,7 @@ module baffle_logic
     rx_lane receive_lane (
       .clk(rx_clk250), .rst_n(rx_rst_n), .data(rx_data[lane]), .slip(slip_rx[lane]),
       .prbs31(prbs31_check), .count_clear, .count_enable, .count_errors,
-      .capture, .count(counts[lane]), .word(rx_word[lane])
+      .capture, .count(counts[lane]), .slicer_errors(slicer_errors[lane]), .word(rx_word[lane])
     );
   end
 

@@ -16,11 +16,8 @@ package baffle_pkg;
   localparam int DETECT_TIMEOUT  = 2500;    // 20 us
   localparam int LOSS_CYCLES     = 32;      // no beacon edge for four beacon periods
   localparam int QUIET_CYCLES    = 125;     // 1 us with the forwarded clock stopped, after reset or START
-  localparam int DUTY_SETTLE     = 16;      // words after a clock DAC change
-  localparam int DUTY_DECISIONS  = 32;
-  localparam int DUTY_CYCLES     = 20 * (DUTY_SETTLE + DUTY_DECISIONS); // 7.7 us, end codes in both chop states and two searches of eight counts
-  localparam int PARK_CYCLES     = 875 + DUTY_CYCLES;    // 14.7 us, far trim and calibration plus guard
-  localparam int SWEEP_START     = 1125 + DUTY_CYCLES;   // 16.7 us, far park plus guard
+  localparam int PARK_CYCLES     = 875;     // 7 us, far calibration plus guard
+  localparam int SWEEP_START     = 1125;    // 9 us, far park plus guard
   localparam int STEP_TIMEOUT    = 256;     // one request, about 2 us
   localparam int TRAIN_TIMEOUT   = 6000;    // 48 us after detection
 
@@ -77,6 +74,13 @@ package baffle_pkg;
   // recurrence of the bits before them.
   function automatic logic [7:0] prbs_errors(input logic [38:0] stream, input logic prbs31);
     return prbs31 ? stream[38:31] ^ stream[10:3] ^ stream[7:0] : stream[38:31] ^ stream[32:25] ^ stream[31:24];
+  endfunction
+
+  // The same for each slicer apart. PRBS7 also obeys d[i] = d[i-12] ^ d[i-14], its polynomial
+  // squared, which reads only bits of the same parity, so an error of one slicer never shows in
+  // the other's bits. Even bits of the byte come from the even slicer.
+  function automatic logic [7:0] prbs7_slicer_errors(input logic [38:0] stream);
+    return stream[38:31] ^ stream[26:19] ^ stream[24:17];
   endfunction
 
   function automatic logic [3:0] popcount8(input logic [7:0] bits);

@@ -1,4 +1,4 @@
-// Receive-domain side of the request handshake: code stepping, settling and counting windows.
+// Receive-domain side of the request handshake: code stepping of both lines, settling and counting windows.
 module rx_control
   import baffle_pkg::*;
 (
@@ -7,13 +7,15 @@ module rx_control
   input  logic                  req_toggle,   // word clock domain
   input  op_t                   op,           // held with the request
   input  logic                  drop,
-  input  logic [LANES-1:0][4:0] target,
+  input  logic [LANES-1:0][4:0] target_even,
+  input  logic [LANES-1:0][4:0] target_odd,
   input  logic [LANES-1:0][4:0] slip_in,
   input  logic                  prbs31_in,
   input  logic                  release_bits, // hold the bits' dividers, then release them at code 16
   output logic                  ack_toggle,
   output logic                  demux_rstb,   // to the bits' release flop
-  output logic [LANES-1:0][4:0] delay_gray,   // to rx_delay
+  output logic [LANES-1:0][4:0] delay_gray_even,  // to the even slicer's and the demux's rx_delay
+  output logic [LANES-1:0][4:0] delay_gray_odd,   // to the odd slicer's rx_delay
   output logic [LANES-1:0][4:0] slip,
   output logic                  prbs31,
   output logic                  word_phase,
@@ -31,12 +33,14 @@ module rx_control
   // A code moves one step every four clocks, so a change switches one unit load at a time.
   localparam int STEP_CLOCKS = 4;
 
+  localparam logic [4:0] GRAY_CENTRE = 5'd16 ^ 5'd8;
+
   typedef enum logic [2:0] {IDLE, STEP, SETTLE, COUNT, CAPTURE, ACK} state_t;
 
   state_t                 state;
   logic                   word_strobe;    // a new word is valid
   logic                   req_sync, req_q;
-  logic [LANES-1:0][4:0]  code;
+  logic [LANES-1:0][4:0]  code_even, code_odd;
   logic [1:0]             step_clock;
   logic [7:0]             words;
   logic [3:0]             beacon_count;
@@ -44,18 +48,28 @@ module rx_control
 
   sync_bit req_synchroniser (.clk, .rst_n, .d(req_toggle), .q(req_sync));
 
+  function automatic logic [4:0] to_gray(input logic [4:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  function automatic logic [4:0] step_towards(input logic [4:0] value, input logic [4:0] goal);
+    if (value < goal)      return value + 5'd1;
+    else if (value > goal) return value - 5'd1;
+    else                   return value;
+  endfunction
+
   always_comb begin
     settled = 1'b1;
     for (int lane = 0; lane < LANES; lane++)
-      if (code[lane] != target[lane]) settled = 1'b0;
+      if (code_even[lane] != target_even[lane] || code_odd[lane] != target_odd[lane]) settled = 1'b0;
   end
 
   // Each bit's divider starts in phase with the reference line's only from code 16, so the
-  // release waits for that code on every delay_gray output.
+  // release waits for that code on every delay output of both lines.
   always_comb begin
     centred = 1'b1;
     for (int lane = 0; lane < LANES; lane++)
-      if (delay_gray[lane] != (5'd16 ^ 5'd8)) centred = 1'b0;
+      if (delay_gray_even[lane] != GRAY_CENTRE || delay_gray_odd[lane] != GRAY_CENTRE) centred = 1'b0;
   end
 
   assign count_enable = (state == COUNT) && !count_clear;
@@ -78,12 +92,15 @@ module rx_control
 
   // DELAY CODES, GRAY-CODED OUT
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      for (int lane = 0; lane < LANES; lane++)
-        delay_gray[lane] <= 5'd16 ^ 5'd8;
-    else
-      for (int lane = 0; lane < LANES; lane++)
-        delay_gray[lane] <= code[lane] ^ (code[lane] >> 1);
+    if (!rst_n) begin
+      delay_gray_even <= {LANES{GRAY_CENTRE}};
+      delay_gray_odd  <= {LANES{GRAY_CENTRE}};
+    end else begin
+      for (int lane = 0; lane < LANES; lane++) begin
+        delay_gray_even[lane] <= to_gray(code_even[lane]);
+        delay_gray_odd[lane]  <= to_gray(code_odd[lane]);
+      end
+    end
 
   // REQUEST HANDLING
   always_ff @(posedge clk or negedge rst_n)
@@ -97,8 +114,8 @@ module rx_control
       slip        <= '0;
       prbs31      <= 1'b0;
       demux_rstb  <= 1'b0;
-      for (int lane = 0; lane < LANES; lane++)
-        code[lane] <= 5'd16;
+      code_even   <= {LANES{5'd16}};
+      code_odd    <= {LANES{5'd16}};
     end else begin
       req_q       <= req_sync;
       count_clear <= 1'b0;
@@ -127,9 +144,10 @@ module rx_control
           end else begin
             step_clock <= step_clock + 2'd1;
             if (step_clock == 2'(STEP_CLOCKS - 1))
-              for (int lane = 0; lane < LANES; lane++)
-                if (code[lane] < target[lane]) code[lane] <= code[lane] + 5'd1;
-                else if (code[lane] > target[lane]) code[lane] <= code[lane] - 5'd1;
+              for (int lane = 0; lane < LANES; lane++) begin
+                code_even[lane] <= step_towards(code_even[lane], target_even[lane]);
+                code_odd[lane]  <= step_towards(code_odd[lane], target_odd[lane]);
+              end
           end
 
         SETTLE:

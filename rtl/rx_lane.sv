@@ -12,6 +12,7 @@ module rx_lane
   input  logic        count_errors,   // count checker errors, else ones
   input  logic        capture,        // latch the newest seven slipped bits in place of the count
   output logic [10:0] count,
+  output logic [1:0]  slicer_errors,  // PRBS7 errors in the window, bit 0 the even slicer
   output logic [15:0] word            // valid while word_phase is high
 );
 
@@ -21,6 +22,7 @@ module rx_lane
   logic [7:0]  first_half;
   logic [7:0]  counted;
   logic [3:0]  ones;       // the previous byte's count
+  logic [1:0]  hits;       // the previous byte's errors of each slicer
   logic        adding;     // count_enable a clock ago
 
   // SLIP
@@ -37,8 +39,10 @@ module rx_lane
       stream     <= '0;
       first_half <= '0;
       ones       <= '0;
+      hits       <= '0;
       adding     <= 1'b0;
       count      <= '0;
+      slicer_errors <= '0;
     end else begin
       stream     <= {data, stream[38:8]};
       first_half <= slipped;
@@ -54,6 +58,13 @@ module rx_lane
         count <= {4'b0000, slipped[1], slipped[2], slipped[3], slipped[4], slipped[5], slipped[6], slipped[7]};
       else if (adding)
         count <= count + 11'(ones);
+
+      // SLICER ERRORS
+      hits <= {|(prbs7_slicer_errors(stream) & 8'haa), |(prbs7_slicer_errors(stream) & 8'h55)};
+      if (count_clear)
+        slicer_errors <= '0;
+      else if (adding)
+        slicer_errors <= slicer_errors | hits;
     end
 
 endmodule

@@ -19,29 +19,26 @@ module train_sequencer
   input  logic                   ack_toggle,
   output op_t                    op,
   output logic                   drop,
-  output logic [LANES-1:0][4:0]  target,
+  output logic [LANES-1:0][4:0]  target_even,
+  output logic [LANES-1:0][4:0]  target_odd,
   output logic [LANES-1:0][4:0]  slip,
   output logic                   prbs31_rx,
   output logic                   release_bits,     // the bits' dividers restart at code 16
   input  logic [LANES-1:0][10:0] counts,
+  input  logic [LANES-1:0][1:0]  slicer_errors,
 
   // transmit and analog controls
   output logic                   tx_park,
   output logic                   tx_clock_run,
   output logic                   prbs31_tx,
   output logic [LANES-1:0][6:0]  dac_code,
-  output logic [6:0]             dac_clock,
-
-  // duty detector on the clock lane, q synchronised
-  input  logic                   duty_q,
-  output logic                   duty_chop,
 
   // register overrides
   input  logic                   dac_write,
-  input  logic                   clock_dac_write,
   input  logic                   delay_write,
   input  logic [3:0]             write_lane,
-  input  logic [6:0]             write_code,
+  input  logic [6:0]             write_code,       // DAC code, or the even line's delay code
+  input  logic [4:0]             write_code_odd,
   input  logic                   errors_clear,
 
   // status
@@ -53,7 +50,6 @@ module train_sequencer
   output logic                   step_timeout,
   output logic                   train_timeout,
   output logic                   align_timeout,
-  output logic                   duty_timeout,
   output logic [LANES-1:0]       cal_timeout,
   output logic [LANES-1:0]       deskew_timeout,
   output logic [LANES-1:0][7:0]  error_total
@@ -61,8 +57,7 @@ module train_sequencer
 
   typedef enum logic [3:0] {
     S_WAIT_CLOCK, S_CENTRE, S_RELEASE, S_CALIBRATE, S_CAL_NEXT, S_SWEEP_WAIT, S_SWEEP,
-    S_SWEEP_NEXT, S_APPLY, S_ALIGN, S_ALIGN_WAIT, S_VERIFY, S_VERIFY_WAIT, S_DONE, S_FAIL,
-    S_DUTY
+    S_SWEEP_NEXT, S_APPLY, S_ALIGN, S_ALIGN_WAIT, S_VERIFY, S_VERIFY_WAIT, S_DONE, S_FAIL
   } state_t;
 
   state_t     state;
@@ -74,11 +69,10 @@ module train_sequencer
   logic [12:0] schedule;      // word clocks since the far clock was detected
   logic       scheduling;
 
-  logic       duty_start, duty_step, duty_finished;
   logic       cal_start, cal_valid, cal_finished;
   logic       sweep_start, sweep_valid, sweep_finished, sweeping;
   logic [4:0] sweep_code;
-  logic [LANES-1:0][4:0] chosen, placed;
+  logic [LANES-1:0][4:0] chosen_even, chosen_odd, placed_even, placed_odd;
   logic [LANES-1:0]      sweep_timeout, untrimmed;
   logic       align_clear, align_start, align_verify, align_failed, align_finished;
   logic [LANES-1:0][6:0] captured;
@@ -89,7 +83,7 @@ module train_sequencer
 
   logic       delay_pending;
   logic [3:0] delay_lane;
-  logic [4:0] delay_value;
+  logic [4:0] delay_even, delay_odd;
 
   assign phase         = state;
   assign detect_enable = quiet_count == '0;
@@ -112,13 +106,10 @@ module train_sequencer
   assign untrimmed      = sweep_timeout | cal_timeout;
 
   always_comb
-    for (int lane = 0; lane < LANES; lane++)
-      placed[lane] = cal_timeout[lane] ? 5'd16 : chosen[lane];
-
-  duty_trim clock_duty (
-    .clk, .rst_n, .start(duty_start), .abort, .duty_q, .write_enable(clock_dac_write), .write_code,
-    .code(dac_clock), .chop(duty_chop), .timeout(duty_timeout), .step_done(duty_step), .finished(duty_finished)
-  );
+    for (int lane = 0; lane < LANES; lane++) begin
+      placed_even[lane] = cal_timeout[lane] ? 5'd16 : chosen_even[lane];
+      placed_odd[lane]  = cal_timeout[lane] ? 5'd16 : chosen_odd[lane];
+    end
 
   offset_cal offset_calibration (
     .clk, .rst_n, .start(cal_start), .abort, .result_valid(cal_valid), .ones(counts),
@@ -127,8 +118,8 @@ module train_sequencer
   );
 
   deskew_sweep deskew (
-    .clk, .rst_n, .start(sweep_start), .result_valid(sweep_valid), .errors(counts),
-    .sweep_code, .chosen, .timeout(sweep_timeout), .running(sweeping), .finished(sweep_finished)
+    .clk, .rst_n, .start(sweep_start), .result_valid(sweep_valid), .errors(slicer_errors),
+    .sweep_code, .chosen_even, .chosen_odd, .timeout(sweep_timeout), .running(sweeping), .finished(sweep_finished)
   );
 
   word_align alignment (
@@ -149,7 +140,8 @@ module train_sequencer
       wait_cycles    <= '0;
       op             <= OP_APPLY;
       drop           <= 1'b0;
-      target         <= {LANES{5'd16}};
+      target_even    <= {LANES{5'd16}};
+      target_odd     <= {LANES{5'd16}};
       prbs31_rx      <= 1'b0;
       release_bits   <= 1'b0;
       schedule       <= '0;
@@ -157,7 +149,6 @@ module train_sequencer
       tx_park        <= 1'b1;
       tx_clock_run   <= 1'b0;
       prbs31_tx      <= 1'b0;
-      duty_start     <= 1'b0;
       cal_start      <= 1'b0;
       cal_valid      <= 1'b0;
       sweep_start    <= 1'b0;
@@ -175,14 +166,14 @@ module train_sequencer
       accumulate_lane <= '0;
       delay_pending  <= 1'b0;
       delay_lane     <= '0;
-      delay_value    <= '0;
+      delay_even     <= '0;
+      delay_odd      <= '0;
     end else begin
       ack_q          <= ack_sync;
       tx_clock_run   <= quiet_count == '0;
       detector_clear <= 1'b0;
       abort          <= 1'b0;
       if (quiet_count != '0) quiet_count <= quiet_count - 7'd1;
-      duty_start   <= 1'b0;
       cal_start    <= 1'b0;
       cal_valid    <= 1'b0;
       sweep_start  <= 1'b0;
@@ -214,10 +205,12 @@ module train_sequencer
       if (delay_write && !busy) begin
         delay_pending <= 1'b1;
         delay_lane    <= write_lane;
-        delay_value   <= write_code[4:0];
+        delay_even    <= write_code[4:0];
+        delay_odd     <= write_code_odd;
       end else if (delay_pending && !waiting) begin
-        delay_pending      <= 1'b0;
-        target[delay_lane] <= delay_value;
+        delay_pending           <= 1'b0;
+        target_even[delay_lane] <= delay_even;
+        target_odd[delay_lane]  <= delay_odd;
       end
 
       if (errors_clear) error_total <= '0;
@@ -254,7 +247,8 @@ module train_sequencer
             align_clear <= 1'b1;
             if (listening && clock_detected && !outstanding) begin
               scheduling <= 1'b1;
-              target     <= {LANES{5'd16}};
+              target_even <= {LANES{5'd16}};
+              target_odd <= {LANES{5'd16}};
               align_clear <= 1'b1;
               prbs31_rx  <= 1'b0;
               op         <= OP_APPLY;
@@ -273,21 +267,8 @@ module train_sequencer
           S_CENTRE:
             if (ack_seen) begin
               release_bits <= 1'b0;
-              duty_start  <= 1'b1;
-              waiting     <= 1'b1;
-              wait_cycles <= '0;
-              state       <= S_DUTY;
-            end
-
-          // CLOCK DUTY TRIM
-          // The trim answers on the word clock itself, so each of its counts restarts the step time-out.
-          S_DUTY:
-            if (duty_finished && !duty_start) begin
-              waiting   <= 1'b0;
-              cal_start <= 1'b1;
-              state     <= S_RELEASE;
-            end else if (duty_step) begin
-              wait_cycles <= '0;
+              cal_start    <= 1'b1;
+              state        <= S_RELEASE;
             end
 
           S_RELEASE: begin
@@ -326,7 +307,8 @@ module train_sequencer
           // A restart can leave the last sweep's result standing until the new start reaches it.
           S_SWEEP_NEXT:
             if (sweep_finished && !sweep_start) begin
-              target      <= placed;
+              target_even <= placed_even;
+              target_odd  <= placed_odd;
               op          <= OP_APPLY;
               drop        <= 1'b0;
               req_toggle  <= !req_toggle;
@@ -334,7 +316,8 @@ module train_sequencer
               wait_cycles <= '0;
               state       <= S_APPLY;
             end else if (!sweep_start && !sweep_valid && sweeping) begin
-              target      <= {LANES{sweep_code}};
+              target_even <= {LANES{sweep_code}};
+              target_odd  <= {LANES{sweep_code}};
               op          <= OP_ERRORS;
               drop        <= 1'b1;
               req_toggle  <= !req_toggle;
