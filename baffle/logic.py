@@ -19,10 +19,10 @@ UI_PS = 500.0
 LOG = "{case}.log"
 
 CHECK = re.compile(r"^check (\S+) (\S+) (pass|fail)\b(.*)$")
-CODE = re.compile(r"^code 1 (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$")
-DUTY = re.compile(r"^duty 1 (\d+) ([01]) ([01])$")
+CODE = re.compile(r"^code 1 (\d+) (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$")
+CLOCK = re.compile(r"^clock 1 (\d+)$")
 TRACE_CAL = re.compile(r"^trace cal (\d+) (\d+) (\d+) (\d+)$")
-TRACE_SWEEP = re.compile(r"^trace sweep (\d+) (\d+) (\d+)$")
+TRACE_SWEEP = re.compile(r"^trace sweep (\d+) (\d+) (\d+) ([01]) ([01])$")
 FIGURE = re.compile(r"^(train_us|retrain_us|reset_unknowns|failures) = (-?[0-9]+(?:\.[0-9]+)?)$")
 END = re.compile(r"^end (\S+)$")
 
@@ -55,13 +55,17 @@ def compile_bench(folder, root=ROOT):
 
 def check_numbers(numbers):
     for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "park_mv", "offsets_mv",
-                "skews_ps", "clock_duty_ps", "clock_duty_step_ps", "detector_offset_ps"):
+                "skews_even_ps", "skews_odd_ps"):
         if key not in numbers:
             raise LogicError(f"model numbers lack {key}")
     if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
         raise LogicError(f"the bench runs at a 500 ps UI, not {numbers['ui_ps']}")
-    if len(numbers["offsets_mv"]) != LANES or len(numbers["skews_ps"]) != LANES:
-        raise LogicError("model numbers need 16 offsets and 16 skews")
+    for key in ("offsets_mv", "skews_even_ps", "skews_odd_ps"):
+        if not isinstance(numbers[key], list) or len(numbers[key]) != LANES:
+            raise LogicError(f"model numbers need 16 {key}")
+        for value in numbers[key]:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise LogicError(f"{key} holds {value!r}, not a number")
     if not 0 < numbers["dac_step_mv"] < 10 or not 0 < numbers["delay_step_ps"] < 100:
         raise LogicError(f"implausible DAC or delay step: {numbers['dac_step_mv']} mV, {numbers['delay_step_ps']} ps")
     if not 0 <= numbers["eye_width_ui"] <= 1:
@@ -69,14 +73,9 @@ def check_numbers(numbers):
     if not 1 <= numbers["eye_height_pad_mv"] <= 600:
         raise LogicError(f"implausible eye height at the pad: {numbers['eye_height_pad_mv']} mV")
     bounded_number(numbers, "park_mv", "the parked line's level against the data's threshold", 20, "mV")
-    try:
-        duty_ps, duty_step_ps = float(numbers["clock_duty_ps"]), float(numbers["clock_duty_step_ps"])
-    except (TypeError, ValueError):
-        raise LogicError(f"clock duty numbers are not numbers: {numbers['clock_duty_ps']!r}, "
-                         f"{numbers['clock_duty_step_ps']!r}") from None
-    if not math.isfinite(duty_ps) or not 0.01 <= abs(duty_step_ps) <= 20:
-        raise LogicError(f"implausible clock duty error or step: {duty_ps} ps, {duty_step_ps} ps a code")
-    bounded_number(numbers, "detector_offset_ps", "duty detector offset", 20, "ps")
+    for lane, (even, odd) in enumerate(zip(numbers["skews_even_ps"], numbers["skews_odd_ps"])):
+        if abs(odd - even) >= UI_PS / 2:
+            raise LogicError(f"bit {lane}'s slicers are skewed {odd - even} ps apart, half a UI or more")
 
 
 def bounded_number(numbers, key, what, limit, unit):
@@ -90,27 +89,25 @@ def bounded_number(numbers, key, what, limit, unit):
     return value
 
 
-def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_duty_ps=None,
-             clock_duty_step_ps=None, detector_offset_ps=None):
-    """Text of the stand-in file: DAC step (uV), delay step (fs), the clock lane's duty error at code
-    64 and its change per code (fs), half the eye height at the pad (uV), the duty detector's offset
-    (fs), the parked line's level against the data's threshold at the pad (uV), then per bit the
-    offset (uV), the skew at code 0 (fs), whole UI of extra lateness and the half eye width (fs)."""
+def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, odd_eye_width_ui=None):
+    """Text of the stand-in file: DAC step (uV), delay step (fs), half the eye height at the pad (uV)
+    and the parked line's level against the data's threshold at the pad (uV), then per bit the offset
+    (uV), the even and the odd slicer's skew at code 0 (fs), whole UI of extra lateness, and the even
+    and the odd slicer's half eye width (fs). Both skews of a bit are brought into the first UI by the
+    same whole UI, which keeps the slicers' eyes together."""
     check_numbers(numbers)
     offsets_mv = offsets_mv or numbers["offsets_mv"]
     extra_ui = extra_ui or [0] * LANES
     eye_width_ui = eye_width_ui or [numbers["eye_width_ui"]] * LANES
-    clock_duty_ps = numbers["clock_duty_ps"] if clock_duty_ps is None else clock_duty_ps
-    clock_duty_step_ps = numbers["clock_duty_step_ps"] if clock_duty_step_ps is None else clock_duty_step_ps
-    detector_offset_ps = numbers["detector_offset_ps"] if detector_offset_ps is None else detector_offset_ps
+    odd_eye_width_ui = odd_eye_width_ui or eye_width_ui
     lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
-             f"{round(clock_duty_ps * 1e3)} {round(clock_duty_step_ps * 1e3)} "
-             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(detector_offset_ps * 1e3)} "
-             f"{round(numbers['park_mv'] * 1e3)}"]
+             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(numbers['park_mv'] * 1e3)}"]
     for lane in range(LANES):
-        skew_fs = round((numbers["skews_ps"][lane] % UI_PS) * 1e3)
-        half_width_fs = round(eye_width_ui[lane] * UI_PS / 2 * 1e3)
-        lines.append(f"{round(offsets_mv[lane] * 1e3)} {skew_fs} {extra_ui[lane]} {half_width_fs}")
+        even_ps, odd_ps = numbers["skews_even_ps"][lane], numbers["skews_odd_ps"][lane]
+        wrap_ps = math.floor(even_ps / UI_PS) * UI_PS
+        half_widths = [round(width[lane] * UI_PS / 2 * 1e3) for width in (eye_width_ui, odd_eye_width_ui)]
+        lines.append(f"{round(offsets_mv[lane] * 1e3)} {round((even_ps - wrap_ps) * 1e3)} "
+                     f"{round((odd_ps - wrap_ps) * 1e3)} {extra_ui[lane]} {half_widths[0]} {half_widths[1]}")
     return "\n".join(lines) + "\n"
 
 
@@ -118,8 +115,57 @@ def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, clock_d
 
 OUT_HIGH, OUT_LOW = 5, 12       # bits pushed past the DAC range
 NO_PASS = 9                     # bit with a closed eye
-DETECTOR_OFFSET_CODES = 10      # extra duty detector offset, in clock DAC steps
+ODD_CLOSED = 4                  # bit whose odd slicer alone has a closed eye
 LATE = {3: 1, 7: 1, 12: 2}      # bits arriving whole UI late
+ODD_APART = (3, -4, 4, -3)      # codes from each bit's even eye to its odd one, bit by bit in turn
+WIDE_STEP_PS = 27.0             # the slow corner's largest delay step
+
+
+def open_codes(step_ps, skew_ps, half_width_ps):
+    """Each code's eye, in whole UI from the slicer's own bit, and whether it samples inside it, as the
+    stand-in reckons them."""
+    codes = []
+    for code in range(32):
+        position = code * step_ps - skew_ps
+        eye = math.floor(position / UI_PS + 0.5)
+        codes.append((eye, abs(position - eye * UI_PS) < half_width_ps))
+    return codes
+
+
+def longest_run_eye(codes):
+    """Eye of the first longest run of open codes, or None."""
+    best, run, eye = 0, 0, None
+    for code_eye, clean in codes:
+        run = run + 1 if clean else 0
+        if run > best:
+            best, eye = run, code_eye
+    return eye
+
+
+def wide_step(numbers):
+    """Numbers at a 27 ps step, where the 32 codes span 1.7 UI and each slicer sees two runs a UI
+    apart. On even bits the odd eye sits a few codes before the even one, where its longest run lies
+    a UI from the even slicer's, so that taking each slicer's own longest run would put the two
+    slicers in different eyes. On odd bits it sits two or three codes after it."""
+    half_ps = numbers["eye_width_ui"] * UI_PS / 2
+    found = None
+    for quarter in range(4, 4 * 20):
+        even_ps = quarter / 4 * WIDE_STEP_PS
+        even_eye = longest_run_eye(open_codes(WIDE_STEP_PS, even_ps, half_ps))
+        for earlier in range(2, 7):
+            odd = open_codes(WIDE_STEP_PS, even_ps - earlier * WIDE_STEP_PS, half_ps)
+            if even_eye is not None and longest_run_eye(odd) not in (None, even_eye) \
+                    and any(clean and eye == even_eye for eye, clean in odd):
+                found = (even_ps, earlier)
+                break
+        if found:
+            break
+    if not found:
+        raise LogicError(f"no skews at a {WIDE_STEP_PS} ps step give a {numbers['eye_width_ui']} UI eye two runs")
+    even_ps, earlier = found
+    even = [even_ps] * LANES
+    odd = [even_ps + (-earlier if lane % 2 == 0 else 2 + lane % 4 // 2) * WIDE_STEP_PS for lane in range(LANES)]
+    return dict(numbers, delay_step_ps=WIDE_STEP_PS, skews_even_ps=even, skews_odd_ps=odd)
 
 
 def cases(numbers):
@@ -138,13 +184,11 @@ def cases(numbers):
     inside[OUT_LOW] = park - 62 * step
     closed = [numbers["eye_width_ui"]] * LANES
     closed[NO_PASS] = 0.0
+    odd_closed = [numbers["eye_width_ui"]] * LANES
+    odd_closed[ODD_CLOSED] = 0.0
     late = [LATE.get(lane, 0) for lane in range(LANES)]
-    # The crossing lies 20 ps past code 127 whatever the DAC's sense.
-    duty_step = numbers["clock_duty_step_ps"]
-    duty_beyond = -(64 * duty_step + math.copysign(20, duty_step))
-    # Ten codes more detector offset than the model's, and of the other sign.
-    offset = numbers["detector_offset_ps"]
-    offset_beyond = -math.copysign(abs(offset) + DETECTOR_OFFSET_CODES * abs(duty_step), offset)
+    apart = [skew + ODD_APART[lane % 4] * numbers["delay_step_ps"]
+             for lane, skew in enumerate(numbers["skews_even_ps"])]
 
     mask = lambda *lanes: f"{sum(1 << lane for lane in lanes):04x}"
     return {
@@ -154,14 +198,13 @@ def cases(numbers):
         "reset_skew": (stand_in(numbers), {"reset0_ns": 100, "reset1_ns": 5100}),
         "no_clock": (stand_in(numbers), {"clock0": 0, "expect_clock_timeout": 1, "stop_us": 25}),
         "no_pass": (stand_in(numbers, eye_width_ui=closed), {"expect_deskew": mask(NO_PASS)}),
+        "odd_closed": (stand_in(numbers, odd_eye_width_ui=odd_closed), {"expect_deskew": mask(ODD_CLOSED)}),
+        "odd_apart": (stand_in(dict(numbers, skews_odd_ps=apart)), {}),
+        "wide_step": (stand_in(wide_step(numbers)), {}),
         "one_ui": (stand_in(numbers, extra_ui=late), {}),
         "prbs31": (stand_in(numbers), {"prbs31": 1}),
-        "duty_out_of_range": (stand_in(numbers, clock_duty_ps=duty_beyond), {"expect_duty": 1}),
-        "duty_inverted": (stand_in(numbers, clock_duty_step_ps=-duty_step), {}),
-        "detector_offset": (stand_in(numbers, detector_offset_ps=offset_beyond), {}),
         "restart_start": (stand_in(numbers), {"restart_die": 1, "restart_by": "start", "stop_us": 70}),
         "restart_reset": (stand_in(numbers), {"restart_die": 0, "restart_by": "reset", "stop_us": 70}),
-        "restart_duty": (stand_in(numbers), {"restart_die": 1, "restart_in": "duty", "stop_us": 70}),
     }
 
 
@@ -169,7 +212,7 @@ def cases(numbers):
 
 def parse(text, case):
     """Checks, codes, trace and figures of one case; any other line is an error."""
-    result = {"checks": [], "codes": {}, "duty": None, "cal": [], "sweep": [], "figures": {}, "ended": False}
+    result = {"checks": [], "codes": {}, "dac_clock": None, "cal": [], "sweep": [], "figures": {}, "ended": False}
     for line in text.splitlines():
         line = line.strip()
         if not line:
@@ -181,15 +224,15 @@ def parse(text, case):
                 raise LogicError(f"{case}: check of another case: {line!r}")
             result["checks"].append((match.group(2), match.group(3) == "pass", match.group(4).strip()))
         elif match := CODE.match(line):
-            lane, dac, delay, slip, cal, deskew = map(int, match.groups())
-            if lane >= LANES or dac > 127 or delay > 31 or slip > 31 or lane in result["codes"]:
+            lane, dac, even, odd, slip, cal, deskew = map(int, match.groups())
+            if lane >= LANES or dac > 127 or even > 31 or odd > 31 or slip > 31 or lane in result["codes"]:
                 raise LogicError(f"{case}: bad code line {line!r}")
-            result["codes"][lane] = (dac, delay, slip, bool(cal), bool(deskew))
-        elif match := DUTY.match(line):
-            code, flag, inverted = map(int, match.groups())
-            if code > 127 or result["duty"] is not None:
-                raise LogicError(f"{case}: bad duty line {line!r}")
-            result["duty"] = (code, bool(flag), bool(inverted))
+            result["codes"][lane] = (dac, even, odd, slip, bool(cal), bool(deskew))
+        elif match := CLOCK.match(line):
+            code = int(match.group(1))
+            if code > 127 or result["dac_clock"] is not None:
+                raise LogicError(f"{case}: bad clock line {line!r}")
+            result["dac_clock"] = code
         elif match := TRACE_CAL.match(line):
             result["cal"].append(tuple(map(int, match.groups())))
         elif match := TRACE_SWEEP.match(line):
@@ -240,18 +283,18 @@ def train(numbers, folder):
     """Codes that the sequencer chose for the receiving die in the nominal two-die case."""
     folder, image = prepare(numbers, folder)
     result = run_case(image, folder, "train", stand_in(numbers), {})
-    if sorted(result["codes"]) != list(range(LANES)) or result["duty"] is None or "train_us" not in result["figures"]:
+    if sorted(result["codes"]) != list(range(LANES)) or result["dac_clock"] is None \
+            or "train_us" not in result["figures"]:
         raise LogicError("train: the receiving die did not finish training")
     codes = [result["codes"][lane] for lane in range(LANES)]
     return {
         "dac_codes": [code[0] for code in codes],
-        "delay_codes": [code[1] for code in codes],
-        "slips": [code[2] for code in codes],
-        "cal_timeout": [code[3] for code in codes],
-        "deskew_timeout": [code[4] for code in codes],
-        "dac_clock": result["duty"][0],
-        "duty_timeout": result["duty"][1],
-        "duty_inverted": result["duty"][2],
+        "delay_codes_even": [code[1] for code in codes],
+        "delay_codes_odd": [code[2] for code in codes],
+        "slips": [code[3] for code in codes],
+        "cal_timeout": [code[4] for code in codes],
+        "deskew_timeout": [code[5] for code in codes],
+        "dac_clock": result["dac_clock"],
         "train_us": result["figures"]["train_us"],
         "failures": int(result["figures"]["failures"]),
     }
@@ -266,32 +309,26 @@ def summarise(results):
     for name, result in results.items():
         if name in UNTIMED:
             continue
-        if "train_us" not in result["figures"] or len(result["codes"]) != LANES or result["duty"] is None:
+        if "train_us" not in result["figures"] or len(result["codes"]) != LANES or result["dac_clock"] is None:
             raise LogicError(f"{name}: no training time or codes")
         train_us.append(result["figures"]["train_us"])
-    flagged = all(results["out_of_range"]["codes"][lane][3] for lane in (OUT_HIGH, OUT_LOW))
+    flagged = all(results["out_of_range"]["codes"][lane][4] for lane in (OUT_HIGH, OUT_LOW))
     restart = restart_codes(results)
-    offset_diff = abs(results["detector_offset"]["duty"][0] - results["nominal"]["duty"][0])
-    if offset_diff > 1:
-        print(f"# detector_offset clock code {results['detector_offset']['duty'][0]} against nominal "
-              f"{results['nominal']['duty'][0]}", file=sys.stderr)
     return {
-        "failures": failures + restart["mismatches"] + int(offset_diff > 1),
+        "failures": failures + restart["mismatches"],
         "train_us": max(train_us),
         "retrain_us": restart["retrain_us"],
         "restart_dac_diff": restart["dac_diff"],
         "restart_delay_diff": restart["delay_diff"],
         "cal_timeout_flagged": int(flagged),
         "reset_unknowns": int(sum(result["figures"]["reset_unknowns"] for result in results.values())),
-        "duty_code": results["nominal"]["duty"][0],
-        "duty_offset_code_diff": offset_diff,
     }
 
 
 def restart_codes(results, names=None):
     """The restart cases' codes against the nominal case's on the receiving die.
 
-    A DAC code may move by one step with the stand-in's noise, a delay code not at all.
+    A DAC code may move by one step with the stand-in's noise, neither delay code at all.
     """
     nominal = results["nominal"]["codes"]
     dac_diff = delay_diff = mismatches = 0
@@ -303,24 +340,23 @@ def restart_codes(results, names=None):
         retrain_us.append(result["figures"]["retrain_us"])
         for lane in range(LANES):
             dac = abs(result["codes"][lane][0] - nominal[lane][0])
-            delay = abs(result["codes"][lane][1] - nominal[lane][1])
+            delay = max(abs(result["codes"][lane][slicer] - nominal[lane][slicer]) for slicer in (1, 2))
             dac_diff, delay_diff = max(dac_diff, dac), max(delay_diff, delay)
             if dac > 1 or delay > 0:
                 mismatches += 1
-                print(f"# {name} bit {lane} codes {result['codes'][lane][:2]} against nominal {nominal[lane][:2]}",
+                print(f"# {name} bit {lane} codes {result['codes'][lane][:3]} against nominal {nominal[lane][:3]}",
                       file=sys.stderr)
     return {"dac_diff": dac_diff, "delay_diff": delay_diff, "mismatches": mismatches, "retrain_us": max(retrain_us)}
 
 
-CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "one_ui", "prbs31",
-              "duty_out_of_range", "duty_inverted", "detector_offset", "restart_start", "restart_reset",
-              "restart_duty")
-RESTARTS = ("restart_start", "restart_reset", "restart_duty")
-# No training from reset to time: no clock, or a restart before the first DONE.
-UNTIMED = ("no_clock", "restart_duty")
+CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "odd_closed",
+              "odd_apart", "wide_step", "one_ui", "prbs31", "restart_start", "restart_reset")
+RESTARTS = ("restart_start", "restart_reset")
+# No training to time without a clock
+UNTIMED = ("no_clock",)
 
 
-def bench(numbers, folder, workers=8):
+def bench(numbers, folder, workers=4):
     """Every case, each in its own Icarus process, a few at a time."""
     folder, image = prepare(numbers, folder)
     settings = cases(numbers)
@@ -409,7 +445,7 @@ def plot(log, target, lanes=(0, 5, 10, 15)):
     for lane in lanes:
         steps = sorted((step, code) for step, bit, code, _ in result["cal"] if bit == lane)
         top.plot([step for step, _ in steps], [code for _, code in steps], marker="o", label=f"bit {lane}")
-        sweep = sorted((code, errors) for code, bit, errors in result["sweep"] if bit == lane)
+        sweep = sorted((code, errors) for code, bit, errors, _, _ in result["sweep"] if bit == lane)
         bottom.plot([code for code, _ in sweep], [errors for _, errors in sweep], marker=".", label=f"bit {lane}")
     top.set_xlabel("calibration step (7 is the final count)")
     top.set_ylabel("DAC code counted")

@@ -11,13 +11,10 @@ module link_channel
   output logic             rx_clk250,
   output logic [15:0][7:0] rx_data,
   input  logic [15:0][6:0] dac_code,
-  input  logic [15:0][4:0] delay_gray,
+  input  logic [15:0][4:0] delay_gray_even,   // clocks the even slicer and the demux
+  input  logic [15:0][4:0] delay_gray_odd,
   input  logic             demux_rstb,
-  input  logic             rx_rst_n,          // receiving die's reset
-  input  logic             rx_clk125,         // receiving die's word clock, clocks its duty detector
-  input  logic [6:0]       dac_clock,
-  input  logic             duty_chop,
-  output logic             duty_q
+  input  logic             rx_rst_n           // receiving die's reset
 );
 
   localparam real UI_FS         = 500000.0;
@@ -29,25 +26,21 @@ module link_channel
   localparam int  WORD_LATEST   = 1055;
   localparam int  NOISE_UV      = 1500;   // pad-referred rms noise
   localparam int  DEPTH         = 64;
-  localparam int  DUTY_NOISE    = 500;    // fs rms a decision, detector noise and filter ripple
-  localparam int  DUTY_CLOCK_Q  = 200;    // ps, detector clock to q
 
   // MODEL NUMBERS
   integer dac_step_uv;
   integer half_eye_uv;      // pad-referred, half the eye height
   integer park_uv;          // pad-referred, the parked line against the data's threshold
   integer delay_step_fs;
-  integer clock_duty_fs;
-  integer clock_duty_step_fs;
-  integer detector_offset_fs;
   integer offset_uv [16];
-  integer skew_fs [16];
+  integer skew_even_fs [16];        // sampling point at code 0 after the bit's eye centre
+  integer skew_odd_fs [16];
   integer extra_ui [16];
-  integer half_width_fs [16];
+  integer half_width_even_fs [16];
+  integer half_width_odd_fs [16];
   integer seed;
   integer noise_uv [16384];
   integer noise_index = 0;
-  integer duty_seed;
 
   // SENT BITS, TIME ORDER, NEWEST AT THE TOP
   logic [511:0] line [16];
@@ -73,13 +66,15 @@ module link_channel
   integer     off_phase = 0;      // bits released at another phase
   integer     late_words = 0;     // released words outside the timed window
 
-  // SAMPLING POINT OF EACH LANE AT ITS PRESENT CODE
-  integer     lane_shift [16];
-  logic       lane_open [16];
+  // SAMPLING POINT OF EACH SLICER AT ITS PRESENT CODE
+  integer     shift_even [16];
+  integer     shift_odd [16];
+  logic       open_even [16];
+  logic       open_odd [16];
 
   // MONITORS
   integer     code_jumps = 0;
-  logic [15:0][4:0] last_gray;
+  logic [15:0][4:0] last_even, last_odd;
 
   task automatic load(input string path, input integer noise_seed);
     integer file, lane, status;
@@ -90,34 +85,32 @@ module link_channel
       $finish(0);
     end
 
-    // An eighth item means trailing text on the header line.
+    // A fifth item means trailing text on the header line.
     status = $fgets(header, file);
     if (status > 0)
-      status = $sscanf(header, "%d %d %d %d %d %d %d %s", dac_step_uv, delay_step_fs, clock_duty_fs,
-                       clock_duty_step_fs, half_eye_uv, detector_offset_fs, park_uv, rest);
-    if (status != 7 || half_eye_uv <= 0) begin
+      status = $sscanf(header, "%d %d %d %d %s", dac_step_uv, delay_step_fs, half_eye_uv, park_uv, rest);
+    if (status != 4 || half_eye_uv <= 0) begin
       $display("error bad header in %s", path);
       $finish(0);
     end
     for (lane = 0; lane < 16; lane++) begin
-      status = $fscanf(file, "%d %d %d %d\n", offset_uv[lane], skew_fs[lane], extra_ui[lane], half_width_fs[lane]);
-      if (status != 4) begin
+      status = $fscanf(file, "%d %d %d %d %d %d\n", offset_uv[lane], skew_even_fs[lane], skew_odd_fs[lane],
+                       extra_ui[lane], half_width_even_fs[lane], half_width_odd_fs[lane]);
+      if (status != 6) begin
         $display("error bad lane %0d in %s", lane, path);
         $finish(0);
       end
     end
     $fclose(file);
     seed = noise_seed;
-    duty_seed = noise_seed + 1000;
     for (int k = 0; k < 16384; k++)
       noise_uv[k] = $dist_normal(seed, 0, NOISE_UV);
     for (int lane = 0; lane < 16; lane++) begin
-      lane_shift[lane] = sample_ui(lane, gray_to_binary(delay_gray[lane]));
-      lane_open[lane]  = clean(lane, gray_to_binary(delay_gray[lane]));
       line[lane]       = '0;
       released[lane]   = 1'b0;
       lane_phase[lane] = 0;
     end
+    place_slicers();
   endtask
 
   function automatic integer gray_to_binary(input logic [4:0] gray);
@@ -128,23 +121,40 @@ module link_channel
     return binary;
   endfunction
 
-  // Sampling point against the eye centre, as whole UI and the rest in fs.
-  function automatic integer sample_ui(input integer lane, input integer code);
+  // Sampling point of a slicer (0 even, 1 odd) against its own bit's eye centre, as whole UI and
+  // the rest in fs. A slicer a UI late reads the next bit.
+  function automatic integer sample_ui(input integer lane, input integer slicer, input integer code);
     real position;
-    position = code * real'(delay_step_fs) - skew_fs[lane];
+    position = code * real'(delay_step_fs) - (slicer == 0 ? skew_even_fs[lane] : skew_odd_fs[lane]);
     return $floor((position + UI_FS / 2.0) / UI_FS);
   endfunction
 
-  function automatic real sample_fs(input integer lane, input integer code);
+  function automatic real sample_fs(input integer lane, input integer slicer, input integer code);
     real position;
-    position = code * real'(delay_step_fs) - skew_fs[lane];
-    return position - sample_ui(lane, code) * UI_FS;
+    position = code * real'(delay_step_fs) - (slicer == 0 ? skew_even_fs[lane] : skew_odd_fs[lane]);
+    return position - sample_ui(lane, slicer, code) * UI_FS;
   endfunction
 
-  function automatic logic clean(input integer lane, input integer code);
+  function automatic logic clean(input integer lane, input integer slicer, input integer code);
     real position;
-    position = sample_fs(lane, code);
-    return (position < 0 ? -position : position) < half_width_fs[lane];
+    position = sample_fs(lane, slicer, code);
+    return (position < 0 ? -position : position) < (slicer == 0 ? half_width_even_fs[lane] : half_width_odd_fs[lane]);
+  endfunction
+
+  task automatic place_slicers();
+    for (int lane = 0; lane < 16; lane++) begin
+      shift_even[lane] = sample_ui(lane, 0, gray_to_binary(delay_gray_even[lane]));
+      shift_odd[lane]  = sample_ui(lane, 1, gray_to_binary(delay_gray_odd[lane]));
+      open_even[lane]  = clean(lane, 0, gray_to_binary(delay_gray_even[lane]));
+      open_odd[lane]   = clean(lane, 1, gray_to_binary(delay_gray_odd[lane]));
+    end
+  endtask
+
+  // Sent bit number unit of a lane, 0 before the record
+  function automatic logic sent_bit(input integer lane, input integer unit);
+    integer index;
+    index = 512 - 8 * tx_cycle + unit;
+    return index < 0 ? 1'b0 : line[lane][index];
   endfunction
 
   // TRANSMIT RECORD
@@ -209,7 +219,7 @@ module link_channel
   always @(release_q) begin
     for (int lane = 0; lane < 16; lane++) begin
       if (release_q) begin
-        lane_phase[lane] = gray_to_binary(delay_gray[lane]) == 16 && launched ? 0 : 1;
+        lane_phase[lane] = gray_to_binary(delay_gray_even[lane]) == 16 && launched ? 0 : 1;
         if (lane_phase[lane] != 0) off_phase = off_phase + 1;
       end
       released[lane] = release_q;
@@ -220,31 +230,36 @@ module link_channel
   // RECEIVED WORDS
   // Every decision sees the lane's offset, its DAC and the noise, so a wrong trim fails on live
   // data too. A parked bit sits at the parked line's level, a sent bit half the eye above or below
-  // the data's threshold. A word changes after the demux's clock to output and the bit's delay
-  // against the reference line at code 16. A word outside the window that the flow times is garbled.
+  // the data's threshold. Bit j of a word is decided by the even slicer for even j and by the odd
+  // one for odd j, each at its own whole-UI shift, and a slicer outside its eye decides at random.
+  // The demux is clocked by the even line, so a word changes after the demux's clock to output and
+  // the even line's delay against the reference line at code 16. A word outside the window that
+  // the flow times is garbled.
   initial rx_data = '0;
 
   always @(negedge rx_clk250) begin
     integer first, unit, level, noise;
     real arrival;
-    logic [7:0] sent, received;
+    logic [7:0] garble, received;
+    logic bit_sent;
     for (int lane = 0; lane < 16; lane++) begin
-      first = 2 * far_edge - 8 * LATENCY - extra_ui[lane] + lane_shift[lane] + 2 * lane_phase[lane];
-      if (first < 0) first = 0;
-      if (first + 8 > 8 * tx_cycle) begin
-        $display("error the stand-in reads bits not yet sent");
-        $finish(0);
-      end
-      sent = 8'(line[lane] >> (512 - 8 * tx_cycle + first));
-      if (!lane_open[lane]) sent = sent ^ 8'($random(seed));
+      first = 2 * far_edge - 8 * LATENCY - extra_ui[lane] + shift_even[lane] + 2 * lane_phase[lane];
+      garble = open_even[lane] && open_odd[lane] ? 8'h00 : 8'($random(seed));
       for (int j = 0; j < 8; j++) begin
-        unit = first + j;
-        level = sent_park[(unit / 8) % DEPTH] ? park_uv : sent[j] ? half_eye_uv : -half_eye_uv;
+        unit = first + j + (j % 2 == 0 ? 0 : shift_odd[lane] - shift_even[lane]);
+        if (unit < 0) unit = 0;
+        if (unit >= 8 * tx_cycle) begin
+          $display("error the stand-in reads bits not yet sent");
+          $finish(0);
+        end
+        bit_sent = sent_bit(lane, unit);
+        if (j % 2 == 0 ? !open_even[lane] : !open_odd[lane]) bit_sent = bit_sent ^ garble[j];
+        level = sent_park[(unit / 8) % DEPTH] ? park_uv : bit_sent ? half_eye_uv : -half_eye_uv;
         noise = noise_uv[noise_index];
         noise_index = (noise_index + 1) % 16384;
         received[j] = level + (integer'(dac_code[lane]) - 64) * dac_step_uv - offset_uv[lane] + noise > 0;
       end
-      arrival = DEMUX_CLOCK_Q + (gray_to_binary(delay_gray[lane]) - 16) * delay_step_fs / 1000.0
+      arrival = DEMUX_CLOCK_Q + (gray_to_binary(delay_gray_even[lane]) - 16) * delay_step_fs / 1000.0
                 + 1000.0 * lane_phase[lane];
       if (!released[lane]) begin
         received = 8'h00;
@@ -257,50 +272,34 @@ module link_channel
     end
   end
 
-  // DUTY DETECTOR
-  // Duty error of the clock lane at its present DAC code, positive when its high time is long.
-  function automatic integer duty_error_fs(input integer code);
-    return clock_duty_fs + (code - 64) * clock_duty_step_fs;
-  endfunction
-
-  // A majority of DUTY_DECISIONS resolves the duty to DUTY_NOISE * sqrt(pi / 2 / DUTY_DECISIONS) rms
-  // (111 fs), and the mean of the trim's two searches to DUTY_NOISE * sqrt(pi / 4 / DUTY_DECISIONS) (78 fs).
-  function automatic real duty_resolution_steps();
-    real step_fs;
-    step_fs = clock_duty_step_fs < 0 ? -clock_duty_step_fs : clock_duty_step_fs;
-    return DUTY_NOISE * $sqrt(3.14159265 / 4.0 / DUTY_DECISIONS) / step_fs;
-  endfunction
-
-  // The chop swaps the comparator's inputs behind the filters, so the duty error changes sign
-  // and the comparator's own offset does not.
-  initial duty_q = 1'b0;
-
-  always @(posedge rx_clk125) begin
-    integer error;
-    error = duty_error_fs(integer'(dac_clock)) + $dist_normal(duty_seed, 0, DUTY_NOISE);
-    if (duty_chop === 1'b1) error = -error;
-    duty_q <= #(DUTY_CLOCK_Q) tx_clock_run && clock_present && error + detector_offset_fs > 0;
-  end
-
   // Every change of a delay code must be one Gray step. A reset of the receiving die moves its
   // codes to 16 at once, which clears the release flop too, so that jump is not counted.
-  initial last_gray = '0;
-  always @(delay_gray) begin
-    logic [4:0] current, previous, change;
+  function automatic integer gray_jumps(input logic [15:0][4:0] current, input logic [15:0][4:0] previous);
+    logic [4:0] change;
+    integer jumps;
+    jumps = 0;
     for (int lane = 0; lane < 16; lane++) begin
-      lane_shift[lane] = sample_ui(lane, gray_to_binary(delay_gray[lane]));
-      lane_open[lane]  = clean(lane, gray_to_binary(delay_gray[lane]));
-    end
-    for (int lane = 0; lane < 16; lane++) begin
-      current  = delay_gray[lane];
-      previous = last_gray[lane];
-      change   = current ^ previous;
-      if (current !== previous && last_gray !== '0 && rx_rst_n === 1'b1)
+      change = current[lane] ^ previous[lane];
+      if (current[lane] !== previous[lane])
         if ((change & (change - 5'd1)) != 5'd0 ||
-            (gray_to_binary(current) - gray_to_binary(previous) != 1 && gray_to_binary(previous) - gray_to_binary(current) != 1))
-          code_jumps = code_jumps + 1;
+            (gray_to_binary(current[lane]) - gray_to_binary(previous[lane]) != 1 &&
+             gray_to_binary(previous[lane]) - gray_to_binary(current[lane]) != 1))
+          jumps = jumps + 1;
     end
-    last_gray = delay_gray;
+    return jumps;
+  endfunction
+
+  initial begin
+    last_even = '0;
+    last_odd  = '0;
+  end
+
+  always @(delay_gray_even or delay_gray_odd) begin
+    place_slicers();
+    if (last_even !== '0 && rx_rst_n === 1'b1)
+      code_jumps = code_jumps + gray_jumps(delay_gray_even, last_even) + gray_jumps(delay_gray_odd, last_odd);
+    last_even = delay_gray_even;
+    last_odd  = delay_gray_odd;
   end
 
 endmodule

@@ -10,10 +10,9 @@ module tb_link;
   string  numbers_forward, numbers_backward;
   integer reset_ns [DIES];
   integer clock_present [DIES];
-  integer expect_cal, expect_deskew, expect_duty, expect_clock_timeout, test_prbs31, readback, trace, stop_us;
+  integer expect_cal, expect_deskew, expect_clock_timeout, test_prbs31, readback, trace, stop_us;
   integer restart_die;      // -1, or the die restarted
   string  restart_by;       // start or reset
-  string  restart_in;       // done, or duty: a START while the die's clock DAC sits at an end code
 
   // CLOCKS AND RESETS
   logic clk250 [DIES], clk125 [DIES], pclk [DIES], rst_n [DIES];
@@ -28,15 +27,12 @@ module tb_link;
   logic                   tx_park [DIES], tx_clock_run [DIES], rx_clk250 [DIES], demux_rstb [DIES];
   logic [LANES-1:0][6:0]  dac_code [DIES];
   logic [6:0]             dac_clock [DIES];
-  logic                   duty_q [DIES], duty_chop [DIES];
-  logic [LANES-1:0][4:0]  delay_gray [DIES];
+  logic [LANES-1:0][4:0]  delay_gray_even [DIES], delay_gray_odd [DIES];
   logic [LANES-1:0][15:0] rx_word [DIES];
   logic                   rx_word_valid [DIES], train_done [DIES], train_fail [DIES];
 
   integer failures = 0;
   integer unknowns = 0;
-  integer clock_dac_moves [DIES];
-  integer aborts [DIES], aborts_at_end [DIES], abort_misses [DIES];
   real    done_time [DIES];
   real    redone_time [DIES];
   real    restart_time = -1.0;
@@ -70,9 +66,9 @@ module tb_link;
       .pready(pready[die]), .pslverr(pslverr[die]),
       .tx_data(tx_data[die]), .tx_park(tx_park[die]), .tx_clock_run(tx_clock_run[die]),
       .rx_clk250(rx_clk250[die]), .rx_data(rx_data[die]), .demux_rstb(demux_rstb[die]),
-      .dac_code(dac_code[die]), .delay_gray(delay_gray[die]), .rx_word(rx_word[die]),
-      .rx_word_valid(rx_word_valid[die]), .train_done(train_done[die]), .train_fail(train_fail[die]),
-      .dac_clock(dac_clock[die]), .duty_q(duty_q[die]), .duty_chop(duty_chop[die])
+      .dac_code(dac_code[die]), .dac_clock(dac_clock[die]), .delay_gray_even(delay_gray_even[die]),
+      .delay_gray_odd(delay_gray_odd[die]), .rx_word(rx_word[die]), .rx_word_valid(rx_word_valid[die]),
+      .train_done(train_done[die]), .train_fail(train_fail[die])
     );
   end
 
@@ -80,15 +76,15 @@ module tb_link;
   link_channel forward (
     .tx_clk250(clk250[0]), .tx_data(tx_data[0]), .tx_park(tx_park[0]), .tx_clock_run(tx_clock_run[0]),
     .clock_present(clock_present[0] != 0), .rx_clk250(rx_clk250[1]), .rx_data(rx_data[1]),
-    .dac_code(dac_code[1]), .delay_gray(delay_gray[1]), .demux_rstb(demux_rstb[1]), .rx_rst_n(rst_n[1]),
-    .rx_clk125(clk125[1]), .dac_clock(dac_clock[1]), .duty_chop(duty_chop[1]), .duty_q(duty_q[1])
+    .dac_code(dac_code[1]), .delay_gray_even(delay_gray_even[1]), .delay_gray_odd(delay_gray_odd[1]),
+    .demux_rstb(demux_rstb[1]), .rx_rst_n(rst_n[1])
   );
 
   link_channel backward (
     .tx_clk250(clk250[1]), .tx_data(tx_data[1]), .tx_park(tx_park[1]), .tx_clock_run(tx_clock_run[1]),
     .clock_present(clock_present[1] != 0), .rx_clk250(rx_clk250[0]), .rx_data(rx_data[0]),
-    .dac_code(dac_code[0]), .delay_gray(delay_gray[0]), .demux_rstb(demux_rstb[0]), .rx_rst_n(rst_n[0]),
-    .rx_clk125(clk125[0]), .dac_clock(dac_clock[0]), .duty_chop(duty_chop[0]), .duty_q(duty_q[0])
+    .dac_code(dac_code[0]), .delay_gray_even(delay_gray_even[0]), .delay_gray_odd(delay_gray_odd[0]),
+    .demux_rstb(demux_rstb[0]), .rx_rst_n(rst_n[0])
   );
 
   // CHECKS
@@ -122,8 +118,8 @@ module tb_link;
     logic [2047:0] outputs;
     integer count;
     outputs = {tx_data[die], tx_park[die], tx_clock_run[die], demux_rstb[die], dac_code[die], dac_clock[die],
-               duty_chop[die], delay_gray[die], rx_word[die], rx_word_valid[die], train_done[die], train_fail[die],
-               prdata[die], pready[die], pslverr[die]};
+               delay_gray_even[die], delay_gray_odd[die], rx_word[die], rx_word_valid[die], train_done[die],
+               train_fail[die], prdata[die], pready[die], pslverr[die]};
     count = 0;
     for (int k = 0; k < 2048; k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) count = count + 1;
@@ -156,18 +152,26 @@ module tb_link;
     return dac_code[die][lane];
   endfunction
 
-  function automatic integer delay_of(input integer die, input integer lane);
-    return forward.gray_to_binary(delay_gray[die][lane]);
+  // Delay code of a bit's even (slicer 0) or odd (slicer 1) line
+  function automatic integer delay_of(input integer die, input integer lane, input integer slicer);
+    return forward.gray_to_binary(slicer == 0 ? delay_gray_even[die][lane] : delay_gray_odd[die][lane]);
   endfunction
 
-  // Expected delay code: middle of the longest run of codes whose sampling point is in the eye.
-  function automatic integer expected_delay(input integer die, input integer lane);
+  function automatic logic open_at(input integer die, input integer lane, input integer slicer, input integer code);
+    return die == 1 ? forward.clean(lane, slicer, code) : backward.clean(lane, slicer, code);
+  endfunction
+
+  // Whole UI between the bit that a slicer samples at a code and its own
+  function automatic integer eye_at(input integer die, input integer lane, input integer slicer, input integer code);
+    return die == 1 ? forward.sample_ui(lane, slicer, code) : backward.sample_ui(lane, slicer, code);
+  endfunction
+
+  // Expected even code: middle of the longest run of codes whose sampling point is in the eye.
+  function automatic integer expected_even(input integer die, input integer lane);
     integer run, best, best_start, start;
-    logic open;
     run = 0; best = 0; best_start = 0; start = 0;
     for (int code = 0; code < 32; code++) begin
-      open = die == 1 ? forward.clean(lane, code) : backward.clean(lane, code);
-      if (open) begin
+      if (open_at(die, lane, 0, code)) begin
         if (run == 0) start = code;
         run = run + 1;
         if (run > best) begin
@@ -181,6 +185,21 @@ module tb_link;
     return best == 0 ? -1 : best_start + (best - 1) / 2;
   endfunction
 
+  // Expected odd code: middle of the odd slicer's open codes in the eye of the bit that the even
+  // slicer samples at even_code. That is the eye's centre where no end of the sweep clips it.
+  function automatic integer expected_odd(input integer die, input integer lane, input integer even_code);
+    integer eye, first, count;
+    eye = eye_at(die, lane, 0, even_code);
+    first = -1;
+    count = 0;
+    for (int code = 0; code < 32; code++)
+      if (open_at(die, lane, 1, code) && eye_at(die, lane, 1, code) == eye) begin
+        if (first < 0) first = code;
+        count = count + 1;
+      end
+    return count == 0 ? -1 : first + (count - 1) / 2;
+  endfunction
+
   // The parked search ends where the parked line meets the bit's threshold, and the target moves
   // it on, stopping at the top code.
   function automatic real ideal_dac(input integer die, input integer lane);
@@ -188,21 +207,6 @@ module tb_link;
     found = die == 1 ? 64.0 + real'(forward.offset_uv[lane] - forward.park_uv) / forward.dac_step_uv
                      : 64.0 + real'(backward.offset_uv[lane] - backward.park_uv) / backward.dac_step_uv;
     return found + CAL_TARGET > 127.0 ? 127.0 : found + CAL_TARGET;
-  endfunction
-
-  // Duty error at the final clock code, in steps of the clock DAC, whose sign makes it the code's
-  // distance from the crossing.
-  function automatic real duty_steps(input integer die);
-    return die == 1 ? real'(forward.duty_error_fs(integer'(dac_clock[die]))) / forward.clock_duty_step_fs
-                    : real'(backward.duty_error_fs(integer'(dac_clock[die]))) / backward.clock_duty_step_fs;
-  endfunction
-
-  function automatic real duty_slack(input integer die);
-    return 4.0 * (die == 1 ? forward.duty_resolution_steps() : backward.duty_resolution_steps());
-  endfunction
-
-  function automatic logic duty_falls(input integer die);
-    return die == 1 ? forward.clock_duty_step_fs < 0 : backward.clock_duty_step_fs < 0;
   endfunction
 
   // PRBS7 bit at any index
@@ -245,12 +249,10 @@ module tb_link;
     check($sformatf("die%0d_alignment", die), bad_lanes == 0, $sformatf("lanes_off %0d", bad_lanes));
   endtask
 
-  task automatic check_die(input integer die, input logic [15:0] want_cal, input logic [15:0] want_deskew,
-                           input logic want_duty);
+  task automatic check_die(input integer die, input logic [15:0] want_cal, input logic [15:0] want_deskew);
     logic [31:0] status, value;
-    integer bad_dac, bad_delay, bad_read, want, errors;
-    real ideal, residual, slack;
-    logic inverted;
+    integer bad_dac, bad_delay, bad_eye, bad_read, even, odd, even_want, odd_want;
+    real ideal;
     apb(die, 1'b0, 8'h04, 0, status);
     check($sformatf("die%0d_done", die), status[0] === 1'b1 && train_done[die] === 1'b1,
           $sformatf("status %0h", status));
@@ -262,26 +264,9 @@ module tb_link;
     check($sformatf("die%0d_deskew_timeout", die), value[15:0] === want_deskew,
           $sformatf("flags %04h expected %04h", value[15:0], want_deskew));
 
-    // Each search ends on the last code whose decisions are mostly 0 in the sense found, a step
-    // below its own crossing at most. The detector's offset moves the two crossings apart by the
-    // same amount either side of the duty's, so the rounded mean of the codes lies from one step
-    // low to half a step high. Every trial code may also move by the detector's noise, for which we
-    // allow four times the resolution of the mean either side.
-    residual = duty_steps(die);
-    slack = duty_slack(die);
-    inverted = die == 1 ? dies[1].dut.sequencer.clock_duty.inverted : dies[0].dut.sequencer.clock_duty.inverted;
-    check($sformatf("die%0d_duty_timeout", die), status[7] === want_duty,
-          $sformatf("status %0h expected %0d", status, want_duty));
-    if (want_duty) begin
-      check($sformatf("die%0d_duty_code", die), dac_clock[die] === 7'd64, $sformatf("code %0d", dac_clock[die]));
-    end else begin
-      check($sformatf("die%0d_duty_sense", die), inverted === duty_falls(die),
-            $sformatf("inverted %0d step falls %0d", inverted, duty_falls(die)));
-      check($sformatf("die%0d_duty_code", die), residual >= -1.2 - slack && residual <= 0.7 + slack,
-            $sformatf("code %0d residual %.2f steps slack %.2f", dac_clock[die], residual, slack));
-    end
-
-    bad_dac = 0; bad_delay = 0; bad_read = 0;
+    // Each code lies within a code of its own slicer's eye centre, and both slicers sample the
+    // same bit, or both codes are back at 16 under a flag.
+    bad_dac = 0; bad_delay = 0; bad_eye = 0; bad_read = 0;
     for (int lane = 0; lane < 16; lane++) begin
       ideal = ideal_dac(die, lane);
       if (want_cal[lane]) begin
@@ -291,25 +276,45 @@ module tb_link;
         $display("check %s die%0d_dac_lane%0d fail code %0d ideal %.2f", case_name, die, lane, dac_of(die, lane), ideal);
         failures = failures + 1;
       end
-      want = want_deskew[lane] || want_cal[lane] ? 16 : expected_delay(die, lane);
-      if (delay_of(die, lane) != want) begin
+      even = delay_of(die, lane, 0);
+      odd  = delay_of(die, lane, 1);
+      if (want_deskew[lane] || want_cal[lane]) begin
+        even_want = 16;
+        odd_want  = 16;
+      end else begin
+        even_want = expected_even(die, lane);
+        odd_want  = even_want < 0 ? -1 : expected_odd(die, lane, even_want);
+      end
+      if (even_want < 0 || odd_want < 0 || even - even_want > 1 || even_want - even > 1 || odd - odd_want > 1
+          || odd_want - odd > 1) begin
         bad_delay = bad_delay + 1;
-        $display("check %s die%0d_delay_lane%0d fail code %0d expected %0d", case_name, die, lane, delay_of(die, lane), want);
+        $display("check %s die%0d_delay_lane%0d fail codes %0d %0d expected %0d %0d", case_name, die, lane, even, odd,
+                 even_want, odd_want);
+        failures = failures + 1;
+      end
+      if (!want_deskew[lane] && !want_cal[lane] && !(open_at(die, lane, 0, even) && open_at(die, lane, 1, odd)
+          && eye_at(die, lane, 0, even) == eye_at(die, lane, 1, odd))) begin
+        bad_eye = bad_eye + 1;
+        $display("check %s die%0d_eye_lane%0d fail codes %0d %0d in eyes %0d %0d", case_name, die, lane, even, odd,
+                 eye_at(die, lane, 0, even), eye_at(die, lane, 1, odd));
         failures = failures + 1;
       end
       if (readback != 0) begin
         apb(die, 1'b0, 8'h40 + 8'(4 * lane), 0, value);
         if (value[6:0] !== dac_of(die, lane)) bad_read = bad_read + 1;
         apb(die, 1'b0, 8'h80 + 8'(4 * lane), 0, value);
-        if (value[4:0] !== 5'(delay_of(die, lane))) bad_read = bad_read + 1;
+        if (value[4:0] !== 5'(even) || value[20:16] !== 5'(odd) || value[31:21] !== '0 || value[15:13] !== '0
+            || value[7:5] !== '0)
+          bad_read = bad_read + 1;
       end
     end
     if (readback != 0) begin
       apb(die, 1'b0, 8'h10, 0, value);
-      if (value[6:0] !== dac_clock[die]) bad_read = bad_read + 1;
+      if (value !== {25'd0, dac_clock[die]} || dac_clock[die] !== 7'd64) bad_read = bad_read + 1;
     end
     check($sformatf("die%0d_dac_codes", die), bad_dac == 0, $sformatf("lanes_off %0d", bad_dac));
     check($sformatf("die%0d_delay_codes", die), bad_delay == 0, $sformatf("lanes_off %0d", bad_delay));
+    check($sformatf("die%0d_same_eye", die), bad_eye == 0, $sformatf("lanes_off %0d", bad_eye));
     if (readback != 0)
       check($sformatf("die%0d_register_readback", die), bad_read == 0, $sformatf("mismatches %0d", bad_read));
   endtask
@@ -336,13 +341,17 @@ module tb_link;
     deskew = dies[1].dut.deskew_timeout;
     for (int lane = 0; lane < 16; lane++) begin
       lane_slip = slip[lane];
-      $display("code 1 %0d %0d %0d %0d %0d %0d", lane, dac_of(1, lane), delay_of(1, lane), lane_slip,
-               cal[lane], deskew[lane]);
+      $display("code 1 %0d %0d %0d %0d %0d %0d %0d", lane, dac_of(1, lane), delay_of(1, lane, 0), delay_of(1, lane, 1),
+               lane_slip, cal[lane], deskew[lane]);
     end
-    $display("duty 1 %0d %0d %0d", dac_clock[1], dies[1].dut.duty_timeout, dies[1].dut.sequencer.clock_duty.inverted);
+    $display("clock 1 %0d", dac_clock[1]);
   endtask
 
   // TRAINING TRACE
+  logic [LANES-1:0][1:0] traced_errors;
+  logic [1:0]            flags;
+  assign traced_errors = dies[1].dut.slicer_errors;
+
   always @(posedge clk125[1])
     if (trace != 0) begin
       if (dies[1].dut.sequencer.cal_valid)
@@ -350,9 +359,11 @@ module tb_link;
           $display("trace cal %0d %0d %0d %0d", dies[1].dut.sequencer.offset_calibration.step, lane,
                    dac_code[1][lane], dies[1].dut.sequencer.counts[lane]);
       if (dies[1].dut.sequencer.sweep_valid)
-        for (int lane = 0; lane < 16; lane++)
-          $display("trace sweep %0d %0d %0d", dies[1].dut.sequencer.sweep_code, lane,
-                   dies[1].dut.sequencer.counts[lane]);
+        for (int lane = 0; lane < 16; lane++) begin
+          flags = traced_errors[lane];
+          $display("trace sweep %0d %0d %0d %0d %0d", dies[1].dut.sequencer.sweep_code, lane,
+                   dies[1].dut.sequencer.counts[lane], flags[0], flags[1]);
+        end
     end
 
   // Each reset is released at its own time, and every output must be known 200 ns later.
@@ -366,28 +377,6 @@ module tb_link;
       #200ns;
       count_unknowns(die);
     end
-  end
-
-  // A trim that never starts leaves the clock code at 64 throughout.
-  for (genvar die = 0; die < DIES; die++) begin : clock_dac_monitors
-    initial clock_dac_moves[die] = 0;
-    always @(dac_clock[die]) if (released && rst_n[die] === 1'b1) clock_dac_moves[die] = clock_dac_moves[die] + 1;
-  end
-
-  // Every restart returns the clock DAC to mid-range, from any step of its trim.
-  for (genvar die = 0; die < DIES; die++) begin : abort_monitors
-    initial begin
-      aborts[die]        = 0;
-      aborts_at_end[die] = 0;
-      abort_misses[die]  = 0;
-    end
-    always @(posedge clk125[die])
-      if (dies[die].dut.sequencer.abort === 1'b1) begin
-        aborts[die] = aborts[die] + 1;
-        if (dac_clock[die] === 7'd0 || dac_clock[die] === 7'd127) aborts_at_end[die] = aborts_at_end[die] + 1;
-        @(negedge clk125[die]);
-        if (dac_clock[die] !== 7'd64) abort_misses[die] = abort_misses[die] + 1;
-      end
   end
 
   for (genvar die = 0; die < DIES; die++) begin : done_times
@@ -426,7 +415,6 @@ module tb_link;
     clock_present[1] = setting;
     if (!$value$plusargs("expect_cal=%h", expect_cal)) expect_cal = 0;
     if (!$value$plusargs("expect_deskew=%h", expect_deskew)) expect_deskew = 0;
-    if (!$value$plusargs("expect_duty=%d", expect_duty)) expect_duty = 0;
     if (!$value$plusargs("expect_clock_timeout=%d", expect_clock_timeout)) expect_clock_timeout = 0;
     if (!$value$plusargs("prbs31=%d", test_prbs31)) test_prbs31 = 0;
     if (!$value$plusargs("trace=%d", trace)) trace = 0;
@@ -434,7 +422,6 @@ module tb_link;
     if (!$value$plusargs("stop_us=%d", stop_us)) stop_us = 60;
     if (!$value$plusargs("restart_die=%d", restart_die)) restart_die = -1;
     if (!$value$plusargs("restart_by=%s", restart_by)) restart_by = "start";
-    if (!$value$plusargs("restart_in=%s", restart_in)) restart_in = "done";
 
     forward.load(numbers_forward, 11);
     backward.load(numbers_backward, 23);
@@ -454,18 +441,16 @@ module tb_link;
     // Run to both dies' end, or to the stop time. A raised flag does not end a case, because
     // training goes on for the other parts.
     #(later_reset + 1.0e6);
-    if (restart_die >= 0 && restart_in == "duty") restart_in_trim();
     while ($realtime < later_reset + stop_us * 1.0e6 && !(trained(0) && trained(1)))
       #100ns;
     #1us;
-    if (restart_die >= 0 && restart_in != "duty") restart_trained();
+    if (restart_die >= 0) restart_trained();
 
     if (expect_clock_timeout != 0) begin
       apb(1, 1'b0, 8'h04, 0, value);
       check("die1_clock_timeout", value[3] === 1'b1 && train_done[1] === 1'b0 && train_fail[1] === 1'b1,
             $sformatf("status %0h", value));
-      check("die1_no_duty_trim", clock_dac_moves[1] == 0 && dac_clock[1] === 7'd64 && value[7] === 1'b0,
-            $sformatf("moves %0d code %0d status %0h", clock_dac_moves[1], dac_clock[1], value));
+      check("die1_clock_dac", dac_clock[1] === 7'd64, $sformatf("code %0d", dac_clock[1]));
       check("release_phase", forward.off_phase == 0 && backward.off_phase == 0,
             $sformatf("off_phase %0d %0d", forward.off_phase, backward.off_phase));
     end else begin
@@ -473,14 +458,13 @@ module tb_link;
             && backward.releases > 0, $sformatf("releases %0d %0d off_phase %0d %0d", forward.releases,
             backward.releases, forward.off_phase, backward.off_phase));
       for (int die = 0; die < DIES; die++)
-        check_die(die, die == 1 ? 16'(expect_cal) : 16'h0000, die == 1 ? 16'(expect_deskew) : 16'h0000,
-                  die == 1 && expect_duty != 0);
+        check_die(die, die == 1 ? 16'(expect_cal) : 16'h0000, die == 1 ? 16'(expect_deskew) : 16'h0000);
       check("code_steps", forward.code_jumps == 0 && backward.code_jumps == 0,
             $sformatf("jumps %0d %0d", forward.code_jumps, backward.code_jumps));
       check_alignment(1, 16'(expect_deskew | expect_cal));
       check_alignment(0, 16'h0000);
       train_us = ((done_time[0] > done_time[1] ? done_time[0] : done_time[1]) - later_reset) / 1.0e6;
-      if (restart_in != "duty") $display("train_us = %.3f", train_us);
+      $display("train_us = %.3f", train_us);
       print_codes();
 
       if (test_prbs31 != 0) begin
@@ -537,30 +521,11 @@ module tb_link;
     retrained(far);
   endtask
 
-  // A START while the die's clock DAC sits at an end code of its trim's sense steps, which aborts
-  // the trims of both dies.
-  task automatic restart_in_trim();
-    logic [31:0] value;
-    while (dac_clock[restart_die] !== 7'd127 && $realtime < 20.0e6) #10ns;
-    restart_time = $realtime;
-    apb(restart_die, 1'b1, 8'h00, 32'h1, value);
-    #200ns;
-    check("restart_at_end_code", aborts_at_end[restart_die] == 1,
-          $sformatf("aborts %0d at an end code %0d", aborts[restart_die], aborts_at_end[restart_die]));
-    while ($realtime < restart_time + stop_us * 1.0e6 && !(trained(0) && trained(1)))
-      #100ns;
-    #1us;
-    retrained(1 - restart_die);
-  endtask
-
   task automatic retrained(input integer far);
     logic [31:0] value;
     real retrain_us;
     apb(far, 1'b0, 8'h04, 0, value);
     check($sformatf("die%0d_clock_lost", far), value[12] === 1'b1, $sformatf("status %0h", value));
-    check("clock_dac_abort", aborts[0] + aborts[1] > 0 && abort_misses[0] == 0 && abort_misses[1] == 0,
-          $sformatf("aborts %0d %0d left off mid-range %0d %0d", aborts[0], aborts[1], abort_misses[0],
-          abort_misses[1]));
     retrain_us = ((redone_time[0] > redone_time[1] ? redone_time[0] : redone_time[1]) - restart_time) / 1.0e6;
     if (redone_time[0] < 0 || redone_time[1] < 0) retrain_us = -1.0;
     $display("retrain_us = %.3f", retrain_us);
@@ -594,27 +559,31 @@ module tb_link;
     check("prbs31_received", received_breaks == 0, $sformatf("breaks %0d", received_breaks));
   endtask
 
-  // Register writes reach the DACs and the delay line, one step at a time, and come back.
+  // Register writes reach the DACs and both delay lines, one step at a time, and come back.
   task automatic check_override();
     logic [31:0] value;
-    integer original_dac, original_clock, original_delay, wanted;
-    original_dac = dac_of(1, 2);
+    integer original_dac, original_clock, original_even, original_odd, wanted_even, wanted_odd;
+    original_dac   = dac_of(1, 2);
     original_clock = dac_clock[1];
-    original_delay = delay_of(1, 3);
-    wanted = original_delay > 20 ? original_delay - 6 : original_delay + 6;
+    original_even  = delay_of(1, 3, 0);
+    original_odd   = delay_of(1, 3, 1);
+    wanted_even = original_even > 20 ? original_even - 6 : original_even + 6;
+    wanted_odd  = original_odd > 20 ? original_odd - 9 : original_odd + 9;
     apb(1, 1'b1, 8'h48, 32'd5, value);
     apb(1, 1'b1, 8'h10, 32'd9, value);
-    apb(1, 1'b1, 8'h8c, wanted, value);
+    apb(1, 1'b1, 8'h8c, {11'd0, 5'(wanted_odd), 11'd0, 5'(wanted_even)}, value);
     #2us;
     check("dac_override", dac_of(1, 2) == 5, $sformatf("code %0d", dac_of(1, 2)));
     check("clock_dac_override", dac_clock[1] == 9, $sformatf("code %0d", dac_clock[1]));
-    check("delay_override", delay_of(1, 3) == wanted, $sformatf("code %0d wanted %0d", delay_of(1, 3), wanted));
+    check("delay_override", delay_of(1, 3, 0) == wanted_even && delay_of(1, 3, 1) == wanted_odd,
+          $sformatf("codes %0d %0d wanted %0d %0d", delay_of(1, 3, 0), delay_of(1, 3, 1), wanted_even, wanted_odd));
     apb(1, 1'b1, 8'h48, original_dac, value);
     apb(1, 1'b1, 8'h10, original_clock, value);
-    apb(1, 1'b1, 8'h8c, original_delay, value);
+    apb(1, 1'b1, 8'h8c, {11'd0, 5'(original_odd), 11'd0, 5'(original_even)}, value);
     #2us;
     check("override_restored", dac_of(1, 2) == original_dac && dac_clock[1] == original_clock
-          && delay_of(1, 3) == original_delay && forward.code_jumps == 0, $sformatf("jumps %0d", forward.code_jumps));
+          && delay_of(1, 3, 0) == original_even && delay_of(1, 3, 1) == original_odd && forward.code_jumps == 0,
+          $sformatf("jumps %0d", forward.code_jumps));
   endtask
 
 endmodule
