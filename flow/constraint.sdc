@@ -38,12 +38,12 @@ set_load 0.01 [all_outputs]
 # RECEIVE HANDOVER
 # The demux changes its word on the falling edge of rx_clk250, and the logic takes it on the next
 # rising edge. Clock to output is 314 to 369 ps at slow and 162 to 189 ps at fast (demux bench,
-# ck_to_q_min_ps and ck_to_q_max_ps). A bit's delay line can sit anywhere in the deskew range
-# against the reference line, 686 ps at slow and 378 ps at fast (deskew bench, range_ps), so the
-# whole range is added on each side, and each bound takes the corner that stretches it (both
-# from slow). The bits' dividers run in phase with the reference divider, whose ck250 reaches the
-# port as rx_clk250 without passing the logic's clock tree, so the budget is against the clock
-# itself and the tree's latency counts against the capture.
+# ck_to_q_min_ps and ck_to_q_max_ps). A bit's demux is clocked by its even delay line, which can
+# sit anywhere in the deskew range against the reference line, 686 ps at slow and 378 ps at fast
+# (deskew bench, range_ps), so the whole range is added on each side, and each bound takes the
+# corner that stretches it (both from slow). The bits' dividers run in phase with the reference
+# divider, whose ck250 reaches the port as rx_clk250 without passing the logic's clock tree, so the
+# budget is against the clock itself and the tree's latency counts against the capture.
 set_input_delay -clock rx_clk250 -clock_fall -max [expr {0.369 + 0.686}] [get_ports {rx_data[*]}]
 set_input_delay -clock rx_clk250 -clock_fall -min [expr {0.314 - 0.686}] [get_ports {rx_data[*]}]
 set rx_clock [at_mean_arrival rx_clk250]
@@ -61,13 +61,11 @@ set_output_delay -clock clk250 -clock_fall -min 0.0 [get_ports {tx_data[*]}]
 # OTHER PORTS
 # A quarter of the period outside, and no hold time beyond the far register's own.
 set word_clock [at_mean_arrival clk125]
-set_input_delay {*}$word_clock -max 2.0 [get_ports duty_q]
-set_input_delay {*}$word_clock -min 0.0 [get_ports duty_q]
-set word_outputs [get_ports {tx_park tx_clock_run dac_code[*] dac_clock[*] duty_chop train_done train_fail}]
+set word_outputs [get_ports {tx_park tx_clock_run dac_code[*] dac_clock[*] train_done train_fail}]
 set_output_delay {*}$word_clock -max 2.0 $word_outputs
 set_output_delay {*}$word_clock -min 0.0 $word_outputs
 
-set rx_outputs [get_ports {delay_gray[*] rx_word[*] rx_word_valid}]
+set rx_outputs [get_ports {delay_gray_even[*] delay_gray_odd[*] rx_word[*] rx_word_valid}]
 set_output_delay {*}$rx_clock -max 1.0 $rx_outputs
 set_output_delay {*}$rx_clock -min 0.0 $rx_outputs
 
