@@ -391,6 +391,7 @@ def probe(corner, folder, environment, rate, codes, timeout, corner_model):
     middle = measure.eye_midpoint(waves["time"], waves["v(fe_sig)"] - waves["v(fe_ref)"], window, ui,
                                   first + fe_lag * ui, fe_centre, -1)
     skews = {slicer: ((centre - phase) % 1.0) * ui for slicer, phase in phase0.items()}
+    skews["odd"] = float(skews["even"] + (skews["odd"] - skews["even"] + ui / 2) % ui - ui / 2)
     return {"latency": timing.latency, "step": step * ui, "skews": skews, "codes": best,
             "fe_middle": middle, "cpu_s": waves["cpu_s"], "model": built}
 

@@ -548,6 +548,16 @@ def off_centre(result, residual):
             "centre": centre}
 
 
+def paired(even, odd):
+    """Odd skews taken within half a UI of the even ones.
+
+    Both skews are known modulo one UI, and the two lines of a bit sit within a few codes of each
+    other, so the odd slicer's eye is the one nearest the even slicer's.
+    """
+    even, odd = np.asarray(even, dtype=float), np.asarray(odd, dtype=float)
+    return even + (odd - even + UI / 2) % UI - UI / 2
+
+
 def worst_bit(results):
     """Index of the narrowest eye, the lower one where widths tie."""
     return min(range(len(results)), key=lambda index: (results[index]["width"], results[index]["height"]))
@@ -568,7 +578,7 @@ def numbers_of(model):
         "park_mv": -model.threshold_from_park() * 1e3,
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
         "skews_even_ps": [float(value * 1e12) for value in model.skews("even")],
-        "skews_odd_ps": [float(value * 1e12) for value in model.skews("odd")],
+        "skews_odd_ps": [float(value * 1e12) for value in paired(model.skews("even"), model.skews("odd"))],
     }
 
 

@@ -483,3 +483,9 @@ def test_sampled_eye_takes_the_worse_bit(order):
     instance.corner = {"process": "xx"}
     with pytest.raises(model.ModelError):
         instance.sampled_eye()
+
+
+@pytest.mark.parametrize("even, odd, expected", [(490e-12, 10e-12, 510e-12), (10e-12, 490e-12, -10e-12),
+                                                 (200e-12, 230e-12, 230e-12), (230e-12, 200e-12, 200e-12)])
+def test_paired_takes_the_odd_eye_nearest_the_even_one(even, odd, expected):
+    assert model.paired([even], [odd])[0] == pytest.approx(expected)
