@@ -1,4 +1,4 @@
-Clock spine, delay and edges into its 17 delay lines
+Clock spine, delay and edges into its 33 delay lines
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
 .include spice/rx_slicer.sp
@@ -18,14 +18,17 @@ Rck cks in 200
 Xspine in ck vdd_sp 0 clk_spine
 
 * LOADS
-* one real delay line, at code 31 (Gray 10000), with its two slicers and its demux
+* one real delay line, a bit's even line at code 31 (Gray 10000), with its slicer, the copy of the
+* slicer's clock inverter on ckob and the demux
 Vg4 g4 0 {vdd}
 Xline ck 0 0 0 0 g4 cko ckob vdd 0 rx_delay
 Vinp inp 0 0.40
 Vinn inn 0 0.39
 Xeven inp inn cko de deb vdd 0 rx_slicer
-Xodd inp inn ckob do dob vdd 0 rx_slicer
-Xdemux de do cko ckob vdd q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd 0 rx_demux
+XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
+* the odd slicer is on the bit's other line, so its demux input is tied to the even slicer
+Xdemux de de cko ckob vdd q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd 0 rx_demux
 
 * The operating point at slow transistors and 0 C needs shunts to converge with the latches'
 * input inverters, and 1 Tohm at each node changes no figure.

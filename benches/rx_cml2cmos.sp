@@ -33,10 +33,10 @@ Cwire_c1n c1n vss 6f $ as c1p
 Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias
 
 * LOAD
-* the clock spine on out, its 4u/2u input inverter alone on outb
+* the clock spine on out, its 8u/4u input inverter alone on outb
 XSPINE out spine vdd vss clk_spine
-XL3 lob outb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XL4 lob outb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XL3 lob outb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XL4 lob outb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 Cwire_out out 0 10f $ 50 um route to the spine at 0.2 fF/um
 Cwire_outb outb 0 10f $ as out
 

@@ -29,10 +29,12 @@ Rg4 gs4 g4 1k
 Xline ck g0 g1 g2 g3 g4 cko ckob vdd 0 rx_delay
 
 * LOADS
+* a bit's even line: its slicer, the copy of the slicer's clock inverter on ckob, and the demux
 Vinp inp 0 0.40
 Vinn inn 0 0.39
 Xeven inp inn cko de deb vdd 0 rx_slicer
-Xodd inp inn ckob do dob vdd 0 rx_slicer
+XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
 * the demux's first divider behind its clock input inverters
 XMPD1 k1 ckob vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMND1 k1 ckob 0 0 sg13_lv_nmos w=1.5u l=0.13u

@@ -12,8 +12,8 @@ Reference line and one bit: the bit's dividers released from the reference's rx_
 Vdd vdd 0 {vdd}
 
 * CLOCK
-* 1 GHz with 40 ps edges behind 50 ohm, through the spine to both lines. The spine holds 16 other
-* line inputs of its own, so it carries one line more than in the slice.
+* 1 GHz with 40 ps edges behind 50 ohm, through the spine to the three lines. The spine holds 32 other
+* line inputs of its own, so it carries two lines more than in the slice.
 Vck cks 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
 Rck cks in 50
 Xspine in ck vdd 0 clk_spine
@@ -38,20 +38,27 @@ Rlogic logics demux_rstb 1k
 
 * BIT CODE
 * 16 until 29.6 ns, then one Gray step a nanosecond down to 0 and from 53.5 ns up to 31, 30 ps edges
-* behind 1 kohm
+* behind 1 kohm, the same code on both lines
 Vg0 gs0 0 pwl(0 0 30.60n {0} 30.63n {vdd} 32.60n {vdd} 32.63n {0} 34.60n {0} 34.63n {vdd} 36.60n {vdd} 36.63n {0} 38.60n {0} 38.63n {vdd} 40.60n {vdd} 40.63n {0} 42.60n {0} 42.63n {vdd} 44.60n {vdd} 44.63n {0} 53.50n {0} 53.53n {vdd} 55.50n {vdd} 55.53n {0} 57.50n {0} 57.53n {vdd} 59.50n {vdd} 59.53n {0} 61.50n {0} 61.53n {vdd} 63.50n {vdd} 63.53n {0} 65.50n {0} 65.53n {vdd} 67.50n {vdd} 67.53n {0} 69.50n {0} 69.53n {vdd} 71.50n {vdd} 71.53n {0} 73.50n {0} 73.53n {vdd} 75.50n {vdd} 75.53n {0} 77.50n {0} 77.53n {vdd} 79.50n {vdd} 79.53n {0} 81.50n {0} 81.53n {vdd} 83.50n {vdd} 83.53n {0})
-Rg0 gs0 g0 1k
+Rge0 gs0 ge0 1k
+Rgo0 gs0 go0 1k
 Vg1 gs1 0 pwl(0 0 31.60n {0} 31.63n {vdd} 35.60n {vdd} 35.63n {0} 39.60n {0} 39.63n {vdd} 43.60n {vdd} 43.63n {0} 54.50n {0} 54.53n {vdd} 58.50n {vdd} 58.53n {0} 62.50n {0} 62.53n {vdd} 66.50n {vdd} 66.53n {0} 70.50n {0} 70.53n {vdd} 74.50n {vdd} 74.53n {0} 78.50n {0} 78.53n {vdd} 82.50n {vdd} 82.53n {0})
-Rg1 gs1 g1 1k
+Rge1 gs1 ge1 1k
+Rgo1 gs1 go1 1k
 Vg2 gs2 0 pwl(0 0 33.60n {0} 33.63n {vdd} 41.60n {vdd} 41.63n {0} 56.50n {0} 56.53n {vdd} 64.50n {vdd} 64.53n {0} 72.50n {0} 72.53n {vdd} 80.50n {vdd} 80.53n {0})
-Rg2 gs2 g2 1k
+Rge2 gs2 ge2 1k
+Rgo2 gs2 go2 1k
 Vg3 gs3 0 pwl(0 {vdd} 37.60n {vdd} 37.63n {0} 60.50n {0} 60.53n {vdd} 76.50n {vdd} 76.53n {0})
-Rg3 gs3 g3 1k
+Rge3 gs3 ge3 1k
+Rgo3 gs3 go3 1k
 Vg4 gs4 0 pwl(0 {vdd} 29.60n {vdd} 29.63n {0} 68.50n {0} 68.53n {vdd})
-Rg4 gs4 g4 1k
+Rge4 gs4 ge4 1k
+Rgo4 gs4 go4 1k
 
 * BIT
-Xline ck g0 g1 g2 g3 g4 cko ckob vdd 0 rx_delay
+* the even line clocks the even slicer and the demux, the odd line the odd slicer
+Xline_even ck ge0 ge1 ge2 ge3 ge4 cko ckob vdd 0 rx_delay
+Xline_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd 0 rx_delay
 * Slicer inputs alternate every 4 ns around the limiting stage's common mode, so every word bit
 * changes in every word.
 Vinp inps 0 pulse(0.35 0.45 0.3n 40p 40p 3.96n 8n)
@@ -59,8 +66,10 @@ Vinn inns 0 pulse(0.45 0.35 0.3n 40p 40p 3.96n 8n)
 Rinp inps inp 200
 Rinn inns inn 200
 Xeven inp inn cko de deb vdd 0 rx_slicer
-Xodd inp inn ckob do dob vdd 0 rx_slicer
+Xodd inp inn ck_odd do dob vdd 0 rx_slicer
 Xdemux de do cko ckob release q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd 0 rx_demux
+XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
 * wire estimate to the logic's input flops
 Cwire_q0 q0 0 5f
 Cwire_q1 q1 0 5f

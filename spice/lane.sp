@@ -8,12 +8,9 @@ Xclock_line tx_clock_pad rx_clock_pad 0 channel_clock
 
 * RECEIVER
 Xrx_clock rx_clock_pad dac_clock0 dac_clock1 dac_clock2 dac_clock3 dac_clock4 dac_clock5 dac_clock6 iref_clock ck
-+ duty_clk duty_chop duty_q vddtx_rxc vdd_rxc 0 rx_clock
-* the logic's synchroniser input on the detector's output
-XMduty_qp duty_qs duty_q vdd_rxc vdd_rxc sg13_lv_pmos w=0.6u l=0.13u
-XMduty_qn duty_qs duty_q 0 0 sg13_lv_nmos w=0.3u l=0.13u
-Xrx_bit rx_bit_pad ck g0 g1 g2 g3 g4 rstb_rx dac_bit0 dac_bit1 dac_bit2 dac_bit3 dac_bit4 dac_bit5 dac_bit6 iref_bit
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx fe_sig fe_ref vddtx_rxd vdd_rxd vdd_delay 0 rx_bit
++ vddtx_rxc vdd_rxc 0 rx_clock
+Xrx_bit rx_bit_pad ck ge0 ge1 ge2 ge3 ge4 go0 go1 go2 go3 go4 rstb_rx dac_bit0 dac_bit1 dac_bit2 dac_bit3 dac_bit4
++ dac_bit5 dac_bit6 iref_bit q0 q1 q2 q3 q4 q5 q6 q7 ck250_rx fe_sig fe_ref vddtx_rxd vdd_rxd vdd_delay 0 rx_bit
 
 * AGGRESSOR PADS
 Xpad_aggressor1_tx aggressor1_in vdd_aux 0 io_pad

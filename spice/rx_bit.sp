@@ -1,5 +1,5 @@
-.subckt rx_bit pad ck g0 g1 g2 g3 g4 rstb c0 c1 c2 c3 c4 c5 c6 iref q0 q1 q2 q3 q4 q5 q6 q7 ck250
-+ fe_sig fe_ref vddtx vdd vdd_dly vss
+.subckt rx_bit pad ck ge0 ge1 ge2 ge3 ge4 go0 go1 go2 go3 go4 rstb c0 c1 c2 c3 c4 c5 c6 iref q0 q1 q2 q3 q4 q5 q6
++ q7 ck250 fe_sig fe_ref vddtx vdd vdd_dly vss
 
 * PAD, TRIM AND FRONT END
 Xpad pad vdd vss io_pad
@@ -19,13 +19,23 @@ Xbias iref nb pb vdd vss rx_bias
 Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
 
-* SAMPLING CLOCK
-Xdelay ck g0 g1 g2 g3 g4 cko ckob vdd_dly vss rx_delay
+* SAMPLING CLOCKS
+* One line for each slicer, each with its own code, so that training places each slicer on its own eye.
+Xdelay_even ck ge0 ge1 ge2 ge3 ge4 ck_even ck_even_b vdd_dly vss rx_delay
+* ck_odd_b drives nothing but the line's own wire estimate
+Xdelay_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd_dly vss rx_delay
 
 * SLICERS AND DEMUX
-Xeven la2p la2n cko de deb vdd vss rx_slicer
-Xodd la2p la2n ckob do dob vdd vss rx_slicer
-Xdemux de do cko ckob rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd vss rx_demux
+* The demux is clocked from the even line alone, so its release and word timing do not move with the
+* odd code. The odd decision is taken on the even line's next rising edge, so an odd code later than
+* the even one shortens the odd slicer's time to resolve.
+Xeven la2p la2n ck_even de deb vdd vss rx_slicer
+Xodd la2p la2n ck_odd do dob vdd vss rx_slicer
+Xdemux de do ck_even ck_even_b rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd vss rx_demux
+* A copy of the slicer's clock inverter balances the even line's outputs for the demux. Without it
+* ck_even_b, which carries only the demux's input, fell 13 to 22 ps ahead of ck_even.
+XMbalance_p ck_even_bal ck_even_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMbalance_n ck_even_bal ck_even_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
 * WIRE ESTIMATES
 * 0.2 fF/um on the lower metals

@@ -1,4 +1,4 @@
-.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck duty_clk duty_chop duty_q vddtx vdd vss
+.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd vss
 
 * PAD, TRIM AND FRONT END
 Xpad pad vdd vss io_pad
@@ -19,23 +19,17 @@ Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
 Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
 Xconvert la2p la2n cmos cmosb pb vdd vss rx_cml2cmos
 
-* DUTY DETECTOR
-* The spine's input is compared with half the supply. The converter's other output carries a duty
-* error of its own that nothing behind it sees, and an inverter's complement moved the threshold by
-* 4 ps at fast transistors and 105 C, so neither is used.
-Xduty cmos duty_clk duty_chop duty_q vdd vss rx_duty
-
 * SPINE TO THE DELAY LINES
 Xspine cmos ck vdd vss clk_spine
 
 * WIRE ESTIMATES
 * 0.2 fF/um on the lower metals
-Cwire_duty cmos vss 4f $ 20 um from the converter's output to the detector
 Cwire_fe_sig fe_sig vss 4f $ 20 um from the front end to stage 1
 Cwire_fe_ref fe_ref vss 4f $ 20 um from the dummy front end to stage 1
 Cwire_la1p la1p vss 4f $ 20 um, stage 1 to stage 2
 Cwire_la1n la1n vss 4f $ as la1p
 Cwire_la2p la2p vss 6f $ 30 um from stage 2 to the converter
 Cwire_la2n la2n vss 6f $ as la2p
+Cwire_cmos cmos vss 10f $ 50 um from the converter to the spine
 Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias to the stages and the converter
 .ends rx_clock

@@ -32,7 +32,7 @@ XM12 za zb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * OUTPUT DRIVERS
 * out follows inp, so it is driven from the inn path.
-* 8u/4u: edges near 35 ps into the spine's input inverter
+* 8u/4u: edges of 39 to 47 ps at typical into the spine's 8u/4u input inverter
 XM13 out zb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XM14 out zb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 XM15 outb za vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2

@@ -353,7 +353,7 @@ XMNM m n16 vss vss sg13_lv_nmos w=1u l=0.13u
 * cko through two inverters
 XMPA1 sa m vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNA1 sa m vss vss sg13_lv_nmos w=1.5u l=0.13u
-* 4u: two slicer clocks and the demux clock input
+* 4u: a slicer clock and a demux clock input
 XMPA2 cko sa vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMNA2 cko sa vss vss sg13_lv_nmos w=4u l=0.13u
 * ckob through one inverter behind an always-on transmission gate, sized so that ckob falls as cko rises
@@ -368,7 +368,7 @@ XMPK2 ckob cko vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK2 ckob cko vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * WIRE ESTIMATES
-* 0.2 fF/um: 10 um a stage along the chain, 60 um from each output to the two slicers and the demux.
+* 0.2 fF/um: 10 um a stage along the chain, 60 um from each output to its slicer and the demux.
 * The decode's nets are static while the clock runs, so they carry none.
 Cwire_n0 n0 vss 2f
 Cwire_n1 n1 vss 2f
