@@ -161,7 +161,8 @@ def wide_step(numbers):
         if found:
             break
     if not found:
-        raise LogicError(f"no skews at a {WIDE_STEP_PS} ps step give a {numbers['eye_width_ui']} UI eye two runs")
+        raise LogicError(f"at a {WIDE_STEP_PS} ps step no skews of a {numbers['eye_width_ui']} UI eye put the odd "
+                         "slicer's longest run a UI from the even slicer's")
     even_ps, earlier = found
     even = [even_ps] * LANES
     odd = [even_ps + (-earlier if lane % 2 == 0 else 2 + lane % 4 // 2) * WIDE_STEP_PS for lane in range(LANES)]

@@ -4,18 +4,18 @@ module rx_control
 (
   input  logic                  clk,
   input  logic                  rst_n,
-  input  logic                  req_toggle,   // word clock domain
-  input  op_t                   op,           // held with the request
+  input  logic                  req_toggle,         // word clock domain
+  input  op_t                   op,                 // held with the request
   input  logic                  drop,
   input  logic [LANES-1:0][4:0] target_even,
   input  logic [LANES-1:0][4:0] target_odd,
   input  logic [LANES-1:0][4:0] slip_in,
   input  logic                  prbs31_in,
-  input  logic                  release_bits, // hold the bits' dividers, then release them at code 16
+  input  logic                  release_bits,       // hold the bits' dividers, then release them at code 16
   output logic                  ack_toggle,
-  output logic                  demux_rstb,   // to the bits' release flop
-  output logic [LANES-1:0][4:0] delay_gray_even,  // to the even slicer's and the demux's rx_delay
-  output logic [LANES-1:0][4:0] delay_gray_odd,   // to the odd slicer's rx_delay
+  output logic                  demux_rstb,         // to the bits' release flop
+  output logic [LANES-1:0][4:0] delay_gray_even,    // to the even slicer's and the demux's rx_delay
+  output logic [LANES-1:0][4:0] delay_gray_odd,     // to the odd slicer's rx_delay
   output logic [LANES-1:0][4:0] slip,
   output logic                  prbs31,
   output logic                  word_phase,

@@ -22,6 +22,7 @@ module rx_lane
   logic [7:0]  first_half;
   logic [7:0]  counted;
   logic [3:0]  ones;       // the previous byte's count
+  logic [7:0]  split;      // checker errors of each slicer apart
   logic [1:0]  hits;       // the previous byte's errors of each slicer
   logic        adding;     // count_enable a clock ago
 
@@ -33,15 +34,16 @@ module rx_lane
 
   // The checker needs no alignment, so it reads the stream ahead of the slip.
   assign counted = count_errors ? prbs_errors(stream, prbs31) : stream[38:31];
+  assign split   = prbs7_slicer_errors(stream);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      stream     <= '0;
-      first_half <= '0;
-      ones       <= '0;
-      hits       <= '0;
-      adding     <= 1'b0;
-      count      <= '0;
+      stream        <= '0;
+      first_half    <= '0;
+      ones          <= '0;
+      hits          <= '0;
+      adding        <= 1'b0;
+      count         <= '0;
       slicer_errors <= '0;
     end else begin
       stream     <= {data, stream[38:8]};
@@ -60,7 +62,7 @@ module rx_lane
         count <= count + 11'(ones);
 
       // SLICER ERRORS
-      hits <= {|(prbs7_slicer_errors(stream) & 8'haa), |(prbs7_slicer_errors(stream) & 8'h55)};
+      hits <= {|(split & 8'haa), |(split & 8'h55)};
       if (count_clear)
         slicer_errors <= '0;
       else if (adding)

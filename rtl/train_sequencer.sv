@@ -246,9 +246,9 @@ module train_sequencer
           S_WAIT_CLOCK: begin
             align_clear <= 1'b1;
             if (listening && clock_detected && !outstanding) begin
-              scheduling <= 1'b1;
+              scheduling  <= 1'b1;
               target_even <= {LANES{5'd16}};
-              target_odd <= {LANES{5'd16}};
+              target_odd  <= {LANES{5'd16}};
               align_clear <= 1'b1;
               prbs31_rx  <= 1'b0;
               op         <= OP_APPLY;
