@@ -73,13 +73,14 @@ def check_delays(delays, codes):
             raise ResidualError(f"the {edge} delays do not rise steadily with the code: {values.tolist()}")
 
 
-def chosen_code(passed):
-    """The sweep's choice from a pass flag for each code, as the deskew sweep computes it.
+def chosen_run(passed):
+    """The sweep's choice from a pass flag for each code, as the deskew sweep computes it, and the
+    first and last code of the run that it came from (None with no run).
 
     Middle of the first longest run, the lower one on even lengths, lengths stopping at 31; 16 with no run.
     """
     length = best = 0
-    middle = 16
+    middle, ends = 16, (None, None)
     for code, ok in enumerate(passed):
         if not ok:
             length = 0
@@ -88,20 +89,27 @@ def chosen_code(passed):
         if length_next > best:
             best = length_next
             middle = (code - ((length + 1) >> 1)) % 32
+            ends = (code - length, code)
         length = length_next
-    return middle
+    return middle, ends
+
+
+def chosen_code(passed):
+    return chosen_run(passed)[0]
 
 
 def train(curves, target):
     """One code for the slicers whose delay curves are given, passing only where every one passes.
 
-    Returns each slicer's residual, its delay at the chosen code less the target.
+    Returns each slicer's residual, its delay at the chosen code less the target, and whether the
+    passing run reached an end of the range, where its middle leans away from that end.
     """
     passed = np.ones(CODES, dtype=bool)
     for curve in curves:
         passed &= np.abs(curve - target) <= HALF_WINDOW_PS
-    code = chosen_code(passed)
-    return [curve[code] - target for curve in curves]
+    code, (first, last) = chosen_run(passed)
+    clipped = first is not None and (first == 0 or last == CODES - 1)
+    return [curve[code] - target for curve in curves], clipped
 
 
 def signed_worst(values):
@@ -114,18 +122,28 @@ def measure(delays, codes):
     even, single, odd = (np.interp(every, codes, delays[edge]) for edge in EDGES)
     targets = np.arange(even[LOW_CODE], even[HIGH_CODE] + 1e-9, 1.0)
 
-    new_even, new_odd, old_even, old_odd = [], [], [], []
+    # The budget carries the bias of a run cut off at an end of the range on a line of its own, so
+    # the residual is read over the targets where no slicer's run reaches an end, and over all.
+    new_even, new_odd, old_even, old_odd, every_target = [], [], [], [], []
     for target in targets:
         # each slicer on its own line, trained on its own
-        new_even.extend(train([even], target))
-        new_odd.extend(train([odd], target))
+        (even_residual,), even_clipped = train([even], target)
+        (odd_residual,), odd_clipped = train([odd], target)
+        every_target += [even_residual, odd_residual]
+        if not (even_clipped or odd_clipped):
+            new_even.append(even_residual)
+            new_odd.append(odd_residual)
         # both slicers on one line, a code that suits both
-        old = train([even, single], target)
-        old_even.append(old[0])
-        old_odd.append(old[1])
+        old, old_clipped = train([even, single], target)
+        if not old_clipped:
+            old_even.append(old[0])
+            old_odd.append(old[1])
+    if not new_even or not old_even:
+        raise ResidualError("every target leaves a passing run at an end of the range")
 
     return {
         "residual_ps": max(abs(value) for value in new_even + new_odd),
+        "residual_clipped_ps": max(abs(value) for value in every_target),
         "residual_even_ps": signed_worst(new_even),
         "residual_odd_ps": signed_worst(new_odd),
         "single_line_ps": max(abs(value) for value in old_even + old_odd),

@@ -384,8 +384,12 @@ findings and their cover:
      - Each bit's delay line puts its two sampling edges tens of picoseconds off half a period
        under mismatch, and no trim reaches it.
      - Serious
-     - Each slicer's phase trained on its own.
-     - Not built yet.
+     - Two delay lines a bit, each with its own code. The sweep steps both lines together, counts
+       each slicer on its own bits and gives each slicer the middle of its own passing run. The
+       odd slicer takes the run nearest the even slicer's code, so both stay in one eye.
+     - ``bit_clock`` with 20 mismatch samples at each corner (row ``slicer_residual``), the
+       logic bench's ``odd_apart``, ``odd_closed`` and ``wide_step`` cases, the lane's
+       ``slicer_margin`` row, and ``make lane-mismatch`` (``crossings/lane_mismatch.md``).
    * - V3
      - CI ran 5,027 to 6,215 s against its hard limit of 7,200 s, with the flow on the critical path.
      - Serious
@@ -396,8 +400,9 @@ findings and their cover:
    * - V4
      - The duty trim runs out of range at slow under mismatch, and train_fail rises.
      - Serious
-     - V2's fix.
-     - Not built yet.
+     - V2's fix. The duty detector, the duty trim and their rows are gone, and the clock lane's
+       DAC stays at mid-code.
+     - As V2, and ``make lane-mismatch``, where neither sample raises a flag.
    * - Moderate
      - An aborted duty trim left the clock DAC at an end code; the SDC's rx_data hold bound took
        the fast corner's earliest arrival and tx_data was timed against the logic's clock tree;
@@ -407,5 +412,6 @@ findings and their cover:
      - An abort returns the code to 64, and the clock lane's toggles at codes 0 and 127 are
        counted. rx_data's minimum is 0.314 - 0.686 ns (slow) and tx_data is timed against clk250
        at the port. Every flow figure names its run. Cases run to DONE or FAIL.
-     - Rows ``clock_toggles_code0`` and ``clock_toggles_code127`` from the lane, the
-       ``restart_duty`` logic case, ``flow/constraint.sdc``, and the README's flow table.
+     - ``flow/constraint.sdc`` and the README's flow table. The rows ``clock_toggles_code0`` and
+       ``clock_toggles_code127`` and the ``restart_duty`` logic case covered the trim until it
+       went with V4's fix.

@@ -382,6 +382,39 @@ Duty detector and trim
   inverters' gates that sets the converter's crossing, with the detector at the end of the path.
   No attempt is recorded yet. Still open.
 
+- **A trim with no authority, dropped.** The clock lane's DAC trims the duty through the front
+  end's offset ahead of the converter's input coupling, which removes most of it: 0.091 ps a code
+  at slow (about 11.5 ps over the whole range, the nominal trim ending at code 6) and 0.0043 ps a
+  code with the passives at best case against slow transistors, where the trim timed out and left
+  17.8 ps at the slicers. In the lane at slow with two fixed-seed mismatch samples (seed 11) the
+  trim timed out on the first sample (shortfall 7.85 ps) and ended at code 121 on the second, and
+  a timed-out trim raised train_fail. Fix: the detector, the trim and their rows are gone. Each
+  slicer's phase is now trained on its own eye (Bit clocking below), which takes the forwarded
+  clock's duty error off the timing path, and the clock lane's DAC stays at mid-code.
+
+Bit clocking
+------------
+
+- **One line for both slicers.** Each bit's line clocked the even slicer on its output and the
+  odd one on the complement, and nothing trimmed a bit's own line. Its 16 loaded stages are
+  0.8u/0.4u at 0.13u (NMOS Vt sigma about 17 mV), and one line at code 16 behind the spine with 18
+  fixed-seed samples put the odd edge off half a period from the even one by a sigma of 19.8 ps at
+  typical (worst 48.2 ps) and 34.1 ps at slow (worst 81.2 ps). The sweep counted both slicers
+  together and centred the union, so each slicer ended about half that error off its eye, against
+  10 ps in the timing budget. Matching alone would need about 100 times the line's area. Fix: two
+  lines a bit, each with its own 5-bit code. The sweep steps both together and counts each slicer
+  on its own bits with the squared PRBS7 recurrence (d[i] = d[i-12] ^ d[i-14]), and each slicer
+  takes the middle of its own passing run. The bit_clock bench holds the residual over 20 samples
+  at each corner.
+- **A second eye for the odd slicer.** At slow the 32 codes span more than one UI, so a slicer can
+  see two passing runs, and the odd slicer taking its own longest run could land a UI away from
+  the even one, which no slip repairs. The logic bench's first case for it placed the eyes by a
+  fixed formula and, with whole-code steps, the even slicer took the second eye too, so the case
+  tested nothing. Fix: the odd slicer keeps its two longest runs and takes the one whose middle
+  lies nearer the even slicer's code, and the wide_step case searches for skews where the odd
+  slicer's own longest run is a UI from the even one's. On a copy of the logic without the rule
+  that case fails with 20 checks (8 bits in the wrong eye).
+
 Lane and runner
 ---------------
 

@@ -91,13 +91,19 @@ def test_odd_offset_is_absorbed_by_its_own_line(tmp_path, capsys):
 
 def test_clipped_run_leans_away_from_the_end(tmp_path, capsys):
     # 10.05 ps steps: with the target 158 ps above code 8, codes 12 to 31 pass, the sweep takes the lower
-    # middle 21, and the slicer samples 27.35 ps early
+    # middle 21, and the slicer samples 27.35 ps early; away from the ends a run leaves at most a step
     write(tmp_path, line(10.05), line(10.05), line(10.05))
     code, figures = run(tmp_path, capsys)
     assert code == 0
-    assert figures["residual_even_ps"] == pytest.approx(-27.35, abs=0.01)
-    assert figures["residual_odd_ps"] == pytest.approx(-27.35, abs=0.01)
-    assert figures["residual_ps"] == pytest.approx(27.35, abs=0.01)
+    assert figures["residual_clipped_ps"] == pytest.approx(27.35, abs=0.01)
+    assert figures["residual_ps"] <= 10.05 + 0.01
+
+
+def test_every_target_clipped_fails(tmp_path, capsys):
+    # 5 ps steps: the 236 ps window is wider than the whole range, so every run reaches an end
+    write(tmp_path, line(5.0), line(5.0), line(5.0))
+    code, _ = run(tmp_path, capsys)
+    assert code == 1
 
 
 def test_odd_edge_from_the_wrong_spine_edge_fails_the_budget(tmp_path, capsys):
