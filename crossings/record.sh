@@ -27,7 +27,7 @@ for run in "$@"; do
         echo "Lane figures at $where:"
         echo
         echo '```'
-        grep -E '^(skew_code0|probe_code|delay_code|train_us|errors|bits|fe_eye|slicer_|sample_|margin_|energy_pj) ' "$log" \
+        grep -E '^(skew_code0|probe_code|delay_code|train_us|errors|bits|fe_eye|slicer_|sample_|margin_|energy_pj)[a-z0-9_]* = ' "$log" \
             || { echo "no lane figures in $log" >&2; exit 1; }
         echo '```'
     done

@@ -11,10 +11,11 @@ replica of the driver through the trace's nominal resistance, gives the referenc
 front-end differential output is the pair of follower outputs. Two PMOS-input limiting stages with
 cross-coupled gain boost and cap_cmim peaking follow, then two StrongARM slicers at half rate and a
 2:8 demux. The forwarded clock passes through the same front end and stages, a CML-to-CMOS
-converter, the clock spine and one switched-load delay line per bit. A 7-bit push-pull DAC at
-each front-end input trims offset, and on the clock lane it trims the duty cycle against a duty
-detector that compares the spine's input with a reference, chopped so that the logic's two
-searches cancel the comparator's offset.
+converter, the clock spine and two switched-load delay lines per bit, one for each slicer. The
+training logic sweeps both lines of a bit together, counts each slicer's errors on its own bits and
+places each slicer's sampling phase in the middle of its own passing run, so the forwarded clock's
+duty error and the mismatch between a bit's lines stay off the timing path. A 7-bit push-pull DAC
+at each front-end input trims offset. The clock lane's DAC stays at mid-code.
 
 ```
  d[7:0] 250 Mb/s -> 8:1 CMOS tree -> 2:1 half-rate mux -> SST driver (vddtx 0.6 V) -> pad
@@ -22,10 +23,10 @@ searches cancel the comparator's offset.
    -> rx_fe (signal) --\
       replica driver (parked) -> 30 ohm -> rx_fe (dummy) --+-> rx_la_stage -> rx_la_stage
    rx_dac at the pad                                          -> rx_slicer even/odd -> rx_demux -> q[7:0]
-                                                                 ^ cko/ckob from rx_delay (Gray code)
+                                          even slicer and demux ^ ck_even   ^ ck_odd odd slicer
  forwarded clock: tx mux 1/0 -> driver -> guarded line -> rx_fe -> 2 x rx_la_stage
-   -> rx_cml2cmos -> clk_spine (17 delay lines) -> rx_delay per bit
-                  \-> rx_duty (spine input against a reference, chopped) -> duty trim of the clock lane's DAC
+   -> rx_cml2cmos -> clk_spine (33 delay lines) -> rx_delay even + rx_delay odd per bit (Gray codes)
+                                                -> reference rx_delay -> rx_clk250
 ```
 
 Results
@@ -37,9 +38,9 @@ capacitance-extracted, and every bench that holds a limiting stage runs on its e
 instances in the data bit and in the clock lane: those figures are marked "schematic, extracted
 stage". The other blocks are schematics with wire estimates. Every figure in this table comes from
 the sign-off run (`signoff run signoff/baffle_link.toml`) inside the clean-clone CI run of ecb1860
-(see CI below). The lane runs on the codes that the training logic found on that corner's
-statistical model, and prints the clock path's figures from the clock path deck that it runs
-beside its segments.
+(see CI below), except the rows marked with a later run, which changed with the second delay line
+of each bit. The lane runs on the codes that the training logic found on that corner's
+statistical model.
 
 | figure | typical / slow / fast | bench | kind |
 |---|---|---|---|
@@ -50,11 +51,10 @@ beside its segments.
 | energy per bit | 11.43 / 9.23 / 14.49 pJ | lane | schematic, extracted stage |
 | delay code from the logic (to spare below, above) | 17 (17, 14) / 7 (7, 24) / 15 (15, 16) | lane | logic on the model |
 | model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 120.7 mV, 0.72 UI at slow (the bench runs at slow only) | model | model estimate, from the extracted stage |
-| sampling clock duty error at the slicers, after the duty trim | 2.45 / 7.01 / 2.81 ps | lane | schematic, extracted stage |
-| duty detector threshold, chopped, and its worst offset over 20 mismatch samples | -0.36 / -1.83 / 0.37 ps; 0.29 / 0.66 / 0.21 ps | lane, duty_offset | schematic |
-| clock lane's full swings in the last 4 ns at clock DAC codes 0 and 127 | 4 and 4 at each corner | lane | schematic, extracted stage |
-| training time, clock lane and all 16 bits from reset | 46.54 us (typical model) | logic | RTL against the model |
-| training time again after a START or a reset of either die | 46.87 us (typical model) | logic | RTL against the model |
+| each slicer's sampling point after its own training, against its eye's centre, worst of 20 mismatch samples (runs inside the range; all runs) | 17.39 / 23.61 / 12.75 ps; 34.31 / 29.85 / 35.82 ps | bit_clock, signoff sim of e7e89ca | schematic |
+| the same with one line for both slicers, as before | 41.00 / 76.33 / 32.40 ps | bit_clock, same runs | schematic |
+| typical lane after the change: errors, eye, energy, training, slicer margin | 0 in 254, 188.67 mV, 0.859 UI, 11.69 pJ, 38.95 us, 195.1 ps (codes 18 and 18) | lane, signoff sim at typical of 6abdffe | schematic, extracted stage |
+| training time, all 16 bits from reset, and again after a restart | 39.10 us, 39.30 us (typical model numbers under `tb/`) | logic bench cases, 871761e | RTL against the model |
 | return loss, worst of line low, parked, high | 16.9 / 13.7 / 18.5 dB | rl | schematic, extracted stage |
 | offset after trim, worst of 20 samples | 2.92 / 4.14 / 3.33 mV | offset | schematic, extracted stage |
 | offset before trim, worst of 20 samples | 8.92 / 7.49 / 9.90 mV | offset | schematic, extracted stage |
@@ -141,8 +141,10 @@ The logic (`rtl/`) trains both dies against each other from reset, and again aft
 reset of either die: a restarting die holds its forwarded clock off for 1 us, and the far die
 parks its line and waits for the clock as soon as it sees it stop. The logic bench (`tb/`, run by
 `baffle/logic.py` in Icarus against the typical model's numbers, which it builds from transistor
-runs) has 14 cases, among them a bit past the DAC's range, a bit with no open delay code, a dead
-clock lane, the two restarts and a restart in the middle of the duty trim. Each case runs until
+runs) has 13 cases, among them a bit past the DAC's range, a bit with no open delay code, a bit
+whose odd slicer alone sees a closed eye, odd eyes several codes either side of the even ones, a
+27 ps step at which each slicer sees two passing runs, a dead clock lane and the two restarts.
+Each case runs until
 both dies leave training, in DONE or FAIL. Every decision of its stand-in sees the bit's offset,
 its DAC code and 1.5 mV rms of noise, so a wrong trim fails on live data.
 
@@ -157,9 +159,9 @@ ends in the clock time-out. The short logic bench (`python3 -m baffle.logic --sh
 committed in `tb/typical_numbers.json`, and the logic fault is caught there.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/`, `make flow`) at the slow and fast
-corners with a 5 % derate. The figures below are from the flow bench of the clean-clone CI run of
-ecb1860 (utilisation 40, density 0.45, NUM_CORES=4, beside the rest of CI); a run of `python3
-flow/run.py` on 9146227's logic with the same settings gave the same figures. Each corner's slack
+corners with a 5 % derate. The figures below are from a run of `python3 flow/run.py` on the logic
+of 871761e, which holds two delay codes a bit (utilisation 40, density 0.45, NUM_CORES=4, with
+little else on the machine). Each corner's slack
 is read on the routed logic with that corner's Liberty alone. The review's run of 4d20724's logic
 at utilisation 50 and density 0.60 began detailed routing with 3,224 violations and took about an
 hour in it.
@@ -167,13 +169,15 @@ hour in it.
 | figure | value |
 |---|---|
 | routing violations | 0 |
-| worst setup slack, slow / fast | 0.1648 / 1.0265 ns |
-| worst hold slack, slow / fast | 0.2061 / 0.0536 ns |
-| cells after routing, fill left out | 16,062 |
-| utilisation | 46.4 % |
-| flow wall time, CPU time | 33 min 58 s, 2,988 s (detailed routing 23 min) |
+| worst setup slack, slow / fast | 0.2039 / 0.9362 ns |
+| worst hold slack, slow / fast | 0.2061 / 0.0529 ns |
+| cells after routing, fill left out | 20,427 (16,062 with one code a bit, CI run of ecb1860) |
+| utilisation | 46.5 % |
+| flow wall time | 1,242 s |
 
-The flow's flat synthesis gives 14,496 cells in the runs above, 21 % over the plan's 12,000, many
+The flow's flat synthesis gives 18,492 cells (14,496 with one code a bit), 54 % over the plan's
+12,000. The second line of each bit adds a code, its stepping and its register, and the sweep
+tracks two slicers and the odd slicer's two longest runs, which outweighs the duty trim's removal. Many
 of them buffers that ABC adds for speed (about 2,000 in an earlier count). A Yosys count with the hierarchy kept, on the typical Liberty and
 the logic before the restart mend, gave 11,819 cells: 4,175 in the 16 receive lanes, 1,622 in the
 sequencer's own logic, 1,332 in the deskew sweep, 1,318 in the receive control, 932 in offset

@@ -27,26 +27,68 @@ Lane at slow, two mismatch samples, seed 11
 Lane figures at slow:
 
 ```
+skew_code0_even_ps = 165.0
+probe_code_even = 30
+skew_code0_odd_ps = 171.9
+probe_code_odd = 30
 train_us = 39.08
+delay_code_even = 7
+delay_code_odd = 7
 errors = 0
 bits = 254
+fe_eye_mv = 129.93
+fe_eye_ui = 0.828
+slicer_eye_ui = 0.797
+sample_even_ps = -16.0
+margin_even_ps = 183.3
+sample_odd_ps = -23.2
+margin_odd_ps = 176.0
+slicer_margin_ps = 176.0
 energy_pj = 9.420
 ```
 
 Lane figures at slow_sample_110001:
 
 ```
+skew_code0_even_ps = 159.5
+probe_code_even = 30
+skew_code0_odd_ps = 149.1
+probe_code_odd = 7
 train_us = 39.08
+delay_code_even = 7
+delay_code_odd = 7
 errors = 0
 bits = 254
+fe_eye_mv = 125.24
+fe_eye_ui = 0.797
+slicer_eye_ui = 0.797
+sample_even_ps = -10.1
+margin_even_ps = 189.1
+sample_odd_ps = 8.5
+margin_odd_ps = 190.7
+slicer_margin_ps = 189.1
 energy_pj = 9.429
 ```
 
 Lane figures at slow_sample_110002:
 
 ```
+skew_code0_even_ps = 181.3
+probe_code_even = 8
+skew_code0_odd_ps = 173.7
+probe_code_odd = 8
 train_us = 39.08
+delay_code_even = 8
+delay_code_odd = 8
 errors = 0
 bits = 254
+fe_eye_mv = 126.50
+fe_eye_ui = 0.797
+slicer_eye_ui = 0.766
+sample_even_ps = -5.0
+margin_even_ps = 186.4
+sample_odd_ps = 3.2
+margin_odd_ps = 188.2
+slicer_margin_ps = 186.4
 energy_pj = 9.368
 ```
