@@ -10,8 +10,7 @@ Every figure names the bench that printed it and says whether it is schematic (t
 kit models and estimated wire loads), model (the statistical model built from transistor runs) or
 extracted. The limiting stage is drawn and capacitance-extracted, and every bench that holds a
 limiting stage runs on its extraction: its figures say "extracted stage". The other blocks are
-schematics. The lane, offset, return-loss, DAC, deskew, clock-path, duty and slow-corner model
-figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) of commit d2b5345
+schematics. The lane, offset, return-loss, DAC and slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) of commit d2b5345
 in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the
 named corner on the same cells.
 
@@ -58,8 +57,8 @@ Lane
 The lane bench runs one victim bit between two aggressor lines (bench sources behind 50 ohm),
 and the forwarded clock lane, on transistors through the package model. At each corner it first
 runs the block simulations and the statistical model, then runs the training logic in Icarus
-against that model, and runs the transistor lane on the DAC and delay codes that the logic chose,
-the clock lane's DAC code from the duty trim included.
+against that model, and runs the transistor lane on the DAC code and the two delay codes that the
+logic chose. The clock lane's DAC stays at mid-code (64).
 It compares 254 bits in two runs of 127 from reset, so each slicer sees every pattern. A run of
 254 bits proves no low error rate.
 
@@ -106,20 +105,24 @@ It compares 254 bits in two runs of 127 from reset, so each slicer sees every pa
      - 70
      - 65
      - logic on the model
-   * - Clock lane's DAC code from the duty trim
-     - 54
-     - 43
-     - 60
-     - logic on the model
    * - Training time of the corner's logic run
      - 44.2 us
      - 44.4 us
      - 44.2 us
      - logic on the model
 
+The table above is from before the second delay line of each bit and the removal of the duty
+trim. On the present design the lane at typical (``signoff sim`` of 6abdffe) makes 0 errors in
+254 bits with an eye of 188.67 mV and 0.859 UI, 11.69 pJ/bit, codes 18 and 18, training in
+38.95 us, and each slicer 195 ps from the nearer edge of the eye at its input. At slow
+(``make lane-mismatch``, ``crossings/lane_mismatch.md``) it makes 0 errors with 129.93 mV,
+0.828 UI, 9.42 pJ/bit, codes 7 and 7 and 176 ps of slicer margin, and on two mismatch samples
+(seed 11), each trained on its own numbers, 0 errors, codes 7 and 7 and 8 and 8, and margins of
+186 to 191 ps, with no flag.
+
 The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
 parked replica and dummy front end, DAC, bias, limiting stages, slicers and demux), its delay
-line, and one sixteenth of both clock paths, each from its own supply over the compared bits.
+lines, and one sixteenth of both clock paths, each from its own supply over the compared bits.
 The serialiser's inputs are bench sources, so the logic's energy is not in it.
 
 Statistical model
@@ -277,46 +280,67 @@ Limiting stages, slicers and clocking
      - 23.6 ps
      - 12.8 ps
      - deskew, schematic
-   * - Sampling clock duty error at the slicers after the duty trim, worse of codes 0 and 31
-     - 6.93 ps
-     - 5.99 ps
-     - 4.28 ps
-     - clock_path, schematic, extracted stage
-   * - Clock lane's DAC code that the trim reaches on the bench's transmit clock tree
-     - 55
-     - 26
-     - 57
-     - clock_path, schematic, extracted stage
-   * - Clock lane's DAC, change of the spine input's duty a code once settled
-     - -0.35 ps
-     - +0.09 ps
-     - -0.88 ps
-     - clock_path, schematic, extracted stage
-   * - Duty detector threshold, the spine input's shortfall at which its decision turns
-     - 0.89 ps
-     - -0.37 ps
-     - -0.88 ps
-     - duty, schematic
-   * - Duty detector offset from matching, worst of 20 samples
-     - -1.78 ps
-     - -2.25 ps
-     - -1.65 ps
-     - duty_offset, schematic
+   * - Each slicer's sampling point after its own training, against its eye's centre, worst of 20 mismatch samples
+     - 17.39 ps
+     - 23.61 ps
+     - 12.75 ps
+     - bit_clock, schematic
+   * - The same, runs cut off at an end of the code range included
+     - 34.31 ps
+     - 29.85 ps
+     - 35.82 ps
+     - bit_clock, schematic
+   * - The same with one line for both slicers, as before the second line
+     - 41.00 ps
+     - 76.33 ps
+     - 32.40 ps
+     - bit_clock, schematic
+   * - Even-to-odd error of one line at code 16, worst of 20 samples
+     - 49.86 ps
+     - 91.03 ps
+     - 33.45 ps
+     - bit_clock, schematic
 
-The clock-path and detector rows above are from the run of d2b5345, before the chopped detector and
-the spine's 17u output NMOS. On the present design the clock path bench gives a duty error of
-2.45 ps at typical (trim code 56, detector threshold -0.36 ps) and 7.93 ps at slow transistors and
-0 C (code 37, threshold -1.06 ps), ``signoff sim`` on commit d87fcb3, schematic with the extracted
-stage. At slow it gives 7.01 ps (code 6, threshold -1.83 ps, ``signoff sim`` on 3c8043e), and at fast
-2.81 ps (code 56, threshold 0.37 ps, the clean-clone sign-off run of ecdb77e). The chopped detector's offset stays within 0.29, 0.66 and 0.21 ps over 20 mismatch samples at
-typical, slow and fast (duty_offset, schematic), against 1.11, 1.44 and 1.02 ps sigma in one chop
-state.
+The deskew rows are from ``signoff sim`` of the deskew bench on e7e89ca, and the bit_clock rows
+from its 20 samples at each corner on the same commit, signoff run's own draw, read again by
+the present ``benches/slicer_residual.py``.
 
-At the kit's skewed corners the detector's threshold holds (0.37 ps at sf, -1.10 ps at fs, 0.40 ps
-at sf, 0 C and 1.14 V, -1.84 ps at fs, 105 C and 1.14 V), but the slicers' clocks end 13.21,
-11.05, 17.59 and 10.11 ps off against 10 ps (clock path bench on 0c64c2b, schematic with the
-extracted stage). The spine and the delay lines move the duty behind the detector there, as
-their inverters' trip points follow the NMOS against the PMOS. This is not met and stays pending.
+Bit clocking
+------------
+
+Each bit has two switched-load delay lines behind the clock spine, one for each slicer, each with
+its own 5-bit Gray code. The even line's output clocks the even slicer and the demux, so the
+demux's word timing and the release of the bit's dividers are those of a single line. The odd
+line's complement clocks the odd slicer. A 12u/6u inverter on the even line's complement stands
+in for the odd slicer's clock input, so the demux's clock pair stays balanced (delay_line_skew
+1.53, 0.86 and 0.41 ps at typical, slow and fast).
+
+The training logic steps both lines of a bit together through the 32 codes and counts each
+slicer on its own bits. PRBS7 also obeys d[i] = d[i-12] ^ d[i-14], which reads only bits of one
+parity, so each slicer has its own self-synchronising check. Each slicer takes the middle of its
+own passing run, and the odd slicer takes the run whose middle lies nearer the even slicer's
+code, so both sample the same eye where the 32 codes span more than one UI. A bit where either
+slicer has no passing run gets its deskew time-out and both codes return to 16. This takes the
+forwarded clock's duty error and the mismatch between the lines off the timing path, so the
+clock lane carries no duty detector or trim, and its DAC stays at mid-code.
+
+The bit_clock bench runs the spine and one bit's two lines with their loads at codes 0, 8, 16,
+24 and 31, measured from the spine's input, on 20 mismatch samples at each corner. Its script
+trains each slicer on an eye 236 ps wide (the timing budget at slow: half a UI, less half the ISI
+and crosstalk and half the aperture) at every target between the even line's codes 8 and 24, as
+the sweep does, and prints the worst distance from the eye's centre. The budget gives this 24 ps
+(duty error 10 ps and half a code step 14 ps) where the passing run stays inside the range, and
+41 ps with the clipped-run bias (17 ps) where it does not.
+
+- The second line costs 0.54 to 0.62 mW at typical (deskew bench, code 31) and 0.26 pJ/bit in
+  the lane (11.69 against 11.43 pJ/bit at typical), and 316 devices a bit. The duty detector's
+  58 devices and its 20-sample bench are gone.
+- Training ends after 39.10 us on the typical model's numbers, against 46.54 us with the duty
+  trim, since the sweep serves both lines at once.
+- The odd slicer's decision is taken by the demux on the even line's next rising edge, so an odd
+  edge later than the even line's complement shortens the odd slicer's time to resolve, by up to
+  the even line's own even-to-odd error (91 ps at slow in the worst sample). No bench holds this
+  yet.
 
 Limiting stage layout
 ---------------------
@@ -410,12 +434,12 @@ Logic
 The logic holds the APB registers, the forwarded-clock detector, the training sequencer on the
 local 125 MHz word clock, the 16-bit PRBS7 and PRBS31 generator and self-synchronising checkers,
 offset calibration, the deskew sweep, word alignment, and the 16:8 serialiser and 8:16
-deserialiser at 250 MHz, and the clock lane's duty trim. It goes through the kit's stock
-OpenROAD flow (``flow/``, the flow bench of the clean-clone CI run of ecb1860, utilisation 40 and
-density 0.45) at the slow and fast corners with a 5 % derate early and late:
-14,496 cells after synthesis and 16,062 after routing (fill left out), 46.4 % utilisation, no
-routing violation, and worst setup and hold slack of 0.1648 and 0.2061 ns at slow and 1.0265 and
-0.0536 ns at fast, each corner read with its own Liberty alone. The routed logic is in ``doc/logic_layout.png``.
+deserialiser at 250 MHz. It goes through the kit's stock OpenROAD flow (``flow/``, ``python3
+flow/run.py`` on the logic of 871761e, utilisation 40 and density 0.45) at the slow and fast
+corners with a 5 % derate early and late: 18,492 cells after synthesis and 20,427 after routing
+(fill left out), 46.5 % utilisation, no routing violation, and worst setup and hold slack of
+0.2039 and 0.2061 ns at slow and 0.9362 and 0.0529 ns at fast, each corner read with its own
+Liberty alone. The routed logic is in ``doc/logic_layout.png``.
 
 .. list-table:: Clocks and port budgets of the flow's SDC
    :header-rows: 1
@@ -465,14 +489,6 @@ starts when each die's detector has seen the other's forwarded clock for two 1 u
 die holds every transmit pattern for the far die's step plus a 2 us guard. The receive side then
 runs:
 
-- the duty trim of the clock lane, which first counts the duty detector at codes 0 and 127 in
-  both chop states to find the DAC's sense, then runs a seven-step binary search of the clock
-  lane's DAC code and one more count at the final code with ``duty_chop`` low, and the same again
-  with it high, and takes the rounded mean of the two codes. It waits 16 words after each code or
-  chop change and counts 32 decisions. Equal counts at the two ends, or both searches ending past
-  the same end of the range, return the code to 64 and set the duty time-out. A search that ends
-  past one end counts at that end. A trim cut short by a restart also returns the code to 64, so
-  the clock lane never waits at an end code of a sense step;
 - for all 16 bits at once, offset calibration, a seven-step binary search on the parked line, counting both slicers over
   64 words a step, then one more count at the final code (a bit that ends at code 0 or 127 with
   every decision on one side returns to code 64 and sets its calibration time-out). A bit in range
@@ -480,8 +496,11 @@ runs:
   127: the parked line sits off the data's threshold by the front end's curvature, from 6.6 mV above
   it at fs, 105 C and 1.14 V to 4.2 mV below it at sf (offset bench, 20 samples, schematic with the
   extracted stage), and the target puts the threshold in the middle of that spread;
-- for all 16 bits at once, the deskew sweep over all 32 delay codes under PRBS7, dropping 8 and counting 64 words a code,
-  which takes the middle of the longest error-free run (a bit with none sets its deskew time-out);
+- for all 16 bits at once, the deskew sweep over all 32 codes of both lines together under PRBS7,
+  dropping 8 and counting 64 words a code, each slicer checked on its own bits. The even slicer
+  takes the middle of its longest error-free run, and the odd slicer the middle of the one of its
+  two longest runs that lies nearer the even slicer's code. A bit where either slicer has no run
+  sets its deskew time-out, and both its codes return to 16;
 - for all 16 bits at once, word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.
 
 A bit with its calibration time-out set cannot be trimmed, so it carries no data. Its delay code
@@ -506,11 +525,9 @@ each other's clock within 3 us after the 1 us pause, and calibration never runs 
 Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
 Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
 its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains the clock lane and all 16 bits in 46.5 us
-from the later reset, and in 46.9 us after a START or a reset of either die (logic bench, RTL
-against the typical model, ``signoff sim`` on commit d72136d), against 50 us. The duty trim takes
-7.7 us, and each die's park of 14.7 us covers it. The lane table above is from the run of d2b5345, before the 1 us pause
-of the forwarded clock after reset and the chopped detector were added.
+detector times out after 20 us. The logic bench trains all 16 bits in 39.10 us from the later
+reset, and in 39.30 us after a START or a reset of either die (logic bench cases on the typical
+model's numbers under ``tb/``, RTL of 871761e), against 50 us. Each die parks its line for 7 us.
 
 .. list-table:: Registers (APB, 32-bit, word addresses)
    :header-rows: 1
@@ -528,7 +545,7 @@ of the forwarded clock after reset and the chopped detector were added.
      - STATUS
      - RO
      - 0 DONE, 1 BUSY, 2 FAILED, 3 CLOCK_TIMEOUT, 4 STEP_TIMEOUT, 5 TRAIN_TIMEOUT,
-       6 ALIGN_TIMEOUT, 7 DUTY_TIMEOUT, 11:8 sequencer state (15 is the duty trim),
+       6 ALIGN_TIMEOUT, 7 reads 0, 11:8 sequencer state,
        12 CLOCK_LOST (the far clock stopped after it was detected and training started again;
        cleared by reset and START)
    * - 0x08
@@ -542,8 +559,7 @@ of the forwarded clock after reset and the chopped detector were added.
    * - 0x10
      - CLOCK_DAC
      - RW
-     - 6:0 DAC code of the clock lane, 64 from reset. A write applies while the duty trim is not
-       running.
+     - 6:0 DAC code of the clock lane, 64 from reset. A write applies at once.
    * - 0x40 + 4n
      - DAC_CODE n
      - RW
@@ -551,8 +567,8 @@ of the forwarded clock after reset and the chopped detector were added.
    * - 0x80 + 4n
      - DELAY n
      - RW, RO
-     - 4:0 delay code of bit n (written while training is idle, stepped one code at a time),
-       12:8 slip (read only)
+     - 4:0 even slicer's delay code of bit n, 12:8 slip (read only), 20:16 odd slicer's delay
+       code. A write sets both codes while training is idle, and each steps one code at a time.
    * - 0xC0 + 4n
      - ERRORS n
      - RO
