@@ -154,6 +154,11 @@ noise referred to the pad and 6 ps rms random jitter.
      - 0.75 UI
      - model, model from the extracted stage
 
+These are read at the eye's centre. The model bench now reads each bit's eye where a trained
+slicer samples, the bit_clock bench's worst residual off the centre (17.39, 23.61 and 12.75 ps at
+typical, slow and fast), taking the lower side's height and the width left about that point. At
+slow that gives 96.44 mV and 0.626 UI (``signoff sim`` of the model bench on this change).
+
 The statistical eye at slow is in ``doc/model_eye_slow.png`` (``python3 -m baffle.plots model``, drawn
 from the model bench of the sign-off run of d2b5345), and the lane's eye at typical from the same
 run in ``doc/fe_eye_typical.png``.
@@ -475,7 +480,7 @@ soon as the forwarded clock reaches it, so rx_clk250, its ck250 through a 6u/3u 
 the logic has detected the far clock. The bits' dividers stay in reset while demux_rstb is low.
 When the sequencer first sees the far clock it asks rx_control to bring every delay code to 16 with
 release_bits set; rx_control lowers demux_rstb as it takes the request and raises it once every
-delay_gray output reads 16. The release leaf takes demux_rstb on the rising edge of rx_clk250 and
+delay_gray_even and delay_gray_odd output reads 16. The release leaf takes demux_rstb on the rising edge of rx_clk250 and
 launches it again on the reference line's own 1 GHz clock, on the rising edge where ck250 is high
 and ck500 low, two cycles before ck250 rises, and drives it to the 16 bits over 1 mm. Each bit's
 demux retimes it on the rising and then the falling edge of its 1 GHz clock, so every bit's divider

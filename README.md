@@ -50,7 +50,7 @@ statistical model.
 | model against transistors, eye height | 4.10 / 8.81 / 2.86 % | lane | model |
 | energy per bit | 11.43 / 9.23 / 14.49 pJ | lane | schematic, extracted stage |
 | delay code from the logic (to spare below, above) | 17 (17, 14) / 7 (7, 24) / 15 (15, 16) | lane | logic on the model |
-| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter | 120.7 mV, 0.72 UI at slow (the bench runs at slow only) | model | model estimate, from the extracted stage |
+| model eye at 1e-12, 1.5 mV rms pad noise, 6 ps rms jitter, read at the slicers' residual | 96.44 mV, 0.626 UI at slow, 23.61 ps off centre (120.7 mV, 0.720 UI at the centre) | model, signoff sim at slow of this change | model estimate, from the extracted stage |
 | each slicer's sampling point after its own training, against its eye's centre, worst of 20 mismatch samples (runs inside the range; all runs) | 17.39 / 23.61 / 12.75 ps; 34.31 / 29.85 / 35.82 ps | bit_clock, signoff sim of e7e89ca | schematic |
 | the same with one line for both slicers, as before | 41.00 / 76.33 / 32.40 ps | bit_clock, same runs | schematic |
 | typical lane after the change: errors, eye, energy, training, slicer margin | 0 in 254, 188.67 mV, 0.859 UI, 11.69 pJ, 38.95 us, 195.1 ps (codes 18 and 18) | lane, signoff sim at typical of 6abdffe | schematic, extracted stage |
