@@ -89,7 +89,8 @@ says that the part is not built yet.
        trims the code as the logic does and reads the duty error at the slicers (row
        ``clock_duty_error``). The ``duty`` and ``duty_offset`` benches give the detector's
        threshold and its mismatch over 20 samples, and the logic bench's duty cases check the
-       search in both senses and out of range.
+       search in both senses and out of range. The detector, the trim and these covers went with
+       V4's fix, and ``bit_clock`` (row ``slicer_residual``) holds each slicer's timing since.
    * - M3
      - Clock crosstalk onto its neighbours was a tone locked to sampling.
      - Moderate
@@ -332,7 +333,7 @@ The trained lane with the drawn stage was reviewed in the same way. Its findings
      - ``clock_duty_error`` and ``duty_detector_threshold`` at every corner, from the clock path
        deck that the lane runs beside its segments on its model's threshold search, ``duty_detector_threshold_mismatch`` over 20 samples, the logic bench's
        ``detector_offset`` case, ``tests/test_clock_path.py``, and the clock path sections of
-       ``crossings/results.md``.
+       ``crossings/results.md``, until the detector went with V4's fix.
    * - T3
      - The skewed MOS corners sf and fs were run nowhere.
      - Moderate
