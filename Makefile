@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record signoff clean
+.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record crossings-clock-record signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -58,12 +58,15 @@ HOT_LINE := $(HOT) --at vddtx=0.57
 PASSIVES := --corner slow_mos_low_rc,fast_mos_high_rc
 SKEWED := --corner sf,fs
 SKEWED_ENDS := --corner sf_cold,fs_hot
+CLOCK_RUNS := clock_slow_cold="Bit clocking, slow transistors at 0 C, 20 samples" \
+	clock_fast_hot_low="Bit clocking, fast transistors at 105 C and 1.14 V, 20 samples" \
+	clock_passives="Bit clocking, passives against transistors, 20 samples" \
+	clock_skewed="Bit clocking, sf and fs at 27 C and 1.2 V, 20 samples" \
+	clock_skewed_ends="Bit clocking, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples"
 CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transistors at 105 C and 1.14 V, blocks on the line" \
 	fast_hot_low_core="Fast transistors at 105 C and 1.14 V, core blocks" \
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
-	clock_slow_cold="Bit clocking, slow transistors at 0 C, 20 samples" \
-	clock_fast_hot_low="Bit clocking, fast transistors at 105 C and 1.14 V, 20 samples" \
-	clock_passives="Bit clocking, passives against transistors, 20 samples" \
+	$(CLOCK_RUNS) \
 	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
 	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples" \
 	stage_slow_cold="Extracted limiting stage's gain, slow transistors at 0 C" \
@@ -75,8 +78,6 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	skewed_ends="Skewed transistors, sf at 0 C and fs at 105 C, both at 1.14 V" \
 	offset_skewed="Offset, skewed transistors at 27 C and 1.2 V, 20 samples" \
 	offset_skewed_ends="Offset, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples" \
-	clock_skewed="Bit clocking, sf and fs at 27 C and 1.2 V, 20 samples" \
-	clock_skewed_ends="Bit clocking, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples" \
 	lane_sf="Lane with the extracted stage, sf at 27 C and 1.2 V" lane_fs="Lane with the extracted stage, fs at 27 C and 1.2 V"
 SIM := signoff sim -j $(JOBS)
 
@@ -87,6 +88,10 @@ crossings: crossings-blocks crossings-clock crossings-offset crossings-layout \
 # the record of the last runs, without running them again
 crossings-record:
 	crossings/record.sh $(CROSSING_RUNS) > crossings/results.md
+
+# the bit clocking's crossings alone, from the last crossings-clock and crossings-skewed-clock
+crossings-clock-record:
+	crossings/record.sh $(CLOCK_RUNS) > crossings/bit_clock.md
 
 crossings-blocks: setup layout
 	-$(SIM) signoff/baffle_link.toml $(LINE_BENCHES) $(CORE_BENCHES) $(COLD) --samples 0 --out build/crossings/slow_cold
