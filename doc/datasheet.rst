@@ -335,7 +335,12 @@ trains each slicer on an eye 236 ps wide (the timing budget at slow: half a UI, 
 and crosstalk and half the aperture) at every target between the even line's codes 8 and 24, as
 the sweep does, and prints the worst distance from the eye's centre. The budget gives this 24 ps
 (duty error 10 ps and half a code step 14 ps) where the passing run stays inside the range, and
-41 ps with the clipped-run bias (17 ps) where it does not.
+41 ps with the clipped-run bias (17 ps) where it does not. The bench measures five codes and
+takes the codes between them on a straight line, so the unevenness of single steps under
+mismatch is not in the figure. On the deskew bench, without mismatch, the steps at slow run
+from 19.4 to 23.6 ps against their 22.3 ps mean, about 2 ps either way, against the 0.4 ps
+that the slow figure leaves under 24 ps. A run of all 32 codes on 20 samples would cost about
+six times the bench's CPU time and was not made.
 
 - The second line costs 0.54 to 0.62 mW at typical (deskew bench, code 31) and 0.26 pJ/bit in
   the lane (11.69 against 11.43 pJ/bit at typical), and 316 devices a bit. The duty detector's

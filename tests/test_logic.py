@@ -351,7 +351,7 @@ def bench_image(tmp_path_factory):
     return logic.prepare(numbers(), tmp_path_factory.mktemp("bench"))
 
 
-@pytest.mark.parametrize("header", [
+GARBLED_HEADERS = [
     "1220 17000 45000",
     "1220 17000 45000 2.3",
     "1220 17000 45000x 2300",
@@ -360,27 +360,23 @@ def bench_image(tmp_path_factory):
     "1220 17000 45000 2300 7",
     "1220 17000 1500 110 45000 1500 2300",
     "1220 17000 0 2300",
-])
-def test_bench_refuses_a_missing_or_garbled_header(bench_image, header):
-    folder, image = bench_image
-    lines = logic.stand_in(numbers()).splitlines()
-    text = "\n".join([header, *lines[1:]]) + "\n"
-    with pytest.raises(LogicError, match="bad header"):
-        logic.run_case(image, folder, "garbled", text, {})
-
-
-@pytest.mark.parametrize("lane_line", [
+]
+GARBLED_LANES = [
     "7600 404000 405500 0 150000",
     "7600 404000 0 150000 150000",
     "7600 404000 405500 0 150000 wide",
     "7600 404000 405500.5 0 150000 150000",
-])
-def test_bench_refuses_a_missing_or_garbled_lane(bench_image, lane_line):
+]
+
+
+@pytest.mark.parametrize("line, replaced, message", [(line, 0, "bad header") for line in GARBLED_HEADERS]
+                         + [(line, 1, "bad lane") for line in GARBLED_LANES])
+def test_bench_refuses_a_missing_or_garbled_line(bench_image, line, replaced, message):
     folder, image = bench_image
     lines = logic.stand_in(numbers()).splitlines()
-    text = "\n".join([lines[0], lane_line, *lines[2:]]) + "\n"
-    with pytest.raises(LogicError, match="bad lane"):
-        logic.run_case(image, folder, "garbled", text, {})
+    lines[replaced] = line
+    with pytest.raises(LogicError, match=message):
+        logic.run_case(image, folder, "garbled", "\n".join(lines) + "\n", {})
 
 
 # STAND-IN RECEIVE CLOCK AND RELEASE
