@@ -33,15 +33,31 @@ BITS = 16
 VICTIM = 8                      # an inner bit of the model's 16, with a neighbour on each side as in the lane
 SUPPLIES = {
     "vdd_txd": "vdd", "vddtx_txd": "vddtx", "vdd_txc": "vdd", "vddtx_txc": "vddtx",
-    "vdd_rxd": "vdd", "vddtx_rxd": "vddtx", "vdd_rxc": "vdd", "vddtx_rxc": "vddtx",
+    "vdd_rxd_fe": "vdd", "vddtx_rxd_fe": "vddtx", "vdd_rxd_la": "vdd", "vdd_rxd_slicer": "vdd",
+    "vdd_rxc_fe": "vdd", "vddtx_rxc_fe": "vddtx", "vdd_rxc_la": "vdd", "vdd_rxc_spine": "vdd",
     "vdd_delay": "vdd", "vdd_aux": "vdd",
 }
 SLICER_CLOCKS = {"even": "v(xrx_bit.ck_even)", "odd": "v(xrx_bit.ck_odd)"}
 SLICER_PROBES = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", *SLICER_CLOCKS.values()]
-BIT_SUPPLIES = ["vdd_txd", "vddtx_txd", "vdd_rxd", "vddtx_rxd", "vdd_delay"]
-CLOCK_SUPPLIES = ["vdd_txc", "vddtx_txc", "vdd_rxc", "vddtx_rxc"]
 CLOCK_SHARE = 1 / 16
 
+# ENERGY BY BLOCK
+# Each bit's reference current is drawn from the supply of the bias it feeds.
+BIT_BLOCKS = {
+    "transmit": ["vdd_txd", "vddtx_txd"],                 # tree, splitter, driver and pad
+    "front_end": ["vdd_rxd_fe", "vddtx_rxd_fe"],          # pad, front end, replica and dummy
+    "limiting": ["vdd_rxd_la"],                           # DAC, bias and both stages
+    "slicers": ["vdd_rxd_slicer"],                        # slicers, demux and balance inverter
+    "delay": ["vdd_delay"],
+}
+CLOCK_PARTS = {
+    "tx": ["vdd_txc", "vddtx_txc"],
+    "front_end": ["vdd_rxc_fe", "vddtx_rxc_fe"],
+    "limiting": ["vdd_rxc_la"],                           # DAC, bias, stages and converter
+    "spine": ["vdd_rxc_spine"],
+}
+BIT_SUPPLIES = [name for names in BIT_BLOCKS.values() for name in names]
+CLOCK_SUPPLIES = [name for names in CLOCK_PARTS.values() for name in names]
 
 class LaneError(RuntimeError):
     pass
@@ -143,8 +159,8 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     # SUPPLIES
     for name, kind in SUPPLIES.items():
         lines.append(f"V{name} {name} 0 {vdd if kind == 'vdd' else vddtx}")
-    lines.append("Iref_bit vdd_rxd iref_bit 50u")
-    lines.append("Iref_clock vdd_rxc iref_clock 50u")
+    lines.append("Iref_bit vdd_rxd_la iref_bit 50u")
+    lines.append("Iref_clock vdd_rxc_la iref_clock 50u")
 
     # CLOCK AND RESETS
     lines.append(pwl("ckin", "ckin", *timing.clock(stop, vdd)))
@@ -484,6 +500,26 @@ def victim_codes(trained):
     return dac, even, odd
 
 
+def block_energies(powers, rate):
+    """Each block's share of a bit's power in watts and its energy per bit in joules.
+
+    The bit's own blocks are charged whole and the clock path at CLOCK_SHARE, so the blocks add up
+    to the lane's energy per bit. The clock path's parts, which add up to its block, come second.
+    """
+    missing = [name for name in BIT_SUPPLIES + CLOCK_SUPPLIES if name not in powers]
+    if missing:
+        raise LaneError(f"no power for {', '.join(missing)}")
+
+    def charged(names, share):
+        joules = measure.energy_per_bit([], rate, [powers[name] for name in names], share)
+        return joules * rate, joules
+
+    blocks = {block: charged(names, 1.0) for block, names in BIT_BLOCKS.items()}
+    blocks["clock"] = charged(CLOCK_SUPPLIES, CLOCK_SHARE)
+    parts = {part: charged(names, CLOCK_SHARE) for part, names in CLOCK_PARTS.items()}
+    return blocks, parts
+
+
 def model_error(transistor, predicted):
     if transistor <= 0:
         raise LaneError("the transistor eye is closed, so the model cannot be compared with it")
@@ -584,6 +620,13 @@ def main(argv=None):
     energy = measure.energy_per_bit([powers[name] for name in BIT_SUPPLIES], rate,
                                     [powers[name] for name in CLOCK_SUPPLIES], CLOCK_SHARE)
     print(f"energy_pj = {energy * 1e12:.3f}")
+    blocks, parts = block_energies(powers, rate)
+    for name, (power, joules) in blocks.items():
+        print(f"power_{name}_mw = {power * 1e3:.3f}")
+        print(f"energy_{name}_pj = {joules * 1e12:.3f}")
+    for name, (power, joules) in parts.items():
+        print(f"clock_power_{name}_mw = {power * 1e3:.3f}")
+        print(f"clock_energy_{name}_pj = {joules * 1e12:.3f}")
 
     # MODEL AGAINST TRANSISTORS
     for index, height in enumerate(predicted):

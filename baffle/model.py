@@ -81,7 +81,8 @@ def receiver(name, pad, vdd_node, code=64, clock="ck"):
     level, without the slicers and demux that would need a sampling clock.
     """
     bits = ["vdd" if (code >> bit) & 1 else "0" for bit in range(7)]
-    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} vddtx {vdd_node} 0 rx_clock",
+    supplies = " ".join([vdd_node] * 3)  # front end, limiting stages, spine
+    return [f"X{name} {pad} {' '.join(bits)} iref_{name} {clock} vddtx {supplies} 0 rx_clock",
             f"Iref_{name} {vdd_node} iref_{name} 50u"]
 
 
@@ -174,7 +175,7 @@ def dac_deck(corner):
     lines.append("Xtx_pad tx_pad vdd 0 io_pad")
     lines += aggressor_lines({}, corner)
     lines.append("Xlines a1_in tx_pad a2_in a1_out rx_pad a2_out 0 channel_data")
-    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd 0 rx_clock")
+    lines.append("Xrx rx_pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd vdd vdd 0 rx_clock")
     lines.append("Iref vdd iref 50u")
     lines += [f"Vc{bit} c{bit} 0 0" for bit in range(7)]
     lines += [".options klu", ".control", "set num_threads=1"]

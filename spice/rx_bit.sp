@@ -1,23 +1,23 @@
 .subckt rx_bit pad ck ge0 ge1 ge2 ge3 ge4 go0 go1 go2 go3 go4 rstb c0 c1 c2 c3 c4 c5 c6 iref q0 q1 q2 q3 q4 q5 q6
-+ q7 ck250 fe_sig fe_ref vddtx vdd vdd_dly vss
++ q7 ck250 fe_sig fe_ref vddtx vdd_fe vdd_la vdd vdd_dly vss
 
 * PAD, TRIM AND FRONT END
-Xpad pad vdd vss io_pad
-Xdac pad c0 c1 c2 c3 c4 c5 c6 nb vdd vss rx_dac
-Xfe pad fe_sig vdd vss rx_fe
+Xpad pad vdd_fe vss io_pad
+Xdac pad c0 c1 c2 c3 c4 c5 c6 nb vdd_la vss rx_dac
+Xfe pad fe_sig vdd_fe vss rx_fe
 
 * PARKED REPLICA AND DUMMY FRONT END
-Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+Xreplica vss vdd_fe vdd_fe replica vddtx vdd_fe vss tx_driver
 * the trace's nominal 30 ohm counted with both heads, 8u by 0.65u from an operating-point run
 Xtrace replica dummy_in vss rppd w=8u l=0.65u
-Xdummy dummy_in fe_ref vdd vss rx_fe
+Xdummy dummy_in fe_ref vdd_fe vss rx_fe
 
 * BIAS
-Xbias iref nb pb vdd vss rx_bias
+Xbias iref nb pb vdd_la vss rx_bias
 
 * LIMITING STAGES
-Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
-Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
+Xla1 fe_ref fe_sig la1p la1n pb vdd_la vss rx_la_stage
+Xla2 la1p la1n la2p la2n pb vdd_la vss rx_la_stage
 
 * SAMPLING CLOCKS
 * One line for each slicer, each with its own code, so that training places each slicer on its own eye.

@@ -1,23 +1,23 @@
-.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd vss
+.subckt rx_clock pad c0 c1 c2 c3 c4 c5 c6 iref ck vddtx vdd_fe vdd_la vdd vss
 
 * PAD, TRIM AND FRONT END
-Xpad pad vdd vss io_pad
-Xdac pad c0 c1 c2 c3 c4 c5 c6 nb vdd vss rx_dac
-Xfe pad fe_sig vdd vss rx_fe
+Xpad pad vdd_fe vss io_pad
+Xdac pad c0 c1 c2 c3 c4 c5 c6 nb vdd_la vss rx_dac
+Xfe pad fe_sig vdd_fe vss rx_fe
 
 * PARKED REPLICA AND DUMMY FRONT END
-Xreplica vss vdd vdd replica vddtx vdd vss tx_driver
+Xreplica vss vdd_fe vdd_fe replica vddtx vdd_fe vss tx_driver
 * the trace's nominal 30 ohm counted with both heads, 8u by 0.65u from an operating-point run
 Xtrace replica dummy_in vss rppd w=8u l=0.65u
-Xdummy dummy_in fe_ref vdd vss rx_fe
+Xdummy dummy_in fe_ref vdd_fe vss rx_fe
 
 * BIAS
-Xbias iref nb pb vdd vss rx_bias
+Xbias iref nb pb vdd_la vss rx_bias
 
 * LIMITING STAGES AND CONVERSION
-Xla1 fe_ref fe_sig la1p la1n pb vdd vss rx_la_stage
-Xla2 la1p la1n la2p la2n pb vdd vss rx_la_stage
-Xconvert la2p la2n cmos cmosb pb vdd vss rx_cml2cmos
+Xla1 fe_ref fe_sig la1p la1n pb vdd_la vss rx_la_stage
+Xla2 la1p la1n la2p la2n pb vdd_la vss rx_la_stage
+Xconvert la2p la2n cmos cmosb pb vdd_la vss rx_cml2cmos
 
 * SPINE TO THE DELAY LINES
 Xspine cmos ck vdd vss clk_spine

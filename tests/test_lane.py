@@ -287,6 +287,79 @@ def test_segments_cover_both_slicers():
     assert lane.SEGMENT_BITS * len(lane.SEGMENTS) >= 254
 
 
+# ENERGY BY BLOCK
+
+POWERS_MW = {"vdd_txd": 4, "vddtx_txd": 2, "vdd_rxd_fe": 6, "vddtx_rxd_fe": 1, "vdd_rxd_la": 3,
+             "vdd_rxd_slicer": 2, "vdd_delay": 1, "vdd_txc": 6, "vddtx_txc": 2, "vdd_rxc_fe": 4,
+             "vddtx_rxc_fe": 4, "vdd_rxc_la": 8, "vdd_rxc_spine": 8, "vdd_aux": 50}
+
+
+def test_block_energies_of_known_powers():
+    powers = {name: milliwatts * 1e-3 for name, milliwatts in POWERS_MW.items()}
+    blocks, parts = lane.block_energies(powers, 2e9)
+    picojoules = {name: joules * 1e12 for name, (_, joules) in blocks.items()}
+    assert picojoules == pytest.approx({"transmit": 3.0, "front_end": 3.5, "limiting": 1.5, "slicers": 1.0,
+                                        "delay": 0.5, "clock": 1.0})
+    assert blocks["clock"][0] == pytest.approx(2e-3)
+    assert {name: joules * 1e12 for name, (_, joules) in parts.items()} == pytest.approx(
+        {"tx": 0.25, "front_end": 0.25, "limiting": 0.25, "spine": 0.25})
+
+
+def test_blocks_add_up_to_the_lane_energy():
+    powers = {name: milliwatts * 1.7e-3 for name, milliwatts in POWERS_MW.items()}
+    blocks, parts = lane.block_energies(powers, 2.5e9)
+    total = measure.energy_per_bit([powers[name] for name in lane.BIT_SUPPLIES], 2.5e9,
+                                   [powers[name] for name in lane.CLOCK_SUPPLIES], lane.CLOCK_SHARE)
+    assert sum(joules for _, joules in blocks.values()) == pytest.approx(total, rel=1e-12)
+    assert sum(joules for _, joules in parts.values()) == pytest.approx(blocks["clock"][1], rel=1e-12)
+
+
+def test_every_lane_supply_but_the_aggressor_pads_is_in_one_block():
+    charged = lane.BIT_SUPPLIES + lane.CLOCK_SUPPLIES
+    assert len(charged) == len(set(charged))
+    assert set(charged) == set(lane.SUPPLIES) - {"vdd_aux"}
+
+
+@pytest.mark.parametrize("name", ["vdd_rxd_slicer", "vdd_rxc_spine"])
+def test_block_energies_need_every_supply(name):
+    powers = {supply: milliwatts * 1e-3 for supply, milliwatts in POWERS_MW.items() if supply != name}
+    with pytest.raises(lane.LaneError):
+        lane.block_energies(powers, 2e9)
+
+
+def test_block_energies_refuse_a_negative_power():
+    powers = {name: milliwatts * 1e-3 for name, milliwatts in POWERS_MW.items()}
+    powers["vdd_rxd_la"] = -3e-3
+    with pytest.raises(measure.MeasureError):
+        lane.block_energies(powers, 2e9)
+
+
+def ports(level, cell):
+    text = (lane.ROOT / "spice" / f"{level}.sp").read_text().replace("\n+", " ")
+    return next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(f".subckt {cell} "))
+
+
+def instance_nodes(cell):
+    text = (lane.ROOT / "spice" / "lane.sp").read_text().replace("\n+", " ")
+    return next(line.split()[1:-1] for line in text.splitlines() if line.split() and line.split()[-1] == cell)
+
+
+@pytest.mark.parametrize("cell", ["rx_bit", "rx_clock", "tx_bit", "tx_clock"])
+def test_lane_level_fills_every_port(cell):
+    assert len(instance_nodes(cell)) == len(ports(cell, cell))
+
+
+def test_reference_currents_come_from_their_bias_supplies():
+    codes = {"delay_even": 0, "delay_odd": 0, "dac_bit": 64, "dac_clock": 64}
+    text = lane.deck(CORNER, measure.prbs7(64), codes, 20e-9, ["v(fe_sig)"], 2e9)
+    assert "Iref_bit vdd_rxd_la iref_bit 50u" in text
+    assert "Iref_clock vdd_rxc_la iref_clock 50u" in text
+    nodes = dict(zip(ports("rx_bit", "rx_bit"), instance_nodes("rx_bit")))
+    assert nodes["iref"] == "iref_bit" and nodes["vdd_la"] == "vdd_rxd_la"
+    nodes = dict(zip(ports("rx_clock", "rx_clock"), instance_nodes("rx_clock")))
+    assert nodes["iref"] == "iref_clock" and nodes["vdd_la"] == "vdd_rxc_la"
+
+
 # TRANSISTORS ONLY
 
 def test_transistor_check_passes_the_cells():
