@@ -141,12 +141,14 @@ lane-mismatch: setup layout
 channel: setup
 	$(PYTHON) -m baffle.channel
 
+# the margin scan marks the sampling points of the last sign-off run's slow lane (make test)
 plots: setup gds
 	$(PYTHON) doc/plot_layout.py
 	$(PYTHON_EXE) doc/plot_logic_layout.py
 	$(PYTHON) -m baffle.plots channel
 	$(PYTHON) -m baffle.plots eye
 	$(PYTHON) -m baffle.plots model
+	$(PYTHON) -m baffle.plots margin
 
 clean:
 	rm -rf build

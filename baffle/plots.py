@@ -14,6 +14,13 @@ from baffle import eye, fit, measure
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff" / "baffle_link.limits.toml"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "baffle_link" / "spec"
+SLICER_FIGURES = ("sample_even_ps", "margin_even_ps", "sample_odd_ps", "margin_odd_ps")
+MARGIN_RATIOS = (1e-6, 1e-9, 1e-12)
+
+
+class PlotError(RuntimeError):
+    pass
 
 
 def channel_plot(output=DOC / "channel_loss.png"):
@@ -77,8 +84,8 @@ def eye_plot(run=ROOT / "build" / "lane" / "typical", output=DOC / "fe_eye_typic
     axes.set_xlim(-1, 1)
     axes.grid(True, linewidth=0.3)
     bits = lane.SEGMENT_BITS * len(lane.SEGMENTS)
-    axes.set_title(f"Front-end output, lane bench of signoff run at typical, extracted limiting stage, {bits} bits\n"
-                   f"eye {min(heights) * 1e3:.0f} mV, {min(widths):.2f} UI", fontsize=9)
+    axes.set_title(f"Front-end output, lane at typical, schematic with the extracted stage\n"
+                   f"{bits} bits, eye {min(heights) * 1e3:.0f} mV, {min(widths):.2f} UI", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
     return output
@@ -88,7 +95,7 @@ def corner_settings(name):
     with open(LIMITS, "rb") as handle:
         corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
     corner = corners[name]
-    return {"name": name, "vdd": corner["vdd"], "vddtx": corner["params"]["vddtx"]}
+    return {"name": name, "process": corner["process"], "vdd": corner["vdd"], "vddtx": corner["params"]["vddtx"]}
 
 
 def model_run(corner):
@@ -134,15 +141,102 @@ def model_plot(run=None, output=DOC / "model_eye_slow.png", corner="slow"):
     return output
 
 
-PLOTS = {"channel": channel_plot, "eye": eye_plot, "model": model_plot}
+def lane_figures(text, names=SLICER_FIGURES):
+    """Figures that a lane run prints as `name = value` lines."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise PlotError(f"the lane run printed {name} as {value.strip()!r}") from None
+        if not np.isfinite(found[name]):
+            raise PlotError(f"the lane run printed {name} as {value.strip()!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise PlotError(f"the lane run printed no {', '.join(missing)}")
+    return found
+
+
+def margin_plot(run=None, output=DOC / "margin_scan_slow.png", corner="slow", lane=None):
+    """Eye height of the model's worst bit against the sampling phase, at three error ratios, with
+    both slicers' trained sampling points from a lane run at the same corner.
+
+    Both runs default to the last sign-off run's folders under build/.
+    """
+    from baffle import model
+
+    lane = Path(lane or SIGNOFF_RUN / "lane" / corner / "command.log")
+    if lane.is_dir():
+        lane = lane / "command.log"
+    if not lane.exists():
+        raise PlotError(f"no lane run at {lane}; run the sign-off or pass --lane")
+    points = lane_figures(lane.read_text())
+    if run is None:
+        run = SIGNOFF_RUN / "model" / corner
+        if not (run / "dac.log").exists():
+            run = model_run(corner)
+    built = model.Model.from_runs(corner_settings(corner), run, clock=False)
+
+    # The bit that sets the model's eye row, read at the bit_clock bench's residual
+    read = built.sampled_eye()
+    bit = read["bit"]
+    centre = built.statistical_eye()["bits"][bit]["centre"]
+
+    figure = Figure(figsize=(5.6, 3.6))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    residual = read["residual_ps"]
+    axes.axvspan(-residual, residual, color="0.9", label=f"bit_clock residual, {residual:.1f} ps")
+    tallest = 0.0
+    for ratio, style in zip(MARGIN_RATIOS, (":", "--", "-")):
+        result = built.statistical_eye(ber=ratio)["bits"][bit]
+        tallest = max(tallest, float(result["heights"].max()) * 1e3)
+        axes.plot((result["times"] - centre) * 1e12, np.maximum(result["heights"], 0) * 1e3, style,
+                  color="k", linewidth=1.0, label=f"{ratio:.0e}")
+    heights = built.statistical_eye()["bits"][bit]
+    for slicer, colour in (("even", "tab:blue"), ("odd", "tab:red")):
+        phase = points[f"sample_{slicer}_ps"]
+        height = np.interp(centre + phase * 1e-12, heights["times"], heights["heights"]) * 1e3
+        axes.axvline(phase, color=colour, linewidth=1.2,
+                     label=f"{slicer} slicer {phase:+.1f} ps, {height:.0f} mV, "
+                           f"{points[f'margin_{slicer}_ps']:.0f} ps to the edge")
+    axes.set_xlabel("sampling phase from the eye centre (ps)")
+    axes.set_ylabel("eye height at the front-end output (mV)")
+    axes.set_xlim(-250, 250)
+    # headroom above the curves for the legend
+    axes.set_ylim(0, 1.5 * tallest)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=6)
+    axes.set_title(f"Model at {corner}, bit {bit}, 1.5 mV rms pad noise, 6 ps rms jitter\n"
+                   f"sampling points trained in the lane at {corner} (schematic, extracted stage)", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    return output
+
+
+PLOTS = {"channel": channel_plot, "eye": eye_plot, "model": model_plot, "margin": margin_plot}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draw a figure for doc/")
     parser.add_argument("name", choices=sorted(PLOTS))
     parser.add_argument("--run", type=Path, help="lane or model run folder")
+    parser.add_argument("--lane", type=Path, help="with margin, the lane run whose sampling points are marked")
     args = parser.parse_args(argv)
-    made = PLOTS[args.name](args.run) if args.run else PLOTS[args.name]()
+    options = {"run": args.run} if args.run else {}
+    if args.name == "margin":
+        options["lane"] = args.lane
+    elif args.lane:
+        parser.error("--lane goes with margin only")
+    try:
+        made = PLOTS[args.name](**options)
+    except PlotError as error:
+        print(f"plot failed: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {made}")
     return 0
 
