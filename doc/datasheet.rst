@@ -3,16 +3,23 @@ baffle-link datasheet
 
 baffle-link is a 16-bit die-to-die transmit-and-receive slice at 2 Gb/s per bit with a forwarded
 1 GHz half-rate clock, in IHP SG13G2 1.2 V CMOS (sg13_lv), for 25 mm of fine-line organic
-package trace. Both dies hold the same IP. The analog data and clock paths are hand-written
-transistor cells, and the training logic is synthesisable SystemVerilog.
+package trace. Both dies hold the same slice: 16 transmit bits and a transmit clock, 16 receive
+bits, a receive clock lane with its spine, a reference delay line that makes the receive word
+clock, and the training logic. The analog blocks are hand-written transistor cells, and the logic
+is synthesisable SystemVerilog.
 
-Every figure names the bench that printed it and says whether it is schematic (transistors with
-kit models and estimated wire loads), model (the statistical model built from transistor runs) or
-extracted. The limiting stage is drawn and capacitance-extracted, and every bench that holds a
-limiting stage runs on its extraction: its figures say "extracted stage". The other blocks are
-schematics. The lane, offset, return-loss, DAC and slow-corner model figures come from the sign-off run (``signoff run signoff/baffle_link.toml``) of commit d2b5345
-in a clean clone. The other block figures come from ``signoff sim`` runs of the named bench at the
-named corner on the same cells.
+Every figure names the run that made it and its kind:
+
+- schematic: transistors with the kit's models and named wire estimates;
+- schematic, extracted stage: the same, with both limiting stages of the data bit and of the
+  clock lane taken from the drawn stage's capacitance extraction;
+- extracted: the drawn limiting stage alone, from its extraction;
+- model: the statistical model, built from transistor runs at the corner, or the package ladder;
+- RTL: the logic in Icarus, on numbers of the typical model.
+
+Unless a table says otherwise, a figure comes from the sign-off run inside the clean-clone CI run
+of 3821e2a (``signoff run signoff/baffle_link.toml`` and ``signoff run
+signoff/rx_la_stage.toml``). Where no run gives a figure, the table says that it is not measured.
 
 Operating conditions
 --------------------
@@ -45,85 +52,667 @@ Operating conditions
      - 0 C
      - best case
 
-The crossings that these ranges allow are run once outside CI by ``make crossings``, and its
-record is ``crossings/results.md``: slow transistors at 0 C, fast transistors at 105 C and
-1.14 V, and the passives at their best case against slow transistors and at their worst against
-fast ones. The kit's skewed transistors (sf and fs) are run at 27 C and 1.2 V, and at the ends
-where their slow device is weakest: sf at 0 C and fs at 105 C, both at 1.14 V.
+VDD is 1.2 V within 5 % either way, VDDTX moves with it, and the junction runs from 0 to 105 C.
+The crossings that these ranges allow are run outside CI by ``make crossings``: slow transistors
+at 0 C, fast transistors at 105 C and 1.14 V, and the passives at their best case against slow
+transistors and at their worst against fast ones. The kit's skewed transistors (sf and fs) are run
+at 27 C and 1.2 V, and where their slow device is weakest: sf at 0 C and fs at 105 C, both at
+1.14 V. The sign-off run itself holds the front end, driver, limiting stages, converter and CMOS
+cells at the first two crossings.
+
+Ports
+-----
+
+The slice is six blocks and the logic. The instance counts are those of one die.
+
+.. list-table:: Logic (``baffle_logic``, one)
+   :header-rows: 1
+   :widths: 22 8 14 56
+
+   * - Port
+     - Dir
+     - Domain
+     - Connects to, use
+   * - clk250
+     - in
+     - 250 MHz
+     - tx_clock ck250. The transmit gearbox and tx_data run on it.
+   * - clk125
+     - in
+     - 125 MHz
+     - clk250 divided by two, from the same divider. The word clock of the registers, sequencer
+       and time-outs. tx_clock has no 125 MHz output, so this divider is not in the analog blocks.
+   * - rst_n
+     - in
+     - async
+     - Die reset, low active. Each clock domain releases it on its own clock.
+   * - pclk, presetn
+     - in
+     - APB
+     - APB clock (timed at 100 MHz) and its reset.
+   * - psel, penable, pwrite, paddr[7:0], pwdata[31:0]
+     - in
+     - pclk
+     - APB access. paddr is a byte address.
+   * - prdata[31:0], pready, pslverr
+     - out
+     - pclk
+     - APB read data and ready. pslverr is always 0.
+   * - tx_data[15:0][7:0]
+     - out
+     - clk250
+     - d0 to d7 of each tx_bit, bit 0 sent first. Taken on the falling edge of the tree's ck250.
+   * - tx_park
+     - out
+     - clk125
+     - park of every tx_bit. High from reset until 7 us after the far clock is detected.
+   * - tx_clock_run
+     - out
+     - clk125
+     - Low for 1 us after reset or START. tx_clock has no input for it, so the forwarded clock
+       does not stop on silicon as built (see Integration).
+   * - rx_clk250
+     - in
+     - 250 MHz
+     - rx_reference rx_clk250, the receive word clock.
+   * - rx_data[15:0][7:0]
+     - in
+     - rx_clk250
+     - q0 to q7 of each rx_bit, bit 0 received first. Changes in the window that the flow's SDC
+       gives (falling edge of rx_clk250, -0.372 to +1.055 ns).
+   * - demux_rstb
+     - out
+     - rx_clk250
+     - rx_reference demux_rstb. Holds the bits' dividers while their codes move to 16.
+   * - dac_code[15:0][6:0]
+     - out
+     - clk125
+     - c0 (LSB) to c6 of each rx_bit. Static between calibration steps.
+   * - dac_clock[6:0]
+     - out
+     - clk125
+     - c0 to c6 of rx_clock, 64 from reset.
+   * - delay_gray_even[15:0][4:0], delay_gray_odd[15:0][4:0]
+     - out
+     - rx_clk250
+     - ge0 to ge4 and go0 to go4 of each rx_bit, Gray-coded, one step at a time.
+   * - rx_word[15:0][15:0], rx_word_valid
+     - out
+     - rx_clk250
+     - Each bit's aligned 16-bit word, valid every other rx_clk250 cycle.
+   * - train_done, train_fail
+     - out
+     - clk125
+     - Training finished, and any flag or the FAIL state.
+
+Every logic port is a CMOS level between vss and VDD.
+
+.. list-table:: Analog blocks
+   :header-rows: 1
+   :widths: 16 26 8 16 34
+
+   * - Block
+     - Pin
+     - Dir
+     - Domain, level
+     - Connects to, use
+   * - tx_bit (16)
+     - d0 to d7
+     - in
+     - 250 Mb/s each, CMOS
+     - tx_data of its bit.
+   * -
+     - ck1g, ck1gb, ck500, ck500b, ck250, ck250b
+     - in
+     - transmit clocks, CMOS
+     - tx_clock's outputs, shared by the 16 bits.
+   * -
+     - park
+     - in
+     - static, CMOS
+     - tx_park. High holds the driver at mid-level.
+   * -
+     - pad
+     - out
+     - 2 Gb/s, 0 to VDDTX through about 50 ohm
+     - Package line of the bit.
+   * - tx_clock (1)
+     - ckin
+     - in
+     - 1 GHz, CMOS
+     - The SoC's transmit clock, 50 % duty.
+   * -
+     - rstb
+     - in
+     - async, low active
+     - Divider reset, released inside a low phase of ckin.
+   * -
+     - ck1g to ck250b
+     - out
+     - 1 GHz, 500 MHz, 250 MHz, CMOS
+     - The 16 tx_bits, and ck250 to the logic's clk250.
+   * -
+     - pad
+     - out
+     - 1 GHz, 0 to VDDTX through about 50 ohm
+     - Guarded package clock line.
+   * - rx_bit (16)
+     - pad
+     - in
+     - 2 Gb/s, about 50 ohm to the front end's level
+     - Package line of the bit.
+   * -
+     - ck
+     - in
+     - 1 GHz, CMOS
+     - rx_clock ck, the spine.
+   * -
+     - ge0 to ge4, go0 to go4
+     - in
+     - static, CMOS
+     - delay_gray_even and delay_gray_odd of its bit.
+   * -
+     - c0 to c6
+     - in
+     - static, CMOS
+     - dac_code of its bit.
+   * -
+     - rstb
+     - in
+     - 1 GHz phase, CMOS
+     - rx_reference release, shared by the 16 bits.
+   * -
+     - iref
+     - in
+     - 50 uA into the pin
+     - Reference current of its DAC, bias and limiting stages.
+   * -
+     - q0 to q7
+     - out
+     - 250 MHz word, CMOS
+     - rx_data of its bit.
+   * -
+     - ck250
+     - out
+     - 250 MHz, CMOS
+     - The bit's own word clock. The logic times rx_data on rx_clk250, so it needs no connection.
+   * -
+     - fe_sig, fe_ref
+     - out
+     - analog
+     - Front-end outputs for probing, left open.
+   * - rx_clock (1)
+     - pad
+     - in
+     - 1 GHz, about 50 ohm
+     - Guarded package clock line.
+   * -
+     - c0 to c6
+     - in
+     - static, CMOS
+     - dac_clock, mid-code 64.
+   * -
+     - iref
+     - in
+     - 50 uA into the pin
+     - Reference current of the clock lane.
+   * -
+     - ck
+     - out
+     - 1 GHz, CMOS
+     - The spine, to the 32 delay lines of the bits and the reference line.
+   * - rx_reference (1)
+     - ck
+     - in
+     - 1 GHz, CMOS
+     - rx_clock ck.
+   * -
+     - rstb
+     - in
+     - async, low active
+     - Die reset. Its dividers run from this alone.
+   * -
+     - demux_rstb
+     - in
+     - rx_clk250
+     - The logic's demux_rstb.
+   * -
+     - rx_clk250
+     - out
+     - 250 MHz, CMOS
+     - The logic's rx_clk250.
+   * -
+     - release
+     - out
+     - 1 GHz phase, CMOS
+     - rstb of the 16 rx_bits, over about 1 mm.
+
+Supplies, one set per block:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Supply
+     - Level
+     - Feeds
+   * - vdd
+     - VDD
+     - Every block's core. Where a block brings its core out on more than one pin, one for each
+       block group (the receive bit's front ends, its DAC, bias and limiting stages, and its
+       slicers and demux), every such pin is at VDD and they are tied together at the slice.
+   * - vddtx
+     - VDDTX (0.6 V)
+     - The transmit drivers of tx_bit and tx_clock, and the parked replica drivers of rx_bit and
+       rx_clock.
+   * - vdd_dly
+     - VDD
+     - The delay lines of rx_bit and rx_reference.
+   * - vss
+     - 0 V
+     - Every block.
+
+Integration
+-----------
+
+The SoC must provide:
+
+- VDD and VDDTX on every block, with VDDTX at half of VDD (0.57 to 0.63 V).
+- A 50 uA reference current into iref of each rx_bit and of rx_clock, 17 in all, before training
+  starts. The pin is the drain of an NMOS diode (2u/1u) whose gate line is filtered by an RC
+  low-pass, so the current is sourced from the supply side (the lane bench takes it from the
+  block's own vdd).
+- ckin, a 1 GHz CMOS clock with 50 % duty. The benches drive it through 50 ohm with 30 ps edges.
+  The two dies' clocks need not be locked, since each receive side runs on the forwarded clock
+  (the logic bench runs the dies 500 ppm apart).
+- clk125, clk250 divided by two in phase with it.
+- rst_n to the logic, rstb to tx_clock and rx_reference, and pclk with presetn. The two dies'
+  resets need not be aligned (the logic bench resets them 5 us apart).
+- The APB master. Training needs no access: it starts from reset. train_done and train_fail can
+  serve as interrupts.
+
+After reset each die parks its data lines, holds its forwarded clock off for 1 us, then sends it
+and waits to detect the far die's. Training then takes about 39 us (Training). The received words
+are on rx_word while train_done is high. Note that the logic sends its own PRBS7 (or PRBS31) after
+training and has no transmit word input for the SoC, so a data path for mission traffic is not
+built yet.
+
+The forwarded clock leaves the transmit die edge-aligned with the data, through the same final
+mux and driver, on a line with grounded guards. The receive die needs nothing of its own for it
+beyond the clock lane: its spine clocks every delay line, and the reference line makes rx_clk250
+from it as soon as it arrives.
+
+The restart that retrains both dies (a START, or a reset of one die alone) relies on the
+restarting die stopping its forwarded clock for 1 us, through tx_clock_run. tx_clock has no input
+that stops the clock pad (its driver's park is tied low, and rstb resets only the dividers), so on
+silicon as built the far die would not see the clock go, and would not return to its clock wait.
+The RTL, its bench and its stand-in cover the restart. No transistor block or bench does.
+
+Supply currents are the mean over the lane's compared bits at each corner, from the lane's
+supplies (lane bench). The slice column adds 16 bits and one clock path of these figures. It is
+arithmetic, not a simulation of a whole slice, and the reference line, which the lane does not
+hold, is not in it. Peak currents are not measured.
+
+.. list-table:: Mean supply current, lane at 2 Gb/s (schematic, extracted stage)
+   :header-rows: 1
+
+   * - Supply
+     - Typical
+     - Slow
+     - Fast
+   * - Transmit bit, vdd / vddtx
+     - 2.17 / 0.30 mA
+     - 1.97 / 0.37 mA
+     - 2.43 / 0.24 mA
+   * - Transmit clock, vdd / vddtx
+     - 8.28 / 0.55 mA
+     - 7.56 / 0.66 mA
+     - 9.14 / 0.46 mA
+   * - Receive bit, vdd (iref included) / vddtx
+     - 13.83 / 2.03 mA
+     - 11.49 / 1.74 mA
+     - 17.13 / 2.33 mA
+   * - Receive bit's two delay lines, vdd_dly
+     - 0.90 mA
+     - 0.78 mA
+     - 0.97 mA
+   * - Receive clock lane and spine, vdd / vddtx
+     - 13.19 / 2.03 mA
+     - 10.91 / 1.74 mA
+     - 16.47 / 2.33 mA
+   * - Slice of one die, VDD / VDDTX
+     - 292 / 40 mA
+     - 246 / 36 mA
+     - 354 / 44 mA
+   * - Slice of one die, power
+     - 374 mW
+     - 301 mW
+     - 474 mW
+
+Registers
+---------
+
+The registers sit on the APB behind a toggle handshake to the word clock, so an access ends a few
+pclk and clk125 cycles after it starts. Addresses are byte addresses of 32-bit words. Addresses
+not listed read 0 and ignore writes.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 10 14 8 40 14 14
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+     - START or lost far clock
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0 START (write 1 restarts training on both dies, reads 0), 1 PRBS31 (send and check
+       PRBS31 after training), 2 ERRORS_CLEAR (write 1, reads 0)
+     - 0
+     - PRBS31 kept
+   * - 0x04
+     - STATUS
+     - RO
+     - 0 DONE, 1 BUSY, 2 FAILED, 3 CLOCK_TIMEOUT, 4 STEP_TIMEOUT, 5 TRAIN_TIMEOUT,
+       6 ALIGN_TIMEOUT, 7 reads 0, 11:8 sequencer state, 12 CLOCK_LOST
+     - BUSY, state 0
+     - DONE and the four time-outs cleared. START clears CLOCK_LOST, a lost clock sets it.
+   * - 0x08
+     - CAL_TIMEOUT
+     - RO
+     - 15:0 one calibration time-out flag per bit
+     - 0
+     - cleared
+   * - 0x0C
+     - DESKEW_TIMEOUT
+     - RO
+     - 15:0 one deskew time-out flag per bit
+     - 0
+     - kept until the new sweep starts
+   * - 0x10
+     - CLOCK_DAC
+     - RW
+     - 6:0 DAC code of the clock lane. A write applies at once.
+     - 64
+     - kept
+   * - 0x40 + 4n
+     - DAC_CODE n
+     - RW
+     - 6:0 DAC code of bit n. A write applies while calibration is not running.
+     - 64
+     - kept until the new calibration sets 64
+   * - 0x80 + 4n
+     - DELAY n
+     - RW, RO
+     - 4:0 even slicer's delay code of bit n, 12:8 slip (read only), 20:16 odd slicer's delay
+       code. A write sets both codes while training is idle (DONE or FAIL), and each steps one
+       code at a time.
+     - 16, slip 0
+     - slips cleared, codes to 16 once the far clock is seen
+   * - 0xC0 + 4n
+     - ERRORS n
+     - RO
+     - 7:0 checker errors of bit n since ERRORS_CLEAR, counted while DONE, saturating at 255
+     - 0
+     - kept
+
+FAILED reads 1 in the FAIL state. A bit with its calibration time-out set cannot be trimmed, so it
+carries no data: its delay codes stay at 16, it takes no part in alignment, and its deskew flag is
+not set on top.
+
+Training
+--------
+
+Training runs on the local word clock, so its time-outs run whether or not a far clock arrives.
+After reset each die parks its data bits and holds its forwarded clock off for 1 us. Training
+starts when each die's detector has seen the other's forwarded clock for two 1 us windows, each
+with 14 to 17 beacon edges that the receive domain makes every 16 cycles of rx_clk250. The first
+request then brings every delay code to 16 with the bits' dividers held, and releases them there
+(Receive word clock). Each die holds every transmit pattern for the far die's step plus a guard:
+its data lines stay parked until 7 us after detection, and its sweep starts 9 us after detection.
+The receive side then runs, for all 16 bits at once:
+
+- Offset calibration on the parked line: a seven-step binary search of the DAC code, counting
+  both slicers' decisions over 64 words (1,024 decisions) a step, then one more count at the
+  final code. A bit that ends at code 0 or 127 with every decision on one side returns to code 64
+  and sets its calibration time-out. A bit in range then moves on by the calibration target, two
+  codes (2.0 to 2.5 mV at the pad), stopping at code 127. The parked line sits off the data's
+  threshold by the front end's curvature, from 6.6 mV above it at fs, 105 C and 1.14 V to 4.2 mV
+  below it at sf (offset bench, 20 samples, schematic with the extracted stage, crossings of
+  fa1ebb6), and the target puts the threshold in the middle of that spread.
+- The deskew sweep over all 32 codes of both lines together under PRBS7, dropping 8 words after
+  each step and counting 64 words a code. PRBS7 also obeys d[i] = d[i-12] ^ d[i-14], which reads
+  only bits of one parity, so each slicer is checked on its own bits. The even slicer takes the
+  middle of its longest error-free run, and the odd slicer the middle of the one of its two
+  longest runs that lies nearer the even slicer's code, so both sample the same eye where the 32
+  codes span more than one UI. A bit where either slicer has no run sets its deskew time-out, and
+  both its codes return to 16.
+- Word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI, then a second pass that
+  checks that every bit agrees.
+
+.. list-table:: Time-outs, in word clocks of 8 ns
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Result
+   * - No far clock after the detector starts
+     - 2,500 (20 us)
+     - CLOCK_TIMEOUT and FAIL. Training starts as soon as a clock arrives.
+   * - No answer to a receive-domain request
+     - 256 (about 2 us)
+     - STEP_TIMEOUT and FAIL
+   * - Training not finished after detection
+     - 6,000 (48 us)
+     - TRAIN_TIMEOUT and FAIL
+   * - Far clock lost after detection: no beacon edge, or a 1 us window outside 14 to 17 edges
+     - 32 (256 ns) without an edge, or one window
+     - CLOCK_LOST, park, wait for the clock again
+   * - A bit's offset past the DAC's range
+     - end of the search
+     - CAL_TIMEOUT bit, DAC code 64
+   * - A slicer of a bit with no error-free code
+     - end of the sweep
+     - DESKEW_TIMEOUT bit, codes 16
+   * - A bit whose PRBS7 phase is not found
+     - end of alignment
+     - ALIGN_TIMEOUT, the other bits align
+
+Both dies train again together after a restart of either one, from any state, DONE and FAIL
+included:
+
+- A write of CONTROL.START, or a reset of one die alone, stops that die's forwarded clock for
+  1 us and parks its data bits. Its training then starts again as after reset.
+- Once the far clock has been detected, every state watches it. On its loss the die parks its
+  data bits, holds its demux in reset, drops DONE, clears its time-out flags, sets CLOCK_LOST and
+  waits for the far clock again, with its own clock running.
+- A request still open in the receive domain when the far clock stopped is answered once the
+  clock runs again, and no new request goes out before that.
+
+So the far die is back in its clock wait within about 0.3 us of the restart, both detectors see
+each other's clock within 3 us after the 1 us pause, and calibration never runs on live data.
+Note that the clock pause needs a stop input on tx_clock that is not built (Integration).
+
+.. list-table:: Training time
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run, kind
+   * - All 16 bits trained from the later reset, worst of the 13 logic bench cases
+     - 39.10 us
+     - logic, RTL on the typical model built in the same run
+   * - Trained again after a reset of one die
+     - 39.30 us
+     - logic, RTL
+   * - Codes after the restart against the nominal case
+     - equal (0 DAC and 0 delay codes apart)
+     - logic, RTL
+   * - Training in each lane's own logic run, typical / slow / fast
+     - 38.95 / 39.08 / 38.97 us
+     - lane, RTL on that corner's model
+   * - Unknown outputs after reset
+     - 0
+     - logic, RTL
+
+The specification holds training within 50 us. The logic bench's 13 cases (nominal, out of range,
+just inside the range, resets 5 us apart, no clock, no passing code, bits one and two UI late,
+PRBS31, the odd slicer alone closed, odd eyes apart, a 27 ps step, START and a one-die reset)
+ended with 0 failures.
+
+.. figure:: training_trace.png
+
+   Training trace of the receiving die, logic bench nominal case in the CI run of 3821e2a (RTL on
+   the typical model's numbers): four bits' DAC codes through the search and their checker
+   errors at each delay code of the sweep.
+
+Receive word clock
+------------------
+
+The receive word clock comes from the reference line (``spice/rx_reference.sp``): a delay line
+held at code 16 with a bit's two slicers and demux as its load, a demux with its data tied, and
+the release leaf (``spice/rx_release.sp``). The reference demux retimes the die's asynchronous
+reset on the rising and then the falling edge of its 1 GHz clock, and its dividers run as soon as
+the forwarded clock reaches it, so rx_clk250, its ck250 through a 6u/3u driver, runs before the
+logic has detected the far clock. The bits' dividers stay in reset while demux_rstb is low.
+
+When the sequencer first sees the far clock it asks the receive control to bring every delay
+code to 16 with release_bits set. demux_rstb falls as the request is taken and rises once every
+delay_gray_even and delay_gray_odd output reads 16. The release leaf takes demux_rstb on the
+rising edge of rx_clk250 and launches it again on the reference line's own 1 GHz clock, on the
+rising edge where ck250 is high and ck500 low, two cycles before ck250 rises, and drives it to the
+16 bits over 1 mm. Each bit's demux retimes it on the rising and then the falling edge of its own
+1 GHz clock. A release reaches a bit 0.37 ns (fast) to 0.68 ns (slow) after it leaves, across the
+falling edge, so only the rising edge takes it at every corner, and every bit's divider leaves
+reset on the same 1 GHz edge relative to the reference divider. Its word then changes inside the
+SDC's rx_data window at every delay code. The release flop misses demux_rstb only when it
+arrives less than 80 ps (slow) or 55 ps (fast) before the rising edge, which the SDC's 0.3 ns
+holds.
+
+.. list-table:: Bit's word change inside the rx_data window, smaller side over every word bit's edges in two words
+   :header-rows: 1
+
+   * - Delay code
+     - Slow
+     - Fast
+     - Run, kind
+   * - 0
+     - 214.2 ps
+     - 281.2 ps
+     - demux_ref, schematic
+   * - 16
+     - 554.3 ps
+     - 474.6 ps
+     - demux_ref, schematic
+   * - 31
+     - 432.2 ps
+     - 658.3 ps
+     - demux_ref, schematic
+   * - Edges not measured
+     - 0
+     - 0
+     - demux_ref, schematic
+
+demux_ref runs at slow and fast only, the corners that set the window. At sf the same bench
+leaves 1 word-bit edge unmeasured (signoff sim of 24e4e55), which stands in the pending list.
+
+The demux takes the odd slicer's decision on the even line's next rising edge. An odd edge later
+than the even line's complement therefore shortens the odd slicer's time to resolve, by up to the
+even line's own even-to-odd error (91 ps at slow in the worst of 20 samples). demux_ref runs both
+lines at one code, so no bench holds this.
 
 Lane
 ----
 
-The lane bench runs one victim bit between two aggressor lines (bench sources behind 50 ohm),
-and the forwarded clock lane, on transistors through the package model. At each corner it first
-runs the block simulations and the statistical model, then runs the training logic in Icarus
-against that model, and runs the transistor lane on the DAC code and the two delay codes that the
-logic chose. The clock lane's DAC stays at mid-code (64).
-It compares 254 bits in two runs of 127 from reset, so each slicer sees every pattern. A run of
-254 bits proves no low error rate.
+The lane bench runs one victim bit between two aggressor lines (seeded PRBS7 bench sources behind
+50 ohm) and the forwarded clock lane, on transistors through the package model. At each corner
+it runs the block simulations and the statistical model, runs the training logic in Icarus
+against that model, and runs the transistor lane on the DAC code and the two delay codes that
+the logic chose. The clock lane's DAC stays at mid-code (64). It compares 254 bits in two runs of
+127 from reset, the second one bit past a whole PRBS7 period, so each slicer sees every pattern.
+A run of 254 bits proves no low error rate.
 
-.. list-table::
+.. list-table:: Lane at 2 Gb/s (lane bench, schematic with the extracted stage)
    :header-rows: 1
 
    * - Figure
      - Typical
      - Slow
      - Fast
-     - Kind
-   * - PRBS7 errors at 2 Gb/s, bits compared
+   * - PRBS7 errors, bits compared
      - 0 in 254
      - 0 in 254
      - 0 in 254
-     - schematic, extracted stage
    * - Front-end eye height
-     - 188.7 mV
-     - 129.4 mV
-     - 228.2 mV
-     - schematic, extracted stage
+     - 188.67 mV
+     - 129.93 mV
+     - 228.58 mV
    * - Front-end eye width
      - 0.859 UI
      - 0.828 UI
      - 0.891 UI
-     - schematic, extracted stage
-   * - Model eye height over the same bits, no noise or jitter
-     - 196.0 mV (3.9 % off)
-     - 141.6 mV (9.4 % off)
-     - 234.4 mV (2.7 % off)
-     - model
+   * - Eye width at the slicers' input
+     - 0.844 UI
+     - 0.797 UI
+     - 0.859 UI
+   * - Even / odd slicer's sampling point from its eye's centre
+     - -15.9 / -15.7 ps
+     - -16.0 / -23.2 ps
+     - -15.6 / -13.2 ps
+   * - Even / odd slicer's margin to the nearer edge of its eye
+     - 195.1 / 195.3 ps
+     - 183.3 / 176.0 ps
+     - 203.2 / 205.6 ps
+   * - Delay codes, even / odd (codes to spare below, above)
+     - 18 / 18 (18, 13)
+     - 7 / 7 (7, 24)
+     - 16 / 16 (16, 15)
+   * - DAC code of the bit (clock lane)
+     - 68 (64)
+     - 68 (64)
+     - 67 (64)
    * - Energy per bit
-     - 11.42 pJ
-     - 9.23 pJ
-     - 14.48 pJ
-     - schematic, extracted stage
-   * - Delay code from the logic (codes to spare below, above)
-     - 17 (17, 14)
-     - 6 (6, 25)
-     - 15 (15, 16)
-     - schematic, extracted stage, logic on the model
-   * - DAC code from the logic
-     - 67
-     - 70
-     - 65
-     - logic on the model
-   * - Training time of the corner's logic run
-     - 44.2 us
-     - 44.4 us
-     - 44.2 us
-     - logic on the model
+     - 11.694 pJ
+     - 9.420 pJ
+     - 14.809 pJ
+   * - Model's eye height over the same bits, no noise or jitter, against the lane's
+     - 195.93 mV (3.85 %)
+     - 141.58 mV (8.97 %)
+     - 234.23 mV (2.47 %)
 
-The table above is from before the second delay line of each bit and the removal of the duty
-trim. On the present design the lane at typical (``signoff sim`` of 6abdffe) makes 0 errors in
-254 bits with an eye of 188.67 mV and 0.859 UI, 11.69 pJ/bit, codes 18 and 18, training in
-38.95 us, and each slicer 195 ps from the nearer edge of the eye at its input. At slow
-(``make lane-mismatch``, ``crossings/lane_mismatch.md``) it makes 0 errors with 129.93 mV,
-0.828 UI, 9.42 pJ/bit, codes 7 and 7 and 176 ps of slicer margin, and on two mismatch samples
-(seed 11), each trained on its own numbers, 0 errors, codes 7 and 7 and 8 and 8, and margins of
-186 to 191 ps, with no flag.
+The specification holds the front-end eye at slow (at least 80 mV and 0.5 UI), the energy at
+typical (at most 24 pJ/bit, stretch goal 14 pJ/bit) and the model's agreement at every corner
+(within 20 %). The slicer margin is held against 62 ps, half the aperture and the random jitter
+at 1e-12 of the timing budget.
 
 The energy covers the transmit and receive data path of one bit (tree, driver, pad, front end,
-parked replica and dummy front end, DAC, bias, limiting stages, slicers and demux), its delay
+parked replica and dummy front end, DAC, bias, limiting stages, slicers and demux), its two delay
 lines, and one sixteenth of both clock paths, each from its own supply over the compared bits.
-The serialiser's inputs are bench sources, so the logic's energy is not in it.
+The serialiser's inputs are bench sources, so the logic's energy is not in it. The table below
+splits it by block group at typical, slow and fast beside the total, each group read from a
+supply of its own in the lane: the transmit tree and driver; the replica and both front ends;
+the DAC, bias and limiting stages; the slicers and demux; the delay lines; and the clock path's
+sixteenth with its bias.
+
+.. ENERGY-BY-BLOCK-TABLE
+
+At 2.5 Gb/s, the specification's stretch row, the lane runs at typical on the same cells and
+trained codes, and gives:
+
+.. LANE-2G5-FIGURES
+
+.. figure:: fe_eye_typical.png
+
+   Front-end differential output of both compared runs at typical, lane bench in the CI run of
+   3821e2a (schematic, extracted stage).
+
+The lane at slow with two fixed-seed mismatch samples (``make lane-mismatch``, seed 11, recorded
+in ee138cb) trained each sample on its own numbers. Both made 0 errors in 254 bits, with codes 7/7
+and 8/8, slicer points from -10.1 to +8.5 ps of their eyes' centres and margins of 186 to 191 ps,
+and neither raised a flag.
 
 Statistical model
 -----------------
@@ -135,33 +724,36 @@ pulse is within 0.01 % rms of an FFT of the ladder's S21. The eye is built at fu
 with both neighbours switching and is read at 1e-12. It is an estimate, and it assumes 1.5 mV rms
 noise referred to the pad and 6 ps rms random jitter.
 
-.. list-table::
+.. list-table:: Model at slow (model bench, model from the extracted stage)
    :header-rows: 1
 
    * - Figure
-     - Typical
-     - Slow
-     - Fast
-     - Bench, kind
-   * - Eye height at 1e-12, front-end output
-     - 170.1 mV
-     - 120.7 mV
-     - 202.4 mV
-     - model, model from the extracted stage
-   * - Eye width at 1e-12
-     - 0.735 UI
-     - 0.72 UI
-     - 0.75 UI
-     - model, model from the extracted stage
+     - Value
+   * - Eye height at 1e-12, read 23.61 ps off the centre (the slicers' residual at slow)
+     - 96.44 mV (bit 8)
+   * - Eye width at 1e-12, left about that point
+     - 0.626 UI
+   * - The same at the eye's centre
+     - 120.70 mV, 0.720 UI (bit 10)
+   * - Front-end gain, swing, delay
+     - -0.776, 176.5 mV, 300.1 ps
 
-These are read at the eye's centre. The model bench now reads each bit's eye where a trained
-slicer samples, the bit_clock bench's worst residual off the centre (17.39, 23.61 and 12.75 ps at
-typical, slow and fast), taking the lower side's height and the width left about that point. At
-slow that gives 96.44 mV and 0.626 UI (``signoff sim`` of the model bench on this change).
+The specification holds the estimate at slow against 25 mV and 0.30 UI. The model bench runs at
+slow only, so the estimate at typical and fast is not measured in this run.
 
-The statistical eye at slow is in ``doc/model_eye_slow.png`` (``python3 -m baffle.plots model``, drawn
-from the model bench of the sign-off run of d2b5345), and the lane's eye at typical from the same
-run in ``doc/fe_eye_typical.png``.
+.. figure:: model_eye_slow.png
+
+   Statistical eye of the worst bit at slow over the noise-free PRBS7 eye, model bench in the CI
+   run of 3821e2a (model).
+
+.. figure:: margin_scan_slow.png
+
+   Margin scan at slow: the eye height at the front-end output of the bit that sets the model's
+   row, against the sampling phase, at 1e-6, 1e-9 and 1e-12 (model bench in the CI run of
+   3821e2a, model). The two lines are the even and odd slicers' trained sampling points in the
+   slow lane of the same run (schematic, extracted stage), placed at their distance from the eye's
+   centre at the slicers' input, and the grey band is the bit_clock bench's worst residual at slow.
+   The model reads 99 mV and 97 mV at the two points, and 96.44 mV at the band's edge.
 
 Receiver pad, front end and trim
 --------------------------------
@@ -175,39 +767,54 @@ Receiver pad, front end and trim
      - Fast
      - Bench, kind
    * - Return loss, worst of line low, parked and high, 10 MHz to 1 GHz
-     - 16.9 dB
-     - 13.7 dB
-     - 18.5 dB
-     - rl, schematic, extracted stage
+     - 16.94 dB
+     - 13.72 dB
+     - 18.49 dB
+     - rl, schematic
    * - Termination, line low / parked / high
      - 57.0 / 50.2 / 50.2 ohm
      - 65.6 / 59.6 / 60.2 ohm
      - 51.4 / 43.4 / 43.3 ohm
-     - rl, schematic, extracted stage
+     - rl, schematic
+   * - Pad and ESD capacitance at 1 GHz
+     - 150.1 fF
+     - 152.6 fF
+     - 148.8 fF
+     - pad, schematic
    * - Front-end gain with the line parked
      - -1.63
      - -1.38
      - -1.79
-     - fe_ac, schematic, extracted stage
+     - fe_ac, schematic
    * - Front-end bandwidth
      - 2.81 GHz
      - 3.06 GHz
      - 2.91 GHz
-     - fe_ac, schematic, extracted stage
-   * - Front-end current, each of signal and dummy
+     - fe_ac, schematic
+   * - Front-end current, follower included, each of signal and dummy
      - 4.79 mA
      - 3.84 mA
-     - 6.14 mA
-     - fe_ac, schematic, extracted stage
+     - 6.14 mA (limit 5.5, missed)
+     - fe_ac, schematic
+   * - PMOS Vds - Vdsat with the line low / parked
+     - 10.6 / 268.5 mV
+     - 48.8 / 279.0 mV
+     - -45.9 / 228.8 mV
+     - fe_op, schematic
    * - Data threshold minus park level at the pad
      - -1.54 mV
      - -2.94 mV
      - -0.20 mV
-     - fe_op, schematic, extracted stage
-   * - DAC step, largest, at the pad
-     - 1.15 mV
-     - 0.98 mV
-     - 1.32 mV
+     - fe_op, schematic
+   * - Dummy input minus the signal pad's park level
+     - -0.12 mV
+     - 1.17 mV
+     - -1.88 mV
+     - fe_op, schematic
+   * - DAC step, largest / mean, at the pad
+     - 1.15 / 1.10 mV
+     - 0.98 / 0.93 mV
+     - 1.32 / 1.26 mV
      - dac, schematic
    * - DAC range, smaller side, at the pad
      - 67.7 mV
@@ -220,19 +827,32 @@ Receiver pad, front end and trim
      - 9.90 mV
      - offset, schematic, extracted stage
    * - Offset after trim, worst of 20 mismatch samples
-     - 4.93 mV
-     - 5.80 mV
-     - 3.32 mV
+     - 2.92 mV
+     - 4.14 mV
+     - 3.33 mV
+     - offset, schematic, extracted stage
+   * - Data threshold against the parked pad, worst of 20 samples (stretch, 3 mV)
+     - 2.88 mV
+     - 4.44 mV
+     - 1.62 mV
      - offset, schematic, extracted stage
    * - Driver output resistance, high / low
      - 48.9 / 49.5 ohm
      - 55.3 / 55.2 ohm
      - 43.7 / 45.1 ohm
      - driver, schematic
+   * - Driver high and low resistances apart
+     - 1.11 %
+     - 0.26 %
+     - 3.26 %
+     - driver, schematic
 
 Offset is referred to the pad, against the data's threshold: the pad level whose front-end
 output is the midpoint of its outputs with the line held high and held low. The offset bench
-trims each mismatch sample with the same search as the logic.
+trims each mismatch sample with the same search and calibration target as the logic. With the
+line held low the front end's PMOS leaves saturation, which the model's full-swing step
+responses include. The front end's current at fast misses its budget of 5.5 mA, and stands in
+the pending list with three recorded attempts.
 
 Limiting stages, slicers and clocking
 -------------------------------------
@@ -255,39 +875,79 @@ Limiting stages, slicers and clocking
      - 4.04
      - 5.34
      - la_ac, schematic, extracted stage
-   * - Cross-coupled loop gain, worst pair
+   * - Cross-coupled loop gain, worse stage
      - 0.77
      - 0.74
      - 0.82
+     - la_ac, schematic, extracted stage
+   * - Stage 1 / stage 2 current
+     - 1.21 / 1.15 mA
+     - 1.10 / 1.03 mA
+     - 1.40 / 1.34 mA
+     - la_ac, schematic, extracted stage
+   * - Slicers' input common mode
+     - 0.341 V
+     - 0.333 V
+     - 0.366 V
      - la_ac, schematic, extracted stage
    * - Smallest input resolved before the demux latch closes, at the pad
      - under 0.001 mV
      - 0.27 mV
      - under 0.001 mV
      - la_ac, schematic, extracted stage
+   * - PRBS7 errors through the stages and slicers at 20 mV and 0.6 V
+     - 0 / 0 in 254
+     - 0 / 0 in 254
+     - 0 / 0 in 254
+     - la_tran, schematic, extracted stage
    * - Slicer, 5 mV resolved, clock to output
-     - 333 ps
-     - 480 ps
-     - 232 ps
+     - not measured
+     - 480 ps (limit 250, missed)
+     - not measured
      - slicer, schematic
    * - Converter duty cycle, out / outb
-     - 49.74 / 50.34 %
-     - 49.62 / 49.82 %
-     - 49.86 / 50.49 %
+     - 49.70 / 50.30 %
+     - 49.57 / 49.78 %
+     - 49.83 / 50.46 %
      - cml2cmos, schematic, extracted stage
-   * - Deskew range, code 0 to 31, worse of the two slicer edges
+   * - Spine duty cycle, rise, fall
+     - 50.47 %, 99.9 ps, 85.5 ps
+     - 50.49 %, 128.1 ps, 109.3 ps
+     - 50.07 %, 82.0 ps, 72.5 ps
+     - spine, schematic
+   * - Deskew range, code 0 to 31, worse line
      - 502 ps
      - 686 ps
      - 378 ps
      - deskew, schematic
-   * - Deskew step, largest, worse of the two edges
+   * - Deskew step, largest, worse line
      - 16.7 ps
      - 23.6 ps
      - 12.8 ps
      - deskew, schematic
-   * - Each slicer's sampling point after its own training, against its eye's centre, worst of 20 mismatch samples
-     - 17.39 ps
-     - 23.61 ps
+   * - Delay line power, even line at code 31
+     - 0.61 mW
+     - 0.54 mW
+     - 0.71 mW
+     - deskew, schematic
+   * - Skew of the demux's clock pair
+     - 1.53 ps
+     - 0.86 ps
+     - 0.41 ps
+     - deskew, schematic
+   * - Divider edges lost while the code steps through every value
+     - 0
+     - 0
+     - 0
+     - delay_steps, schematic
+   * - Demux clock to output, latest / earliest
+     - 260.0 / 223.7 ps
+     - 368.8 / 314.0 ps
+     - 189.3 / 162.1 ps
+     - demux, schematic
+   * - Each slicer's sampling point against its eye's centre after its own training, worst of 20 mismatch samples
+     - 17.40 ps
+     - 23.62 ps
      - 12.75 ps
      - bit_clock, schematic
    * - The same, runs cut off at an end of the code range included
@@ -295,20 +955,12 @@ Limiting stages, slicers and clocking
      - 29.85 ps
      - 35.82 ps
      - bit_clock, schematic
-   * - The same with one line for both slicers, as before the second line
-     - 41.00 ps
-     - 76.33 ps
-     - 32.40 ps
-     - bit_clock, schematic
-   * - Even-to-odd error of one line at code 16, worst of 20 samples
-     - 49.86 ps
-     - 91.03 ps
-     - 33.45 ps
-     - bit_clock, schematic
 
-The deskew rows are from ``signoff sim`` of the deskew bench on e7e89ca, and the bit_clock rows
-from its 20 samples at each corner on the same commit, signoff run's own draw, read again by
-the present ``benches/slicer_residual.py``.
+The slicer's 5 mV resolution runs at slow alone in sign-off. It took 334 ps at typical and 232 ps
+at fast in earlier runs listed in the pending list, against 250 ps, and stands there with three
+recorded attempts. The slicer still turns over the smallest pad input that matters before the
+demux latch closes at every corner and crossing, which the resolution-at-pad rows hold. The
+slicers' common mode at slow transistors and 0 C misses its 0.30 V (Crossings).
 
 Bit clocking
 ------------
@@ -317,17 +969,10 @@ Each bit has two switched-load delay lines behind the clock spine, one for each 
 its own 5-bit Gray code. The even line's output clocks the even slicer and the demux, so the
 demux's word timing and the release of the bit's dividers are those of a single line. The odd
 line's complement clocks the odd slicer. A 12u/6u inverter on the even line's complement stands
-in for the odd slicer's clock input, so the demux's clock pair stays balanced (delay_line_skew
-1.53, 0.86 and 0.41 ps at typical, slow and fast).
-
-The training logic steps both lines of a bit together through the 32 codes and counts each
-slicer on its own bits. PRBS7 also obeys d[i] = d[i-12] ^ d[i-14], which reads only bits of one
-parity, so each slicer has its own self-synchronising check. Each slicer takes the middle of its
-own passing run, and the odd slicer takes the run whose middle lies nearer the even slicer's
-code, so both sample the same eye where the 32 codes span more than one UI. A bit where either
-slicer has no passing run gets its deskew time-out and both codes return to 16. This takes the
-forwarded clock's duty error and the mismatch between the lines off the timing path, so the
-clock lane carries no duty detector or trim, and its DAC stays at mid-code.
+in for the odd slicer's clock input, so the demux's clock pair stays balanced. The training logic
+steps both lines together and places each slicer on its own (Training). This takes the forwarded
+clock's duty error and the mismatch between the lines off the timing path, so the clock lane
+carries no duty trim, and its DAC stays at mid-code.
 
 The bit_clock bench runs the spine and one bit's two lines with their loads at codes 0, 8, 16,
 24 and 31, measured from the spine's input, on 20 mismatch samples at each corner. Its script
@@ -335,31 +980,20 @@ trains each slicer on an eye 236 ps wide (the timing budget at slow: half a UI, 
 and crosstalk and half the aperture) at every target between the even line's codes 8 and 24, as
 the sweep does, and prints the worst distance from the eye's centre. The budget gives this 24 ps
 (duty error 10 ps and half a code step 14 ps) where the passing run stays inside the range, and
-41 ps with the clipped-run bias (17 ps) where it does not. The bench measures five codes and
-takes the codes between them on a straight line, so the unevenness of single steps under
-mismatch is not in the figure. On the deskew bench, without mismatch, the steps at slow run
-from 19.4 to 23.6 ps against their 22.3 ps mean, about 2 ps either way, against the 0.4 ps
-that the slow figure leaves under 24 ps. A run of all 32 codes on 20 samples would cost about
-six times the bench's CPU time and was not made.
+41 ps with the clipped-run bias (17 ps) where it does not. The bench takes the codes between its
+five on a straight line, so the unevenness of single steps under mismatch is not in the figure.
+On the deskew bench, without mismatch, the steps at slow run from 19.4 to 23.6 ps against their
+22.3 ps mean, about 2 ps either way, against the 0.4 ps that the slow figure leaves under 24 ps.
+A run of all 32 codes on 20 samples would cost about six times the bench's CPU time and was not
+made.
 
-- The second line costs 0.54 to 0.62 mW at typical (deskew bench, code 31) and 0.26 pJ/bit in
-  the lane (11.69 against 11.43 pJ/bit at typical), and 316 devices a bit. The duty detector's
-  58 devices and its 20-sample bench are gone.
-- Training ends after 39.10 us on the typical model's numbers, against 46.54 us with the duty
-  trim, since the sweep serves both lines at once.
-- The odd slicer's decision is taken by the demux on the even line's next rising edge, so an odd
-  edge later than the even line's complement shortens the odd slicer's time to resolve, by up to
-  the even line's own even-to-odd error (91 ps at slow in the worst sample). No bench holds this
-  yet.
+With one line for both slicers, as before, the same samples left 41.00, 76.33 and 32.40 ps, and a
+line's own even-to-odd error at code 16 reached 49.86, 91.03 and 33.45 ps at typical, slow and
+fast (bit_clock, signoff sim of e7e89ca, schematic). The second line costs 0.54 to 0.62 mW at
+typical (deskew bench, code 31) and 316 devices a bit.
 
-Limiting stage layout
----------------------
-
-One limiting stage is drawn (``layout/rx_la_stage.py``, the kit's PCells) and signed off by
-``signoff run signoff/rx_la_stage.toml``: no error in the kit's DRC deck, an LVS match of 32
-devices and 7 ports, and Magic's capacitance extraction, whose parallel fingers ``make layout``
-merges into multiplied devices for simulation. Both stages of the data bit and of the clock lane
-are this extraction. The plot is ``doc/rx_la_stage_layout.png``.
+Transmitter and CMOS cells
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +1003,178 @@ are this extraction. The plot is ``doc/rx_la_stage_layout.png``.
      - Slow
      - Fast
      - Bench, kind
+   * - PRBS7 errors from word inputs to pad
+     - 0 in 128
+     - 0 in 128
+     - 0 in 128
+     - tx_prbs, schematic
+   * - Tree input to first-latch output
+     - 162.7 ps
+     - 340.0 ps
+     - 123.1 ps
+     - tx_prbs, schematic
+   * - Forwarded clock period
+     - 1.00012 ns
+     - 1.00005 ns
+     - 0.99996 ns
+     - tx_prbs, schematic
+   * - Latch output rise / fall, 10-90 %
+     - 34.4 / 33.1 ps
+     - 45.8 / 45.0 ps
+     - 27.4 / 26.7 ps
+     - cells, schematic
+   * - Mux output rise / fall
+     - 39.3 / 35.8 ps
+     - 52.1 / 47.4 ps
+     - 30.7 / 29.1 ps
+     - cells, schematic
+   * - Divider output rise / fall
+     - 43.1 / 36.7 ps
+     - 57.0 / 49.5 ps
+     - 33.7 / 30.5 ps
+     - cells, schematic
+
+Crossings
+---------
+
+The sign-off run holds the line blocks and the core cells at slow transistors and 0 C and at fast
+transistors, 105 C and 1.14 V. The rest of each crossing comes from ``make crossings``, whose
+record was last written from ``signoff sim`` runs of fa1ebb6, before the second delay line of each
+bit. The front end, pad, DAC, driver, limiting stage and slicer have not changed since, so their
+figures there hold for the present design. The spine, delay lines, demux and lane changed with
+the second line, so those crossing figures are of the single-line design and were not run again,
+except the bit clocking, which ran on the present lines (``make crossings-clock
+crossings-skewed-clock``, recorded in bb53ddf).
+
+.. list-table:: Crossings (schematic, extracted stage where the stage is in the bench)
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - slow, 0 C
+     - fast, 105 C, 1.14 V
+     - passives
+     - sf, fs (27 C)
+     - sf 0 C, fs 105 C
+   * - Return loss, worst line state
+     - 13.18 dB
+     - 16.90 dB
+     - 14.13 dB
+     - 15.35 dB
+     - 15.62 dB
+   * - Data threshold minus park level (within 3 mV)
+     - 0.72 mV
+     - -0.36 mV
+     - -3.37 mV (missed)
+     - -4.82 mV (missed)
+     - -5.61 mV (missed)
+   * - Front-end current (at most 5.5 mA)
+     - 3.50 mA
+     - 5.56 mA (missed)
+     - 5.34 mA
+     - 4.92 mA
+     - 4.49 mA
+   * - Offset after trim, worst of the samples (at most 8 mV)
+     - 1.97 mV (4)
+     - 3.17 mV (4)
+     - not measured
+     - 5.39 mV (20)
+     - 7.04 mV (20)
+   * - Driver high and low resistances apart (at most 5 %)
+     - 4.13 %
+     - 4.55 %
+     - 2.63 %
+     - 2.17 %
+     - 3.24 %
+   * - Loop gain, worse stage (at most 0.9)
+     - 0.71
+     - 0.80
+     - 0.84
+     - 0.77
+     - 0.76
+   * - Stage 1 / stage 2 gain at 1 GHz (at least 2)
+     - 2.91 / 4.23
+     - 2.70 / 4.46
+     - 2.64 / 3.73
+     - 2.87 / 4.64
+     - 2.60 / 4.17
+   * - Slicers' input common mode (0.30 to 0.45 V)
+     - 0.293 V (missed)
+     - 0.361 V
+     - 0.301 V
+     - 0.329 V
+     - 0.324 V
+   * - Smallest pad input resolved in time (at most 0.9 mV)
+     - 0.55 mV
+     - under 0.001 mV
+     - 0.33 mV
+     - under 0.001 mV
+     - under 0.001 mV
+   * - Slicer, 5 mV resolved (at most 250 ps)
+     - 536 ps (missed)
+     - 283 ps (missed)
+     - 480 ps (missed)
+     - 346 ps (missed)
+     - 380 ps (missed)
+   * - Drawn stage's gain at 1 GHz (at least 2)
+     - 2.87
+     - 2.66
+     - 2.60
+     - not measured
+     - not measured
+   * - Each slicer's residual, 20 samples (at most 24 ps)
+     - 19.18 ps
+     - 17.00 ps
+     - 23.62 ps
+     - 18.78 ps
+     - 20.26 ps
+   * - The same with clipped runs (at most 41 ps)
+     - 32.34 ps
+     - 35.21 ps
+     - 35.82 ps
+     - 38.36 ps
+     - 37.97 ps
+   * - Lane, errors in 254 bits, single-line design
+     - 0
+     - 0
+     - not run
+     - 0, 0
+     - not run
+   * - Lane front-end eye, energy, single-line design
+     - 136.9 mV, 0.812 UI, 8.65 pJ
+     - 162.0 mV, 0.891 UI, 12.03 pJ
+     - not run
+     - sf 190.9 mV, 0.891 UI, 11.60 pJ; fs 183.4 mV, 0.828 UI, 11.24 pJ
+     - not run
+
+The slow 0 C and fast 105 C columns of return loss, data threshold, driver balance, loop gain,
+stage gains, common mode and resolution at the pad are from the CI run of 3821e2a. Where a
+skewed column gives one figure it is the worse of sf and fs. The slicers' common mode also misses
+its 0.30 V with the passives at best case against slow transistors at 0 C (0.264 V) and at fs,
+0 C and 1.14 V (0.2998 V). Each miss stands in the pending list
+with its reason and three recorded attempts, except the reference line's unmeasured edge at sf,
+which has none yet. The first operating point of the lane at slow transistors and 0 C needed
+10 Tohm node shunts in place of 1 Tohm, which the lane script falls back on by itself.
+
+Limiting stage layout
+---------------------
+
+One limiting stage is drawn (``layout/rx_la_stage.py``, the kit's PCells) and signed off by
+``signoff run signoff/rx_la_stage.toml``: no error in the kit's DRC deck, an LVS match of 32
+devices and 7 ports, and Magic's capacitance extraction, whose parallel fingers ``make layout``
+merges into multiplied devices for simulation. Both stages of the data bit and of the clock lane
+are this extraction. Density and antenna rules were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Run, kind
    * - Size
-     - 39.32 um x 54.92 um, 2159.5 um2
+     - 39.32 um x 54.92 um, 2,159.5 um2
      -
      -
      - lvs, extracted
@@ -380,21 +1184,17 @@ are this extraction. The plot is ``doc/rx_la_stage_layout.png``.
      -
      - pex, extracted
    * - Smaller stage gain at 1 GHz, stage 1 loaded by stage 2, stage 2 by the clocked slicers
-     - 2.86
-     - 2.62
-     - 3.16
+     - 2.859
+     - 2.619
+     - 3.160
      - stage_gain, extracted
    * - The same with the schematic's former wire estimates
      - 2.59
      - 2.40
      - 2.85
-     - stage_gain, schematic
+     - stage_gain, schematic (runs recorded in 33bd15e)
 
-At the crossings the extracted stage's gain is 2.87 (slow transistors, 0 C), 2.66 (fast
-transistors, 105 C, 1.14 V), 2.60 and 3.10 (passives at best case against slow transistors, at
-worst against fast), against at least 2 (``make crossings-layout``).
-
-.. list-table:: Extracted capacitance of the stage's nets against the schematic's former estimates
+.. list-table:: Extracted capacitance of the stage's nets against the schematic's former estimates (extraction of 33bd15e)
    :header-rows: 1
 
    * - Net
@@ -435,21 +1235,37 @@ worst against fast), against at least 2 (``make crossings-layout``).
      - 0.7 fF
 
 The input and pb estimates held the routes from the stage before and from rx_bias. Those routes
-are wire estimates at the levels above now: 4 fF on each input and 40 fF for the two bias lines
-in rx_bit and rx_clock.
+are wire estimates at the levels above: 4 fF on each input and 40 fF for the two bias lines in
+rx_bit and rx_clock.
 
-Logic
------
+.. figure:: rx_la_stage_layout.png
 
-The logic holds the APB registers, the forwarded-clock detector, the training sequencer on the
-local 125 MHz word clock, the 16-bit PRBS7 and PRBS31 generator and self-synchronising checkers,
-offset calibration, the deskew sweep, word alignment, and the 16:8 serialiser and 8:16
-deserialiser at 250 MHz. It goes through the kit's stock OpenROAD flow (``flow/``, ``python3
-flow/run.py`` on the logic of 871761e, utilisation 40 and density 0.45) at the slow and fast
-corners with a 5 % derate early and late: 18,492 cells after synthesis and 20,427 after routing
-(fill left out), 46.5 % utilisation, no routing violation, and worst setup and hold slack of
-0.2039 and 0.2061 ns at slow and 0.9362 and 0.0529 ns at fast, each corner read with its own
-Liberty alone. The routed logic is in ``doc/logic_layout.png``.
+   The drawn limiting stage (``python3 doc/plot_layout.py`` on the GDS of ``make gds``).
+
+Logic flow
+----------
+
+The logic goes through the kit's stock OpenROAD flow (``flow/``, utilisation 40 and placement
+density 0.45) at the slow and fast corners with a 5 % derate early and late, each corner's slack
+read with its own Liberty alone.
+
+.. list-table:: Flow (flow bench in the CI run of 3821e2a)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Routing violations
+     - 0
+   * - Worst setup / hold slack at slow
+     - 0.2039 / 0.2061 ns
+   * - Worst setup / hold slack at fast
+     - 0.9362 / 0.0529 ns
+   * - Cells after routing, fill left out
+     - 20,427
+   * - Utilisation
+     - 46.5 %
+   * - Flow wall time beside the rest of CI
+     - 2,130 s
 
 .. list-table:: Clocks and port budgets of the flow's SDC
    :header-rows: 1
@@ -462,8 +1278,10 @@ Liberty alone. The routed logic is in ``doc/logic_layout.png``.
      - transmit side
    * - rx_clk250
      - 4 ns
-     - receive side: the reference line's ck250 through the release leaf's driver, running from
-       the die's reset alone once the forwarded clock reaches the reference line
+     - receive side: the reference line's ck250 through the release leaf's driver
+   * - pclk
+     - 10 ns
+     - APB, inputs and outputs 2.5 ns outside
    * - rx_data, from the demux
      - launched on the falling edge of rx_clk250, arriving 0.314 - 0.686 ns early to
        0.369 + 0.686 ns late
@@ -474,124 +1292,41 @@ Liberty alone. The routed logic is in ``doc/logic_layout.png``.
    * - demux_rstb, to the release flop
      - taken on the rising edge of rx_clk250, 0.3 ns setup, no hold beyond the flop's own
      - the release flop's setup and its wire
+   * - Other word-clock and receive outputs
+     - 2.0 ns (clk125) and 1.0 ns (rx_clk250) outside
+     - a quarter of the period
    * - crossings between the three groups
      - one period of the receiving clock, no hold check
      - two-flop synchronisers and held data behind a synchronised toggle
 
-The receive word clock comes from the reference line (``spice/rx_reference.sp``): a delay line held
-at code 16, two dummy slicers, a demux with its data tied, and the release leaf
-(``spice/rx_release.sp``). Its demux retimes the die's asynchronous reset and its dividers run as
-soon as the forwarded clock reaches it, so rx_clk250, its ck250 through a 6u/3u driver, runs before
-the logic has detected the far clock. The bits' dividers stay in reset while demux_rstb is low.
-When the sequencer first sees the far clock it asks rx_control to bring every delay code to 16 with
-release_bits set; rx_control lowers demux_rstb as it takes the request and raises it once every
-delay_gray_even and delay_gray_odd output reads 16. The release leaf takes demux_rstb on the rising edge of rx_clk250 and
-launches it again on the reference line's own 1 GHz clock, on the rising edge where ck250 is high
-and ck500 low, two cycles before ck250 rises, and drives it to the 16 bits over 1 mm. Each bit's
-demux retimes it on the rising and then the falling edge of its 1 GHz clock, so every bit's divider
-leaves reset on the same 1 GHz edge relative to the reference divider, and its word changes inside
-the SDC's rx_data window at every delay code (``demux_ref`` bench, rows
-``demux_ref_margin_code*``). The release flop misses demux_rstb only when it arrives less than 80
-ps (slow) or 55 ps (fast) before the rising edge, which the SDC's 0.3 ns holds.
+.. figure:: logic_layout.png
 
-After reset each die parks its data bits and holds its forwarded clock off for 1 us. Training
-starts when each die's detector has seen the other's forwarded clock for two 1 us windows. Each
-die holds every transmit pattern for the far die's step plus a 2 us guard. The receive side then
-runs:
-
-- for all 16 bits at once, offset calibration, a seven-step binary search on the parked line, counting both slicers over
-  64 words a step, then one more count at the final code (a bit that ends at code 0 or 127 with
-  every decision on one side returns to code 64 and sets its calibration time-out). A bit in range
-  then moves on by the calibration target, two codes (2.0 to 2.5 mV at the pad), stopping at code
-  127: the parked line sits off the data's threshold by the front end's curvature, from 6.6 mV above
-  it at fs, 105 C and 1.14 V to 4.2 mV below it at sf (offset bench, 20 samples, schematic with the
-  extracted stage), and the target puts the threshold in the middle of that spread;
-- for all 16 bits at once, the deskew sweep over all 32 codes of both lines together under PRBS7,
-  dropping 8 and counting 64 words a code, each slicer checked on its own bits. The even slicer
-  takes the middle of its longest error-free run, and the odd slicer the middle of the one of its
-  two longest runs that lies nearer the even slicer's code. A bit where either slicer has no run
-  sets its deskew time-out, and both its codes return to 16;
-- for all 16 bits at once, word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI.
-
-A bit with its calibration time-out set cannot be trimmed, so it carries no data. Its delay code
-stays at 16, it takes no part in alignment, and its deskew flag is not set on top.
-
-Both dies train again together after a restart of either one, from any state, DONE and FAILED
-included:
-
-- A write of CONTROL.START, or a reset of one die alone, stops that die's forwarded clock for
-  1 us and parks its data bits. Its training then starts again as after reset.
-- Once the far clock has been detected, every state watches it. A clock that shows no beacon edge
-  for 32 word clocks (256 ns), or a 1 us window outside 14 to 17 edges, is lost. The die then parks
-  its data bits, holds its demux in reset, drops DONE, clears its time-out flags, sets
-  STATUS.CLOCK_LOST and waits for the far clock again, with its own clock running.
-- A die that has timed out for want of a clock (CLOCK_TIMEOUT) trains as soon as a clock arrives.
-- A request still open in the receive domain when the far clock stopped is answered once the clock
-  runs again, and no new request goes out before that.
-
-So the far die is back in its clock wait within about 0.3 us of the restart, both detectors see
-each other's clock within 3 us after the 1 us pause, and calibration never runs on live data.
-
-Codes reach the receive domain as held data with one synchronised toggle, and delay codes are
-Gray-coded and moved one step at a time. A step waits at most 256 word clocks (about 2 us) for
-its answer, and training as a whole times out 48 us after detection. With no forwarded clock the
-detector times out after 20 us. The logic bench trains all 16 bits in 39.10 us from the later
-reset, and in 39.30 us after a START or a reset of either die (logic bench cases on the typical
-model's numbers under ``tb/``, RTL of 871761e), against 50 us. Each die parks its line for 7 us.
-
-.. list-table:: Registers (APB, 32-bit, word addresses)
-   :header-rows: 1
-
-   * - Address
-     - Name
-     - Access
-     - Bits
-   * - 0x00
-     - CONTROL
-     - RW
-     - 0 START (write 1 restarts training on both dies, reads 0), 1 PRBS31 (send and check
-       PRBS31 after training), 2 ERRORS_CLEAR (write 1, reads 0)
-   * - 0x04
-     - STATUS
-     - RO
-     - 0 DONE, 1 BUSY, 2 FAILED, 3 CLOCK_TIMEOUT, 4 STEP_TIMEOUT, 5 TRAIN_TIMEOUT,
-       6 ALIGN_TIMEOUT, 7 reads 0, 11:8 sequencer state,
-       12 CLOCK_LOST (the far clock stopped after it was detected and training started again;
-       cleared by reset and START)
-   * - 0x08
-     - CAL_TIMEOUT
-     - RO
-     - 15:0 one calibration time-out flag per bit
-   * - 0x0C
-     - DESKEW_TIMEOUT
-     - RO
-     - 15:0 one deskew time-out flag per bit
-   * - 0x10
-     - CLOCK_DAC
-     - RW
-     - 6:0 DAC code of the clock lane, 64 from reset. A write applies at once.
-   * - 0x40 + 4n
-     - DAC_CODE n
-     - RW
-     - 6:0 DAC code of bit n. A write applies while calibration is not running.
-   * - 0x80 + 4n
-     - DELAY n
-     - RW, RO
-     - 4:0 even slicer's delay code of bit n, 12:8 slip (read only), 20:16 odd slicer's delay
-       code. A write sets both codes while training is idle, and each steps one code at a time.
-   * - 0xC0 + 4n
-     - ERRORS n
-     - RO
-     - 7:0 checker errors of bit n since ERRORS_CLEAR, saturating at 255
-
-The logic bench's training trace is in ``doc/training_trace.png``
-(``python3 -m baffle.logic --plot``).
+   The routed logic, routing layers only (``$PYTHON_EXE doc/plot_logic_layout.py`` on the flow
+   run of 9146227's logic at utilisation 40 and density 0.45, one delay line a bit). The present
+   logic was not drawn again.
 
 Package model
 -------------
 
 The 25 mm trace is a coupled RLGC ladder with skin-effect and dielectric-loss branches
 (``baffle/channel.py``), with the victim between two aggressors and a separate guarded clock
-line. Between 50 ohm ports it loses 4.01 dB at 1 GHz, far-end crosstalk from each aggressor is
--26.0 dB, and its DC resistance is 30 ohm (``benches/channel_ac.sp``). No compliance with a
-standard is claimed.
+line. Its DC resistance is 30 ohm. No compliance with a standard is claimed.
+
+.. list-table:: Package model (channel bench, model)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Loss at 1 GHz between 50 ohm ports
+     - 4.01 dB
+   * - Far-end crosstalk at 1 GHz, left and right aggressor
+     - -26.0 dB, -26.0 dB
+   * - Far-end crosstalk from two lines over
+     - -48.2 dB
+   * - Delay
+     - 87.5 ps
+
+.. figure:: channel_loss.png
+
+   Victim loss and far-end crosstalk of the package ladder between 50 ohm ports, from its line
+   constants (``python3 -m baffle.plots channel``, model).
