@@ -699,8 +699,7 @@ sixteenth with its bias.
 
 .. ENERGY-BY-BLOCK-TABLE
 
-At 2.5 Gb/s, the specification's stretch row, the lane runs at typical on the same cells and
-trained codes, and gives:
+At 2.5 Gb/s, the specification's stretch row, the lane at typical gives:
 
 .. LANE-2G5-FIGURES
 

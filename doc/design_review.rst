@@ -1,418 +1,465 @@
 Design review findings
 ======================
 
-The plan was reviewed before design started. Each finding below was shown with a failing case,
-and the plan carries its fix. The last column names the bench or test that covers it now, or
-says that the part is not built yet.
+The plan was reviewed before design started, and the design again after the first lane, after the
+trained lane with the drawn stage, and after the flow and the skewed corners. Each finding was
+shown with a failing case. The tables give what was done and the run that covers it now.
+
+Unless a row names another run, the cover is the sign-off run inside the clean-clone CI run of
+3821e2a (``signoff run`` on both configurations), written "CI of 3821e2a" below. Crossing records
+name the commit whose runs they hold. Where nothing covers a finding, the row says so.
+
+Plan
+----
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 8 30 28
+   :widths: 6 26 8 30 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - What was done
      - Covered by
    * - R1
-     - Front-end levels left out the trace's DC resistance. On a low bit the FE output rose to
-       0.79 to 0.98 V, the termination rose to about 130 ohm and the follower's sink cut off.
+     - Front-end levels left out the trace's DC resistance. On a low bit the front-end output rose
+       to 0.79 to 0.98 V, the termination rose to about 130 ohm and the follower's sink cut off.
      - Serious
-     - Levels derived from the pad with the trace. FE designed at pad low, mean and high with
-       RF about 125 ohm, a longer-channel NMOS and an L of about 1 um follower on an rppd load.
-     - The ``fe_op`` bench prints Vds minus Vdsat of every front-end transistor in the three line
-       states. Row ``fe_headroom`` holds the parked line, the mean level at which the plan asks
-       for 50 mV, at every corner. With the line held low the PMOS leaves saturation at typical,
-       slow and fast (10.6, 48.8 and -45.9 mV, ``vov_margin_min_mv``), which the model's
-       full-swing step responses include, so no row holds that state. The ``rl`` bench prints
-       Rin and return loss in the three states, the return-loss rows hold the worst of them at every
-       corner and crossing, and ``fe_rin`` holds Rin with the line parked. The model takes
-       full-swing rising and falling step responses from transistor runs (``model`` bench).
+     - Levels derived from the pad with the trace. The front end is designed at pad low, mean and
+       high, with a passive termination beside the inverter, a longer-channel NMOS and an L of
+       about 1 um follower on an rppd load (4b07770). The model takes full-swing rising and
+       falling step responses.
+     - ``fe_op`` at every corner and both crossings, CI of 3821e2a: with the line parked every
+       front-end device keeps at least 228.8 mV (``fe_headroom``, fast). With the line held low
+       the PMOS leaves saturation (10.6, 48.8 and -45.9 mV at typical, slow, fast), which the
+       model's step responses include, so no row holds that state. ``rl`` holds return loss in
+       the three line states, worst 13.72 dB. The front-end eye (129.93 mV at slow) and the
+       model's agreement (8.97 % at worst) in the lane.
    * - R2
-     - A PRBS lock at code 16 before deskew sampled on the transition at slow, so every bit
-       timed out.
+     - A PRBS lock at code 16 before deskew sampled on the transition at slow, so every bit timed
+       out.
      - Serious
-     - No separate lock. The sweep counts errors at every code, and a bit with no passing run
-       gets its deskew time-out.
-     - The deskew sweep in ``rtl/deskew_sweep.sv``. The logic bench's ``no_pass`` case ends in
-       the deskew flag, and the lane bench runs the logic on its corner's model before the
-       transistor lane.
+     - No separate lock. The sweep counts errors at every code, and a bit with no passing run gets
+       its deskew time-out.
+     - Logic bench case ``no_pass`` (deskew flag), CI of 3821e2a. Each lane runs the logic on its
+       corner's model and trains codes 18, 7 and 16 at typical, slow, fast (CI of 3821e2a).
    * - R3
      - The out-of-range bit could not time out, because a seven-step search always ends.
      - Serious
-     - The bit is counted once more at its final code, and an end code with every decision on
-       one side sets the flag and returns the DAC to mid-code.
-     - ``rtl/offset_cal.sv``. The logic bench's ``out_of_range`` case is flagged and
-       ``inside_range`` is not (row ``logic_cal_timeout``). The offset bench runs the same search.
+     - The bit is counted once more at its final code, and an end code with every decision on one
+       side sets the flag and returns the DAC to mid-code.
+     - Logic bench cases ``out_of_range`` (flagged) and ``inside_range`` (not flagged), row
+       ``logic_cal_timeout``, CI of 3821e2a. The offset bench runs the same search on 20 samples
+       a corner.
    * - R4
      - Training across two dies ran open loop under reset skew and with no forwarded clock.
      - Serious
-     - Park forced by reset, sequencer on the local clock, a forwarded-clock detector starts
-       both schedules, each pattern held for the far step plus a guard.
-     - The logic bench's ``reset_skew`` case (resets 5 us apart) trains, and its ``no_clock`` case
-       ends in the clock time-out flag.
+     - Park forced by reset, sequencer and time-outs on the local clock, a forwarded-clock
+       detector starts both schedules, each pattern held for the far step plus a guard.
+     - Logic bench cases ``reset_skew`` (resets 5 us apart, trains) and ``no_clock`` (clock
+       time-out), CI of 3821e2a. RTL only: no transistor bench runs two dies.
    * - R5
      - Word alignment on a repeated training word was ambiguous when bits picked eyes one UI
        apart.
      - Serious
      - Alignment reads each bit's PRBS7 phase, and the slip covers 0 to 31 UI.
-     - The logic bench's ``one_ui`` case (bits one and two UI late) aligns every word.
+     - Logic bench case ``one_ui`` (bits one and two UI late), CI of 3821e2a.
    * - R6
      - A binary delay code could swallow a clock pulse at the 15 to 16 step.
      - Serious
      - Gray code decoded inside rx_delay to 31 equal unit loads, changed one step at a time.
-     - The ``delay_steps`` bench (``benches/rx_delay_steps.sp``) counts the divider's edges while the
-       code steps through every value, row ``delay_steps_edges``. The logic bench counts every
-       delay-code change that is not one Gray step.
+     - ``delay_steps`` at every corner, 0 divider edges lost, CI of 3821e2a. Every logic bench
+       case fails on a delay-code change that is not one Gray step.
    * - R7
      - At fast the sweep could centre at the edge of the eye.
      - Serious
      - D0 set from transistor runs, step of 11 to 12 ps at fast and at most 27 ps at slow, and
        the clipped-run bias in the timing budget.
-     - The lane bench prints the chosen code and its margin to both ends at every corner, and
-       ``benches/deskew.sp`` prints the delay of both slicer edges at every code. The lane's codes
-       come from the logic run on the corner's model.
+     - Lane at every corner, CI of 3821e2a: codes to spare 18 and 13, 7 and 24, 16 and 15.
+       ``deskew``: 378 ps at fast, largest step 23.58 ps at slow. ``slicer_residual_clipped``
+       holds the clipped-run bias (35.82 ps against 41).
    * - M1
      - PRBS7's odd period gave each half-rate slicer only half the patterns.
      - Moderate
-     - The lane compares 254 bits.
-     - The lane bench.
+     - The lane compares 254 bits in two runs, the second one bit past a period.
+     - Lane at every corner, 254 bits, CI of 3821e2a.
    * - M2
      - Clock duty error of 26 to 66 ps against a 10 ps budget.
      - Moderate
-     - Driver high and low resistances matched within 5 %. Untrimmed, the sampling clock was still
-       12.7 ps off at slow and 21.0 ps at slow transistors and 0 C, so the duty detector (rx_duty)
-       was built. It compares the spine's input with its complement, the logic trims the clock
-       lane's DAC against it in the sense it finds first, and the spine is sized to centre what the
-       delay lines add behind the trimmed input.
-     - ``driver_balance`` rows at every corner and at both crossings. The ``clock_path`` bench
-       trims the code as the logic does and reads the duty error at the slicers (row
-       ``clock_duty_error``). The ``duty`` and ``duty_offset`` benches give the detector's
-       threshold and its mismatch over 20 samples, and the logic bench's duty cases check the
-       search in both senses and out of range. The detector, the trim and these covers went with
-       V4's fix, and ``bit_clock`` (row ``slicer_residual``) holds each slicer's timing since.
+     - Driver high and low resistances matched within 5 %. The duty detector and trim that
+       followed went with V4's fix: each slicer is trained on its own line, which takes the duty
+       error off the timing path.
+     - ``driver_balance`` at every corner and both crossings (4.55 % at worst), and
+       ``slicer_residual`` on 20 samples a corner (23.615 ps at slow against 24), CI of 3821e2a.
+       The bit clocking at every clock crossing (recorded in bb53ddf).
    * - M3
      - Clock crosstalk onto its neighbours was a tone locked to sampling.
      - Moderate
      - Grounded guards beside the clock trace.
-     - The package model has a separate guarded clock line (``benches/channel_ac.sp``).
+     - Not covered. The guarded clock line is a ladder of its own in the package model, with no
+       coupling to the data lines, so the clock's crosstalk onto them is neither modelled nor
+       measured.
    * - M4
      - Systematic offset of about 46 mV with mismatch against the DAC range.
      - Moderate
-     - DAC range at least 55 mV with its unit current tracking the termination, measured with
-       the lane's termination.
-     - ``dac_range_budget`` row (at least 55 mV) at every corner, and the ``offset`` bench's 20
-       mismatch samples at each corner.
+     - DAC range at least 55 mV with its unit current tracking the termination, measured with the
+       lane's termination.
+     - ``dac_range_budget`` at every corner (57.51 mV at slow) and ``offset`` on 20 samples a
+       corner (4.14 mV at worst after trim), CI of 3821e2a.
    * - M5
      - Multi-bit codes through two-flop synchronisers could arrive as 0 or 31.
      - Moderate
      - Held data with one synchronised toggle.
-     - ``rtl/rx_control.sv`` and ``rtl/apb_regs.sv``. Every logic bench case checks each delay-code
-       change for a single Gray step.
+     - Every logic bench case checks each delay-code change for a single Gray step, CI of
+       3821e2a. The flow's SDC bounds the crossings to one period of the receiving clock.
    * - M6
      - An asynchronous divider release reached 17 lines spread by about 60 ps.
      - Moderate
-     - rstb retimed in each demux, taken on the rising edge of its 1 GHz clock and then on the
-       falling one, after the reference line launches it on its own 1 GHz clock (see V1).
-     - Inside rx_demux and rx_release. The ``demux`` bench at every corner, and ``demux_ref``,
-       the reference line beside one bit, at slow and fast.
+     - The release is retimed in each demux on the rising and then the falling edge of its 1 GHz
+       clock, after the reference line launches it on its own 1 GHz clock (see V1).
+     - ``demux`` at every corner and ``demux_ref`` at slow and fast (0 edges unmeasured, 214 ps
+       at least), CI of 3821e2a. At sf one word-bit edge stays unmeasured (signoff sim of
+       24e4e55), in the pending list.
    * - M7
      - Demux and serialiser handovers were timed nowhere.
      - Moderate
-     - Constrained in the flow's SDC from block-bench figures.
-     - Not built yet (flow). The demux word reaches the logic unregistered through the slip and
-       needs its path constrained in the flow's SDC.
+     - Both are constrained in the flow's SDC from the block benches' clock-to-output figures at
+       slow and fast, which are rows.
+     - Rows ``demux_ck_to_q_*`` and ``tree_d_to_q`` and the flow's slack (0.2039 ns setup,
+       0.0529 ns hold at worst), CI of 3821e2a.
    * - M8
      - The timing budget mixed whole-eye and one-side terms.
      - Moderate
      - One side at a time.
-     - Document only.
+     - The residual rows read one side (24 ps, and 41 ps with the clipped-run bias). The budget
+       itself is not a run.
    * - M9
      - The flow's run time at 15,000 cells threatened CI.
      - Moderate
-     - Logic held to 12,000 cells, flow started first, time recorded.
-     - The logic maps to 11,753 cells in a quick Yosys run. The flow is not built yet.
+     - The flow starts first and its time is recorded. The logic fault is caught on the Icarus
+       bench. The plan's 12,000 cells were not held.
+     - Flow in CI of 3821e2a: 2,151 s wall, the critical path of a 2,499 s run, 0 violations.
+       The logic routes 20,427 cells, 70 % over the plan, and nothing shrinks it yet.
    * - M10
      - The energy table left out the parked replica.
      - Moderate
-     - Replica counted in the receive data path.
-     - The lane bench supplies the replica from the receive data supply.
+     - The replica is counted in the receive data path.
+     - The lane takes the replica from the receive bit's supplies: 11.694 pJ/bit at typical, CI of
+       3821e2a.
    * - M11
      - The spine drives 17 delay lines, not 16.
      - Moderate
-     - clk_spine carries the 16 other lines' input stages as real loads.
-     - ``benches/clk_spine.sp`` and the lane bench.
+     - clk_spine carries the other lines' input stages as real loads, now 33 lines with two a
+       bit.
+     - ``spine`` at every corner (rise 128.1 ps at slow against 150) and the lane, CI of 3821e2a.
 
-The first lane was reviewed in the same way after it landed. Its findings and their cover:
+First lane
+----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 8 30 28
+   :widths: 6 26 8 30 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - What was done
      - Covered by
    * - L1
      - The replica's trace resistor was 47 ohm with its rppd heads, so the dummy input sat 7 to
        11 mV above the signal pad's park level.
      - Serious
-     - rppd w=8u l=0.65u, about 30 ohm with its heads, in rx_bit and rx_clock. Benches stand the
-       package trace as a plain 30 ohm.
-     - ``fe_op`` prints the resistor and the dummy input minus the park level, row
-       ``fe_replica_level`` (within 3 mV at every corner).
+     - rppd w=8u l=0.65u, about 30 ohm with its heads, in rx_bit and rx_clock (4b07770).
+       Benches stand the package trace as a plain 30 ohm.
+     - ``fe_op`` prints the resistor (29.8, 31.7, 27.9 ohm) and ``fe_replica_level`` holds the
+       dummy input within 3 mV of the park level (-1.88 mV at worst), CI of 3821e2a.
    * - L2
-     - With the line held low Rin rose to 75, 87 and 102 ohm (typical, slow, slow transistors at
-       0 C), and return loss fell to 8.5 dB. The parked reading hid it.
+     - With the line held low Rin rose to 75, 87 and 102 ohm, and return loss fell to 8.5 dB at
+       slow transistors and 0 C. The parked reading hid it.
      - Serious
-     - A passive termination of about 180 ohm to 0.68 V beside the inverter, and an l=0.5u NMOS.
-       The return-loss bench reads the worst of the line held low, parked and held high.
-     - ``rl`` bench, locked row ``return_loss`` at every corner and the rows
-       ``return_loss_slow_cold`` and ``return_loss_fast_hot_low``. ``make crossings`` runs it
-       against the passives' corners.
+     - A passive termination of about 180 ohm to 0.68 V beside the inverter, and an l=0.5u NMOS
+       (4b07770). The return-loss bench reads the worst of the line low, parked and high.
+     - ``return_loss`` at every corner (13.72 dB at worst) and at both crossings (13.18 and
+       16.90 dB), CI of 3821e2a. Passives against transistors 14.13 dB and the skewed corners
+       15.35 dB at worst (crossings record of fa1ebb6).
    * - L3
      - Estimated wire loads were missing from most leaves.
      - Serious
-     - Every leaf carries named wire estimates with their basis.
-     - Every block bench and the lane run with them.
+     - Every leaf carries named wire estimates with their basis (io_pad its pad metal, the drawn
+       stage its extraction).
+     - Every bench and the lane run with them. That each leaf has them was read in the netlists
+       of 3821e2a. No check enforces it.
    * - L4
      - The lane took its transmit latency from a table keyed by corner name and tied both DAC
        codes, so it could not run at a crossing or on trained codes.
      - Serious
-     - The latency is read from the lane's own probe run, and the DAC codes of both lanes and the
-       delay code are inputs of the lane script.
-     - The lane bench at every corner.
+     - The latency is read from the lane's own probe run, and both lanes' DAC codes and the delay
+       codes are inputs of the lane script.
+     - Lane at every corner on trained codes (latency 4.97, 5.24, 4.79 ns), CI of 3821e2a. Lanes
+       at four crossings (crossings record of fa1ebb6) and with two mismatch samples at slow
+       (recorded in ee138cb).
    * - L5
      - Offset trimmed against the parked line missed the data's threshold by 3 to 17 mV.
      - Serious
-     - The front end is linear enough that the data's threshold sits within 3 mV of the park
-       level, and offset is referred to that threshold.
-     - ``fe_data_threshold`` rows, and the ``offset`` bench, which refers its trimmed and
-       untrimmed figures to the data's threshold.
+     - The front end keeps the data's threshold within 3 mV of the park level at the locked
+       corners, offset is referred to that threshold, and calibration moves on by a target of two
+       codes (fa1ebb6).
+     - ``fe_data_threshold`` at every corner and both crossings (-2.94 mV at worst) and
+       ``offset_trimmed`` (4.14 mV at worst), CI of 3821e2a. Not met with the passives against
+       slow transistors (-3.37 mV) and at fs (-4.82 and -5.61 mV), in the pending list. The
+       trimmed offset still meets 8 mV there (7.04 mV at worst, crossings record of fa1ebb6).
    * - L6
      - The project's tests repeated rows of the sign-off, with a corner header and figure parser
        of their own.
      - Serious
-     - Block budgets are project rows in ``signoff/baffle_link.toml``, one-bench runs use
+     - Block budgets are project rows of the sign-off configuration, one-bench runs use
        ``signoff sim``, and the deck runner is gone.
-     - ``signoff run``. The project's tests keep to its own Python.
+     - ``signoff run`` holds 123 rows, CI of 3821e2a. pytest (422 tests) keeps to the project's
+       own Python.
    * - L7
      - The lane cost about 5.5 CPU seconds per simulated ns, and more runs were coming.
      - Serious
-     - Source stepping straight away for the operating point, shorter preambles and tails, and a
-       shorter probe with quiet aggressors.
-     - One lane at typical took 3306 CPU s before and 1935 CPU s after on the same cells, with the
-       same decisions and the front-end eye within 0.2 mV.
+     - Source stepping straight away for the operating point, shorter preambles and tails, a
+       shorter probe with quiet aggressors, and CI's wall time recorded at every landing.
+     - CI of 3821e2a: 2,499 s wall, each lane 1,541 to 1,914 s at 7.0 to 8.8 CPU s a simulated
+       ns (its own figure, ``cpu_per_ns_s``).
    * - LM1
      - The cross-coupled pairs ran on the reference current while the load is rppd, so the
        peaking pair reached a loop gain of 0.98 at fast transistors, 0 C and worst resistors.
      - Moderate
-     - The cross-coupled tails come from a local constant-gm reference whose resistor is made of
-       load-resistor units.
-     - ``la_loop_gain`` rows (at most 0.9) at every corner and crossing, worst 0.84.
+     - Cross-coupled tails from a local constant-gm reference whose resistor is made of
+       load-resistor units (424d82b).
+     - ``la_loop_gain`` at every corner and both crossings (0.82 at worst), CI of 3821e2a.
+       Passives against transistors 0.84 (crossings record of fa1ebb6).
    * - LM2
      - The limiting-stage bench held both slicers in reset, which overstated stage 2's gain.
      - Moderate
-     - The ``la_ac`` bench clocks the slicers and reads stage 2's gain from a 1 GHz tone.
-     - ``la_gain_stage2`` rows at every corner and crossing.
+     - ``la_ac`` clocks the slicers and reads stage 2's gain from a 1 GHz tone (424d82b).
+     - ``la_gain_stage2`` at every corner and both crossings (4.04 at worst), CI of 3821e2a.
    * - LM3
      - 5 mV at the slicer took 437 ps at slow and 493 ps at slow transistors and 0 C.
      - Moderate
-     - The smallest pad-referred input resolved before the demux latch closes is shown.
-     - ``slicer_resolved_at_pad`` rows, worst 0.60 mV at slow transistors and 0 C. The 250 ps
-       budget is still missed and listed.
+     - The smallest pad-referred input resolved before the demux latch closes is held as a row.
+       The slicer itself was not made faster.
+     - ``slicer_resolved_at_pad`` at every corner and both crossings (0.55 mV at worst), CI of
+       3821e2a. The 250 ps row is missed (480 ps at slow) and stands in the pending list with
+       three attempts.
    * - LM4
      - Driver high and low resistances were 7.8 % apart at slow transistors and 0 C.
      - Moderate
-     - Both devices wider with a rescaled pre-driver.
-     - ``driver_balance`` rows at every corner and both crossings (worst 4.5 %).
+     - Both devices wider with a rescaled pre-driver (4b07770).
+     - ``driver_balance`` at every corner and both crossings (4.55 % at worst), CI of 3821e2a.
    * - LN1
      - rx_dac's comment overstated the step at slow.
      - Minor
      - Comment rewritten.
-     - ``dac`` bench.
+     - ``dac`` (mean step 0.93 mV at slow), CI of 3821e2a.
    * - LN2
      - The spine bench loaded the lines with 9u/4.5u where the real load is 15u/7.5u, and the
        lane's delay-span run left out the demux's clock inverters.
      - Minor
-     - The spine bench loads cko and ckob with two slicers and the real demux, and the lane's
-       delay-span run and the model's clock run share one builder that loads each line with
-       both slicers and the demux's clock inverters.
-     - ``spine`` bench, lane bench and model.
+     - The spine bench loads its lines with the slicers and the real demux, and the lane and the
+       model load each line alike.
+     - ``spine`` and the lane, CI of 3821e2a.
    * - LN3
      - The deskew bench judged only rising edges of cko and printed at 20 ps.
      - Minor
-     - Both slicer edges are judged, with a 10 ps time step.
-     - ``deskew`` bench and its locked rows.
+     - Both slicer edges, and now both lines, are judged with a 10 ps time step.
+     - ``deskew`` at every corner, CI of 3821e2a.
 
-The drawn limiting stage's extraction was read net by net against the schematic's removed
-estimates (``make layout``, then ``build/extracted/rx_la_stage.spice``). Its findings and their
-cover:
+Drawn limiting stage
+--------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 8 30 28
+   :widths: 6 26 8 30 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - What was done
      - Covered by
    * - LY1
-     - Magic's netlist holds each of a stage's 202 fingers as a device of its own. The limiting
-       stages' transient at slow ran over 14 minutes on it, against about 3 on the schematic, and
-       did not end inside its 20-minute limit with CI loading the machine. The lane holds four
-       stages.
+     - Magic's netlist holds each of a stage's 202 fingers as a device. The limiting stages'
+       transient at slow ran over 14 minutes on it, against about 3 on the schematic.
      - Serious
      - ``layout/merge_fingers.py`` merges fingers with the same terminals and sizes into one
-       multiplied device with their junction totals on each net, and keeps every extracted
-       capacitance. The 32 merged devices match the schematic in sign-off's LVS.
-     - ``tests/test_merge_fingers.py``, and the stage's gain at 1 GHz, which is 2.859 / 2.619 /
-       3.160 on Magic's netlist and 2.8589 / 2.6192 / 3.1602 on the merged one (``stage_gain``).
+       multiplied device with their junction totals, and keeps every extracted capacitance
+       (7a5f08c).
+     - ``make layout`` merged 202 devices to 32, and LVS matched 32 devices, CI of 3821e2a.
+       ``tests/test_merge_fingers.py`` in its pytest. The stage's gain agreed to four digits on
+       both netlists when the merger landed.
    * - LY2
-     - Nets that carry a well or a long gate bar hold far more than their estimates: tail 117.9 fF
-       against 6, vbp 55.4 against 8, vbx 27.6 against 6, tbst 18.6 against 2. The signal nets
-       were close: outp and outn 13.8 and 14.2 fF against 10, inp and inn 3.5 and 2.8 fF against
-       8 (which held the route from the stage before).
+     - Nets that carry a well or a long gate bar hold far more than their estimates (tail
+       117.9 fF against 6, vbp 55.4 against 8).
      - Moderate
-     - None needed in this stage: its rows are met on the extraction. The leaves not drawn yet
-       keep their estimates, and the same kind of net in them is likely to be low in the same way.
-     - The stage's rows on the extraction at every corner (``la_ac``, ``stage_gain``). Not covered
-       for the leaves not drawn yet.
+     - None in this stage, whose rows are met on the extraction.
+     - ``la_ac`` and ``stage_gain`` on the extraction, CI of 3821e2a. Not covered for the leaves
+       that are not drawn, which keep their estimates.
    * - LY3
-     - The input pair's gates are not loaded alike: inp 3.5 fF and inn 2.8 fF, and each input
-       couples to the output of its own sign by 0.26 fF (inp) and 0.09 fF (inn).
+     - The input pair's gates are not loaded alike (3.5 and 2.8 fF).
      - Minor
-     - Left as drawn: the difference is 0.7 fF against the 6 um fingers' gate capacitance and the
-       4 fF route estimate of the level above.
-     - The offset bench, which runs the stage's extraction with mismatch at every corner.
+     - Left as drawn.
+     - ``offset`` with the extraction and 20 samples a corner, CI of 3821e2a.
 
-The trained lane with the drawn stage was reviewed in the same way. Its findings and their cover:
+Trained lane
+------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 8 30 28
+   :widths: 6 26 8 30 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - What was done
      - Covered by
    * - T1
      - One die restarted by START, or reset alone, while the other was trained and sending PRBS7.
        The far die stayed in DONE, so the restarting die calibrated on live decisions and walked
        its DAC codes toward 0 with no flag.
      - Serious
-     - A restart holds the die's forwarded clock off for 1 us. Every state after the clock wait
-       watches the far clock, and on its loss parks the line, holds the demux and waits for it
-       again, so both dies train together from any state.
-     - Logic bench cases ``restart_start`` (die 1 writes START) and ``restart_reset`` (die 0 reset
-       alone), each after both dies are trained. Both must leave DONE, train again with no flag,
-       match the nominal case's codes and pass PRBS7 on live data on both dies.
+     - A restart holds the die's forwarded clock off for 1 us (tx_clock_run). Every state after
+       the clock wait watches the far clock, and on its loss parks the line, holds the demux and
+       waits for it again, so both dies train together from any state (f54700f).
+     - Logic bench cases ``restart_start`` and ``restart_reset``: both dies train again with no
+       flag, the codes equal the nominal case's, retraining 39.30 us, CI of 3821e2a.
+       ``logic_short`` runs ``restart_reset`` on committed numbers. Not covered on transistors:
+       tx_clock has no input that stops the forwarded clock (its driver's park is tied low), so
+       tx_clock_run drives nothing and the pause that the far die must see is not built.
+   * - T2
+     - The clock path, the model and the stand-in trimmed the spine's input to zero shortfall,
+       while the logic stops where the duty detector flips. The lane's clock code came from the
+       model's runs, which share no mismatch sample with the lane.
+     - Serious
+     - A chopped detector came first and met its rows at the locked corners, but missed at the
+       skewed corners and the passives crossing. V2's fix then removed the detector and the trim
+       (f8e569b): each slicer is trained on its own line, so the forwarded clock's duty error
+       does not reach the timing path. The lane takes each slicer's code-0 phase from its own
+       probe run.
+     - ``slicer_residual`` on 20 samples at every corner (17.40, 23.62 and 12.75 ps against 24),
+       CI of 3821e2a. The bit clocking at every clock crossing, 23.62 ps at worst (recorded in
+       bb53ddf).
+   * - T3
+     - The skewed MOS corners sf and fs were run nowhere. At fs the data threshold sat -4.8 mV
+       from the park level, and the trimmed offset reached 7.20 mV.
+     - Moderate
+     - ``crossings/skewed.toml`` holds sf and fs at 27 C and 1.2 V and at 0 C and 105 C with
+       1.14 V (57047dc). ``make crossings`` runs the block benches, the offset run, the bit
+       clocking and the lane there. Calibration moves on by a target of two codes (fa1ebb6).
+     - Crossings record of fa1ebb6: offset after trim 5.39 and 7.04 mV on 20 samples, lanes at
+       sf and fs with 0 errors in 254 bits. Bit clocking recorded in bb53ddf (18.78 and
+       20.26 ps). Missed and pending: the data threshold at fs (-4.82, -5.61 mV) and the slicer's
+       5 mV resolution (346, 380 ps). The lanes at sf and fs ran on one line a bit and were not
+       run again.
    * - T4
      - The stand-in applied the DAC code and offset to parked bits only, so a wrong trim passed on
        live data, and drew offsets with a fixed 3 mV sigma.
      - Moderate
-     - DAC and offset act on every decision, a sent bit sitting half the model's pad-referred eye
-       height from the threshold. The offset spread comes from the offset bench at the corner
-       (3.15, 3.10 and 3.92 mV at tt, ss and ff).
-     - The logic bench, whose restart cases fail on the old RTL, and ``tests/test_model.py``.
-   * - T2
-     - The clock path, the model and the stand-in trimmed the spine's input to zero shortfall,
-       while the logic stops where the detector flips, about -4.4 ps at fast transistors, 105 C
-       and 1.14 V, plus its mismatch offset. The lane's clock code came from the model's runs,
-       which share no mismatch sample with the lane.
-     - Serious
-     - The detector compares the spine's input with a reference and has a chopper at its
-       preamplifier's gates. The logic searches in both chop states and takes the mean, so the
-       comparator's threshold and offset cancel. The clock path bench runs the detector's threshold
-       search beside the path and trims where the logic's two searches would end. The model runs
-       the same search, and the stand-in flips at its mean with a drawn offset in each chop state.
-       The lane takes its clock lane's shortfall at mid-code from its own probe run.
-     - ``clock_duty_error`` and ``duty_detector_threshold`` at every corner, from the clock path
-       deck that the lane runs beside its segments on its model's threshold search, ``duty_detector_threshold_mismatch`` over 20 samples, the logic bench's
-       ``detector_offset`` case, ``tests/test_clock_path.py``, and the clock path sections of
-       ``crossings/results.md``, until the detector went with V4's fix.
-   * - T3
-     - The skewed MOS corners sf and fs were run nowhere.
-     - Moderate
-     - ``crossings/skewed.toml`` holds sf and fs at 27 C and 1.2 V and at 0 C and 105 C with
-       1.14 V, and ``make crossings`` runs the block benches, the offset run, the clock path and
-       the lane there. The parked search's code moves on by a calibration target of two codes,
-       which centres the front end's park-to-data gap (sf to fs) in the trimmed offset. A step on
-       live data would land on the pad's eye, not the front end's, and its edges lie past the
-       DAC's reach (Design failures, Offset bench). The slicers' clocks miss 10 ps at sf and fs
-       behind a detector that meets its own row; that stays pending with three attempts.
-     - The skewed sections of ``crossings/results.md``, ``offset_trimmed`` over 20 samples,
-       ``tests/test_offset_target.py`` and the logic bench's range cases.
-   * - Minor
+     - DAC and offset act on every decision, and the offset spread comes from the offset bench at
+       the corner (f54700f).
+     - The logic bench on the typical model, 13 cases and 0 failures, CI of 3821e2a, and
+       ``tests/test_model.py`` in its pytest.
+   * - TN1
      - The duty bench's sweep ended at -4 ps, the crossings' block sections ran on the schematic
        stage, and this table said that ``fe_headroom`` holds the three line states.
      - Minor
-     - The threshold search sweeps -6 to 6 ps in each chop state. The block sections were run
-       again on the extraction. ``fe_headroom`` holds the parked line, which R1 now says.
-     - The clock path bench and ``crossings/results.md``.
+     - The block sections ran again on the extraction. ``fe_headroom`` holds the parked line,
+       which R1 says. The duty bench went with the detector.
+     - Crossings record of fa1ebb6, and ``fe_op``, CI of 3821e2a.
 
-The flow, the chopped detector and the skewed corners were reviewed after they landed. Its
-findings and their cover:
+Flow, detector and skewed corners
+---------------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 28 8 30 28
+   :widths: 6 26 8 30 30
 
    * - Id
      - Failing case
      - Severity
-     - Fix
+     - What was done
      - Covered by
    * - V1
      - rx_clk250 came from the reference line's divider, which waited for demux_rstb, and the
        sequencer raised demux_rstb only after it had detected the far clock through beacons made
-       on rx_clk250, so no die could train. A free-running reference divider would have let each
-       bit's divider start on any of four 1 GHz edges, up to 3 ns from rx_clk250.
+       on rx_clk250, so no die could train.
      - Serious
-     - The reference divider runs from the die's reset alone. rx_control lowers demux_rstb when
-       the first request of a training (release_bits) is taken and raises it once every delay
-       code reads 16. The release leaf takes it on rx_clk250 and launches it again on the
-       reference line's 1 GHz clock, so each bit's divider leaves reset in phase with the
-       reference's (datasheet, Logic).
-     - ``demux_ref`` at slow and fast with rows at codes 0, 16 and 31 and a missing count; the
-       logic bench's stand-in, which makes rx_clk250 only after the die's reset and places each
-       word at its modelled phase, with ``tests/cases/old_release.patch`` ending in the clock
-       time-out; ``logic_short`` and the logic fault.
+     - The reference divider runs from the die's reset alone. demux_rstb falls when the first
+       request of a training is taken and rises once every delay code reads 16. The release leaf
+       takes it on rx_clk250 and launches it again on the reference line's 1 GHz clock, so each
+       bit's divider leaves reset in phase with the reference's (9ec0fcb, 1e10b24).
+     - ``demux_ref`` at slow and fast, codes 0, 16 and 31, 214 ps at least and 0 edges
+       unmeasured, CI of 3821e2a. The logic bench's stand-in makes rx_clk250 only after the die's
+       reset, and ``tests/cases/old_release.patch`` on a copy ends in the clock time-out.
+       ``logic_short`` and the logic fault (``gray_shift``, 200 failures), CI of 3821e2a. At sf
+       one edge stays unmeasured (signoff sim of 24e4e55, pending).
    * - V2
-     - Each bit's delay line puts its two sampling edges tens of picoseconds off half a period
-       under mismatch, and no trim reaches it.
+     - Each bit's delay line put its two sampling edges tens of picoseconds off half a period
+       under mismatch (worst 81.2 ps at slow), and no trim reached it.
      - Serious
-     - Two delay lines a bit, each with its own code. The sweep steps both lines together, counts
-       each slicer on its own bits and gives each slicer the middle of its own passing run. The
-       odd slicer takes the run nearest the even slicer's code, so both stay in one eye.
-     - ``bit_clock`` with 20 mismatch samples at each corner (row ``slicer_residual``), the
-       logic bench's ``odd_apart``, ``odd_closed`` and ``wide_step`` cases, the lane's
-       ``slicer_margin`` row, and ``make lane-mismatch`` (``crossings/lane_mismatch.md``).
+     - Two delay lines a bit, each with its own code. The sweep steps both together, counts each
+       slicer on its own bits and gives each slicer the middle of its own passing run. The odd
+       slicer takes the run nearer the even slicer's code (f8e569b, 27e81a8, aaf9ce6).
+     - ``slicer_residual`` on 20 samples a corner (23.62 ps at worst against 24) and
+       ``slicer_margin`` in the lane (176.0 ps at slow against 62), CI of 3821e2a. Logic bench
+       cases ``odd_apart``, ``odd_closed`` and ``wide_step``, CI of 3821e2a. The lane at slow on
+       two mismatch samples (recorded in ee138cb). bit_clock interpolates between five codes, so
+       single steps' unevenness under mismatch (about 2 ps at slow) is not in the residual, whose
+       slow figure is 0.4 ps under its row.
    * - V3
-     - CI ran 5,027 to 6,215 s against its hard limit of 7,200 s, with the flow on the critical path.
+     - CI ran 5,027 to 6,215 s against its hard limit of 7,200 s, with the flow on the critical
+       path.
      - Serious
-     - The lock lists the flow's rows first; the logic spread for routing; the logic fault on a
-       short bench; one detector threshold search a corner, run by the lane; both configurations
-       side by side; a larger step where the figures stay put.
-     - The README's CI section, with each bench's wall and CPU time before and after.
+     - The lock lists the flow's rows first (4e20ac9), the logic is spread for routing
+       (ca0a8e4), the logic fault runs on a short bench, both configurations and pytest run side
+       by side, and a larger step where the figures stay put.
+     - CI of 3821e2a: 2,499 s wall, 18,720 CPU s, with every bench's CPU time in the README.
    * - V4
-     - The duty trim runs out of range at slow under mismatch, and train_fail rises.
+     - The duty trim ran out of range at slow under mismatch, and train_fail rose.
      - Serious
-     - V2's fix. The duty detector, the duty trim and their rows are gone, and the clock lane's
-       DAC stays at mid-code.
-     - As V2, and ``make lane-mismatch``, where neither sample raises a flag.
-   * - Moderate
-     - An aborted duty trim left the clock DAC at an end code; the SDC's rx_data hold bound took
-       the fast corner's earliest arrival and tx_data was timed against the logic's clock tree;
-       the README's flow figures came from an older commit; the logic bench read its codes
-       mid-search after an early flag.
+     - V2's fix. The duty detector, the trim and their rows are gone, and the clock lane's DAC
+       stays at mid-code (f8e569b).
+     - As V2. The lane at slow on two mismatch samples trained with no flag (recorded in
+       ee138cb).
+   * - VM1
+     - The clock DAC's trim was weak at slow (0.091 ps a code) and timed out with the passives at
+       best case against slow transistors.
      - Moderate
-     - An abort returns the code to 64, and the clock lane's toggles at codes 0 and 127 are
-       counted. rx_data's minimum is 0.314 - 0.686 ns (slow) and tx_data is timed against clk250
-       at the port. Every flow figure names its run. Cases run to DONE or FAIL.
-     - ``flow/constraint.sdc`` and the README's flow table. The rows ``clock_toggles_code0`` and
-       ``clock_toggles_code127`` and the ``restart_duty`` logic case covered the trim until it
-       went with V4's fix.
+     - The trim went with V4's fix.
+     - No longer applies. The lane runs the clock lane at code 64 at every corner, CI of 3821e2a.
+   * - VM2
+     - An aborted duty trim left the clock DAC at an end code.
+     - Moderate
+     - The trim went with V4's fix. CLOCK_DAC keeps 64 or its written value through a restart.
+     - No longer applies.
+   * - VM3
+     - The SDC's rx_data hold bound took the fast corner's earliest arrival, and tx_data was timed
+       against the logic's clock tree.
+     - Moderate
+     - rx_data's minimum is 0.314 - 0.686 ns (slow), and tx_data is timed against clk250 at the
+       port (f32fcc0).
+     - Flow in CI of 3821e2a: hold slack 0.2061 ns at slow and 0.0529 ns at fast.
+   * - VM4
+     - The README's flow slack came from an older commit.
+     - Moderate
+     - Every flow figure names its run.
+     - The README and the datasheet quote the flow in CI of 3821e2a.
+   * - VM5
+     - The logic bench ended a case as soon as train_fail rose, so a case with an early flag read
+       its codes mid-search.
+     - Moderate
+     - Each case runs until both dies leave training, in DONE or FAIL.
+     - The logic bench's 13 cases, CI of 3821e2a.
+   * - VM6
+     - Training took 46.55 us against 50, so any added step needed time found elsewhere.
+     - Moderate
+     - The duty trim's 7.7 us went with V4's fix, and the sweep serves both lines at once.
+     - ``training_time`` 39.10 us, CI of 3821e2a.
+   * - VM7
+     - The calibration target centres the spread of all corners (-4.0 to +8.8 mV), not each
+       corner's.
+     - Moderate
+     - Left as it is, since the trimmed offset meets 8 mV on 20 samples everywhere it was run.
+     - ``offset_trimmed`` (4.14 mV at worst), CI of 3821e2a. The skewed crossings 7.04 mV at worst
+       (crossings record of fa1ebb6). The passives crossing has no offset run.
