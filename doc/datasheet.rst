@@ -10,12 +10,12 @@ is synthesisable SystemVerilog.
 
 Every figure names the run that made it and its kind:
 
-- schematic: transistors with the kit's models and named wire estimates;
-- schematic, extracted stage: the same, with both limiting stages of the data bit and of the
-  clock lane taken from the drawn stage's capacitance extraction;
-- extracted: the drawn limiting stage alone, from its extraction;
-- model: the statistical model, built from transistor runs at the corner, or the package ladder;
-- RTL: the logic in Icarus, on numbers of the typical model.
+- A schematic figure is simulated on transistors with the kit's models and named wire estimates.
+- Schematic, extracted stage, is the same with both limiting stages of the data bit and of the
+  clock lane taken from the drawn stage's capacitance extraction.
+- An extracted figure is the drawn limiting stage alone, from its extraction.
+- A model figure comes from the statistical model, built from transistor runs at the corner, from
+  the package ladder, or from the logic in Icarus against the model's numbers (model, RTL).
 
 Unless a table says otherwise, a figure comes from the sign-off run inside the clean-clone CI run
 of 3821e2a (``signoff run signoff/baffle_link.toml`` and ``signoff run
@@ -544,19 +544,19 @@ Note that the clock pause needs a stop input on tx_clock that is not built (Inte
      - Run, kind
    * - All 16 bits trained from the later reset, worst of the 13 logic bench cases
      - 39.10 us
-     - logic, RTL on the typical model built in the same run
+     - logic, model (RTL on the typical model built in the same run)
    * - Trained again after a reset of one die
      - 39.30 us
-     - logic, RTL
+     - logic, model (RTL)
    * - Codes after the restart against the nominal case
      - equal (0 DAC and 0 delay codes apart)
-     - logic, RTL
+     - logic, model (RTL)
    * - Training in each lane's own logic run, typical / slow / fast
      - 38.95 / 39.08 / 38.97 us
-     - lane, RTL on that corner's model
+     - lane, model (RTL on that corner's model)
    * - Unknown outputs after reset
      - 0
-     - logic, RTL
+     - logic, model (RTL)
 
 The specification holds training within 50 us. The logic bench's 13 cases (nominal, out of range,
 just inside the range, resets 5 us apart, no clock, no passing code, bits one and two UI late,
@@ -565,8 +565,8 @@ ended with 0 failures.
 
 .. figure:: training_trace.png
 
-   Training trace of the receiving die, logic bench nominal case in the CI run of 3821e2a (RTL on
-   the typical model's numbers): four bits' DAC codes through the search and their checker
+   Training trace of the receiving die, logic bench nominal case in the CI run of 3821e2a (model,
+   RTL on the typical model's numbers): four bits' DAC codes through the search and their checker
    errors at each delay code of the sweep.
 
 Receive word clock
@@ -693,9 +693,14 @@ parked replica and dummy front end, DAC, bias, limiting stages, slicers and demu
 lines, and one sixteenth of both clock paths, each from its own supply over the compared bits.
 The serialiser's inputs are bench sources, so the logic's energy is not in it. The table below
 splits it by block group at typical, slow and fast beside the total, each group read from a
-supply of its own in the lane: the transmit tree and driver; the replica and both front ends;
-the DAC, bias and limiting stages; the slicers and demux; the delay lines; and the clock path's
-sixteenth with its bias.
+supply of its own in the lane (lane bench, schematic with the extracted stage). The groups are:
+
+- the transmit tree and driver
+- the replica and both front ends
+- the DAC, bias and limiting stages
+- the slicers and demux
+- the delay lines
+- the clock path's sixteenth and its bias
 
 .. ENERGY-BY-BLOCK-TABLE
 
