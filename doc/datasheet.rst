@@ -1305,9 +1305,8 @@ read with its own Liberty alone.
 
 .. figure:: logic_layout.png
 
-   The routed logic, routing layers only (``$PYTHON_EXE doc/plot_logic_layout.py`` on the flow
-   run of 9146227's logic at utilisation 40 and density 0.45, one delay line a bit). The present
-   logic was not drawn again.
+   The routed logic, routing layers only (``$PYTHON_EXE doc/plot_logic_layout.py`` on the GDS of
+   the flow bench in the CI run of 3821e2a).
 
 Package model
 -------------
