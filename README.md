@@ -80,8 +80,8 @@ a whole PRBS7 period, so each slicer sees every pattern. A run of 254 bits prove
 The stretch row at 2.5 Gb/s was not measured in this run (the datasheet's Lane section gives it
 once it is run).
 
-Three rows of the specification's block budgets are missed in this run and stand in
-`signoff/pending`, each with three recorded attempts: the front end's current at fast (6.14 mA
+Three of the plan's block budgets, held as project rows of the sign-off, are missed in this run
+and stand in `signoff/pending`, each with three recorded attempts: the front end's current at fast (6.14 mA
 against 5.5), the slicers' input common mode at slow transistors and 0 C (0.293 V against 0.30)
 and the slicer's resolution of 5 mV at slow (480 ps against 250).
 
