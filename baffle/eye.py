@@ -4,9 +4,9 @@ from scipy.signal import fftconvolve
 from scipy.special import ndtr
 
 from baffle import measure
+from baffle.rate import UI
 
-UI = 500e-12
-STEP = UI / 200                 # time grid of responses and sampling phases
+STEP = UI / 200                 # time grid of responses and sampling phases, at every rate
 VOLT_STEP = 0.1e-3              # voltage bin of the histograms
 JITTER_SPAN = 8.0               # jitter and noise kernels reach this many sigma
 
@@ -28,12 +28,15 @@ class Responses:
     A rising or falling victim edge changes the output by `rising` or `falling` after the edge,
     and the output rests at `low` and `high` for long runs of zeros and ones. A neighbour's edge
     adds `crosstalk[(name, victim_bit, edge_bit)]`, taken with the victim held at that bit.
-    Values are turned so that a one lies above a zero.
+    Values are turned so that a one lies above a zero. Bits last ui seconds.
     """
 
-    def __init__(self, rising, falling, low, high, crosstalk):
+    def __init__(self, rising, falling, low, high, crosstalk, ui=UI):
         if not np.isfinite(low) or not np.isfinite(high) or high == low:
             raise EyeError("the high and low levels are missing or equal")
+        if not STEP * 20 <= ui <= 1e-9:
+            raise EyeError(f"a unit interval of {ui * 1e12:.1f} ps is outside the time grid's range")
+        self.ui = ui
         self.polarity = 1.0 if high > low else -1.0
         sign = self.polarity
         self.low = sign * low
@@ -109,8 +112,9 @@ def victim_histograms(responses, times, cursor):
     Bits are equally likely and independent. The sum over edges depends on neighbouring bits,
     so it is built bit by bit with the previous bit as state.
     """
-    oldest = -int(np.ceil(responses.length / UI)) - 1
-    newest = int(np.floor(times.max() / UI))
+    ui = responses.ui
+    oldest = -int(np.ceil(responses.length / ui)) - 1
+    newest = int(np.floor(times.max() / ui))
     swing = abs(responses.high - responses.low)
     axis = Axis.spanning(min(responses.low, responses.high) - swing - 0.05,
                          max(responses.low, responses.high) + swing + 0.05)
@@ -122,7 +126,7 @@ def victim_histograms(responses, times, cursor):
         states.append(histogram)
 
     for bit in range(oldest, newest + 1):
-        delay = times - bit * UI
+        delay = times - bit * ui
         rise = responses.victim(1, delay)
         fall = responses.victim(0, delay)
         new = []
@@ -139,17 +143,17 @@ def victim_histograms(responses, times, cursor):
     return axis, total / total.sum(axis=1, keepdims=True)
 
 
-def neighbour_histograms(times, edge_response, length):
+def neighbour_histograms(times, edge_response, length, ui=UI):
     """Distribution of one neighbour's crosstalk at each sampling time; bits independent and equally likely.
 
     edge_response(edge_bit, delays) gives the change after a rising (1) or falling (0) edge, and
     the response has settled `length` after its edge.
     """
-    oldest = -int(np.ceil(length / UI)) - 1
-    newest = int(np.floor(times.max() / UI)) + 1
+    oldest = -int(np.ceil(length / ui)) - 1
+    newest = int(np.floor(times.max() / ui)) + 1
     reach = 0.0
     for bit in range(oldest, newest + 1):
-        delay = times - bit * UI
+        delay = times - bit * ui
         reach += max(np.abs(edge_response(1, delay)).max(), np.abs(edge_response(0, delay)).max())
     axis = Axis.spanning(-reach - 2 * VOLT_STEP, reach + 2 * VOLT_STEP)
     zero = int(round(-axis.start / VOLT_STEP))
@@ -158,7 +162,7 @@ def neighbour_histograms(times, edge_response, length):
     states[1][:, zero] = 0.5
 
     for bit in range(oldest, newest + 1):
-        delay = times - bit * UI
+        delay = times - bit * ui
         rise = edge_response(1, delay)
         fall = edge_response(0, delay)
         states = [0.5 * (states[0] + shifted(states[1], fall)), 0.5 * (states[1] + shifted(states[0], rise))]
@@ -211,11 +215,11 @@ def skewed_neighbour(responses, name, cursor, times, skew):
         return responses.neighbour(name, cursor, edge_bit, delay)
 
     if abs(shift) > SKEW_REACH:
-        return neighbour_histograms(times - shift * STEP, edge_response, responses.length)
+        return neighbour_histograms(times - shift * STEP, edge_response, responses.length, responses.ui)
     key = (name, cursor, times[0], times.size)
     if key not in responses.memo:
         wide = times[0] + (np.arange(times.size + 2 * SKEW_REACH) - SKEW_REACH) * STEP
-        responses.memo[key] = neighbour_histograms(wide, edge_response, responses.length)
+        responses.memo[key] = neighbour_histograms(wide, edge_response, responses.length, responses.ui)
     axis, histograms = responses.memo[key]
     first = SKEW_REACH - shift
     return axis, histograms[first:first + times.size]
@@ -234,11 +238,12 @@ def statistical(responses, neighbours, noise, jitter, ber, second=None):
     """
     if ber <= 0 or ber >= 0.5 or noise < 0 or jitter < 0:
         raise EyeError("bad error ratio, noise or jitter")
+    ui = responses.ui
     middle = responses.middle_delay()
     weights = gaussian_kernel(jitter, STEP)
     reach = (weights.size - 1) // 2
-    phases = int(round(2 * UI / STEP))
-    times = middle - UI / 2 + (np.arange(phases + 2 * reach) - reach) * STEP
+    phases = int(round(2 * ui / STEP))
+    times = middle - ui / 2 + (np.arange(phases + 2 * reach) - reach) * STEP
 
     noise_kernel = gaussian_kernel(noise, VOLT_STEP)
     noise_axis = Axis(-(noise_kernel.size - 1) // 2 * VOLT_STEP, noise_kernel.size)
@@ -248,7 +253,7 @@ def statistical(responses, neighbours, noise, jitter, ber, second=None):
 
         def edge_response(edge_bit, delay, response=response):
             return (1 if edge_bit else -1) * sample(response, delay)
-        further.append(neighbour_histograms(times, edge_response, response.size * STEP))
+        further.append(neighbour_histograms(times, edge_response, response.size * STEP, ui))
 
     quantiles = []
     for cursor in (0, 1):
@@ -275,7 +280,7 @@ def statistical(responses, neighbours, noise, jitter, ber, second=None):
     sampled = times[reach:reach + phases]
     best, middle_index = measure.open_run(heights)
     centre = sampled[int(round(middle_index))] if middle_index is not None else sampled[int(np.argmax(heights))]
-    return {"height": float(heights.max()), "width": best * STEP / UI, "centre": float(centre),
+    return {"height": float(heights.max()), "width": best * STEP / ui, "centre": float(centre),
             "times": sampled, "heights": heights,
             "ones": responses.polarity * quantiles[1], "zeros": responses.polarity * quantiles[0]}
 
@@ -289,23 +294,24 @@ def waveform(responses, victim, aggressors, skews=None, step=STEP):
     The line rests at the first bit's level before the stream. Values keep the output's own sign.
     """
     victim = measure_bits(victim, "victim")
-    time = np.arange(int(round((victim.size * UI + responses.length) / step))) * step
+    ui = responses.ui
+    time = np.arange(int(round((victim.size * ui + responses.length) / step))) * step
     value = np.full(time.size, responses.high if victim[0] else responses.low)
     for index in np.flatnonzero(np.diff(victim)) + 1:
-        value += responses.victim(int(victim[index]), time - index * UI)
+        value += responses.victim(int(victim[index]), time - index * ui)
     for name, bits in aggressors.items():
         bits = measure_bits(bits, name)
         skew = (skews or {}).get(name, 0.0)
         for index in np.flatnonzero(np.diff(bits)) + 1:
             for level in (0, 1):
-                held = victim_level(victim, time - responses.middle_delay())
-                change = responses.neighbour(name, level, int(bits[index]), time - skew - index * UI)
+                held = victim_level(victim, time - responses.middle_delay(), ui)
+                change = responses.neighbour(name, level, int(bits[index]), time - skew - index * ui)
                 value += np.where(held == level, change, 0.0)
     return time, responses.polarity * value
 
 
-def victim_level(victim, moment):
-    index = np.clip(np.floor(np.asarray(moment) / UI).astype(int), 0, victim.size - 1)
+def victim_level(victim, moment, ui=UI):
+    index = np.clip(np.floor(np.asarray(moment) / ui).astype(int), 0, victim.size - 1)
     return victim[index]
 
 
@@ -325,12 +331,13 @@ def deterministic(responses, victim, aggressors, first, count, lags=4):
     if first < 0 or count < 2 or first + count > victim.size:
         raise EyeError("the window does not lie inside the victim's bits")
     time, value = waveform(responses, victim, aggressors)
+    ui = responses.ui
     best = None
     for lag in range(lags):
-        start = (first + lag) * UI
-        if start + (count + 1) * UI > time[-1]:
+        start = (first + lag) * ui
+        if start + (count + 1) * ui > time[-1]:
             continue
-        height, width, _ = measure.eye_centred(time, value, victim[first:first + count], UI, start,
+        height, width, _ = measure.eye_centred(time, value, victim[first:first + count], ui, start,
                                                int(responses.polarity))
         if best is None or (width, height) > (best[1], best[0]):
             best = (height, width)

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from baffle import logic, measure, model, spice, txdata
+from baffle.rate import BIT_RATE, UI, unit_interval
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["tx_bit", "tx_clock", "rx_bit", "rx_clock", "lane"]
@@ -75,19 +76,20 @@ class Timing:
     """Bench timing of the transmit tree.
 
     The local clock's rising edges start at CLOCK_START + n periods. Reset is released in the
-    low phase before the edge at `first`, and word n changes at first + 8n UI + WORD_OFFSET. Bit k
+    low phase before the edge at `first`, and word n changes at first + 8n UI + WORD_OFFSET, which
+    scales with the UI. Bit k
     leaves the transmitter's pad centred at first + latency + k UI, where the latency is read from
     the probe run at the corner.
     """
 
     CLOCK_START = 0.5e-9
     FIRST_EDGE = 3
-    WORD_OFFSET = 1e-9
+    WORD_OFFSET = 1e-9          # at the default rate
     RX_RELEASE = 14e-9
 
     def __init__(self, rate, latency=None):
         self.latency = latency
-        self.ui = 1 / rate
+        self.ui = unit_interval(rate)
         self.period = 2 * self.ui
         self.first = self.CLOCK_START + self.FIRST_EDGE * self.period
         self.tx_release = self.first - 0.35 * self.period
@@ -101,8 +103,8 @@ class Timing:
 
     def words(self, bits, vdd):
         whole = len(bits) - len(bits) % txdata.BITS_PER_WORD
-        for points in txdata.data_pwl(list(bits[:whole]), self.first, self.WORD_OFFSET * self.ui / 0.5e-9,
-                                      edge=EDGE):
+        for points in txdata.data_pwl(list(bits[:whole]), self.first, self.WORD_OFFSET * self.ui / UI,
+                                      edge=EDGE, ui=self.ui):
             times = [time for time, _ in points]
             levels = [vdd * level for _, level in points]
             yield times, levels
@@ -499,9 +501,17 @@ def code_argument(limit):
     return parse
 
 
+def rate_argument(text):
+    try:
+        unit_interval(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return float(text)
+
+
 def arguments(argv=None):
     parser = argparse.ArgumentParser(description="run the lane at the corner that signoff gives")
-    parser.add_argument("--rate", type=float, default=2e9)
+    parser.add_argument("--rate", type=rate_argument, default=BIT_RATE, help="bit rate in bits a second")
     parser.add_argument("--delay-even", type=code_argument(CODES), help="victim's even delay code, in place of the logic's")
     parser.add_argument("--delay-odd", type=code_argument(CODES), help="victim's odd delay code, in place of the logic's")
     parser.add_argument("--dac-bit", type=code_argument(DAC_CODES), help="victim's DAC code, in place of the logic's")
@@ -521,7 +531,7 @@ def main(argv=None):
 
     # PROBE AND MODEL
     found = probe(corner, folder, environment, rate, codes, timeout,
-                  lambda: model.Model.at_corner(environment, folder / "model"))
+                  lambda: model.Model.at_corner(environment, folder / "model", rate=rate))
     corner_model = found["model"]
     offset = corner_model.pad_at(0.0) - corner_model.pad_at(found["fe_middle"])
     print(f"transmit_latency_ns = {found['latency'] * 1e9:.3f}")

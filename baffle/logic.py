@@ -10,12 +10,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from baffle.rate import UI
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TB = ROOT / "tb"
 NUMBERS = TB / "typical_numbers.json"
 LANES = 16
-UI_PS = 500.0
+WORD_PS = round(8 * UI * 1e12)  # word clock at the default rate
 LOG = "{case}.log"
 
 CHECK = re.compile(r"^check (\S+) (\S+) (pass|fail)\b(.*)$")
@@ -54,12 +56,11 @@ def compile_bench(folder, root=ROOT):
 # STAND-IN NUMBERS
 
 def check_numbers(numbers):
-    for key in ("dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "park_mv", "offsets_mv",
-                "skews_even_ps", "skews_odd_ps"):
+    for key in ("ui_ps", "dac_step_mv", "delay_step_ps", "eye_width_ui", "eye_height_pad_mv", "park_mv",
+                "offsets_mv", "skews_even_ps", "skews_odd_ps"):
         if key not in numbers:
             raise LogicError(f"model numbers lack {key}")
-    if abs(float(numbers.get("ui_ps", UI_PS)) - UI_PS) > 1e-6:
-        raise LogicError(f"the bench runs at a 500 ps UI, not {numbers['ui_ps']}")
+    ui_ps = unit_interval_ps(numbers)
     for key in ("offsets_mv", "skews_even_ps", "skews_odd_ps"):
         if not isinstance(numbers[key], list) or len(numbers[key]) != LANES:
             raise LogicError(f"model numbers need 16 {key}")
@@ -74,8 +75,24 @@ def check_numbers(numbers):
         raise LogicError(f"implausible eye height at the pad: {numbers['eye_height_pad_mv']} mV")
     bounded_number(numbers, "park_mv", "the parked line's level against the data's threshold", 20, "mV")
     for lane, (even, odd) in enumerate(zip(numbers["skews_even_ps"], numbers["skews_odd_ps"])):
-        if abs(odd - even) >= UI_PS / 2:
+        if abs(odd - even) >= ui_ps / 2:
             raise LogicError(f"bit {lane}'s slicers are skewed {odd - even} ps apart, half a UI or more")
+
+
+def unit_interval_ps(numbers):
+    """The numbers' unit interval, from 200 ps (5 Gb/s) to 1000 ps (1 Gb/s)."""
+    try:
+        value = float(numbers["ui_ps"])
+    except (KeyError, TypeError, ValueError):
+        raise LogicError(f"the unit interval is missing or not a number: {numbers.get('ui_ps')!r}") from None
+    if not 200 <= value <= 1000:
+        raise LogicError(f"implausible unit interval: {value} ps")
+    return value
+
+
+def word_ps(numbers):
+    """The word clock's period, eight bits, in whole ps."""
+    return round(8 * unit_interval_ps(numbers))
 
 
 def bounded_number(numbers, key, what, limit, unit):
@@ -90,22 +107,23 @@ def bounded_number(numbers, key, what, limit, unit):
 
 
 def stand_in(numbers, offsets_mv=None, extra_ui=None, eye_width_ui=None, odd_eye_width_ui=None):
-    """Text of the stand-in file: DAC step (uV), delay step (fs), half the eye height at the pad (uV)
-    and the parked line's level against the data's threshold at the pad (uV), then per bit the offset
+    """Text of the stand-in file: DAC step (uV), delay step (fs), half the eye height at the pad (uV),
+    the parked line's level against the data's threshold at the pad (uV) and the UI (fs), then per bit the offset
     (uV), the even and the odd slicer's skew at code 0 (fs), whole UI of extra lateness, and the even
     and the odd slicer's half eye width (fs). Both skews of a bit are brought into the first UI by the
     same whole UI, which keeps the slicers' eyes together."""
     check_numbers(numbers)
+    ui_ps = unit_interval_ps(numbers)
     offsets_mv = offsets_mv or numbers["offsets_mv"]
     extra_ui = extra_ui or [0] * LANES
     eye_width_ui = eye_width_ui or [numbers["eye_width_ui"]] * LANES
     odd_eye_width_ui = odd_eye_width_ui or eye_width_ui
     lines = [f"{round(numbers['dac_step_mv'] * 1e3)} {round(numbers['delay_step_ps'] * 1e3)} "
-             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(numbers['park_mv'] * 1e3)}"]
+             f"{round(numbers['eye_height_pad_mv'] / 2 * 1e3)} {round(numbers['park_mv'] * 1e3)} {round(ui_ps * 1e3)}"]
     for lane in range(LANES):
         even_ps, odd_ps = numbers["skews_even_ps"][lane], numbers["skews_odd_ps"][lane]
-        wrap_ps = math.floor(even_ps / UI_PS) * UI_PS
-        half_widths = [round(width[lane] * UI_PS / 2 * 1e3) for width in (eye_width_ui, odd_eye_width_ui)]
+        wrap_ps = math.floor(even_ps / ui_ps) * ui_ps
+        half_widths = [round(width[lane] * ui_ps / 2 * 1e3) for width in (eye_width_ui, odd_eye_width_ui)]
         lines.append(f"{round(offsets_mv[lane] * 1e3)} {round((even_ps - wrap_ps) * 1e3)} "
                      f"{round((odd_ps - wrap_ps) * 1e3)} {extra_ui[lane]} {half_widths[0]} {half_widths[1]}")
     return "\n".join(lines) + "\n"
@@ -121,14 +139,14 @@ ODD_APART = (3, -4, 4, -3)      # codes from each bit's even eye to its odd one,
 WIDE_STEP_PS = 27.0             # the slow corner's largest delay step
 
 
-def open_codes(step_ps, skew_ps, half_width_ps):
+def open_codes(step_ps, skew_ps, half_width_ps, ui_ps):
     """Each code's eye, in whole UI from the slicer's own bit, and whether it samples inside it, as the
     stand-in reckons them."""
     codes = []
     for code in range(32):
         position = code * step_ps - skew_ps
-        eye = math.floor(position / UI_PS + 0.5)
-        codes.append((eye, abs(position - eye * UI_PS) < half_width_ps))
+        eye = math.floor(position / ui_ps + 0.5)
+        codes.append((eye, abs(position - eye * ui_ps) < half_width_ps))
     return codes
 
 
@@ -147,13 +165,14 @@ def wide_step(numbers):
     apart. On even bits the odd eye sits a few codes before the even one, where its longest run lies
     a UI from the even slicer's, so that taking each slicer's own longest run would put the two
     slicers in different eyes. On odd bits it sits two or three codes after it."""
-    half_ps = numbers["eye_width_ui"] * UI_PS / 2
+    ui_ps = unit_interval_ps(numbers)
+    half_ps = numbers["eye_width_ui"] * ui_ps / 2
     found = None
     for quarter in range(4, 4 * 20):
         even_ps = quarter / 4 * WIDE_STEP_PS
-        even_eye = longest_run_eye(open_codes(WIDE_STEP_PS, even_ps, half_ps))
+        even_eye = longest_run_eye(open_codes(WIDE_STEP_PS, even_ps, half_ps, ui_ps))
         for earlier in range(2, 7):
-            odd = open_codes(WIDE_STEP_PS, even_ps - earlier * WIDE_STEP_PS, half_ps)
+            odd = open_codes(WIDE_STEP_PS, even_ps - earlier * WIDE_STEP_PS, half_ps, ui_ps)
             if even_eye is not None and longest_run_eye(odd) not in (None, even_eye) \
                     and any(clean and eye == even_eye for eye, clean in odd):
                 found = (even_ps, earlier)
@@ -261,10 +280,11 @@ def parse(text, case):
     return result
 
 
-def run_case(image, folder, case, text, settings):
+def run_case(image, folder, case, text, settings, word=WORD_PS):
     numbers_file = folder / f"{case}.numbers"
     numbers_file.write_text(text)
-    arguments = [f"+case={case}", f"+forward={numbers_file}", f"+backward={folder / 'nominal_backward.numbers'}"]
+    arguments = [f"+case={case}", f"+forward={numbers_file}", f"+backward={folder / 'nominal_backward.numbers'}",
+                 f"+word_ps={word}"]
     arguments += [f"+{key}={value}" for key, value in settings.items()]
     result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, cwd=folder)
     (folder / LOG.format(case=case)).write_text(result.stdout + result.stderr)
@@ -283,7 +303,7 @@ def prepare(numbers, folder, root=ROOT):
 def train(numbers, folder):
     """Codes that the sequencer chose for the receiving die in the nominal two-die case."""
     folder, image = prepare(numbers, folder)
-    result = run_case(image, folder, "train", stand_in(numbers), {})
+    result = run_case(image, folder, "train", stand_in(numbers), {}, word_ps(numbers))
     if sorted(result["codes"]) != list(range(LANES)) or result["dac_clock"] is None \
             or "train_us" not in result["figures"]:
         raise LogicError("train: the receiving die did not finish training")
@@ -362,7 +382,7 @@ def bench(numbers, folder, workers=4):
     folder, image = prepare(numbers, folder)
     settings = cases(numbers)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {case: pool.submit(run_case, image, folder, case, text, options)
+        futures = {case: pool.submit(run_case, image, folder, case, text, options, word_ps(numbers))
                    for case, (text, options) in settings.items()}
         results = {case: future.result() for case, future in futures.items()}
     for case, result in results.items():
@@ -409,7 +429,7 @@ def short_bench(folder, numbers=None):
     numbers = numbers or committed_numbers()
     folder, image = prepare(numbers, folder)
     settings = cases(numbers)
-    results = {case: run_case(image, folder, case, *settings[case]) for case in SHORT_CASES}
+    results = {case: run_case(image, folder, case, *settings[case], word_ps(numbers)) for case in SHORT_CASES}
     for case, result in results.items():
         for name, passed, detail in result["checks"]:
             if not passed:

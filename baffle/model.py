@@ -11,12 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from baffle import eye, fit, spice
+from baffle.rate import BIT_RATE, UI, unit_interval
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "benches" / "channel.sp"
 RX_LEVEL = ROOT / "spice" / "rx_clock.sp"
 
-UI = 500e-12
 BITS = 16
 CODES = 32
 EDGE = 30e-12
@@ -151,13 +151,14 @@ def loaded_delay_lines(corner, clock="ck"):
     return lines
 
 
-def clock_deck(corner):
+def clock_deck(corner, rate=BIT_RATE):
     """Forwarded clock through its line and receiver into delay lines at codes 0 and 31."""
-    edges = [(1e-9 + index * UI, (index + 1) % 2) for index in range(int((CLOCK_STOP - 1.5e-9) / UI))]
+    ui = unit_interval(rate)
+    edges = [(1e-9 + index * ui, (index + 1) % 2) for index in range(int((CLOCK_STOP - 1.5e-9) / ui))]
     lines = preamble(f"model clock path at {corner['name']}", corner)
     # The driver is parked until the clock starts, so the line's mean does not step and the
     # converter's coupling capacitors start settled.
-    lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - UI / 2)
+    lines += transmitter("tx_pad", edges, corner, park_until=edges[0][0] - ui / 2)
     lines.append("Xline tx_pad rx_pad 0 channel_clock")
     lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
 
@@ -301,7 +302,7 @@ def step_responses(waves, corner):
     }
 
 
-def clock_timing(waves, corner):
+def clock_timing(waves, corner, ui=UI):
     """Delay from the clock's front-end mid crossing to each slicer's code-0 sampling edge, and the code step.
 
     The even slicer samples on the line's rising output and the odd one on the rising complement,
@@ -318,12 +319,12 @@ def clock_timing(waves, corner):
     last = all_crossings(time, waves[f"v(cko{CODES - 1})"], half, CLOCK_SETTLE, rising=True)
     if fe_edges.size < 6 or first.size < 3 or odd.size < 3 or last.size < 3:
         raise ModelError("the clock path gave too few edges")
-    phase = circular_mean(((first[:, None] - fe_edges[None, :]) / UI).ravel() % 1.0) * UI
-    phase_odd = circular_mean(((odd[:, None] - fe_edges[None, :]) / UI).ravel() % 1.0) * UI
+    phase = circular_mean(((first[:, None] - fe_edges[None, :]) / ui).ravel() % 1.0) * ui
+    phase_odd = circular_mean(((odd[:, None] - fe_edges[None, :]) / ui).ravel() % 1.0) * ui
     index = np.searchsorted(last, first)
     keep = index < last.size
     span = float(np.median(last[index[keep]] - first[keep]))
-    if not 0 < span < 4 * UI:
+    if not 0 < span < 4 * ui:
         raise ModelError(f"the delay line span of {span * 1e12:.0f} ps is not believable")
     return {"phase0": phase, "phase0_odd": phase_odd, "step": span / (CODES - 1)}
 
@@ -362,9 +363,11 @@ def corner_of(environment):
 
 
 class Model:
-    """Statistical model of one corner, from its transistor runs and the package channel fit."""
+    """Statistical model of one corner at one bit rate, from its transistor runs and the package channel fit."""
 
-    def __init__(self, corner, responses, clock, sweep, channel):
+    def __init__(self, corner, responses, clock, sweep, channel, rate=BIT_RATE):
+        self.rate = rate
+        self.ui = unit_interval(rate)
         self.corner = corner
         self.responses = responses
         self.clock = clock
@@ -385,32 +388,33 @@ class Model:
             raise ModelError(f"the front end is still {self.settle_error() * 100:.1f} % from its level at the "
                              "end of the step window, so the eye would not hold")
         self.pulses = eye.Responses(responses["rising"], responses["falling"], responses["low"],
-                                    responses["high"], responses["crosstalk"])
+                                    responses["high"], responses["crosstalk"], self.ui)
         self._statistical = {}
 
     @classmethod
-    def at_corner(cls, environment, folder, clock=True):
+    def at_corner(cls, environment, folder, clock=True, rate=BIT_RATE):
         """Run the corner's short transistor runs in folder and build the model from them.
 
         The clock path's run only serves the per-bit skews and the delay step, so the eye alone
-        can be built without it. It runs beside the step and DAC runs.
+        can be built without it. It runs beside the step and DAC runs. Only the clock run depends
+        on the rate.
         """
         corner = corner_of(environment)
         folder = Path(folder)
         decks = {"steps": step_deck(corner), "dac": dac_deck(corner)}
         if clock:
-            decks["clock"] = clock_deck(corner)
+            decks["clock"] = clock_deck(corner, rate)
         with ThreadPoolExecutor(max_workers=2 if clock else 1) as pool:
             list(pool.map(lambda name: run_ngspice(folder, name, decks[name], environment), decks))
-        return cls.from_runs(corner, folder, clock)
+        return cls.from_runs(corner, folder, clock, rate)
 
     @classmethod
-    def from_runs(cls, corner, folder, clock=True):
+    def from_runs(cls, corner, folder, clock=True, rate=BIT_RATE):
         """Build the model from the outputs of runs already made in folder."""
         folder = Path(folder)
         responses = step_responses(read_table(folder / "steps.dat"), corner)
         if clock:
-            clock = clock_timing(read_table(folder / "clock.dat"), corner)
+            clock = clock_timing(read_table(folder / "clock.dat"), corner, unit_interval(rate))
         else:
             clock = None
         log = folder / "dac.log"
@@ -419,7 +423,7 @@ class Model:
         levels = printed(log.read_text(), [f"{kind}_{code}" for code in DAC_CODES for kind in ("pad", "fe")])
         sweep = {"pad": np.array([levels[f"pad_{code}"] for code in DAC_CODES]),
                  "fe": np.array([levels[f"fe_{code}"] for code in DAC_CODES])}
-        return cls(corner, responses, clock, sweep, fit.ChannelFit.from_ladder())
+        return cls(corner, responses, clock, sweep, fit.ChannelFit.from_ladder(), rate)
 
     def settle_error(self):
         """How far the edge responses end from the step between the levels, as a share of it.
@@ -476,12 +480,12 @@ class Model:
         """
         seed = {"even": SEED + 2, "odd": SEED + 4}[slicer]
         clock = np.random.default_rng(seed).normal(0.0, CLOCK_SKEW_SIGMA_PS * 1e-12, BITS)
-        return (self.nominal_skew(slicer) + self.data_skews() - clock) % UI
+        return (self.nominal_skew(slicer) + self.data_skews() - clock) % self.ui
 
     def nominal_skew(self, slicer="even"):
         centre = self.statistical_eye()["centre"] - self.responses["delay"] + self.responses["limiting"]
         phase = self.timing()["phase0" if slicer == "even" else "phase0_odd"]
-        return (centre - phase) % UI
+        return (centre - phase) % self.ui
 
     # EYES
 
@@ -525,7 +529,7 @@ class Model:
             residual = SLICER_RESIDUAL_PS[process] * 1e-12
         if residual < 0:
             raise ModelError("the sampling residual is a distance and cannot be negative")
-        results = [off_centre(result, residual) for result in self.statistical_eye()["bits"]]
+        results = [off_centre(result, residual, self.ui) for result in self.statistical_eye()["bits"]]
         worst = worst_bit(results)
         return dict(results[worst], bit=worst, height_mv=results[worst]["height"] * 1e3,
                     width_ui=results[worst]["width"], residual_ps=residual * 1e12)
@@ -540,24 +544,24 @@ class Model:
         return {"height_mv": result["height"] * 1e3, "width_ui": result["width"]}
 
 
-def off_centre(result, residual):
+def off_centre(result, residual, ui=UI):
     """One bit's eye height and width at residual seconds either side of its centre."""
     times, heights, centre = result["times"], result["heights"], result["centre"]
     if not (times[0] <= centre - residual and centre + residual <= times[-1]):
         raise ModelError(f"a residual of {residual * 1e12:.1f} ps leaves the eye's phase grid")
     height = min(np.interp(centre - residual, times, heights), np.interp(centre + residual, times, heights))
-    return {"height": float(max(height, 0.0)), "width": max(result["width"] - 2 * residual / UI, 0.0),
+    return {"height": float(max(height, 0.0)), "width": max(result["width"] - 2 * residual / ui, 0.0),
             "centre": centre}
 
 
-def paired(even, odd):
+def paired(even, odd, ui=UI):
     """Odd skews taken within half a UI of the even ones.
 
     Both skews are known modulo one UI, and the two lines of a bit sit within a few codes of each
     other, so the odd slicer's eye is the one nearest the even slicer's.
     """
     even, odd = np.asarray(even, dtype=float), np.asarray(odd, dtype=float)
-    return even + (odd - even + UI / 2) % UI - UI / 2
+    return even + (odd - even + ui / 2) % ui - ui / 2
 
 
 def worst_bit(results):
@@ -565,14 +569,14 @@ def worst_bit(results):
     return min(range(len(results)), key=lambda index: (results[index]["width"], results[index]["height"]))
 
 
-def logic_numbers(environment, folder):
-    model = Model.at_corner(environment, folder)
+def logic_numbers(environment, folder, rate=BIT_RATE):
+    model = Model.at_corner(environment, folder, rate=rate)
     return numbers_of(model)
 
 
 def numbers_of(model):
     return {
-        "ui_ps": UI * 1e12,
+        "ui_ps": model.ui * 1e12,
         "dac_step_mv": model.dac_step * 1e3,
         "delay_step_ps": model.timing()["step"] * 1e12,
         "eye_width_ui": model.statistical_eye()["width"],
@@ -580,18 +584,19 @@ def numbers_of(model):
         "park_mv": -model.threshold_from_park() * 1e3,
         "offsets_mv": [float(value * 1e3) for value in model.offsets()],
         "skews_even_ps": [float(value * 1e12) for value in model.skews("even")],
-        "skews_odd_ps": [float(value * 1e12) for value in paired(model.skews("even"), model.skews("odd"))],
+        "skews_odd_ps": [float(value * 1e12) for value in paired(model.skews("even"), model.skews("odd"), model.ui)],
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="statistical eye of one corner from its transistor runs")
     parser.add_argument("--clock", action="store_true", help="also run the clock path and print the per-bit numbers")
+    parser.add_argument("--rate", type=float, default=BIT_RATE, help="bit rate in bits a second")
     args = parser.parse_args(argv)
     started = time.process_time()
     environment = dict(os.environ)
     folder = Path(environment.get("SIGNOFF_DIR", ROOT / "build" / "model" / "run"))
-    model = Model.at_corner(environment, folder, clock=args.clock)
+    model = Model.at_corner(environment, folder, clock=args.clock, rate=args.rate)
     centred = model.statistical_eye()
     result = model.sampled_eye()
     print(f"eye_mv = {result['height_mv']:.2f}")

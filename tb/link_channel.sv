@@ -17,7 +17,6 @@ module link_channel
   input  logic             rx_rst_n           // receiving die's reset
 );
 
-  localparam real UI_FS         = 500000.0;
   localparam int  CLOCK_DELAY   = 1300;   // ps, forwarded clock to the reference line's divider
   localparam int  LATENCY       = 3;      // transmit words from serialiser to demux
   localparam int  RETIME_EDGES  = 2;      // far clock edges before a divider counts after its reset
@@ -28,6 +27,7 @@ module link_channel
   localparam int  DEPTH         = 64;
 
   // MODEL NUMBERS
+  integer ui_fs;
   integer dac_step_uv;
   integer half_eye_uv;      // pad-referred, half the eye height
   integer park_uv;          // pad-referred, the parked line against the data's threshold
@@ -85,11 +85,11 @@ module link_channel
       $finish(0);
     end
 
-    // A fifth item means trailing text on the header line.
+    // A sixth item means trailing text on the header line.
     status = $fgets(header, file);
     if (status > 0)
-      status = $sscanf(header, "%d %d %d %d %s", dac_step_uv, delay_step_fs, half_eye_uv, park_uv, rest);
-    if (status != 4 || half_eye_uv <= 0) begin
+      status = $sscanf(header, "%d %d %d %d %d %s", dac_step_uv, delay_step_fs, half_eye_uv, park_uv, ui_fs, rest);
+    if (status != 5 || half_eye_uv <= 0 || ui_fs < 200000 || ui_fs > 1000000) begin
       $display("error bad header in %s", path);
       $finish(0);
     end
@@ -102,6 +102,7 @@ module link_channel
       end
     end
     $fclose(file);
+    tx_period = 8.0 * ui_fs / 1000.0;
     seed = noise_seed;
     for (int k = 0; k < 16384; k++)
       noise_uv[k] = $dist_normal(seed, 0, NOISE_UV);
@@ -126,13 +127,13 @@ module link_channel
   function automatic integer sample_ui(input integer lane, input integer slicer, input integer code);
     real position;
     position = code * real'(delay_step_fs) - (slicer == 0 ? skew_even_fs[lane] : skew_odd_fs[lane]);
-    return $floor((position + UI_FS / 2.0) / UI_FS);
+    return $floor((position + ui_fs / 2.0) / ui_fs);
   endfunction
 
   function automatic real sample_fs(input integer lane, input integer slicer, input integer code);
     real position;
     position = code * real'(delay_step_fs) - (slicer == 0 ? skew_even_fs[lane] : skew_odd_fs[lane]);
-    return position - sample_ui(lane, slicer, code) * UI_FS;
+    return position - sample_ui(lane, slicer, code) * real'(ui_fs);
   endfunction
 
   function automatic logic clean(input integer lane, input integer slicer, input integer code);
@@ -260,7 +261,7 @@ module link_channel
         received[j] = level + (integer'(dac_code[lane]) - 64) * dac_step_uv - offset_uv[lane] + noise > 0;
       end
       arrival = DEMUX_CLOCK_Q + (gray_to_binary(delay_gray_even[lane]) - 16) * delay_step_fs / 1000.0
-                + 1000.0 * lane_phase[lane];
+                + 2.0 * ui_fs / 1000.0 * lane_phase[lane];
       if (!released[lane]) begin
         received = 8'h00;
       end else if (arrival < WORD_EARLIEST || arrival > WORD_LATEST) begin

@@ -37,18 +37,21 @@ module tb_link;
   real    redone_time [DIES];
   real    restart_time = -1.0;
 
-  // Local clocks of the two dies differ by 500 ppm, so nothing but the forwarded clock ties them.
+  // The dies' word clocks are eight UI of the numbers (+word_ps) and differ by 1 ps a half period
+  // (500 ppm at 2 Gb/s), so nothing but the forwarded clock ties them.
   for (genvar die = 0; die < DIES; die++) begin : clocks
-    localparam int HALF = die == 0 ? 2000 : 2001;
+    integer half;
     initial begin
+      if (!$value$plusargs("word_ps=%d", half)) $fatal(1, "no word clock period");
+      half = half / 2 + die;
       clk250[die] = 1'b0;
       clk125[die] = 1'b0;
-      #(HALF / 3 * die);
+      #(half / 3 * die);
       forever begin
-        #(HALF);
+        #(half);
         clk250[die] = 1'b1;
         clk125[die] = !clk125[die];
-        #(HALF);
+        #(half);
         clk250[die] = 1'b0;
       end
     end

@@ -196,6 +196,34 @@ def test_timing_needs_the_latency():
     assert lane.Timing(2e9, 4e-9).pad_start(0) == pytest.approx(timing.first + 3.75e-9)
 
 
+# At 2.5 Gb/s the local clock runs at 1.25 GHz, words change every 3.2 ns, 0.8 ns after the clock
+# edge, and the aggressors' bits last 400 ps.
+def test_timing_and_deck_at_the_rate():
+    timing = lane.Timing(2.5e9, 4e-9)
+    assert timing.period == pytest.approx(800e-12) and timing.first == pytest.approx(0.5e-9 + 2.4e-9)
+    bits = [0] * 8 + [1] * 8 + [0] * 8 + [1] * 8
+    times, levels = next(timing.words(bits, 1.2))
+    assert times[1::2] == [pytest.approx(timing.first + word * 3.2e-9 + 0.8e-9) for word in (1, 2, 3)]
+    assert levels[:3] == [0.0, 0.0, 1.2]
+    assert timing.pad_start(1) == pytest.approx(timing.first + 4e-9 + 0.2e-9)
+    text = lane.deck(CORNER, bits, {"delay_even": 3, "delay_odd": 4, "dac_bit": 64, "dac_clock": 64}, 30e-9,
+                     ["v(fe_sig)"], 2.5e9, latency=4e-9)
+    clock = text.split("Vckin ckin_source 0 PWL(")[1].split(")")[0].split()
+    rises = [float(time) for time, level in zip(clock[0::2], clock[1::2]) if float(level) > 0][::2]
+    assert np.diff(rises)[1:4] == pytest.approx([800e-12] * 3, abs=1e-15)
+
+
+@pytest.mark.parametrize("argv", [["--rate", "0"], ["--rate", "25e9"], ["--rate", "fast"]])
+def test_arguments_refuse_a_bad_rate(argv):
+    with pytest.raises(SystemExit):
+        lane.arguments(argv)
+
+
+def test_arguments_take_the_rate():
+    assert lane.arguments([]).rate == 2e9
+    assert lane.arguments(["--rate", "2.5e9"]).rate == 2.5e9
+
+
 @pytest.mark.parametrize("argv", [["--dac-bit", "128"], ["--dac-clock", "-1"], ["--delay-even", "32"],
                                   ["--delay-odd", "-1"], ["--dac-bit", "x"]])
 def test_codes_out_of_range_are_refused(argv):

@@ -39,10 +39,21 @@ def test_stand_in_units_and_wrap():
     values["skews_even_ps"][0] = 620.0
     values["skews_odd_ps"][0] = 617.5
     lines = logic.stand_in(values).splitlines()
-    assert lines[0] == "1220 17000 45000 2300"
+    assert lines[0] == "1220 17000 45000 2300 500000"
     assert lines[1] == "7600 120000 117500 0 150000 150000"
     assert lines[2] == "9300 142900 144400 0 150000 150000"
     assert len(lines) == 17
+
+
+# At 2.5 Gb/s the header carries a 400 ps UI, and skews and half widths are taken in that UI.
+def test_stand_in_carries_the_unit_interval():
+    values = dict(numbers(), ui_ps=400.0)
+    values["skews_even_ps"][0] = 620.0
+    values["skews_odd_ps"][0] = 617.5
+    lines = logic.stand_in(values).splitlines()
+    assert lines[0] == "1220 17000 45000 2300 400000"
+    assert lines[1] == "7600 220000 217500 0 120000 120000"
+    assert logic.word_ps(values) == 3200 and logic.word_ps(numbers()) == 4000 == logic.WORD_PS
 
 
 # Both skews of a bit move by the same whole UI, even when the odd one lies across a UI boundary.
@@ -85,7 +96,12 @@ def test_stand_in_overrides_one_bit():
     lambda values: values["offsets_mv"].pop(),
     lambda values: values.update(dac_step_mv=1220.0),
     lambda values: values.update(eye_width_ui=300.0),
-    lambda values: values.update(ui_ps=400.0),
+    lambda values: values.pop("ui_ps"),
+    lambda values: values.update(ui_ps=None),
+    lambda values: values.update(ui_ps="400 ps"),
+    lambda values: values.update(ui_ps=float("nan")),
+    lambda values: values.update(ui_ps=150.0),
+    lambda values: values.update(ui_ps=0.0),
     lambda values: values.pop("eye_height_pad_mv"),
     lambda values: values.update(eye_height_pad_mv=0.0),
     lambda values: values.update(eye_height_pad_mv=900.0),
@@ -126,12 +142,12 @@ def test_range_cases_are_reckoned_from_the_parked_line(park):
 
 
 @pytest.mark.parametrize("park", [-6.1, 0.0, 3.4])
-def test_stand_in_writes_the_parked_line_last_on_its_header(park):
+def test_stand_in_writes_the_parked_line_before_the_unit_interval(park):
     values = numbers()
     values["park_mv"] = park
     header = logic.stand_in(values).splitlines()[0].split()
-    assert len(header) == 4
-    assert header[3] == str(round(park * 1e3))
+    assert len(header) == 5
+    assert header[3] == str(round(park * 1e3)) and header[4] == "500000"
 
 
 def test_no_pass_closes_both_slicers_and_odd_closed_the_odd_one_alone():
@@ -155,10 +171,10 @@ def test_odd_apart_moves_odd_eyes_both_ways_by_three_or_four_codes():
     assert [line.split()[1] for line in lines] == [line.split()[1] for line in logic.stand_in(values).splitlines()]
 
 
-def odd_eye_of_even_choice(step_ps, even_ps, odd_ps, half_ps):
+def odd_eye_of_even_choice(step_ps, even_ps, odd_ps, half_ps, ui_ps=500.0):
     """Eye of the even slicer's longest run, and of the odd slicer's own longest run."""
-    even = logic.open_codes(step_ps, even_ps, half_ps)
-    odd = logic.open_codes(step_ps, odd_ps, half_ps)
+    even = logic.open_codes(step_ps, even_ps, half_ps, ui_ps)
+    odd = logic.open_codes(step_ps, odd_ps, half_ps, ui_ps)
     return logic.longest_run_eye(even), logic.longest_run_eye(odd), odd
 
 
@@ -168,8 +184,8 @@ def odd_eye_of_even_choice(step_ps, even_ps, odd_ps, half_ps):
 def test_wide_step_needs_the_odd_run_in_the_even_eye(width):
     values = dict(numbers(), eye_width_ui=width)
     wide = logic.wide_step(values)
-    assert wide["delay_step_ps"] == 27.0 and 31 * 27.0 > logic.UI_PS
-    half_ps = width * logic.UI_PS / 2
+    assert wide["delay_step_ps"] == 27.0 and 31 * 27.0 > values["ui_ps"]
+    half_ps = width * values["ui_ps"] / 2
     for lane in range(16):
         even_eye, odd_eye, odd = odd_eye_of_even_choice(27.0, wide["skews_even_ps"][lane], wide["skews_odd_ps"][lane],
                                                         half_ps)
@@ -319,9 +335,9 @@ def test_plot_refuses_a_log_without_trace(tmp_path):
 def expected_codes(values, lane):
     """The even slicer's middle of its longest run, and the odd slicer's middle of its open codes in
     the even slicer's eye."""
-    half_ps = values["eye_width_ui"] * 250.0
-    even = logic.open_codes(values["delay_step_ps"], values["skews_even_ps"][lane], half_ps)
-    odd = logic.open_codes(values["delay_step_ps"], values["skews_odd_ps"][lane], half_ps)
+    half_ps = values["eye_width_ui"] * values["ui_ps"] / 2
+    even = logic.open_codes(values["delay_step_ps"], values["skews_even_ps"][lane], half_ps, values["ui_ps"])
+    odd = logic.open_codes(values["delay_step_ps"], values["skews_odd_ps"][lane], half_ps, values["ui_ps"])
     best = (0, 0)
     run = 0
     for code, (_, clean) in enumerate(even):
@@ -353,13 +369,19 @@ def bench_image(tmp_path_factory):
 
 GARBLED_HEADERS = [
     "1220 17000 45000",
-    "1220 17000 45000 2.3",
-    "1220 17000 45000x 2300",
-    "1220 17000 half 2300",
-    "1220 17000 45000 2300x",
-    "1220 17000 45000 2300 7",
+    "1220 17000 45000 2300",
+    "1220 17000 45000 2.3 500000",
+    "1220 17000 45000x 2300 500000",
+    "1220 17000 half 2300 500000",
+    "1220 17000 45000 2300x 500000",
+    "1220 17000 45000 2300 500000 7",
+    "1220 17000 45000 2300 500 ps",
+    "1220 17000 45000 2300 0.5e6",
+    "1220 17000 45000 2300 0",
+    "1220 17000 45000 2300 -500000",
+    "1220 17000 45000 2300 5000000",
     "1220 17000 1500 110 45000 1500 2300",
-    "1220 17000 0 2300",
+    "1220 17000 0 2300 500000",
 ]
 GARBLED_LANES = [
     "7600 404000 405500 0 150000",
@@ -442,6 +464,20 @@ def test_stand_in_garbles_every_bit_of_a_release_from_another_clock(channel_benc
 def test_stand_in_decides_odd_bits_on_the_odd_slicer(channel_bench, codes, low, high):
     lines = run_channel(channel_bench, "slicers", settings=("+odd_lane=14", f"+even_code={codes[0]}",
                                                             f"+odd_code={codes[1]}"))
+    words, repeats = lines["slicers"]
+    assert words == 250 and low <= repeats <= high
+
+
+# Bit 14 with wide eyes (half widths 237.5 ps at 500 ps, 190 ps at 400 ps): at odd code 16 the odd
+# slicer samples 220.3 ps after its own bit's centre, inside that eye at a 500 ps UI but 179.7 ps
+# before the next bit's centre at 400 ps, where each odd bit repeats the even bit after it.
+@pytest.mark.parametrize("ui_ps, low, high", [(500.0, 1, 40), (400.0, 250, 250)])
+def test_stand_in_reads_the_numbers_at_their_own_unit_interval(channel_bench, ui_ps, low, high):
+    folder, _ = channel_bench
+    name = f"ui{ui_ps:.0f}.numbers"
+    (folder / name).write_text(logic.stand_in(dict(numbers(), ui_ps=ui_ps, eye_width_ui=0.95)))
+    lines = run_channel(channel_bench, "slicers", numbers_file=name,
+                        settings=("+odd_lane=14", "+even_code=3", "+odd_code=16"))
     words, repeats = lines["slicers"]
     assert words == 250 and low <= repeats <= high
 

@@ -86,6 +86,21 @@ def test_clean_channel_opens_fully():
     assert result["width"] == pytest.approx(1.0, abs=2 * STEP / UI)
 
 
+# The same sharp edges at a 400 ps UI: the eye is a whole UI wide, and jitter closes it by a larger
+# share of the UI.
+def test_eye_at_a_shorter_unit_interval():
+    ui = 400e-12
+    short = eye.Responses(sharp(), -sharp(), -SWING / 2, SWING / 2, quiet(), ui)
+    clean = eye.statistical(short, [], 0.0, 0.0, 1e-12)
+    assert clean["width"] == pytest.approx(1.0, abs=2 * STEP / ui)
+    jittered = eye.statistical(eye.Responses(sharp(), -sharp(), -SWING / 2, SWING / 2, quiet(), ui), [], 0.0,
+                               6e-12, 1e-12)
+    assert jittered["width"] == pytest.approx(1 - 2 * Q12 * 6e-12 / ui, abs=2 * STEP / ui)
+    assert model.paired([10e-12], [390e-12], ui)[0] == pytest.approx(-10e-12)
+    with pytest.raises(eye.EyeError):
+        eye.Responses(sharp(), -sharp(), -SWING / 2, SWING / 2, quiet(), 20e-12)
+
+
 def test_noise_closes_height_by_both_tails():
     sigma = 2e-3
     result = eye.statistical(responses(), [], sigma, 0.0, 1e-12)
@@ -266,14 +281,14 @@ def test_event_response_starts_at_the_source_edge():
     assert response[250] == pytest.approx(0.1)
 
 
-def clock_waves(phase, step, odd_late=0.0):
+def clock_waves(phase, step, odd_late=0.0, ui=UI):
     time = np.arange(0, model.CLOCK_STOP, 1e-12)
-    edges = 1e-9 + np.arange(16) * UI
-    fe = np.where(((time - 1e-9) // UI) % 2 == 0, 0.08, -0.08)
+    edges = 1e-9 + np.arange(16) * ui
+    fe = np.where(((time - 1e-9) // ui) % 2 == 0, 0.08, -0.08)
     fe[time < 1e-9] = -0.08
 
     def clock(delay):
-        return np.where(((time - 1e-9 - delay) // UI) % 2 == 0, 1.2, 0.0)
+        return np.where(((time - 1e-9 - delay) // ui) % 2 == 0, 1.2, 0.0)
 
     first, last = clock(phase), clock(phase + 31 * step)
     # the complement rises half a period after the line's output falls, late by odd_late
@@ -289,6 +304,24 @@ def test_clock_timing_of_a_known_path(odd_late):
     assert timing["phase0"] == pytest.approx(120e-12, abs=2e-12)
     assert timing["phase0_odd"] == pytest.approx(120e-12 + odd_late, abs=2e-12)
     assert timing["step"] == pytest.approx(15e-12, rel=0.01)
+
+
+# At 2.5 Gb/s the phases are taken modulo 400 ps: 470 ps of delay reads 70 ps.
+def test_clock_timing_at_the_rate():
+    waves, _ = clock_waves(470e-12, 15e-12, ui=400e-12)
+    timing = model.clock_timing(waves, {"vdd": 1.2}, 400e-12)
+    assert timing["phase0"] == pytest.approx(70e-12, abs=2e-12)
+    assert timing["step"] == pytest.approx(15e-12, rel=0.01)
+
+
+def test_clock_deck_at_the_rate():
+    corner = {"name": "typical", "header": "h", "netlist": "n", "vdd": 1.2, "vddtx": 1.2}
+    for rate, ui in ((2e9, 500e-12), (2.5e9, 400e-12)):
+        deck = model.clock_deck(corner, rate)
+        source = deck.split("Vtx_din tx_din_source 0 PWL(")[1].split(")")[0].split()
+        times = [float(time) for time in source[0::2]]
+        assert times[3] - times[1] == pytest.approx(ui, abs=1e-15)
+    assert model.clock_deck(corner) == model.clock_deck(corner, 2e9)
 
 
 def test_clock_timing_refuses_a_line_that_does_not_delay():
@@ -470,6 +503,7 @@ def test_off_centre_refuses_a_residual_past_the_grid():
 def test_sampled_eye_takes_the_worse_bit(order):
     instance = model.Model.__new__(model.Model)
     instance.corner = {"process": "ss"}
+    instance.ui = UI
     bits = [triangle_eye(300e-12), triangle_eye(300e-12, half_width=150e-12)]
     bits = [bits[index] for index in order]
     instance._statistical = {}

@@ -42,6 +42,16 @@ def test_data_pwl_third_word_timing():
     assert sources[3][1][0] == pytest.approx(2e-9 + 2 * 4e-9 + 0.5e-9)
 
 
+# At 2.5 Gb/s a word lasts 8 UI of 400 ps.
+def test_data_pwl_words_at_the_rate():
+    bits = [0] * 8 + [1] * 8 + [0] * 8
+    changes = [time for time, _ in data_pwl(bits, 2e-9, offset=0.8e-9, ui=400e-12)[0][1::2]]
+    assert changes == [pytest.approx(2e-9 + 3.2e-9 + 0.8e-9), pytest.approx(2e-9 + 6.4e-9 + 0.8e-9)]
+    assert WORD_S == pytest.approx(4e-9)
+    with pytest.raises(ValueError):
+        data_pwl(bits, 0.0, offset=3.5e-9, ui=400e-12)
+
+
 def test_data_pwl_rejects_bad_input():
     with pytest.raises(ValueError):
         data_pwl([1, 0, 1], 0.0)
