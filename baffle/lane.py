@@ -77,9 +77,8 @@ class Timing:
 
     The local clock's rising edges start at CLOCK_START + n periods. Reset is released in the
     low phase before the edge at `first`, and word n changes at first + 8n UI + WORD_OFFSET, which
-    scales with the UI. Bit k
-    leaves the transmitter's pad centred at first + latency + k UI, where the latency is read from
-    the probe run at the corner.
+    scales with the UI. Bit k leaves the transmitter's pad centred at first + latency + k UI, where
+    the latency is read from the probe run at the corner.
     """
 
     CLOCK_START = 0.5e-9

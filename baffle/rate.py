@@ -8,6 +8,6 @@ def unit_interval(rate):
         rate = float(rate)
     except (TypeError, ValueError):
         raise ValueError(f"the bit rate {rate!r} is not a number") from None
-    if not 0.5e9 <= rate <= 5e9:
-        raise ValueError(f"a bit rate of {rate:g} b/s is outside 0.5 to 5 Gb/s")
+    if not 1e9 <= rate <= 5e9:
+        raise ValueError(f"a bit rate of {rate:g} b/s is outside 1 to 5 Gb/s")
     return 1 / rate
