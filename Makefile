@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record crossings-clock-record signoff clean
+.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record crossings-clock-record rate-2g5 signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -132,6 +132,10 @@ crossings-skewed-clock: setup layout
 crossings-skewed-lane: setup layout
 	-$(SIM) crossings/skewed.toml lane --corner sf --out build/crossings/lane_sf
 	-$(SIM) crossings/skewed.toml lane --corner fs --out build/crossings/lane_fs
+
+# the transmit tree, demux and slicer at 2.5 Gb/s at each corner, to find what limits the faster rate
+rate-2g5: setup layout
+	-$(SIM) crossings/rate_2g5.toml tx_prbs_2g5 demux_2g5 slicer_2g5 --corner typical,slow,fast --out build/rate_2g5
 
 # the lane at slow with two fixed-seed mismatch samples, each trained on its own sample's numbers
 lane-mismatch: setup layout
