@@ -702,11 +702,111 @@ supply of its own in the lane (lane bench, schematic with the extracted stage). 
 - the delay lines
 - the clock path's sixteenth and its bias
 
-.. ENERGY-BY-BLOCK-TABLE
+.. list-table:: Energy per bit by block (lane bench, signoff sim of 52debd3 at each corner, schematic, extracted stage)
+   :header-rows: 1
+
+   * - Block
+     - typical
+     - slow
+     - fast
+   * - Transmit tree and driver
+     - 1.394 pJ (2.787 mW)
+     - 1.229 pJ (2.458 mW)
+     - 1.610 pJ (3.221 mW)
+   * - Replica and both front ends
+     - 6.317 pJ (12.634 mW)
+     - 4.838 pJ (9.676 mW)
+     - 8.448 pJ (16.897 mW)
+   * - DAC, bias and limiting stages
+     - 1.683 pJ (3.366 mW)
+     - 1.417 pJ (2.835 mW)
+     - 2.042 pJ (4.083 mW)
+   * - Slicers, demux and balance inverter
+     - 0.907 pJ (1.814 mW)
+     - 0.792 pJ (1.585 mW)
+     - 1.035 pJ (2.070 mW)
+   * - Delay lines (both)
+     - 0.540 pJ (1.080 mW)
+     - 0.442 pJ (0.885 mW)
+     - 0.610 pJ (1.220 mW)
+   * - Clock path, one sixteenth
+     - 0.853 pJ (1.707 mW)
+     - 0.701 pJ (1.401 mW)
+     - 1.063 pJ (2.127 mW)
+   * - of which the transmit clock
+     - 0.321 pJ
+     - 0.281 pJ
+     - 0.369 pJ
+   * - of which the clock's front end and replica
+     - 0.398 pJ
+     - 0.304 pJ
+     - 0.532 pJ
+   * - of which the clock's DAC, bias, stages and converter
+     - 0.109 pJ
+     - 0.093 pJ
+     - 0.134 pJ
+   * - of which the spine
+     - 0.025 pJ
+     - 0.022 pJ
+     - 0.029 pJ
+   * - Total (``energy_pj``)
+     - 11.694 pJ
+     - 9.420 pJ
+     - 14.809 pJ
+
+The powers are the mean over the compared bits, and the clock rows are one sixteenth of the clock
+path's supplies. Each reference current is counted with the bias that it feeds. The totals equal
+those of the CI run of 3821e2a, on which the supplies were not yet split. More than half of the
+energy goes to the two front ends of each bit (the signal front end and the dummy that sets the
+data threshold, with the parked replica driver), whose followers hold the pad near 0.5 V against
+the parked driver. The fast corner is above the 14 pJ/bit stretch goal, which the specification
+holds at typical only.
 
 At 2.5 Gb/s, the specification's stretch row, the lane at typical gives:
 
-.. LANE-2G5-FIGURES
+.. list-table:: Lane at 2.5 Gb/s (lane_2g5 bench, signoff sim of e8aaac3 at typical, schematic, extracted stage)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+   * - PRBS7 errors (stretch row prbs7_2g5, at most 0)
+     - 0 in 254 bits
+   * - Front-end eye
+     - 158.24 mV, 0.812 UI
+   * - Eye at the slicers' input
+     - 0.797 UI
+   * - Slicer points from the eye's centre, even and odd
+     - +4.9 ps, +1.5 ps
+   * - Slicer margin, even and odd
+     - 154.4 ps, 157.9 ps
+   * - Delay codes from the logic on the model at 2.5 Gb/s
+     - 22 and 22 (the probe's nearest codes agree)
+   * - DAC codes, bit and clock
+     - 68 and 64
+   * - Training time (logic bench on the model's numbers, word clock at 312.5 MHz)
+     - 31.13 us
+   * - Energy
+     - 9.999 pJ/bit
+   * - Delay step
+     - 16.19 ps
+   * - Model's eye over the same bits against the lane's
+     - 176.97 mV (11.84 %)
+
+Only typical is held at 2.5 Gb/s. The block benches at 2.5 Gb/s (``make rate-2g5``, each the
+2 Gb/s deck with every time scaled by 0.8, signoff sim of 37a7df7, schematic) pass at typical and
+fast and fail at slow in three places, which set the rate that the slice reaches over corners:
+
+- The transmit tree gives 35 errors in 128 bits. The 4:2 stage's outputs reach the half-rate
+  latches 95 ps ahead of the 1.25 GHz edge that takes them, against 328 ps at typical.
+- The demux gives 7 errors in 48 bits. The second flop of each bit's retiming chain gets its
+  input 174 to 192 ps ahead of its edge in a 400 ps half period, and its clock to output spreads
+  from 164 to 371 ps.
+- The slicer takes 478 ps to resolve 5 mV against 406 ps of clock-high time.
+
+The release path, the reference demux and the converter were not run at 2.5 Gb/s. The logic's
+flow was not run at a 3.2 ns word clock. Scaling its periods on the routed paths of the CI run of
+3821e2a leaves about -0.6 ns of setup slack at slow (``receive_control.slip`` on rx_clk250) and
+about +0.14 ns at fast, an estimate and not a timing run.
 
 .. figure:: fe_eye_typical.png
 

@@ -56,6 +56,7 @@ The lane runs on the codes that the training logic found on that corner's model.
 | each slicer's trained point to the nearer edge of its eye, worse slicer | 195.1 / 176.0 / 203.2 ps | lane | schematic, extracted stage |
 | delay codes from the logic, even / odd (to spare below, above) | 18/18 (18, 13) / 7/7 (7, 24) / 16/16 (16, 15) | lane | logic on the model |
 | energy per bit | 11.694 / 9.420 / 14.809 pJ | lane | schematic, extracted stage |
+| energy per bit, the two front ends and replica of the bit (largest block) | 6.317 / 4.838 / 8.448 pJ | lane, signoff sim of 52debd3 | schematic, extracted stage |
 | model against transistors, eye height | 3.85 / 8.97 / 2.47 % | lane | model |
 | model eye at 1e-12 at slow, read at the slicers' residual (23.61 ps off centre) | 96.44 mV, 0.626 UI (120.70 mV, 0.720 UI at the centre) | model | model, from the extracted stage |
 | each slicer's sampling point against its eye's centre after its own training, worst of 20 mismatch samples | 17.395 / 23.615 / 12.753 ps | bit_clock | schematic |
@@ -77,8 +78,12 @@ The energy limit (24 pJ/bit) and its stretch goal (14 pJ/bit) are held at typica
 one victim bit, both aggressor lines driven by seeded PRBS7 bench sources behind 50 ohm, and the
 forwarded clock lane. Two runs of 127 compared bits each start from reset, the second one bit past
 a whole PRBS7 period, so each slicer sees every pattern. A run of 254 bits proves no low error rate.
-The stretch row at 2.5 Gb/s was not measured in this run (the datasheet's Lane section gives it
-once it is run).
+At 2.5 Gb/s (the stretch row, typical only) the lane made 0 errors in 254 bits (lane_2g5, signoff
+sim of e8aaac3, schematic with the extracted stage), with a front-end eye of 158.24 mV and
+0.812 UI, slicer margins of 154.4 and 157.9 ps on codes 22 and 22, and 9.999 pJ/bit. At slow the
+transmit tree, the demux's retiming and the slicer's resolution fail at that rate in their own
+benches (`make rate-2g5`), so the slice does not reach 2.5 Gb/s at slow. Those benches pass at
+typical and fast, and the lane at 2.5 Gb/s was run at typical alone.
 
 Three of the plan's block budgets, held as project rows of the sign-off, are missed in this run
 and stand in `signoff/pending`, each with three recorded attempts: the front end's current at fast (6.14 mA
@@ -165,6 +170,7 @@ sit in the clocking section.
 | bench | what it measures | corners | CPU (s) |
 |---|---|---|---|
 | lane | PRBS7 through the whole bit and clock lane on trained codes: errors, front-end eye, slicer margins, energy, model agreement | typical, slow, fast | 5,758 |
+| lane_2g5 | the lane at 2.5 Gb/s on the codes that the logic finds on the model at that rate (signoff sim of e8aaac3, not in the CI run of 3821e2a) | typical | about 1,540 |
 | flow | the logic through the stock OpenROAD flow: routing violations, setup and hold slack at slow and fast | its own slow and fast | 4,164 |
 | bit_clock | spine and one bit's two delay lines with their loads: each slicer's residual after training | 20 samples at typical, slow, fast | 2,982 |
 | demux_ref | reference line beside one bit: the bit's word change inside the rx_data window at codes 0, 16, 31 | slow, fast | 1,261 |
