@@ -213,27 +213,31 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
 
 # At slow transistors and 0 C the probe deck's first operating point stopped at the clock pad's ESD
 # diode with 1 Tohm shunts, on the schematic stage and the extracted one alike, and was found with
-# 10 Tohm (and with 10 Gohm, or none). A deck whose first operating point fails is run once more with
-# 10 Tohm shunts; every other failure, and a second one, stands.
+# 10 Tohm (and with 10 Gohm, or none). With two delay lines a bit it failed with 10 Tohm too, and was
+# found with 100 Tohm (1e11, none and more gmin and source steps failed). A deck whose first
+# operating point fails is run again with each larger shunt in turn; every other failure stands.
 SHUNT = "rshunt=1e12"
-RETRY_SHUNT = "rshunt=1e13"
+RETRY_SHUNTS = ("rshunt=1e13", "rshunt=1e14")
 OP_FAILED = "Transient op failed"
 
 
 def run(folder, text, environment, timeout):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lane.sp").write_text(text)
-    try:
-        _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
-    except spice.SpiceError:
-        log = folder / "lane.log"
-        if SHUNT not in text or not log.exists() or OP_FAILED not in log.read_text():
-            raise
-        log.rename(folder / "lane_first_op.log")
-        print(f"{folder.name}: the first operating point failed with {SHUNT}; again with {RETRY_SHUNT}",
-              file=sys.stderr)
-        (folder / "lane.sp").write_text(text.replace(SHUNT, RETRY_SHUNT))
-        _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
+    shunt = SHUNT
+    for retry in (*RETRY_SHUNTS, None):
+        try:
+            _, cpu = spice.ngspice(folder, "lane.sp", environment, timeout)
+            break
+        except spice.SpiceError:
+            log = folder / "lane.log"
+            if retry is None or SHUNT not in text or not log.exists() or OP_FAILED not in log.read_text():
+                raise
+            log.rename(folder / f"lane_op_{shunt.split('=')[1]}.log")
+            print(f"{folder.name}: the first operating point failed with {shunt}; again with {retry}",
+                  file=sys.stderr)
+            (folder / "lane.sp").write_text(text.replace(SHUNT, retry))
+            shunt = retry
     print(f"{folder.name}: {cpu:.0f} CPU s", file=sys.stderr)
     waves = read_waves(folder)
     waves["cpu_s"] = cpu

@@ -434,7 +434,7 @@ FAKE_NGSPICE = """#!/usr/bin/env python3
 import sys
 deck = open(sys.argv[2]).read()
 mode = open("mode").read().strip()
-if mode == "op" and "rshunt=1e12" in deck or mode == "always":
+if mode == "op" and "rshunt=1e12" in deck or mode == "op2" and "rshunt=1e14" not in deck or mode == "always":
     print("Error: Transient op failed, timestep too small")
     sys.exit(1)
 if mode == "other":
@@ -466,7 +466,16 @@ def test_a_failed_first_operating_point_runs_again_with_larger_shunts(tmp_path):
     waves = go()
     assert len(waves["v(fe_sig)"]) == 20
     assert "rshunt=1e13" in (folder / "lane.sp").read_text()
-    assert "Transient op failed" in (folder / "lane_first_op.log").read_text()
+    assert "Transient op failed" in (folder / "lane_op_1e12.log").read_text()
+    assert not (folder / "lane_op_1e13.log").exists()
+
+
+def test_a_second_failed_operating_point_runs_with_the_largest_shunt(tmp_path):
+    folder, go = fake_run(tmp_path, "op2")
+    waves = go()
+    assert len(waves["v(fe_sig)"]) == 20
+    assert "rshunt=1e14" in (folder / "lane.sp").read_text()
+    assert (folder / "lane_op_1e12.log").exists() and (folder / "lane_op_1e13.log").exists()
 
 
 @pytest.mark.parametrize("mode", ["other", "always"])
@@ -480,4 +489,4 @@ def test_a_deck_that_runs_is_run_once(tmp_path):
     folder, go = fake_run(tmp_path, "fine")
     go()
     assert "rshunt=1e12" in (folder / "lane.sp").read_text()
-    assert not (folder / "lane_first_op.log").exists()
+    assert not (folder / "lane_op_1e12.log").exists()
