@@ -414,6 +414,21 @@ Bit clocking
   lies nearer the even slicer's code, and the wide_step case searches for skews where the odd
   slicer's own longest run is a UI from the even one's. On a copy of the logic without the rule
   that case fails with 20 checks (8 bits in the wrong eye).
+- **Residual from runs cut off at an end.** With two lines a bit, training still left a slicer
+  34.31 ps off its eye's centre at typical, 29.85 ps at slow and 35.82 ps at fast against 24 ps
+  (bit_clock on e7e89ca, 20 samples, sample 6 at each). Every sample over 24 ps had a passing run
+  cut off at code 31 near the top of the target sweep, whose middle leans away from that end. Over
+  the targets that cut off no run the worst was 17.4, 23.6 and 12.8 ps. Three attempts:
+
+  1. Unit loads of 0.15u by 0.36u gave 36.8 ps at fast (20 samples).
+  2. Halving the two lines' offset, applied to the measured delays, gave 20.0, 23.6 and 30.0 ps.
+  3. A step 1.2 times longer, applied to the measured delays, gave 22.0, 24.2 and 31.8 ps.
+
+  A sweep that places a cut-off run by the window's width from its open end gave 17.8, 23.6 and
+  19.3 ps on the same delays. Fix: the timing budget carries the clipped-run bias (17 ps) on a
+  line of its own. The residual row reads the targets whose runs stay inside the range, and a
+  second row holds every target against 41 ps. At every clock crossing the two give 17.00 to
+  23.62 ps and 38.36 ps at worst (bit_clock, 20 samples, recorded with bb53ddf).
 
 Lane and runner
 ---------------
