@@ -59,17 +59,42 @@ Rgo4 gs4 go4 1k
 * the even line clocks the even slicer and the demux, the odd line the odd slicer
 Xline_even ck ge0 ge1 ge2 ge3 ge4 cko ckob vdd 0 rx_delay
 Xline_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd 0 rx_delay
-* Slicer inputs alternate every 4 ns around the limiting stage's common mode, so every word bit
-* changes in every word.
-Vinp inps 0 pulse(0.35 0.45 0.3n 40p 40p 3.96n 8n)
-Vinn inns 0 pulse(0.45 0.35 0.3n 40p 40p 3.96n 8n)
-Rinp inps inp 200
-Rinn inns inn 200
 Xeven inp inn cko de deb vdd 0 rx_slicer
 Xodd inp inn ck_odd do dob vdd 0 rx_slicer
 Xdemux de do cko ckob release q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd 0 rx_demux
 XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
+
+* SLICER INPUTS
+* The slicer inputs alternate every 4 ns between about 0.35 and 0.45 V, around the limiting stage's
+* common mode, so every word bit changes in every word. The alternation is retimed from the even
+* line's balance inverter, so it changes between the even and the odd sample at every code and
+* corner, as a trained eye does. A free-running 4 ns source let a sample cross the change between
+* codes 30 and 31, and that bit skipped a word.
+Vsrst srsts 0 pwl(0 0 3.90n 0 3.94n {vdd})
+Rsrst srsts srstb 1k
+* 1u/0.5u tap: bal drives nothing in the slice
+XMPS0 sck0 bal vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS0 sck0 bal 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XMPS1 sck sck0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMNS1 sck sck0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XMPS2 sckb sck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMNS2 sckb sck 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+Xsdiv2 sck sckb srstb s2 s2b vdd 0 cmos_div2
+Xsdiv4 s2 s2b srstb s4 s4b vdd 0 cmos_div2
+Xsdiv8 s4 s4b srstb s8 s8b vdd 0 cmos_div2
+* one flop for each input, on the rising edge, each driving its resistor directly
+Xsp_m s8 sckb sck sp_m vdd 0 cmos_latch
+Xsp_s sp_m sck sckb sp vdd 0 cmos_latch
+Xsn_m s8b sckb sck sn_m vdd 0 cmos_latch
+Xsn_s sn_m sck sckb sn vdd 0 cmos_latch
+* 200 ohm into each input, as from the old source: 2.4 kohm from the flop and 218 ohm from 0.382 V
+Vlevel level 0 0.38182
+Rpd sp inp 2.4k
+Rpl level inp 218
+Rnd sn inn 2.4k
+Rnl level inn 218
+
 * wire estimate to the logic's input flops
 Cwire_q0 q0 0 5f
 Cwire_q1 q1 0 5f
@@ -92,7 +117,7 @@ set num_threads=1
 tran 20p 92n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cko) v(ck_odd) v(inp) v(inn)
 let vsupply = v(vdd)[0]
 echo "vdd $&vsupply" > windows.txt
 * Two words at each code once its steps have settled, with the bounds between clusters of word

@@ -279,3 +279,16 @@ def test_binary_settings_fail(tmp_path, capsys):
     (tmp_path / "windows.txt").write_bytes(bytes(range(256)))
     code, figures = run(tmp_path, capsys)
     assert code != 0
+
+
+def test_deck_writes_what_the_script_reads():
+    deck = (ROOT / "benches" / "rx_demux_ref.sp").read_text().splitlines()
+    written = [line.split()[2:] for line in deck if line.startswith("wrdata waves.txt")]
+    assert len(written) == 1
+    names = {release_margin.plain_name(name) for name in written[0]}
+    assert set(release_margin.SIGNALS) <= names
+
+    settings = [line.split('"')[1] for line in deck if line.startswith('echo "code')]
+    vdd, windows = release_margin.read_settings("\n".join(["vdd 1.2"] + settings))
+    assert list(windows) == ["code16", "code0", "code31"]
+    assert all(stop - start >= 7.5e-9 for start, stop in windows.values())
