@@ -71,7 +71,8 @@ XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
 * line's balance inverter, so it changes between the even and the odd sample at every code and
 * corner, as a trained eye does. A free-running 4 ns source let a sample cross the change between
 * codes 30 and 31, and that bit skipped a word.
-Vsrst srsts 0 pwl(0 0 3.90n 0 3.94n {vdd})
+* held long enough to fill the ring with ones from any start
+Vsrst srsts 0 pwl(0 0 12.00n 0 12.04n {vdd})
 Rsrst srsts srstb 1k
 * 1u/0.5u tap: bal drives nothing in the slice
 XMPS0 sck0 bal vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -80,13 +81,24 @@ XMPS1 sck sck0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMNS1 sck sck0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 XMPS2 sckb sck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMNS2 sckb sck 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-Xsdiv2 sck sckb srstb s2 s2b vdd 0 cmos_div2
-Xsdiv4 s2 s2b srstb s4 s4b vdd 0 cmos_div2
-Xsdiv8 s4 s4b srstb s8 s8b vdd 0 cmos_div2
-* one flop for each input, on the rising edge, each driving its resistor directly
-Xsp_m s8 sckb sck sp_m vdd 0 cmos_latch
+* Four flops in a twisted ring give 4 ns high and 4 ns low. Every flop takes the same edge, since a
+* ripple divider's output reached two flops on different edges at slow and 0 C.
+XMPR1 j0 sp vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMPR2 j0 srstb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNR1 j0 sp jn 0 sg13_lv_nmos w=1u l=0.13u
+XMNR2 jn srstb 0 0 sg13_lv_nmos w=1u l=0.13u
+Xj1_m j0 sckb sck j1_m vdd 0 cmos_latch
+Xj1_s j1_m sck sckb j1 vdd 0 cmos_latch
+Xj2_m j1 sckb sck j2_m vdd 0 cmos_latch
+Xj2_s j2_m sck sckb j2 vdd 0 cmos_latch
+Xj3_m j2 sckb sck j3_m vdd 0 cmos_latch
+Xj3_s j3_m sck sckb j3 vdd 0 cmos_latch
+XMPJ j3b j3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNJ j3b j3 0 0 sg13_lv_nmos w=0.5u l=0.13u
+* the last stage twice, true and inverted, so both inputs change on one edge
+Xsp_m j3 sckb sck sp_m vdd 0 cmos_latch
 Xsp_s sp_m sck sckb sp vdd 0 cmos_latch
-Xsn_m s8b sckb sck sn_m vdd 0 cmos_latch
+Xsn_m j3b sckb sck sn_m vdd 0 cmos_latch
 Xsn_s sn_m sck sckb sn vdd 0 cmos_latch
 * 200 ohm into each input, as from the old source: 2.4 kohm from the flop and 218 ohm from 0.382 V
 Vlevel level 0 0.38182
