@@ -261,6 +261,43 @@ Delay line, spine and demux
   into the run, before the first whole 1 GHz cycle reached the retimers at slow, the reference
   demux started from the operating point's latch states and its ck250 glitched. Fix: the bench
   releases the die's reset at 3.9 ns, mid-way between two rising edges at slow and fast.
+- **A word bit that skipped a word in the reference bench.** With two lines a bit the bench left
+  one word-bit edge unmeasured at sf and at typical (``signoff sim`` of the demux_ref bench on
+  3821e2a, schematic). The slicer inputs alternated every 4 ns from a free-running source, so each
+  bit took the value on its own side of the change. Between codes 30 and 31, q1's sample crossed the
+  change and q1 moved from q0's group to that of q2 to q7, so it kept its level for one word inside
+  the code 31 window. Three attempts, each in the bench's stimulus alone:
+
+  1. Each slicer on its own input, retimed from a divider and flops on the even line's balance
+     inverter, changing a flop delay after the other slicer's sample: 0 missing at sf and typical,
+     but each input changed only 133 to 152 ps before its own slicer's next sample, which slower
+     flops at slow would close. Slow and fast were not run.
+  2. The same, with each input changing after its own slicer's sample: 0 missing at sf, slow and
+     fast, and the inputs changed 315 to 660 ps from the samples, but at slow the bit's dividers
+     left reset a cycle late (next entry).
+  3. One input for both slicers, as in the slice, from two flops on the same clock, so that it
+     changes between the even and the odd sample as a trained eye does: 0 missing at typical,
+     slow, fast, sf, slow and 0 C, and sf at 0 C (on ef60db3). Its 4 ns alternation came from a
+     ripple divider, which at slow and 0 C reached the two flops on different edges and left both
+     inputs low for 0.85 ns at each change.
+
+  Fix: the third, with the divider replaced by a twisted ring of four flops on the same edge. It
+  leaves 0 missing at slow, fast, sf and slow at 0 C (``signoff sim`` of the demux_ref bench on
+  a590ce5, schematic). The margins at codes 0, 16 and 31 are 208.71, 560.64 and 438.00 ps at slow,
+  283.16, 475.04 and 658.48 ps at fast, 252.55, 506.03 and 616.22 ps at sf, and 227.04, 565.10 and
+  454.04 ps at slow and 0 C. The input changes once every 4 ns, at least 58 ps before the odd sample
+  and 429 ps after the even one at slow and 0 C (read from the run's waveform).
+- **Release retimer with no margin at slow.** With the second stimulus above, the bit's dividers
+  left reset one 1 GHz cycle late at slow (release phase 990 ps), and the words at codes 16 and 31
+  fell outside the rx_data window (-190.52 and -525.45 ps). At slow the release reaches the bit's
+  first retimer about 318 ps before k1 rises, and the retimer's master latch takes about 313 ps to
+  pass it (hand runs of the bench's slow deck to 24 ns, 5 ps step). The second retimer's master
+  then has about 57 ps before k1 falls. Changing only the slicers' input timing (the second
+  stimulus, clocked from the odd line's spare output) put the first master's output 33 ps after
+  the edge and the second's 45 ps after k1 falls, while the stimulus circuit added beside the old
+  inputs moved nothing. So whether a bit's divider leaves reset on one edge or the next depends on
+  its data. Still open. The release leaf's launch edge, or a retimer on a later edge, would have to
+  give it margin.
 
 Duty detector and trim
 ----------------------
