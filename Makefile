@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record crossings-clock-record rate-2g5 signoff clean
+.PHONY: setup test gds layout flow lane lane-mismatch channel plots bench crossings crossings-blocks crossings-clock crossings-demux-ref crossings-offset crossings-layout crossings-skewed crossings-skewed-clock crossings-skewed-lane crossings-record crossings-clock-record rate-2g5 signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -50,7 +50,7 @@ bench: setup layout
 # each block's shortest bench once at the crossings that the specification's ranges allow
 JOBS ?= 8
 LINE_BENCHES ?= rl dac fe_op fe_ac driver la_ac
-CORE_BENCHES ?= pad slicer cml2cmos cells spine demux demux_ref
+CORE_BENCHES ?= pad slicer cml2cmos cells spine demux
 COLD := --corner slow --at temp=0
 HOT := --corner fast --at temp=105 --at vdd=1.14
 # vddtx moves with vdd, and only the benches with a line take it
@@ -67,6 +67,11 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	fast_hot_low_core="Fast transistors at 105 C and 1.14 V, core blocks" \
 	passives="Passives at best case with slow transistors, at worst case with fast ones" \
 	$(CLOCK_RUNS) \
+	demux_ref_slow_cold="Reference line, slow transistors at 0 C" \
+	demux_ref_fast_hot_low="Reference line, fast transistors at 105 C and 1.14 V" \
+	demux_ref_passives="Reference line, passives against transistors" \
+	demux_ref_sf="Reference line, sf at 27 C and 1.2 V" \
+	demux_ref_skewed="Reference line, fs at 27 C and 1.2 V, sf at 0 C and fs at 105 C at 1.14 V" \
 	offset_slow_cold="Offset, slow transistors at 0 C, 4 samples" \
 	offset_fast_hot_low="Offset, fast transistors at 105 C and 1.14 V, 4 samples" \
 	stage_slow_cold="Extracted limiting stage's gain, slow transistors at 0 C" \
@@ -81,7 +86,7 @@ CROSSING_RUNS := slow_cold="Slow transistors at 0 C" fast_hot_low="Fast transist
 	lane_sf="Lane with the extracted stage, sf at 27 C and 1.2 V" lane_fs="Lane with the extracted stage, fs at 27 C and 1.2 V"
 SIM := signoff sim -j $(JOBS)
 
-crossings: crossings-blocks crossings-clock crossings-offset crossings-layout \
+crossings: crossings-blocks crossings-clock crossings-demux-ref crossings-offset crossings-layout \
 	crossings-skewed crossings-skewed-clock crossings-skewed-lane
 	$(MAKE) crossings-record
 
@@ -104,6 +109,14 @@ crossings-clock: setup layout
 	-$(SIM) signoff/baffle_link.toml bit_clock $(COLD) --samples 20 --out build/crossings/clock_slow_cold
 	-$(SIM) signoff/baffle_link.toml bit_clock $(HOT) --samples 20 --out build/crossings/clock_fast_hot_low
 	-$(SIM) crossings/clock_passives.toml bit_clock $(PASSIVES) --samples 20 --out build/crossings/clock_passives
+
+# the reference line beside one bit at every crossing
+crossings-demux-ref: setup layout
+	-$(SIM) signoff/baffle_link.toml demux_ref $(COLD) --samples 0 --out build/crossings/demux_ref_slow_cold
+	-$(SIM) signoff/baffle_link.toml demux_ref $(HOT) --samples 0 --out build/crossings/demux_ref_fast_hot_low
+	-$(SIM) crossings/passives.toml demux_ref $(PASSIVES) --samples 0 --out build/crossings/demux_ref_passives
+	-$(SIM) crossings/skewed.toml demux_ref --corner sf --samples 0 --out build/crossings/demux_ref_sf
+	-$(SIM) crossings/skewed.toml demux_ref --corner fs,sf_cold,fs_hot --samples 0 --out build/crossings/demux_ref_skewed
 
 crossings-offset: setup layout
 	-$(SIM) signoff/baffle_link.toml offset $(COLD) --samples 4 --out build/crossings/offset_slow_cold

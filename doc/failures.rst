@@ -489,6 +489,11 @@ Lane and runner
 - **Operating point of the lane.** Direct Newton, dynamic gmin and true gmin stepping all failed
   before source stepping converged, at 45 CPU s a run. Fix: ``gminsteps=0`` goes straight to
   source stepping, 15 CPU s for the same operating point.
+- **Lane's operating point at slow and 0 C on two lines a bit.** The probe deck's first operating
+  point failed with 1 and with 10 Tohm shunts (lane at slow transistors and 0 C, make
+  crossings-layout on 3821e2a). In hand runs of that deck 100 Tohm found it, while 100 Gohm, no
+  shunt, and more gmin and source steps did not. Fix: a third try with 100 Tohm. The lane at that
+  crossing then trained to codes 8 and 9 and made 0 errors in 254 bits (signoff sim of b956058).
 
 Offset bench
 ------------
@@ -537,6 +542,25 @@ Offset bench
   integrates with Gear. The same sample, run by hand on the old deck with Gear, reads 1.34 mV
   with no error. At fs, 105 C and 1.14 V the nominal sample moves by 1 uV. All 20 samples at sf,
   0 C and 1.14 V then ran on fa1ebb6.
+
+Rate of 2.5 Gb/s
+----------------
+
+The lane at 2.5 Gb/s made 0 errors in 254 bits at typical (lane_2g5, signoff sim of e8aaac3). The
+block benches at that rate (``make rate-2g5``, each 2 Gb/s deck with every time scaled by 0.8,
+signoff sim of 37a7df7) pass at typical and fast and fail at slow in three blocks. None is mended,
+because the row is held at typical only and each change would move every 2 Gb/s row of its block.
+
+- **Transmit tree at 1.25 GHz.** 35 of 128 bits were wrong at slow with 159 mV of pad margin. The
+  4:2 stage's outputs reach the half-rate latches 95 ps before the edge that takes them, against
+  328 ps at typical.
+- **Demux retiming at 1.25 GHz.** 7 of 48 bits were wrong at slow, where the 2 Gb/s bench gives
+  none. The second flop of each bit's retiming chain gets its input 174 to 192 ps before its edge
+  in a 400 ps half period, and its clock to output spreads from 164 to 371 ps (131 to 145 ps at
+  typical).
+- **Slicer in a 400 ps clock-high time.** 5 mV takes 478 ps at slow against 406 ps, so each 5 mV
+  decision is still open when the demux latch closes. The three attempts under the slicer's
+  resolution at 2 Gb/s reached 355 ps at best.
 
 Logic
 -----
