@@ -1142,13 +1142,12 @@ Crossings
 ---------
 
 The sign-off run holds the line blocks and the core cells at slow transistors and 0 C and at fast
-transistors, 105 C and 1.14 V. The rest of each crossing comes from ``make crossings``, whose
-record was last written from ``signoff sim`` runs of fa1ebb6, before the second delay line of each
-bit. The front end, pad, DAC, driver, limiting stage and slicer have not changed since, so their
-figures there hold for the present design. The spine, delay lines, demux and lane changed with
-the second line, so those crossing figures are of the single-line design and were not run again,
-except the bit clocking, which ran on the present lines (``make crossings-clock
-crossings-skewed-clock``, recorded in bb53ddf).
+transistors, 105 C and 1.14 V. The rest of each crossing comes from ``make crossings``, recorded in
+``crossings/results.md``. Its block tables are ``signoff sim`` runs of 3821e2a, which has both delay
+lines of each bit. The lanes at the four crossings ran on b956058, which differs from 3821e2a only
+in split supply nets, the rate's single source and a retry of the first operating point. The
+reference line ran at every crossing on its present stimulus (a590ce5). The bit clocking ran on the
+present lines (``make crossings-clock crossings-skewed-clock``, recorded in bb53ddf).
 
 .. list-table:: Crossings (schematic, extracted stage where the stage is in the bench)
    :header-rows: 1
@@ -1238,27 +1237,46 @@ crossings-skewed-clock``, recorded in bb53ddf).
      - 35.82 ps
      - 38.36 ps
      - 37.97 ps
-   * - Lane, errors in 254 bits, single-line design
+   * - Reference line, word change in the rx_data window at codes 0, 16, 31 (at least 0)
+     - 227, 565, 454 ps
+     - 251, 491, 657 ps
+     - 209 to 283, 475 to 561, 438 to 658 ps
+     - sf 253, 506, 616 ps; fs 261, 519, 623 ps
+     - sf 243, 521, 570 ps; fs 238, 531, 560 ps
+   * - Reference line, edges not measured (at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Lane, errors in 254 bits
      - 0
      - 0
      - not run
      - 0, 0
      - not run
-   * - Lane front-end eye, energy, single-line design
-     - 136.9 mV, 0.812 UI, 8.65 pJ
-     - 162.0 mV, 0.891 UI, 12.03 pJ
+   * - Lane delay codes, even / odd
+     - 8 / 9
+     - 24 / 24
      - not run
-     - sf 190.9 mV, 0.891 UI, 11.60 pJ; fs 183.4 mV, 0.828 UI, 11.24 pJ
+     - sf 18 / 19, fs 17 / 17
+     - not run
+   * - Lane front-end eye, slicer margin, energy
+     - 137.0 mV, 0.828 UI, 193.5 ps, 8.87 pJ
+     - 161.8 mV, 0.891 UI, 130.3 ps, 12.29 pJ
+     - not run
+     - sf 191.1 mV, 0.891 UI, 194.4 ps, 11.85 pJ; fs 183.1 mV, 0.828 UI, 190.9 ps, 11.50 pJ
      - not run
 
 The slow 0 C and fast 105 C columns of return loss, data threshold, driver balance, loop gain,
 stage gains, common mode and resolution at the pad are from the CI run of 3821e2a. Where a
 skewed column gives one figure it is the worse of sf and fs. The slicers' common mode also misses
 its 0.30 V with the passives at best case against slow transistors at 0 C (0.264 V) and at fs,
-0 C and 1.14 V (0.2998 V). Each miss stands in the pending list
-with its reason and three recorded attempts, except the reference line's unmeasured edge at sf,
-which has none yet. The first operating point of the lane at slow transistors and 0 C needed
-10 Tohm node shunts in place of 1 Tohm, which the lane script falls back on by itself.
+0 C and 1.14 V (0.2998 V). Each miss stands in the pending list with its reason and three recorded attempts. The lane's first operating point at slow transistors
+and 0 C needs 100 Tohm node shunts in place of 1 Tohm on two lines a bit, which the lane script
+tries by itself after 1 and 10 Tohm. The reference line's sections cover its three codes at each
+crossing in one run, and the passives and skewed columns give the range over the corners of each
+run.
 
 Limiting stage layout
 ---------------------

@@ -181,7 +181,7 @@ First lane
        (4b07770). The return-loss bench reads the worst of the line low, parked and high.
      - ``return_loss`` at every corner (13.72 dB at worst) and at both crossings (13.18 and
        16.90 dB), CI of 3821e2a. Passives against transistors 14.13 dB and the skewed corners
-       15.35 dB at worst (crossings record of fa1ebb6).
+       15.35 dB at worst (crossings record of 3821e2a).
    * - L3
      - Estimated wire loads were missing from most leaves.
      - Serious
@@ -196,7 +196,7 @@ First lane
      - The latency is read from the lane's own probe run, and both lanes' DAC codes and the delay
        codes are inputs of the lane script.
      - Lane at every corner on trained codes (latency 4.97, 5.24, 4.79 ns), CI of 3821e2a. Lanes
-       at four crossings (crossings record of fa1ebb6) and with two mismatch samples at slow
+       at four crossings on two lines a bit (b956058, crossings record) and with two mismatch samples at slow
        (recorded in ee138cb).
    * - L5
      - Offset trimmed against the parked line missed the data's threshold by 3 to 17 mV.
@@ -207,7 +207,7 @@ First lane
      - ``fe_data_threshold`` at every corner and both crossings (-2.94 mV at worst) and
        ``offset_trimmed`` (4.14 mV at worst), CI of 3821e2a. Not met with the passives against
        slow transistors (-3.37 mV) and at fs (-4.82 and -5.61 mV), in the pending list. The
-       trimmed offset still meets 8 mV there (7.04 mV at worst, crossings record of fa1ebb6).
+       trimmed offset still meets 8 mV there (7.04 mV at worst, crossings record of 3821e2a).
    * - L6
      - The project's tests repeated rows of the sign-off, with a corner header and figure parser
        of their own.
@@ -230,7 +230,7 @@ First lane
      - Cross-coupled tails from a local constant-gm reference whose resistor is made of
        load-resistor units (424d82b).
      - ``la_loop_gain`` at every corner and both crossings (0.82 at worst), CI of 3821e2a.
-       Passives against transistors 0.84 (crossings record of fa1ebb6).
+       Passives against transistors 0.84 (crossings record of 3821e2a).
    * - LM2
      - The limiting-stage bench held both slicers in reset, which overstated stage 2's gain.
      - Moderate
@@ -347,11 +347,11 @@ Trained lane
      - ``crossings/skewed.toml`` holds sf and fs at 27 C and 1.2 V and at 0 C and 105 C with
        1.14 V (57047dc). ``make crossings`` runs the block benches, the offset run, the bit
        clocking and the lane there. Calibration moves on by a target of two codes (fa1ebb6).
-     - Crossings record of fa1ebb6: offset after trim 5.39 and 7.04 mV on 20 samples, lanes at
-       sf and fs with 0 errors in 254 bits. Bit clocking recorded in bb53ddf (18.78 and
+     - Crossings record (blocks and offset on 3821e2a): offset after trim 5.39 and 7.04 mV on
+       20 samples. Lanes at sf and fs on b956058, two lines a bit, 0 errors in 254 bits with
+       slicer margins of 194.4 and 190.9 ps. Bit clocking recorded in bb53ddf (18.78 and
        20.26 ps). Missed and pending: the data threshold at fs (-4.82, -5.61 mV) and the slicer's
-       5 mV resolution (346, 380 ps). The lanes at sf and fs ran on one line a bit and were not
-       run again.
+       5 mV resolution (346, 380 ps).
    * - T4
      - The stand-in applied the DAC code and offset to parked bits only, so a wrong trim passed on
        live data, and drew offsets with a fixed 3 mV sigma.
@@ -366,7 +366,7 @@ Trained lane
      - Minor
      - The block sections ran again on the extraction. ``fe_headroom`` holds the parked line,
        which R1 says. The duty bench went with the detector.
-     - Crossings record of fa1ebb6, and ``fe_op``, CI of 3821e2a.
+     - Crossings record of 3821e2a, and ``fe_op``, CI of 3821e2a.
 
 Flow, detector and skewed corners
 ---------------------------------
@@ -462,4 +462,4 @@ Flow, detector and skewed corners
      - Moderate
      - Left as it is, since the trimmed offset meets 8 mV on 20 samples everywhere it was run.
      - ``offset_trimmed`` (4.14 mV at worst), CI of 3821e2a. The skewed crossings 7.04 mV at worst
-       (crossings record of fa1ebb6). The passives crossing has no offset run.
+       (crossings record of 3821e2a). The passives crossing has no offset run.

@@ -92,8 +92,8 @@ and the slicer's resolution of 5 mV at slow (480 ps against 250).
 
 At the crossings, lanes with mismatch and the skewed corners (`make crossings`, `make
 lane-mismatch`) the lane trains itself and makes 0 errors in 254 bits at every crossing that was
-run. The crossing lanes ran on fa1ebb6, before the second delay line of each bit, and were not run
-again since. The lane at slow with two mismatch samples (seed 11, two lines a bit) trained each
+run. The crossing lanes (slow transistors at 0 C, fast transistors at 105 C and 1.14 V, sf and fs)
+ran on b956058 with two lines a bit, with slicer margins of 130.3 to 194.4 ps. The lane at slow with two mismatch samples (seed 11, two lines a bit) trained each
 sample on its own numbers, codes 7/7 and 8/8, with slicer margins of 186 to 191 ps and no flag.
 Each slicer's residual stays within 24 ps at every clock crossing on 20 samples (23.62 ps at
 worst), and within 41 ps with clipped runs (38.36 ps). The datasheet gives these figures crossing
