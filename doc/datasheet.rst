@@ -616,8 +616,13 @@ holds.
      - 0
      - demux_ref, schematic
 
-demux_ref runs at slow and fast only, the corners that set the window. At sf the same bench
-leaves 1 word-bit edge unmeasured (signoff sim of 24e4e55), which stands in the pending list.
+demux_ref runs at slow and fast only, the corners that set the window. On its present stimulus
+(a590ce5) it leaves 0 edges unmeasured at every crossing as well (crossings record). With an
+earlier stimulus, whose slicer inputs changed after each slicer's own sample, the bit's dividers
+left reset one 1 GHz cycle late at slow and the words at codes 16 and 31 fell outside the window.
+The release reaches the bit's first retimer about 5 ps ahead of what its master latch needs at
+slow, so the cycle on which a divider leaves reset can depend on the bit's data. No row holds this
+yet, and it stands open in the pending list.
 
 The demux takes the odd slicer's decision on the even line's next rising edge. An odd edge later
 than the even line's complement therefore shortens the odd slicer's time to resolve, by up to the

@@ -118,8 +118,9 @@ Plan
      - The release is retimed in each demux on the rising and then the falling edge of its 1 GHz
        clock, after the reference line launches it on its own 1 GHz clock (see V1).
      - ``demux`` at every corner and ``demux_ref`` at slow and fast (0 edges unmeasured, 214 ps
-       at least), CI of 3821e2a. At sf one word-bit edge stays unmeasured (signoff sim of
-       24e4e55), in the pending list.
+       at least), CI of 3821e2a. At every crossing on the bench's present stimulus 0 edges
+       unmeasured (a590ce5, crossings record). Open: the bit's first release retimer has about
+       5 ps of margin at slow (Design failures, Release retimer with no margin at slow).
    * - M7
      - Demux and serialiser handovers were timed nowhere.
      - Moderate
@@ -392,8 +393,8 @@ Flow, detector and skewed corners
      - ``demux_ref`` at slow and fast, codes 0, 16 and 31, 214 ps at least and 0 edges
        unmeasured, CI of 3821e2a. The logic bench's stand-in makes rx_clk250 only after the die's
        reset, and ``tests/cases/old_release.patch`` on a copy ends in the clock time-out.
-       ``logic_short`` and the logic fault (``gray_shift``, 200 failures), CI of 3821e2a. At sf
-       one edge stays unmeasured (signoff sim of 24e4e55, pending).
+       ``logic_short`` and the logic fault (``gray_shift``, 200 failures), CI of 3821e2a. At every
+       crossing 0 edges unmeasured on the bench's present stimulus (a590ce5, crossings record).
    * - V2
      - Each bit's delay line put its two sampling edges tens of picoseconds off half a period
        under mismatch (worst 81.2 ps at slow), and no trim reached it.
