@@ -586,13 +586,13 @@ rising edge of rx_clk250 and launches it again on the reference line's own 1 GHz
 rising edge where ck250 is high and ck500 low, two cycles before ck250 rises, and drives it to the
 16 bits over 1 mm. Each bit's demux retimes it on the rising and then the falling edge of its own
 1 GHz clock. A release reaches a bit 0.37 ns (fast) to 0.68 ns (slow) after it leaves, across the
-falling edge, so only the rising edge takes it at every corner, and every bit's divider leaves
-reset on the same 1 GHz edge relative to the reference divider. Its word then changes inside the
+falling edge, so only the rising edge takes it at every corner, and in the reference bench every bit's divider
+leaves reset on the same 1 GHz edge relative to the reference divider (but see the hazard below). Its word then changes inside the
 SDC's rx_data window at every delay code. The release flop misses demux_rstb only when it
 arrives less than 80 ps (slow) or 55 ps (fast) before the rising edge, which the SDC's 0.3 ns
 holds.
 
-.. list-table:: Bit's word change inside the rx_data window, smaller side over every word bit's edges in two words
+.. list-table:: Bit's word change inside the rx_data window, smaller side over every word bit's edges in two words (signoff sim of a590ce5)
    :header-rows: 1
 
    * - Delay code
@@ -600,16 +600,16 @@ holds.
      - Fast
      - Run, kind
    * - 0
-     - 214.2 ps
-     - 281.2 ps
+     - 208.7 ps
+     - 283.2 ps
      - demux_ref, schematic
    * - 16
-     - 554.3 ps
-     - 474.6 ps
+     - 560.6 ps
+     - 475.0 ps
      - demux_ref, schematic
    * - 31
-     - 432.2 ps
-     - 658.3 ps
+     - 438.0 ps
+     - 658.5 ps
      - demux_ref, schematic
    * - Edges not measured
      - 0

@@ -117,8 +117,8 @@ Plan
      - Moderate
      - The release is retimed in each demux on the rising and then the falling edge of its 1 GHz
        clock, after the reference line launches it on its own 1 GHz clock (see V1).
-     - ``demux`` at every corner and ``demux_ref`` at slow and fast (0 edges unmeasured, 214 ps
-       at least), CI of 3821e2a. At every crossing on the bench's present stimulus 0 edges
+     - ``demux`` at every corner and ``demux_ref`` at slow and fast (0 edges unmeasured, 209 ps
+       at least), signoff sim of a590ce5. At every crossing on the bench's present stimulus 0 edges
        unmeasured (a590ce5, crossings record). Open: the bit's first release retimer has about
        5 ps of margin at slow (Design failures, Release retimer with no margin at slow).
    * - M7
@@ -390,8 +390,8 @@ Flow, detector and skewed corners
        request of a training is taken and rises once every delay code reads 16. The release leaf
        takes it on rx_clk250 and launches it again on the reference line's 1 GHz clock, so each
        bit's divider leaves reset in phase with the reference's (9ec0fcb, 1e10b24).
-     - ``demux_ref`` at slow and fast, codes 0, 16 and 31, 214 ps at least and 0 edges
-       unmeasured, CI of 3821e2a. The logic bench's stand-in makes rx_clk250 only after the die's
+     - ``demux_ref`` at slow and fast, codes 0, 16 and 31, 209 ps at least and 0 edges
+       unmeasured, signoff sim of a590ce5. The logic bench's stand-in makes rx_clk250 only after the die's
        reset, and ``tests/cases/old_release.patch`` on a copy ends in the clock time-out.
        ``logic_short`` and the logic fault (``gray_shift``, 200 failures), CI of 3821e2a. At every
        crossing 0 edges unmeasured on the bench's present stimulus (a590ce5, crossings record).

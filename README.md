@@ -69,7 +69,7 @@ The lane runs on the codes that the training logic found on that corner's model.
 | DAC range, smaller side, at the pad | 67.7 / 57.5 / 78.0 mV | dac | schematic |
 | deskew range, code 0 to 31 | 502 / 686 / 378 ps | deskew | schematic |
 | deskew largest step | 16.7 / 23.6 / 12.8 ps | deskew | schematic |
-| bit's word change inside the rx_data window, codes 0, 16 and 31 | slow 214 / 554 / 432 ps, fast 281 / 475 / 658 ps | demux_ref | schematic |
+| bit's word change inside the rx_data window, codes 0, 16 and 31 | slow 209 / 561 / 438 ps, fast 283 / 475 / 658 ps | demux_ref, signoff sim of a590ce5 | schematic |
 | limiting stage gain at 1 GHz, loaded | 2.859 / 2.619 / 3.160 | stage_gain | extracted |
 | channel loss at 1 GHz | 4.01 dB | channel | model (package ladder) |
 | far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | channel | model (package ladder) |
@@ -163,9 +163,10 @@ The clean-clone run of 3821e2a, with an empty HOME and nothing else on the machi
 2,499 s wall and 18,720 CPU s. The table gives each bench's CPU seconds summed over its corners
 and samples, sampled from /proc by `python3 -m baffle.ci_times --out CSV -- .ci/run`, which charges
 each process's CPU time to the run folder that it works in. The flow is the critical path (2,151 s
-wall, detailed routing most of it), beside the three lanes (1,541 to 1,914 s each). The bit_clock
-samples start about 1,570 s into the run, because signoff starts benches in row order and its rows
-sit in the clocking section.
+wall, detailed routing most of it), beside the three lanes (1,541 to 1,914 s each). In that run the bit_clock
+samples started about 1,570 s into the run, behind the short block benches. Their rows and the
+reference line's now lead the project's rows in `signoff/baffle_link.toml`, so both start as soon
+as the lock's benches have started.
 
 | bench | what it measures | corners | CPU (s) |
 |---|---|---|---|
