@@ -622,7 +622,7 @@ earlier stimulus, whose slicer inputs changed after each slicer's own sample, th
 left reset one 1 GHz cycle late at slow and the words at codes 16 and 31 fell outside the window.
 The release reaches the bit's first retimer about 5 ps ahead of what its master latch needs at
 slow, so the cycle on which a divider leaves reset can depend on the bit's data. No row holds this
-yet, and it stands open in the pending list.
+yet. It is recorded as open in the design failures (Release retimer with no margin at slow).
 
 The demux takes the odd slicer's decision on the even line's next rising edge. An odd edge later
 than the even line's complement therefore shortens the odd slicer's time to resolve, by up to the
@@ -640,7 +640,7 @@ the logic chose. The clock lane's DAC stays at mid-code (64). It compares 254 bi
 127 from reset, the second one bit past a whole PRBS7 period, so each slicer sees every pattern.
 A run of 254 bits proves no low error rate.
 
-.. list-table:: Lane at 2 Gb/s (lane bench, schematic with the extracted stage)
+.. list-table:: Lane at 2 Gb/s (lane bench in the clean-clone CI run of 7bf0dfb, schematic with the extracted stage)
    :header-rows: 1
 
    * - Figure
@@ -652,9 +652,9 @@ A run of 254 bits proves no low error rate.
      - 0 in 254
      - 0 in 254
    * - Front-end eye height
-     - 188.67 mV
-     - 129.93 mV
-     - 228.58 mV
+     - 188.54 mV
+     - 129.73 mV
+     - 228.04 mV
    * - Front-end eye width
      - 0.859 UI
      - 0.828 UI
@@ -664,13 +664,13 @@ A run of 254 bits proves no low error rate.
      - 0.797 UI
      - 0.859 UI
    * - Even / odd slicer's sampling point from its eye's centre
-     - -15.9 / -15.7 ps
-     - -16.0 / -23.2 ps
-     - -15.6 / -13.2 ps
+     - -15.2 / -15.0 ps
+     - -15.7 / -23.0 ps
+     - -15.6 / -13.3 ps
    * - Even / odd slicer's margin to the nearer edge of its eye
-     - 195.1 / 195.3 ps
-     - 183.3 / 176.0 ps
-     - 203.2 / 205.6 ps
+     - 195.8 / 195.9 ps
+     - 183.5 / 176.2 ps
+     - 203.1 / 205.4 ps
    * - Delay codes, even / odd (codes to spare below, above)
      - 18 / 18 (18, 13)
      - 7 / 7 (7, 24)
@@ -684,9 +684,9 @@ A run of 254 bits proves no low error rate.
      - 9.420 pJ
      - 14.809 pJ
    * - Model's eye height over the same bits, no noise or jitter, against the lane's
-     - 195.93 mV (3.85 %)
-     - 141.58 mV (8.97 %)
-     - 234.23 mV (2.47 %)
+     - 195.93 mV (3.92 %)
+     - 141.58 mV (9.14 %)
+     - 234.23 mV (2.71 %)
 
 The specification holds the front-end eye at slow (at least 80 mV and 0.5 UI), the energy at
 typical (at most 24 pJ/bit, stretch goal 14 pJ/bit) and the model's agreement at every corner

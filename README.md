@@ -51,13 +51,13 @@ The lane runs on the codes that the training logic found on that corner's model.
 | figure | typical / slow / fast | bench, run | kind |
 |---|---|---|---|
 | PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic, extracted stage |
-| front-end eye height | 188.67 / 129.93 / 228.58 mV | lane | schematic, extracted stage |
+| front-end eye height | 188.54 / 129.73 / 228.04 mV | lane, CI of 7bf0dfb | schematic, extracted stage |
 | front-end eye width | 0.859 / 0.828 / 0.891 UI | lane | schematic, extracted stage |
-| each slicer's trained point to the nearer edge of its eye, worse slicer | 195.1 / 176.0 / 203.2 ps | lane | schematic, extracted stage |
+| each slicer's trained point to the nearer edge of its eye, worse slicer | 195.8 / 176.2 / 203.1 ps | lane, CI of 7bf0dfb | schematic, extracted stage |
 | delay codes from the logic, even / odd (to spare below, above) | 18/18 (18, 13) / 7/7 (7, 24) / 16/16 (16, 15) | lane | logic on the model |
 | energy per bit | 11.694 / 9.420 / 14.809 pJ | lane | schematic, extracted stage |
 | energy per bit, the two front ends and replica of the bit (largest block) | 6.317 / 4.838 / 8.448 pJ | lane, signoff sim of 52debd3 | schematic, extracted stage |
-| model against transistors, eye height | 3.85 / 8.97 / 2.47 % | lane | model |
+| model against transistors, eye height | 3.92 / 9.14 / 2.71 % | lane, CI of 7bf0dfb | model |
 | model eye at 1e-12 at slow, read at the slicers' residual (23.61 ps off centre) | 96.44 mV, 0.626 UI (120.70 mV, 0.720 UI at the centre) | model | model, from the extracted stage |
 | each slicer's sampling point against its eye's centre after its own training, worst of 20 mismatch samples | 17.395 / 23.615 / 12.753 ps | bit_clock | schematic |
 | the same with runs cut off at an end of the code range | 34.314 / 29.854 / 35.820 ps | bit_clock | schematic |
