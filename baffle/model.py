@@ -164,7 +164,7 @@ def clock_deck(corner, rate=BIT_RATE):
     lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
 
     lines += loaded_delay_lines(corner)
-    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cko0)", "v(ckob0)", f"v(cko{CODES - 1})"]
+    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(xeven0.ckb)", "v(xodd0.ckb)", f"v(xeven{CODES - 1}.ckb)"]
     lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
     return "\n".join(lines) + "\n"
 
@@ -306,8 +306,9 @@ def step_responses(waves, corner):
 def clock_timing(waves, corner, ui=UI):
     """Delay from the clock's front-end mid crossing to each slicer's code-0 sampling edge, and the code step.
 
-    The even slicer samples on the line's rising output and the odd one on the rising complement,
-    both taken modulo one UI, so the odd phase carries the clock path's duty error.
+    Each slicer samples where its reset pulse ends (its internal ckb falls), after the line's rising
+    output for the even slicer and the rising complement for the odd one. Both are taken modulo one
+    UI, so the odd phase carries the clock path's duty error.
     """
     time = waves["time"]
     diff = waves["v(xrxc.fe_sig)"] - waves["v(xrxc.fe_ref)"]
@@ -315,9 +316,9 @@ def clock_timing(waves, corner, ui=UI):
     middle = (np.max(diff[late]) + np.min(diff[late])) / 2
     half = corner["vdd"] / 2
     fe_edges = all_crossings(time, diff, middle, CLOCK_SETTLE)
-    first = all_crossings(time, waves["v(cko0)"], half, CLOCK_SETTLE, rising=True)
-    odd = all_crossings(time, waves["v(ckob0)"], half, CLOCK_SETTLE, rising=True)
-    last = all_crossings(time, waves[f"v(cko{CODES - 1})"], half, CLOCK_SETTLE, rising=True)
+    first = all_crossings(time, waves["v(xeven0.ckb)"], half, CLOCK_SETTLE, rising=False)
+    odd = all_crossings(time, waves["v(xodd0.ckb)"], half, CLOCK_SETTLE, rising=False)
+    last = all_crossings(time, waves[f"v(xeven{CODES - 1}.ckb)"], half, CLOCK_SETTLE, rising=False)
     if fe_edges.size < 6 or first.size < 3 or odd.size < 3 or last.size < 3:
         raise ModelError("the clock path gave too few edges")
     phase = circular_mean(((first[:, None] - fe_edges[None, :]) / ui).ravel() % 1.0) * ui

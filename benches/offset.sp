@@ -130,10 +130,12 @@ set ramp_high = "$&ramp_high"
 * SLICER THRESHOLDS AT THE PAD
 * The pad is ramped up by 8 mV around the stages' own zero at 0.5 mV/ns, and each slicer's threshold
 * is the mid-point of the pad levels at the two decisions either side of its flip, to within 0.25 mV.
-* Every 0.1 ns of delay through the front end and stages reads 0.05 mV high.
+* Every 0.1 ns of delay through the front end and stages reads 0.05 mV high. Each slicer samples at
+* the end of its reset, about 0.25 ns after its clock edge, and each decision is read 1.07 ns after
+* that edge, once the slicer's next reset has begun and before its next decision.
 alter iprobe dc = $ramp_low
 alter @iprobe[pulse] = [ $ramp_low $ramp_high 1n 16n 1n 100n 200n ]
-tran 10p 17.8n 0 50p
+tran 10p 18n 0 50p
 alter iprobe dc = 0
 alter @iprobe[pulse] = [ 0 0 0 1n 1n 1n 100n ]
 linearize v(even_q) v(odd_q) v(pad)
@@ -144,13 +146,13 @@ foreach slicer 0 1
   let cycle = 1
   while cycle < 17
     if $slicer = 0
-      let sample_index = 100*cycle + 125
-      let decide_index = 100*cycle + 33
+      let sample_index = 100*cycle + 140
+      let decide_index = 100*cycle + 58
       let previous = even_q[sample_index - 100]
       let current = even_q[sample_index]
     else
-      let sample_index = 100*cycle + 175
-      let decide_index = 100*cycle + 83
+      let sample_index = 100*cycle + 190
+      let decide_index = 100*cycle + 108
       let previous = odd_q[sample_index - 100]
       let current = odd_q[sample_index]
     end
@@ -217,13 +219,13 @@ foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let next_rest = floor($rest/2)
   set rest = "$&next_rest"
 end
-tran 10p 1.8n 0 50p
+tran 10p 2n 0 50p
 linearize v(even_q) v(odd_q)
 let zeros = 0
-if even_q[125] < $half
+if even_q[140] < $half
   let zeros = zeros + 1
 end
-if odd_q[175] < $half
+if odd_q[190] < $half
   let zeros = zeros + 1
 end
 set zeros = "$&zeros"

@@ -27,8 +27,9 @@ Xdelay_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd_dly vss rx_delay
 
 * SLICERS AND DEMUX
 * The demux is clocked from the even line alone, so its release and word timing do not move with the
-* odd code. The odd decision is taken on the even line's next rising edge, so an odd code later than
-* the even one shortens the odd slicer's time to resolve.
+* odd code. It takes the even decision on the even line's next rising edge and the odd one on the even
+* line's falling edge a period after the odd sample, so the odd slicer's time to decide follows the
+* even line's duty and the spread of the two trained codes.
 Xeven la2p la2n ck_even de deb vdd vss rx_slicer
 Xodd la2p la2n ck_odd do dob vdd vss rx_slicer
 Xdemux de do ck_even ck_even_b rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd vss rx_demux
