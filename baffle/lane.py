@@ -38,7 +38,7 @@ SUPPLIES = {
     "vdd_rxc_fe": "vdd", "vddtx_rxc_fe": "vddtx", "vdd_rxc_la": "vdd", "vdd_rxc_spine": "vdd",
     "vdd_delay": "vdd", "vdd_aux": "vdd",
 }
-SLICER_CLOCKS = {"even": "v(xrx_bit.ck_even)", "odd": "v(xrx_bit.ck_odd)"}
+SLICER_CLOCKS = {"even": "v(xrx_bit.ck_even_s)", "odd": "v(xrx_bit.ck_odd_bs)"}
 SLICER_PROBES = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", *SLICER_CLOCKS.values()]
 CLOCK_SHARE = 1 / 16
 

@@ -142,9 +142,9 @@ def loaded_delay_lines(corner, clock="ck"):
     lines = [f"Vmid mid 0 {0.35 * corner['vdd'] / 1.2:.4g}"]      # limiting stages' common mode
     for code in (0, CODES - 1):
         levels = " ".join("vdd" if (gray(code) >> bit) & 1 else "0" for bit in range(5))
-        lines.append(f"Xline{code} {clock} {levels} cko{code} ckob{code} vdd 0 rx_delay")
-        lines.append(f"Xeven{code} mid mid cko{code} de{code} deb{code} vdd 0 rx_slicer")
-        lines.append(f"Xodd{code} mid mid ckob{code} do{code} dob{code} vdd 0 rx_slicer")
+        lines.append(f"Xline{code} {clock} {levels} cko{code} ckob{code} cks{code} ckbs{code} vdd 0 rx_delay")
+        lines.append(f"Xeven{code} mid mid cks{code} de{code} deb{code} vdd 0 rx_slicer")
+        lines.append(f"Xodd{code} mid mid ckbs{code} do{code} dob{code} vdd 0 rx_slicer")
         lines.append(f"XMPD{code}a dk{code} ckob{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
         lines.append(f"XMND{code}a dk{code} ckob{code} 0 0 sg13_lv_nmos w=1.5u l=0.13u")
         lines.append(f"XMPD{code}b dkb{code} cko{code} vdd vdd sg13_lv_pmos w=3u l=0.13u")
@@ -164,7 +164,7 @@ def clock_deck(corner, rate=BIT_RATE):
     lines += receiver("rxc", "rx_pad", "vdd", clock="ck")
 
     lines += loaded_delay_lines(corner)
-    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(xeven0.ckb)", "v(xodd0.ckb)", f"v(xeven{CODES - 1}.ckb)"]
+    saved = ["v(xrxc.fe_sig)", "v(xrxc.fe_ref)", "v(cks0)", "v(ckbs0)", f"v(cks{CODES - 1})"]
     lines += control(f"tran 5p {CLOCK_STOP:.4e} 0 10p", saved, "clock.dat")
     return "\n".join(lines) + "\n"
 
@@ -306,8 +306,8 @@ def step_responses(waves, corner):
 def clock_timing(waves, corner, ui=UI):
     """Delay from the clock's front-end mid crossing to each slicer's code-0 sampling edge, and the code step.
 
-    Each slicer samples where its reset pulse ends (its internal ckb falls), after the line's rising
-    output for the even slicer and the rising complement for the odd one. Both are taken modulo one
+    Each slicer samples on the rising edge of its clock from the line, which follows the line's rising
+    output for the even slicer and its rising complement for the odd one. Both are taken modulo one
     UI, so the odd phase carries the clock path's duty error.
     """
     time = waves["time"]
@@ -316,9 +316,9 @@ def clock_timing(waves, corner, ui=UI):
     middle = (np.max(diff[late]) + np.min(diff[late])) / 2
     half = corner["vdd"] / 2
     fe_edges = all_crossings(time, diff, middle, CLOCK_SETTLE)
-    first = all_crossings(time, waves["v(xeven0.ckb)"], half, CLOCK_SETTLE, rising=False)
-    odd = all_crossings(time, waves["v(xodd0.ckb)"], half, CLOCK_SETTLE, rising=False)
-    last = all_crossings(time, waves[f"v(xeven{CODES - 1}.ckb)"], half, CLOCK_SETTLE, rising=False)
+    first = all_crossings(time, waves["v(cks0)"], half, CLOCK_SETTLE, rising=True)
+    odd = all_crossings(time, waves["v(ckbs0)"], half, CLOCK_SETTLE, rising=True)
+    last = all_crossings(time, waves[f"v(cks{CODES - 1})"], half, CLOCK_SETTLE, rising=True)
     if fe_edges.size < 6 or first.size < 3 or odd.size < 3 or last.size < 3:
         raise ModelError("the clock path gave too few edges")
     phase = circular_mean(((first[:, None] - fe_edges[None, :]) / ui).ravel() % 1.0) * ui

@@ -12,21 +12,18 @@ Vspine vdd_sp 0 {vdd}
 
 * CLOCK
 * 1 GHz with 40 ps edges behind 200 ohm, about the converter's output stage
-Vck cks 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
-Rck cks in 200
+Vck ck_source 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
+Rck ck_source in 200
 
 Xspine in ck vdd_sp 0 clk_spine
 
 * LOADS
-* one real delay line, a bit's even line at code 31 (Gray 10000), with its slicer, the copy of the
-* slicer's clock inverter on ckob and the demux
+* one real delay line, a bit's even line at code 31 (Gray 10000), with its slicer and the demux
 Vg4 g4 0 {vdd}
-Xline ck 0 0 0 0 g4 cko ckob vdd 0 rx_delay
+Xline ck 0 0 0 0 g4 cko ckob cks ckbs vdd 0 rx_delay
 Vinp inp 0 0.40
 Vinn inn 0 0.39
-Xeven inp inn cko de deb vdd 0 rx_slicer
-XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
+Xeven inp inn cks de deb vdd 0 rx_slicer
 * the odd slicer is on the bit's other line, so its demux input is tied to the even slicer
 Xdemux de de cko ckob vdd q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd 0 rx_demux
 

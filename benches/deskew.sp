@@ -11,8 +11,8 @@ Vdly_odd vdd_odd 0 {vdd}
 
 * CLOCK
 * 1 GHz with 40 ps edges behind 50 ohm, through the spine and its other 32 line inputs
-Vck cks 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
-Rck cks in 50
+Vck ck_source 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
+Rck ck_source in 50
 Xspine in ck vdd 0 clk_spine
 
 * CODE
@@ -35,24 +35,21 @@ Rge4 gs4 ge4 1k
 Rgo4 gs4 go4 1k
 
 * LINES
-* The even slicer takes cko of its line, the odd slicer ckob of the other, as in rx_bit.
-Xline_even ck ge0 ge1 ge2 ge3 ge4 cko ckob vdd_even 0 rx_delay
-Xline_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd_odd 0 rx_delay
+* The even slicer takes cks of its line, the odd slicer ckbs of the other, as in rx_bit.
+Xline_even ck ge0 ge1 ge2 ge3 ge4 cko ckob cks ckbs vdd_even 0 rx_delay
+Xline_odd ck go0 go1 go2 go3 go4 ck_odd ck_odd_b ck_odd_s ck_odd_bs vdd_odd 0 rx_delay
 
 * LOADS
 * the two slicers at the LA output common mode, and the demux's clock input stage on the even line,
 * one inverter per phase
 Vinp inp 0 0.40
 Vinn inn 0 0.39
-Xeven inp inn cko de deb vdd 0 rx_slicer
-Xodd inp inn ck_odd do dob vdd 0 rx_slicer
+Xeven inp inn cks de deb vdd 0 rx_slicer
+Xodd inp inn ck_odd_bs do dob vdd 0 rx_slicer
 XMPD1 dk ckob vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMND1 dk ckob 0 0 sg13_lv_nmos w=1.5u l=0.13u
 XMPD2 dkb cko vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMND2 dkb cko 0 0 sg13_lv_nmos w=1.5u l=0.13u
-* the copy of the slicer's clock inverter that balances the even line
-XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
 
 .control
 set num_threads=1
@@ -77,18 +74,20 @@ while k < 32
   let toutb = -1
   let toutbr = -1
   let todd = -1
+  let tsample = -1
   meas tran tck when v(ck)=$&half rise=$&edge
   meas tran tckf when v(ck)=$&half fall=$&edge
   meas tran tout when v(cko)=$&half rise=$&edge
   meas tran toutf when v(cko)=$&half fall=$&edge
   meas tran toutb when v(ckob)=$&half fall=$&edge
   meas tran toutbr when v(ckob)=$&half rise=$&edge
-  meas tran todd when v(ck_odd)=$&half rise=$&edge
+  meas tran todd when v(ck_odd_bs)=$&half rise=$&edge
+  meas tran tsample when v(cks)=$&half rise=$&edge
   let missing = missing + (tck lt 0) + (tckf lt 0) + (tout lt 0) + (toutf lt 0) + (toutb lt 0) + (toutbr lt 0)
-  let missing = missing + (todd lt 0)
-  * even slicer on cko rising, odd slicer on its own line's ckob rising, each against the spine edge
+  let missing = missing + (todd lt 0) + (tsample lt 0)
+  * even slicer on cks rising, odd slicer on its own line's ckbs rising, each against the spine edge
   * that launched it
-  let even[k] = tout - tck
+  let even[k] = tsample - tck
   let odd[k] = todd - tckf
   let low[k] = toutf - tckf
   let skew[k] = abs(toutb - tout)

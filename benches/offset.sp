@@ -74,12 +74,34 @@ XMPK1 cko ckob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK1 cko ckob vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPK2 ckob cko vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK2 ckob cko vss vss sg13_lv_nmos w=0.3u l=0.13u
-Cwire_cko cko vss 20f $ wire estimate, 100 um to the slicers and demux at 0.2 fF/um
-Cwire_ckob ckob vss 20f $ wire estimate, 100 um to the slicers and demux at 0.2 fF/um
+Cwire_cko cko vss 20f $ wire estimate, 100 um to the demux at 0.2 fF/um
+Cwire_ckob ckob vss 20f $ wire estimate, 100 um to the demux at 0.2 fF/um
+
+* SLICER CLOCKS
+* The delay line's slicer clock stage, each clock low from its early tap's edge to the line's output.
+* The tap stands for n14, 0.2 ns ahead of the output.
+Vtap tap0 0 pulse({vdd} 0 0.035n 30p 30p 470p 1n)
+Rtap tap0 n14 50
+XMPT1 tap_rise n14 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT1 tap_rise n14 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT2 tap_b n14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNT2 tap_b n14 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT3 tap_fall tap_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT3 tap_fall tap_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPS1 cks ckob vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMPS2 cks tap_rise vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS1 cks tap_rise ns1 vss sg13_lv_nmos w=4u l=0.13u
+XMNS2 ns1 ckob vss vss sg13_lv_nmos w=4u l=0.13u
+XMPS3 ckbs cko vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMPS4 ckbs tap_fall vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS3 ckbs tap_fall ns2 vss sg13_lv_nmos w=4u l=0.13u
+XMNS4 ns2 cko vss vss sg13_lv_nmos w=4u l=0.13u
+Cwire_cks cks vss 12f $ wire estimate, 60 um to the slicer at 0.2 fF/um
+Cwire_ckbs ckbs vss 12f $ wire estimate, 60 um to the slicer at 0.2 fF/um
 
 * SLICERS
-Xeven la2p la2n cko even_q even_qb vdd vss rx_slicer
-Xodd la2p la2n ckob odd_q odd_qb vdd vss rx_slicer
+Xeven la2p la2n cks even_q even_qb vdd vss rx_slicer
+Xodd la2p la2n ckbs odd_q odd_qb vdd vss rx_slicer
 
 * DEMUX LOADS
 * first latch inputs on the slicer outputs, local clock inverters on cko and ckob
@@ -130,12 +152,10 @@ set ramp_high = "$&ramp_high"
 * SLICER THRESHOLDS AT THE PAD
 * The pad is ramped up by 8 mV around the stages' own zero at 0.5 mV/ns, and each slicer's threshold
 * is the mid-point of the pad levels at the two decisions either side of its flip, to within 0.25 mV.
-* Every 0.1 ns of delay through the front end and stages reads 0.05 mV high. Each slicer samples at
-* the end of its reset, about 0.25 ns after its clock edge, and each decision is read 1.07 ns after
-* that edge, once the slicer's next reset has begun and before its next decision.
+* Every 0.1 ns of delay through the front end and stages reads 0.05 mV high.
 alter iprobe dc = $ramp_low
 alter @iprobe[pulse] = [ $ramp_low $ramp_high 1n 16n 1n 100n 200n ]
-tran 10p 18n 0 50p
+tran 10p 17.8n 0 50p
 alter iprobe dc = 0
 alter @iprobe[pulse] = [ 0 0 0 1n 1n 1n 100n ]
 linearize v(even_q) v(odd_q) v(pad)
@@ -146,13 +166,13 @@ foreach slicer 0 1
   let cycle = 1
   while cycle < 17
     if $slicer = 0
-      let sample_index = 100*cycle + 140
-      let decide_index = 100*cycle + 58
+      let sample_index = 100*cycle + 125
+      let decide_index = 100*cycle + 33
       let previous = even_q[sample_index - 100]
       let current = even_q[sample_index]
     else
-      let sample_index = 100*cycle + 190
-      let decide_index = 100*cycle + 108
+      let sample_index = 100*cycle + 175
+      let decide_index = 100*cycle + 83
       let previous = odd_q[sample_index - 100]
       let current = odd_q[sample_index]
     end
@@ -219,13 +239,13 @@ foreach source vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let next_rest = floor($rest/2)
   set rest = "$&next_rest"
 end
-tran 10p 2n 0 50p
+tran 10p 1.8n 0 50p
 linearize v(even_q) v(odd_q)
 let zeros = 0
-if even_q[140] < $half
+if even_q[125] < $half
   let zeros = zeros + 1
 end
-if odd_q[190] < $half
+if odd_q[175] < $half
   let zeros = zeros + 1
 end
 set zeros = "$&zeros"

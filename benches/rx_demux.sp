@@ -14,11 +14,9 @@ Rck cks ck 50
 Rckb ckbs ckb 50
 
 * DATA
-* slicer outputs change 550 ps after their clock edge, even on ck, odd on ckb, mid-way between a
-* slicer's earliest decision (its reset and clock to output, about 0.35 ns at fast) and the edge that
-* takes it
-Vde des 0 pwl(0 0 1.550n {0} 1.590n {vdd} 3.550n {vdd} 3.590n {0} 4.550n {0} 4.590n {vdd} 5.550n {vdd} 5.590n {0} 7.550n {0} 7.590n {vdd} 8.550n {vdd} 8.590n {0} 9.550n {0} 9.590n {vdd} 10.550n {vdd} 10.590n {0} 14.550n {0} 14.590n {vdd} 15.550n {vdd} 15.590n {0} 16.550n {0} 16.590n {vdd} 17.550n {vdd} 17.590n {0} 18.550n {0} 18.590n {vdd} 19.550n {vdd} 19.590n {0} 21.550n {0} 21.590n {vdd} 24.550n {vdd} 24.590n {0} 26.550n {0} 26.590n {vdd} 29.550n {vdd} 29.590n {0} 32.550n {0} 32.590n {vdd} 33.550n {vdd} 33.590n {0} 34.550n {0} 34.590n {vdd} 36.550n {vdd} 36.590n {0} 37.550n {0} 37.590n {vdd} 38.550n {vdd} 38.590n {0} 39.550n {0} 39.590n {vdd})
-Vdo dos 0 pwl(0 0 7.050n {0} 7.090n {vdd} 8.050n {vdd} 8.090n {0} 12.050n {0} 12.090n {vdd} 13.050n {vdd} 13.090n {0} 15.050n {0} 15.090n {vdd} 16.050n {vdd} 16.090n {0} 21.050n {0} 21.090n {vdd} 25.050n {vdd} 25.090n {0} 27.050n {0} 27.090n {vdd} 29.050n {vdd} 29.090n {0} 30.050n {0} 30.090n {vdd} 33.050n {vdd} 33.090n {0} 34.050n {0} 34.090n {vdd} 37.050n {vdd} 37.090n {0} 38.050n {0} 38.090n {vdd} 39.050n {vdd} 39.090n {0} 40.050n {0} 40.090n {vdd})
+* slicer outputs change 200 ps after their clock edge, even on ck, odd on ckb
+Vde des 0 pwl(0 0 1.200n {0} 1.240n {vdd} 3.200n {vdd} 3.240n {0} 4.200n {0} 4.240n {vdd} 5.200n {vdd} 5.240n {0} 7.200n {0} 7.240n {vdd} 8.200n {vdd} 8.240n {0} 9.200n {0} 9.240n {vdd} 10.200n {vdd} 10.240n {0} 14.200n {0} 14.240n {vdd} 15.200n {vdd} 15.240n {0} 16.200n {0} 16.240n {vdd} 17.200n {vdd} 17.240n {0} 18.200n {0} 18.240n {vdd} 19.200n {vdd} 19.240n {0} 21.200n {0} 21.240n {vdd} 24.200n {vdd} 24.240n {0} 26.200n {0} 26.240n {vdd} 29.200n {vdd} 29.240n {0} 32.200n {0} 32.240n {vdd} 33.200n {vdd} 33.240n {0} 34.200n {0} 34.240n {vdd} 36.200n {vdd} 36.240n {0} 37.200n {0} 37.240n {vdd} 38.200n {vdd} 38.240n {0} 39.200n {0} 39.240n {vdd})
+Vdo dos 0 pwl(0 0 6.700n {0} 6.740n {vdd} 7.700n {vdd} 7.740n {0} 11.700n {0} 11.740n {vdd} 12.700n {vdd} 12.740n {0} 14.700n {0} 14.740n {vdd} 15.700n {vdd} 15.740n {0} 20.700n {0} 20.740n {vdd} 24.700n {vdd} 24.740n {0} 26.700n {0} 26.740n {vdd} 28.700n {vdd} 28.740n {0} 29.700n {0} 29.740n {vdd} 32.700n {vdd} 32.740n {0} 33.700n {0} 33.740n {vdd} 36.700n {vdd} 36.740n {0} 37.700n {0} 37.740n {vdd} 38.700n {vdd} 38.740n {0} 39.700n {0} 39.740n {vdd})
 Rde des de 200
 Rdo dos do 200
 

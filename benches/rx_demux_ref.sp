@@ -14,8 +14,8 @@ Vdd vdd 0 {vdd}
 * CLOCK
 * 1 GHz with 40 ps edges behind 50 ohm, through the spine to the three lines. The spine holds 32 other
 * line inputs of its own, so it carries two lines more than in the slice.
-Vck cks 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
-Rck cks in 50
+Vck ck_source 0 pulse(0 {vdd} 0.1n 40p 40p 460p 1n)
+Rck ck_source in 50
 Xspine in ck vdd 0 clk_spine
 
 * DIE RESET
@@ -57,24 +57,24 @@ Rgo4 gs4 go4 1k
 
 * BIT
 * the even line clocks the even slicer and the demux, the odd line the odd slicer
-Xline_even ck ge0 ge1 ge2 ge3 ge4 cko ckob vdd 0 rx_delay
-Xline_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd 0 rx_delay
-Xeven inp inn cko de deb vdd 0 rx_slicer
-Xodd inp inn ck_odd do dob vdd 0 rx_slicer
+Xline_even ck ge0 ge1 ge2 ge3 ge4 cko ckob cks ckbs vdd 0 rx_delay
+Xline_odd ck go0 go1 go2 go3 go4 ck_odd ck_odd_b ck_odd_s ck_odd_bs vdd 0 rx_delay
+Xeven inp inn cks de deb vdd 0 rx_slicer
+Xodd inp inn ck_odd_bs do dob vdd 0 rx_slicer
 Xdemux de do cko ckob release q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd 0 rx_demux
-XMPB bal ckob vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMNB bal ckob 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
+* a small inverter on ckob times the slicer inputs below
+XMPB bal ckob vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNB bal ckob 0 0 sg13_lv_nmos w=0.5u l=0.13u
 
 * SLICER INPUTS
 * The slicer inputs alternate every 4 ns between about 0.35 and 0.45 V, around the limiting stage's
 * common mode, so every word bit changes in every word. The alternation is retimed from the even
-* line's balance inverter, so it changes between the even and the odd sample at every code and
+* line's ckob, so it changes between the even and the odd sample at every code and
 * corner, as a trained eye does. A free-running 4 ns source let a sample cross the change between
 * codes 30 and 31, and that bit skipped a word.
 * held long enough to fill the ring with ones from any start
 Vsrst srsts 0 pwl(0 0 12.00n 0 12.04n {vdd})
 Rsrst srsts srstb 1k
-* 1u/0.5u tap: bal drives nothing in the slice
 XMPS0 sck0 bal vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNS0 sck0 bal 0 0 sg13_lv_nmos w=0.5u l=0.13u
 XMPS1 sck sck0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -129,7 +129,7 @@ set num_threads=1
 tran 20p 92n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cko) v(ck_odd) v(inp) v(inn)
+wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cks) v(ck_odd_bs) v(inp) v(inn)
 let vsupply = v(vdd)[0]
 echo "vdd $&vsupply" > windows.txt
 * Two words at each code once its steps have settled, with the bounds between clusters of word

@@ -50,8 +50,10 @@ Iprobe2 0 la2p dc 0 ac 0
 
 * CLOCKS
 * Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.
-vce cke0 0 pulse(0 {vdd} 0.985n 30p 30p 470p 1n)
-vco cko0 0 pulse(0 {vdd} 1.485n 30p 30p 470p 1n)
+* Each clock is low for about 0.2 ns before its rising edge, about the reset that the delay line gives its
+* slicer, the shortest at slow.
+vce cke0 0 pulse(0 {vdd} 0.985n 30p 30p 760p 1n)
+vco cko0 0 pulse(0 {vdd} 1.485n 30p 30p 760p 1n)
 Rce cke0 cke1 50
 Rco cko0 cko1 50
 XCE1 cke2 cke1 vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -74,31 +76,31 @@ XLO2 0 qo vss vss sg13_lv_nmos w=2u l=0.13u
 
 * RESOLUTION SLICER
 * A third slicer on the even clock sits at the stage output's common mode, taken through 50 kohm from each
-* output and held by 3.75 pF, and behind the stage's 700 ohm. Its input steps at each rising clock edge,
-* after the last decision has been read and inside the reset before the next sample, with the sign
-* alternating so that q must turn over every cycle: -20 mV, then 20 mV down to 2 uV in steps of 4 dB.
+* output and held by 3.75 pF, and behind the stage's 700 ohm. Its input steps after each decision has been
+* read, with the sign alternating so that q must turn over every cycle: -20 mV, then 20 mV down to 2 uV in
+* steps of 4 dB.
 XRcp la2p scm vss rppd w=0.5u l=95u
 XRcn la2n scm vss rppd w=0.5u l=95u
 XCcm scm vss cap_cmim w=50u l=50u
 Vstp stp scm pwl(
-+ 0 0 3.05n 0 3.06n -0.01000000 4.05n -0.01000000 4.06n 0.01000000 5.05n 0.01000000
-+ 5.06n -0.00630957 6.05n -0.00630957 6.06n 0.00398107 7.05n 0.00398107 7.06n -0.00251189 8.05n -0.00251189
-+ 8.06n 0.00158489 9.05n 0.00158489 9.06n -0.00100000 10.05n -0.00100000 10.06n 0.00063096 11.05n 0.00063096
-+ 11.06n -0.00039811 12.05n -0.00039811 12.06n 0.00025119 13.05n 0.00025119 13.06n -0.00015849 14.05n -0.00015849
-+ 14.06n 0.00010000 15.05n 0.00010000 15.06n -0.00006310 16.05n -0.00006310 16.06n 0.00003981 17.05n 0.00003981
-+ 17.06n -0.00002512 18.05n -0.00002512 18.06n 0.00001585 19.05n 0.00001585 19.06n -0.00001000 20.05n -0.00001000
-+ 20.06n 0.00000631 21.05n 0.00000631 21.06n -0.00000398 22.05n -0.00000398 22.06n 0.00000251 23.05n 0.00000251
-+ 23.06n -0.00000158 24.05n -0.00000158 24.06n 0.00000100
++ 0 0 2.70n 0 2.73n -0.01000000 3.70n -0.01000000 3.73n 0.01000000 4.70n 0.01000000
++ 4.73n -0.00630957 5.70n -0.00630957 5.73n 0.00398107 6.70n 0.00398107 6.73n -0.00251189 7.70n -0.00251189
++ 7.73n 0.00158489 8.70n 0.00158489 8.73n -0.00100000 9.70n -0.00100000 9.73n 0.00063096 10.70n 0.00063096
++ 10.73n -0.00039811 11.70n -0.00039811 11.73n 0.00025119 12.70n 0.00025119 12.73n -0.00015849 13.70n -0.00015849
++ 13.73n 0.00010000 14.70n 0.00010000 14.73n -0.00006310 15.70n -0.00006310 15.73n 0.00003981 16.70n 0.00003981
++ 16.73n -0.00002512 17.70n -0.00002512 17.73n 0.00001585 18.70n 0.00001585 18.73n -0.00001000 19.70n -0.00001000
++ 19.73n 0.00000631 20.70n 0.00000631 20.73n -0.00000398 21.70n -0.00000398 21.73n 0.00000251 22.70n 0.00000251
++ 22.73n -0.00000158 23.70n -0.00000158 23.73n 0.00000100
 + )
 Vstn stn scm pwl(
-+ 0 0 3.05n 0 3.06n 0.01000000 4.05n 0.01000000 4.06n -0.01000000 5.05n -0.01000000
-+ 5.06n 0.00630957 6.05n 0.00630957 6.06n -0.00398107 7.05n -0.00398107 7.06n 0.00251189 8.05n 0.00251189
-+ 8.06n -0.00158489 9.05n -0.00158489 9.06n 0.00100000 10.05n 0.00100000 10.06n -0.00063096 11.05n -0.00063096
-+ 11.06n 0.00039811 12.05n 0.00039811 12.06n -0.00025119 13.05n -0.00025119 13.06n 0.00015849 14.05n 0.00015849
-+ 14.06n -0.00010000 15.05n -0.00010000 15.06n 0.00006310 16.05n 0.00006310 16.06n -0.00003981 17.05n -0.00003981
-+ 17.06n 0.00002512 18.05n 0.00002512 18.06n -0.00001585 19.05n -0.00001585 19.06n 0.00001000 20.05n 0.00001000
-+ 20.06n -0.00000631 21.05n -0.00000631 21.06n 0.00000398 22.05n 0.00000398 22.06n -0.00000251 23.05n -0.00000251
-+ 23.06n 0.00000158 24.05n 0.00000158 24.06n -0.00000100
++ 0 0 2.70n 0 2.73n 0.01000000 3.70n 0.01000000 3.73n -0.01000000 4.70n -0.01000000
++ 4.73n 0.00630957 5.70n 0.00630957 5.73n -0.00398107 6.70n -0.00398107 6.73n 0.00251189 7.70n 0.00251189
++ 7.73n -0.00158489 8.70n -0.00158489 8.73n 0.00100000 9.70n 0.00100000 9.73n -0.00063096 10.70n -0.00063096
++ 10.73n 0.00039811 11.70n 0.00039811 11.73n -0.00025119 12.70n -0.00025119 12.73n 0.00015849 13.70n 0.00015849
++ 13.73n -0.00010000 14.70n -0.00010000 14.73n 0.00006310 15.70n 0.00006310 15.73n -0.00003981 16.70n -0.00003981
++ 16.73n 0.00002512 17.70n 0.00002512 17.73n -0.00001585 18.70n -0.00001585 18.73n 0.00001000 19.70n 0.00001000
++ 19.73n -0.00000631 20.70n -0.00000631 20.73n 0.00000398 21.70n 0.00000398 21.73n -0.00000251 22.70n -0.00000251
++ 22.73n 0.00000158 23.70n 0.00000158 23.73n -0.00000100
 + )
 Rstp stp inst 700
 Rstn stn insb 700
@@ -176,13 +178,13 @@ let la_net_loop_gain = max($loop1, la2_net_loop_gain)
 echo "la_net_loop_gain = $&la_net_loop_gain"
 
 * TONE WITH THE SLICERS CLOCKED
-tran 5p 25.5n
+tran 5p 25n
 
 * Smallest input that the resolution slicer turns over within the slice's shortest time to decide,
-* counted from its sampling instant (the end of its reset). The bit clocking bench holds every slicer's
-* time from its sample to the demux edge that takes its decision at no less than this, the demux
-* latch's setup included.
-set resolve_time = 0.55e-9
+* counted from its sampling edge. The bit clocking bench holds every slicer's time from its sample to
+* the earlier of its own next reset and the demux edge that takes its decision, less that latch's
+* setup, at no less than this.
+set resolve_time = 0.65e-9
 compose amps values 20 12.62 7.962 5.024 3.17 2 1.262 0.7962 0.5024 0.317 0.2 0.1262 0.07962 0.05024 0.0317 0.02 0.01262 0.007962 0.005024 0.00317 0.002
 let la_slicer_min_mv = 1000
 let run = 1
@@ -192,7 +194,7 @@ while k < 21
   let tsk = -1
   meas tran tsk when v(xst.ckb)='vdd/2' fall=1 td=$&tdk
   if tsk < tdk
-    echo "sampling instant not found after $&tdk"
+    echo "sampling edge not found after $&tdk"
     quit 1
   end
   let tqk = tsk + $resolve_time

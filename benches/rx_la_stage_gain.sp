@@ -45,8 +45,9 @@ Cwire_pb pb vss 40f $ two 100 um bias lines from rx_bias
 
 * CLOCKS
 * Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.
-vce cke0 0 pulse(0 {vdd} 0.985n 30p 30p 470p 1n)
-vco cko0 0 pulse(0 {vdd} 1.485n 30p 30p 470p 1n)
+* each low for about 0.2 ns before its rising edge, as the delay line gives its slicer
+vce cke0 0 pulse(0 {vdd} 0.985n 30p 30p 760p 1n)
+vco cko0 0 pulse(0 {vdd} 1.485n 30p 30p 760p 1n)
 Rce cke0 cke1 50
 Rco cko0 cko1 50
 XCE1 cke2 cke1 vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -12,11 +12,10 @@ XBIAS iref nb pb vdd vss rx_bias
 Cwire_pb pb vss 40f $ wire estimate, two 100 um bias lines from rx_bias at 0.2 fF/um
 
 * CLOCKS
-* Even slicers rise at 0.75 ns + m ns, odd slicers half a period later, each through 50 ohm into two
-* inverters. Each slicer samples at the end of its reset, 0.19 to 0.35 ns after its clock, so the
-* samples fall near the middle of their bits.
-vce cke0 0 pulse(0 {vdd} 0.735n 30p 30p 470p 1n)
-vco cko0 0 pulse(0 {vdd} 1.235n 30p 30p 470p 1n)
+* Even slicers rise at 1.0 ns + m ns, odd slicers half a period later, each through 50 ohm into two inverters.
+* Each clock is low for about 0.2 ns before its rising edge, as the delay line gives its slicer.
+vce cke0 0 pulse(0 {vdd} 0.985n 30p 30p 760p 1n)
+vco cko0 0 pulse(0 {vdd} 1.485n 30p 30p 760p 1n)
 Rce cke0 cke1 50
 Rco cko0 cko1 50
 XCE1 cke2 cke1 vdd vdd sg13_lv_pmos w=4u l=0.13u
@@ -267,8 +266,7 @@ compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 
 * CPU s at typical with the same counts at typical, slow and fast; decisions are read after linearize.
 tran 5p 132n 0 20p
 linearize v(qes) v(qos) v(qel) v(qol)
-* compare 127 decisions of each slicer, each read 1.17 ns after its clock edge, after its own next reset
-* has begun and before the next decision
+* compare 127 decisions of each slicer, each read 0.9 ns after its clock edge
 let la_errors_small = 0
 let la_errors_large = 0
 let la_bits = 0

@@ -7,7 +7,7 @@ Vidd vdd vdds 0
 
 * CLOCK
 * rising edges at 0.8 ns + m 0.8 ns, 24 ps edges behind 50 ohm into two inverters
-vck ck0 0 pulse(0 {vdd} 0.788n 24p 24p 376p 0.8n)
+vck ck0 0 pulse(0 {vdd} 0.788n 24p 24p 608p 0.8n)
 Rck ck0 ck1 50
 XC1 ck2 ck1 vdd vdd sg13_lv_pmos w=4u l=0.13u
 XC2 ck2 ck1 vss vss sg13_lv_nmos w=2u l=0.13u

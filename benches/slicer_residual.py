@@ -5,73 +5,237 @@ from pathlib import Path
 
 import numpy as np
 
-# The timing budget at slow: half a UI less half the eye lost to ISI and crosstalk and half the
-# slicer's aperture. A slicer passes at a code whose edge lies this close to its eye's centre.
-HALF_WINDOW_PS = 250 - 112 - 20
 CODES = 32
-# The target sweep runs between these codes of the even line, and the split is read at mid-range.
-LOW_CODE = 8
-HIGH_CODE = 24
-MID_CODE = 16
-NEEDED = (0, LOW_CODE, MID_CODE, HIGH_CODE, CODES - 1)
-# Measured codes are at least 7 apart, and a miscounted clock edge would move a delay by 1000 ps.
-LARGEST_JUMP_PS = 500
-EDGES = ("even", "single", "odd")
+STAGES = 16
+PERIOD_PS = 1000
+UI_PS = 500
+# The timing budget at slow: half a UI less half the eye lost to ISI and crosstalk and half the
+# slicer's aperture. A slicer passes at a code whose sampling instant lies this close to its eye's centre.
+HALF_WINDOW_PS = 250 - 112 - 20
+# The demux's capture latch must see a decision this long before its clock edge (latch_setup bench,
+# held there by the row cell_latch_setup).
+SETUP_PS = 250
+# A clock edge's step from one node of the line to the next, or through the splitter, a slicer's
+# reset pulse or the demux's clock and capture delay, is shorter than this, and the same edge a
+# period on is later.
+STAGE_LIMIT_PS = 800
+SETTLE_PS = 2000        # code 0 is read on a pair launched after the operating point has settled
+# The clock path's extra delay is set so that the eye's centre has at least five codes to spare at
+# either end, so the eye centres run between these codes of the even line.
+SPARE = 5
 
 
 class ResidualError(Exception):
     pass
 
 
-def read_edges(text):
-    """Delays in ps at each measured code, as {edge: array over the codes}, the codes, and the deck's missing count.
+# READING
 
-    Lines are 'code C even D single D odd D' and one 'missing N'.
-    """
-    rows = {}
-    missing = None
+def plain_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def gate_nodes(unit):
+    """The unit's NMOS and PMOS switch gates inside the line, named as the deck saves them."""
+    if unit == 16:
+        return "g4", "xline.g4b"
+    return f"xline.t{unit}", f"xline.t{unit}b"
+
+
+SIGNALS = (["ck", "cko", "ckob", "xeven.ckb", "xodd.ckb", "k1"] + [f"xline.n{node}" for node in range(STAGES + 1)]
+           + [gate for unit in range(1, CODES) for gate in gate_nodes(unit)])
+
+
+def read_waves(text):
+    """{signal: array} in seconds and volts from ngspice's wrdata with one time column and names on top."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise ResidualError("the waveform file holds fewer than two points")
+    names = [plain_name(name) for name in lines[0]]
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise ResidualError("a row of the waveform file has the wrong number of values")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise ResidualError("the waveform file holds a value that is not a number") from None
+    if not np.all(np.isfinite(rows)):
+        raise ResidualError("the waveform file holds a value that is not finite")
+    waves = dict(zip(names, rows.T))
+    if "time" not in waves or np.any(np.diff(waves["time"]) <= 0):
+        raise ResidualError("the waveform file has no rising time column")
+    lacking = [name for name in SIGNALS if name not in waves]
+    if lacking:
+        raise ResidualError(f"the waveform file lacks {', '.join(lacking[:4])}")
+    return waves
+
+
+def read_supply(text):
     for line in text.splitlines():
         words = line.split()
-        if not words:
-            continue
-        if words[0] == "missing" and len(words) == 2 and missing is None:
+        if len(words) == 2 and words[0] == "vdd":
             try:
-                count = float(words[1])
+                value = float(words[1])
             except ValueError:
-                raise ResidualError(f"unreadable line: {line!r}") from None
-            if count < 0 or count != int(count):
-                raise ResidualError(f"unreadable line: {line!r}")
-            missing = int(count)
+                break
+            if value > 0:
+                return value
+    raise ResidualError("the settings file gives no supply")
+
+
+# EDGES
+
+def crossings(time, value, level, rising):
+    """Times in ps where a signal crosses a level in one direction, interpolated."""
+    above = value > level
+    index = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising))
+    return 1e12 * (time[index] + (level - value[index]) * (time[index + 1] - time[index])
+                   / (value[index + 1] - value[index]))
+
+
+def next_after(times, moment, limit=STAGE_LIMIT_PS):
+    """The first of the times after a moment, within the limit of one step; None where there is none."""
+    later = times[times > moment]
+    if later.size == 0 or later[0] - moment > limit:
+        return None
+    return float(later[0])
+
+
+def last_before(times, moment, limit=STAGE_LIMIT_PS):
+    """The last of the times before a moment, within the limit of one step; None where there is none."""
+    earlier = times[times < moment]
+    if earlier.size == 0 or moment - earlier[-1] > limit:
+        return None
+    return float(earlier[-1])
+
+
+class Edges:
+    """Crossing times of every saved signal, rising and falling, in ps."""
+
+    def __init__(self, waves, vdd):
+        half = vdd / 2
+        self.time = waves["time"]
+        self.rise = {name: crossings(self.time, waves[name], half, True) for name in SIGNALS}
+        self.fall = {name: crossings(self.time, waves[name], half, False) for name in SIGNALS}
+
+    def follow(self, start, rising):
+        """One clock edge from the spine output through the line's nodes to its outputs.
+
+        The input stage inverts, so the edge that leaves ck rising passes odd nodes rising and even
+        nodes falling. Returns the edge's time at every node, cko and ckob, or None where it is lost.
+        """
+        passage = []
+        moment = start
+        for node in range(STAGES + 1):
+            node_rises = (node % 2 == 1) == rising
+            moment = next_after((self.rise if node_rises else self.fall)[f"xline.n{node}"], moment)
+            if moment is None:
+                return None
+            passage.append(moment)
+        # n16 is even: cko follows the launching edge's sense, ckob the other
+        cko = next_after((self.rise if rising else self.fall)["cko"], passage[-1])
+        ckob = next_after((self.fall if rising else self.rise)["ckob"], passage[-1])
+        if cko is None or ckob is None:
+            return None
+        return passage, cko, ckob
+
+
+def switch_times(edges):
+    """Each unit's first gate move: the earlier and the later of its NMOS and PMOS gate crossings."""
+    times = {}
+    for unit in range(1, CODES):
+        nmos, pmos = gate_nodes(unit)
+        first_n = edges.rise[nmos]
+        first_p = edges.fall[pmos]
+        if first_n.size == 0 or first_p.size == 0:
+            raise ResidualError(f"unit {unit} never switched")
+        times[unit] = (min(first_n[0], first_p[0]), max(first_n[0], first_p[0]))
+    return times
+
+
+def unit_nodes(unit):
+    """The two nodes that carry the unit's halves: n(2m-1) and n(2m)."""
+    pair = ((unit - 1) % STAGES) // 2 + 1
+    return 2 * pair - 1, 2 * pair
+
+
+def code_pairs(edges):
+    """For each code, the first clock cycle whose two edges ran the whole line under that code.
+
+    A cycle is a rising spine edge and the falling one after it. It is clean for code c when its
+    rising edge reaches unit c's first node after the unit's gates moved and its falling edge has
+    left unit c+1's second node before that unit's gates moved. Returns {code: (rise, fall, rising
+    passage, falling passage, cko, ckob rising, ckob falling)} and the codes with no clean cycle.
+    """
+    switched = switch_times(edges)
+    cycles = []
+    for rise in edges.rise["ck"]:
+        fall = next_after(edges.fall["ck"], rise, PERIOD_PS)
+        if fall is None:
             continue
-        if words[0] != "code" or len(words) != 8 or tuple(words[2::2]) != EDGES:
-            raise ResidualError(f"unreadable line: {line!r}")
-        try:
-            code = float(words[1])
-            delays = [float(word) for word in words[3::2]]
-        except ValueError:
-            raise ResidualError(f"unreadable line: {line!r}") from None
-        if code != int(code) or not 0 <= code < CODES or int(code) in rows:
-            raise ResidualError(f"bad or repeated code in {line!r}")
-        if not all(math.isfinite(delay) for delay in delays):
-            raise ResidualError(f"a delay is not finite in {line!r}")
-        rows[int(code)] = delays
-    if missing is None:
-        raise ResidualError("the deck gave no count of missing measures")
-    lacking = [code for code in NEEDED if code not in rows]
-    if lacking and missing == 0:
-        raise ResidualError(f"no delays at codes {lacking}")
-    codes = np.array(sorted(rows))
-    table = np.array([rows[code] for code in codes]).reshape(-1, len(EDGES))
-    return {edge: table[:, index] for index, edge in enumerate(EDGES)}, codes, missing
+        rising = edges.follow(rise, True)
+        falling = edges.follow(fall, False)
+        if rising is None or falling is None:
+            continue
+        cycles.append((rise, fall, rising, falling))
+    found, missing = {}, []
+    for code in range(CODES):
+        for rise, fall, (up, cko, ckob_down), (down, cko_down, ckob_up) in cycles:
+            if code == 0 and rise < SETTLE_PS:
+                continue
+            if code > 0:
+                first, _ = unit_nodes(code)
+                if up[first] <= switched[code][1]:
+                    continue
+            if code < CODES - 1:
+                _, second = unit_nodes(code + 1)
+                if down[second] >= switched[code + 1][0]:
+                    if code == 0:
+                        break
+                    continue
+            found[code] = (rise, fall, up, down, cko, ckob_up, ckob_down)
+            if code > 0:
+                break
+        if code not in found:
+            missing.append(code)
+    return found, missing
 
 
-def check_delays(delays, codes):
-    """Every delay must rise with the code by less than a clock edge's miscount."""
-    for edge, values in delays.items():
-        steps = np.diff(values)
-        if np.any(steps <= 0) or np.any(steps > LARGEST_JUMP_PS):
-            raise ResidualError(f"the {edge} delays do not rise steadily with the code: {values.tolist()}")
+def code_table(edges, found):
+    """Per code, in ps from the launching spine edge: each slicer's sampling instant and the start of
+    the reset just before it, the demux's capture edges, and the spine's half period.
 
+    Each slicer's clock from the line rises with the line's output and falls earlier, at a tap inside
+    the line, so each slicer's reset (its internal ckb high) ends at its sample. The even slicer and
+    the rising k1 edge follow the cycle's rising edge, the odd slicer and the falling k1 edge its
+    falling one.
+    """
+    table = {}
+    lost = 0
+    for code, (rise, fall, up, down, cko, ckob_up, ckob_down) in found.items():
+        cko_down = next_after(edges.fall["cko"], down[-1])
+        even_sample = next_after(edges.fall["xeven.ckb"], ckob_down)
+        odd_sample = None if cko_down is None else next_after(edges.fall["xodd.ckb"], cko_down)
+        even_start = None if even_sample is None else last_before(edges.rise["xeven.ckb"], even_sample)
+        odd_start = None if odd_sample is None else last_before(edges.rise["xodd.ckb"], odd_sample)
+        capture_even = next_after(edges.rise["k1"], ckob_down)
+        capture_odd = next_after(edges.fall["k1"], ckob_up)
+        values = (even_start, even_sample, odd_start, odd_sample, capture_even, capture_odd)
+        if any(value is None for value in values):
+            lost += 1
+            continue
+        table[code] = {
+            "even_reset": even_sample - even_start, "even": even_sample - rise,
+            "odd_reset": odd_sample - odd_start, "odd": odd_sample - fall,
+            "capture_even": capture_even - rise, "capture_odd": capture_odd - fall,
+            "half": fall - rise,
+        }
+    return table, lost
+
+
+# TRAINING
 
 def chosen_run(passed):
     """The sweep's choice from a pass flag for each code, as the deskew sweep computes it, and the
@@ -98,18 +262,74 @@ def chosen_code(passed):
     return chosen_run(passed)[0]
 
 
-def train(curves, target):
-    """One code for the slicers whose delay curves are given, passing only where every one passes.
+def passing(curve, target):
+    """Codes whose sampling instant lies inside the eye around the target.
 
-    Returns each slicer's residual, its delay at the chosen code less the target, and whether the
-    passing run reached an end of the range, where its middle leans away from that end.
+    The self-synchronising checker also passes a slicer that samples the next bit, so the eye repeats
+    every UI, and where the range spans more than a UI a slicer can see two runs. Returns the pass
+    flags and each code's distance to the nearest eye centre.
     """
-    passed = np.ones(CODES, dtype=bool)
-    for curve in curves:
-        passed &= np.abs(curve - target) <= HALF_WINDOW_PS
-    code, (first, last) = chosen_run(passed)
-    clipped = first is not None and (first == 0 or last == CODES - 1)
-    return [curve[code] - target for curve in curves], clipped
+    offset = (curve - target + UI_PS / 2) % UI_PS - UI_PS / 2
+    return np.abs(offset) <= HALF_WINDOW_PS, offset
+
+
+def odd_choice(passed, even_code):
+    """The odd slicer's code as the deskew sweep chooses it: its two longest runs are kept, and the
+    one whose middle is nearer the even slicer's code wins, so that both slicers sample the same
+    bit. Returns the code and the first and last code of its run (None with no run)."""
+    run = 0
+    first = second = None           # (length, middle, start) of the longest run and of the next
+    in_first = in_second = False
+    for code, ok in enumerate(passed):
+        if not ok:
+            run, in_first, in_second = 0, False, False
+            continue
+        centre = (code - ((run + 1) >> 1)) % 32
+        run = run if run == 31 else run + 1
+        entry = (run, centre, code - run + 1)
+        if in_first:
+            first = entry
+        elif first is None or run > first[0]:
+            second, first = first, entry
+            in_first, in_second = True, False
+        elif in_second or second is None or run > second[0]:
+            second, in_second = entry, True
+    if first is None:
+        return 16, (None, None)
+    chosen = first
+    if second is not None and abs(second[1] - even_code) < abs(first[1] - even_code):
+        chosen = second
+    start = chosen[2]
+    return chosen[1], (start, start + chosen[0] - 1)
+
+
+def train(even, odd, even_target, odd_target):
+    """Both slicers' codes for one eye, each slicer on its own curve, with each code's distance to
+    its eye's centre and whether its run was found and whether it reached an end of the range, where
+    its middle leans away from that end."""
+    even_passed, even_offset = passing(even, even_target)
+    odd_passed, odd_offset = passing(odd, odd_target)
+    even_code, even_ends = chosen_run(even_passed)
+    odd_code, odd_ends = odd_choice(odd_passed, even_code)
+    result = []
+    for code, offset, (first, last) in ((even_code, even_offset, even_ends), (odd_code, odd_offset, odd_ends)):
+        found = first is not None
+        result.append((code, float(offset[code]), found, found and (first == 0 or last == CODES - 1)))
+    return result
+
+
+def decide_times(table, even_code, odd_code):
+    """Each slicer's time to decide, from its sampling instant to the earlier of the demux edge that
+    takes its decision (less the latch's setup) and its own next reset, which ends its regeneration.
+
+    The even decision is taken on k1 rising a period after the even sample's edge, and the odd one
+    on k1 falling, which the even line makes, a period after the odd sample's edge. Each reset
+    starts its own length ahead of the next sample.
+    """
+    even, odd = table[even_code], table[odd_code]
+    even_time = min(PERIOD_PS + even["capture_even"] - even["even"] - SETUP_PS, PERIOD_PS - even["even_reset"])
+    odd_time = min(PERIOD_PS + even["capture_odd"] - odd["odd"] - SETUP_PS, PERIOD_PS - odd["odd_reset"])
+    return even_time, odd_time
 
 
 def signed_worst(values):
@@ -117,59 +337,73 @@ def signed_worst(values):
     return max(values, key=abs)
 
 
-def measure(delays, codes):
-    every = np.arange(CODES)
-    even, single, odd = (np.interp(every, codes, delays[edge]) for edge in EDGES)
-    targets = np.arange(even[LOW_CODE], even[HIGH_CODE] + 1e-9, 1.0)
+def measure(table):
+    if sorted(table) != list(range(CODES)):
+        raise ResidualError(f"delays at {len(table)} of {CODES} codes")
+    even = np.array([table[code]["even"] for code in range(CODES)])
+    odd = np.array([table[code]["odd"] for code in range(CODES)])
+    for name, curve in (("even", even), ("odd", odd)):
+        if np.any(np.diff(curve) <= 0):
+            raise ResidualError(f"the {name} sampling instants do not rise with the code: {curve.round(1).tolist()}")
+    half = float(np.mean([table[code]["half"] for code in range(CODES)]))
 
-    # The budget carries the bias of a run cut off at an end of the range on a line of its own, so
-    # the residual is read over the targets where no slicer's run reaches an end, and over all.
-    new_even, new_odd, old_even, old_odd, every_target = [], [], [], [], []
-    for target in targets:
-        # each slicer on its own line, trained on its own
-        (even_residual,), even_clipped = train([even], target)
-        (odd_residual,), odd_clipped = train([odd], target)
-        every_target += [even_residual, odd_residual]
+    # Every eye centre with the clock path's spare codes at either end of the even slicer's range.
+    # The odd eye follows one UI later, and the odd slicer's instants are read from the spine's
+    # falling edge, half a spine period after the rising one.
+    residuals, clipped_residuals, decide, spreads = [], [], [], []
+    for target in np.arange(even[SPARE], even[CODES - 1 - SPARE] + 1e-9, 1.0):
+        odd_target = target + UI_PS - half
+        (even_code, even_residual, even_found, even_clipped), (odd_code, odd_residual, odd_found, odd_clipped) = \
+            train(even, odd, target, odd_target)
+        if not (even_found and odd_found):
+            raise ResidualError(f"a slicer finds no passing run for the eye at {target:.0f} ps")
+        pair = (even_residual, odd_residual)
+        clipped_residuals.append(pair)
+        decide.append(decide_times(table, even_code, odd_code))
+        spreads.append(odd_code - even_code)
         if not (even_clipped or odd_clipped):
-            new_even.append(even_residual)
-            new_odd.append(odd_residual)
-        # both slicers on one line, a code that suits both
-        old, old_clipped = train([even, single], target)
-        if not old_clipped:
-            old_even.append(old[0])
-            old_odd.append(old[1])
-    if not new_even or not old_even:
+            residuals.append(pair)
+    if not residuals:
         raise ResidualError("every target leaves a passing run at an end of the range")
 
     return {
-        "residual_ps": max(abs(value) for value in new_even + new_odd),
-        "residual_clipped_ps": max(abs(value) for value in every_target),
-        "residual_even_ps": signed_worst(new_even),
-        "residual_odd_ps": signed_worst(new_odd),
-        "single_line_ps": max(abs(value) for value in old_even + old_odd),
-        "single_even_ps": signed_worst(old_even),
-        "single_odd_ps": signed_worst(old_odd),
-        "split_ps": abs(single[MID_CODE] - even[MID_CODE]),
+        "residual_ps": max(abs(value) for pair in residuals for value in pair),
+        "residual_clipped_ps": max(abs(value) for pair in clipped_residuals for value in pair),
+        "residual_even_ps": signed_worst([pair[0] for pair in residuals]),
+        "residual_odd_ps": signed_worst([pair[1] for pair in residuals]),
+        "decide_ps": min(min(pair) for pair in decide),
+        "decide_even_ps": min(pair[0] for pair in decide),
+        "decide_odd_ps": min(pair[1] for pair in decide),
+        "code_spread_low": min(spreads),
+        "code_spread_high": max(spreads),
+        "capture_after_even_ps": max(table[code]["capture_even"] - table[code]["even"] for code in range(CODES)),
+        "capture_after_odd_ps": max(table[code]["capture_odd"] - table[code]["odd"] for code in range(CODES)),
+        "reset_ps": max(max(table[code]["even_reset"], table[code]["odd_reset"]) for code in range(CODES)),
+        "reset_shortest_ps": min(min(table[code]["even_reset"], table[code]["odd_reset"]) for code in range(CODES)),
+        "step_max_ps": float(max(np.max(np.diff(even)), np.max(np.diff(odd)))),
     }
 
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        delays, codes, missing = read_edges((folder / "edges.txt").read_text())
+        vdd = read_supply((folder / "settings.txt").read_text())
+        edges = Edges(read_waves((folder / "waves.txt").read_text()), vdd)
+        found, lacking = code_pairs(edges)
+        table, lost = code_table(edges, found)
+        missing = len(lacking) + lost
         if missing:
             print(f"missing = {missing}")
-            print(f"slicer_residual: {missing} measures failed", file=sys.stderr)
+            print(f"slicer_residual: no clean cycle or lost edges at codes {lacking} ({lost} lost)", file=sys.stderr)
             return 1
-        check_delays(delays, codes)
-        figures = measure(delays, codes)
+        figures = measure(table)
     except (OSError, UnicodeDecodeError, ResidualError) as error:
         print(f"slicer_residual: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"missing = {missing}")
+    print("missing = 0")
     return 0
 
 

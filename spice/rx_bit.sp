@@ -21,22 +21,19 @@ Xla2 la1p la1n la2p la2n pb vdd_la vss rx_la_stage
 
 * SAMPLING CLOCKS
 * One line for each slicer, each with its own code, so that training places each slicer on its own eye.
-Xdelay_even ck ge0 ge1 ge2 ge3 ge4 ck_even ck_even_b vdd_dly vss rx_delay
-* ck_odd_b drives nothing but the line's own wire estimate
-Xdelay_odd ck go0 go1 go2 go3 go4 ck_odd_b ck_odd vdd_dly vss rx_delay
+* Each line gives its slicer a clock that is low only for the slicer's reset just before its sample.
+Xdelay_even ck ge0 ge1 ge2 ge3 ge4 ck_even ck_even_b ck_even_s ck_even_bs vdd_dly vss rx_delay
+* ck_odd_s, ck_odd and ck_odd_b drive nothing but the line's own gates and wire estimates
+Xdelay_odd ck go0 go1 go2 go3 go4 ck_odd ck_odd_b ck_odd_s ck_odd_bs vdd_dly vss rx_delay
 
 * SLICERS AND DEMUX
 * The demux is clocked from the even line alone, so its release and word timing do not move with the
 * odd code. It takes the even decision on the even line's next rising edge and the odd one on the even
 * line's falling edge a period after the odd sample, so the odd slicer's time to decide follows the
 * even line's duty and the spread of the two trained codes.
-Xeven la2p la2n ck_even de deb vdd vss rx_slicer
-Xodd la2p la2n ck_odd do dob vdd vss rx_slicer
+Xeven la2p la2n ck_even_s de deb vdd vss rx_slicer
+Xodd la2p la2n ck_odd_bs do dob vdd vss rx_slicer
 Xdemux de do ck_even ck_even_b rstb q0 q1 q2 q3 q4 q5 q6 q7 ck250 ck500b vdd vss rx_demux
-* A copy of the slicer's clock inverter balances the even line's outputs for the demux. Without it
-* ck_even_b, which carries only the demux's input, fell 13 to 22 ps ahead of ck_even.
-XMbalance_p ck_even_bal ck_even_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMbalance_n ck_even_bal ck_even_b vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
 * WIRE ESTIMATES
 * 0.2 fF/um on the lower metals

@@ -38,7 +38,7 @@ XMP3 yb y vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMN3 yb y vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends rx_delay_andn_dual
 
-.subckt rx_delay ck g0 g1 g2 g3 g4 cko ckob vdd vss
+.subckt rx_delay ck g0 g1 g2 g3 g4 cko ckob cks ckbs vdd vss
 
 * INPUT STAGE
 * 0.6u: the load that each line puts on the spine
@@ -353,7 +353,7 @@ XMNM m n16 vss vss sg13_lv_nmos w=1u l=0.13u
 * cko through two inverters
 XMPA1 sa m vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNA1 sa m vss vss sg13_lv_nmos w=1.5u l=0.13u
-* 4u: a slicer clock and a demux clock input
+* 4u: the odd slicer clock's gate and a demux clock input
 XMPA2 cko sa vdd vdd sg13_lv_pmos w=8u l=0.13u
 XMNA2 cko sa vss vss sg13_lv_nmos w=4u l=0.13u
 * ckob through one inverter behind an always-on transmission gate, sized so that ckob falls as cko rises
@@ -366,6 +366,34 @@ XMPK1 cko ckob vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK1 cko ckob vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPK2 ckob cko vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNK2 ckob cko vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* SLICER CLOCKS
+* Each slicer's clock falls as an early tap on n14 rises and rises with the line's own output, so its
+* slicer resets for about 0.1 ns (fast) to 0.3 ns (slow) just before each sample and decides until
+* the next, whatever the line's duty. cks rises as ckob falls (with cko) and clocks the even slicer,
+* ckbs rises as cko falls (with ckob) and clocks the odd one. The taps leave two loaded stages and the
+* output stages ahead of the outputs, and units 15, 16 and 31 lie between them, which lengthen the
+* reset at high codes by up to three steps.
+* 1.2u/0.6u on n14: a small load on the chain, into a 5u gate 10 um away
+XMPT1 tap_rise n14 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT1 tap_rise n14 vss vss sg13_lv_nmos w=0.6u l=0.13u
+* the falling edge's tap takes one inverter more
+XMPT2 tap_b n14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNT2 tap_b n14 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT3 tap_fall tap_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT3 tap_fall tap_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* cks = nand(tap_rise, ckob). 8u PMOS on ckob: the sampling edge, into a slicer's clock inverter and
+* 60 um, as cko drove it before; 1u PMOS on the tap, which only holds cks high after ckob has; 4u NMOS
+* in series: the reset's start
+XMPS1 cks ckob vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMPS2 cks tap_rise vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS1 cks tap_rise ns1 vss sg13_lv_nmos w=4u l=0.13u
+XMNS2 ns1 ckob vss vss sg13_lv_nmos w=4u l=0.13u
+* ckbs = nand(tap_fall, cko), the same
+XMPS3 ckbs cko vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMPS4 ckbs tap_fall vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMNS3 ckbs tap_fall ns2 vss sg13_lv_nmos w=4u l=0.13u
+XMNS4 ns2 cko vss vss sg13_lv_nmos w=4u l=0.13u
 
 * WIRE ESTIMATES
 * 0.2 fF/um: 10 um a stage along the chain, 60 um from each output to its slicer and the demux.
@@ -392,4 +420,11 @@ Cwire_sa sa vss 2f
 Cwire_sb sb vss 2f
 Cwire_cko cko vss 12f
 Cwire_ckob ckob vss 12f
+Cwire_cks cks vss 12f
+Cwire_ckbs ckbs vss 12f
+Cwire_tap_rise tap_rise vss 2f
+Cwire_tap_b tap_b vss 1f
+Cwire_tap_fall tap_fall vss 2f
+Cwire_ns1 ns1 vss 1f
+Cwire_ns2 ns2 vss 1f
 .ends rx_delay

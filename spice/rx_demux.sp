@@ -2,7 +2,7 @@
 
 * LOCAL 1 GHZ CLOCK
 * Each local phase is the inverse of the other input, which keeps the 20 latch clock pins off the delay line.
-* 1.5u: 10 latches, the first divider and the capture delay per phase
+* 1.5u: 10 latches and the first divider per phase
 XMPK1 k1 ckb vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNK1 k1 ckb vss vss sg13_lv_nmos w=1.5u l=0.13u
 XMPK2 k1b ck vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -38,51 +38,21 @@ XMNF1 c25 fb vss vss sg13_lv_nmos w=2u l=0.13u
 XMPF2 c25b f vdd vdd sg13_lv_pmos w=4u l=0.13u
 XMNF2 c25b f vss vss sg13_lv_nmos w=2u l=0.13u
 * separate output driver, so the port load does not skew c25
-* 1.8u/0.9u: sets ck250 against c25 so that the word's clock to output stays inside the flow's receive
-* budget, 368.5 ps at slow and 163.8 ps at fast; at 2u/1u the capture delay's load on k1 took the latest
-* to 370.0 ps at slow
-XMPF3 ck250 fb vdd vdd sg13_lv_pmos w=1.8u l=0.13u
-XMNF3 ck250 fb vss vss sg13_lv_nmos w=0.9u l=0.13u
-
-* CAPTURE CLOCK
-* The slicers' decisions are taken on k1 delayed by four inverters, about 0.15 ns at fast and 0.28 ns
-* at slow. Each slicer resets for a fixed time after its clock and then needs its clock to output before
-* its next decision can reach the demux, which leaves that delay as hold time, and it adds as much to
-* each slicer's time to decide.
-* 1u/0.5u, 1u/0.5u, 2u/1u, then 4u/2u into four latch clock pins and 20 um
-XMPD1 kd1 k1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMND1 kd1 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPD2 kd2 kd1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMND2 kd2 kd1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPD3 kd3 kd2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMND3 kd3 kd2 vss vss sg13_lv_nmos w=1u l=0.13u
-XMPD4 kd kd3 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMND4 kd kd3 vss vss sg13_lv_nmos w=2u l=0.13u
-XMPD5 kdb1 k1b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMND5 kdb1 k1b vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPD6 kdb2 kdb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMND6 kdb2 kdb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMPD7 kdb3 kdb2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMND7 kdb3 kdb2 vss vss sg13_lv_nmos w=1u l=0.13u
-XMPD8 kdb kdb3 vdd vdd sg13_lv_pmos w=4u l=0.13u
-XMND8 kdb kdb3 vss vss sg13_lv_nmos w=2u l=0.13u
+XMPF3 ck250 fb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMNF3 ck250 fb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * 1 GHZ RETIMING
-* Each slicer evaluates until its own next rising edge and holds its decision until its next one, so
-* the even decision is taken on the next rising edge of kd and the odd one on the falling edge of kd
-* that follows its own next rising edge, each close to a whole period after its sample. Both then
-* move on to k1, the even bit through a rising and a falling edge and the odd bit through a falling
-* edge, so that they change together, one 1 GHz cycle later than a capture on k1 itself would give.
-XE1m de kdb kd e1_m vdd vss cmos_latch
-XE1s e1_m kd kdb ea vdd vss cmos_latch
-XE2m ea k1b k1 e2_m vdd vss cmos_latch
-XE2s e2_m k1 k1b eb vdd vss cmos_latch
-XE3m eb k1 k1b e3_m vdd vss cmos_latch
-XE3s e3_m k1b k1 ec vdd vss cmos_latch
-XO1m do kd kdb o1_m vdd vss cmos_latch
-XO1s o1_m kdb kd oa vdd vss cmos_latch
-XO2m oa k1 k1b o2_m vdd vss cmos_latch
-XO2s o2_m k1b k1 oc vdd vss cmos_latch
+* Each slicer's clock from its line is low only for a short reset before each sample, so a slicer
+* decides for close to a whole period and holds its decision until the next one. The even decision
+* is taken on the next rising edge of k1 and the odd one on the falling edge of k1 a period after
+* its own sample. The even bit then moves on to the falling edge, where it changes together with the
+* odd bit.
+XE1m de k1b k1 e1_m vdd vss cmos_latch
+XE1s e1_m k1 k1b ea vdd vss cmos_latch
+XE2m ea k1 k1b e2_m vdd vss cmos_latch
+XE2s e2_m k1b k1 ec vdd vss cmos_latch
+XO1m do k1 k1b o1_m vdd vss cmos_latch
+XO1s o1_m k1b k1 oc vdd vss cmos_latch
 
 * 1:2 AT 500 MHZ
 * pairs taken at the rising edge, then moved to the falling edge
@@ -130,8 +100,7 @@ XQB3s qb3_m c25 c25b q7 vdd vss cmos_latch
 
 * WIRE ESTIMATES
 * 0.2 fF/um along each clock's run past its latches: 100 um for the 1 GHz pair, 80 um at 500 MHz,
-* 150 um at 250 MHz, 30 um for the release to both dividers, 20 um for the capture clock pair and 5 um
-* between its inverters. Latch and divider outputs carry their own.
+* 150 um at 250 MHz, 30 um for the release to both dividers. Latch and divider outputs carry their own.
 Cwire_k1 k1 vss 20f
 Cwire_k1b k1b vss 20f
 Cwire_c5 c5 vss 16f
@@ -139,12 +108,4 @@ Cwire_c5b c5b vss 16f
 Cwire_c25 c25 vss 30f
 Cwire_c25b c25b vss 30f
 Cwire_rel rel vss 6f
-Cwire_kd kd vss 4f
-Cwire_kdb kdb vss 4f
-Cwire_kd1 kd1 vss 1f
-Cwire_kd2 kd2 vss 1f
-Cwire_kd3 kd3 vss 1f
-Cwire_kdb1 kdb1 vss 1f
-Cwire_kdb2 kdb2 vss 1f
-Cwire_kdb3 kdb3 vss 1f
 .ends rx_demux

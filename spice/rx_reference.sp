@@ -3,9 +3,9 @@
 * LINE AT CODE 16
 * Gray 11000, tied. The line carries a bit's two slicers and demux, so that its code 16 is a bit's.
 * The release adds a 1u/0.5u inverter on each phase.
-Xline ck vss vss vss vdd vdd cko ckob vdd_dly vss rx_delay
-Xeven vdd vss cko even evenb vdd vss rx_slicer
-Xodd vdd vss ckob odd oddb vdd vss rx_slicer
+Xline ck vss vss vss vdd vdd cko ckob cks ckbs vdd_dly vss rx_delay
+Xeven vdd vss cks even evenb vdd vss rx_slicer
+Xodd vdd vss ckbs odd oddb vdd vss rx_slicer
 
 * DIVIDERS
 * The demux's data are tied and its dividers run from the die's reset alone, so its ck250 gives

@@ -290,12 +290,11 @@ def clock_waves(phase, step, odd_late=0.0, ui=UI):
     def clock(delay):
         return np.where(((time - 1e-9 - delay) // ui) % 2 == 0, 1.2, 0.0)
 
-    # each slicer's reset node falls at its sampling instant: the even one as the line's output
-    # rises, the odd one half a period later, late by odd_late
-    first, last = 1.2 - clock(phase), 1.2 - clock(phase + 31 * step)
-    odd = clock(phase + odd_late)
-    return {"time": time, "v(xrxc.fe_sig)": fe / 2, "v(xrxc.fe_ref)": -fe / 2, "v(xeven0.ckb)": first,
-            "v(xodd0.ckb)": odd, "v(xeven31.ckb)": last}, edges
+    first, last = clock(phase), clock(phase + 31 * step)
+    # the complement rises half a period after the line's output falls, late by odd_late
+    odd = 1.2 - clock(phase + odd_late)
+    return {"time": time, "v(xrxc.fe_sig)": fe / 2, "v(xrxc.fe_ref)": -fe / 2, "v(cks0)": first,
+            "v(ckbs0)": odd, "v(cks31)": last}, edges
 
 
 @pytest.mark.parametrize("odd_late", [20e-12, -30e-12])
@@ -329,7 +328,7 @@ def test_clock_timing_refuses_a_line_that_does_not_delay():
     waves, _ = clock_waves(120e-12, 0.0)
     with pytest.raises(model.ModelError):
         model.clock_timing(waves, {"vdd": 1.2})
-    waves["v(xeven31.ckb)"] = np.zeros_like(waves["time"])
+    waves["v(cks31)"] = np.zeros_like(waves["time"])
     with pytest.raises(model.ModelError):
         model.clock_timing(waves, {"vdd": 1.2})
 
