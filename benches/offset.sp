@@ -79,15 +79,19 @@ Cwire_ckob ckob vss 20f $ wire estimate, 100 um to the demux at 0.2 fF/um
 
 * SLICER CLOCKS
 * The delay line's slicer clock stage, each clock low from its early tap's edge to the line's output.
-* The tap stands for n14, 0.2 ns ahead of the output.
-Vtap tap0 0 pulse({vdd} 0 0.035n 30p 30p 470p 1n)
-Rtap tap0 n14 50
-XMPT1 tap_rise n14 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNT1 tap_rise n14 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPT2 tap_b n14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNT2 tap_b n14 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPT3 tap_fall tap_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNT3 tap_fall tap_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* The tap stands for n15, 0.15 ns ahead of the output.
+Vtap tap0 0 pulse(0 {vdd} 0.085n 30p 30p 470p 1n)
+Rtap tap0 n15 50
+XMPT1 tap_rb n15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNT1 tap_rb n15 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT2 tap_rise tap_rb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT2 tap_rise tap_rb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT3 tap_fa n15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNT3 tap_fa n15 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT4 tap_fb tap_fa vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMNT4 tap_fb tap_fa vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMPT5 tap_fall tap_fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT5 tap_fall tap_fb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMPS1 cks ckob vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMPS2 cks tap_rise vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNS1 cks tap_rise ns1 vss sg13_lv_nmos w=4u l=0.13u

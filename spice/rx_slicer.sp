@@ -19,12 +19,12 @@ XM6 on op vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * RESET WHILE CLK LOW
 * The delay line holds clk low only for a short reset before each sample, about 0.1 ns at fast and
-* 0.2 ns at slow. 2u clears every internal node in 80 ps at fast and 150 ps at slow, where 1u needed
+* 0.2 ns at slow. 3u clears every internal node in 65 ps at fast and 120 ps at slow, where 1u needed
 * 150 ps and 260 ps and left the next 5 mV decision following the last.
-XMR1 xp ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMR2 xn ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMR3 op ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMR4 on ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMR1 xp ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR2 xn ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR3 op ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR4 on ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * OUTPUT LATCH
 * Both StrongARM outputs rest low during reset, so the drivers below are all off then and the keeper holds q.
