@@ -77,8 +77,15 @@ Rsrst srsts srstb 1k
 * 1u/0.5u tap: bal drives nothing in the slice
 XMPS0 sck0 bal vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNS0 sck0 bal 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XMPS1 sck sck0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
-XMNS1 sck sck0 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+* Two inverters at l=0.3u hold the ring's clock back, so the inputs start to change 117 ps (fast) to
+* 200 ps (slow) after the even slicer's sampling instant and settle 166 to 284 ps before the odd one's.
+* Without them the change began at the even sample, which now follows the clock by 0.19 to 0.36 ns.
+XMPS3 sck1 sck0 vdd vdd sg13_lv_pmos w=1u l=0.3u
+XMNS3 sck1 sck0 0 0 sg13_lv_nmos w=0.5u l=0.3u
+XMPS4 sck2 sck1 vdd vdd sg13_lv_pmos w=1u l=0.3u
+XMNS4 sck2 sck1 0 0 sg13_lv_nmos w=0.5u l=0.3u
+XMPS1 sck sck2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMNS1 sck sck2 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 XMPS2 sckb sck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMNS2 sckb sck 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
 * Four flops in a twisted ring give 4 ns high and 4 ns low. Every flop takes the same edge, since a
@@ -129,7 +136,7 @@ set num_threads=1
 tran 20p 92n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cko) v(ck_odd) v(inp) v(inn)
+wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cko) v(ck_odd) v(inp) v(inn) v(xeven.ckb) v(xodd.ckb)
 let vsupply = v(vdd)[0]
 echo "vdd $&vsupply" > windows.txt
 * Two words at each code once its steps have settled, with the bounds between clusters of word
