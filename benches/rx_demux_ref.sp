@@ -136,7 +136,7 @@ set num_threads=1
 tran 20p 92n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cko) v(ck_odd) v(inp) v(inn) v(xeven.ckb) v(xodd.ckb)
+wrdata waves.txt v(rx_clk250) v(xref.ck250) v(ck250) v(demux_rstb) v(xref.xrelease.clock) v(release) v(xdemux.k1) v(xref.xrelease.taken) v(xref.xrelease.window) v(xref.xrelease.held) v(xref.xrelease.k1) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(cko) v(ck_odd) v(inp) v(inn) v(xeven.ckb) v(xodd.ckb) v(sck)
 let vsupply = v(vdd)[0]
 echo "vdd $&vsupply" > windows.txt
 * Two words at each code once its steps have settled, with the bounds between clusters of word
