@@ -11,8 +11,9 @@ XMNK2 k1b ck vss vss sg13_lv_nmos w=1.5u l=0.13u
 * RESET RETIMING
 * The first flop takes rstb on the rising edge and the second on the falling edge, so the dividers
 * leave reset on the next rising edge. A bit's release leaves the reference line on a rising edge and
-* reaches the bit 0.37 ns (fast) to 0.68 ns (slow) later, across the falling edge, so only the rising
-* edge takes it at every corner. The reference demux retimes the die's asynchronous reset the same way.
+* reaches the bit 0.17 ns (fast) to 0.44 ns (slow) later, while k1 is high, so the first master passes
+* it after the falling edge with at least 0.2 ns to the rising edge that takes it at every corner. The
+* reference demux retimes the die's asynchronous reset the same way.
 XR1m rstb k1b k1 r1_m vdd vss cmos_latch
 XR1s r1_m k1 k1b r1 vdd vss cmos_latch
 XR2m r1 k1 k1b r2_m vdd vss cmos_latch

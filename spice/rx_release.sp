@@ -98,17 +98,15 @@ XMNL4 launch launchb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xlaunch launch k1 k1b rst held vdd vss rx_release_flop
 
 * RELEASE DRIVER
-* Two slow inverters hold the release back by about 0.18 ns at fast and 0.31 ns at slow, so it reaches
-* the bits 0.37 to 0.68 ns after a rising edge of their own k1, which lags this flop's clock by the
-* demux's heavier clock load.
-* 1u/0.5u at l=0.35u
-XMPD1 delayed held vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1
-XMND1 delayed held vss vss sg13_lv_nmos w=0.5u l=0.35u ng=1
-XMPD2 delayedb delayed vdd vdd sg13_lv_pmos w=1u l=0.35u ng=1
-XMND2 delayedb delayed vss vss sg13_lv_nmos w=0.5u l=0.35u ng=1
+* The flop drives the buffer directly, so the release reaches the bits 0.17 ns (fast) to 0.44 ns (slow)
+* after a rising edge of their own k1, which lags this flop's clock by the demux's heavier clock load.
+* That is inside k1's high half, so each bit's first retimer master opens on the falling edge with the
+* release at its input and passes it 209 ps or more ahead of the next rising edge (release path bench,
+* 20 samples at slow and fast). Two slow inverters here once put it 0.67 to 0.78 ns after the edge at
+* slow, in the low half, where the master passed it at the edge or a cycle late.
 * 3u/1.5u: fanout near 4 into the driver
-XMPB1 releaseb delayedb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
-XMNB1 releaseb delayedb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+XMPB1 releaseb held vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+XMNB1 releaseb held vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 * 12u/6u: 16 demux rstb pins (a 2u/1u latch input each) and 1 mm of wire, about 330 fF
 XMPB2 r0 releaseb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 XMNB2 r0 releaseb vss vss sg13_lv_nmos w=6u l=0.13u ng=2
@@ -134,8 +132,6 @@ Cwire_window window vss 1f
 Cwire_launchb launchb vss 1f
 Cwire_launch launch vss 1f
 Cwire_held held vss 2f
-Cwire_delayed delayed vss 1f
-Cwire_delayedb delayedb vss 1f
 Cwire_releaseb releaseb vss 2f
 Cwire_release_0 r0 vss 25f
 Rwire_release_1 r0 r1 25
