@@ -77,9 +77,10 @@ Rsrst srsts srstb 1k
 * 1u/0.5u tap: bal drives nothing in the slice
 XMPS0 sck0 bal vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNS0 sck0 bal 0 0 sg13_lv_nmos w=0.5u l=0.13u
-* Two inverters at l=0.3u hold the ring's clock back, so the inputs start to change 117 ps (fast) to
-* 200 ps (slow) after the even slicer's sampling instant and settle 166 to 284 ps before the odd one's.
-* Without them the change began at the even sample, which now follows the clock by 0.19 to 0.36 ns.
+* Two inverters at l=0.3u hold the ring's clock back, so the inputs start to change 107 ps or more
+* after the even slicer's sampling instant and settle 115 ps or more before the odd one's, at slow,
+* fast, both crossings, sf and fs. Without them the change began at the even sample, which follows the
+* clock by 0.19 to 0.36 ns.
 XMPS3 sck1 sck0 vdd vdd sg13_lv_pmos w=1u l=0.3u
 XMNS3 sck1 sck0 0 0 sg13_lv_nmos w=0.5u l=0.3u
 XMPS4 sck2 sck1 vdd vdd sg13_lv_pmos w=1u l=0.3u

@@ -119,8 +119,10 @@ Plan
        clock, after the reference line launches it on its own 1 GHz clock (see V1).
      - ``demux`` at every corner and ``demux_ref`` at slow and fast (0 edges unmeasured, 209 ps
        at least), signoff sim of a590ce5. At every crossing on the bench's present stimulus 0 edges
-       unmeasured (a590ce5, crossings record). Open: the bit's first release retimer has about
-       5 ps of margin at slow (Design failures, Release retimer with no margin at slow).
+       unmeasured (a590ce5, crossings record). Row ``release_setup_margin``: the bit's first
+       release retimer passes the release 209.19 ps or more ahead of its edge on 20 samples at
+       slow and fast, signoff sim of 0a28dce (Design failures, Release in the low half of k1 at
+       slow).
    * - M7
      - Demux and serialiser handovers were timed nowhere.
      - Moderate

@@ -287,6 +287,19 @@ Delay line, spine and demux
   283.16, 475.04 and 658.48 ps at fast, 252.55, 506.03 and 616.22 ps at sf, and 227.04, 565.10 and
   454.04 ps at slow and 0 C. The input changes once every 4 ns, at least 58 ps before the odd sample
   and 429 ps after the even one at slow and 0 C (read from the run's waveform).
+- **Slicer inputs changing at the even sample.** Once each slicer sampled at the end of its reset
+  pulse, 0.19 ns (fast) to 0.36 ns (slow) after its clock edge, the reference bench's ring changed the
+  slicer inputs just as the even slicer sampled them (the even sample 363 ps after the even line's
+  edge at slow, the inputs starting to move 24 ps later). The word margins hardly moved, so no row
+  showed it. Fix: two 1u/0.5u inverters at l=0.3u ahead of the ring's clock buffer. Read from the
+  waveforms of ``signoff sim`` of ``demux_ref`` on 0a28dce (both slicers' ckb falling against
+  v(inp)-v(inn), and the ring's clock edge in every cycle for the codes without a change), the inputs
+  start to change at least 174, 107, 165, 147, 142 and 142 ps after the even sample and settle at
+  least 115, 263, 144, 200, 203 and 209 ps before the odd one at slow, fast, slow and 0 C, fast at
+  105 C and 1.14 V, sf and fs. The margins at codes 0, 16 and 31 are 207.57, 559.78 and 460.55 ps at
+  slow, 272.48, 466.35 and 651.45 ps at fast, 224.01, 562.21 and 478.11 ps at slow and 0 C, 242.17,
+  481.11 and 661.85 ps at fast, 105 C and 1.14 V, 242.31, 494.51 and 623.73 ps at sf and 243.28,
+  504.91 and 630.50 ps at fs, with no edge missing.
 - **Release retimer with no margin at slow.** With the second stimulus above, the bit's dividers
   left reset one 1 GHz cycle late at slow (release phase 990 ps), and the words at codes 16 and 31
   fell outside the rx_data window (-190.52 and -525.45 ps). At slow the release reaches the bit's
@@ -296,8 +309,22 @@ Delay line, spine and demux
   stimulus, clocked from the odd line's spare output) put the first master's output 33 ps after
   the edge and the second's 45 ps after k1 falls, while the stimulus circuit added beside the old
   inputs moved nothing. So whether a bit's divider leaves reset on one edge or the next depends on
-  its data. Still open. The release leaf's launch edge, or a retimer on a later edge, would have to
-  give it margin.
+  its data. Fixed by the next entry.
+- **Release in the low half of k1 at slow.** The release driver's two slow inverters (1u/0.5u at
+  l=0.35u) put the release at each bit 0.67 to 0.78 ns after a rising edge of its own k1 at slow, in
+  the low half, where the first retimer's master was still passing it when k1 rose. The release path
+  bench (``signoff sim`` of ``release_path`` on be819fc, 20 samples a corner) measured the master's
+  output at mid-rail from -106.88 to 5.26 ps ahead of that edge on 14 slow samples, and the other 6
+  never passed the release before the run's end. Run on to 12.8 ns by hand, those 6 were taken one
+  cycle late (-723.63 to -687.91 ps). At fast the margin was 362.46 to 415.68 ps. Fix: the driver
+  takes the launch flop's output directly, so the release reaches the bits 0.17 ns (fast) to 0.44 ns
+  (slow) after the rising edge, while k1 is high. The master opens on the falling edge with the
+  release at its input, and the row ``release_setup_margin`` (at least 100 ps) reads 209.19 to
+  333.57 ps at slow and 361.10 to 408.34 ps at fast, 215.48 to 337.91 ps at slow and 0 C, and 316.97
+  to 390.90 ps at fast, 105 C and 1.14 V (``signoff sim`` on 0a28dce, 20 samples each). The
+  reference bench's margins at codes 0, 16 and 31 stay at 207.57, 559.78 and 460.55 ps at slow and
+  272.48, 466.35 and 651.45 ps at fast, with the release phase at -43.94 and -25.76 ps (``signoff
+  sim`` of ``demux_ref`` on 0a28dce), since every bit still leaves reset on the same edge.
 
 Duty detector and trim
 ----------------------
