@@ -86,12 +86,8 @@ XMPT1 tap_rb n15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNT1 tap_rb n15 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPT2 tap_rise tap_rb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XMNT2 tap_rise tap_rb vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPT3 tap_fa n15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNT3 tap_fa n15 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPT4 tap_fb tap_fa vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNT4 tap_fb tap_fa vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPT5 tap_fall tap_fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNT5 tap_fall tap_fb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMPT3 tap_fall n15 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT3 tap_fall n15 vss vss sg13_lv_nmos w=0.6u l=0.13u
 XMPS1 cks ckob vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMPS2 cks tap_rise vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMNS1 cks tap_rise ns1 vss sg13_lv_nmos w=4u l=0.13u

@@ -20,9 +20,10 @@ SETUP_PS = 250
 # period on is later.
 STAGE_LIMIT_PS = 800
 SETTLE_PS = 2000        # code 0 is read on a pair launched after the operating point has settled
-# The clock path's extra delay is set so that the eye's centre has at least five codes to spare at
-# either end, so the eye centres run between these codes of the even line.
-SPARE = 5
+# Eye centres between these codes of the even line, which hold the codes that training picks in the
+# lane at every corner with several codes to spare.
+LOW_CODE = 8
+HIGH_CODE = 24
 
 
 class ResidualError(Exception):
@@ -347,11 +348,11 @@ def measure(table):
             raise ResidualError(f"the {name} sampling instants do not rise with the code: {curve.round(1).tolist()}")
     half = float(np.mean([table[code]["half"] for code in range(CODES)]))
 
-    # Every eye centre with the clock path's spare codes at either end of the even slicer's range.
-    # The odd eye follows one UI later, and the odd slicer's instants are read from the spine's
+    # Every eye centre between the even slicer's codes 8 and 24, a picosecond apart. The odd eye
+    # follows one UI later, and the odd slicer's instants are read from the spine's
     # falling edge, half a spine period after the rising one.
     residuals, clipped_residuals, decide, spreads = [], [], [], []
-    for target in np.arange(even[SPARE], even[CODES - 1 - SPARE] + 1e-9, 1.0):
+    for target in np.arange(even[LOW_CODE], even[HIGH_CODE] + 1e-9, 1.0):
         odd_target = target + UI_PS - half
         (even_code, even_residual, even_found, even_clipped), (odd_code, odd_residual, odd_found, odd_clipped) = \
             train(even, odd, target, odd_target)

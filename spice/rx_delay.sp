@@ -372,20 +372,16 @@ XMNK2 ckob cko vss vss sg13_lv_nmos w=0.3u l=0.13u
 * resets for about 0.1 ns (fast) to 0.25 ns (slow) just before each sample and decides until the
 * next, whatever the line's duty. cks rises as ckob falls (with cko) and clocks the even slicer, ckbs
 * rises as cko falls (with ckob) and clocks the odd one. Both taps are taken behind n15, two
-* inverters for the even one and three for the odd one, whose output path is the faster, which
-* leaves the two resets near equal. Units 15, 16 and 31 lie inside both and lengthen them at high
-* codes by up to three steps.
+* inverters for the even one and one for the odd one, whose output path is the faster. Units 15, 16
+* and 31 lie inside both resets and lengthen them at high codes by up to three steps.
 * 0.6u/0.3u on the chain's node, then 1.2u/0.6u into a 5u gate 10 um away
 XMPT1 tap_rb n15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMNT1 tap_rb n15 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMPT2 tap_rise tap_rb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XMNT2 tap_rise tap_rb vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMPT3 tap_fa n15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNT3 tap_fa n15 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPT4 tap_fb tap_fa vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XMNT4 tap_fb tap_fa vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMPT5 tap_fall tap_fb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XMNT5 tap_fall tap_fb vss vss sg13_lv_nmos w=0.6u l=0.13u
+* 1.2u/0.6u: one stage from the chain to the gate
+XMPT3 tap_fall n15 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XMNT3 tap_fall n15 vss vss sg13_lv_nmos w=0.6u l=0.13u
 * cks = nand(tap_rise, ckob). 8u PMOS on ckob: the sampling edge, into a slicer's clock inverter and
 * 60 um, as cko drove it before; 1u PMOS on the tap, which only holds cks high after ckob has; 4u NMOS
 * in series: the reset's start
@@ -428,8 +424,6 @@ Cwire_cks cks vss 12f
 Cwire_ckbs ckbs vss 12f
 Cwire_tap_rb tap_rb vss 1f
 Cwire_tap_rise tap_rise vss 2f
-Cwire_tap_fa tap_fa vss 1f
-Cwire_tap_fb tap_fb vss 1f
 Cwire_tap_fall tap_fall vss 2f
 Cwire_ns1 ns1 vss 1f
 Cwire_ns2 ns2 vss 1f
