@@ -89,190 +89,190 @@ XMN16 n16 n15 vss vss sg13_lv_nmos w=0.4u l=0.13u
 * switch 0.15u/0.3u: RC well under the node's edge; capacitor 0.15u x 0.3u: steps of 11 to 12 ps at fast
 XMS1a n1 t1 u1a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT1a n1 t1b u1a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC1a vss u1a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC1a vss u1a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS1b n2 t1 u1b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT1b n2 t1b u1b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC1b vss u1b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC1b vss u1b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS2a n2 t2 u2a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT2a n2 t2b u2a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC2a vss u2a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC2a vss u2a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS2b n1 t2 u2b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT2b n1 t2b u2b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC2b vss u2b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC2b vss u2b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS3a n3 t3 u3a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT3a n3 t3b u3a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC3a vss u3a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC3a vss u3a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS3b n4 t3 u3b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT3b n4 t3b u3b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC3b vss u3b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC3b vss u3b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS4a n4 t4 u4a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT4a n4 t4b u4a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC4a vss u4a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC4a vss u4a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS4b n3 t4 u4b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT4b n3 t4b u4b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC4b vss u4b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC4b vss u4b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS5a n5 t5 u5a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT5a n5 t5b u5a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC5a vss u5a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC5a vss u5a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS5b n6 t5 u5b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT5b n6 t5b u5b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC5b vss u5b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC5b vss u5b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS6a n6 t6 u6a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT6a n6 t6b u6a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC6a vss u6a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC6a vss u6a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS6b n5 t6 u6b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT6b n5 t6b u6b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC6b vss u6b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC6b vss u6b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS7a n7 t7 u7a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT7a n7 t7b u7a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC7a vss u7a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC7a vss u7a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS7b n8 t7 u7b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT7b n8 t7b u7b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC7b vss u7b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC7b vss u7b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS8a n8 t8 u8a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT8a n8 t8b u8a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC8a vss u8a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC8a vss u8a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS8b n7 t8 u8b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT8b n7 t8b u8b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC8b vss u8b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC8b vss u8b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS9a n9 t9 u9a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT9a n9 t9b u9a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC9a vss u9a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC9a vss u9a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS9b n10 t9 u9b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT9b n10 t9b u9b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC9b vss u9b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC9b vss u9b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS10a n10 t10 u10a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT10a n10 t10b u10a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC10a vss u10a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC10a vss u10a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS10b n9 t10 u10b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT10b n9 t10b u10b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC10b vss u10b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC10b vss u10b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS11a n11 t11 u11a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT11a n11 t11b u11a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC11a vss u11a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC11a vss u11a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS11b n12 t11 u11b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT11b n12 t11b u11b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC11b vss u11b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC11b vss u11b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS12a n12 t12 u12a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT12a n12 t12b u12a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC12a vss u12a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC12a vss u12a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS12b n11 t12 u12b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT12b n11 t12b u12b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC12b vss u12b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC12b vss u12b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS13a n13 t13 u13a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT13a n13 t13b u13a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC13a vss u13a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC13a vss u13a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS13b n14 t13 u13b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT13b n14 t13b u13b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC13b vss u13b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC13b vss u13b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS14a n14 t14 u14a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT14a n14 t14b u14a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC14a vss u14a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC14a vss u14a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS14b n13 t14 u14b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT14b n13 t14b u14b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC14b vss u14b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC14b vss u14b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS15a n15 t15 u15a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT15a n15 t15b u15a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC15a vss u15a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC15a vss u15a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS15b n16 t15 u15b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT15b n16 t15b u15b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC15b vss u15b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC15b vss u15b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS16a n16 g4 u16a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT16a n16 g4b u16a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC16a vss u16a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC16a vss u16a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS16b n15 g4 u16b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT16b n15 g4b u16b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC16b vss u16b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC16b vss u16b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS17a n1 t17 u17a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT17a n1 t17b u17a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC17a vss u17a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC17a vss u17a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS17b n2 t17 u17b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT17b n2 t17b u17b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC17b vss u17b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC17b vss u17b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS18a n2 t18 u18a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT18a n2 t18b u18a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC18a vss u18a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC18a vss u18a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS18b n1 t18 u18b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT18b n1 t18b u18b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC18b vss u18b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC18b vss u18b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS19a n3 t19 u19a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT19a n3 t19b u19a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC19a vss u19a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC19a vss u19a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS19b n4 t19 u19b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT19b n4 t19b u19b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC19b vss u19b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC19b vss u19b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS20a n4 t20 u20a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT20a n4 t20b u20a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC20a vss u20a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC20a vss u20a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS20b n3 t20 u20b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT20b n3 t20b u20b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC20b vss u20b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC20b vss u20b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS21a n5 t21 u21a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT21a n5 t21b u21a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC21a vss u21a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC21a vss u21a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS21b n6 t21 u21b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT21b n6 t21b u21b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC21b vss u21b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC21b vss u21b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS22a n6 t22 u22a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT22a n6 t22b u22a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC22a vss u22a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC22a vss u22a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS22b n5 t22 u22b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT22b n5 t22b u22b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC22b vss u22b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC22b vss u22b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS23a n7 t23 u23a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT23a n7 t23b u23a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC23a vss u23a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC23a vss u23a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS23b n8 t23 u23b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT23b n8 t23b u23b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC23b vss u23b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC23b vss u23b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS24a n8 t24 u24a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT24a n8 t24b u24a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC24a vss u24a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC24a vss u24a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS24b n7 t24 u24b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT24b n7 t24b u24b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC24b vss u24b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC24b vss u24b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS25a n9 t25 u25a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT25a n9 t25b u25a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC25a vss u25a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC25a vss u25a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS25b n10 t25 u25b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT25b n10 t25b u25b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC25b vss u25b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC25b vss u25b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS26a n10 t26 u26a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT26a n10 t26b u26a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC26a vss u26a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC26a vss u26a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS26b n9 t26 u26b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT26b n9 t26b u26b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC26b vss u26b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC26b vss u26b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS27a n11 t27 u27a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT27a n11 t27b u27a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC27a vss u27a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC27a vss u27a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS27b n12 t27 u27b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT27b n12 t27b u27b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC27b vss u27b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC27b vss u27b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS28a n12 t28 u28a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT28a n12 t28b u28a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC28a vss u28a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC28a vss u28a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS28b n11 t28 u28b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT28b n11 t28b u28b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC28b vss u28b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC28b vss u28b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS29a n13 t29 u29a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT29a n13 t29b u29a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC29a vss u29a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC29a vss u29a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS29b n14 t29 u29b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT29b n14 t29b u29b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC29b vss u29b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC29b vss u29b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS30a n14 t30 u30a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT30a n14 t30b u30a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC30a vss u30a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC30a vss u30a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS30b n13 t30 u30b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT30b n13 t30b u30b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC30b vss u30b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC30b vss u30b vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS31a n15 t31 u31a vss sg13_lv_nmos w=0.15u l=0.13u
 XMT31a n15 t31b u31a vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC31a vss u31a vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC31a vss u31a vss vss sg13_lv_nmos w=0.15u l=0.26u
 XMS31b n16 t31 u31b vss sg13_lv_nmos w=0.15u l=0.13u
 XMT31b n16 t31b u31b vdd sg13_lv_pmos w=0.3u l=0.13u
-XMC31b vss u31b vss vss sg13_lv_nmos w=0.15u l=0.3u
+XMC31b vss u31b vss vss sg13_lv_nmos w=0.15u l=0.26u
 
 * GRAY TO THERMOMETER
 * Each level ORs its Gray bit into the lower half and masks the mirrored upper half with it. A one-step code
