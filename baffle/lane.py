@@ -166,6 +166,7 @@ def deck(corner, bits, codes, stop, probes, rate, offset=0, latency=None):
     # CLOCK AND RESETS
     lines.append(pwl("ckin", "ckin", *timing.clock(stop, vdd)))
     lines.append(pwl("rstb_tx", "rstb_tx", [0, timing.tx_release], [0, vdd], ohm=1000))
+    lines.append(pwl("tx_clock_run", "tx_clock_run", [0], [vdd], ohm=1000))
     lines.append(pwl("rstb_rx", "rstb_rx", [0, timing.rx_release], [0, vdd], ohm=1000))
 
     # TRANSMIT DATA

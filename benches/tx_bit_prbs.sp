@@ -29,6 +29,9 @@ Rck ckraw ckin 50
 * reset released in the low phase before the edge at first
 Vrst rstraw 0 PWL(0 0 {(first - 0.35)*1n} 0 {(first - 0.31)*1n} {vdd})
 Rrst rstraw rstb 200
+* the forwarded clock runs from the start
+Vrun runraw 0 {vdd}
+Rrun runraw run 200
 
 * DATA, WORD N CHANGES AT FIRST + 4N + 1 NS
 Vd0 draw0 0 PWL(0.0000n {vdd} 8.5000n {vdd} 8.5400n 0 20.5000n 0 20.5400n {vdd} 24.5000n
@@ -64,7 +67,7 @@ Vd7 draw7 0 PWL(0.0000n 0 16.5000n 0 16.5400n {vdd} 20.5000n {vdd} 20.5400n 0 24
 Rd7 draw7 d7 200
 
 * TRANSMITTER
-Xclock ckin rstb ck1g ck1gb ck500 ck500b ck250 ck250b padc vddtx_clock vdd_clock vss tx_clock
+Xclock ckin rstb run ck1g ck1gb ck500 ck500b ck250 ck250b padc vddtx_clock vdd_clock vss tx_clock
 Xbit d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b vss pad vddtx_bit vdd_tree vss tx_bit
 
 * TRACE AND RECEIVER, 30 OHM THEN 50 OHM TO VDDTX/2

@@ -24,6 +24,9 @@ Rck ckraw ckin 50
 * reset released in the low phase before the edge at first
 Vrst rstraw 0 PWL(0 0 {(first - 0.35)*0.8n} 0 {(first - 0.31)*0.8n} {vdd})
 Rrst rstraw rstb 200
+* the forwarded clock runs from the start
+Vrun runraw 0 {vdd}
+Rrun runraw run 200
 
 * DATA, WORD N CHANGES AT 0.8 (FIRST + 4N + 1) NS
 Vd0 draw0 0 PWL(0n {vdd} 6.8n {vdd} 6.832n 0 16.4n 0 16.432n {vdd} 19.6n
@@ -59,7 +62,7 @@ Vd7 draw7 0 PWL(0n 0 13.2n 0 13.232n {vdd} 16.4n {vdd} 16.432n 0 19.6n 0
 Rd7 draw7 d7 200
 
 * TRANSMITTER
-Xclock ckin rstb ck1g ck1gb ck500 ck500b ck250 ck250b padc vddtx_clock vdd_clock vss tx_clock
+Xclock ckin rstb run ck1g ck1gb ck500 ck500b ck250 ck250b padc vddtx_clock vdd_clock vss tx_clock
 Xbit d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b vss pad vddtx_bit vdd_tree vss tx_bit
 
 * TRACE AND RECEIVER, 30 OHM THEN 50 OHM TO VDDTX/2

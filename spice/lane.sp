@@ -1,5 +1,5 @@
 * TRANSMITTER
-Xtx_clock ckin rstb_tx ck1g ck1gb ck500 ck500b ck250 ck250b tx_clock_pad vddtx_txc vdd_txc 0 tx_clock
+Xtx_clock ckin rstb_tx tx_clock_run ck1g ck1gb ck500 ck500b ck250 ck250b tx_clock_pad vddtx_txc vdd_txc 0 tx_clock
 Xtx_bit d0 d1 d2 d3 d4 d5 d6 d7 ck1g ck1gb ck500 ck500b ck250 ck250b 0 tx_bit_pad vddtx_txd vdd_txd 0 tx_bit
 
 * PACKAGE

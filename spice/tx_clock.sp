@@ -1,4 +1,4 @@
-.subckt tx_clock ckin rstb ck1g ck1gb ck500 ck500b ck250 ck250b pad vddtx vdd vss
+.subckt tx_clock ckin rstb run ck1g ck1gb ck500 ck500b ck250 ck250b pad vddtx vdd vss
 
 * INPUT BUFFER
 XMP0 a ckin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
@@ -108,9 +108,22 @@ Xl1gl vss ck1gb ck1g nl1gl vdd vss cmos_latch m=30
 Xl1gh vss ck1g ck1gb nl1gh vdd vss cmos_latch m=15
 Xm1g vss vss ck1g ck1gb nm1g vdd vss cmos_mux2 m=15
 
+* CLOCK STOP
+* run comes from a flop on the logic's word clock, asynchronous to ck1g. Two flops on the rising
+* edge of ck1g take it, the first to settle a metastable sample, so the mux's d0 changes only
+* while ck1g is high and the mux passes its low d1. The pad then stops low after a whole high
+* pulse and restarts with one. cmos_latch as it is: a 2u/1u input pin, light on the logic's port,
+* and a 6u/3u output that turns the mux's d0 inverter 200 ps after ck1g rises at slow, 300 ps
+* ahead of the falling edge that passes d0.
+Xrun1m run ck1gb ck1g run1m vdd vss cmos_latch
+Xrun1s run1m ck1g ck1gb run1 vdd vss cmos_latch
+Xrun2m run1 ck1gb ck1g run2m vdd vss cmos_latch
+Xrun2s run2m ck1g ck1gb running vdd vss cmos_latch
+
 * FORWARDED CLOCK
-* the data bit's final mux with d0 high and d1 low, so the clock leaves edge-aligned with the data
-Xmfc vdd vss ck1g ck1gb serial vdd vss cmos_mux2
+* the data bit's final mux with d1 low and d0 high while running, so the clock leaves edge-aligned
+* with the data
+Xmfc running vss ck1g ck1gb serial vdd vss cmos_mux2
 * splitter as in the data bit
 XMP30 s1 serial vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 XMN30 s1 serial vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
