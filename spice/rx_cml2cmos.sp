@@ -2,12 +2,17 @@
 * pb is not used: each input inverter biases itself at its own trip point.
 
 * INPUT COUPLING
-* 150 fF against about 10 fF at the inverter gate, so 94 % of the swing reaches it
-XCA inp ga cap_cmim w=10u l=10u
-XCB inn gb cap_cmim w=10u l=10u
-* about 40 kohm: sets each gate at its inverter's trip point, high-pass corner near 30 MHz
-XRA ga ya vss rhigh w=0.5u l=14u
-XRB gb yb vss rhigh w=0.5u l=14u
+* A stopped clock leaves the input at its low level, and on the restart the gate starts from the trip
+* point with the swing on one side of it. The coupling time constant is kept near 0.7 ns so that the
+* first low pulse swings far enough below the trip point. With 150 fF and 46 kohm of rhigh (7 ns)
+* the spine dropped the first cycle after a restart at typical and slow (clock stop bench).
+* 50 fF against about 10 fF at the inverter gate, so 83 % of the swing reaches it
+XCA inp ga cap_cmim w=5.8u l=5.8u
+XCB inn gb cap_cmim w=5.8u l=5.8u
+* about 11 kohm of rppd, which spreads less than rhigh: sets each gate at its inverter's trip point.
+* 6 kohm with 150 fF gave the same time constant but loaded ya so far that out ran at 73 % duty.
+XRA ga ya vss rppd w=0.5u l=22u
+XRB gb yb vss rppd w=0.5u l=22u
 
 * SELF-BIASED INVERTERS
 * 2u/1u: about 0.15 mA each while biased at the trip point
@@ -24,7 +29,10 @@ XM7 zb yb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XM8 zb yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * CROSS-COUPLED KEEPERS
-* half strength: pulls za and zb into antiphase without overriding either path
+* Half strength: pulls za and zb into antiphase without overriding either path. With the input
+* quiet both gates rest at their trip points, and the keepers hold the last level. Flipping it from
+* rest takes a step of 229 to 459 mV at the input over the corners and 20 mismatch samples (rest
+* bench), against about 1 mV rms of noise there.
 XM9 zb za vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM10 zb za vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XM11 za zb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
