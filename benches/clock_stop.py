@@ -78,11 +78,13 @@ def analyse(time, sent, far, level):
 
     # EDGES
     pause_edges = int(np.count_nonzero((far_at > stop + SETTLE) & (far_at < restart)))
-    last = end - TAIL
-    sent_count = int(np.count_nonzero((sent_sense > 0) & (sent_at >= restart) & (sent_at <= last)))
-    far_count = int(np.count_nonzero((far_sense > 0) & (far_at >= restart) & (far_at <= last + latency)))
-    if sent_count < AROUND:
-        raise StopError(f"only {sent_count} cycles after the restart")
+    sent_after = sent_at[(sent_sense > 0) & (sent_at >= restart) & (sent_at <= end - TAIL)]
+    if sent_after.size < AROUND:
+        raise StopError(f"only {sent_after.size} cycles after the restart")
+    # each far edge within half a period of its sent edge's latency
+    last = sent_after[-1] + latency + PERIOD / 2
+    far_count = int(np.count_nonzero((far_sense > 0) & (far_at >= restart) & (far_at <= last)))
+    sent_count = int(sent_after.size)
 
     # PULSES
     stop_high, stop_low = pulses(far_at, far_sense, stop - AROUND * PERIOD, stop + SETTLE)
