@@ -113,6 +113,20 @@ Transmitter
   fingers and a smaller pull-down chain, 28/37 ps.
 - **Forwarded clock duty.** The slower pull-up path gave 47.7 % duty at the pad. Fix: the
   splitter's two output stages are skewed, giving 50.0 %.
+- **Forwarded clock that could not stop.** A START or a reset of one die retrains both because the
+  restarting die holds its forwarded clock off for 1 us through tx_clock_run. tx_clock had no input
+  for it: the driver's park was tied low and rstb resets only the dividers, so on silicon the far
+  die would never have seen the clock go. Fix: tx_clock takes run through two flops on the rising
+  edge of ck1g (four cmos_latch) into the final mux's d0, with d1 low. d0 then changes only while
+  ck1g is high and the mux passes its low input, so the pad stops low after a whole high pulse and
+  restarts with one. At slow d0's input inverter turns 204 ps after ck1g rises, 300 ps before the
+  falling edge that passes it. With run falling and rising at twelve phases across the 1 GHz period,
+  the pad's shortest high and low pulses were 481.6 and 506.8 ps at slow, 495.4 and 496.9 ps at
+  typical and 507.7 and 486.9 ps at fast (hand runs of tx_clock into 30 and 50 ohm). The transmit
+  bench still passes, with tree_d_to_q at 161.92, 339.72 and 123.18 ps against 162.66, 339.97 and
+  123.06 ps before, 0 errors and a clock period within 0.12 ps of 1 ns (``signoff sim`` of
+  ``tx_prbs`` on c6debf8 and 1f2ce6b). The lane and the transmit benches hold run high behind a
+  resistor, and the pad starts about two cycles after the first operating point.
 
 Limiting stage, slicer and converter
 ------------------------------------
@@ -169,6 +183,37 @@ Limiting stage, slicer and converter
      fast transistors. It was taken out again.
 
   Still open. The skewed crossings add fs at 0 C and 1.14 V, at 0.2998 V.
+- **Lost cycle after a clock restart.** While the far die's clock is stopped the clock pad rests
+  low, the converter's gates settle at their inverters' trip points, and the first cycles after the
+  restart swing them on one side of it. With 150 fF and 46 kohm of rhigh (7 ns) the first low pulse
+  came late and short, and the spine dropped the first cycle at typical and two at slow, with
+  shortest pulses of 292.4, 237.6 and 275.9 ps at typical, slow and fast (clock-stop bench with the
+  converter as it was, on c6debf8). Three changes were tried in hand runs of the limiting stages and
+  the converter on a stopped and restarted square wave at slow:
+
+  1. 4.7 um of rhigh (2.5 ns) left the first low pulse at 209 ps, and the clock-stop bench still
+     lost the first cycle at slow.
+  2. Keepers at a quarter of their strength gained about 50 ps on that pulse.
+  3. 6 kohm of rppd with the 150 fF (0.9 ns) loaded ya so far that out ran at 73 % duty.
+
+  Fix: 50 fF and 11 kohm of rppd (about 0.7 ns), which spreads less than rhigh. No cycle is lost,
+  and the shortest pulse at the spine output is 476.0, 470.7 and 487.0 ps (``signoff sim`` of
+  ``clock_stop`` on 591f199). The duty rows read 49.68, 49.14 and 50.02 % on out, 50.70, 49.59 and
+  50.94 % on outb, 49.44 % at slow and 0 C and 49.92 % at fast, 105 C and 1.14 V (``cml2cmos`` on
+  591f199), against 49.70, 49.57, 49.83, 50.30, 49.78, 50.46, 49.53 and 49.88 % before.
+
+  The bound of 400 ps on that pulse comes from the far demux's first divider behind a delay line at
+  code 31, which counts pulses at the spine output down to 357.0 ps at slow, 258.4 ps at typical
+  and 191.0 ps at fast (``far_divider`` on 591f199). The divider alone takes 135 ps high and 90 ps
+  low pulses at slow (hand run), so at slow the line's 16 loaded stages drop the shorter pulses.
+- **Converter level while the clock is stopped.** Once the gates rest at their trip points, only
+  the cross-coupled keepers hold the converter's output. They were sized to pull za and zb into
+  antiphase, and their hold had not been measured. With the input quiet the step at the converter's
+  input that flips it from rest is 229 to 459 mV over 20 mismatch samples at each corner (fast
+  sample 7 the least, ``cml2cmos_rest`` on 591f199), against 56 to 69 mV with the old coupling
+  (hand run at typical), whose slower gate held a step longer. The noise at the converter's input
+  at rest is 1.05 mV rms at most, so the row's 100 mV keeps 8 mV for noise at 1e-12 and four of the
+  samples' standard deviations (21 mV at most) for the mismatch past the worst sample.
 
 Delay line, spine and demux
 ---------------------------
