@@ -21,15 +21,13 @@ Rck ckraw in 200
 Xspine in ck vdd 0 clk_spine
 
 * THE BIT'S EVEN LINE
-* Code 31 (Gray 10000), the most loaded line, with its slicer and the balance inverter, as in rx_bit.
+* Code 31 (Gray 10000), the most loaded line, with its slicer, as in rx_bit.
 Vcode code 0 {vdd}
 Rg4 code g4 1k
-Xline ck 0 0 0 0 g4 ck_even ck_even_b vdd 0 rx_delay
+Xline ck 0 0 0 0 g4 ck_even ck_even_b ck_even_s ck_even_bs vdd 0 rx_delay
 Vinp inp 0 0.40
 Vinn inn 0 0.39
-Xeven inp inn ck_even de deb vdd 0 rx_slicer
-XMPB bal ck_even_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-XMNB bal ck_even_b 0 0 sg13_lv_nmos w=6u l=0.13u ng=1
+Xeven inp inn ck_even_s de deb vdd 0 rx_slicer
 
 * DEMUX CLOCK AND FIRST DIVIDER
 * The demux's local phases and its 500 MHz divider with the inverters that it drives, as in rx_demux.
