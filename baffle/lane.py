@@ -39,7 +39,11 @@ SUPPLIES = {
     "vdd_delay": "vdd", "vdd_aux": "vdd",
 }
 SLICER_CLOCKS = {"even": "v(xrx_bit.ck_even_s)", "odd": "v(xrx_bit.ck_odd_bs)"}
+DEMUX_CLOCK = "v(xrx_bit.xdemux.k1)"
 SLICER_PROBES = ["v(xrx_bit.la2p)", "v(xrx_bit.la2n)", *SLICER_CLOCKS.values()]
+# The demux's capture latch must see a decision this long before its clock edge (latch_setup bench,
+# held there by the row cell_latch_setup).
+LATCH_SETUP = 250e-12
 CLOCK_SHARE = 1 / 16
 
 # ENERGY BY BLOCK
@@ -432,6 +436,38 @@ def sampling_points(waves, bits, start, ui, threshold):
     return found
 
 
+def falling_edges(waves, node, threshold, after):
+    inverted = dict(waves, **{node: -waves[node]})
+    return rising_edges(inverted, node, -threshold, after)
+
+
+def slicer_windows(waves, start, stop, ui, threshold):
+    """Each slicer's shortest time to decide over the samples taken between start and stop, in seconds.
+
+    A slicer samples on its clock's rising edge and resets while the clock is low. The demux's
+    latch takes the even decision on the first rising edge of k1 more than a UI after the sample,
+    and the odd one on the first falling edge, and must see it its setup time before. The window
+    ends at the earlier of that and the slicer's own reset."""
+    capture = {"even": rising_edges(waves, DEMUX_CLOCK, threshold, start),
+               "odd": falling_edges(waves, DEMUX_CLOCK, threshold, start)}
+    found = {}
+    for slicer, node in SLICER_CLOCKS.items():
+        samples = rising_edges(waves, node, threshold, start)
+        resets = falling_edges(waves, node, threshold, start)
+        samples = samples[samples < stop]
+        if samples.size == 0:
+            raise LaneError(f"{node} samples nothing in the window")
+        windows = []
+        for sample in samples:
+            reset = resets[resets > sample]
+            taken = capture[slicer][capture[slicer] > sample + ui]
+            if reset.size == 0 or taken.size == 0 or reset[0] - sample > 2 * ui or taken[0] - sample > 3 * ui:
+                raise LaneError(f"{node} has a sample at {sample * 1e9:.3f} ns with no reset or capture after it")
+            windows.append(min(reset[0], taken[0] - LATCH_SETUP) - sample)
+        found[slicer] = min(windows)
+    return found
+
+
 def segment_bits(index):
     """Victim and aggressor bits of a segment, bit 0 first."""
     offset = SEGMENTS[index]
@@ -454,7 +490,7 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
     start = timing.pad_start(PREAMBLE_BITS)
     window = start + SEGMENT_BITS * ui
     probes = ["v(fe_sig)", "v(fe_ref)", "v(ck250_rx)"] + [f"v(q{index})" for index in range(8)] + SLICER_PROBES
-    probes += [f"i(v{name})" for name in SUPPLIES]
+    probes += [DEMUX_CLOCK] + [f"i(v{name})" for name in SUPPLIES]
 
     def segment(index):
         offset = SEGMENTS[index]
@@ -467,6 +503,7 @@ def run_segments(corner, folder, environment, rate, codes, latency, timeout):
                                           bits[PREAMBLE_BITS:PREAMBLE_BITS + SEGMENT_BITS], start, ui, -1, 8)
         sampling = sampling_points(waves, bits[PREAMBLE_BITS:PREAMBLE_BITS + SEGMENT_BITS], start, ui,
                                    corner["vdd"] / 2)
+        sampling["windows"] = slicer_windows(waves, start, window, ui, corner["vdd"] / 2)
         powers = {}
         for name, kind in SUPPLIES.items():
             volts = corner["vdd"] if kind == "vdd" else corner["vddtx"]
@@ -627,6 +664,9 @@ def main(argv=None):
         print(f"margin_{slicer}_ps = {worst['margin'] * 1e12:.1f}")
     margin = min(result["sampling"][slicer]["margin"] for result in results for slicer in ("even", "odd"))
     print(f"slicer_margin_ps = {margin * 1e12:.1f}")
+    for slicer in ("even", "odd"):
+        shortest = min(result["sampling"]["windows"][slicer] for result in results)
+        print(f"window_{slicer}_ps = {shortest * 1e12:.1f}")
 
     powers = {name: np.mean([result["powers"][name] for result in results]) for name in SUPPLIES}
     for name in SUPPLIES:

@@ -64,7 +64,7 @@ set rest_noise = "$&rest_noise_mv"
 
 * STEP SEARCH
 * The first run holds the input quiet and must keep out low, the second steps it to the clock's high
-* level and must flip it, or the search has no bracket and the figure is -1. Twelve halvings follow.
+* level and must flip it, or the search has no bracket and the figure is -1. Six halvings follow.
 * The margin is the rise of the differential input (c1p - c1n) over its rest value in the largest
 * step that left out low. A failed measure keeps its old value, so each starts from -1.
 set margin = -1
@@ -72,7 +72,7 @@ set kept = -1
 set low = 0
 set high = 0.24
 set run = 0
-while $run < 14
+while $run < 8
   if $run = 0
     set trial = 0
   else
@@ -96,28 +96,28 @@ while $run < 14
   meas tran peak max difference from=0.3n to=2.9n
   echo "step $trial out $&start to $&finish, input up to $&peak"
   if start = -1 or finish = -1 or peak = -1
-    set run = 14
+    set run = 8
   else
     if start > half
-      set run = 14
+      set run = 8
     else
       if finish < half
         set low = $trial
         set kept = "$&peak"
         if $run = 1
-          set run = 14
+          set run = 8
         end
       else
         set high = $trial
         if $run = 0
-          set run = 14
+          set run = 8
         end
       end
     end
   end
   let next = $run + 1
   set run = "$&next"
-  if $run = 15
+  if $run = 9
     set kept = -1
   end
 end

@@ -523,6 +523,41 @@ Bit clocking
   lies nearer the even slicer's code, and the wide_step case searches for skews where the odd
   slicer's own longest run is a UI from the even one's. On a copy of the logic without the rule
   that case fails with 20 checks (8 bits in the wrong eye).
+- **Slicer window set by its line's duty.** The StrongARM evaluated while its clock was high and
+  reset while it was low, and the demux took the even decision on k1 falling, so each slicer had its
+  own line's high phase to decide, which nothing trims. On eight mismatch samples at slow the
+  slicer clocks' high time ran 404 to 548 ps at code 16, and the limiting-stage bench at slow with
+  its resolution slicer's clock high for 409 ps resolved none of its steps (20 mV at the slicer left
+  q at 0.525 V at the clock's fall), where 500 ps resolved 0.277 mV at the pad. Two schemes came
+  before the fix:
+
+  1. A fixed reset pulse after each clock edge (three inverters and a NOR, 0.19 to 0.35 ns) and
+     evaluation until the next edge (1f2ce6b). Each slicer then sampled at the pulse's end, so every
+     eye moved down by the pulse (the model put the fast eye at code 0.6, at the end of the range),
+     and the demux needed its clock held back by four inverters to take a decision a period on.
+  2. Slicer clocks from the line with 2u resets (4f1ff23). The resets cleared the latch's nodes in
+     150 ps at fast and 260 ps at slow, longer than the clock's low time, so the next 5 mV decision
+     followed the last.
+
+  Fix: each line makes a clock for its slicer that falls as a tap behind n15 rises and rises with
+  the line's own output (a NAND of the tap and the complementary output), and the slicer's resets
+  are 3u (65 ps at fast, 120 ps at slow). A slicer samples on the line's own edge, resets only for
+  the last few stages' delay before each sample, and decides until then, whatever the line's duty.
+  The demux takes the even decision on the next rising edge of k1 and the odd one on k1 falling a
+  period after its sample. The bit clocking bench reads every slicer's time to decide, from its
+  sample to the earlier of its next reset and the capturing edge less the capture latch's setup
+  (250 ps, latch_setup bench), over every training of the two codes. At slow it reads 668.8 to
+  724.3 ps over 20 samples, with resets of 177 to 315 ps (``signoff sim`` of ``bit_clock`` on
+  14bfb78), and the row slicer_decide holds it at 650 ps, the time at which the limiting-stage
+  bench's resolution slicer reads its decision. The heavier resets cost the slicer 25 ps on its
+  5 mV decision at slow (505 ps, Slicer resolution at slow).
+- **Residual read between five codes.** The bit clocking bench ran codes 0, 8, 16, 24 and 31 and joined
+  them with straight lines, so a single step's unevenness under mismatch (about 2 ps at slow) never
+  reached the residual, whose slow figure sat 0.4 ps under its row. Fix: the bench steps one code a
+  clock cycle through all 32 codes, from XSPICE flops that sense the line's own nodes and switch
+  each unit just after an edge has passed it, in 40.5 ns a sample, and the script trains both
+  slicers on the measured curves as the logic does. Its targets run between the even codes 8 and
+  24, which hold the codes that the lane trains at every corner.
 - **Residual from runs cut off at an end.** With two lines a bit, training still left a slicer
   34.31 ps off its eye's centre at typical, 29.85 ps at slow and 35.82 ps at fast against 24 ps
   (bit_clock on e7e89ca, 20 samples, sample 6 at each). Every sample over 24 ps had a passing run

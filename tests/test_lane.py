@@ -100,6 +100,46 @@ def test_sampling_points_need_both_clocks():
         lane.sampling_points(waves, bits[:127], 2e-9, ui, 0.6)
 
 
+def pulses(time, period, delay, high, vdd=1.2, edge=30e-12):
+    phase = (time - delay) % period
+    return vdd * (np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1))
+
+
+def window_waves(even_high, odd_high, k1_delay=40e-12):
+    """Slicer clocks 1 ns apart with their own high times, the odd one half a period after the even
+    one, and k1 at 50 % rising k1_delay after the even sample."""
+    time = np.arange(0, 12e-9, 1e-12)
+    return {"time": time,
+            lane.SLICER_CLOCKS["even"]: pulses(time, 1e-9, 2e-9, even_high),
+            lane.SLICER_CLOCKS["odd"]: pulses(time, 1e-9, 2.5e-9, odd_high),
+            lane.DEMUX_CLOCK: pulses(time, 1e-9, 2e-9 + k1_delay, 0.5e-9)}
+
+
+@pytest.mark.parametrize("even_high, odd_high, even, odd", [(0.70e-9, 0.85e-9, 0.70e-9, 0.79e-9),
+                                                            (0.85e-9, 0.70e-9, 0.79e-9, 0.70e-9)])
+def test_slicer_windows_end_at_reset_or_capture(even_high, odd_high, even, odd):
+    found = lane.slicer_windows(window_waves(even_high, odd_high), 1.9e-9, 9e-9, 500e-12, 0.6)
+    assert found["even"] == pytest.approx(even, abs=1e-12)
+    assert found["odd"] == pytest.approx(odd, abs=1e-12)
+
+
+def test_slicer_windows_skip_the_edge_just_after_the_sample():
+    # k1 rises 60 ps ahead of the even sample, so the capture is the edge 940 ps after it
+    found = lane.slicer_windows(window_waves(0.8e-9, 0.8e-9, k1_delay=-60e-12), 1.9e-9, 9e-9, 500e-12, 0.6)
+    assert found["even"] == pytest.approx(0.69e-9, abs=1e-12)
+    assert found["odd"] == pytest.approx(0.69e-9, abs=1e-12)
+
+
+def test_slicer_windows_need_the_demux_clock():
+    waves = window_waves(0.8e-9, 0.8e-9)
+    waves[lane.DEMUX_CLOCK] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.LaneError):
+        lane.slicer_windows(waves, 1.9e-9, 9e-9, 500e-12, 0.6)
+    del waves[lane.DEMUX_CLOCK]
+    with pytest.raises(KeyError):
+        lane.slicer_windows(waves, 1.9e-9, 9e-9, 500e-12, 0.6)
+
+
 def test_aligned_eye_needs_right_polarity():
     ui = 500e-12
     bits = measure.prbs7(200)
