@@ -158,7 +158,9 @@ Limiting stage, slicer and converter
      330 ps, but carried the previous decision over unless its middle nodes were reset, and with
      that reset it gave 355 ps.
 
-  Still open. The slicer still turns over 5 mV at slow and 0 C before the demux latch closes.
+  Still open. With the 3u resets of the slicer window's fix (Slicer window set by its line's duty)
+  it takes 505 ps at slow and 557 ps at slow transistors and 0 C (``signoff sim`` on 59c2098), so
+  the slicer still turns over 5 mV at slow and 0 C inside the 650 ps that slicer_decide holds.
 
 - **Constant-gm reference at minimum length did not track.** The tracking reference for the
   cross-coupled tails still let the loop gain spread from 0.85 to 1.16, because the drain voltage
