@@ -77,7 +77,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xclock.serial) v(tx_pad) v(rx_pad) v(xrx.cmos) v(ck)
-tran 5p 98n 0 10p
+* 25 ps at most: against 10 ps the pulses at the spine output moved by under 3 ps at slow, at half
+* the CPU time
+tran 5p 98n 0 25p
 wrdata clock_stop.dat v(xclock.serial) v(tx_pad) v(rx_pad) v(xrx.cmos) v(ck)
 .endc
 .end
