@@ -21,10 +21,14 @@ module deskew_sweep
   // other eye. The codes span less than two UI, so a slicer sees at most three runs, and with three
   // the one between them is whole. The odd slicer's run in the even slicer's eye is whole, or
   // clipped by no more than the skew between the slicers, and so is one of its two longest.
+  // A run cut off by code 0 or code 31 has its middle leaning inward by half of what was cut. Both
+  // slicers see the same eye, so after the odd slicer's run is chosen, a slicer whose run touches
+  // an end is placed from that run's inner end by the other slicer's length, when the other run
+  // touches neither end and is longer. Where both runs touch an end the middles stand.
   // Each lane's state turns one place a clock through one shared update at index 0, so after
   // LANES clocks every lane has been updated once and is back in place. The update runs once for
   // each code, while the next one is being counted, and once more at the end to choose the odd
-  // slicer's run.
+  // slicer's run and place any clipped run.
   logic [LANES-1:0][1:0] passed;
   logic [LANES-1:0][4:0] even_run, even_length, even_middle;
   logic [LANES-1:0][4:0] odd_run;
@@ -43,6 +47,9 @@ module deskew_sweep
   logic                  this_in_first, this_in_second;
   logic [4:0]            even_next, odd_next, even_centre, odd_centre;
   logic [4:0]            first_distance, second_distance;
+  logic                  take_second;
+  logic [4:0]            odd_length, odd_middle, even_start, even_end, odd_start, odd_end;
+  logic                  even_low, even_high, odd_low, odd_high;
   logic [4:0]            new_even_run, new_even_length, new_even_middle, new_odd_run;
   logic [4:0]            new_first_length, new_first_middle, new_second_length, new_second_middle;
   logic                  new_in_first, new_in_second;
@@ -59,6 +66,16 @@ module deskew_sweep
 
   function automatic logic [4:0] distance(input logic [4:0] from, input logic [4:0] to);
     return from > to ? from - to : to - from;
+  endfunction
+
+  // Code of a clipped run from its inner end and the other slicer's length, held to 0..31
+  function automatic logic [4:0] placed(input logic high, input logic [4:0] first_code, input logic [4:0] last_code,
+                                        input logic [4:0] other_length);
+    logic [4:0] below, above;    // codes of a whole run below and above its lower middle
+    below = (other_length - 5'd1) >> 1;
+    above = other_length >> 1;
+    if (high) return first_code > 5'd31 - below ? 5'd31 : first_code + below;
+    return last_code > above ? last_code - above : 5'd0;
   endfunction
 
   assign even_passed        = passed[0][0];
@@ -81,6 +98,21 @@ module deskew_sweep
   assign first_distance  = distance(this_first_middle, this_even_middle);
   assign second_distance = distance(this_second_middle, this_even_middle);
 
+  // ENDS OF THE CHOSEN RUNS
+  // A run's ends follow from its lower middle and its length. The run of all 32 codes, held at 31
+  // codes, reads as codes 0 to 30.
+  assign take_second = this_second_length != '0 && second_distance < first_distance;
+  assign odd_length  = take_second ? this_second_length : this_first_length;
+  assign odd_middle  = take_second ? this_second_middle : this_first_middle;
+  assign even_start  = this_even_middle - ((this_even_length - 5'd1) >> 1);
+  assign even_end    = this_even_middle + (this_even_length >> 1);
+  assign odd_start   = odd_middle - ((odd_length - 5'd1) >> 1);
+  assign odd_end     = odd_middle + (odd_length >> 1);
+  assign even_low    = even_start == 5'd0;
+  assign even_high   = even_end == 5'd31;
+  assign odd_low     = odd_start == 5'd0;
+  assign odd_high    = odd_end == 5'd31;
+
   // LANE UPDATE
   always_comb begin
     new_even_run      = this_even_run;
@@ -95,8 +127,11 @@ module deskew_sweep
     new_in_second     = this_in_second;
 
     if (choosing) begin
-      if (this_second_length != '0 && second_distance < first_distance)
-        new_first_middle = this_second_middle;
+      new_first_middle = odd_middle;
+      if ((even_low || even_high) && !(odd_low || odd_high) && odd_length > this_even_length)
+        new_even_middle = placed(even_high, even_start, even_end, odd_length);
+      if ((odd_low || odd_high) && !(even_low || even_high) && this_even_length > odd_length)
+        new_first_middle = placed(odd_high, odd_start, odd_end, this_even_length);
     end else begin
       // EVEN SLICER
       if (even_passed) begin
