@@ -304,14 +304,48 @@ def odd_choice(passed, even_code):
     return chosen[1], (start, start + chosen[0] - 1)
 
 
+def run_length(ends):
+    """Codes in a run, held at 31 as the sweep holds them; 0 with no run."""
+    first, last = ends
+    return 0 if first is None else min(last - first + 1, 31)
+
+
+def touches_end(ends):
+    first, last = ends
+    return first is not None and (first == 0 or last == CODES - 1)
+
+
+def placed(ends, other_length):
+    """Code of a run cut off by an end of the range, taken from its inner end as if it were as long
+    as the other slicer's run, held to the range."""
+    first, last = ends
+    if last == CODES - 1:
+        return min(first + ((other_length - 1) >> 1), CODES - 1)
+    return max(last - (other_length >> 1), 0)
+
+
+def placed_codes(even_code, even_ends, odd_code, odd_ends):
+    """Both codes after the sweep's last step. A slicer whose chosen run touches an end is placed by
+    the other slicer's run where that run touches neither end and is longer. Where both touch an
+    end, or neither, the middles stand."""
+    even_length, odd_length = run_length(even_ends), run_length(odd_ends)
+    even_clipped, odd_clipped = touches_end(even_ends), touches_end(odd_ends)
+    if even_clipped and not odd_clipped and odd_length > even_length:
+        even_code = placed(even_ends, odd_length)
+    elif odd_clipped and not even_clipped and even_length > odd_length:
+        odd_code = placed(odd_ends, even_length)
+    return even_code, odd_code
+
+
 def train(even, odd, even_target, odd_target):
     """Both slicers' codes for one eye, each slicer on its own curve, with each code's distance to
     its eye's centre and whether its run was found and whether it reached an end of the range, where
-    its middle leans away from that end."""
+    the sweep places it from its inner end."""
     even_passed, even_offset = passing(even, even_target)
     odd_passed, odd_offset = passing(odd, odd_target)
     even_code, even_ends = chosen_run(even_passed)
     odd_code, odd_ends = odd_choice(odd_passed, even_code)
+    even_code, odd_code = placed_codes(even_code, even_ends, odd_code, odd_ends)
     result = []
     for code, offset, (first, last) in ((even_code, even_offset, even_ends), (odd_code, odd_offset, odd_ends)):
         found = first is not None

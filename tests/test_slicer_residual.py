@@ -186,6 +186,37 @@ def test_odd_choice_takes_the_run_nearer_the_even_code(passing, even_code, chose
     assert slicer_residual.odd_choice(flags, even_code)[0] == chosen
 
 
+# A run cut off by an end is placed from its inner end by the other slicer's whole run: from its
+# start up by (n - 1) >> 1 at the top, from its end down by n >> 1 at the bottom, held to 0..31.
+@pytest.mark.parametrize("even_ends, odd_ends, placed", [
+    ((10, 19), (25, 31), (14, 29)),
+    ((10, 19), (0, 6), (14, 1)),
+    ((26, 31), (14, 23), (30, 18)),
+    ((0, 6), (9, 18), (1, 13)),
+    ((10, 19), (30, 31), (14, 31)),
+    ((10, 19), (0, 1), (14, 0)),
+    ((0, 8), (25, 31), (4, 28)),
+    ((26, 31), (24, 31), (28, 27)),
+    ((10, 14), (24, 31), (12, 27)),
+    ((10, 17), (24, 31), (13, 27)),
+    ((24, 31), (10, 17), (27, 13)),
+    ((0, 30), (9, 18), (15, 13)),
+])
+def test_a_clipped_run_is_placed_by_the_other_slicers_run(even_ends, odd_ends, placed):
+    middle = lambda first, last: first + (last - first) // 2
+    codes = slicer_residual.placed_codes(middle(*even_ends), even_ends, middle(*odd_ends), odd_ends)
+    assert codes == placed
+
+
+def test_an_odd_eye_past_code_31_is_placed_at_its_centre():
+    curve = 2000.0 + 23.0 * np.arange(32)
+    (even_code, even_offset, _, even_clipped), (odd_code, odd_offset, _, odd_clipped) = \
+        slicer_residual.train(curve, curve, curve[24], curve[28])
+    assert (even_code, odd_code) == (24, 28)
+    assert even_offset == pytest.approx(0.0) and odd_offset == pytest.approx(0.0)
+    assert not even_clipped and odd_clipped
+
+
 def test_the_eye_repeats_every_ui():
     curve = 2000.0 + 23.0 * np.arange(32)
     passed, offset = slicer_residual.passing(curve, 2000.0 + 23.0 * 3)
