@@ -137,6 +137,7 @@ ODD_CLOSED = 4                  # bit whose odd slicer alone has a closed eye
 LATE = {3: 1, 7: 1, 12: 2}      # bits arriving whole UI late
 ODD_APART = (3, -4, 4, -3)      # codes from each bit's even eye to its odd one, bit by bit in turn
 WIDE_STEP_PS = 27.0             # the slow corner's largest delay step
+CLIPPED_APART = (4, 5, 6)       # codes from each bit's even eye to its odd one in clipped_run
 
 
 def open_codes(step_ps, skew_ps, half_width_ps, ui_ps):
@@ -188,6 +189,69 @@ def wide_step(numbers):
     return dict(numbers, delay_step_ps=WIDE_STEP_PS, skews_even_ps=even, skews_odd_ps=odd)
 
 
+def open_runs(codes):
+    """Each run of open codes in one eye, as its first and last code and its eye."""
+    runs = []
+    for code, (eye, clean) in enumerate(codes):
+        if clean and runs and runs[-1][1] == code - 1 and runs[-1][2] == eye:
+            runs[-1] = (runs[-1][0], code, eye)
+        elif clean:
+            runs.append((code, code, eye))
+    return runs
+
+
+def clipped_odd_code(step_ps, even_ps, odd_ps, half_ps, ui_ps):
+    """Where the even slicer's longest run is whole and the odd slicer's run that the sweep chooses
+    (of its two longest, the one whose middle is nearer the even one's) lies in the same eye, shorter
+    and cut off by an end of the range: that run's middle, the code that the even run's length gives
+    from its inner end, and the odd eye's centre in codes. None otherwise."""
+    middle = lambda run: run[0] + (run[1] - run[0]) // 2
+    even = open_runs(open_codes(step_ps, even_ps, half_ps, ui_ps))
+    odd = open_runs(open_codes(step_ps, odd_ps, half_ps, ui_ps))
+    if not even or not odd:
+        return None
+    even_first, even_last, eye = max(even, key=lambda run: run[1] - run[0])
+    longest = sorted(odd, key=lambda run: run[0] - run[1])[:2]
+    odd_first, odd_last, odd_eye = min(longest, key=lambda run: abs(middle(run) - middle((even_first, even_last))))
+    even_length, odd_length = even_last - even_first + 1, odd_last - odd_first + 1
+    if odd_eye != eye or even_first == 0 or even_last == 31 or even_length <= odd_length:
+        return None
+    if odd_last == 31:
+        placed = min(odd_first + (even_length - 1) // 2, 31)
+    elif odd_first == 0:
+        placed = max(odd_last - even_length // 2, 0)
+    else:
+        return None
+    return odd_first + (odd_length - 1) // 2, placed, (odd_ps + eye * ui_ps) / step_ps
+
+
+def clipped_run(numbers):
+    """Numbers whose odd eyes sit a few codes above the even ones on even bits, so that the odd run is
+    cut off at code 31, and below them on odd bits, cut off at code 0, while every even run is whole.
+    Each bit takes the even eye whose cut-off odd run has its middle furthest from the code that the
+    even run's length gives, which must lie within a code of the odd eye's centre. That is two codes
+    or more on runs of about 8 codes and longer. A shorter run cannot lose that much and still hold
+    its eye's centre, so the case then tests less."""
+    ui_ps = unit_interval_ps(numbers)
+    step_ps = numbers["delay_step_ps"]
+    half_ps = numbers["eye_width_ui"] * ui_ps / 2
+    even, odd = [], []
+    for lane in range(LANES):
+        apart = CLIPPED_APART[lane // 2 % len(CLIPPED_APART)] * (1 if lane % 2 == 0 else -1)
+        best = (-1, None)
+        for quarter in range(4 * 32):
+            even_ps = quarter / 4 * step_ps
+            found = clipped_odd_code(step_ps, even_ps, even_ps + apart * step_ps, half_ps, ui_ps)
+            if found and abs(found[1] - found[2]) <= 1 and abs(found[1] - found[0]) > best[0]:
+                best = (abs(found[1] - found[0]), even_ps)
+        if best[1] is None:
+            raise LogicError(f"at a {step_ps:.1f} ps step no skews of a {numbers['eye_width_ui']} UI eye cut off the "
+                             f"odd run {apart:+d} codes from a whole even run")
+        even.append(best[1])
+        odd.append(best[1] + apart * step_ps)
+    return dict(numbers, skews_even_ps=even, skews_odd_ps=odd)
+
+
 def cases(numbers):
     """The bench's cases, each a setting of the two dies and the forward stand-in."""
     step = numbers["dac_step_mv"]
@@ -221,6 +285,7 @@ def cases(numbers):
         "odd_closed": (stand_in(numbers, odd_eye_width_ui=odd_closed), {"expect_deskew": mask(ODD_CLOSED)}),
         "odd_apart": (stand_in(dict(numbers, skews_odd_ps=apart)), {}),
         "wide_step": (stand_in(wide_step(numbers)), {}),
+        "clipped_run": (stand_in(clipped_run(numbers)), {}),
         "one_ui": (stand_in(numbers, extra_ui=late), {}),
         "prbs31": (stand_in(numbers), {"prbs31": 1}),
         "restart_start": (stand_in(numbers), {"restart_die": 1, "restart_by": "start", "stop_us": 70}),
@@ -371,7 +436,7 @@ def restart_codes(results, names=None):
 
 
 CASE_NAMES = ("nominal", "out_of_range", "inside_range", "reset_skew", "no_clock", "no_pass", "odd_closed",
-              "odd_apart", "wide_step", "one_ui", "prbs31", "restart_start", "restart_reset")
+              "odd_apart", "wide_step", "clipped_run", "one_ui", "prbs31", "restart_start", "restart_reset")
 RESTARTS = ("restart_start", "restart_reset")
 # No training to time without a clock
 UNTIMED = ("no_clock",)

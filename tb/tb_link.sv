@@ -169,39 +169,71 @@ module tb_link;
     return die == 1 ? forward.sample_ui(lane, slicer, code) : backward.sample_ui(lane, slicer, code);
   endfunction
 
-  // Expected even code: middle of the longest run of codes whose sampling point is in the eye.
-  function automatic integer expected_even(input integer die, input integer lane);
-    integer run, best, best_start, start;
-    run = 0; best = 0; best_start = 0; start = 0;
+  // First longest run of the even slicer's open codes, as its first code and length (0 with none)
+  task automatic even_run(input integer die, input integer lane, output integer first, output integer length);
+    integer run, start;
+    run = 0; start = 0; first = 0; length = 0;
     for (int code = 0; code < 32; code++) begin
       if (open_at(die, lane, 0, code)) begin
         if (run == 0) start = code;
         run = run + 1;
-        if (run > best) begin
-          best = run;
-          best_start = start;
+        if (run > length) begin
+          length = run;
+          first = start;
         end
       end else begin
         run = 0;
       end
     end
-    return best == 0 ? -1 : best_start + (best - 1) / 2;
-  endfunction
+  endtask
 
-  // Expected odd code: middle of the odd slicer's open codes in the eye of the bit that the even
-  // slicer samples at even_code. That is the eye's centre where no end of the sweep clips it.
-  function automatic integer expected_odd(input integer die, input integer lane, input integer even_code);
-    integer eye, first, count;
+  // The odd slicer's open codes in the eye of the bit that the even slicer samples at even_code
+  task automatic odd_run(input integer die, input integer lane, input integer even_code, output integer first,
+                         output integer length);
+    integer eye;
     eye = eye_at(die, lane, 0, even_code);
-    first = -1;
-    count = 0;
+    first = 0;
+    length = 0;
     for (int code = 0; code < 32; code++)
       if (open_at(die, lane, 1, code) && eye_at(die, lane, 1, code) == eye) begin
-        if (first < 0) first = code;
-        count = count + 1;
+        if (length == 0) first = code;
+        length = length + 1;
       end
-    return count == 0 ? -1 : first + (count - 1) / 2;
+  endtask
+
+  function automatic logic at_end(input integer first, input integer length);
+    return first == 0 || first + length == 32;
   endfunction
+
+  // Lower middle of a run. A run cut off by an end of the range, where the other slicer's run is
+  // whole and longer, takes the other run's length from its inner end instead.
+  function automatic integer placed_code(input integer first, input integer length, input integer other_first,
+                                         input integer other_length);
+    integer code;
+    code = first + (length - 1) / 2;
+    if (at_end(first, length) && !at_end(other_first, other_length) && other_length > length) begin
+      code = first + length == 32 ? first + (other_length - 1) / 2 : first + length - 1 - other_length / 2;
+      code = code > 31 ? 31 : code < 0 ? 0 : code;
+    end
+    return code;
+  endfunction
+
+  // Expected codes of both slicers, -1 where a slicer has no open code. The odd slicer's run lies
+  // in the eye of the even slicer's middle, which is its eye's centre where no end of the sweep
+  // clips it.
+  task automatic expected_codes(input integer die, input integer lane, output integer even_want,
+                                output integer odd_want);
+    integer even_first, even_length, odd_first, odd_length;
+    even_want = -1;
+    odd_want = -1;
+    even_run(die, lane, even_first, even_length);
+    if (even_length == 0) return;
+    even_want = even_first + (even_length - 1) / 2;
+    odd_run(die, lane, even_want, odd_first, odd_length);
+    if (odd_length == 0) return;
+    odd_want  = placed_code(odd_first, odd_length, even_first, even_length);
+    even_want = placed_code(even_first, even_length, odd_first, odd_length);
+  endtask
 
   // The parked search ends where the parked line meets the bit's threshold, and the target moves
   // it on, stopping at the top code.
@@ -285,8 +317,7 @@ module tb_link;
         even_want = 16;
         odd_want  = 16;
       end else begin
-        even_want = expected_even(die, lane);
-        odd_want  = even_want < 0 ? -1 : expected_odd(die, lane, even_want);
+        expected_codes(die, lane, even_want, odd_want);
       end
       if (even_want < 0 || odd_want < 0 || even - even_want > 1 || even_want - even > 1 || odd - odd_want > 1
           || odd_want - odd > 1) begin

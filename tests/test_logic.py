@@ -197,6 +197,34 @@ def test_wide_step_needs_the_odd_run_in_the_even_eye(width):
     assert text == logic.stand_in(wide) and settings == {}
 
 
+# Even bits cut the odd run off at code 31 and odd bits at code 0, with the even slicer's longest run
+# whole. The cut-off run's middle lies two codes or more from where the even run's length places it,
+# and that is within a code of the odd eye's centre.
+@pytest.mark.parametrize("step, width", [(16.2, 0.735), (17.0, 0.6), (20.0, 0.45), (23.0, 0.6)])
+def test_clipped_run_cuts_odd_runs_at_both_ends(step, width):
+    values = dict(numbers(), delay_step_ps=step, eye_width_ui=width)
+    clipped = logic.clipped_run(values)
+    half_ps = width * values["ui_ps"] / 2
+    for lane in range(16):
+        even_ps, odd_ps = clipped["skews_even_ps"][lane], clipped["skews_odd_ps"][lane]
+        upward = lane % 2 == 0
+        assert (odd_ps - even_ps) / step == pytest.approx(logic.CLIPPED_APART[lane // 2 % 3] * (1 if upward else -1))
+        even = "".join("1" if clean else "0" for _, clean in logic.open_codes(step, even_ps, half_ps, values["ui_ps"]))
+        odd = [clean for _, clean in logic.open_codes(step, odd_ps, half_ps, values["ui_ps"])]
+        longest = max(even.split("0"), key=len)
+        assert not even.startswith(longest) and not even.endswith(longest) and odd[31 if upward else 0]
+        middle, placed, centre = logic.clipped_odd_code(step, even_ps, odd_ps, half_ps, values["ui_ps"])
+        assert abs(placed - middle) >= 2 and abs(placed - centre) <= 1
+        assert (placed > middle) == upward
+    text, settings = logic.cases(values)["clipped_run"]
+    assert text == logic.stand_in(clipped) and settings == {}
+
+
+def test_clipped_run_gives_up_where_no_even_run_is_whole():
+    with pytest.raises(LogicError):
+        logic.clipped_run(dict(numbers(), delay_step_ps=12.0, eye_width_ui=0.9))
+
+
 def test_wide_step_gives_up_on_an_eye_that_never_opens():
     with pytest.raises(LogicError):
         logic.wide_step(dict(numbers(), eye_width_ui=0.0))
