@@ -538,6 +538,21 @@ Bit clocking
   line of its own. The residual row reads the targets whose runs stay inside the range, and a
   second row holds every target against 41 ps. At every clock crossing the two give 17.00 to
   23.62 ps and 38.36 ps at worst (bit_clock, 20 samples, recorded with bb53ddf).
+- **Odd run cut off at code 31 under mismatch.** At slow the odd eye sits 3 to 6 codes from the
+  even one, so for eyes with the even code near 24 the odd run ran past code 31 and its middle
+  leaned inward by half of what was cut. slicer_residual_clipped read 57.51 ps on sample 6 against
+  41 ps. Fix: after the odd slicer's run is chosen, a slicer whose run touches code 0 or code 31
+  is placed from the run's inner end by the other slicer's run length, when that run touches
+  neither end and is longer. At the top the code is the run's start plus (n - 1) >> 1, at the
+  bottom its end less n >> 1, held to 0..31. The sweep derives both ends from the middle and
+  length that it already keeps, so it gained no state. The residual script with the new rule, on
+  the 20 slow waveform sets of the bit_clock bench, gave a clipped residual of 34.02 ps at worst
+  (sample 6), and the residual over whole runs stayed at 22.03 ps. A run that starts at code 0
+  without being cut can be moved a code the wrong way when the other line's steps are shorter,
+  and sample 15 rose from 22.03 to 31.24 ps. The logic bench's clipped_run case puts the odd eyes
+  4 to 6 codes above the even ones on even bits and below them on odd bits. Without the rule it
+  fails with 17 checks (every odd code 2 or 3 codes off), and with it the full logic bench ends
+  with 0 failures in its 14 cases (signoff sim of the logic bench on typical numbers).
 
 Lane and runner
 ---------------
