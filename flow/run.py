@@ -137,9 +137,11 @@ def run_flow(work, variant, cores):
     command = ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"FLOW_VARIANT={variant}", f"NUM_CORES={cores}", "finish"]
     log = work / f"flow_{variant}.log"
+    # Waiting threads sleep, because the flow shares the machine with the benches' simulations.
+    environment = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
     start = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, cwd=ROOT, env=environment, stdout=handle, stderr=subprocess.STDOUT)
     wall = time.monotonic() - start
     if result.returncode != 0:
         raise FlowError(f"the flow stopped with exit code {result.returncode}, see {log}")
