@@ -2,7 +2,6 @@ Bit clocking, spine input to both slicers' sampling instants and the demux's cap
 * Written by benches/bit_clock_deck.py, which holds the code stepper's table.
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
-.include spice/rx_slicer.sp
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -20,16 +19,23 @@ Xspine in ck vdd 0 clk_spine
 * the cost of two.
 Xline ck g0 g1 g2 g3 g4 cko ckob cks ckbs vdd 0 rx_delay
 
-* SLICERS
-* at the limiting stages' common mode, each into a demux latch's input inverter
-Vinp inp 0 0.40
-Vinn inn 0 0.39
-Xeven inp inn cks de deb vdd 0 rx_slicer
-Xodd inp inn ckbs do dob vdd 0 rx_slicer
-XMLE1 0 de vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMLE2 0 de 0 0 sg13_lv_nmos w=1u l=0.13u
-XMLO1 0 do vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMLO2 0 do 0 0 sg13_lv_nmos w=1u l=0.13u
+* SLICER CLOCK INPUTS
+* Each slicer's clock inverter and the gates that its ckb drives, device for device as in rx_slicer,
+* with its wire estimates. The bench reads clock edges alone, and against whole slicers this moved
+* the sampling instants by under 3 ps at slow and took a sixth off the run.
+.subckt slicer_clock clk vdd vss
+XMI1 ckb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMI2 ckb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMT vdd ckb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMR1 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR2 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR3 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR4 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Cwire_clk clk vss 2f
+Cwire_ckb ckb vss 3f
+.ends slicer_clock
+Xeven cks vdd 0 slicer_clock
+Xodd ckbs vdd 0 slicer_clock
 
 * DEMUX CLOCK
 * The demux's local clock pair, device for device as in rx_demux, and the gates of the clock pins of
@@ -215,7 +221,7 @@ Rg4 gs4 g4 1k
 
 .control
 set num_threads=1
-tran 10p 40.5n 0 10p
+tran 10p 39.0n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(ck) v(cko) v(ckob) v(xeven.ckb) v(xodd.ckb) v(k1) v(xline.n0) v(xline.n1) v(xline.n2) v(xline.n3) v(xline.n4) v(xline.n5) v(xline.n6) v(xline.n7) v(xline.n8) v(xline.n9) v(xline.n10) v(xline.n11) v(xline.n12) v(xline.n13) v(xline.n14) v(xline.n15) v(xline.n16) v(xline.t1) v(xline.t1b) v(xline.t2) v(xline.t2b) v(xline.t3) v(xline.t3b) v(xline.t4) v(xline.t4b) v(xline.t5) v(xline.t5b) v(xline.t6) v(xline.t6b) v(xline.t7) v(xline.t7b) v(xline.t8) v(xline.t8b) v(xline.t9) v(xline.t9b) v(xline.t10) v(xline.t10b) v(xline.t11) v(xline.t11b) v(xline.t12) v(xline.t12b) v(xline.t13) v(xline.t13b) v(xline.t14) v(xline.t14b) v(xline.t15) v(xline.t15b) v(g4) v(xline.g4b) v(xline.t17) v(xline.t17b) v(xline.t18) v(xline.t18b) v(xline.t19) v(xline.t19b) v(xline.t20) v(xline.t20b) v(xline.t21) v(xline.t21b) v(xline.t22) v(xline.t22b) v(xline.t23) v(xline.t23b) v(xline.t24) v(xline.t24b) v(xline.t25) v(xline.t25b) v(xline.t26) v(xline.t26b) v(xline.t27) v(xline.t27b) v(xline.t28) v(xline.t28b) v(xline.t29) v(xline.t29b) v(xline.t30) v(xline.t30b) v(xline.t31) v(xline.t31b)

@@ -16,7 +16,7 @@ CODES = 32
 FIRST_ARM_NS = 2.6      # code 0 is measured on the third clock cycle, clear of the operating point
 ARM_PS = 700            # from one step to the arming of the next, the same falling edge one cycle on
 WRAP_ARM_PS = 300       # step 17 goes back to the front of the line and waits for a later edge
-STOP_NS = 40.5
+STOP_NS = 39.0        # code 31's last edges at slow and 0 C end about 1 ns before
 
 
 def gray(code):
@@ -89,7 +89,6 @@ DECK = """Bit clocking, spine input to both slicers' sampling instants and the d
 * Written by benches/bit_clock_deck.py, which holds the code stepper's table.
 .include spice/clk_spine.sp
 .include spice/rx_delay.sp
-.include spice/rx_slicer.sp
 
 * SUPPLIES
 Vdd vdd 0 {{vdd}}
@@ -107,16 +106,23 @@ Xspine in ck vdd 0 clk_spine
 * the cost of two.
 Xline ck g0 g1 g2 g3 g4 cko ckob cks ckbs vdd 0 rx_delay
 
-* SLICERS
-* at the limiting stages' common mode, each into a demux latch's input inverter
-Vinp inp 0 0.40
-Vinn inn 0 0.39
-Xeven inp inn cks de deb vdd 0 rx_slicer
-Xodd inp inn ckbs do dob vdd 0 rx_slicer
-XMLE1 0 de vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMLE2 0 de 0 0 sg13_lv_nmos w=1u l=0.13u
-XMLO1 0 do vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMLO2 0 do 0 0 sg13_lv_nmos w=1u l=0.13u
+* SLICER CLOCK INPUTS
+* Each slicer's clock inverter and the gates that its ckb drives, device for device as in rx_slicer,
+* with its wire estimates. The bench reads clock edges alone, and against whole slicers this moved
+* the sampling instants by under 3 ps at slow and took a sixth off the run.
+.subckt slicer_clock clk vdd vss
+XMI1 ckb clk vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+XMI2 ckb clk vss vss sg13_lv_nmos w=6u l=0.13u ng=1
+XMT vdd ckb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMR1 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR2 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR3 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMR4 vss ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+Cwire_clk clk vss 2f
+Cwire_ckb ckb vss 3f
+.ends slicer_clock
+Xeven cks vdd 0 slicer_clock
+Xodd ckbs vdd 0 slicer_clock
 
 * DEMUX CLOCK
 * The demux's local clock pair, device for device as in rx_demux, and the gates of the clock pins of
