@@ -109,8 +109,8 @@ The slice is six blocks and the logic. The instance counts are those of one die.
    * - tx_clock_run
      - out
      - clk125
-     - Low for 1 us after reset or START. tx_clock has no input for it, so the forwarded clock
-       does not stop on silicon as built (see Integration).
+     - Low for 1 us after reset or START. tx_clock stops its pad low while it is low, and
+       starts it again on a whole cycle (Integration).
    * - rx_clk250
      - in
      - 250 MHz
@@ -488,8 +488,10 @@ The receive side then runs, for all 16 bits at once:
   only bits of one parity, so each slicer is checked on its own bits. The even slicer takes the
   middle of its longest error-free run, and the odd slicer the middle of the one of its two
   longest runs that lies nearer the even slicer's code, so both sample the same eye where the 32
-  codes span more than one UI. A bit where either slicer has no run sets its deskew time-out, and
-  both its codes return to 16.
+  codes span more than one UI. A run cut off by code 0 or 31 leans inward by half of what was
+  cut, so a slicer whose run touches an end is placed from the run's inner end by the other
+  slicer's run length, where the other run touches neither end and is longer. A bit where either
+  slicer has no run sets its deskew time-out, and both its codes return to 16.
 - Word alignment from each bit's PRBS7 phase, with a slip of 0 to 31 UI, then a second pass that
   checks that every bit agrees.
 
@@ -534,7 +536,6 @@ included:
 
 So the far die is back in its clock wait within about 0.3 us of the restart, both detectors see
 each other's clock within 3 us after the 1 us pause, and calibration never runs on live data.
-Note that the clock pause needs a stop input on tx_clock that is not built (Integration).
 
 .. list-table:: Training time
    :header-rows: 1
@@ -542,7 +543,7 @@ Note that the clock pause needs a stop input on tx_clock that is not built (Inte
    * - Figure
      - Value
      - Run, kind
-   * - All 16 bits trained from the later reset, worst of the 13 logic bench cases
+   * - All 16 bits trained from the later reset, worst of the 14 logic bench cases
      - 39.10 us
      - logic, model (RTL on the typical model built in the same run)
    * - Trained again after a reset of one die
@@ -558,9 +559,10 @@ Note that the clock pause needs a stop input on tx_clock that is not built (Inte
      - 0
      - logic, model (RTL)
 
-The specification holds training within 50 us. The logic bench's 13 cases (nominal, out of range,
+The specification holds training within 50 us. The logic bench's 14 cases (nominal, out of range,
 just inside the range, resets 5 us apart, no clock, no passing code, bits one and two UI late,
-PRBS31, the odd slicer alone closed, odd eyes apart, a 27 ps step, START and a one-die reset)
+PRBS31, the odd slicer alone closed, odd eyes apart, a 27 ps step, odd runs cut off at either end
+of the range, START and a one-die reset)
 ended with 0 failures.
 
 .. figure:: training_trace.png
