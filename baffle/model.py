@@ -32,11 +32,11 @@ OFFSET_SIGMA_MV.update(sf=OFFSET_SIGMA_MV["ff"], fs=OFFSET_SIGMA_MV["ff"])
 DATA_SKEW_SIGMA_PS = 10.0       # trace length and driver mismatch between bits
 CLOCK_SKEW_SIGMA_PS = 10.0      # delay line and spine tap mismatch between bits, drawn for each line
 # Each slicer's sampling point after its own training, against its eye's centre: the worst of
-# residual_ps over the bit_clock bench's 20 fixed-seed samples at each corner (signoff sim on the
-# schematic, signoff run's own draw, delays of commit e7e89ca read without the targets whose runs
-# reach an end of the range). The statistical eye is read that far off its centre. The skewed
-# corners take the largest.
-SLICER_RESIDUAL_PS = {"tt": 17.39, "ss": 23.61, "ff": 12.75}
+# residual_ps over the bit_clock bench's 20 fixed-seed samples at each corner (signoff sim of
+# 865705b on the schematic, every code measured, without the targets whose runs reach an end of
+# the range). The statistical eye is read that far off its centre. The skewed corners take the
+# largest.
+SLICER_RESIDUAL_PS = {"tt": 16.58, "ss": 22.15, "ff": 14.04}
 SLICER_RESIDUAL_PS.update(sf=max(SLICER_RESIDUAL_PS.values()), fs=max(SLICER_RESIDUAL_PS.values()))
 
 # STEP RUN SCHEDULE
