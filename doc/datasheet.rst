@@ -626,10 +626,10 @@ The release reaches the bit's first retimer about 5 ps ahead of what its master 
 slow, so the cycle on which a divider leaves reset can depend on the bit's data. No row holds this
 yet. It is recorded as open in the design failures (Release retimer with no margin at slow).
 
-The demux takes the odd slicer's decision on the even line's next rising edge. An odd edge later
-than the even line's complement therefore shortens the odd slicer's time to resolve, by up to the
-even line's own even-to-odd error (91 ps at slow in the worst of 20 samples). demux_ref runs both
-lines at one code, so no bench holds this.
+The demux takes the odd slicer's decision on the next falling edge of k1, which the even line
+makes, a period after the odd sample. The odd slicer's time to decide is therefore set by where training puts the
+two sampling instants, and the even line's own even-to-odd error shortens or lengthens it. The
+bit_clock bench reads it over every training of the two codes (Bit clocking).
 
 Lane
 ----
@@ -1077,31 +1077,73 @@ Bit clocking
 ------------
 
 Each bit has two switched-load delay lines behind the clock spine, one for each slicer, each with
-its own 5-bit Gray code. The even line's output clocks the even slicer and the demux, so the
-demux's word timing and the release of the bit's dividers are those of a single line. The odd
-line's complement clocks the odd slicer. A 12u/6u inverter on the even line's complement stands
-in for the odd slicer's clock input, so the demux's clock pair stays balanced. The training logic
-steps both lines together and places each slicer on its own (Training). This takes the forwarded
-clock's duty error and the mismatch between the lines off the timing path, so the clock lane
-carries no duty trim, and its DAC stays at mid-code.
+its own 5-bit Gray code. The even line's output pair clocks the demux, so the demux's word timing
+and the release of the bit's dividers are those of a single line. Each line also makes its
+slicer's clock, cks on the even line and ckbs on the odd one. It rises with the line's own output
+(ckob falling for cks, cko falling for ckbs) and falls when a tap behind the line's node 15 sees
+the next edge coming, through two inverters for cks and one for ckbs. A slicer therefore samples
+on its line's edge, resets for the last few stages' delay before each sample, and decides for the
+rest of the period, whatever the line's duty. The training logic steps both lines together and
+places each slicer on its own (Training). This takes the forwarded clock's duty error and the
+mismatch between a bit's lines off both the sampling point and the slicers' time to decide, so
+the clock lane carries no duty trim, and its DAC stays at mid-code.
 
-The bit_clock bench runs the spine and one bit's two lines with their loads at codes 0, 8, 16,
-24 and 31, measured from the spine's input, on 20 mismatch samples at each corner. Its script
-trains each slicer on an eye 236 ps wide (the timing budget at slow: half a UI, less half the ISI
-and crosstalk and half the aperture) at every target between the even line's codes 8 and 24, as
-the sweep does, and prints the worst distance from the eye's centre. The budget gives this 24 ps
-(duty error 10 ps and half a code step 14 ps) where the passing run stays inside the range, and
-41 ps with the clipped-run bias (17 ps) where it does not. The bench takes the codes between its
-five on a straight line, so the unevenness of single steps under mismatch is not in the figure.
-On the deskew bench, without mismatch, the steps at slow run from 19.4 to 23.6 ps against their
-22.3 ps mean, about 2 ps either way, against the 0.4 ps that the slow figure leaves under 24 ps.
-A run of all 32 codes on 20 samples would cost about six times the bench's CPU time and was not
-made.
+The demux takes the even decision on the next rising edge of k1, a period after the even sample,
+and the odd one on the next falling edge of k1, a period after the odd sample. k1 comes from the
+even line, so the odd slicer's time to decide follows where training puts the two sampling
+instants, and the even line's own even-to-odd error moves the odd capture edge against the odd
+sample. A slicer's time to decide runs from its sample to the earlier of its own next reset and
+the capturing edge less the capture latch's setup (250 ps, latch_setup bench).
 
-With one line for both slicers, as before, the same samples left 41.00, 76.33 and 32.40 ps, and a
-line's own even-to-odd error at code 16 reached 49.86, 91.03 and 33.45 ps at typical, slow and
-fast (bit_clock, signoff sim of e7e89ca, schematic). The second line costs 0.54 to 0.62 mW at
-typical (deskew bench, code 31) and 316 devices a bit.
+The bit_clock bench runs the spine and one bit's line with its loads (each slicer's clock input,
+and the demux's clock pair and the gates it drives) on 20 mismatch samples at each corner. XSPICE
+flops sense the line's own nodes and step the Gray code one unit a clock cycle, each unit just
+after an edge has passed it, so all 32 codes are measured in one 39 ns run. A bit's two lines are
+the same cell, and each slicer is trained on its own curve, so one line a sample gives both
+curves. The bench's script trains each slicer as the sweep does on an eye 236 ps wide (the timing
+budget at slow: half a UI, less half the ISI and crosstalk and half the aperture) at every target
+between the even line's codes 8 and 24, and prints the worst distance from the eye's centre, the
+shortest time to decide and the spread between the two codes. The budget gives the distance 24 ps
+(duty error 10 ps and half a code step 14 ps) where the passing runs stay inside the range, and
+41 ps with the bias of a run cut off at an end (17 ps) where they do not.
+
+.. list-table:: Bit clocking, worst of 20 mismatch samples (bit_clock, signoff sim of 865705b, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Sampling point off its eye's centre after training, worse slicer
+     - 16.58 ps
+     - 22.15 ps
+     - 14.04 ps
+   * - The same, runs cut off at an end of the range included
+     - 33.75 ps
+     - 35.09 ps
+     - 39.77 ps
+   * - Shortest time to decide, worse slicer (the odd one at every corner)
+     - 716.5 ps
+     - 665.2 ps
+     - 728.0 ps
+   * - Odd code less even code over the targets
+     - -3 to 4
+     - -5 to 6
+     - -4 to 4
+   * - Slicer reset before each sample
+     - 128 to 232 ps
+     - 178 to 312 ps
+     - 90 to 172 ps
+   * - Largest step of either slicer's instant
+     - 17.4 ps
+     - 24.6 ps
+     - 13.2 ps
+
+The limiting-stage bench reads its resolution slicer 650 ps after the sample, the bound that the
+row slicer_decide holds, so the rows on the smallest input resolved at the pad judge the slice's
+own clocking. With one line for both slicers and the slicers resetting while their clock was low,
+the high time that set each slicer's window ran from 404 to 548 ps at slow on eight samples.
+The second line costs one more rx_delay a bit and its supply (deskew bench, code 31).
 
 Transmitter and CMOS cells
 --------------------------
