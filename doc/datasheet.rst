@@ -587,10 +587,11 @@ delay_gray_even and delay_gray_odd output reads 16. The release leaf takes demux
 rising edge of rx_clk250 and launches it again on the reference line's own 1 GHz clock, on the
 rising edge where ck250 is high and ck500 low, two cycles before ck250 rises, and drives it to the
 16 bits over 1 mm. Each bit's demux retimes it on the rising and then the falling edge of its own
-1 GHz clock. A release reaches a bit 0.37 ns (fast) to 0.68 ns (slow) after it leaves, across the
-falling edge, so only the rising edge takes it at every corner, and in the reference bench every bit's divider
-leaves reset on the same 1 GHz edge relative to the reference divider (but see the hazard below). Its word then changes inside the
-SDC's rx_data window at every delay code. The release flop misses demux_rstb only when it
+1 GHz clock k1. A release reaches a bit 0.17 ns (fast) to 0.44 ns (slow) after a rising edge of
+that bit's k1, while k1 is high, so the first retimer's master opens on the falling edge with the
+release already at its input and passes it well ahead of the next rising edge. Every bit's divider
+then leaves reset on the same 1 GHz edge relative to the reference divider, and its word changes
+inside the SDC's rx_data window at every delay code. The release flop misses demux_rstb only when it
 arrives less than 80 ps (slow) or 55 ps (fast) before the rising edge, which the SDC's 0.3 ns
 holds.
 
@@ -618,13 +619,11 @@ holds.
      - 0
      - demux_ref, schematic
 
-demux_ref runs at slow and fast only, the corners that set the window. On its present stimulus
-(a590ce5) it leaves 0 edges unmeasured at every crossing as well (crossings record). With an
-earlier stimulus, whose slicer inputs changed after each slicer's own sample, the bit's dividers
-left reset one 1 GHz cycle late at slow and the words at codes 16 and 31 fell outside the window.
-The release reaches the bit's first retimer about 5 ps ahead of what its master latch needs at
-slow, so the cycle on which a divider leaves reset can depend on the bit's data. No row holds this
-yet. It is recorded as open in the design failures (Release retimer with no margin at slow).
+demux_ref runs at slow and fast only, the corners that set the window. The release path bench
+(``release_path``) runs the reference line's release leaf and one bit's even line, slicer and
+demux at code 16 on the real spine, with the rstb pins of the other 15 demuxes as load, on 20
+mismatch samples at slow and at fast. The row release_setup_margin holds the first retimer's
+master at mid-rail at least 100 ps ahead of the edge that takes the release, on every sample.
 
 The demux takes the odd slicer's decision on the next falling edge of k1, which the even line
 makes, a period after the odd sample. The odd slicer's time to decide is therefore set by where training puts the
