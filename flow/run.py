@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run the stock OpenROAD flow on the logic and print its figures as name = number lines.
 
-Works in $SIGNOFF_DIR when set, else build/flow/. NUM_CORES (default 4) and FLOW_VARIANT
+Works in $SIGNOFF_DIR when set, else build/flow/. NUM_CORES (default 2) and FLOW_VARIANT
 (default base) pass through to the flow.
 """
 import json
@@ -166,7 +166,9 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     variant = os.environ.get("FLOW_VARIANT", "base")
-    cores = os.environ.get("NUM_CORES", "4")
+    # Two threads: beside the benches the flow took as long on two as on four, and the other two
+    # only added processor time.
+    cores = os.environ.get("NUM_CORES", "2")
     platform_dir = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / PLATFORM
 
     wall = run_flow(work, variant, cores)
