@@ -589,7 +589,11 @@ Bit clocking
   and sample 15 rose from 22.03 to 31.24 ps. The logic bench's clipped_run case puts the odd eyes
   4 to 6 codes above the even ones on even bits and below them on odd bits. Without the rule it
   fails with 17 checks (every odd code 2 or 3 codes off), and with it the full logic bench ends
-  with 0 failures in its 14 cases (signoff sim of the logic bench on typical numbers).
+  with 0 failures in its 14 cases (signoff sim of the logic bench on typical numbers). On the
+  bench as committed, with each slicer's clock input in place of the whole slicer, the clipped
+  row reads 33.75, 35.09 and 39.77 ps at typical, slow and fast, and the residual row 16.58,
+  22.15 and 14.04 ps (20 samples each, ``signoff sim`` of ``bit_clock`` on 865705b). At fast,
+  where the 32 codes span less than a UI, both runs are cut off for some targets and stand.
 
 Lane and runner
 ---------------
