@@ -184,7 +184,7 @@ tran 5p 25n
 * counted from its sampling edge. The bit clocking bench holds every slicer's time from its sample to
 * the earlier of its own next reset and the demux edge that takes its decision, less that latch's
 * setup, at no less than this.
-set resolve_time = 0.65e-9
+set resolve_time = 0.64e-9
 compose amps values 20 12.62 7.962 5.024 3.17 2 1.262 0.7962 0.5024 0.317 0.2 0.1262 0.07962 0.05024 0.0317 0.02 0.01262 0.007962 0.005024 0.00317 0.002
 let la_slicer_min_mv = 1000
 let run = 1

@@ -1138,7 +1138,7 @@ shortest time to decide and the spread between the two codes. The budget gives t
      - 24.6 ps
      - 13.2 ps
 
-The limiting-stage bench reads its resolution slicer 650 ps after the sample, the bound that the
+The limiting-stage bench reads its resolution slicer 640 ps after the sample, the bound that the
 row slicer_decide holds, so the rows on the smallest input resolved at the pad judge the slice's
 own clocking. With one line for both slicers and the slicers resetting while their clock was low,
 the high time that set each slicer's window ran from 404 to 548 ps at slow on eight samples.

@@ -160,7 +160,7 @@ Limiting stage, slicer and converter
 
   Still open. With the 3u resets of the slicer window's fix (Slicer window set by its line's duty)
   it takes 505 ps at slow and 557 ps at slow transistors and 0 C (``signoff sim`` on 59c2098), so
-  the slicer still turns over 5 mV at slow and 0 C inside the 650 ps that slicer_decide holds.
+  the slicer still turns over 5 mV at slow and 0 C inside the 640 ps that slicer_decide holds.
 
 - **Constant-gm reference at minimum length did not track.** The tracking reference for the
   cross-coupled tails still let the loop gain spread from 0.85 to 1.16, because the drain voltage
@@ -548,16 +548,18 @@ Bit clocking
   The demux takes the even decision on the next rising edge of k1 and the odd one on k1 falling a
   period after its sample. The bit clocking bench reads every slicer's time to decide, from its
   sample to the earlier of its next reset and the capturing edge less the capture latch's setup
-  (250 ps, latch_setup bench), over every training of the two codes. At slow it reads 668.8 to
-  724.3 ps over 20 samples, with resets of 177 to 315 ps (``signoff sim`` of ``bit_clock`` on
-  14bfb78), and the row slicer_decide holds it at 650 ps, the time at which the limiting-stage
-  bench's resolution slicer reads its decision. The heavier resets cost the slicer 25 ps on its
-  5 mV decision at slow (505 ps, Slicer resolution at slow).
+  (250 ps, latch_setup bench), over every training of the two codes. Its shortest over 20 samples
+  is 716.5, 665.2 and 728.0 ps at typical, slow and fast, with resets of 90 to 312 ps (``signoff
+  sim`` of ``bit_clock`` on 865705b), and 646.6 ps at slow transistors and 0 C (crossings record).
+  The row slicer_decide holds it at 640 ps, the time at which the limiting-stage bench's
+  resolution slicer now reads its decision, so the resolution rows hold at that crossing too. The
+  heavier resets cost the slicer 25 ps on its 5 mV decision at slow (505 ps, Slicer resolution at
+  slow).
 - **Residual read between five codes.** The bit clocking bench ran codes 0, 8, 16, 24 and 31 and joined
   them with straight lines, so a single step's unevenness under mismatch (about 2 ps at slow) never
   reached the residual, whose slow figure sat 0.4 ps under its row. Fix: the bench steps one code a
   clock cycle through all 32 codes, from XSPICE flops that sense the line's own nodes and switch
-  each unit just after an edge has passed it, in 40.5 ns a sample, and the script trains both
+  each unit just after an edge has passed it, in 39 ns a sample, and the script trains both
   slicers on the measured curves as the logic does. Its targets run between the even codes 8 and
   24, which hold the codes that the lane trains at every corner.
 - **Residual from runs cut off at an end.** With two lines a bit, training still left a slicer
