@@ -596,6 +596,19 @@ Bit clocking
   row reads 33.75, 35.09 and 39.77 ps at typical, slow and fast, and the residual row 16.58,
   22.15 and 14.04 ps (20 samples each, ``signoff sim`` of ``bit_clock`` on 865705b). At fast,
   where the 32 codes span less than a UI, both runs are cut off for some targets and stand.
+- **Eyes at both ends of the range at slow.** With the unit loads of 23151fe the 32 codes span
+  about 640 ps at slow, against the 736 ps that a UI and a passing run need so that every skew
+  leaves one whole run. The lane at slow on two mismatch samples (``make lane-mismatch``, seed 11,
+  on 0ff1d61) trained the nominal run at 25/25 and one sample at 24/24 with 0 errors, but the
+  other sample's eyes sat at about 3.5 and 28.5 codes. Both slicers' runs were cut off at code 0,
+  so the sweep could not place them from a whole run, and training left them 65.1 and 52.3 ps
+  after the eye's centre (codes 6/6). That run made 2 errors in 254 bits, on received bits 8 and
+  84 of the second run, with 130.2 ps of slicer margin. Which of the offset, the pattern or the
+  slicer's resolution turned those two bits was not isolated. The slow lane's codes also lie
+  outside the residual rows' targets (8 to 24), and widening them to 6 to 25 takes the clipped
+  figure to 50.06 ps at typical and 49.64 ps at fast on the same samples. Not fixed. A wider range
+  at slow brings back the larger step, so the fix lies in where the clock path puts the eye at
+  each corner or in a sweep that places a run cut off at both slicers.
 
 Lane and runner
 ---------------

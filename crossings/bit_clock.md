@@ -11,29 +11,32 @@ Bit clocking, slow transistors at 0 C, 20 samples
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling edge left off its eye's centre after training, worse slicer, worst target between the even line's codes 8 and 24 whose passing runs stay inside the range, every sample of the mismatch run | at most 24 | 19.18 | ps | slow temp=0.0 sample 5 | 12.721 | 19.18 | met on the schematic |
-| As slicer_residual, over every target, runs cut off at an end of the range included | at most 41 | 32.343 | ps | slow temp=0.0 sample 6 | 12.721 | 32.343 | met on the schematic |
-| Clock edges of the bit's two lines that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | slow temp=0.0 sample 1 | 0 | 0 | met on the schematic |
+| Sampling instant left off its eye's centre after training, worse slicer, every eye centre between the even line's codes 8 and 24 whose passing runs stay inside the range, every code measured, every sample of the mismatch run | at most 24 | 25.816 | ps | slow temp=0.0 sample 15 | 18.088 | 25.816 | missed on the schematic |
+| As slicer_residual, runs cut off at an end of the range included | at most 41 | 28.888 | ps | slow temp=0.0 sample 15 | 18.207 | 28.888 | met on the schematic |
+| Codes with no clock cycle run wholly under them, and slicer or capture edges that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | slow temp=0.0 sample 1 | 0 | 0 | met on the schematic |
+| Shortest time from a slicer's sampling instant to the earlier of its own next reset and the demux edge that takes its decision less the capture latch's setup, worse slicer, every training of the two codes, every sample of the mismatch run | at least 640 | 646.62 | ps | slow temp=0.0 sample 6 | 646.62 | 730.07 | met on the schematic |
 
 Bit clocking, fast transistors at 105 C and 1.14 V, 20 samples
 --------------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling edge left off its eye's centre after training, worse slicer, worst target between the even line's codes 8 and 24 whose passing runs stay inside the range, every sample of the mismatch run | at most 24 | 17 | ps | fast temp=105.0 vdd=1.14 sample 15 | 11.355 | 17 | met on the schematic |
-| As slicer_residual, over every target, runs cut off at an end of the range included | at most 41 | 35.214 | ps | fast temp=105.0 vdd=1.14 sample 6 | 11.793 | 35.214 | met on the schematic |
-| Clock edges of the bit's two lines that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 sample 1 | 0 | 0 | met on the schematic |
+| Sampling instant left off its eye's centre after training, worse slicer, every eye centre between the even line's codes 8 and 24 whose passing runs stay inside the range, every code measured, every sample of the mismatch run | at most 24 | 17.695 | ps | fast temp=105.0 vdd=1.14 sample 7 | 14.474 | 17.695 | met on the schematic |
+| As slicer_residual, runs cut off at an end of the range included | at most 41 | 38.618 | ps | fast temp=105.0 vdd=1.14 sample 6 | 14.688 | 38.618 | met on the schematic |
+| Codes with no clock cycle run wholly under them, and slicer or capture edges that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | fast temp=105.0 vdd=1.14 sample 1 | 0 | 0 | met on the schematic |
+| Shortest time from a slicer's sampling instant to the earlier of its own next reset and the demux edge that takes its decision less the capture latch's setup, worse slicer, every training of the two codes, every sample of the mismatch run | at least 650 | 725.7 | ps | fast temp=105.0 vdd=1.14 sample 6 | 725.7 | 777.17 | met on the schematic |
 
 Bit clocking, passives against transistors, 20 samples
 ------------------------------------------------------
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling edge left off its eye's centre after training, worse slicer, worst target between the even line's codes 8 and 24 whose passing runs stay inside the range, every sample of the mismatch run | at most 24 | 23.615 | ps | slow_mos_low_rc sample 11 | 8.0685 | 23.615 | met on the schematic |
-| As slicer_residual, over every target, runs cut off at an end of the range included | at most 41 | 35.82 | ps | fast_mos_high_rc sample 6 | 15.943 | 35.82 | met on the schematic |
-| Clock edges of the bit's two lines that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | slow_mos_low_rc sample 1 | 0 | 0 | met on the schematic |
-| Each slicer's sampling point after its own training against its eye's centre, worst of both slicers and of the targets whose runs stay inside the range, spine input to slicer clocks | at most 24 | 23.615 | ps | slow_mos_low_rc sample 11 | 8.0685 | 23.615 | met on the schematic |
-| As crossing_slicer_residual, runs cut off at an end of the range included | at most 41 | 35.82 | ps | fast_mos_high_rc sample 6 | 15.943 | 35.82 | met on the schematic |
+| Sampling instant left off its eye's centre after training, worse slicer, every eye centre between the even line's codes 8 and 24 whose passing runs stay inside the range, every code measured, every sample of the mismatch run | at most 24 | 22.153 | ps | slow_mos_low_rc sample 15 | 10.482 | 22.153 | met on the schematic |
+| As slicer_residual, runs cut off at an end of the range included | at most 41 | 39.771 | ps | fast_mos_high_rc sample 6 | 13.932 | 39.771 | met on the schematic |
+| Codes with no clock cycle run wholly under them, and slicer or capture edges that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | slow_mos_low_rc sample 1 | 0 | 0 | met on the schematic |
+| Shortest time from a slicer's sampling instant to the earlier of its own next reset and the demux edge that takes its decision less the capture latch's setup, worse slicer, every training of the two codes, every sample of the mismatch run | at least 650 | 665.19 | ps | slow_mos_low_rc sample 6 | 665.19 | 772.19 | met on the schematic |
+| Each slicer's sampling point after its own training against its eye's centre, worst of both slicers and of the targets whose runs stay inside the range, spine input to slicer clocks | at most 24 | 22.153 | ps | slow_mos_low_rc sample 15 | 10.482 | 22.153 | met on the schematic |
+| As crossing_slicer_residual, runs cut off at an end of the range included | at most 41 | 39.771 | ps | fast_mos_high_rc sample 6 | 13.932 | 39.771 | met on the schematic |
 | Edges that the bit clocking bench could not measure | at most 0 | 0 |  | slow_mos_low_rc sample 1 | 0 | 0 | met on the schematic |
 
 Bit clocking, sf and fs at 27 C and 1.2 V, 20 samples
@@ -41,11 +44,12 @@ Bit clocking, sf and fs at 27 C and 1.2 V, 20 samples
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling edge left off its eye's centre after training, worse slicer, worst target between the even line's codes 8 and 24 whose passing runs stay inside the range, every sample of the mismatch run | at most 24 | 18.78 | ps | fs sample 20 | 11.19 | 18.78 | met on the schematic |
-| As slicer_residual, over every target, runs cut off at an end of the range included | at most 41 | 38.36 | ps | sf sample 6 | 11.19 | 38.36 | met on the schematic |
-| Clock edges of the bit's two lines that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | sf sample 1 | 0 | 0 | met on the schematic |
-| Each slicer's sampling point after its own training against its eye's centre, worst of both slicers and of the targets whose runs stay inside the range, spine input to slicer clocks | at most 24 | 18.78 | ps | fs sample 20 | 11.19 | 18.78 | met on the schematic |
-| As crossing_slicer_residual, runs cut off at an end of the range included | at most 41 | 38.36 | ps | sf sample 6 | 11.19 | 38.36 | met on the schematic |
+| Sampling instant left off its eye's centre after training, worse slicer, every eye centre between the even line's codes 8 and 24 whose passing runs stay inside the range, every code measured, every sample of the mismatch run | at most 24 | 17.862 | ps | sf sample 14 | 10.425 | 17.862 | met on the schematic |
+| As slicer_residual, runs cut off at an end of the range included | at most 41 | 41.429 | ps | fs sample 6 | 10.425 | 41.429 | missed on the schematic |
+| Codes with no clock cycle run wholly under them, and slicer or capture edges that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | sf sample 1 | 0 | 0 | met on the schematic |
+| Shortest time from a slicer's sampling instant to the earlier of its own next reset and the demux edge that takes its decision less the capture latch's setup, worse slicer, every training of the two codes, every sample of the mismatch run | at least 650 | 703.59 | ps | fs sample 6 | 703.59 | 784.66 | met on the schematic |
+| Each slicer's sampling point after its own training against its eye's centre, worst of both slicers and of the targets whose runs stay inside the range, spine input to slicer clocks | at most 24 | 17.862 | ps | sf sample 14 | 10.425 | 17.862 | met on the schematic |
+| As crossing_slicer_residual, runs cut off at an end of the range included | at most 41 | 41.429 | ps | fs sample 6 | 10.425 | 41.429 | missed on the schematic |
 | Edges that the bit clocking bench could not measure | at most 0 | 0 |  | sf sample 1 | 0 | 0 | met on the schematic |
 
 Bit clocking, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples
@@ -53,9 +57,10 @@ Bit clocking, sf at 0 C and fs at 105 C, both at 1.14 V, 20 samples
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sampling edge left off its eye's centre after training, worse slicer, worst target between the even line's codes 8 and 24 whose passing runs stay inside the range, every sample of the mismatch run | at most 24 | 20.26 | ps | fs_hot sample 11 | 12.376 | 20.26 | met on the schematic |
-| As slicer_residual, over every target, runs cut off at an end of the range included | at most 41 | 37.974 | ps | sf_cold sample 6 | 12.376 | 37.974 | met on the schematic |
-| Clock edges of the bit's two lines that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | sf_cold sample 1 | 0 | 0 | met on the schematic |
-| Each slicer's sampling point after its own training against its eye's centre, worst of both slicers and of the targets whose runs stay inside the range, spine input to slicer clocks | at most 24 | 20.26 | ps | fs_hot sample 11 | 12.376 | 20.26 | met on the schematic |
-| As crossing_slicer_residual, runs cut off at an end of the range included | at most 41 | 37.974 | ps | sf_cold sample 6 | 12.376 | 37.974 | met on the schematic |
+| Sampling instant left off its eye's centre after training, worse slicer, every eye centre between the even line's codes 8 and 24 whose passing runs stay inside the range, every code measured, every sample of the mismatch run | at most 24 | 20.542 | ps | sf_cold sample 3 | 11.301 | 20.542 | met on the schematic |
+| As slicer_residual, runs cut off at an end of the range included | at most 41 | 27.672 | ps | fs_hot sample 6 | 11.301 | 27.672 | met on the schematic |
+| Codes with no clock cycle run wholly under them, and slicer or capture edges that could not be measured, every sample of the mismatch run | at most 0 | 0 |  | sf_cold sample 1 | 0 | 0 | met on the schematic |
+| Shortest time from a slicer's sampling instant to the earlier of its own next reset and the demux edge that takes its decision less the capture latch's setup, worse slicer, every training of the two codes, every sample of the mismatch run | at least 640 | 699.93 | ps | sf_cold sample 6 | 699.93 | 771.62 | met on the schematic |
+| Each slicer's sampling point after its own training against its eye's centre, worst of both slicers and of the targets whose runs stay inside the range, spine input to slicer clocks | at most 24 | 20.542 | ps | sf_cold sample 3 | 11.301 | 20.542 | met on the schematic |
+| As crossing_slicer_residual, runs cut off at an end of the range included | at most 41 | 27.672 | ps | fs_hot sample 6 | 11.301 | 27.672 | met on the schematic |
 | Edges that the bit clocking bench could not measure | at most 0 | 0 |  | sf_cold sample 1 | 0 | 0 | met on the schematic |

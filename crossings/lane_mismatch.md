@@ -17,78 +17,78 @@ Lane at slow, two mismatch samples, seed 11
 | PRBS7 bit errors at 2 Gb/s on transistors with the extracted stage | at most 0 | 0 | bits | slow | 0 | 0 | met on the schematic |
 | PRBS7 bits compared | at least 127 | 254 | bits | slow | 254 | 254 | met on the schematic |
 | Bit rate of the PRBS7 run | at least 2 | 2 | Gb/s | slow | 2 | 2 | met on the schematic |
-| Eye height at the front-end differential output, transistors, extracted stage | at least 80 | 129.93 | mV | slow | 129.93 | 129.93 | met on the schematic |
+| Eye height at the front-end differential output, transistors, extracted stage | at least 80 | 129.42 | mV | slow | 129.42 | 129.42 | met on the schematic |
 | Eye width at the front-end differential output, transistors, extracted stage | at least 0.5 | 0.828 | UI | slow | 0.828 | 0.828 | met on the schematic |
-| Energy per bit: transmit and receive data path of one bit, its delay line and 1/16 of the shared clock path | at most 24 | 9.42 | pJ/bit | slow | 9.42 | 9.42 | met on the schematic |
-| Energy per bit, stretch goal | at most 14 | 9.42 | pJ/bit | slow | 9.42 | 9.42 | met on the schematic (stretch) |
-| Model against transistors, eye height at the front-end output | at most 20 | 8.97 | % | slow | 8.97 | 8.97 | met on the schematic |
-| Each slicer's trained sampling point to the nearer edge of the eye at the slicers' input, worse slicer and segment | at least 62 | 176 | ps | slow | 176 | 176 | met on the schematic |
+| Energy per bit: transmit and receive data path of one bit, its delay line and 1/16 of the shared clock path | at most 24 | 9.571 | pJ/bit | slow | 9.571 | 9.571 | met on the schematic |
+| Energy per bit, stretch goal | at most 14 | 9.571 | pJ/bit | slow | 9.571 | 9.571 | met on the schematic (stretch) |
+| Model against transistors, eye height at the front-end output | at most 20 | 9.43 | % | slow | 9.43 | 9.43 | met on the schematic |
+| Each slicer's trained sampling point to the nearer edge of the eye at the slicers' input, worse slicer and segment | at least 62 | 148.2 | ps | slow | 148.2 | 148.2 | met on the schematic |
 
 Lane figures at slow:
 
 ```
-skew_code0_even_ps = 165.0
-probe_code_even = 30
-skew_code0_odd_ps = 171.9
-probe_code_odd = 30
-train_us = 39.08
-delay_code_even = 7
-delay_code_odd = 7
+skew_code0_even_ps = 62.1
+probe_code_even = 3
+skew_code0_odd_ps = 76.7
+probe_code_odd = 27
+train_us = 38.83
+delay_code_even = 25
+delay_code_odd = 25
 errors = 0
 bits = 254
-fe_eye_mv = 129.93
+fe_eye_mv = 129.42
 fe_eye_ui = 0.828
 slicer_eye_ui = 0.797
-sample_even_ps = -16.0
-margin_even_ps = 183.3
-sample_odd_ps = -23.2
-margin_odd_ps = 176.0
-slicer_margin_ps = 176.0
-energy_pj = 9.420
+sample_even_ps = -33.8
+margin_even_ps = 165.4
+sample_odd_ps = -51.0
+margin_odd_ps = 148.2
+slicer_margin_ps = 148.2
+energy_pj = 9.571
 ```
 
 Lane figures at slow_sample_110001:
 
 ```
-skew_code0_even_ps = 159.5
-probe_code_even = 30
-skew_code0_odd_ps = 149.1
-probe_code_odd = 7
+skew_code0_even_ps = 70.3
+probe_code_even = 29
+skew_code0_odd_ps = 81.7
+probe_code_odd = 4
 train_us = 39.08
-delay_code_even = 7
-delay_code_odd = 7
-errors = 0
+delay_code_even = 6
+delay_code_odd = 6
+errors = 2
 bits = 254
-fe_eye_mv = 125.24
+fe_eye_mv = 127.13
 fe_eye_ui = 0.797
-slicer_eye_ui = 0.797
-sample_even_ps = -10.1
-margin_even_ps = 189.1
-sample_odd_ps = 8.5
-margin_odd_ps = 190.7
-slicer_margin_ps = 189.1
-energy_pj = 9.429
+slicer_eye_ui = 0.781
+sample_even_ps = 65.1
+margin_even_ps = 130.2
+sample_odd_ps = 52.3
+margin_odd_ps = 143.0
+slicer_margin_ps = 130.2
+energy_pj = 9.483
 ```
 
 Lane figures at slow_sample_110002:
 
 ```
-skew_code0_even_ps = 181.3
-probe_code_even = 8
-skew_code0_odd_ps = 173.7
-probe_code_odd = 8
-train_us = 39.08
-delay_code_even = 8
-delay_code_odd = 8
+skew_code0_even_ps = 52.9
+probe_code_even = 27
+skew_code0_odd_ps = 35.2
+probe_code_odd = 26
+train_us = 38.83
+delay_code_even = 24
+delay_code_odd = 24
 errors = 0
 bits = 254
-fe_eye_mv = 126.50
+fe_eye_mv = 127.56
 fe_eye_ui = 0.797
-slicer_eye_ui = 0.766
-sample_even_ps = -5.0
-margin_even_ps = 186.4
-sample_odd_ps = 3.2
-margin_odd_ps = 188.2
-slicer_margin_ps = 186.4
-energy_pj = 9.368
+slicer_eye_ui = 0.797
+sample_even_ps = -49.5
+margin_even_ps = 149.8
+sample_odd_ps = -28.6
+margin_odd_ps = 170.6
+slicer_margin_ps = 149.8
+energy_pj = 9.587
 ```
