@@ -819,10 +819,15 @@ about +0.14 ns at fast, an estimate and not a timing run.
    Front-end differential output of both compared runs at typical, lane bench in the CI run of
    3821e2a (schematic, extracted stage).
 
-The lane at slow with two fixed-seed mismatch samples (``make lane-mismatch``, seed 11, recorded
-in ee138cb) trained each sample on its own numbers. Both made 0 errors in 254 bits, with codes 7/7
-and 8/8, slicer points from -10.1 to +8.5 ps of their eyes' centres and margins of 186 to 191 ps,
-and neither raised a flag.
+The lane at slow with two fixed-seed mismatch samples (``make lane-mismatch`` on 0ff1d61, seed
+11, ``crossings/lane_mismatch.md``) trained the nominal run and each sample on its own numbers,
+with no flag. The nominal run and one sample trained at 25/25 and 24/24 and made 0 errors in 254
+bits, with slicer points 28.6 to 51.0 ps before their eyes' centres, margins of 148.2 to
+170.6 ps and shortest times to decide of 685.0 to 765.1 ps. The other sample made 2 errors in
+254 bits. Its eyes sat at about 3.5 and 28.5 codes, both slicers' passing runs were cut off at
+code 0, and training left them 65.1 and 52.3 ps after the eye's centre at codes 6/6, with 130.2
+ps of margin. At slow the 32 codes span about 640 ps, less than a UI and a passing run, so some
+skews leave no whole run. This is open (design failures, Eyes at both ends of the range at slow).
 
 Statistical model
 -----------------
@@ -1194,8 +1199,14 @@ transistors, 105 C and 1.14 V. The rest of each crossing comes from ``make cross
 ``crossings/results.md``. Its block tables are ``signoff sim`` runs of 3821e2a, which has both delay
 lines of each bit. The lanes at the four crossings ran on b956058, which differs from 3821e2a only
 in split supply nets, the rate's single source and a retry of the first operating point. The
-reference line ran at every crossing on its present stimulus (a590ce5). The bit clocking ran on the
-present lines (``make crossings-clock crossings-skewed-clock``, recorded in bb53ddf).
+reference line ran at every crossing on a590ce5, before the release and the slicers' clocks
+changed, and was not run again at the crossings. The bit clocking ran on the
+present lines and slicer clocks (``make crossings-clock crossings-skewed-clock`` on 865705b,
+``crossings/bit_clock.md``), and the slicer's 5 mV time is ``signoff sim`` of ``slicer`` on
+59c2098. Those two rows and the bit clocking's are of the present design, and the passives
+crossing leaves the bit clocking's figures where slow and fast put them, since the line has no
+resistor or capacitor of the kit. The lanes at the crossings are older runs, on the slicer
+clocking before the slicers' window was set by the rising edge (Bit clocking).
 
 .. list-table:: Crossings (schematic, extracted stage where the stage is in the bench)
    :header-rows: 1
@@ -1261,12 +1272,6 @@ present lines (``make crossings-clock crossings-skewed-clock``, recorded in bb53
      - 0.33 mV
      - under 0.001 mV
      - under 0.001 mV
-   * - Slicer, 5 mV resolved (at most 250 ps)
-     - 536 ps (missed)
-     - 283 ps (missed)
-     - 480 ps (missed)
-     - 346 ps (missed)
-     - 380 ps (missed)
    * - Drawn stage's gain at 1 GHz (at least 2)
      - 2.87
      - 2.66
@@ -1274,17 +1279,29 @@ present lines (``make crossings-clock crossings-skewed-clock``, recorded in bb53
      - not measured
      - not measured
    * - Each slicer's residual, 20 samples (at most 24 ps)
-     - 19.18 ps
-     - 17.00 ps
-     - 23.62 ps
-     - 18.78 ps
-     - 20.26 ps
+     - 25.82 ps (missed)
+     - 17.69 ps
+     - 22.15 ps
+     - 17.86 ps
+     - 20.54 ps
    * - The same with clipped runs (at most 41 ps)
-     - 32.34 ps
-     - 35.21 ps
-     - 35.82 ps
-     - 38.36 ps
-     - 37.97 ps
+     - 28.89 ps
+     - 38.62 ps
+     - 39.77 ps
+     - 41.43 ps (missed, fs)
+     - 27.67 ps
+   * - Each slicer's shortest time to decide, 20 samples (at least 640 ps)
+     - 646.6 ps
+     - 725.7 ps
+     - 665.2 ps
+     - 703.6 ps
+     - 699.9 ps
+   * - Slicer, 5 mV resolved (at most 250 ps)
+     - 557 ps (missed)
+     - 298 ps (missed)
+     - not measured
+     - 337 ps, 364 ps (missed)
+     - 392 ps, 401 ps (missed)
    * - Reference line, word change in the rx_data window at codes 0, 16, 31 (at least 0)
      - 227, 565, 454 ps
      - 251, 491, 657 ps
