@@ -641,7 +641,7 @@ the logic chose. The clock lane's DAC stays at mid-code (64). It compares 254 bi
 127 from reset, the second one bit past a whole PRBS7 period, so each slicer sees every pattern.
 A run of 254 bits proves no low error rate.
 
-.. list-table:: Lane at 2 Gb/s (lane bench in the clean-clone CI run of 7bf0dfb, schematic with the extracted stage)
+.. list-table:: Lane at 2 Gb/s (lane bench in the clean-clone CI run of b463b43, schematic with the extracted stage)
    :header-rows: 1
 
    * - Figure
@@ -653,9 +653,9 @@ A run of 254 bits proves no low error rate.
      - 0 in 254
      - 0 in 254
    * - Front-end eye height
-     - 188.54 mV
-     - 129.73 mV
-     - 228.04 mV
+     - 189.08 mV
+     - 129.42 mV
+     - 228.54 mV
    * - Front-end eye width
      - 0.859 UI
      - 0.828 UI
@@ -665,29 +665,46 @@ A run of 254 bits proves no low error rate.
      - 0.797 UI
      - 0.859 UI
    * - Even / odd slicer's sampling point from its eye's centre
-     - -15.2 / -15.0 ps
-     - -15.7 / -23.0 ps
-     - -15.6 / -13.3 ps
+     - -10.1 / -9.5 ps
+     - -33.8 / -51.0 ps
+     - -32.0 / -27.6 ps
    * - Even / odd slicer's margin to the nearer edge of its eye
-     - 195.8 / 195.9 ps
-     - 183.5 / 176.2 ps
-     - 203.1 / 205.4 ps
+     - 200.9 / 201.5 ps
+     - 165.4 / 148.2 ps
+     - 182.9 / 187.3 ps
+   * - Even / odd slicer's shortest time to decide
+     - 800.8 / 775.4 ps
+     - 762.7 / 698.8 ps
+     - 785.7 / 792.7 ps
    * - Delay codes, even / odd (codes to spare below, above)
      - 18 / 18 (18, 13)
-     - 7 / 7 (7, 24)
-     - 16 / 16 (16, 15)
+     - 25 / 25 (25, 6)
+     - 17 / 17 (17, 14)
+   * - Delay step
+     - 15.48 ps
+     - 21.19 ps
+     - 11.62 ps
    * - DAC code of the bit (clock lane)
      - 68 (64)
      - 68 (64)
-     - 67 (64)
+     - 66 (64)
+   * - Training time in the lane's own logic run
+     - 38.97 us
+     - 38.83 us
+     - 38.95 us
    * - Energy per bit
-     - 11.694 pJ
-     - 9.420 pJ
-     - 14.809 pJ
+     - 11.802 pJ
+     - 9.571 pJ
+     - 14.916 pJ
    * - Model's eye height over the same bits, no noise or jitter, against the lane's
-     - 195.93 mV (3.92 %)
-     - 141.58 mV (9.14 %)
-     - 234.23 mV (2.71 %)
+     - 195.98 mV (3.65 %)
+     - 141.63 mV (9.43 %)
+     - 234.27 mV (2.50 %)
+
+A slicer's shortest time to decide in the lane runs from each sample to the earlier of its next
+reset and the demux edge that takes it, less the capture latch's 250 ps of setup, over both runs.
+At slow the eye sits near the top of the codes, where the even slicer's passing run is cut off at
+code 31, so training leaves both slicers 34 and 51 ps before the eye's centre.
 
 The specification holds the front-end eye at slow (at least 80 mV and 0.5 UI), the energy at
 typical (at most 24 pJ/bit, stretch goal 14 pJ/bit) and the model's agreement at every corner
@@ -708,7 +725,7 @@ supply of its own in the lane (lane bench, schematic with the extracted stage). 
 - the delay lines
 - the clock path's sixteenth and its bias
 
-.. list-table:: Energy per bit by block (lane bench, signoff sim of 52debd3 at each corner, schematic, extracted stage)
+.. list-table:: Energy per bit by block (lane bench in the CI run of b463b43 at each corner, schematic, extracted stage)
    :header-rows: 1
 
    * - Block
@@ -716,53 +733,54 @@ supply of its own in the lane (lane bench, schematic with the extracted stage). 
      - slow
      - fast
    * - Transmit tree and driver
-     - 1.394 pJ (2.787 mW)
+     - 1.393 pJ (2.787 mW)
      - 1.229 pJ (2.458 mW)
-     - 1.610 pJ (3.221 mW)
+     - 1.613 pJ (3.225 mW)
    * - Replica and both front ends
-     - 6.317 pJ (12.634 mW)
+     - 6.317 pJ (12.633 mW)
      - 4.838 pJ (9.676 mW)
-     - 8.448 pJ (16.897 mW)
+     - 8.459 pJ (16.919 mW)
    * - DAC, bias and limiting stages
      - 1.683 pJ (3.366 mW)
      - 1.417 pJ (2.835 mW)
-     - 2.042 pJ (4.083 mW)
-   * - Slicers, demux and balance inverter
-     - 0.907 pJ (1.814 mW)
-     - 0.792 pJ (1.585 mW)
-     - 1.035 pJ (2.070 mW)
-   * - Delay lines (both)
-     - 0.540 pJ (1.080 mW)
-     - 0.442 pJ (0.885 mW)
-     - 0.610 pJ (1.220 mW)
+     - 2.011 pJ (4.023 mW)
+   * - Slicers and demux
+     - 0.846 pJ (1.693 mW)
+     - 0.740 pJ (1.480 mW)
+     - 0.963 pJ (1.925 mW)
+   * - Delay lines (both, with the slicers' clock gates)
+     - 0.707 pJ (1.414 mW)
+     - 0.644 pJ (1.288 mW)
+     - 0.803 pJ (1.606 mW)
    * - Clock path, one sixteenth
-     - 0.853 pJ (1.707 mW)
-     - 0.701 pJ (1.401 mW)
-     - 1.063 pJ (2.127 mW)
+     - 0.856 pJ
+     - 0.703 pJ
+     - 1.067 pJ
    * - of which the transmit clock
-     - 0.321 pJ
-     - 0.281 pJ
-     - 0.369 pJ
+     - 0.322 pJ
+     - 0.282 pJ
+     - 0.371 pJ
    * - of which the clock's front end and replica
      - 0.398 pJ
      - 0.304 pJ
      - 0.532 pJ
    * - of which the clock's DAC, bias, stages and converter
-     - 0.109 pJ
-     - 0.093 pJ
-     - 0.134 pJ
+     - 0.110 pJ
+     - 0.094 pJ
+     - 0.136 pJ
    * - of which the spine
      - 0.025 pJ
      - 0.022 pJ
      - 0.029 pJ
    * - Total (``energy_pj``)
-     - 11.694 pJ
-     - 9.420 pJ
-     - 14.809 pJ
+     - 11.802 pJ
+     - 9.571 pJ
+     - 14.916 pJ
 
 The powers are the mean over the compared bits, and the clock rows are one sixteenth of the clock
-path's supplies. Each reference current is counted with the bias that it feeds. The totals equal
-those of the CI run of 3821e2a, on which the supplies were not yet split. More than half of the
+path's supplies. Each reference current is counted with the bias that it feeds. Against the CI
+run of 7bf0dfb the delay lines rose by 0.17 pJ at typical with each line's slicer clock gates,
+and the slicers fell by 0.06 pJ with the balance inverter gone, 0.11 pJ more in all. More than half of the
 energy goes to the two front ends of each bit (the signal front end and the dummy that sets the
 data threshold, with the parked replica driver), whose followers hold the pad near 0.5 V against
 the parked driver. The fast corner is above the 14 pJ/bit stretch goal, which the specification
@@ -770,7 +788,7 @@ holds at typical only.
 
 At 2.5 Gb/s, the specification's stretch row, the lane at typical gives:
 
-.. list-table:: Lane at 2.5 Gb/s (lane_2g5 bench, signoff sim of e8aaac3 at typical, schematic, extracted stage)
+.. list-table:: Lane at 2.5 Gb/s (lane_2g5 bench in the CI run of b463b43 at typical, schematic, extracted stage)
    :header-rows: 1
 
    * - Figure
@@ -778,25 +796,27 @@ At 2.5 Gb/s, the specification's stretch row, the lane at typical gives:
    * - PRBS7 errors (stretch row prbs7_2g5, at most 0)
      - 0 in 254 bits
    * - Front-end eye
-     - 158.24 mV, 0.812 UI
+     - 158.03 mV, 0.812 UI
    * - Eye at the slicers' input
      - 0.797 UI
    * - Slicer points from the eye's centre, even and odd
-     - +4.9 ps, +1.5 ps
+     - +0.4 ps, -6.7 ps
    * - Slicer margin, even and odd
-     - 154.4 ps, 157.9 ps
+     - 158.9 ps, 152.7 ps
+   * - Shortest time to decide, even and odd
+     - 598.7 ps, 581.2 ps
    * - Delay codes from the logic on the model at 2.5 Gb/s
-     - 22 and 22 (the probe's nearest codes agree)
+     - 20 and 20
    * - DAC codes, bit and clock
      - 68 and 64
-   * - Training time (logic bench on the model's numbers, word clock at 312.5 MHz)
-     - 31.13 us
+   * - Training time (logic on the model's numbers, word clock at 312.5 MHz)
+     - 31.15 us
    * - Energy
-     - 9.999 pJ/bit
+     - 10.102 pJ/bit
    * - Delay step
-     - 16.19 ps
+     - 15.38 ps
    * - Model's eye over the same bits against the lane's
-     - 176.97 mV (11.84 %)
+     - 176.96 mV (11.98 %)
 
 Only typical is held at 2.5 Gb/s. The block benches at 2.5 Gb/s (``make rate-2g5``, each the
 2 Gb/s deck with every time scaled by 0.8, signoff sim of 37a7df7, schematic) pass at typical and

@@ -2,8 +2,10 @@ Design review findings
 ======================
 
 The plan was reviewed before design started, and the design again after the first lane, after the
-trained lane with the drawn stage, and after the flow and the skewed corners. Each finding was
-shown with a failing case. The tables give what was done and the run that covers it now.
+trained lane with the drawn stage, after the flow and the skewed corners, and after the two lines
+a bit. The plan's addition for the data port, the clock stop and lane repair was reviewed before
+any design work on it. Each finding was shown with a failing case. The tables give what was done
+and the run that covers it now.
 
 Unless a row names another run, the cover is the sign-off run inside the clean-clone CI run of
 3821e2a (``signoff run`` on both configurations), written "CI of 3821e2a" below. Crossing records
@@ -466,3 +468,123 @@ Flow, detector and skewed corners
      - Left as it is, since the trimmed offset meets 8 mV on 20 samples everywhere it was run.
      - ``offset_trimmed`` (4.14 mV at worst), CI of 3821e2a. The skewed crossings 7.04 mV at worst
        (crossings record of 3821e2a). The passives crossing has no offset run.
+
+Two lines a bit, receive word clock and 2.5 Gb/s
+------------------------------------------------
+
+The review ran the bit clocking bench at slow on eight mismatch samples with each slicer clock's
+high time measured, the limiting-stage bench with a shortened clock-high phase, and the reference
+bench at slow on three samples with the first release retimer's timing measured. The rows below
+cover each finding on the design that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - W1
+     - Each slicer's time to decide was its own line's high phase (404 to 548 ps at slow on eight
+       samples), which nothing trims, and at 409 ps the limiting-stage bench resolved none of its
+       steps.
+     - Serious
+     - Each line makes a clock for its slicer that rises with the line's own output and falls at
+       a tap behind n15, so a slicer resets only for the last stages' delay before its sample and
+       decides until then, whatever the line's duty. Resets 3u. The demux takes the even decision
+       on the next rising k1 and the odd one on k1 falling a period after its sample (ef3f2e8,
+       b11054e). The limiting-stage bench reads its resolution slicer 640 ps after the sample.
+     - ``slicer_decide`` (at least 640 ps) on 20 samples at each corner, {DECIDE}, and
+       ``slicer_resolved_at_pad`` with its crossing rows read at 640 ps, {RESOLVED}, CI of
+       {CI}. The lane prints each slicer's shortest window ({WINDOWS}).
+   * - W2
+     - At slow the release reached a bit's first retimer with about 5 ps to spare, and on
+       mismatch samples some bits left reset a 1 GHz cycle late.
+     - Serious
+     - The release driver's two slow inverters are gone, so the release reaches each bit
+       0.17 to 0.44 ns after a rising edge of its own k1, while k1 is high (0a28dce).
+     - ``release_setup_margin`` (at least 100 ps) on 20 samples at slow and fast, {RELEASE}, CI
+       of {CI}. ``demux_ref`` at codes 0, 16 and 31, {DEMUX}.
+   * - W3
+     - The slice has no transmit word port, and its receive words no clock for the SoC.
+     - Serious
+     - Not built. It belongs to the data port's issue, which the plan now carries.
+     - Not covered. The datasheet says so under Integration.
+   * - W4
+     - A restart relied on stopping the forwarded clock, which tx_clock could not do.
+     - Serious
+     - tx_clock takes tx_clock_run through two flops on ck1g into its final mux, so the pad
+       stops low after a whole pulse and restarts with one (c6debf8). The clock lane's converter
+       couples each input through 50 fF and 11 kohm (about 0.7 ns), so the first cycle after a
+       restart reaches the spine, and its keepers hold it low at rest (d201cf8).
+     - ``clock_stop_pause_edges`` (0 edges in a pause of at least 60 ns),
+       ``clock_stop_restart_missing`` (0) and ``clock_stop_shortest_pulse`` (at least 400 ps) at
+       every corner, {CLOCKSTOP}, ``far_divider_narrowest_pulse`` at slow, {FARDIV}, and
+       ``conv_rest_margin`` on 20 samples at each corner, {REST}, CI of {CI}. The logic bench's
+       ``restart_start`` and ``restart_reset`` cases.
+   * - WM1
+     - The residual rows joined five codes with straight lines.
+     - Moderate
+     - The bit clocking bench measures all 32 codes on every sample, one code a clock cycle, and
+       trains on the measured curves. The sweep places a run cut off by an end of the range from
+       its inner end by the other slicer's run length (23b6577).
+     - ``slicer_residual`` {RESID} and ``slicer_residual_clipped`` {CLIPPED}, 20 samples a
+       corner, CI of {CI}. Training's spread between the two codes {SPREAD}. The logic bench's
+       ``clipped_run`` case.
+   * - WM2
+     - The datasheet had the odd slicer's time to resolve shortened by the even line's
+       even-to-odd error.
+     - Moderate
+     - Put right in the datasheet (Bit clocking).
+     - Read in the datasheet.
+   * - WM3
+     - The 2.5 Gb/s block benches are copies of the 2 Gb/s decks with their times scaled by hand.
+     - Moderate
+     - Not done.
+     - Open. The decks are run by ``make rate-2g5`` and by no row.
+   * - WM4
+     - The logic bench's committed numbers were converted by hand.
+     - Moderate
+     - Not done.
+     - Open. ``logic_short`` runs on them.
+   * - WM5
+     - At 2.5 Gb/s the model and the transistors differ by 11.86 %.
+     - Moderate
+     - Not done.
+     - Open. No row holds the model at 2.5 Gb/s.
+
+Plan for the data port, the clock stop and lane repair
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - P1
+     - Received words have no word boundary, so every rx_word holds parts of two transmit words.
+     - Serious
+     - Not built. The framing word belongs to the data port's issue.
+     - Not covered.
+   * - P2
+     - The spare either never trains or retrains through a stale shift.
+     - Serious
+     - Not built. It belongs to the lane repair's issue.
+     - Not covered.
+   * - PM1
+     - The odd slicer has at most the time between the two trained sampling instants.
+     - Moderate
+     - Each slicer's time to decide runs from its own sample to the edge that captures it, over
+       every training of the two codes (W1).
+     - ``slicer_decide``, as W1.
+   * - PM2
+     - The clock lane's AC-coupled converter rests at its trip point while the clock is stopped.
+     - Moderate
+     - The keepers hold it low at rest with a measured margin (W4).
+     - ``conv_rest_margin``, as W4.

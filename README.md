@@ -88,16 +88,20 @@ typical and fast, and the lane at 2.5 Gb/s was run at typical alone.
 Three of the plan's block budgets, held as project rows of the sign-off, are missed in this run
 and stand in `signoff/pending`, each with three recorded attempts: the front end's current at fast (6.14 mA
 against 5.5), the slicers' input common mode at slow transistors and 0 C (0.293 V against 0.30)
-and the slicer's resolution of 5 mV at slow (480 ps against 250).
+and the slicer's resolution of 5 mV at slow (505 ps against 250).
 
-At the crossings, lanes with mismatch and the skewed corners (`make crossings`, `make
-lane-mismatch`) the lane trains itself and makes 0 errors in 254 bits at every crossing that was
-run. The crossing lanes (slow transistors at 0 C, fast transistors at 105 C and 1.14 V, sf and fs)
-ran on b956058 with two lines a bit, with slicer margins of 130.3 to 194.4 ps. The lane at slow with two mismatch samples (seed 11, two lines a bit) trained each
-sample on its own numbers, codes 7/7 and 8/8, with slicer margins of 186 to 191 ps and no flag.
-Each slicer's residual stays within 24 ps at every clock crossing on 20 samples (23.62 ps at
-worst), and within 41 ps with clipped runs (38.36 ps). The datasheet gives these figures crossing
-by crossing.
+At the crossings run earlier (`make crossings`, on the slicer clocking before this design) the lane
+trained itself and made 0 errors in 254 bits at every crossing that was run. On the present
+design the lane at slow with two mismatch samples (`make lane-mismatch` on 0ff1d61, seed 11)
+trained with no flag, and the nominal run and one sample made 0 errors at codes 25/25 and 24/24.
+The other sample made 2 errors in 254 bits: its eyes sat near both ends of the 32 codes, whose
+span at slow (about 640 ps) is less than a UI and a passing run, and training left both slicers
+65 and 52 ps off the eye's centre from runs cut off at code 0. That is open in `signoff/pending`
+and the design failures. The bit clocking's crossings (`make crossings-clock
+crossings-skewed-clock` on 865705b) meet every row except the residual at slow transistors and
+0 C (25.82 ps against 24, one sample's 30 ps step) and the clipped residual at fs (41.43 ps
+against 41), both open in the pending list. The datasheet gives these figures crossing by
+crossing.
 
 Use
 ---
