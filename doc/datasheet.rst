@@ -595,7 +595,7 @@ inside the SDC's rx_data window at every delay code. The release flop misses dem
 arrives less than 80 ps (slow) or 55 ps (fast) before the rising edge, which the SDC's 0.3 ns
 holds.
 
-.. list-table:: Bit's word change inside the rx_data window, smaller side over every word bit's edges in two words (signoff sim of a590ce5)
+.. list-table:: Bit's word change inside the rx_data window, smaller side over every word bit's edges in two words (CI run of b463b43)
    :header-rows: 1
 
    * - Delay code
@@ -603,16 +603,16 @@ holds.
      - Fast
      - Run, kind
    * - 0
-     - 208.7 ps
-     - 283.2 ps
+     - 235.6 ps
+     - 289.0 ps
      - demux_ref, schematic
    * - 16
-     - 560.6 ps
-     - 475.0 ps
+     - 570.1 ps
+     - 472.2 ps
      - demux_ref, schematic
    * - 31
-     - 438.0 ps
-     - 658.5 ps
+     - 465.1 ps
+     - 646.2 ps
      - demux_ref, schematic
    * - Edges not measured
      - 0
@@ -623,7 +623,10 @@ demux_ref runs at slow and fast only, the corners that set the window. The relea
 (``release_path``) runs the reference line's release leaf and one bit's even line, slicer and
 demux at code 16 on the real spine, with the rstb pins of the other 15 demuxes as load, on 20
 mismatch samples at slow and at fast. The row release_setup_margin holds the first retimer's
-master at mid-rail at least 100 ps ahead of the edge that takes the release, on every sample.
+master at mid-rail at least 100 ps ahead of the edge that takes the release, on every sample. In
+the CI run of b463b43 it read 232.4 to 353.3 ps at slow and 369.4 to 422.9 ps at fast. Before
+the release driver lost its two slow inverters the same bench read -106.9 to 5.3 ps on 14 slow
+samples, and the other 6 took the release a cycle late.
 
 The demux takes the odd slicer's decision on the next falling edge of k1, which the even line
 makes, a period after the odd sample. The odd slicer's time to decide is therefore set by where training puts the
@@ -859,15 +862,15 @@ pulse is within 0.01 % rms of an FFT of the ladder's S21. The eye is built at fu
 with both neighbours switching and is read at 1e-12. It is an estimate, and it assumes 1.5 mV rms
 noise referred to the pad and 6 ps rms random jitter.
 
-.. list-table:: Model at slow (model bench, model from the extracted stage)
+.. list-table:: Model at slow (model bench in the CI run of b463b43, model from the extracted stage)
    :header-rows: 1
 
    * - Figure
      - Value
-   * - Eye height at 1e-12, read 23.61 ps off the centre (the slicers' residual at slow)
-     - 96.44 mV (bit 8)
+   * - Eye height at 1e-12, read 22.15 ps off the centre (the slicers' residual at slow)
+     - 96.94 mV (bit 8)
    * - Eye width at 1e-12, left about that point
-     - 0.626 UI
+     - 0.631 UI
    * - The same at the eye's centre
      - 120.70 mV, 0.720 UI (bit 10)
    * - Front-end gain, swing, delay
@@ -887,8 +890,9 @@ slow only, so the estimate at typical and fast is not measured in this run.
    row, against the sampling phase, at 1e-6, 1e-9 and 1e-12 (model bench in the CI run of
    3821e2a, model). The two lines are the even and odd slicers' trained sampling points in the
    slow lane of the same run (schematic, extracted stage), placed at their distance from the eye's
-   centre at the slicers' input, and the grey band is the bit_clock bench's worst residual at slow.
-   The model reads 99 mV and 97 mV at the two points, and 96.44 mV at the band's edge.
+   centre at the slicers' input, and the grey band is the bit_clock bench's worst residual at slow
+   of that run (23.61 ps). The model read 99 mV and 97 mV at the two points, and 96.44 mV at the
+   band's edge. The plot was not redrawn for the present design.
 
 Receiver pad, front end and trim
 --------------------------------
@@ -1036,9 +1040,9 @@ Limiting stages, slicers and clocking
      - 0 / 0 in 254
      - la_tran, schematic, extracted stage
    * - Slicer, 5 mV resolved, clock to output
-     - not measured
-     - 480 ps (limit 250, missed)
-     - not measured
+     - 350 ps
+     - 505 ps (limit 250, missed)
+     - 244 ps
      - slicer, schematic
    * - Converter duty cycle, out / outb
      - 49.70 / 50.30 %
@@ -1051,24 +1055,24 @@ Limiting stages, slicers and clocking
      - 50.07 %, 82.0 ps, 72.5 ps
      - spine, schematic
    * - Deskew range, code 0 to 31, worse line
-     - 502 ps
-     - 686 ps
-     - 378 ps
+     - 477 ps
+     - 651 ps
+     - 359 ps
      - deskew, schematic
    * - Deskew step, largest, worse line
-     - 16.7 ps
-     - 23.6 ps
-     - 12.8 ps
+     - 16.8 ps
+     - 23.4 ps
+     - 12.7 ps
      - deskew, schematic
-   * - Delay line power, even line at code 31
-     - 0.61 mW
-     - 0.54 mW
-     - 0.71 mW
+   * - Delay line power at code 31, with its slicer clock gates, even / odd line
+     - 0.76 / 0.73 mW
+     - 0.67 / 0.65 mW
+     - 0.87 / 0.84 mW
      - deskew, schematic
    * - Skew of the demux's clock pair
-     - 1.53 ps
-     - 0.86 ps
-     - 0.41 ps
+     - 0.36 ps
+     - 2.49 ps
+     - 1.77 ps
      - deskew, schematic
    * - Divider edges lost while the code steps through every value
      - 0
@@ -1081,20 +1085,26 @@ Limiting stages, slicers and clocking
      - 189.3 / 162.1 ps
      - demux, schematic
    * - Each slicer's sampling point against its eye's centre after its own training, worst of 20 mismatch samples
-     - 17.40 ps
-     - 23.62 ps
-     - 12.75 ps
+     - 16.58 ps
+     - 22.15 ps
+     - 14.04 ps
      - bit_clock, schematic
    * - The same, runs cut off at an end of the code range included
-     - 34.31 ps
-     - 29.85 ps
-     - 35.82 ps
+     - 33.75 ps
+     - 35.09 ps
+     - 39.77 ps
+     - bit_clock, schematic
+   * - Each slicer's shortest time to decide, worst of 20 mismatch samples
+     - 716.5 ps
+     - 665.2 ps
+     - 728.0 ps
      - bit_clock, schematic
 
-The slicer's 5 mV resolution runs at slow alone in sign-off. It took 334 ps at typical and 232 ps
-at fast in earlier runs listed in the pending list, against 250 ps, and stands there with three
-recorded attempts. The slicer still turns over the smallest pad input that matters before the
-demux latch closes at every corner and crossing, which the resolution-at-pad rows hold. The
+The slicer's 5 mV resolution runs at slow alone in sign-off. Its typical and fast figures are
+``signoff sim`` of 59c2098, listed in the pending list with three recorded attempts. The 3u
+resets that clear the slicer in its short reset added about 25 ps at slow. The slicer still turns
+over the smallest pad input that matters within 640 ps of its sample, the slice's shortest time
+to decide, which the resolution-at-pad rows hold. The
 slicers' common mode at slow transistors and 0 C misses its 0.30 V (Crossings).
 
 Bit clocking
@@ -1167,7 +1177,7 @@ The limiting-stage bench reads its resolution slicer 640 ps after the sample, th
 row slicer_decide holds, so the rows on the smallest input resolved at the pad judge the slice's
 own clocking. With one line for both slicers and the slicers resetting while their clock was low,
 the high time that set each slicer's window ran from 404 to 548 ps at slow on eight samples.
-The second line costs one more rx_delay a bit and its supply (deskew bench, code 31).
+The second line costs one more rx_delay a bit, 0.73 mW at typical at code 31 (deskew bench).
 
 Transmitter and CMOS cells
 --------------------------
