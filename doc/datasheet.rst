@@ -537,7 +537,7 @@ included:
 So the far die is back in its clock wait within about 0.3 us of the restart, both detectors see
 each other's clock within 3 us after the 1 us pause, and calibration never runs on live data.
 
-.. list-table:: Training time
+.. list-table:: Training time (CI run of b463b43)
    :header-rows: 1
 
    * - Figure
@@ -547,13 +547,13 @@ each other's clock within 3 us after the 1 us pause, and calibration never runs 
      - 39.10 us
      - logic, model (RTL on the typical model built in the same run)
    * - Trained again after a reset of one die
-     - 39.30 us
+     - 39.32 us
      - logic, model (RTL)
    * - Codes after the restart against the nominal case
      - equal (0 DAC and 0 delay codes apart)
      - logic, model (RTL)
    * - Training in each lane's own logic run, typical / slow / fast
-     - 38.95 / 39.08 / 38.97 us
+     - 38.97 / 38.83 / 38.95 us
      - lane, model (RTL on that corner's model)
    * - Unknown outputs after reset
      - 0
