@@ -37,7 +37,7 @@ Results
 -------
 
 Every figure below comes from the sign-off run (`signoff run signoff/baffle_link.toml` and
-`signoff run signoff/rx_la_stage.toml`) inside the clean-clone CI run of 3821e2a, unless the row
+`signoff run signoff/rx_la_stage.toml`) inside the clean-clone CI run of b463b43, unless the row
 names another run. The kind says what was simulated:
 
 - schematic: transistors with the kit's models and named wire estimates;
@@ -51,25 +51,28 @@ The lane runs on the codes that the training logic found on that corner's model.
 | figure | typical / slow / fast | bench, run | kind |
 |---|---|---|---|
 | PRBS7 errors at 2 Gb/s | 0 / 0 / 0 in 254 bits each | lane | schematic, extracted stage |
-| front-end eye height | 188.54 / 129.73 / 228.04 mV | lane, CI of 7bf0dfb | schematic, extracted stage |
+| front-end eye height | 189.08 / 129.42 / 228.54 mV | lane | schematic, extracted stage |
 | front-end eye width | 0.859 / 0.828 / 0.891 UI | lane | schematic, extracted stage |
-| each slicer's trained point to the nearer edge of its eye, worse slicer | 195.8 / 176.2 / 203.1 ps | lane, CI of 7bf0dfb | schematic, extracted stage |
-| delay codes from the logic, even / odd (to spare below, above) | 18/18 (18, 13) / 7/7 (7, 24) / 16/16 (16, 15) | lane | logic on the model |
-| energy per bit | 11.694 / 9.420 / 14.809 pJ | lane | schematic, extracted stage |
-| energy per bit, the two front ends and replica of the bit (largest block) | 6.317 / 4.838 / 8.448 pJ | lane, signoff sim of 52debd3 | schematic, extracted stage |
-| model against transistors, eye height | 3.92 / 9.14 / 2.71 % | lane, CI of 7bf0dfb | model |
-| model eye at 1e-12 at slow, read at the slicers' residual (23.61 ps off centre) | 96.44 mV, 0.626 UI (120.70 mV, 0.720 UI at the centre) | model | model, from the extracted stage |
-| each slicer's sampling point against its eye's centre after its own training, worst of 20 mismatch samples | 17.395 / 23.615 / 12.753 ps | bit_clock | schematic |
-| the same with runs cut off at an end of the code range | 34.314 / 29.854 / 35.820 ps | bit_clock | schematic |
-| training time, all 16 bits from reset, and again after a restart | 39.10 us, 39.30 us | logic (RTL against the typical model) | model |
+| each slicer's trained point to the nearer edge of its eye, worse slicer | 200.9 / 148.2 / 182.9 ps | lane | schematic, extracted stage |
+| each slicer's shortest time to decide in the lane, worse slicer | 775.4 / 698.8 / 785.7 ps | lane | schematic, extracted stage |
+| delay codes from the logic, even / odd (to spare below, above) | 18/18 (18, 13) / 25/25 (25, 6) / 17/17 (17, 14) | lane | logic on the model |
+| energy per bit | 11.802 / 9.571 / 14.916 pJ | lane | schematic, extracted stage |
+| energy per bit, the two front ends and replica of the bit (largest block) | 6.317 / 4.838 / 8.459 pJ | lane | schematic, extracted stage |
+| model against transistors, eye height | 3.65 / 9.43 / 2.50 % | lane | model |
+| model eye at 1e-12 at slow, read at the slicers' residual (22.15 ps off centre) | 96.94 mV, 0.631 UI (120.70 mV, 0.720 UI at the centre) | model | model, from the extracted stage |
+| each slicer's sampling point against its eye's centre after its own training, worst of 20 mismatch samples, every code measured | 16.58 / 22.15 / 14.04 ps | bit_clock, signoff sim of 865705b | schematic |
+| the same with runs cut off at an end of the code range | 33.75 / 35.09 / 39.77 ps | bit_clock, signoff sim of 865705b | schematic |
+| each slicer's shortest time to decide, worst of 20 mismatch samples | 716.5 / 665.2 / 728.0 ps | bit_clock, signoff sim of 865705b | schematic |
+| first release retimer's setup margin, 20 samples | slow 232.4 to 353.3 ps, fast 369.4 to 422.9 ps | release_path | schematic |
+| training time, all 16 bits from reset, and again after a restart | 39.10 us, 39.32 us | logic (RTL against the typical model) | model |
 | return loss, worst of line low, parked, high | 16.94 / 13.72 / 18.49 dB | rl | schematic |
 | offset after trim, worst of 20 samples | 2.92 / 4.14 / 3.33 mV | offset | schematic, extracted stage |
 | offset before trim, worst of 20 samples | 8.92 / 7.49 / 9.90 mV | offset | schematic, extracted stage |
 | DAC step, largest, at the pad | 1.15 / 0.98 / 1.32 mV | dac | schematic |
 | DAC range, smaller side, at the pad | 67.7 / 57.5 / 78.0 mV | dac | schematic |
-| deskew range, code 0 to 31 | 502 / 686 / 378 ps | deskew | schematic |
-| deskew largest step | 16.7 / 23.6 / 12.8 ps | deskew | schematic |
-| bit's word change inside the rx_data window, codes 0, 16 and 31 | slow 209 / 561 / 438 ps, fast 283 / 475 / 658 ps | demux_ref, signoff sim of a590ce5 | schematic |
+| deskew range, code 0 to 31 | 477 / 651 / 359 ps | deskew | schematic |
+| deskew largest step | 16.8 / 23.4 / 12.7 ps | deskew | schematic |
+| bit's word change inside the rx_data window, codes 0, 16 and 31 | slow 236 / 570 / 465 ps, fast 289 / 472 / 646 ps | demux_ref | schematic |
 | limiting stage gain at 1 GHz, loaded | 2.859 / 2.619 / 3.160 | stage_gain | extracted |
 | channel loss at 1 GHz | 4.01 dB | channel | model (package ladder) |
 | far-end crosstalk at 1 GHz, left and right | -26.0 dB, -26.0 dB | channel | model (package ladder) |
@@ -78,9 +81,9 @@ The energy limit (24 pJ/bit) and its stretch goal (14 pJ/bit) are held at typica
 one victim bit, both aggressor lines driven by seeded PRBS7 bench sources behind 50 ohm, and the
 forwarded clock lane. Two runs of 127 compared bits each start from reset, the second one bit past
 a whole PRBS7 period, so each slicer sees every pattern. A run of 254 bits proves no low error rate.
-At 2.5 Gb/s (the stretch row, typical only) the lane made 0 errors in 254 bits (lane_2g5, signoff
-sim of e8aaac3, schematic with the extracted stage), with a front-end eye of 158.24 mV and
-0.812 UI, slicer margins of 154.4 and 157.9 ps on codes 22 and 22, and 9.999 pJ/bit. At slow the
+At 2.5 Gb/s (the stretch row, typical only) the lane made 0 errors in 254 bits (lane_2g5,
+schematic with the extracted stage), with a front-end eye of 158.03 mV and 0.812 UI, slicer
+margins of 158.9 and 152.7 ps on codes 20 and 20, and 10.102 pJ/bit. At slow the
 transmit tree, the demux's retiming and the slicer's resolution fail at that rate in their own
 benches (`make rate-2g5`), so the slice does not reach 2.5 Gb/s at slow. Those benches pass at
 typical and fast, and the lane at 2.5 Gb/s was run at typical alone.
