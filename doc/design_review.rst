@@ -496,17 +496,17 @@ cover each finding on the design that followed.
        decides until then, whatever the line's duty. Resets 3u. The demux takes the even decision
        on the next rising k1 and the odd one on k1 falling a period after its sample (ef3f2e8,
        b11054e). The limiting-stage bench reads its resolution slicer 640 ps after the sample.
-     - ``slicer_decide`` (at least 640 ps) on 20 samples at each corner, {DECIDE}, and
-       ``slicer_resolved_at_pad`` with its crossing rows read at 640 ps, {RESOLVED}, CI of
-       {CI}. The lane prints each slicer's shortest window ({WINDOWS}).
+     - ``slicer_decide`` (at least 640 ps) on 20 samples at each corner, 716.5, 665.2 and 728.0 ps at typical, slow and fast (signoff sim of 865705b), 646.6 ps at slow transistors and 0 C (crossings record), and
+       ``slicer_resolved_at_pad`` with its crossing rows read at 640 ps, 0.0166 mV at slow, 0.0890 mV at slow transistors and 0 C, CI of
+       b463b43. The lane prints each slicer's shortest window (775.4, 698.8 and 785.7 ps for the worse slicer at typical, slow and fast).
    * - W2
      - At slow the release reached a bit's first retimer with about 5 ps to spare, and on
        mismatch samples some bits left reset a 1 GHz cycle late.
      - Serious
      - The release driver's two slow inverters are gone, so the release reaches each bit
        0.17 to 0.44 ns after a rising edge of its own k1, while k1 is high (0a28dce).
-     - ``release_setup_margin`` (at least 100 ps) on 20 samples at slow and fast, {RELEASE}, CI
-       of {CI}. ``demux_ref`` at codes 0, 16 and 31, {DEMUX}.
+     - ``release_setup_margin`` (at least 100 ps) on 20 samples at slow and fast, 232.4 to 353.3 ps at slow and 369.4 to 422.9 ps at fast, against -106.9 to 5.3 ps at slow before the fix, CI
+       of b463b43. ``demux_ref`` at codes 0, 16 and 31, 235.6, 570.1 and 465.1 ps at slow and 289.0, 472.2 and 646.2 ps at fast, 0 edges missing.
    * - W3
      - The slice has no transmit word port, and its receive words no clock for the SoC.
      - Serious
@@ -521,8 +521,8 @@ cover each finding on the design that followed.
        restart reaches the spine, and its keepers hold it low at rest (d201cf8).
      - ``clock_stop_pause_edges`` (0 edges in a pause of at least 60 ns),
        ``clock_stop_restart_missing`` (0) and ``clock_stop_shortest_pulse`` (at least 400 ps) at
-       every corner, {CLOCKSTOP}, ``far_divider_narrowest_pulse`` at slow, {FARDIV}, and
-       ``conv_rest_margin`` on 20 samples at each corner, {REST}, CI of {CI}. The logic bench's
+       every corner, 65.5 ns of pause with 0 edges, 0 cycles missing and 479.5, 473.3 and 489.7 ps at shortest, ``far_divider_narrowest_pulse`` at slow, 371.1 ps, and
+       ``conv_rest_margin`` on 20 samples at each corner, 207.3 mV at least (fast sample 7), CI of b463b43. The logic bench's
        ``restart_start`` and ``restart_reset`` cases.
    * - WM1
      - The residual rows joined five codes with straight lines.
@@ -530,9 +530,12 @@ cover each finding on the design that followed.
      - The bit clocking bench measures all 32 codes on every sample, one code a clock cycle, and
        trains on the measured curves. The sweep places a run cut off by an end of the range from
        its inner end by the other slicer's run length (23b6577).
-     - ``slicer_residual`` {RESID} and ``slicer_residual_clipped`` {CLIPPED}, 20 samples a
-       corner, CI of {CI}. Training's spread between the two codes {SPREAD}. The logic bench's
-       ``clipped_run`` case.
+     - ``slicer_residual`` 16.58, 22.15 and 14.04 ps and ``slicer_residual_clipped`` 33.75, 35.09 and 39.77 ps at typical, slow and fast (signoff sim of 865705b), against 57.51 ps at slow before the sweep placed cut-off runs, 20 samples a
+       corner, CI of b463b43. Training's spread between the two codes runs from -3 to 4, -5 to 6 and -4 to 4 codes. The logic bench's
+       ``clipped_run`` case. Open: the slow lane trains at codes 6 and 24 to 25, outside the
+       rows' targets of 8 to 24, and one slow mismatch sample made 2 errors from runs cut off
+       at code 0 (``lane_mismatch_slow`` in the pending list); the crossings at slow and 0 C and
+       at fs miss the residual rows by 1.8 and 0.4 ps (pending list).
    * - WM2
      - The datasheet had the odd slicer's time to resolve shortened by the even line's
        even-to-odd error.
@@ -553,7 +556,7 @@ cover each finding on the design that followed.
      - At 2.5 Gb/s the model and the transistors differ by 11.86 %.
      - Moderate
      - Not done.
-     - Open. No row holds the model at 2.5 Gb/s.
+     - Open. No row holds the model at 2.5 Gb/s (11.98 % in the CI of b463b43).
 
 Plan for the data port, the clock stop and lane repair
 ------------------------------------------------------
