@@ -342,11 +342,16 @@ mux and driver, on a line with grounded guards. The receive die needs nothing of
 beyond the clock lane: its spine clocks every delay line, and the reference line makes rx_clk250
 from it as soon as it arrives.
 
-The restart that retrains both dies (a START, or a reset of one die alone) relies on the
-restarting die stopping its forwarded clock for 1 us, through tx_clock_run. tx_clock has no input
-that stops the clock pad (its driver's park is tied low, and rstb resets only the dividers), so on
-silicon as built the far die would not see the clock go, and would not return to its clock wait.
-The RTL, its bench and its stand-in cover the restart. No transistor block or bench does.
+The restart that retrains both dies (a START, or a reset of one die alone) stops the restarting
+die's forwarded clock for 1 us through tx_clock_run. tx_clock retimes it with two flops on the
+rising edge of ck1g onto its final mux, so the pad stops low after a whole high pulse, holds a
+static low, and starts again with a whole pulse. The far clock lane's AC-coupled converter rests
+low through the pause, held by its keepers. The clock-stop bench (tx_clock through the package
+line into rx_clock and its spine, pause of 65.5 ns) saw 0 edges at the spine while stopped, every
+cycle after the restart, and no pulse under 473.3 ps at any corner (479.5, 473.3 and 489.7 ps at
+typical, slow and fast), against the 371.1 ps at slow that the far demux's first divider behind
+its line can count. The converter's rest holds against an input step of 207.3 mV at least over 20
+samples at each corner (CI run of b463b43).
 
 Supply currents are the mean over the lane's compared bits at each corner, from the lane's
 supplies (lane bench). The slice column adds 16 bits and one clock path of these figures. It is
