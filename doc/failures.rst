@@ -615,6 +615,13 @@ Lane and runner
 
 - **Error check matched figures.** The deck runner's case-blind match of ``Error`` at a line
   start took a printed ``errors = 0`` as an ngspice error. Fix: the word must end there.
+- **CI over its hour.** With the bit clocking on every code, the release path, the clock stop and
+  the converter's rest, the clean-clone CI of 14bfb78 ran 3,842 s. A sixth off each bit clocking
+  sample (the slicers' clock inputs in place of whole slicers, and a 39 ns run), a 25 ps step in the
+  clock-stop bench, six halvings in the converter's rest search, the far divider at slow alone and
+  the flow on two threads brought the CI of b463b43 to 3,901 s, still over, at 27,500 CPU s. The
+  flow on two threads ended at 3,662 s, beside block benches ending at 3,811 s, so the run is
+  bound by processor time. Not fixed. It needs about 2,500 CPU s less.
 - **Lane too slow for CI.** The first whole lane, 254 bits in one run with a 5 ps print step,
   ran at about 16 CPU-s per ns, because ngspice caps its internal step at the print step. Fix:
   a 25 ps print step and the KLU solver (about 9 s per ns, the front-end output within 8 mV of the

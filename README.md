@@ -166,53 +166,35 @@ run` on each configuration in `signoff/`, all three side by side, each log print
 signoff starts a configuration's benches in the order of its rows, the lock's first, eight at a
 time. The lock lists the flow's rows first, so the flow, the longest single run, starts at once.
 
-The clean-clone run of 3821e2a, with an empty HOME and nothing else on the machine (8 cores), took
-2,499 s wall and 18,720 CPU s. The table gives each bench's CPU seconds summed over its corners
-and samples, sampled from /proc by `python3 -m baffle.ci_times --out CSV -- .ci/run`, which charges
-each process's CPU time to the run folder that it works in. The flow is the critical path (2,151 s
-wall, detailed routing most of it), beside the three lanes (1,541 to 1,914 s each). In that run the bit_clock
-samples started about 1,570 s into the run, behind the short block benches. Their rows and the
-reference line's now lead the project's rows in `signoff/baffle_link.toml`, so both start as soon
-as the lock's benches have started.
+The clean-clone run of b463b43, with an empty HOME, took 3,901 s wall and 27,500 CPU s (about 7.1
+cores on average), over the 30 minutes that CI aims at and the 60 minutes that it must stay under.
+The table gives each bench's CPU seconds summed over its corners and samples, sampled from /proc
+by `python3 -m baffle.ci_times --out CSV -- .ci/run`, which charges each process's CPU time to the
+run folder that it works in. The run is bound by processor time, not by one chain: the flow on two
+threads ended at 3,662 s and the last block benches at 3,811 s. Against the run of 3821e2a (2,499 s,
+18,720 CPU s) the bit clocking on every code, the release path, the clock stop and the converter's
+rest added about 6,000 CPU s, and the lanes about 550. Bringing it back under 60 minutes needs
+about 2,500 CPU s less, which this run does not have.
 
 | bench | what it measures | corners | CPU (s) |
 |---|---|---|---|
-| lane | PRBS7 through the whole bit and clock lane on trained codes: errors, front-end eye, slicer margins, energy, model agreement | typical, slow, fast | 5,758 |
-| lane_2g5 | the lane at 2.5 Gb/s on the codes that the logic finds on the model at that rate (signoff sim of e8aaac3, not in the CI run of 3821e2a) | typical | about 1,540 |
-| flow | the logic through the stock OpenROAD flow: routing violations, setup and hold slack at slow and fast | its own slow and fast | 4,164 |
-| bit_clock | spine and one bit's two delay lines with their loads: each slicer's residual after training | 20 samples at typical, slow, fast | 2,982 |
-| demux_ref | reference line beside one bit: the bit's word change inside the rx_data window at codes 0, 16, 31 | slow, fast | 1,261 |
-| offset | input-referred offset before and after the logic's search, and the park-to-threshold gap | 20 samples at typical, slow, fast | 984 |
-| deskew | both lines' delay at every code: range, step, monotonicity, power, skew of the demux's clock pair | typical, slow, fast | 869 |
-| logic | the two-die Icarus bench, 13 cases, on the typical model built from transistor runs | none (RTL) | 494 |
-| delay_steps | divider edges while the Gray code steps through every value | typical, slow, fast | 446 |
-| tx_prbs | transmit bit from word inputs to pad: PRBS7 errors, tree delay | typical, slow, fast | 349 |
-| la_ac | limiting stages: gain at 1 GHz with clocked slicers, loop gain, common mode, saturation, current, resolution at the pad | typical, slow, fast and both crossings | 191 |
-| cml2cmos | converter's duty behind both stages | typical, slow, fast and both crossings | 151 |
-| demux | demux words against the two slicer streams, clock to output | typical, slow, fast | 141 |
-| la_tran | PRBS7 through the stages and slicers at 20 mV and 0.6 V differential input | typical, slow, fast | 133 |
-| spine | spine output duty and edges into its lines | typical, slow, fast | 118 |
-| stage_gain | the drawn stage's gain at 1 GHz on its extraction (rx_la_stage) | typical, slow, fast | 109 |
-| pytest | the project's tests, four workers | none | 91 |
-| logic_short | the Icarus bench's staggered-reset and die-reset cases on committed numbers | none (RTL) | 87 |
-| driver | driver output resistance high and low, balance | typical, slow, fast and both crossings | 42 |
-| model | statistical eye at slow at the slicers' residual | slow | 39 |
-| cells | latch, mux and divider edges and function | typical, slow, fast and both crossings | 36 |
-| fe_op | front-end operating points at three line levels, replica level, data threshold | typical, slow, fast and both crossings | 32 |
-| dac | DAC step, range and monotonicity at the pad | typical, slow, fast | 30 |
-| rl | return loss and Rin with the line low, parked and high | typical, slow, fast and both crossings | 12 |
-| fe_ac | front-end gain, bandwidth and current | typical, slow, fast | 3 |
-| slicer | StrongARM clock to output at 5 mV | slow | 3 |
-| pad, channel, tx_clock_load | pad capacitance, package loss and crosstalk, the transmit clock's load multiplier | as listed in the configuration | under 1 |
-| faults | latch_output_width (cells), rx_fe_wire_unit (model), gray_shift (logic_short), cap_plate_via (LVS) | as their benches | 137 |
-
-The review's runs on another machine took 5,027 to 6,215 s. The wall time came down by starting
-the flow first and spreading its cells (utilisation 40, density 0.45, `flow/config.mk`), running
-both configurations and pytest side by side, catching the logic fault on the short logic bench,
-and a larger time step where the figures stay put, not by doing less. Earlier clean-clone runs
-took 3,166 s (4e20ac9) and 2,326 s (ecb1860). Options tried on the lane's segments and block
-benches that moved a figure (trtol, a coarser step in the deskew and converter benches) were not
-taken.
+| lane | PRBS7 through the whole bit and clock lane on trained codes: errors, eyes, slicer margins and windows, energy, model agreement | typical, slow, fast | 6,301 |
+| bit_clock | spine and one bit's line, every code: each slicer's residual after training and time to decide | 20 samples at typical, slow, fast | 4,703 |
+| flow | the logic through the stock OpenROAD flow on two threads: routing violations, setup and hold slack | its own slow and fast | 4,608 |
+| release_path | the reference line's release into one bit's first retimer: its setup margin | 20 samples at slow, fast | 2,286 |
+| lane_2g5 | the lane at 2.5 Gb/s | typical | 1,808 |
+| demux_ref | reference line beside one bit: the word change inside the rx_data window at codes 0, 16, 31 | slow, fast | 1,505 |
+| offset | offset before and after the logic's search, park-to-threshold gap | 20 samples at typical, slow, fast | 1,289 |
+| deskew | both lines' delay at every code: range, step, monotonicity, power, clock pair skew | typical, slow, fast | 1,073 |
+| logic | the two-die Icarus bench, 14 cases, on the typical model built from transistor runs | none (RTL) | 578 |
+| delay_steps | divider edges while the Gray code steps through every value | typical, slow, fast | 426 |
+| clock_stop | the forwarded clock stopped and restarted into the far clock lane | typical, slow, fast | 403 |
+| tx_prbs | transmit bit from word inputs to pad | typical, slow, fast | 398 |
+| cml2cmos_rest | the clock converter's margin at rest | 20 samples at typical, slow, fast | 396 |
+| la_ac | limiting stages and the resolution at the pad 640 ps after the sample | typical, slow, fast and both crossings | 193 |
+| far_divider | the far demux's first divider on narrowed pulses | slow | 188 |
+| logic_short | staggered-reset and die-reset cases on committed numbers | none (RTL) | 186 |
+| every other bench | block benches, model, pytest and the faults | as listed in the configuration | about 1,160 |
 
 Limiting stage layout
 ---------------------
@@ -234,18 +216,20 @@ Training logic
 
 The logic (`rtl/`) trains both dies against each other from reset, and again after a START or a
 reset of either die. The logic bench (`tb/`, run by `baffle/logic.py` in Icarus against the
-typical model's numbers, which it builds from transistor runs) has 13 cases, among them a bit past
+typical model's numbers, which it builds from transistor runs) has 14 cases, among them a bit past
 the DAC's range, a bit with no open delay code, a bit whose odd slicer alone sees a closed eye,
 odd eyes several codes either side of the even ones, a 27 ps step at which each slicer sees two
-passing runs, a dead clock lane and the two restarts. Every case ended with 0 failures in the CI
-run of 3821e2a. The short logic bench (`python3 -m baffle.logic --short`) runs the staggered-reset
+passing runs, odd runs cut off at either end of the range, a dead clock lane and the two restarts.
+Every case ended with 0 failures in the CI run of b463b43. The short logic bench (`python3 -m baffle.logic --short`) runs the staggered-reset
 and die-reset cases on the numbers committed in `tb/typical_numbers.json`, and catches the logic
 fault.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/`, `make flow`) at the slow and fast
-corners with a 5 % derate. In the CI run of 3821e2a it routed 20,427 cells (fill left out) at
-46.5 % utilisation with no violation, and its worst setup and hold slack were 0.2039 and
-0.2061 ns at slow and 0.9362 and 0.0529 ns at fast, each corner read with its own Liberty alone.
+corners with a 5 % derate. In the CI run of b463b43 it routed 20,863 cells (fill left out) at
+46.4 % utilisation with no violation, and its worst setup and hold slack were 0.0924 and
+0.2094 ns at slow and 0.9386 and 0.0519 ns at fast, each corner read with its own Liberty alone.
+The worst slow setup path runs on rx_clk250 into receive_control's slip, which the sweep's placing
+of cut-off runs did not touch (0.2039 ns in the CI run of 3821e2a).
 The flow's flat synthesis gives 18,492 cells (run of 871761e's logic), 54 % over the plan's
 12,000, many of them buffers that ABC adds for speed. The second line of each bit added a code,
 its stepping and its register, and the sweep tracks two slicers. None of the blocks was shrunk
