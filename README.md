@@ -151,12 +151,12 @@ and layout fault. Only a last line `SIGNOFF PASS` is signed off. While a row is 
 is missing the run ends in `SIGNOFF OPEN`, and `signoff/pending` lists each row, cell and fault
 that is not built or not met, with its reason.
 
-In the CI run of 3821e2a the drawn stage ended `SIGNOFF PASS rx_la_stage` (no DRC error, LVS match
-of 32 devices and 7 ports, 261.1 fF of extracted wiring, its fault caught). The slice ended
-`SIGNOFF OPEN baffle_link (not signed off)`: 120 of 123 rows passed, the three misses above are in
-the pending list, and its three faults were caught. The lock check read N/A because the clone had
-nothing beside it, and the limits' copy in `signoff/` is the lock's byte for byte. pytest passed
-422 tests.
+In the CI run of b463b43 the drawn stage ended `SIGNOFF PASS rx_la_stage` (no DRC error, LVS match
+of 32 devices and 7 ports, its fault caught). The slice ended `SIGNOFF OPEN baffle_link (not
+signed off)`: 130 of 133 rows passed, the three misses above are in the pending list, and its
+three faults were caught. The lock check read N/A because the clone had nothing beside it, and the
+limits' copy in `signoff/` is the lock's byte for byte. pytest passed 532 tests. The pending list
+also holds the open crossings and the lane at slow on a mismatch sample that made 2 errors.
 
 CI
 --
