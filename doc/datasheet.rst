@@ -351,7 +351,7 @@ line into rx_clock and its spine, pause of 65.5 ns) saw 0 edges at the spine whi
 cycle after the restart, and no pulse under 473.3 ps at any corner (479.5, 473.3 and 489.7 ps at
 typical, slow and fast), against the 371.1 ps at slow that the far demux's first divider behind
 its line can count. The converter's rest holds against an input step of 207.3 mV at least over 20
-samples at each corner (CI run of b463b43).
+samples at each corner (CI run of b463b43, schematic).
 
 Supply currents are the mean over the lane's compared bits at each corner, from the lane's
 supplies (lane bench). The slice column adds 16 bits and one clock path of these figures. It is
@@ -848,7 +848,7 @@ about +0.14 ns at fast, an estimate and not a timing run.
    3821e2a (schematic, extracted stage).
 
 The lane at slow with two fixed-seed mismatch samples (``make lane-mismatch`` on 0ff1d61, seed
-11, ``crossings/lane_mismatch.md``) trained the nominal run and each sample on its own numbers,
+11, ``crossings/lane_mismatch.md``, schematic with the extracted stage) trained the nominal run and each sample on its own numbers,
 with no flag. The nominal run and one sample trained at 25/25 and 24/24 and made 0 errors in 254
 bits, with slicer points 28.6 to 51.0 ps before their eyes' centres, margins of 148.2 to
 170.6 ps and shortest times to decide of 685.0 to 765.1 ps. The other sample made 2 errors in
